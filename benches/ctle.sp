@@ -1,0 +1,54 @@
+* ctle: termination, bias and CTLE small-signal response
+
+* supplies, split so supply_ma holds only the CTLE, bias and reference
+Vdd_ctle vdd_ctle 0 {vdd}
+Vdd_term vdd_term 0 {vdd}
+Vdd_slicer vdd_slicer 0 {vdd}
+
+* 20 uA reference
+Iref vdd_ctle iref 20u
+
+* source, 50 ohm a leg, common mode at the rx_term fraction (9/14 of vdd)
+Vsrc_p src_p 0 dc {vdd*9/14} ac 0.5
+Vsrc_n src_n 0 dc {vdd*9/14} ac 0.5 180
+Rsrc_p src_p padp 50
+Rsrc_n src_n padn 50
+
+* device under test
+Xterm padp padn vcm vdd_term 0 rx_term
+Xbias iref nbias vdd_ctle 0 bias
+Xctle padp padn outp outn nbias vdd_ctle 0 ctle
+
+* slicer load, three slicers held in evaluation
+* With clk high and equal inputs the latches sit at their balance point, where the input pairs conduct and load the CTLE most.
+Vclk clk_src 0 {vdd}
+Rclk clk_src clk 100
+Xslicer_even outp outn clk q_even qb_even vdd_slicer 0 slicer
+Xslicer_odd outp outn clk q_odd qb_odd vdd_slicer 0 slicer
+Xslicer_error outp outn clk q_error qb_error vdd_slicer 0 slicer
+
+* wire to the slicers
+Cw_outp outp 0 {0.15f*cscale*wscale}
+Cw_outn outn 0 {0.15f*cscale*wscale}
+
+.control
+op
+let outcm_v = (v(outp) + v(outn))/2
+let vcm_v = v(vcm)
+let supply_ma = -i(vdd_ctle)*1000
+echo "outcm_v = $&outcm_v"
+echo "vcm_v = $&vcm_v"
+echo "supply_ma = $&supply_ma"
+
+ac dec 100 1meg 40g
+let gain = db(v(outp) - v(outn)) - db(v(padp) - v(padn))
+meas ac dc_gain_db find gain at=1meg
+meas ac peak_gain_db max gain
+meas ac peak_hz max_at gain
+meas ac gain_8ghz_db find gain at=8g
+let peaking_db = peak_gain_db - dc_gain_db
+let peak_ghz = peak_hz/1e9
+echo "peaking_db = $&peaking_db"
+echo "peak_ghz = $&peak_ghz"
+.endc
+.end

@@ -1,0 +1,15 @@
+* rx_term: 50 ohm line termination and common-mode reference
+.subckt rx_term padp padn vcm vdd vss
+
+* line termination
+Rterm_p padp vcm {50*rscale}
+Rterm_n padn vcm {50*rscale}
+
+* vcm divider, 9/14 of vdd (0.45 V at tt), 33 uA at tt
+Rtop vdd vcm {7.5k*rscale}
+Rbottom vcm vss {13.5k*rscale}
+
+* 4 pF holds vcm against the common-mode kick of the pad
+Cdecap vcm vss {4p*cscale}
+
+.ends rx_term

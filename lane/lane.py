@@ -1,0 +1,392 @@
+"""Lane and model benches: block runs at this corner, the model with the logic, then the transistor lane."""
+
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lane import measure, ngspice, pi_phase  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+EDGE = 15e-12
+LEG_SWING = 0.225  # open-circuit amplitude a leg, so 0.45 Vppd into a matched load
+SOURCE_OHMS = 50
+CLOCK_OHMS = 100
+CODE_OHMS = 1000
+IREF = 20e-6
+SETTLE_BITS = 32
+COMPARED_WORDS = 17  # 2 GHz windows, 8 data bits each
+MODEL = ROOT / "model/obj_dir/Vlane_model"
+CHANNEL = ROOT / "channel/channel.sp"
+TOP = ROOT / "circuits/rx_lane.sp"
+OUTPUTS = [f"{stream}{bit}" for stream in ("ev", "od", "er") for bit in range(4)]
+
+
+def corner():
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "hand"),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "wscale": float(os.environ.get("SIGNOFF_WSCALE", "1")),
+    }
+
+
+# Bench sources
+
+def pwl(times, levels):
+    return " ".join(f"{t:.4e} {v:.5g}" for t, v in zip(times, levels))
+
+
+def bit_source(bits, start, high, low):
+    """PWL points of an NRZ pattern with linear edges of EDGE, each bit launched at start + k UI."""
+    times, levels = [0.0], [high if bits[0] else low]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            edge = start + index * UI
+            times += [edge, edge + EDGE]
+            levels += [levels[-1], high if bits[index] else low]
+    return pwl(times, levels)
+
+
+def data_source(bits, start, cm):
+    """Differential bench source, 50 ohm a leg."""
+    positive = bit_source(bits, start, cm + LEG_SWING, cm - LEG_SWING)
+    negative = bit_source(bits, start, cm - LEG_SWING, cm + LEG_SWING)
+    return "\n".join([
+        f"vsrcp srcp 0 pwl({positive})", f"rsrcp srcp txp {SOURCE_OHMS}",
+        f"vsrcn srcn 0 pwl({negative})", f"rsrcn srcn txn {SOURCE_OHMS}",
+        "xchannel txp txn padp padn channel", "xpad padp padn pad_esd",
+    ])
+
+
+def clock_sources(start):
+    """The four 8 GHz phases, rail to rail through 100 ohm, ck0 rising first at start."""
+    lines = []
+    for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        delay = start + index * PERIOD / 4
+        lines += [f"v{name} {name}s 0 pulse(0 {{vdd}} {delay:.5e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})",
+                  f"r{name} {name}s {name} {CLOCK_OHMS}"]
+    return "\n".join(lines)
+
+
+def level_sources(names, levels):
+    """Static logic levels through a driver resistance."""
+    lines = []
+    for name, level in zip(names, levels):
+        lines += [f"v{name} {name}s 0 {{{'vdd' if level else 0}}}", f"r{name} {name}s {name} {CODE_OHMS}"]
+    return "\n".join(lines)
+
+
+def code_lines(code):
+    return level_sources(["pq0", "pq1"] + [f"pw{index}" for index in range(16)], pi_phase.code_levels(code))
+
+
+def threshold_lines(code):
+    return level_sources([f"tc{index}" for index in range(6)], [(code >> index) & 1 for index in range(6)])
+
+
+LOGIC_LOAD = """.subckt logic_input a vdd vss
+* a flop's data input: one small inverter
+Nn y a vss vss nmos_lvt l=20n nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+Cy y vss 0.3f
+.ends logic_input"""
+
+
+# Block runs at this corner
+
+def common_mode(folder):
+    """The termination's own common mode, which the bench source matches."""
+    body = "\n".join(["vdd vdd 0 {vdd}", "xterm padp padn vcm vdd 0 rx_term", "rp padp 0 1e12", "rn padn 0 1e12",
+                      ".op", ".print op v(vcm)"])
+    log = ngspice.run(body, folder, "common_mode")
+    found = [float(line.split()[-1]) for line in log.splitlines() if line.startswith("0\t")]
+    values = ngspice.values(log)
+    if "v(vcm)" in values:
+        return values["v(vcm)"]
+    if found:
+        return found[-1]
+    raise ngspice.SimulationError("the operating point printed no v(vcm)")
+
+
+def pulse_response(folder, cm, vdd):
+    """Response at the slicer input to one +1 bit in a -1 background, less the background, halved."""
+    lead, tail = 40, 48
+    bits = [0] * lead + [1] + [0] * tail
+    stop = (lead + 1 + tail) * UI
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", f"iref vdd iref {IREF}", data_source(bits, 0.0, cm),
+        "xterm padp padn vcm vdd 0 rx_term", "xbias iref nbias vdd 0 bias", "xctle padp padn slp sln nbias vdd 0 ctle",
+        "* the three slicers as load, clock held low",
+        "rclk clk 0 100", "xeven slp sln clk qe qeb vdd 0 slicer", "xodd slp sln clk qo qob vdd 0 slicer",
+        "xerr slp sln thp thn clk qr qrb vdd 0 slicer_err", "xdac 0 0 0 0 0 0 thp thn vdd 0 thr_dac",
+        f".tran 0.25p {stop:.5e} 0 0.5p",
+        ".control", "run", "wrdata pulse.dat v(slp)-v(sln) (v(slp)+v(sln))/2", ".endc",
+    ])
+    ngspice.run(body, folder, "pulse", includes=[CHANNEL])
+    time, (volts, common) = ngspice.read_wrdata(folder / "pulse.dat", 2)
+    ngspice.check_end(time, stop)
+    launch = lead * UI
+    background = np.interp(launch - 2 * UI, time, volts)
+    grid = np.arange(0.0, (tail - 2) * UI, 1e-12)
+    pulse = (np.interp(launch + grid, time, volts) - background) / 2
+    return grid, pulse, float(np.interp(launch - 2 * UI, time, common))
+
+
+def aperture(folder, cm_in, vdd):
+    """Sampling instant of the slicer after its clock's 50 % crossing, by sliding a 20 mV step against the clock."""
+    clock_edge = 200e-12
+
+    def decides_high(offset):
+        step = clock_edge + offset
+        body = "\n".join([
+            "vdd vdd 0 {vdd}",
+            f"vclk clks 0 pulse(0 {{vdd}} {clock_edge - EDGE / 2:.5e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})",
+            "rclk clks clk 100",
+            f"vinp inp 0 pwl(0 {cm_in - 0.01} {step - 5e-12:.5e} {cm_in - 0.01} {step + 5e-12:.5e} {cm_in + 0.01})",
+            f"vinn inn 0 pwl(0 {cm_in + 0.01} {step - 5e-12:.5e} {cm_in + 0.01} {step + 5e-12:.5e} {cm_in - 0.01})",
+            "xs inp inn clk q qb vdd 0 slicer", "cq q 0 1f", "cqb qb 0 1f",
+            f".tran 0.25p {clock_edge + 100e-12:.5e} 0 0.5p",
+            f".meas tran vq find v(q) at={clock_edge + 90e-12:.5e}",
+            f".meas tran tclk when v(clk)={{vdd/2}} rise=1",
+        ])
+        values = ngspice.values(ngspice.run(body, folder, "aperture"))
+        return values["vq"] > vdd / 2, values["tclk"]
+
+    early, late = -40e-12, 30e-12
+    if not decides_high(early)[0] or decides_high(late)[0]:
+        raise ngspice.SimulationError("the slicer's decision does not follow the input step across the search window")
+    while late - early > 0.25e-12:
+        middle = (early + late) / 2
+        high, crossing = decides_high(middle)
+        if high:
+            early = middle
+        else:
+            late = middle
+    return clock_edge + (early + late) / 2 - crossing
+
+
+def clock_phases(folder, vdd):
+    """PI and clock buffer phase for every code, with the lane's slicers and demux latches as load."""
+    loads = "\n".join([
+        "vcm_s cms 0 {0.62*vdd}", "xle cms cms clk le leb vdd 0 slicer", "xlr cms cms cms cms clk lr lrb vdd 0 slicer_err",
+        "xlo cms cms clkb lo lob vdd 0 slicer",
+    ])
+    # Single-code steps upward cross each quadrant where no unit uses the phase being switched,
+    # so every code's phase is read clean. The pi bench covers 6-code steps.
+    sweep = pi_phase.simulate(folder, loads=loads, order=range(pi_phase.CODES))
+    if sweep.codes_measured != pi_phase.CODES or np.isnan(sweep.phases_ps).any():
+        raise ngspice.SimulationError(f"the interpolator gave a phase for {sweep.codes_measured} of {pi_phase.CODES} codes")
+    return sweep
+
+
+# Model
+
+def write_params(path, grid, pulse, even, odd, cm_fields):
+    lines = [f"# written by lane/lane.py at corner {corner()['name']}", f"ui_ps {UI * 1e12:g}", "pulse_step_ps 1.0",
+             "pulse " + " ".join(f"{value:.6e}" for value in pulse),
+             "even_sample_ps " + " ".join(f"{value:.4f}" for value in even),
+             "odd_sample_ps " + " ".join(f"{value:.4f}" for value in odd)]
+    lines += [f"{name} {value:.6g}" for name, value in cm_fields.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(params, mode, extra=()):
+    if not MODEL.is_file():
+        raise ngspice.SimulationError(f"{MODEL} is missing; build it with make model")
+    done = subprocess.run([str(MODEL), f"+params={params}", f"+mode={mode}", *extra], capture_output=True, text=True, timeout=1800)
+    (params.parent / f"model_{mode}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ngspice.SimulationError(f"the model failed in mode {mode}: {(done.stdout + done.stderr)[-300:]}")
+    return ngspice.values(done.stdout)
+
+
+# Transistor lane
+
+def lane_deck(bits, cm, code, threshold, stop, reset_release):
+    loads = "\n".join(f"xload_{name} {name} vdd 0 logic_input" for name in OUTPUTS + ["ck2"])
+    probes = ["v(xlane.slp)-v(xlane.sln)", "v(xlane.clk)", "v(xlane.clkb)", "v(ck2)", "i(vdd)", "v(ck0)"] + [f"v({name})" for name in OUTPUTS]
+    return "\n".join([
+        LOGIC_LOAD, "vdd vdd 0 {vdd}", f"iref vdd iref {IREF}", data_source(bits, 0.0, cm), clock_sources(UI),
+        code_lines(code), threshold_lines(threshold),
+        f"vrst rsts 0 pwl(0 0 {reset_release:.5e} 0 {reset_release + EDGE:.5e} {{vdd}})", f"rrst rsts rstb {CODE_OHMS}",
+        "xlane padp padn iref ck0 ck90 ck180 ck270 pq0 pq1 " + " ".join(f"pw{index}" for index in range(16)) + " "
+        + " ".join(f"tc{index}" for index in range(6)) + " rstb " + " ".join(OUTPUTS) + " ck2 vdd 0 rx_lane",
+        loads,
+        f".tran 0.25p {stop:.5e} 0 0.5p",
+        ".control", "run", "wrdata lane.dat " + " ".join(probes), ".endc",
+    ]), len(probes)
+
+
+def rising(time, wave, level):
+    above = wave > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def falling(time, wave, level):
+    return rising(time, -wave, -level)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("model", "lane"))
+    bench = parser.parse_args().bench
+    started = clock.time()
+    conditions = corner()
+    vdd = conditions["vdd"]
+    folder = ngspice.workdir()
+
+    # block runs
+    cm = common_mode(folder)
+    grid, pulse, slicer_cm = pulse_response(folder, cm, vdd)
+    delay = aperture(folder, slicer_cm, vdd)
+    sweep = clock_phases(folder, vdd)
+    scale = threshold_scale(folder, slicer_cm)
+    print(f"vcm_v = {cm:.4f}")
+    print(f"slicer_cm_v = {slicer_cm:.4f}")
+    print(f"thr_lsb_mv = {scale['thr_lsb_v'] * 1e3:.3f}")
+    print(f"pulse_peak_mv = {pulse.max() * 1e3:.3f}")
+    print(f"aperture_ps = {delay * 1e12:.3f}")
+    print(f"ck0_to_sample_ps = {(sweep.phases_ps[0] + delay * 1e12):.3f}")
+
+    # sampling instants in the pulse's frame: bit 2k is launched at 2k UI, ck0 first rises at UI
+    even = ((UI + EDGE / 2 + delay) * 1e12 + sweep.phases_ps) % (PERIOD * 1e12)
+    odd = (even + UI * 1e12) % (PERIOD * 1e12)
+    params = folder / "model_params.txt"
+    write_params(params, grid, pulse, even, odd, {"offset_even_v": 0.0, "offset_odd_v": 0.0, "offset_err_v": 0.0,
+                                                  "noise_v": 1.5e-3, "jitter_ui_rms": 0.01, **scale})
+    found = run_model(params, "code")
+    code, threshold = int(found["code"]), int(found["thr_code"])
+    print(f"model_code = {code}")
+    print(f"model_thr_code = {threshold}")
+
+    if bench == "model":
+        for name, value in run_model(params, "track").items():
+            print(f"{name} = {value:g}")
+        return
+
+    model_eye = run_model(params, "eye")["eye_width_ui"]
+    print(f"model_eye_width_ui = {model_eye:.4f}")
+    peak = grid[int(np.argmax(pulse))]
+    lane(folder, cm, code, threshold, delay, peak, model_eye, vdd, started)
+
+
+def error_threshold(folder, cm_in, code):
+    """The error slicer's threshold at one thr_dac code, by bisection of a DC differential input.
+
+    The input comes through a resistance like the CTLE's output and the fourth clock edge decides, because
+    kickback from the earlier edges raises the threshold by 10 to 25 %.
+    """
+    first_edge, edges = 100e-12, 4
+    decision = first_edge + (edges - 1) * PERIOD
+
+    def decides_high(volts):
+        body = "\n".join([
+            "vdd vdd 0 {vdd}", threshold_lines(code),
+            f"vclk clks 0 pulse(0 {{vdd}} {first_edge:.5e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})",
+            "rclk clks clk 100",
+            f"vinp inps 0 {cm_in + volts / 2:.6f}", f"vinn inns 0 {cm_in - volts / 2:.6f}",
+            "rinp inps inp 600", "rinn inns inn 600",
+            "xdac tc0 tc1 tc2 tc3 tc4 tc5 thp thn vdd 0 thr_dac",
+            "xs inp inn thp thn clk q qb vdd 0 slicer_err", "cq q 0 1f", "cqb qb 0 1f",
+            ".ic v(q)=0 v(qb)={vdd}",
+            f".tran 0.5p {decision + 100e-12:.5e} 0 1p",
+            f".meas tran vq find v(q) at={decision + 90e-12:.5e}",
+        ])
+        return ngspice.values(ngspice.run(body, folder, "threshold"))["vq"] > float(os.environ["SIGNOFF_VDD"]) / 2
+
+    low, high = -0.05, 0.25
+    if decides_high(low) or not decides_high(high):
+        raise ngspice.SimulationError(f"the error slicer's threshold at code {code} lies outside -50 to 250 mV")
+    while high - low > 0.2e-3:
+        middle = (low + high) / 2
+        if decides_high(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def threshold_scale(folder, cm_in):
+    """thr_dac's step and zero at the slicer input, from the error slicer's threshold at codes 0 and 48."""
+    zero = error_threshold(folder, cm_in, 0)
+    top = error_threshold(folder, cm_in, 48)
+    if top <= zero:
+        raise ngspice.SimulationError("the error slicer's threshold does not rise with the code")
+    return {"thr_lsb_v": (top - zero) / 48, "thr_zero_v": zero}
+
+
+def lane(folder, cm, code, threshold, delay, peak, model_eye, vdd, started):
+    reset_release = 4 * PERIOD + PERIOD / 4
+    total_bits = SETTLE_BITS + 8 * (COMPARED_WORDS + 6) + 16
+    stop = total_bits * UI
+    bits = measure.prbs7(total_bits + 2 * 127)
+    body, columns = lane_deck(bits[:total_bits + 8], cm, code, threshold, stop, reset_release)
+    ngspice.run(body, folder, "lane", includes=[CHANNEL, TOP], minutes=40)
+    time, waves = ngspice.read_wrdata(folder / "lane.dat", columns)
+    ngspice.check_end(time, stop)
+    slicer_in, clk, clkb, ck2, supply, ck0 = waves[:6]
+    outputs = dict(zip(OUTPUTS, waves[6:]))
+
+    # q0..q3 launch on ck2 rising and are read on ck2 falling; the 16 Gb/s order is od0 ev0 od1 ev1 ...
+    instants = falling(time, ck2, vdd / 2)
+    # a word read at a ck2 fall was decided up to eight clk periods before it
+    instants = instants[instants > SETTLE_BITS * UI + 8 * PERIOD]
+    if len(instants) < COMPARED_WORDS:
+        raise ngspice.SimulationError(f"only {len(instants)} ck2 windows after settling")
+    instants = instants[:COMPARED_WORDS]
+    words = {stream: np.array([[np.interp(at, time, outputs[f"{stream}{bit}"]) > vdd / 2 for bit in range(4)]
+                               for at in instants]).astype(int).ravel() for stream in ("ev", "od")}
+    received = measure.interleave(words["od"], words["ev"])
+    errors, compared, offset = measure.compare_bits(bits, received)
+
+    # the compared bits at the slicer input: received[0] was decided about six clk periods before its ck2 rise
+    decided = instants[0] - PERIOD * 2 - 6 * PERIOD + UI
+    candidates = [offset + 127 * turn for turn in range(3)]
+    first_bit = min(candidates, key=lambda index: abs(index * UI + peak - decided))
+    first = first_bit * UI + peak - UI / 2
+    last = first + compared * UI
+    if first_bit < SETTLE_BITS or last > stop:
+        raise ngspice.SimulationError(f"the compared bits lie outside the run ({first:.3e} to {last:.3e} s)")
+
+    eye = measure.eye(time, slicer_in, UI, first, last, 0.0)
+    margins, phases = [], []
+    for wave in (clk, clkb):
+        samples = rising(time, wave, vdd / 2) + delay
+        samples = samples[(samples > first) & (samples < last)]
+        phases.append(float(np.median(samples % UI)))
+        margins.append(measure.timing_margin(phases[-1], eye.left_s, eye.right_s, UI))
+    energy = measure.energy_pj_per_bit(time, -supply, vdd, first, last, compared)
+
+    print(f"prbs7_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    print(f"eye_height_mvppd = {eye.height_v * 1e3:.2f}")
+    print(f"eye_width_ui = {eye.width_ui:.4f}")
+    print(f"timing_margin_ui = {min(margins):.4f}")
+    print(f"energy_pj_per_bit = {energy:.4f}")
+    print(f"eye_width_error_pct = {abs(model_eye - eye.width_ui) / eye.width_ui * 100:.2f}")
+    print(f"bits_simulated = {total_bits}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"wall_seconds = {clock.time() - started:.1f}")
+    (folder / "eye.json").write_text(json.dumps({
+        "corner": corner()["name"], "columns": columns, "ui": UI, "first": first, "last": last, "phase": 0.0,
+        "samples": phases, "height_mvppd": eye.height_v * 1e3, "width_ui": eye.width_ui, "bits": compared}))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, KeyError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

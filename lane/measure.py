@@ -1,0 +1,183 @@
+"""Measurements on the lane's bits and waveforms."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+PRBS7_PERIOD = 127
+
+
+def prbs7(count, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) as 0/1. The state holds the last seven bits with the newest in bit 0,
+    and each new bit is bit 6 XOR bit 5, so the output continues the sequence that the state ends."""
+    if int(state) != state or not 0 < state < 128:
+        raise ValueError(f"PRBS7 state {state!r} must be a nonzero 7-bit value")
+    if int(count) != count or count < 0:
+        raise ValueError(f"bit count {count!r} must be a whole number")
+
+    register = int(state)
+    period = np.empty(PRBS7_PERIOD, dtype=np.int8)
+    for index in range(PRBS7_PERIOD):
+        bit = ((register >> 6) ^ (register >> 5)) & 1
+        register = ((register << 1) | bit) & 0x7F
+        period[index] = bit
+
+    return np.resize(period, int(count))
+
+
+def _bits(values, name):
+    values = np.asarray(values)
+    if values.ndim != 1:
+        raise ValueError(f"{name} must be a 1-D sequence of bits")
+    if values.dtype.kind not in "biuf":
+        raise ValueError(f"{name} must be numeric 0/1, not {values.dtype}")
+    if not np.all((values == 0) | (values == 1)):
+        raise ValueError(f"{name} holds values other than 0 and 1")
+    return values.astype(np.int8)
+
+
+def compare_bits(sent, received, least=PRBS7_PERIOD, offsets=PRBS7_PERIOD):
+    """Align received within sent at the offset (0 to offsets - 1) with the fewest errors.
+    Returns (errors, compared, offset). Ties go to the smallest offset, which for PRBS7 with
+    the default offsets is the latency modulo the period."""
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    if len(received) < least:
+        raise ValueError(f"only {len(received)} bits received, at least {least} are needed")
+    if offsets < 1:
+        raise ValueError("at least one offset must be tried")
+    if len(sent) < len(received) + offsets - 1:
+        raise ValueError(f"{len(sent)} bits sent cannot cover {len(received)} received bits "
+                         f"at {offsets} offsets (need {len(received) + offsets - 1})")
+
+    windows = np.lib.stride_tricks.sliding_window_view(sent[: len(received) + offsets - 1], len(received))
+    errors = np.count_nonzero(windows != received, axis=1)
+    best = int(np.argmin(errors))
+    return int(errors[best]), len(received), best
+
+
+def interleave(even, odd):
+    """Half-rate streams back to one: even bit k, then odd bit k."""
+    even = np.asarray(even)
+    odd = np.asarray(odd)
+    if even.ndim != 1 or odd.ndim != 1:
+        raise ValueError("even and odd must be 1-D")
+    if len(even) != len(odd):
+        raise ValueError(f"even has {len(even)} bits and odd {len(odd)}")
+
+    merged = np.empty(2 * len(even), dtype=np.result_type(even, odd))
+    merged[0::2] = even
+    merged[1::2] = odd
+    return merged
+
+
+def _waveform(time, values, name):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.ndim != 1 or len(time) != len(values):
+        raise ValueError(f"time and {name} must be 1-D and of equal length")
+    if len(time) < 2:
+        raise ValueError(f"{name} needs at least two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError(f"time or {name} holds NaN or infinity")
+
+    # ngspice can repeat a time point at a breakpoint, so only a step back in time is refused
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not sorted")
+    return time, values
+
+
+def _window(time, values, start, stop):
+    """The samples over [start, stop] with the ends interpolated."""
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise ValueError(f"window [{start}, {stop}) is empty or not finite")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window [{start:.6g}, {stop:.6g}) lies outside the data "
+                         f"[{time[0]:.6g}, {time[-1]:.6g}]")
+
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([ends[0]], values[inside], [ends[1]])))
+
+
+@dataclass(frozen=True)
+class Eye:
+    width_ui: float
+    height_v: float
+    left_s: float
+    right_s: float
+    centre_s: float
+    crossings: int
+
+
+def eye(time, volts, ui, start, stop, phase):
+    """Eye of a differential waveform over [start, stop), folded on the UI from phase.
+    Edges and centre are in seconds within the UI, measured from phase. The right edge is
+    below the left one when the opening wraps around the UI boundary."""
+    time, volts = _waveform(time, volts, "volts")
+    if not (np.isfinite(ui) and ui > 0 and np.isfinite(phase)):
+        raise ValueError("ui must be positive and phase finite")
+    if stop - start < 8 * ui:
+        raise ValueError(f"window of {(stop - start) / ui:.3g} UI is shorter than 8 UI")
+    time, volts = _window(time, volts, start, stop)
+
+    # zero crossings
+    change = volts[:-1] * volts[1:] < 0
+    before, after = volts[:-1][change], volts[1:][change]
+    moments = time[:-1][change] - before * (time[1:][change] - time[:-1][change]) / (after - before)
+    touches = time[volts == 0]
+    moments = np.concatenate((moments, touches))
+    moments = moments[moments < stop]
+    if len(moments) == 0:
+        raise ValueError("the waveform never crosses zero in the window")
+
+    # widest gap on the circle
+    folded = np.sort(np.mod(moments - phase, ui))
+    gaps = np.diff(np.concatenate((folded, [folded[0] + ui])))
+    widest = int(np.argmax(gaps))
+    left = folded[widest]
+    right = folded[(widest + 1) % len(folded)]
+    centre = np.mod(left + gaps[widest] / 2, ui)
+
+    # vertical opening at the centre
+    first = np.ceil((start - phase - centre) / ui)
+    instants = phase + centre + ui * np.arange(first, first + np.ceil((stop - start) / ui) + 1)
+    instants = instants[(instants >= start) & (instants < stop)]
+    levels = np.interp(instants, time, volts)
+    upper, lower = levels[levels > 0], levels[levels < 0]
+    if len(upper) == 0 or len(lower) == 0:
+        raise ValueError("the traces at the eye centre lie on one side of zero")
+
+    return Eye(width_ui=float(gaps[widest] / ui), height_v=float(upper.min() - lower.max()),
+               left_s=float(left), right_s=float(right), centre_s=float(centre), crossings=len(moments))
+
+
+def timing_margin(sample, left, right, ui):
+    """Smaller distance in UI from the sampling instant to the eye edges, all taken modulo the UI.
+    Negative when the instant lies outside the opening. Equal edges mean an opening of one whole UI."""
+    if not all(np.isfinite(value) for value in (sample, left, right, ui)) or ui <= 0:
+        raise ValueError("sample, left, right and ui must be finite and ui positive")
+
+    # edges that differ only by rounding are one point on the circle
+    width = np.mod(right - left, ui)
+    if width < 1e-9 * ui:
+        width = ui
+    into = np.mod(sample - left, ui)
+    if into <= width:
+        return float(min(into, width - into) / ui)
+    return float(-min(np.mod(left - sample, ui), np.mod(sample - right, ui)) / ui)
+
+
+def energy_pj_per_bit(time, current, vdd, start, stop, bits):
+    """Supply charge over [start, stop) times vdd, per bit, in pJ. The current is positive when
+    drawn from the supply, which is the negative of an ngspice source current."""
+    time, current = _waveform(time, current, "current")
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd {vdd!r} must be positive")
+    if not (np.isfinite(bits) and bits > 0):
+        raise ValueError(f"bits {bits!r} must be positive")
+    time, current = _window(time, current, start, stop)
+
+    charge = np.sum((current[1:] + current[:-1]) * np.diff(time)) / 2
+    return float(charge * vdd / bits * 1e12)

@@ -1,0 +1,592 @@
+// Real-number model of the receive lane around the timing and level logic
+//
+// One clock cycle is one 16-bit word. Every cycle we take the word's samples
+// from a linear pulse model of channel and CTLE at instants set by the PI table,
+// the clock offset, the random walk and jitter, and hand the decisions to the
+// logic, which returns the phase for the word PREDICT_WORDS later.
+
+module lane_model (
+  input logic clk
+);
+
+  import "DPI-C" function int  param_count(input string name);
+  import "DPI-C" function real param_value(input string name, input int index);
+  import "DPI-C" function void model_fail(input string message);
+  import "DPI-C" function void model_exit(input int code);
+
+  localparam int PREDICT_WORDS = 3;
+  localparam int MAX_PULSE     = 16384;
+  localparam int RING          = 4096;
+  localparam int MAX_STEP      = 6;
+  localparam int LOCK_RUN      = 256;
+  localparam real PI           = 3.14159265358979;
+
+  // parameters from the file
+  real ui, pulse_step, thr_lsb, thr_zero;
+  real offset_even, offset_odd, offset_err, noise, jitter;
+  real pulse [MAX_PULSE];
+  int  pulse_length;
+  real even_table [64], odd_table [64];   // as given, folded into one period
+  real even_phase [64], odd_phase [64];   // unwrapped over the codes
+
+  // derived
+  real period, code_ps, peak_ps, lock_ps;
+  real main_cursor;
+  int  span_bits;
+
+  // options
+  string mode, trace_path;
+  int    seed, trace_file, bits_wanted, wakes;
+  real   freq_offset, start_ui;
+  bit    walk_on;
+
+  // random numbers, xorshift64* with Box-Muller
+  longint unsigned rng_state;
+  bit  spare_ready;
+  real spare;
+
+  function automatic real uniform();
+    rng_state ^= rng_state >> 12;
+    rng_state ^= rng_state << 25;
+    rng_state ^= rng_state >> 27;
+    return (real'((rng_state * 64'h2545F4914F6CDD1D) >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gauss();
+    real radius, angle;
+    if (spare_ready) begin
+      spare_ready = 0;
+      return spare;
+    end
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    angle  = 2.0 * PI * uniform();
+    spare = radius * $sin(angle);
+    spare_ready = 1;
+    return radius * $cos(angle);
+  endfunction
+
+  // sent bits
+  bit [30:0] prbs_state;
+  bit        prbs_long;
+  bit        ring [RING];
+  int        bits_made;
+
+  function automatic bit prbs_next();
+    bit value;
+    if (prbs_long) begin
+      value = prbs_state[30] ^ prbs_state[27];
+      prbs_state = {prbs_state[29:0], value};
+    end else begin
+      value = prbs_state[6] ^ prbs_state[5];
+      prbs_state[6:0] = {prbs_state[5:0], value};
+    end
+    return value;
+  endfunction
+
+  function automatic real pulse_at(real t);
+    real x;
+    int  index;
+    x = t / pulse_step;
+    if (x < 0.0) return 0.0;
+    index = $rtoi(x);
+    if (index >= pulse_length - 1) return 0.0;
+    return pulse[index] + (x - real'(index)) * (pulse[index+1] - pulse[index]);
+  endfunction
+
+  // slicer input at absolute time t, bit j launched at j*ui
+  function automatic real signal_at(real t);
+    int  last, first;
+    real sum;
+    last  = $rtoi($floor(t / ui));
+    first = last - span_bits;
+    if (first < 0) first = 0;
+    while (bits_made <= last) begin
+      ring[bits_made % RING] = prbs_next();
+      bits_made++;
+    end
+    sum = 0.0;
+    for (int j = first; j <= last; j++)
+      sum += (ring[j % RING] ? 1.0 : -1.0) * pulse_at(t - real'(j) * ui);
+    return sum;
+  endfunction
+
+  function automatic real wrap(real value, real range);
+    return value - range * $floor(value / range + 0.5);
+  endfunction
+
+  function automatic real fp_value(logic [15:0] value);
+    if (value[9:0] == 0) return 0.0;
+    return real'(value[9:0]) * (2.0 ** (real'(value[15:10]) - 41.0));
+  endfunction
+
+  function automatic int code_of(real instant);
+    int  best;
+    real distance, smallest;
+    best = 0;
+    smallest = 1.0e9;
+    for (int c = 0; c < 64; c++) begin
+      distance = wrap(even_table[c] - instant, period);
+      if (distance < 0) distance = -distance;
+      if (distance < smallest) begin
+        smallest = distance;
+        best = c;
+      end
+    end
+    return best;
+  endfunction
+
+  // horizontal eye opening at zero volts of the noiseless PRBS7 waveform
+  real eye_width_ps, eye_centre_ps;
+
+  task automatic measure_eye();
+    localparam real STEP = 0.25;
+    bit  pattern [127];
+    bit  crossed [];
+    int  slots, run, best_run, best_end, start_bin;
+    real t, previous, value, centre;
+
+    prbs_long = 0;
+    prbs_state = 31'h7f;
+    for (int j = 0; j < 127; j++) pattern[j] = prbs_next();
+
+    slots = $rtoi(ui / STEP + 0.5);
+    crossed = new[slots];
+    previous = 0.0;
+    for (int step = 0; step <= 127 * slots; step++) begin
+      t = real'(step) * STEP;
+      value = 0.0;
+      for (int m = -span_bits - 1; m <= span_bits + 1; m++) begin
+        int j;
+        j = $rtoi($floor(t / ui)) - m;
+        value += (pattern[((j % 127) + 127) % 127] ? 1.0 : -1.0) * pulse_at(t - real'(j) * ui);
+      end
+      if (step > 0 && ((value > 0.0) != (previous > 0.0) || value == 0.0))
+        crossed[(step - 1) % slots] = 1;
+      previous = value;
+    end
+
+    // longest run of slots without a crossing, around the circle
+    best_run = 0;
+    best_end = 0;
+    start_bin = 0;
+    for (int b = 0; b < slots; b++)
+      if (crossed[b]) start_bin = b;
+    run = 0;
+    for (int k = 1; k <= slots; k++) begin
+      int b;
+      b = (start_bin + k) % slots;
+      if (crossed[b]) run = 0;
+      else begin
+        run++;
+        if (run > best_run) begin
+          best_run = run;
+          best_end = b;
+        end
+      end
+    end
+
+    eye_width_ps = real'(best_run) * STEP;
+    centre = (real'(best_end) + 1.0) * STEP - eye_width_ps / 2.0;
+    // refer the centre to the launch of the bit whose pulse peak is nearest
+    centre = peak_ps + wrap(centre - peak_ps, ui);
+    eye_centre_ps = centre - period * $floor(centre / period);
+  endtask
+
+  // load and check parameters
+  initial begin
+    int count;
+    real step, previous_phase;
+
+    ui          = param_value("ui_ps", 0);
+    pulse_step  = param_value("pulse_step_ps", 0);
+    thr_lsb     = param_value("thr_lsb_v", 0);
+    thr_zero    = param_value("thr_zero_v", 0);
+    offset_even = param_value("offset_even_v", 0);
+    offset_odd  = param_value("offset_odd_v", 0);
+    offset_err  = param_value("offset_err_v", 0);
+    noise       = param_value("noise_v", 0);
+    jitter      = param_value("jitter_ui_rms", 0);
+    period      = 2.0 * ui;
+    code_ps     = period / 64.0;
+
+    pulse_length = param_count("pulse");
+    if (pulse_length > MAX_PULSE) model_fail("pulse is too long");
+    for (int k = 0; k < pulse_length; k++) pulse[k] = param_value("pulse", k);
+    span_bits = $rtoi(real'(pulse_length) * pulse_step / ui) + 2;
+    if (span_bits > RING / 2) model_fail("pulse is too long for the bit history");
+
+    peak_ps = 0.0;
+    main_cursor = pulse[0];
+    for (int k = 1; k < pulse_length; k++)
+      if (pulse[k] > main_cursor) begin
+        main_cursor = pulse[k];
+        peak_ps = real'(k) * pulse_step;
+      end
+    if (main_cursor <= 0.0) model_fail("pulse has no positive peak");
+
+    // PI tables, unwrapped; the phase must rise with the code
+    for (int c = 0; c < 64; c++) begin
+      even_table[c] = param_value("even_sample_ps", c);
+      odd_table[c]  = param_value("odd_sample_ps", c);
+    end
+    even_phase[0] = even_table[0];
+    odd_phase[0]  = even_table[0] + (odd_table[0] - even_table[0]) - period * $floor((odd_table[0] - even_table[0]) / period);
+    for (int c = 1; c < 64; c++) begin
+      even_phase[c] = even_phase[c-1] + wrap(even_table[c] - even_table[c-1], period);
+      odd_phase[c]  = odd_phase[c-1] + wrap(odd_table[c] - odd_table[c-1], period);
+    end
+    step = (even_phase[63] - even_phase[0]) / 63.0;
+    if (step < 0.3 * code_ps || step > 1.7 * code_ps)
+      model_fail("even_sample_ps does not rise by about one code step a code");
+    step = (odd_phase[63] - odd_phase[0]) / 63.0;
+    if (step < 0.3 * code_ps || step > 1.7 * code_ps)
+      model_fail("odd_sample_ps does not rise by about one code step a code");
+
+    // lock point where the first pre- and post-cursor are equal
+    lock_ps = peak_ps;
+    previous_phase = 1.0e9;
+    for (real x = peak_ps - ui / 2.0; x <= peak_ps + ui / 2.0; x += 0.01) begin
+      real difference;
+      difference = pulse_at(x + ui) - pulse_at(x - ui);
+      if (difference < 0) difference = -difference;
+      if (difference < previous_phase) begin
+        previous_phase = difference;
+        lock_ps = x;
+      end
+    end
+
+    // options
+    if (!$value$plusargs("mode=%s", mode)) mode = "code";
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
+    if (!$value$plusargs("bits=%d", bits_wanted)) bits_wanted = 1000000;
+    if (!$value$plusargs("wakes=%d", wakes)) wakes = 32;
+    if (!$value$plusargs("freq_offset=%f", freq_offset)) freq_offset = 0.004;
+    if (!$value$plusargs("start_ui=%f", start_ui)) start_ui = 0.5;
+
+    rng_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
+    for (int k = 0; k < 8; k++) void'(uniform());
+    spare_ready = 0;
+
+    trace_file = 0;
+    if (trace_path != "") begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0) model_fail("cannot write the trace file");
+      $fwrite(trace_file, "# word phase_error_codes code p11_codes2 thr_code\n");
+    end
+
+    if (mode == "eye") begin
+      measure_eye();
+      $display("eye_width_ui = %0.4f", eye_width_ps / ui);
+      $display("eye_centre_ps = %0.3f", eye_centre_ps);
+      $display("eye_centre_code = %0d", code_of(eye_centre_ps));
+      $finish(0);
+    end else if (mode == "code") begin
+      freq_offset = 0.0;
+      walk_on = 0;
+    end else if (mode == "track") begin
+      walk_on = 1;
+    end else begin
+      model_fail({"unknown mode ", mode});
+    end
+    setup_run();
+  end
+
+  // logic under test
+  logic        start = 1'b1;
+  logic        wake = 1'b0;
+  logic        obs_valid = 1'b0;
+  logic [15:0] obs_dec = '0;
+  logic [7:0]  obs_err = '0;
+  logic [3:0][5:0] code_applied = '0;
+  logic [5:0]  start_code = '0;
+  logic [11:0] sigma_e = 12'd384;
+
+  logic [5:0]         thr_code;
+  logic               thr_rail;
+  logic [7:0][11:0]   gamma;
+  logic [21:0]        est_phase;
+  logic signed [27:0] est_slope;
+  logic [15:0]        p11, p12, p22;
+  logic               acquiring;
+
+  adapt level (
+    .clk       (clk),
+    .rst_n     (1'b1),
+    .start     (start),
+    .obs_valid (obs_valid),
+    .dec       (obs_dec),
+    .err       (obs_err),
+    .thr_code  (thr_code),
+    .at_rail   (thr_rail)
+  );
+
+  gamma_table gains (
+    .clk         (clk),
+    .rst_n       (1'b1),
+    .target      (thr_code),
+    .cursor_diff (7'sd0),
+    .gamma       (gamma)
+  );
+
+  map_est #(.PREDICT_WORDS(PREDICT_WORDS), .CODE_DELAY(1)) estimator (
+    .clk          (clk),
+    .rst_n        (1'b1),
+    .start        (start),
+    .start_code   (start_code),
+    .wake         (wake),
+    .code_applied (code_applied),
+    .obs_valid    (obs_valid),
+    .dec          (obs_dec),
+    .err          (obs_err),
+    .sigma_e      (sigma_e),
+    .gamma        (gamma),
+    .phase        (est_phase),
+    .slope        (est_slope),
+    .p11          (p11),
+    .p12          (p12),
+    .p22          (p22),
+    .acquiring    (acquiring)
+  );
+
+  // run state
+  longint word, sample_index;
+  int     last_code, unwrapped_code, first_code;
+  real    origin, walk_phase, walk_slope;
+  real    walk_a, walk_b, walk_c;
+  logic [15:0] held_dec;
+  logic [7:0]  held_err;
+  bit     held_valid;
+  int     in_lock_run, lock_word;
+  bit     locked;
+  real    phase_error;
+
+  // checker on the received stream
+  bit [30:0] received;
+  longint    received_count, checked_bits, errors;
+  bit        counting;
+
+  // code mode
+  longint settle_start, settle_words;
+  real    code_sum;
+
+  // wake mode
+  int     wake_number, wake_state, idle_left, words_since_wake, last_error_word, worst_wake;
+  longint wake_errors_before;
+  int     idle_words;
+
+  function automatic void check_bit(bit value);
+    bit expected;
+    expected = prbs_long ? (received[30] ^ received[27]) : (received[6] ^ received[5]);
+    if (counting && received_count >= 31) begin
+      checked_bits++;
+      if (value != expected) errors++;
+    end
+    received = {received[29:0], value};
+    received_count++;
+  endfunction
+
+  task automatic setup_run();
+    real k11, k12, k22, residual, cursor;
+    int  code0;
+
+    // PRBS31 from all ones has long runs for thousands of bits, so start from a mixed state
+    prbs_long = 1;
+    prbs_state = 31'($rtoi(uniform() * 2147483647.0)) | 31'd1;
+    bits_made = 0;
+    origin = real'(span_bits + 4) * ui;
+    walk_phase = 0.0;
+    walk_slope = 0.0;
+
+    // Cholesky factor of K_v(2 UI), sigma_R = sigma_S = 1e-5
+    k11 = 1e-10 * 2.0 + 1e-10 * 8.0 / 3.0;
+    k12 = 1e-10 * 2.0;
+    k22 = 1e-10 * 2.0;
+    walk_a = $sqrt(k11);
+    walk_b = k12 / walk_a;
+    walk_c = $sqrt(k22 - walk_b * walk_b);
+
+    // sigma_e from noise, jitter and the cursors beyond the first
+    residual = noise * noise + (jitter * main_cursor) ** 2;
+    for (int m = 2; m < span_bits; m++) begin
+      cursor = pulse_at(lock_ps + real'(m) * ui);
+      residual += cursor * cursor;
+      cursor = pulse_at(lock_ps - real'(m) * ui);
+      residual += cursor * cursor;
+    end
+    residual = $sqrt(PI / 2.0 * residual) / thr_lsb;
+    if (residual < 1.5) residual = 1.5;
+    if (residual > 15.0) residual = 15.0;
+    sigma_e = 12'($rtoi(residual * 256.0));
+
+    code0 = code_of(lock_ps + start_ui * ui);
+    start_code = 6'(code0);
+    last_code = code0;
+    first_code = code0;
+    unwrapped_code = code0;
+
+    received = '0;
+    received_count = 0;
+    checked_bits = 0;
+    errors = 0;
+    counting = 0;
+    in_lock_run = 0;
+    locked = 0;
+    lock_word = -1;
+    settle_words = 0;
+    code_sum = 0.0;
+    held_valid = 0;
+    wake_number = 0;
+    wake_state = 0;
+    worst_wake = 0;
+  endtask
+
+  // codes for the four quarters of a word from the estimator's phase and slope
+  task automatic step_codes(input logic [21:0] target_phase, input logic signed [27:0] slope,
+                            output int codes [4], output int unwrapped [4]);
+    int target, difference;
+    for (int q = 0; q < 4; q++) begin
+      target = int'(target_phase) + int'((36'(slope) * 36'(4 * q + 1)) >>> 8);
+      target = ((target + 32768) >>> 16) & 63;
+      difference = ((target - last_code + 32) & 63) - 32;
+      if (difference > MAX_STEP) difference = MAX_STEP;
+      if (difference < -MAX_STEP) difference = -MAX_STEP;
+      last_code = (last_code + difference) & 63;
+      unwrapped_code += difference;
+      codes[q] = last_code;
+      unwrapped[q] = unwrapped_code;
+    end
+  endtask
+
+  function automatic real unwrapped_phase(bit odd, int code);
+    int turns;
+    turns = (code >= 0) ? code / 64 : -((63 - code) / 64);
+    return (odd ? odd_phase[code - 64 * turns] : even_phase[code - 64 * turns]) + period * real'(turns);
+  endfunction
+
+  // samples of one word
+  task automatic take_word(input int unwrapped [4], input bit idle, output logic [15:0] dec,
+                           output logic [7:0] err);
+    real base, instant, value, threshold;
+    int  code;
+    threshold = thr_zero + thr_lsb * real'(thr_code);
+    for (int i = 0; i < 8; i++) begin
+      code = unwrapped[i/2];
+      if (walk_on) begin
+        real first, second;
+        first  = gauss();
+        second = gauss();
+        walk_phase += 2.0 * walk_slope + walk_a * first;
+        walk_slope += walk_b * first + walk_c * second;
+      end
+      base = origin + real'(sample_index) * period * (1.0 - freq_offset) + walk_phase * ui;
+
+      instant = base + unwrapped_phase(0, code);
+      if (i == 0)
+        phase_error = wrap(instant - real'($rtoi($floor(instant / ui))) * ui - lock_ps, ui) / code_ps;
+      instant += jitter * ui * gauss();
+      value = signal_at(instant);
+      dec[2*i] = (value + offset_even + noise * gauss()) > 0.0;
+      err[i]   = (value - threshold + offset_err + noise * gauss()) > 0.0;
+
+      instant = base + unwrapped_phase(1, code) + jitter * ui * gauss();
+      value = signal_at(instant);
+      dec[2*i+1] = (value + offset_odd + noise * gauss()) > 0.0;
+
+      sample_index++;
+    end
+    if (idle) begin
+      dec = '0;
+      err = '0;
+    end
+  endtask
+
+  function automatic void report_and_finish(int code);
+    if (trace_file != 0) $fclose(trace_file);
+    model_exit(code);
+    $finish(0);
+  endfunction
+
+  initial begin
+    word = 0;
+    sample_index = 0;
+  end
+
+  always @(posedge clk) begin
+    int codes [4], unwrapped [4];
+    logic [15:0] dec;
+    logic [7:0]  err;
+    bit idle;
+
+    // phase for this word
+    if (word == 0) step_codes({start_code, 16'd0}, 28'sd0, codes, unwrapped);
+    else step_codes(est_phase, est_slope, codes, unwrapped);
+
+    idle = (mode == "wake") && wake_state == 1;
+    take_word(unwrapped, idle, dec, err);
+
+    // the logic sees this word's codes now and its decisions next cycle
+    start        <= (word == 0);
+    code_applied <= {6'(codes[3]), 6'(codes[2]), 6'(codes[1]), 6'(codes[0])};
+    obs_valid    <= held_valid;
+    obs_dec      <= held_dec;
+    obs_err      <= held_err;
+    held_valid = !idle;
+    held_dec   = dec;
+    held_err   = err;
+
+    if (!idle)
+      for (int i = 0; i < 16; i++) check_bit(dec[i]);
+
+    // locked once the phase error stays within 0.1 UI for LOCK_RUN words
+    if (phase_error < 3.2 && phase_error > -3.2) in_lock_run++;
+    else in_lock_run = 0;
+    if (!locked && in_lock_run >= LOCK_RUN) begin
+      locked = 1;
+      lock_word = int'(word) - LOCK_RUN + 1;
+    end
+
+    if (trace_file != 0)
+      $fwrite(trace_file, "%0d %0.4f %0d %0.6g %0d\n", word, phase_error, codes[0], fp_value(p11), thr_code);
+
+    if (mode == "code") begin
+      if (locked && word >= 1024) begin
+        code_sum += real'(unwrapped_code - first_code);
+        settle_words++;
+      end
+      if (settle_words == 1024) begin
+        int code;
+        real mean;
+        mean = code_sum / real'(settle_words) + real'(first_code);
+        code = $rtoi($floor(mean + 0.5)) & 63;
+        $display("code = %0d", code);
+        $display("thr_code = %0d", thr_code);
+        $display("lock_words = %0d", lock_word);
+        $display("phase_ps = %0.3f", even_table[code]);
+        $display("lock_point_ps = %0.3f", lock_ps - period * $floor(lock_ps / period));
+        report_and_finish(0);
+      end else if (word >= 16384 && !locked) begin
+        $display("lock_words = %0d", word);
+        model_fail("no lock within 16384 words");
+      end
+    end
+
+    if (mode == "track") begin
+      if (locked && !counting) counting = 1;
+      if (counting && checked_bits >= longint'(bits_wanted)) begin
+        $display("lock_words = %0d", lock_word);
+        $display("prbs31_errors = %0d", errors);
+        $display("prbs31_bits = %0d", checked_bits);
+        $display("thr_code = %0d", thr_code);
+        $display("sigma_e_steps = %0.3f", real'(sigma_e) / 256.0);
+        report_and_finish(0);
+      end else if (word >= 16384 && !locked) begin
+        $display("lock_words = %0d", word);
+        model_fail("no lock within 16384 words");
+      end
+    end
+
+    word++;
+  end
+
+endmodule

@@ -1,0 +1,313 @@
+// MAP timing estimator
+//
+// The state is the sampling phase tau (codes) and its slope mu (codes a word),
+// with covariance P held in a smaller floating-point format. Every word we fold in
+// the informative even samples in information form, using the innovation
+// sigma_e*e + gamma*(c - tau) with c the code at which the sample was really
+// taken, then predict one word ahead and add the random-walk covariance K_v(16 UI).
+// The phase handed to the code stepper is predicted PREDICT_WORDS words past the
+// word whose samples were just used, which must equal the loop latency.
+
+module map_est #(
+  parameter int PREDICT_WORDS = 3,
+  parameter int CODE_DELAY    = 1,
+  parameter int LOCK_GEAR     = 512,
+  parameter int WAKE_GEAR     = 32
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,
+  input  logic [5:0]         start_code,
+  input  logic               wake,
+  input  logic [3:0][5:0]    code_applied,
+  input  logic               obs_valid,
+  input  logic [15:0]        dec,
+  input  logic [7:0]         err,
+  input  logic [11:0]        sigma_e,
+  input  logic [7:0][11:0]   gamma,
+  output logic [21:0]        phase,
+  output logic signed [27:0] slope,
+  output logic [15:0]        p11,
+  output logic [15:0]        p12,
+  output logic [15:0]        p22,
+  output logic               acquiring
+);
+
+  // Floating point: {exponent[5:0], mantissa[9:0]}, value = m * 2^(e - 41),
+  // mantissa normalised to 512..1023, zero when the mantissa is zero.
+  localparam int BIAS = 41;
+
+  localparam logic [15:0] FP_ONE    = {6'd32, 10'd512};
+  localparam logic [15:0] P11_START = {6'd40, 10'd512};  // 256 codes^2
+  localparam logic [15:0] P22_START = {6'd36, 10'd839};  // 26.2 (codes/word)^2
+
+  // K_v(16 UI) in codes and words, sigma_R = sigma_S = 1e-5 and ten times that
+  localparam logic [15:0] KV11_TRACK = {6'd19, 10'd593};  // 1.414e-4
+  localparam logic [15:0] KV12_TRACK = {6'd19, 10'd880};  // 2.097e-4
+  localparam logic [15:0] KV22_TRACK = {6'd20, 10'd880};  // 4.194e-4
+  localparam logic [15:0] KV11_ACQ   = {6'd25, 10'd927};  // 1.414e-2
+  localparam logic [15:0] KV12_ACQ   = {6'd26, 10'd687};  // 2.097e-2
+  localparam logic [15:0] KV22_ACQ   = {6'd27, 10'd687};  // 4.194e-2
+
+  function automatic logic [15:0] fp_pack(input int exponent, input logic [9:0] mantissa);
+    if (mantissa == 0 || exponent < 0)
+      return 16'd0;
+    if (exponent > 63)
+      return 16'hffff;
+    return {exponent[5:0], mantissa};
+  endfunction
+
+  function automatic logic [15:0] fp_mul(input logic [15:0] a, input logic [15:0] b);
+    logic [19:0] product;
+    if (a[9:0] == 0 || b[9:0] == 0)
+      return 16'd0;
+    product = a[9:0] * b[9:0];
+    if (product[19])
+      return fp_pack(int'(a[15:10]) + int'(b[15:10]) - BIAS + 10, product[19:10]);
+    return fp_pack(int'(a[15:10]) + int'(b[15:10]) - BIAS + 9, product[18:9]);
+  endfunction
+
+  function automatic logic [15:0] fp_add(input logic [15:0] a, input logic [15:0] b);
+    logic [15:0] larger, smaller;
+    logic [12:0] sum;
+    int shift;
+    if (a[9:0] == 0) return b;
+    if (b[9:0] == 0) return a;
+    if (a[15:10] >= b[15:10]) begin
+      larger = a; smaller = b;
+    end else begin
+      larger = b; smaller = a;
+    end
+    shift = int'(larger[15:10]) - int'(smaller[15:10]);
+    if (shift > 11)
+      return larger;
+    sum = 13'({larger[9:0], 2'b00}) + (13'({smaller[9:0], 2'b00}) >> shift);
+    if (sum[12])
+      return fp_pack(int'(larger[15:10]) + 1, sum[12:3]);
+    return fp_pack(int'(larger[15:10]), sum[11:2]);
+  endfunction
+
+  // a - b, floored at zero
+  function automatic logic [15:0] fp_sub(input logic [15:0] a, input logic [15:0] b);
+    logic [13:0] diff, aligned;
+    int shift, top;
+    if (b[9:0] == 0) return a;
+    if (a[9:0] == 0 || b[15:10] > a[15:10]) return 16'd0;
+    shift = int'(a[15:10]) - int'(b[15:10]);
+    aligned = (shift > 13) ? 14'd0 : (14'({b[9:0], 4'b0000}) >> shift);
+    if (aligned >= 14'({a[9:0], 4'b0000}))
+      return 16'd0;
+    diff = 14'({a[9:0], 4'b0000}) - aligned;
+    top = 0;
+    for (int i = 0; i < 14; i++)
+      if (diff[i]) top = i;
+    if (top >= 9)
+      return fp_pack(int'(a[15:10]) - 13 + top, 10'(diff >> (top - 9)));
+    return fp_pack(int'(a[15:10]) - 13 + top, 10'(diff << (9 - top)));
+  endfunction
+
+  // unsigned fixed point with 16 fraction bits to float
+  function automatic logic [15:0] fp_from_fixed(input logic [31:0] value);
+    int top;
+    if (value == 0)
+      return 16'd0;
+    top = 0;
+    for (int i = 0; i < 32; i++)
+      if (value[i]) top = i;
+    if (top >= 9)
+      return fp_pack(top - 16 + 32, 10'(value >> (top - 9)));
+    return fp_pack(top - 16 + 32, 10'(value << (9 - top)));
+  endfunction
+
+  // float times signed fixed, result with the fixed input's fraction plus extra bits
+  function automatic logic signed [47:0] fp_scale(input logic [15:0] a, input logic signed [47:0] value,
+                                                  input int extra);
+    logic [63:0] magnitude, product;
+    int shift;
+    if (a[9:0] == 0 || value == 0)
+      return 48'sd0;
+    magnitude = value < 0 ? 64'(-value) : 64'(value);
+    product = magnitude * 64'(a[9:0]);
+    shift = int'(a[15:10]) - BIAS + extra;
+    if (shift >= 0) begin
+      if (shift > 16 || product >= (64'd1 << (46 - shift)))
+        product = (64'd1 << 46) - 1;
+      else
+        product = product << shift;
+    end else begin
+      product = (shift < -63) ? 64'd0 : product >> (-shift);
+      if (product >= (64'd1 << 46))
+        product = (64'd1 << 46) - 1;
+    end
+    return value < 0 ? -48'(product) : 48'(product);
+  endfunction
+
+  // state
+  logic [21:0]        tau;       // Q6.16, wraps with the code
+  logic signed [27:0] mu;        // Q8.20
+  logic [15:0]        cov11, cov12, cov22;
+  logic [9:0]         gear_left;
+  logic               last_bit;
+  logic [3:0][5:0]    code_fifo [CODE_DELAY];
+
+  // 1/sigma_e in Q1.15, sigma_e in Q4.8 and at least one step
+  logic [9:0]  sigma_recip;
+  logic [15:0] inv_sigma;
+  int          sigma_top;
+  logic [11:0] sigma_clamped;
+
+  always_comb begin
+    sigma_clamped = (sigma_e < 12'd256) ? 12'd256 : sigma_e;
+    sigma_top = 8;
+    for (int i = 8; i < 12; i++)
+      if (sigma_clamped[i]) sigma_top = i;
+  end
+
+  recip_table sigma_table (
+    .index (6'(sigma_clamped >> (sigma_top - 6))),
+    .value (sigma_recip)
+  );
+
+  assign inv_sigma = 16'(sigma_recip) << (13 - sigma_top);
+
+  // observations of one word
+  logic [3:0][5:0]     codes_used;
+  logic [31:0]         info;        // S, Q.16
+  logic signed [47:0]  weighted;    // b, Q.16
+
+  always_comb begin
+    logic signed [15:0] gain;
+    logic signed [21:0] offset;
+    logic signed [27:0] drift;
+    logic signed [37:0] product;
+    logic signed [47:0] term;
+    logic               earlier, present, later;
+
+    codes_used = code_fifo[CODE_DELAY-1];
+    info = '0;
+    weighted = '0;
+
+    for (int i = 0; i < 8; i++) begin
+      gain    = '0;
+      drift   = '0;
+      offset  = '0;
+      product = '0;
+      term    = '0;
+      earlier = (i == 0) ? last_bit : dec[2*i-1];
+      present    = dec[2*i];
+      later  = dec[2*i+1];
+
+      if (obs_valid && present && (earlier != later)) begin
+        // g = gamma / sigma_e, Q3.12
+        gain = 16'((32'($signed(gamma[{earlier, present, later}])) * 32'($signed({1'b0, inv_sigma}))) >>> 11);
+
+        // c - tau at this sample, wrapped to +-32 codes
+        drift  = 28'((36'(mu) * 36'(i)) >>> 7);
+        offset = $signed({codes_used[i/2], 16'd0} - tau - 22'(drift));
+
+        info += 32'((32'(gain) * 32'(gain)) >>> 8);
+
+        product = 38'(gain) * 38'(offset);
+        term = 48'(err[i] ? 48'sd65536 : -48'sd65536) + 48'(product >>> 12);
+        weighted += (48'(gain) * term) >>> 12;
+      end
+    end
+  end
+
+  // covariance and state update
+  logic [15:0] info_fp, ratio, gain1, gain2;
+  logic [15:0] cov11_post, cov12_post, cov22_post;
+  logic [15:0] kv11, kv12, kv22;
+  logic [15:0] cov11_next, cov12_next, cov22_next;
+  logic [9:0]  ratio_mantissa;
+  logic [15:0] denominator;
+  logic signed [47:0] tau_step, mu_step;
+  logic [21:0]        tau_next;
+  logic signed [27:0] mu_next;
+
+  always_comb begin
+    info_fp     = fp_from_fixed(info);
+    denominator = fp_add(FP_ONE, fp_mul(info_fp, cov11));
+  end
+
+  recip_table ratio_table (
+    .index (denominator[8:3]),
+    .value (ratio_mantissa)
+  );
+
+  always_comb begin
+    ratio = fp_pack(63 - int'(denominator[15:10]), ratio_mantissa);
+    if (info == 0)
+      ratio = FP_ONE;
+
+    gain1 = fp_mul(cov11, ratio);
+    gain2 = fp_mul(cov12, ratio);
+
+    cov11_post = gain1;
+    cov12_post = gain2;
+    cov22_post = fp_sub(cov22, fp_mul(fp_mul(info_fp, cov12), gain2));
+
+    kv11 = (gear_left != 0) ? KV11_ACQ : KV11_TRACK;
+    kv12 = (gear_left != 0) ? KV12_ACQ : KV12_TRACK;
+    kv22 = (gear_left != 0) ? KV22_ACQ : KV22_TRACK;
+
+    // one word ahead with A = [[1, 1], [0, 1]]
+    cov11_next = fp_add(fp_add(cov11_post, {cov12_post[15:10] + 6'(cov12_post[9:0] != 0), cov12_post[9:0]}),
+                        fp_add(cov22_post, kv11));
+    cov12_next = fp_add(fp_add(cov12_post, cov22_post), kv12);
+    cov22_next = fp_add(cov22_post, kv22);
+
+    tau_step = fp_scale(gain1, weighted, 0);
+    mu_step  = fp_scale(gain2, weighted, 4);
+
+    mu_next  = mu + 28'(mu_step);
+    tau_next = tau + 22'(tau_step) + 22'(mu_next >>> 4);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      tau       <= '0;
+      mu        <= '0;
+      cov11     <= P11_START;
+      cov12     <= '0;
+      cov22     <= P22_START;
+      gear_left <= '0;
+      last_bit  <= 1'b0;
+    end else if (start) begin
+      tau       <= {start_code, 16'd0};
+      mu        <= '0;
+      cov11     <= P11_START;
+      cov12     <= '0;
+      cov22     <= P22_START;
+      gear_left <= 10'(LOCK_GEAR);
+      last_bit  <= 1'b0;
+    end else begin
+      tau   <= tau_next;
+      mu    <= mu_next;
+      cov11 <= cov11_next;
+      cov12 <= cov12_next;
+      cov22 <= cov22_next;
+      if (wake)
+        gear_left <= 10'(WAKE_GEAR);
+      else if (gear_left != 0)
+        gear_left <= gear_left - 10'd1;
+      if (obs_valid)
+        last_bit <= dec[15];
+    end
+  end
+
+  // applied codes wait here for their decisions
+  always_ff @(posedge clk) begin
+    code_fifo[0] <= code_applied;
+    for (int i = 1; i < CODE_DELAY; i++)
+      code_fifo[i] <= code_fifo[i-1];
+  end
+
+  assign phase     = tau + 22'((36'(mu) * 36'(PREDICT_WORDS - 1)) >>> 4);
+  assign slope     = mu;
+  assign p11       = cov11;
+  assign p12       = cov12;
+  assign p22       = cov22;
+  assign acquiring = gear_left != 0;
+
+endmodule

@@ -1,0 +1,111 @@
+"""Known-answer checks of the Verilator lane model."""
+
+import pathlib
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model" / "obj_dir" / "Vlane_model"
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session", autouse=True)
+def built_model():
+    subprocess.run(["make", "-C", str(ROOT / "model")], check=True, capture_output=True)
+
+
+def run(params, *options, check=True):
+    result = subprocess.run([str(MODEL), f"+params={params}", *options],
+                            capture_output=True, text=True, timeout=60)
+    if check:
+        assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    return result, figures
+
+
+def read_params(path):
+    params = {}
+    for line in path.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words:
+            params[words[0]] = [float(value) for value in words[1:]]
+    return params
+
+
+def numpy_eye_width(params):
+    # independent sweep: largest gap between zero crossings of the PRBS7 waveform
+    ui = params["ui_ps"][0]
+    step = params["pulse_step_ps"][0]
+    pulse = np.array(params["pulse"])
+    state = [1] * 7
+    bits = []
+    for _ in range(127):
+        bit = state[6] ^ state[5]
+        state = [bit] + state[:6]
+        bits.append(1.0 if bit else -1.0)
+    bits = np.array(bits)
+    t = np.arange(0, 127 * ui, 0.25)
+    wave = np.zeros_like(t)
+    span = int(len(pulse) * step / ui) + 2
+    for j in range(-span, 127 + span):
+        wave += bits[j % 127] * np.interp(t - j * ui, np.arange(len(pulse)) * step, pulse, left=0, right=0)
+    crossings = np.where(np.signbit(wave[1:]) != np.signbit(wave[:-1]))[0]
+    phases = np.sort((t[crossings]) % ui)
+    gaps = np.diff(np.concatenate([phases, [phases[0] + ui]]))
+    return gaps.max() / ui
+
+
+def test_triangle_eye_known_answer():
+    # main cursor 1 UI each side with a quarter post-cursor: open from -0.375 to +0.5 UI
+    _, figures = run(CASES / "model_triangle.params", "+mode=eye")
+    assert figures["eye_width_ui"] == pytest.approx(0.875, abs=0.02)
+    assert figures["eye_centre_ps"] == pytest.approx((180 + 0.0625 * 62.5) % 125, abs=0.5)
+
+
+def test_eye_matches_numpy_sweep():
+    params = read_params(CASES / "model_clear.params")
+    _, figures = run(CASES / "model_clear.params", "+mode=eye")
+    assert figures["eye_width_ui"] == pytest.approx(numpy_eye_width(params), abs=0.01)
+
+
+def test_code_mode_locks_on_equal_cursors():
+    _, figures = run(CASES / "model_clear.params", "+mode=code")
+    assert 0 < figures["lock_words"] < 4096
+    # settled phase within 0.1 UI of the h1 = h-1 point, either bit
+    error = (figures["phase_ps"] - figures["lock_point_ps"]) % 62.5
+    assert min(error, 62.5 - error) < 6.25
+    # h0 is 0.1 V and the DAC step 2 mV
+    assert abs(figures["thr_code"] - 50) <= 3
+
+
+def test_track_mode_short_run():
+    _, figures = run(CASES / "model_clear.params", "+mode=track", "+bits=200000", "+seed=7")
+    assert figures["lock_words"] < 4096
+    assert figures["prbs31_bits"] >= 200000
+    assert figures["prbs31_errors"] == 0
+
+
+def test_missing_params_file_fails(tmp_path):
+    result, figures = run(tmp_path / "absent.params", "+mode=eye", check=False)
+    assert result.returncode != 0 and not figures
+
+
+@pytest.mark.parametrize("edit", ["garbled", "short_table", "no_pulse"])
+def test_bad_params_fail(tmp_path, edit):
+    lines = (CASES / "model_clear.params").read_text().splitlines()
+    if edit == "garbled":
+        lines = [line.replace("0.002", "0.00x2", 1) if line.startswith("thr_lsb_v") else line for line in lines]
+    elif edit == "short_table":
+        lines = [" ".join(line.split()[:-1]) if line.startswith("even_sample_ps") else line for line in lines]
+    else:
+        lines = [line for line in lines if not line.startswith("pulse ")]
+    path = tmp_path / "bad.params"
+    path.write_text("\n".join(lines) + "\n")
+    result, figures = run(path, "+mode=eye", check=False)
+    assert result.returncode != 0 and not figures
