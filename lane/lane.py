@@ -135,18 +135,15 @@ def pulse_response(folder, cm, vdd):
     ngspice.run(body, folder, "pulse", includes=[CHANNEL])
     time, (volts, common) = ngspice.read_wrdata(folder / "pulse.dat", 2)
     ngspice.check_end(time, stop)
-    launch = lead * UI
-    background = np.interp(launch - 2 * UI, time, volts)
-    grid = np.arange(0.0, (tail - 2) * UI, 1e-12)
-    pulse = (np.interp(launch + grid, time, volts) - background) / 2
-    return grid, pulse, float(np.interp(launch - 2 * UI, time, common))
+    grid, pulse = measure.single_bit_pulse(time, volts, lead * UI, UI, (tail - 2) * UI)
+    return grid, pulse, float(np.interp((lead - 2) * UI, time, common))
 
 
 def aperture(folder, cm_in, vdd):
     """Sampling instant of the slicer after its clock's 50 % crossing, by sliding a 20 mV step against the clock."""
     clock_edge = 200e-12
 
-    def decides_high(offset):
+    def decides_low(offset):
         step = clock_edge + offset
         body = "\n".join([
             "vdd vdd 0 {vdd}",
@@ -160,19 +157,13 @@ def aperture(folder, cm_in, vdd):
             f".meas tran tclk when v(clk)={{vdd/2}} rise=1",
         ])
         values = ngspice.values(ngspice.run(body, folder, "aperture"))
-        return values["vq"] > vdd / 2, values["tclk"]
+        crossing.append(values["tclk"])
+        return values["vq"] < vdd / 2
 
-    early, late = -40e-12, 30e-12
-    if not decides_high(early)[0] or decides_high(late)[0]:
-        raise ngspice.SimulationError("the slicer's decision does not follow the input step across the search window")
-    while late - early > 0.25e-12:
-        middle = (early + late) / 2
-        high, crossing = decides_high(middle)
-        if high:
-            early = middle
-        else:
-            late = middle
-    return clock_edge + (early + late) / 2 - crossing
+    # a step before the sampling instant is seen as high
+    crossing = []
+    instant = measure.bisect(decides_low, -40e-12, 30e-12, 0.25e-12)
+    return clock_edge + instant - crossing[-1]
 
 
 def clock_phases(folder, vdd):
@@ -227,16 +218,6 @@ def lane_deck(bits, cm, code, threshold, stop, reset_release):
     ]), len(probes)
 
 
-def rising(time, wave, level):
-    above = wave > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
-
-
-def falling(time, wave, level):
-    return rising(time, -wave, -level)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("model", "lane"))
@@ -260,10 +241,9 @@ def main():
     print(f"ck0_to_sample_ps = {(sweep.phases_ps[0] + delay * 1e12):.3f}")
 
     # sampling instants in the pulse's frame: bit 2k is launched at 2k UI, ck0 first rises at UI
-    even = ((UI + EDGE / 2 + delay) * 1e12 + sweep.phases_ps) % (PERIOD * 1e12)
-    odd = (even + UI * 1e12) % (PERIOD * 1e12)
+    even, odd = measure.sampling_instants(sweep.phases_ps * 1e-12, UI + EDGE / 2, delay, PERIOD)
     params = folder / "model_params.txt"
-    write_params(params, grid, pulse, even, odd, {"offset_even_v": 0.0, "offset_odd_v": 0.0, "offset_err_v": 0.0,
+    write_params(params, grid, pulse, even * 1e12, odd * 1e12, {"offset_even_v": 0.0, "offset_odd_v": 0.0, "offset_err_v": 0.0,
                                                   "noise_v": 1.5e-3, "jitter_ui_rms": 0.01, **scale})
     found = run_model(params, "code")
     code, threshold = int(found["code"]), int(found["thr_code"])
@@ -305,16 +285,7 @@ def error_threshold(folder, cm_in, code):
         ])
         return ngspice.values(ngspice.run(body, folder, "threshold"))["vq"] > float(os.environ["SIGNOFF_VDD"]) / 2
 
-    low, high = -0.05, 0.25
-    if decides_high(low) or not decides_high(high):
-        raise ngspice.SimulationError(f"the error slicer's threshold at code {code} lies outside -50 to 250 mV")
-    while high - low > 0.2e-3:
-        middle = (low + high) / 2
-        if decides_high(middle):
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+    return measure.bisect(decides_high, -0.05, 0.25, 0.2e-3)
 
 
 def threshold_scale(folder, cm_in):
@@ -333,15 +304,28 @@ def lane(folder, cm, code, threshold, delay, peak, model_eye, vdd, started):
     bits = measure.prbs7(total_bits + 2 * 127)
     body, columns = lane_deck(bits[:total_bits + 8], cm, code, threshold, stop, reset_release)
     ngspice.run(body, folder, "lane", includes=[CHANNEL, TOP], minutes=40)
+    figures, summary = analyse(folder, columns, bits, stop, delay, peak, vdd)
+    figures["eye_width_error_pct"] = abs(model_eye - figures["eye_width_ui"]) / figures["eye_width_ui"] * 100
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"bits_simulated = {total_bits}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"wall_seconds = {clock.time() - started:.1f}")
+    (folder / "eye.json").write_text(json.dumps(summary))
+
+
+def analyse(folder, columns, bits, stop, delay, peak, vdd):
+    """Bits, eye, timing margin and energy from the lane run's waveforms."""
     time, waves = ngspice.read_wrdata(folder / "lane.dat", columns)
     ngspice.check_end(time, stop)
     slicer_in, clk, clkb, ck2, supply, ck0 = waves[:6]
     outputs = dict(zip(OUTPUTS, waves[6:]))
 
     # q0..q3 launch on ck2 rising and are read on ck2 falling; the 16 Gb/s order is od0 ev0 od1 ev1 ...
-    instants = falling(time, ck2, vdd / 2)
-    # a word read at a ck2 fall was decided up to eight clk periods before it
-    instants = instants[instants > SETTLE_BITS * UI + 8 * PERIOD]
+    instants = pi_phase.crossings(time, ck2, vdd / 2)[1]
+    # a word read at a ck2 fall holds bits that reached the slicer up to eight clk periods before
+    instants = instants[instants > SETTLE_BITS * UI + peak + 8 * PERIOD]
     if len(instants) < COMPARED_WORDS:
         raise ngspice.SimulationError(f"only {len(instants)} ck2 windows after settling")
     instants = instants[:COMPARED_WORDS]
@@ -362,26 +346,17 @@ def lane(folder, cm, code, threshold, delay, peak, model_eye, vdd, started):
     eye = measure.eye(time, slicer_in, UI, first, last, 0.0)
     margins, phases = [], []
     for wave in (clk, clkb):
-        samples = rising(time, wave, vdd / 2) + delay
+        samples = pi_phase.crossings(time, wave, vdd / 2)[0] + delay
         samples = samples[(samples > first) & (samples < last)]
         phases.append(float(np.median(samples % UI)))
         margins.append(measure.timing_margin(phases[-1], eye.left_s, eye.right_s, UI))
     energy = measure.energy_pj_per_bit(time, -supply, vdd, first, last, compared)
 
-    print(f"prbs7_errors = {errors}")
-    print(f"bits_compared = {compared}")
-    print(f"eye_height_mvppd = {eye.height_v * 1e3:.2f}")
-    print(f"eye_width_ui = {eye.width_ui:.4f}")
-    print(f"timing_margin_ui = {min(margins):.4f}")
-    print(f"energy_pj_per_bit = {energy:.4f}")
-    print(f"eye_width_error_pct = {abs(model_eye - eye.width_ui) / eye.width_ui * 100:.2f}")
-    print(f"bits_simulated = {total_bits}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"wall_seconds = {clock.time() - started:.1f}")
-    (folder / "eye.json").write_text(json.dumps({
-        "corner": corner()["name"], "columns": columns, "ui": UI, "first": first, "last": last, "phase": 0.0,
-        "samples": phases, "height_mvppd": eye.height_v * 1e3, "width_ui": eye.width_ui, "bits": compared}))
+    figures = {"prbs7_errors": errors, "bits_compared": compared, "eye_height_mvppd": eye.height_v * 1e3,
+               "eye_width_ui": eye.width_ui, "timing_margin_ui": min(margins), "energy_pj_per_bit": energy}
+    summary = {"corner": corner()["name"], "columns": columns, "ui": UI, "first": first, "last": last, "phase": 0.0,
+               "samples": phases, "height_mvppd": eye.height_v * 1e3, "width_ui": eye.width_ui, "bits": compared}
+    return figures, summary
 
 
 if __name__ == "__main__":

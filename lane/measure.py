@@ -181,3 +181,42 @@ def energy_pj_per_bit(time, current, vdd, start, stop, bits):
 
     charge = np.sum((current[1:] + current[:-1]) * np.diff(time)) / 2
     return float(charge * vdd / bits * 1e12)
+
+
+def bisect(decides, low, high, resolution):
+    """The point where decides() turns from False at low to True at high, to within resolution.
+    Raises when the ends do not bracket the change, since a search outside its range has no answer."""
+    if not (np.isfinite(low) and np.isfinite(high) and resolution > 0 and low < high):
+        raise ValueError("bisect needs finite low < high and a positive resolution")
+    if decides(low) or not decides(high):
+        raise ValueError(f"the decision does not change between {low:g} and {high:g}")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if decides(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def single_bit_pulse(time, volts, launch, ui, length, step=1e-12):
+    """Pulse response from a run with one +1 bit launched at `launch` in a -1 background: the waveform
+    from the launch on, less the background two UI before it, halved. Returns (grid, pulse)."""
+    time, volts = _waveform(time, volts, "waveform")
+    if launch - 2 * ui < time[0] or launch + length > time[-1]:
+        raise ValueError("the run does not cover the background and the pulse")
+    background = np.interp(launch - 2 * ui, time, volts)
+    grid = np.arange(0.0, length, step)
+    return grid, (np.interp(launch + grid, time, volts) - background) / 2
+
+
+def sampling_instants(phases, clock_start, delay, period):
+    """Even and odd slicers' sampling instants for every code, in seconds after the launch of an even
+    bit, folded into one clock period. phases holds each code's clk edge after the ck0 edge at
+    clock_start, and delay is the slicer's aperture after its clock edge. The odd slicer fires on
+    clkb, half a period later."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or len(phases) == 0 or not np.all(np.isfinite(phases)):
+        raise ValueError("phases must be a finite 1-D array")
+    even = np.mod(clock_start + delay + phases, period)
+    return even, np.mod(even + period / 2, period)
