@@ -175,7 +175,7 @@ def clock_phases(folder, vdd):
     # Single-code steps upward cross each quadrant where no unit uses the phase being switched,
     # so every code's phase is read clean. The pi bench covers 6-code steps.
     sweep = pi_phase.simulate(folder, loads=loads, order=range(pi_phase.CODES))
-    if sweep.codes_measured != pi_phase.CODES or np.isnan(sweep.phases_ps).any():
+    if sweep.codes_measured != pi_phase.CODES or np.isnan(sweep.phases_ps).any() or np.isnan(sweep.phases_b_ps).any():
         raise ngspice.SimulationError(f"the interpolator gave a phase for {sweep.codes_measured} of {pi_phase.CODES} codes")
     return sweep
 
@@ -239,9 +239,10 @@ def main():
     print(f"pulse_peak_mv = {pulse.max() * 1e3:.3f}")
     print(f"aperture_ps = {delay * 1e12:.3f}")
     print(f"ck0_to_sample_ps = {(sweep.phases_ps[0] + delay * 1e12):.3f}")
+    print(f"ck0_to_odd_sample_ps = {(sweep.phases_b_ps[0] + delay * 1e12):.3f}")
 
     # sampling instants in the pulse's frame: bit 2k is launched at 2k UI, ck0 first rises at UI
-    even, odd = measure.sampling_instants(sweep.phases_ps * 1e-12, UI + EDGE / 2, delay, PERIOD)
+    even, odd = measure.sampling_instants(sweep.phases_ps * 1e-12, UI + EDGE / 2, delay, PERIOD, sweep.phases_b_ps * 1e-12)
     params = folder / "model_params.txt"
     write_params(params, grid, pulse, even * 1e12, odd * 1e12, {"offset_even_v": 0.0, "offset_odd_v": 0.0, "offset_err_v": 0.0,
                                                   "noise_v": 1.5e-3, "jitter_ui_rms": 0.01, **scale})

@@ -210,13 +210,14 @@ def single_bit_pulse(time, volts, launch, ui, length, step=1e-12):
     return grid, (np.interp(launch + grid, time, volts) - background) / 2
 
 
-def sampling_instants(phases, clock_start, delay, period):
+def sampling_instants(phases, clock_start, delay, period, phases_b):
     """Even and odd slicers' sampling instants for every code, in seconds after the launch of an even
-    bit, folded into one clock period. phases holds each code's clk edge after the ck0 edge at
-    clock_start, and delay is the slicer's aperture after its clock edge. The odd slicer fires on
-    clkb, half a period later."""
+    bit, folded into one clock period. phases and phases_b hold each code's clk and clkb rising edges
+    after the ck0 edge at clock_start, and delay is the slicer's aperture after its clock edge. clkb
+    is taken as measured, because the odd instant moves with the clock's duty cycle."""
     phases = np.asarray(phases, dtype=float)
-    if phases.ndim != 1 or len(phases) == 0 or not np.all(np.isfinite(phases)):
-        raise ValueError("phases must be a finite 1-D array")
-    even = np.mod(clock_start + delay + phases, period)
-    return even, np.mod(even + period / 2, period)
+    phases_b = np.asarray(phases_b, dtype=float)
+    if phases.ndim != 1 or len(phases) == 0 or phases.shape != phases_b.shape \
+            or not (np.all(np.isfinite(phases)) and np.all(np.isfinite(phases_b))):
+        raise ValueError("phases and phases_b must be finite 1-D arrays of one length")
+    return np.mod(clock_start + delay + phases, period), np.mod(clock_start + delay + phases_b, period)

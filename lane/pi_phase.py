@@ -27,6 +27,7 @@ class Sweep:
     skew_ps: float
     shortest_pulse_ps: float
     codes_measured: int
+    phases_b_ps: np.ndarray = None
 
 
 def code_levels(code):
@@ -203,10 +204,12 @@ def measure(time, supply, ck0, clk, clkb, order, hold, start):
     vdd = float(np.median(supply))
     ck0_rise, _ = crossings(time, ck0, vdd / 2)
     clk_rise, _ = crossings(time, clk, vdd / 2)
+    clkb_rise, _ = crossings(time, clkb, vdd / 2)
     if len(ck0_rise) == 0:
         raise ValueError("ck0 never rises")
 
     phases = np.full(CODES, np.nan)
+    phases_b = np.full(CODES, np.nan)
     windows = []
     # The window trails the hold by LATENCY because a clk edge leaves the blend about 60 ps before it
     # reaches clk, so an edge early in a hold can still belong to the previous code.
@@ -220,8 +223,13 @@ def measure(time, supply, ck0, clk, clkb, order, hold, start):
         if len(reference) == 0:
             continue
         phases[code] = ((edges[0] - reference[-1]) % PERIOD) * 1e12
+        # clkb's rising edge after it, which the odd slicer samples on
+        following = clkb_rise[(clkb_rise > edges[0]) & (clkb_rise < edges[0] + PERIOD)]
+        if len(following) == 1:
+            phases_b[code] = phases[code] + (following[0] - edges[0]) * 1e12
         windows.append(window)
 
     duty, skew = duty_and_skew(time, clk, clkb, vdd, windows)
     pulse = shortest_pulse(time, clk, vdd, start=start)
-    return Sweep(phases, duty, skew, pulse, int(np.sum(np.isfinite(phases))))
+    measured = int(np.sum(np.isfinite(phases) & np.isfinite(phases_b)))
+    return Sweep(phases, duty, skew, pulse, measured, phases_b)

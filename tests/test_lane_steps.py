@@ -79,15 +79,22 @@ def test_pulse_refuses_nan():
 
 def test_sampling_instants_add_start_delay_and_phase():
     phases = np.arange(64) * PERIOD / 64
-    even, odd = sampling_instants(phases, 70e-12, 6e-12, PERIOD)
+    even, odd = sampling_instants(phases, 70e-12, 6e-12, PERIOD, phases + UI)
     assert even[0] == pytest.approx(76e-12)
     assert even[10] == pytest.approx(76e-12 + 10 * PERIOD / 64)
     assert odd[0] == pytest.approx(76e-12 + UI - PERIOD)
 
 
+def test_sampling_instants_follow_clkb_not_half_a_period():
+    # a 60 % duty clock puts clkb's rising edge 75 ps after clk's
+    phases = np.arange(64) * PERIOD / 64
+    even, odd = sampling_instants(phases, 0.0, 0.0, PERIOD, phases + 75e-12)
+    assert np.allclose(np.mod(odd - even, PERIOD), 75e-12)
+
+
 def test_sampling_instants_wrap_into_one_period():
     phases = np.arange(64) * PERIOD / 64
-    even, odd = sampling_instants(phases, 70e-12, 6e-12, PERIOD)
+    even, odd = sampling_instants(phases, 70e-12, 6e-12, PERIOD, phases + UI)
     assert np.all((even >= 0) & (even < PERIOD))
     assert np.all((odd >= 0) & (odd < PERIOD))
     assert np.allclose(np.mod(odd - even, PERIOD), UI)
@@ -95,6 +102,8 @@ def test_sampling_instants_wrap_into_one_period():
 
 def test_sampling_instants_refuse_garbled_phases():
     with pytest.raises(ValueError):
-        sampling_instants([1e-12, np.nan], 70e-12, 6e-12, PERIOD)
+        sampling_instants([1e-12, np.nan], 70e-12, 6e-12, PERIOD, [1e-12, 2e-12])
     with pytest.raises(ValueError):
-        sampling_instants([], 70e-12, 6e-12, PERIOD)
+        sampling_instants([], 70e-12, 6e-12, PERIOD, [])
+    with pytest.raises(ValueError):
+        sampling_instants([1e-12, 2e-12], 70e-12, 6e-12, PERIOD, [1e-12])

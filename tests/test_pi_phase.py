@@ -195,3 +195,54 @@ def test_sweep_visits_every_code_in_steps_up_to_six():
     steps = (np.diff(order) + 32) % 64 - 32
     assert np.max(np.abs(steps)) == 6
     assert np.any(steps == 6) and np.any(steps == -6)
+
+
+# phases read from a sweep's waveforms
+
+SECONDS = 125e-12
+
+
+
+def clock_wave(time, rises, high_time):
+    """A 0.7 V clock with 1 ps edges, high for high_time after each rise."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise) / 1e-12, 0, 1) - np.clip((time - rise - high_time) / 1e-12, 0, 1)
+    return 0.7 * level
+
+
+def sweep_waves(order, hold, start, duty):
+    time = np.arange(0.0, start + len(order) * hold + 2 * SECONDS, 0.25e-12)
+    ck0 = clock_wave(time, np.arange(0.0, time[-1], SECONDS), SECONDS / 2)
+    rises, last = [], start
+    for index, code in enumerate(order):
+        # each code's edges fall where its phase lands, a period apart, as the interpolator's do
+        phase = code * SECONDS / 64 + 3e-12
+        edge = last + SECONDS / 2
+        edge += (phase - edge) % SECONDS
+        while edge < start + (index + 1) * hold + SECONDS / 2:
+            rises.append(edge)
+            last, edge = edge, edge + SECONDS
+    clk = clock_wave(time, rises, duty * SECONDS)
+    clkb = 0.7 - clk
+    return time, np.full_like(time, 0.7), ck0, clk, clkb
+
+
+def test_measure_reads_clk_and_clkb_phases():
+    order = list(range(64))
+    hold = 3 * SECONDS
+    time, supply, ck0, clk, clkb = sweep_waves(order, hold, 0.5e-9, 0.55)
+    sweep = pi_phase.measure(time, supply, ck0, clk, clkb, order, hold, 0.5e-9)
+    expected = (np.arange(64) * SECONDS / 64 + 3e-12) * 1e12
+    assert sweep.codes_measured == 64
+    assert np.allclose(sweep.phases_ps, expected % 125, atol=0.05)
+    assert np.allclose(sweep.phases_b_ps - sweep.phases_ps, 0.55 * 125, atol=0.05)
+
+
+def test_measure_odd_offset_follows_duty_in_both_directions():
+    order = list(range(64))
+    hold = 3 * SECONDS
+    for duty in (0.45, 0.55):
+        time, supply, ck0, clk, clkb = sweep_waves(order, hold, 0.5e-9, duty)
+        sweep = pi_phase.measure(time, supply, ck0, clk, clkb, order, hold, 0.5e-9)
+        assert np.allclose(sweep.phases_b_ps - sweep.phases_ps, duty * 125, atol=0.05)
