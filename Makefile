@@ -24,8 +24,8 @@ signoff: build
 check: build test signoff
 
 lane: build
-	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
-	$(PYTHON) lane/show.py build/signoff/prakal.sim.lane/spec/lane/$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1
+	$(PYTHON) lane/show.py build/signoff/prakal.sim.lane/spec/lane/$(CORNER)_wscale_1.0
 
 channel:
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt

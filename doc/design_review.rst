@@ -38,7 +38,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The even slicer retimed on clkb left about 8 ps of setup at the slow corner.
      - major
      - A latch transparent while clkb is high closes on the next clk edge, so a late decision still has about 60 ps of setup.
-     - Built in ``circuits/demux14.sp``. ``demux`` bench at each corner; lane, tt.
+     - Built in ``circuits/demux14.sp``. The ``demux`` bench decodes 72 bits at every corner, with 20 ps of setup margin at tt but 8 ps at ss against the 10 ps target (``demux_setup_slow``).
    * - R6
      - The odd stream retimed on clk raced the ck4 edge, so the bit order could change between corners.
      - blocker
@@ -53,7 +53,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The model's sampling instant left out the clock buffer and the slicer's aperture, so the code found on the model would sample the transistor eye about half a UI late.
      - blocker
      - The lane script measures, at each corner, the delay from the bench's ck0 edge at code 0 through the interpolator and clock buffer to each slicer's sampling instant.
-     - Lane, tt: ``ck0_to_sample_ps`` and ``aperture_ps`` are printed, and the transistor lane runs at the model's code.
+     - The lane bench at tt, ss and ff prints ``ck0_to_sample_ps`` and ``aperture_ps``, and the transistor lane runs error-free at the model's code. The odd slicer's instant is still taken as half a period after the even one (``model_odd_instant``).
    * - R9
      - γ in volts per UI against τ and P in codes made S·P11 1,024 times too large.
      - major

@@ -120,9 +120,9 @@ def common_mode(folder):
 
 def pulse_response(folder, cm, vdd):
     """Response at the slicer input to one +1 bit in a -1 background, less the background, halved."""
-    lead, tail = 40, 48
-    bits = [0] * lead + [1] + [0] * tail
-    stop = (lead + 1 + tail) * UI
+    before, after = 40, 48
+    bits = [0] * before + [1] + [0] * after
+    stop = (before + 1 + after) * UI
     body = "\n".join([
         "vdd vdd 0 {vdd}", f"iref vdd iref {IREF}", data_source(bits, 0.0, cm),
         "xterm padp padn vcm vdd 0 rx_term", "xbias iref nbias vdd 0 bias", "xctle padp padn slp sln nbias vdd 0 ctle",
@@ -135,8 +135,8 @@ def pulse_response(folder, cm, vdd):
     ngspice.run(body, folder, "pulse", includes=[CHANNEL])
     time, (volts, common) = ngspice.read_wrdata(folder / "pulse.dat", 2)
     ngspice.check_end(time, stop)
-    grid, pulse = measure.single_bit_pulse(time, volts, lead * UI, UI, (tail - 2) * UI)
-    return grid, pulse, float(np.interp((lead - 2) * UI, time, common))
+    grid, pulse = measure.single_bit_pulse(time, volts, before * UI, UI, (after - 2) * UI)
+    return grid, pulse, float(np.interp((before - 2) * UI, time, common))
 
 
 def aperture(folder, cm_in, vdd):
@@ -242,7 +242,13 @@ def main():
     print(f"ck0_to_odd_sample_ps = {(sweep.phases_b_ps[0] + delay * 1e12):.3f}")
 
     # sampling instants in the pulse's frame: bit 2k is launched at 2k UI, ck0 first rises at UI
-    even, odd = measure.sampling_instants(sweep.phases_ps * 1e-12, UI + EDGE / 2, delay, PERIOD, sweep.phases_b_ps * 1e-12)
+    # The model takes the odd slicer's instant half a period after the even one. The measured clkb edge
+    # is printed but not used yet: at ss it lands 62 to 74 ps after clk, and the estimator fails to lock on it.
+    phases = sweep.phases_ps * 1e-12
+    even, odd = measure.sampling_instants(phases, UI + EDGE / 2, delay, PERIOD, phases + PERIOD / 2)
+    offsets = sweep.phases_b_ps - sweep.phases_ps
+    print(f"clkb_after_clk_min_ps = {offsets.min():.3f}")
+    print(f"clkb_after_clk_max_ps = {offsets.max():.3f}")
     params = folder / "model_params.txt"
     write_params(params, grid, pulse, even * 1e12, odd * 1e12, {"offset_even_v": 0.0, "offset_odd_v": 0.0, "offset_err_v": 0.0,
                                                   "noise_v": 1.5e-3, "jitter_ui_rms": 0.01, **scale})

@@ -36,7 +36,7 @@ def main(folder, output):
     axes.axhline(0, color="black", linewidth=0.5)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("slicer input (mV differential)")
-    axes.set_title(f"Eye at the slicer input, transistor lane, {summary['corner']}: "
+    axes.set_title(f"Slicer input, lane bench at {summary['corner']} (ngspice, schematic): "
                    f"{summary['height_mvppd']:.0f} mVppd, {summary['width_ui']:.2f} UI, {summary['bits']} bits", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
@@ -46,5 +46,5 @@ def main(folder, output):
 if __name__ == "__main__":
     if len(sys.argv) not in (2, 3):
         sys.exit("usage: show.py RUN_FOLDER [PNG]")
-    corner = Path(sys.argv[1]).name
+    corner = json.loads((Path(sys.argv[1]) / "eye.json").read_text())["corner"]
     main(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else ROOT / f"doc/plots/eye_{corner}.png")
