@@ -23,7 +23,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The sign innovation was taken against the predicted phase although the sample was taken at a code applied several words earlier. The loop is then unstable at acquisition gains.
      - blocker
      - The innovation uses the applied code, σ_e·e_n + γ_n(c_n − τ̂), with the codes kept in a FIFO and a loop latency of at most 3 words.
-     - Built in ``rtl/map_est.sv`` (3-word latency). Model track mode locks on the test parameters and at the corner in the model bench. The logic bench case with a phase step is pending (``bench_logic``).
+     - Built in ``rtl/map_est.sv`` (3-word latency). Model track mode locks at tt and ss in the model bench, but not at ff (``model_lock``). The logic bench case with a phase step is pending (``bench_logic``).
    * - R3
      - The specification's random walk carries the frequency about 1 % rms, beyond a slew of 4 codes a word.
      - blocker
@@ -43,7 +43,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The odd stream retimed on clk raced the ck4 edge, so the bit order could change between corners.
      - blocker
      - The odd stream is taken on clkb, half a period later, so all three streams change after clkb edges.
-     - Built in ``circuits/demux14.sp``. The lane's comparison checks the bit order (lane, tt). The other corners are pending (``prbs7_errors``).
+     - Built in ``circuits/demux14.sp``. The lane's comparison checks the bit order, and the lane runs error-free at tt, ss and ff. The doubled-wire lane is pending (``prbs7_errors_wire2x``).
    * - R7
      - The code lines reach the interpolator over a path longer than its period, so no fixed change point holds at every corner.
      - major
