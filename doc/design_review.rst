@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by reading and arithmetic, with small numpy models of the estimator's update, and ran no circuit. The plan was fixed for each fault below, and no requirement was eased. A second reading of the plan and the specification later added five cases (S1 to S5), entered here with their state.
+Before any design work the plan was reviewed against the requirements alone. Concrete cases were worked through it by reading and arithmetic, with small numpy models of the estimator's update, and no circuit was run. The plan was fixed for each fault below (R1 to R10), and no requirement was eased. A second reading of the plan and the specification, again with no simulation, added five cases (S1 to S5), entered here with their state.
 
 The last column says what covers each case now. "Lane, tt" means the lane bench at the typical corner (``signoff sim signoff/prakal.toml lane --corner tt``), and "pending" points at a row of ``signoff/pending``.
 

@@ -33,11 +33,7 @@ OUTPUTS = [f"{stream}{bit}" for stream in ("ev", "od", "er") for bit in range(4)
 
 
 def corner():
-    return {
-        "name": os.environ.get("SIGNOFF_CORNER", "hand"),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "wscale": float(os.environ.get("SIGNOFF_WSCALE", "1")),
-    }
+    return {"name": os.environ.get("SIGNOFF_CORNER", "hand"), "vdd": float(os.environ["SIGNOFF_VDD"])}
 
 
 # Bench sources
@@ -118,7 +114,7 @@ def common_mode(folder):
     raise ngspice.SimulationError("the operating point printed no v(vcm)")
 
 
-def pulse_response(folder, cm, vdd):
+def pulse_response(folder, cm):
     """Response at the slicer input to one +1 bit in a -1 background, less the background, halved."""
     before, after = 40, 48
     bits = [0] * before + [1] + [0] * after
@@ -154,7 +150,7 @@ def aperture(folder, cm_in, vdd):
             "xs inp inn clk q qb vdd 0 slicer", "cq q 0 1f", "cqb qb 0 1f",
             f".tran 0.25p {clock_edge + 100e-12:.5e} 0 0.5p",
             f".meas tran vq find v(q) at={clock_edge + 90e-12:.5e}",
-            f".meas tran tclk when v(clk)={{vdd/2}} rise=1",
+            ".meas tran tclk when v(clk)={vdd/2} rise=1",
         ])
         values = ngspice.values(ngspice.run(body, folder, "aperture"))
         crossing.append(values["tclk"])
@@ -166,7 +162,7 @@ def aperture(folder, cm_in, vdd):
     return clock_edge + instant - crossing[-1]
 
 
-def clock_phases(folder, vdd):
+def clock_phases(folder):
     """PI and clock buffer phase for every code, with the lane's slicers and demux latches as load."""
     loads = "\n".join([
         "vcm_s cms 0 {0.62*vdd}", "xle cms cms clk le leb vdd 0 slicer", "xlr cms cms cms cms clk lr lrb vdd 0 slicer_err",
@@ -229,10 +225,10 @@ def main():
 
     # block runs
     cm = common_mode(folder)
-    grid, pulse, slicer_cm = pulse_response(folder, cm, vdd)
+    grid, pulse, slicer_cm = pulse_response(folder, cm)
     delay = aperture(folder, slicer_cm, vdd)
-    sweep = clock_phases(folder, vdd)
-    scale = threshold_scale(folder, slicer_cm)
+    sweep = clock_phases(folder)
+    scale = threshold_scale(folder, slicer_cm, vdd)
     print(f"vcm_v = {cm:.4f}")
     print(f"slicer_cm_v = {slicer_cm:.4f}")
     print(f"thr_lsb_mv = {scale['thr_lsb_v'] * 1e3:.3f}")
@@ -268,7 +264,7 @@ def main():
     lane(folder, cm, code, threshold, delay, peak, model_eye, vdd, started)
 
 
-def error_threshold(folder, cm_in, code):
+def error_threshold(folder, cm_in, code, vdd):
     """The error slicer's threshold at one thr_dac code, by bisection of a DC differential input.
 
     The input comes through a resistance like the CTLE's output and the fourth clock edge decides, because
@@ -290,15 +286,15 @@ def error_threshold(folder, cm_in, code):
             f".tran 0.5p {decision + 100e-12:.5e} 0 1p",
             f".meas tran vq find v(q) at={decision + 90e-12:.5e}",
         ])
-        return ngspice.values(ngspice.run(body, folder, "threshold"))["vq"] > float(os.environ["SIGNOFF_VDD"]) / 2
+        return ngspice.values(ngspice.run(body, folder, "threshold"))["vq"] > vdd / 2
 
     return measure.bisect(decides_high, -0.05, 0.25, 0.2e-3)
 
 
-def threshold_scale(folder, cm_in):
+def threshold_scale(folder, cm_in, vdd):
     """thr_dac's step and zero at the slicer input, from the error slicer's threshold at codes 0 and 48."""
-    zero = error_threshold(folder, cm_in, 0)
-    top = error_threshold(folder, cm_in, 48)
+    zero = error_threshold(folder, cm_in, 0, vdd)
+    top = error_threshold(folder, cm_in, 48, vdd)
     if top <= zero:
         raise ngspice.SimulationError("the error slicer's threshold does not rise with the code")
     return {"thr_lsb_v": (top - zero) / 48, "thr_zero_v": zero}
