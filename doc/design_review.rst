@@ -38,7 +38,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The even slicer retimed on clkb left about 8 ps of setup at the slow corner.
      - major
      - A latch transparent while clkb is high closes on the next clk edge, so a late decision still has about 60 ps of setup.
-     - Built in ``circuits/demux14.sp``. The ``demux`` bench decodes 72 bits at every corner, with 20 ps of setup margin at tt but 8 ps at ss against the 10 ps target (``demux_setup_slow``).
+     - Built in ``circuits/demux14.sp``. The ``demux`` deck decodes 72 bits at every corner, with 20 ps of setup margin at tt (``signoff sim``) but 8 ps at ss (the same deck run by hand) against the 10 ps target (``demux_setup_slow``).
    * - R6
      - The odd stream retimed on clk raced the ck4 edge, so the bit order could change between corners.
      - blocker

@@ -239,7 +239,7 @@ def main():
 
     # sampling instants in the pulse's frame: bit 2k is launched at 2k UI, ck0 first rises at UI
     # The model takes the odd slicer's instant half a period after the even one. The measured clkb edge
-    # is printed but not used yet: at ss it lands 62 to 74 ps after clk, and the estimator fails to lock on it.
+    # is printed but not used yet: at ss it lands 62 to 76 ps after clk, and the estimator fails to lock on it.
     phases = sweep.phases_ps * 1e-12
     even, odd = measure.sampling_instants(phases, UI + EDGE / 2, delay, PERIOD, phases + PERIOD / 2)
     offsets = sweep.phases_b_ps - sweep.phases_ps

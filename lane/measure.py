@@ -213,8 +213,8 @@ def single_bit_pulse(time, volts, launch, ui, length, step=1e-12):
 def sampling_instants(phases, clock_start, delay, period, phases_b):
     """Even and odd slicers' sampling instants for every code, in seconds after the launch of an even
     bit, folded into one clock period. phases and phases_b hold each code's clk and clkb rising edges
-    after the ck0 edge at clock_start, and delay is the slicer's aperture after its clock edge. clkb
-    is taken as measured, because the odd instant moves with the clock's duty cycle."""
+    after the ck0 edge at clock_start, and delay is the slicer's aperture after its clock edge. The odd
+    instant follows phases_b alone, so a duty-cycle error in clkb moves it."""
     phases = np.asarray(phases, dtype=float)
     phases_b = np.asarray(phases_b, dtype=float)
     if phases.ndim != 1 or len(phases) == 0 or phases.shape != phases_b.shape \

@@ -27,7 +27,7 @@ class Sweep:
     skew_ps: float
     shortest_pulse_ps: float
     codes_measured: int
-    phases_b_ps: np.ndarray = None
+    phases_b_ps: np.ndarray
 
 
 def code_levels(code):
