@@ -35,6 +35,8 @@ def run(body, folder, name, includes=(), minutes=30):
     lines = [f"* {name}", f".include {header}", f".include {netlist}", *(f".include {Path(path).resolve()}" for path in includes), body, ".end", ""]
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines))
+    # one thread a run, so parallel benches share the cores evenly
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
