@@ -1,9 +1,12 @@
 # Prakal receive lane
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/prakal.toml
 CORNER ?= tt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# bench commands call python3, which must be the environment's own
+RUN := PATH="$(abspath $(VENV))/bin:$$PATH" TMPDIR=/tmp
 
 .PHONY: all build model test signoff check lane channel plots clean
 
@@ -11,27 +14,36 @@ all: build
 
 build: model
 
+# Python environment of this clone, from requirements.txt
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
 model:
 	$(MAKE) -C model
 
-test: build
-	$(PYTHON) -m pytest -q tests
+test: build $(VENV)/done
+	$(RUN) $(PYTHON) -m pytest -q tests
 
-signoff: build
-	$(SIGNOFF) run $(CONFIG)
+signoff: build $(VENV)/done
+	$(RUN) $(SIGNOFF) run $(CONFIG)
 
 # The whole test: build from source, the measurement tests, then sign-off
 check: build test signoff
 
-lane: build
-	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1
-	$(PYTHON) lane/show.py build/signoff/prakal.sim.lane/spec/lane/$(CORNER)_wscale_1.0
+# One lane corner with its eye plot in build/plots
+lane: build $(VENV)/done
+	$(RUN) $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1
+	$(RUN) $(PYTHON) lane/show.py build/signoff/prakal.sim.lane/spec/lane/$(CORNER)_wscale_1.0 build/plots/eye_$(CORNER).png
 
-channel:
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+channel: $(VENV)/done
+	$(RUN) $(SIGNOFF) sim $(CONFIG) channel --corner tt
 
-plots:
-	$(PYTHON) channel/bench.py --plot
+# Redraw the committed channel plot in doc/plots
+plots: $(VENV)/done
+	$(RUN) $(PYTHON) channel/bench.py --plot
 
 clean:
 	rm -rf build

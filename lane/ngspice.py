@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -29,15 +30,20 @@ def workdir():
     return folder
 
 
-def run(body, folder, name, includes=(), minutes=30):
-    """Run one deck in its own folder and return its log. Any error, a crash or a run cut short raises."""
+def run(body, folder, name, includes=(), minutes=None):
+    """Run one deck in its own folder and return its log. Any error, a crash or a run cut short raises.
+
+    There is no time-out here: work is bounded by the deck itself, and signoff holds the bench's minutes.
+    minutes is accepted for older callers and ignored.
+    """
     header, netlist = corner_files()
     lines = [f"* {name}", f".include {header}", f".include {netlist}", *(f".include {Path(path).resolve()}" for path in includes), body, ".end", ""]
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines))
     # one thread a run, so parallel benches share the cores evenly
     (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    print(f"{Path(folder).name}: {name} started", file=sys.stderr, flush=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERROR.search(log):

@@ -47,4 +47,6 @@ if __name__ == "__main__":
     if len(sys.argv) not in (2, 3):
         sys.exit("usage: show.py RUN_FOLDER [PNG]")
     corner = json.loads((Path(sys.argv[1]) / "eye.json").read_text())["corner"]
-    main(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else ROOT / f"doc/plots/eye_{corner}.png")
+    output = Path(sys.argv[2]) if len(sys.argv) == 3 else ROOT / f"build/plots/eye_{corner}.png"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    main(sys.argv[1], output)
