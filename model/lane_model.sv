@@ -311,14 +311,20 @@ module lane_model (
   logic               acquiring;
 
   adapt level (
-    .clk       (clk),
-    .rst_n     (1'b1),
-    .start     (start),
-    .obs_valid (obs_valid),
-    .dec       (obs_dec),
-    .err       (obs_err),
-    .thr_code  (thr_code),
-    .at_rail   (thr_rail)
+    .clk          (clk),
+    .rst_n        (1'b1),
+    .start        (start),
+    .windows      (1'b0),
+    .obs_valid    (obs_valid),
+    .dec          (obs_dec),
+    .err          (obs_err),
+    .thr_code     (thr_code),
+    .h0_code      (),
+    .post_code    (),
+    .pre_code     (),
+    .predict_only (),
+    .at_rail      (thr_rail),
+    .settled      ()
   );
 
   gamma_table gains (

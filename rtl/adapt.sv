@@ -1,62 +1,203 @@
-// Target level adaptation for the error slicer
+// Target level and first-cursor adaptation for the error slicer
 //
-// Sign-sign LMS on every even sample decided +1 moves the threshold code
-// towards the median of those samples, which settles on the main cursor h0
-// because the four ISI patterns around it are symmetric. A coarse step is used
-// for the first FAST_WORDS words after start and a fine one after that.
+// Sign-sign LMS on every even sample decided +1 moves the target level towards the main
+// cursor h0, because the four ISI patterns around it are symmetric. In tracking, two words
+// in every 32 switch the error slicer to one of the cursor levels, alternating between the
+// level of d[n-1] = d[n] = +1 (h0 + h1) and that of d[n] = d[n+1] = +1 (h0 + h-1). The first
+// word of such a window lets thr_dac settle and the second adapts that level, and the
+// estimator only predicts in both.
 
 module adapt #(
-  parameter int FAST_WORDS = 256,
-  parameter int START_CODE = 32
+  parameter int FAST_WORDS     = 256,
+  parameter int START_CODE     = 32,
+  parameter int DECISION_DELAY = 2    // words from a thr_code word to the decisions taken in it
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        start,
+  input  logic        start,          // one cycle: levels to START_CODE, coarse steps
+  input  logic        windows,        // run the cursor windows
   input  logic        obs_valid,
   input  logic [15:0] dec,
   input  logic [7:0]  err,
-  output logic [5:0]  thr_code,
-  output logic        at_rail
+  output logic [5:0]  thr_code,       // thr_dac code for the word now starting
+  output logic [5:0]  h0_code,
+  output logic [5:0]  post_code,
+  output logic [5:0]  pre_code,
+  output logic        predict_only,   // the observed word was taken in a window
+  output logic        at_rail,
+  output logic        settled
 );
 
-  // code with 8 fraction bits
-  logic [13:0] level;
-  logic [9:0]  fast_left;
+  localparam int CURSOR_FAST_WINDOWS = 16;
 
-  logic signed [4:0]  votes;
-  logic signed [15:0] next_level;
-  logic [5:0]         rounded;
+  // levels in codes with 8 fraction bits
+  logic [13:0] target_level, post_level, pre_level;
+  logic [9:0]  fast_left;
+  logic [4:0]  cursor_fast_left;
+  logic        cursors_live;
+  logic        last_bit;
+
+  // window schedule of the word now on thr_code
+  logic [4:0] slot;
+  logic       pre_turn;
+  logic       windows_on;
+
+  // the same schedule as seen with the decisions
+  logic [DECISION_DELAY-1:0] seen_window, seen_second, seen_pre;
+
+  logic observed_window, observed_second, observed_pre;
+  assign observed_window = seen_window[DECISION_DELAY-1];
+  assign observed_second = seen_second[DECISION_DELAY-1];
+  assign observed_pre    = seen_pre[DECISION_DELAY-1];
+
+  function automatic logic [5:0] rounded(input logic [13:7] value);
+    return (value[13:8] == 6'd63) ? 6'd63 : value[13:8] + 6'(value[7]);
+  endfunction
+
+  function automatic logic [13:0] moved(input logic [13:0] value, input logic signed [4:0] votes,
+                                        input logic [8:0] step);
+    logic signed [16:0] next;
+    next = $signed({3'b000, value}) + 17'(votes) * $signed({8'd0, step});
+    if (next < 0)
+      return '0;
+    if (next > 17'sd16383)
+      return 14'd16383;
+    return next[13:0];
+  endfunction
+
+  // votes of one word
+  logic signed [4:0] target_votes, post_votes, pre_votes;
 
   always_comb begin
-    votes = '0;
-    for (int i = 0; i < 8; i++)
-      if (dec[2*i])
-        votes = err[i] ? votes + 5'sd1 : votes - 5'sd1;
-
-    next_level = $signed({2'b00, level}) + (fast_left != 0 ? 16'(votes) * 16'sd64 : 16'(votes) * 16'sd8);
-    if (next_level < 0)
-      next_level = '0;
-    else if (next_level > 16'sd16383)
-      next_level = 16'sd16383;
-
-    rounded = (level[13:8] == 6'd63) ? 6'd63 : level[13:8] + 6'(level[7]);
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      level     <= 14'(START_CODE) << 8;
-      fast_left <= '0;
-    end else if (start) begin
-      level     <= 14'(START_CODE) << 8;
-      fast_left <= 10'(FAST_WORDS);
-    end else if (obs_valid) begin
-      level <= next_level[13:0];
-      if (fast_left != 0)
-        fast_left <= fast_left - 10'd1;
+    logic earlier, present, later;
+    target_votes = '0;
+    post_votes   = '0;
+    pre_votes    = '0;
+    for (int i = 0; i < 8; i++) begin
+      earlier = (i == 0) ? last_bit : dec[2*i - 1];
+      present = dec[2*i];
+      later   = dec[2*i + 1];
+      if (present)
+        target_votes = err[i] ? target_votes + 5'sd1 : target_votes - 5'sd1;
+      if (present && earlier)
+        post_votes = err[i] ? post_votes + 5'sd1 : post_votes - 5'sd1;
+      if (present && later)
+        pre_votes = err[i] ? pre_votes + 5'sd1 : pre_votes - 5'sd1;
     end
   end
 
-  assign thr_code = rounded;
-  assign at_rail  = (rounded == 6'd0) || (rounded == 6'd63);
+  // level updates
+  logic [8:0] target_step, cursor_step;
+  assign target_step = (fast_left != 0) ? 9'd64 : 9'd8;
+  assign cursor_step = (cursor_fast_left != 0) ? 9'd64 : 9'd16;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      target_level     <= 14'(START_CODE) << 8;
+      post_level       <= 14'(START_CODE) << 8;
+      pre_level        <= 14'(START_CODE) << 8;
+      fast_left        <= '0;
+      cursor_fast_left <= '0;
+      cursors_live     <= 1'b0;
+      last_bit         <= 1'b0;
+    end else if (start) begin
+      target_level     <= 14'(START_CODE) << 8;
+      post_level       <= 14'(START_CODE) << 8;
+      pre_level        <= 14'(START_CODE) << 8;
+      fast_left        <= 10'(FAST_WORDS);
+      cursor_fast_left <= 5'(CURSOR_FAST_WINDOWS);
+      cursors_live     <= 1'b0;
+      last_bit         <= 1'b0;
+    end else begin
+      if (windows)
+        cursors_live <= 1'b1;
+
+      if (obs_valid) begin
+        last_bit <= dec[15];
+        if (!observed_window) begin
+          target_level <= moved(target_level, target_votes, target_step);
+          if (fast_left != 0)
+            fast_left <= fast_left - 10'd1;
+        end else if (observed_second && observed_pre) begin
+          pre_level <= moved(pre_level, pre_votes, cursor_step);
+        end else if (observed_second) begin
+          post_level <= moved(post_level, post_votes, cursor_step);
+          if (cursor_fast_left != 0)
+            cursor_fast_left <= cursor_fast_left - 5'd1;
+        end
+      end
+
+      // cursor levels start from the target level when the first window opens
+      if (!cursors_live && !windows) begin
+        post_level <= target_level;
+        pre_level  <= target_level;
+      end
+    end
+  end
+
+  // window schedule
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      slot        <= '0;
+      pre_turn    <= 1'b0;
+      windows_on  <= 1'b0;
+      seen_window <= '0;
+      seen_second <= '0;
+      seen_pre    <= '0;
+    end else begin
+      windows_on <= windows;
+      if (windows && windows_on) begin
+        slot <= slot + 5'd1;
+        if (slot == 5'd31)
+          pre_turn <= ~pre_turn;
+      end else begin
+        slot <= '0;
+      end
+
+      for (int k = DECISION_DELAY - 1; k > 0; k--) begin
+        seen_window[k] <= seen_window[k-1];
+        seen_second[k] <= seen_second[k-1];
+        seen_pre[k]    <= seen_pre[k-1];
+      end
+      seen_window[0] <= windows_on && slot < 5'd2;
+      seen_second[0] <= windows_on && slot == 5'd1;
+      seen_pre[0]    <= pre_turn;
+    end
+  end
+
+  // settling of the target level over blocks of 32 observed words
+  logic [4:0] block_words;
+  logic [5:0] block_code;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      block_words <= '0;
+      block_code  <= 6'(START_CODE);
+      settled     <= 1'b0;
+    end else if (start) begin
+      block_words <= '0;
+      block_code  <= 6'(START_CODE);
+      settled     <= 1'b0;
+    end else if (obs_valid && !observed_window) begin
+      block_words <= block_words + 5'd1;
+      if (block_words == 5'd31) begin
+        block_code <= h0_code;
+        settled    <= (7'(h0_code) <= 7'(block_code) + 7'd1) && (7'(block_code) <= 7'(h0_code) + 7'd1);
+      end
+    end
+  end
+
+  assign h0_code      = rounded(target_level[13:7]);
+  assign post_code    = rounded(post_level[13:7]);
+  assign pre_code     = rounded(pre_level[13:7]);
+  assign at_rail      = (h0_code == 6'd0) || (h0_code == 6'd63);
+  assign predict_only = observed_window;
+
+  always_comb begin
+    if (windows_on && slot < 5'd2)
+      thr_code = pre_turn ? pre_code : post_code;
+    else
+      thr_code = h0_code;
+  end
 
 endmodule

@@ -1,0 +1,256 @@
+// Receive lane logic in the recovered clock domain
+//
+// deser2 makes 16-bit words and the 1 GHz word clock from the three 2 Gb/s slicer streams
+// and steps the interpolator code at every ck2 edge. Everything else runs on the word
+// clock: the sequencer brings the lane up, adapt sets the error slicer's levels, map_est
+// estimates the sampling phase from them, and the PRBS blocks and registers serve test.
+
+module rx_logic #(
+  parameter int PREDICT_WORDS = 3,  // loop latency from a word's samples to its codes
+  parameter int CODE_DELAY    = 2   // words from a code or threshold word to its decisions
+) (
+  input  logic        ck2,
+  input  logic        rst_n,
+  input  logic [3:0]  ev,
+  input  logic [3:0]  od,
+  input  logic [3:0]  er,
+  input  logic        idle_req,
+  output logic [1:0]  pi_q,
+  output logic [15:0] pi_w,
+  output logic [5:0]  thr_code,
+  output logic        word_clk,
+  output logic [15:0] word,
+  output logic        locked,
+  output logic        flag_no_transitions,
+  output logic        flag_level_rail,
+  output logic        flag_no_lock,
+  input  logic        reg_write,
+  input  logic [7:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata
+);
+
+  // reset, asserted at once and released on ck2
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge ck2 or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // registers
+  logic              idle_mode, force_mode, pattern_mode, pattern_long, restart, error_clear;
+  logic [1:0]        check_mode;
+  logic [5:0]        start_code, force_code;
+  logic [11:0]       sigma_e;
+  logic [9:0]        slope_factor;
+  logic [63:0][11:0] code_phase;
+
+  // word path and stepper
+  logic [15:0]        dec;
+  logic [7:0]         err;
+  logic [3:0][5:0]    codes;
+  logic [5:0]         code;
+  logic [21:0]        target_phase;
+  logic signed [27:0] target_slope;
+
+  // estimator
+  logic [7:0][11:0]   gamma;
+  logic [21:0]        est_phase;
+  logic signed [27:0] est_slope;
+  logic [15:0]        p11, p12, p22;
+  logic               acquiring, est_locked;
+
+  // levels
+  logic [5:0] h0_code, post_code, pre_code;
+  logic       predict_only, at_rail, level_settled;
+
+  // sequencer
+  logic [2:0] state;
+  logic       adapt_start, est_start, est_idle, follow, observe_levels, observe_timing;
+  logic       windows, tracking;
+
+  // test
+  logic [15:0] pattern, prbs_errors;
+  logic        prbs_locked;
+
+  deser2 serdes (
+    .ck2      (ck2),
+    .rst_n    (reset_n),
+    .ev       (ev),
+    .od       (od),
+    .er       (er),
+    .word_clk (word_clk),
+    .dec      (dec),
+    .err      (err),
+    .phase    (target_phase),
+    .slope    (target_slope),
+    .codes    (codes),
+    .code     (code)
+  );
+
+  pi_decoder decoder (
+    .code (code),
+    .pi_q (pi_q),
+    .pi_w (pi_w)
+  );
+
+  // stepper target
+  always_comb begin
+    if (force_mode) begin
+      target_phase = {force_code, 16'd0};
+      target_slope = '0;
+    end else if (follow) begin
+      target_phase = est_phase;
+      target_slope = est_slope;
+    end else begin
+      target_phase = {start_code, 16'd0};
+      target_slope = '0;
+    end
+  end
+
+  sequencer control (
+    .clk                 (word_clk),
+    .rst_n               (reset_n),
+    .restart             (restart),
+    .idle_request        (idle_req || idle_mode),
+    .dec                 (dec),
+    .level_settled       (level_settled),
+    .level_at_rail       (at_rail),
+    .h0_code             (h0_code),
+    .estimator_locked    (est_locked),
+    .state               (state),
+    .adapt_start         (adapt_start),
+    .estimator_start     (est_start),
+    .estimator_idle      (est_idle),
+    .follow              (follow),
+    .observe_levels      (observe_levels),
+    .observe_timing      (observe_timing),
+    .windows             (windows),
+    .tracking            (tracking),
+    .flag_no_transitions (flag_no_transitions),
+    .flag_level_rail     (flag_level_rail),
+    .flag_no_lock        (flag_no_lock)
+  );
+
+  adapt #(.DECISION_DELAY(CODE_DELAY)) level (
+    .clk          (word_clk),
+    .rst_n        (reset_n),
+    .start        (adapt_start),
+    .windows      (windows),
+    .obs_valid    (observe_levels),
+    .dec          (dec),
+    .err          (err),
+    .thr_code     (thr_code),
+    .h0_code      (h0_code),
+    .post_code    (post_code),
+    .pre_code     (pre_code),
+    .predict_only (predict_only),
+    .at_rail      (at_rail),
+    .settled      (level_settled)
+  );
+
+  gamma_table gains (
+    .clk          (word_clk),
+    .rst_n        (reset_n),
+    .h0_code      (h0_code),
+    .post_code    (post_code),
+    .pre_code     (pre_code),
+    .slope_factor (slope_factor),
+    .gamma        (gamma)
+  );
+
+  map_est #(.PREDICT_WORDS(PREDICT_WORDS), .CODE_DELAY(CODE_DELAY)) estimator (
+    .clk          (word_clk),
+    .rst_n        (reset_n),
+    .start        (est_start),
+    .start_code   (start_code),
+    .idle         (est_idle),
+    .code_applied (codes),
+    .obs_valid    (observe_timing),
+    .predict_only (predict_only),
+    .dec          (dec),
+    .err          (err),
+    .sigma_e      (sigma_e),
+    .gamma        (gamma),
+    .code_phase   (code_phase),
+    .phase        (est_phase),
+    .slope        (est_slope),
+    .p11          (p11),
+    .p12          (p12),
+    .p22          (p22),
+    .acquiring    (acquiring),
+    .locked       (est_locked)
+  );
+
+  // test pattern and checker
+  prbs_gen pattern_source (
+    .clk          (word_clk),
+    .rst_n        (reset_n),
+    .enable       (pattern_mode),
+    .long_pattern (pattern_long),
+    .word         (pattern)
+  );
+
+  prbs_check pattern_check (
+    .clk          (word_clk),
+    .rst_n        (reset_n),
+    .enable       (check_mode != 2'd0),
+    .long_pattern (check_mode == 2'd2),
+    .valid        (!est_idle),
+    .word         (dec),
+    .clear        (error_clear),
+    .locked       (prbs_locked),
+    .errors       (prbs_errors)
+  );
+
+  always_ff @(posedge word_clk or negedge reset_n)
+    if (!reset_n)
+      word <= '0;
+    else
+      word <= pattern_mode ? pattern : dec;
+
+  assign locked = tracking;
+
+  regs registers (
+    .ck2           (ck2),
+    .rst_n         (reset_n),
+    .reg_write     (reg_write),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_rdata     (reg_rdata),
+    .idle_mode     (idle_mode),
+    .force_mode    (force_mode),
+    .check_mode    (check_mode),
+    .pattern_mode  (pattern_mode),
+    .pattern_long  (pattern_long),
+    .restart       (restart),
+    .error_clear   (error_clear),
+    .start_code    (start_code),
+    .force_code    (force_code),
+    .sigma_e       (sigma_e),
+    .slope_factor  (slope_factor),
+    .code_phase    (code_phase),
+    .state         (state),
+    .locked        (est_locked),
+    .acquiring     (acquiring),
+    .prbs_locked   (prbs_locked),
+    .level_settled (level_settled),
+    .flags         ({flag_no_lock, flag_level_rail, flag_no_transitions}),
+    .h0_code       (h0_code),
+    .post_code     (post_code),
+    .pre_code      (pre_code),
+    .thr_code      (thr_code),
+    .code          (code),
+    .prbs_errors   (prbs_errors),
+    .p11           (p11),
+    .p12           (p12),
+    .p22           (p22),
+    .slope         (est_slope[27:12])
+  );
+
+endmodule
