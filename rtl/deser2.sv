@@ -4,7 +4,8 @@
 // make one 16-bit word at 1 GHz, in which bit 2i is an even sample and bit 2i+1 the odd
 // sample after it. Once a word the stepper turns the target phase and slope into four codes,
 // each at most 6 codes from the one before and never across a quadrant boundary, and the
-// serialiser puts them on the interpolator bus at the four ck2 edges of the next word.
+// serialiser puts them on the interpolator bus at four successive ck2 edges, starting half a
+// word after the word clock edge that produced the target.
 
 module deser2 (
   input  logic               ck2,
@@ -17,7 +18,7 @@ module deser2 (
   output logic [7:0]         err,
   input  logic [21:0]        phase,       // target phase, Q6.16 codes
   input  logic signed [27:0] slope,       // Q8.20 codes a word
-  output logic [3:0][5:0]    codes,       // the word's four codes, earliest first
+  output logic [3:0][5:0]    codes,       // codes first put out half a word before this word, earliest first
   output logic [5:0]         code         // code on the interpolator bus now
 );
 
@@ -31,47 +32,49 @@ module deser2 (
       word_clk <= ~word_clk;
 
   // stream groups
-  logic [3:0] even_early, odd_early, error_early;
-  logic [3:0] even_late, odd_late, error_late;
+  // Every register the word is read from changes half a word away from the word clock edge:
+  // the first group is moved on at the edge that takes word_clk low, together with the second
+  // group straight from the pins, and the odd bit after them is taken on the falling ck2 edge
+  // before the word clock edge. The word is therefore read one ck2 period after its last group
+  // was launched.
+  logic [3:0] even_held, odd_held, error_held;
+  logic [3:0] even_first, odd_first, error_first;
+  logic [3:0] even_second, odd_second, error_second;
+  logic       odd_after;
 
   always_ff @(posedge ck2 or negedge rst_n) begin
     if (!rst_n) begin
-      {even_early, odd_early, error_early} <= '0;
-      {even_late, odd_late, error_late}    <= '0;
+      {even_held, odd_held, error_held}       <= '0;
+      {even_first, odd_first, error_first}    <= '0;
+      {even_second, odd_second, error_second} <= '0;
+    end else if (word_clk) begin
+      {even_first, odd_first, error_first}    <= {even_held, odd_held, error_held};
+      {even_second, odd_second, error_second} <= {ev, od, er};
     end else begin
-      {even_early, odd_early, error_early} <= {even_late, odd_late, error_late};
-      {even_late, odd_late, error_late}    <= {ev, od, er};
+      {even_held, odd_held, error_held} <= {ev, od, er};
     end
   end
 
-  // word assembly
-  // The word is loaded on the ck2 edge that takes word_clk low, so it is a whole ck2
-  // period old at the next word_clk edge. od[0] comes straight from the pins because the
-  // odd sample after ev[3] of the second group belongs to the group still on the inputs.
-  logic [15:0] dec_next;
+  always_ff @(negedge ck2 or negedge rst_n)
+    if (!rst_n)
+      odd_after <= 1'b0;
+    else if (!word_clk)
+      odd_after <= od[0];
 
   always_comb begin
     for (int k = 0; k < 4; k++) begin
-      dec_next[2*k]     = even_early[k];
-      dec_next[2*k + 8] = even_late[k];
+      dec[2*k]     = even_first[k];
+      dec[2*k + 8] = even_second[k];
     end
     for (int k = 0; k < 3; k++) begin
-      dec_next[2*k + 1] = odd_early[k + 1];
-      dec_next[2*k + 9] = odd_late[k + 1];
+      dec[2*k + 1] = odd_first[k + 1];
+      dec[2*k + 9] = odd_second[k + 1];
     end
-    dec_next[7]  = odd_late[0];
-    dec_next[15] = od[0];
+    dec[7]  = odd_second[0];
+    dec[15] = odd_after;
   end
 
-  always_ff @(posedge ck2 or negedge rst_n) begin
-    if (!rst_n) begin
-      dec <= '0;
-      err <= '0;
-    end else if (word_clk) begin
-      dec <= dec_next;
-      err <= {error_late, error_early};
-    end
-  end
+  assign err = {error_second, error_first};
 
   // code stepper
   function automatic logic [5:0] step_toward(input logic [5:0] from, input logic [5:0] target);
@@ -91,10 +94,10 @@ module deser2 (
     return from + 6'(difference);
   endfunction
 
-  logic [3:0][5:0] codes_next;
-
   // The phase of quarter q is taken at (4q + 1)/16 of the word, the mean instant of its
   // two even samples, and rounded to the nearest code.
+  logic [3:0][5:0] codes_next;
+
   always_comb begin
     logic [5:0] previous;
     previous = codes[3];
@@ -112,27 +115,29 @@ module deser2 (
 
   // dual-edge serialiser
   // The bus is the XOR of a rising-edge and a falling-edge register, so it can change at
-  // both ck2 edges without a clock in its data path. codes[0] goes out half a ck2 period
-  // after word_clk rises, and codes[3] at the next word_clk edge from a held copy.
-  logic [5:0] rise_code, fall_code, last_code;
+  // both ck2 edges without a clock in its data path. The first code is taken straight from
+  // the stepper half a word after the word clock edge, and the other three from a copy held
+  // in the ck2 domain.
+  logic [5:0]      rise_code, fall_code;
+  logic [3:1][5:0] pending;
+
+  always_ff @(posedge ck2 or negedge rst_n) begin
+    if (!rst_n) begin
+      rise_code <= '0;
+      pending   <= '0;
+    end else if (word_clk) begin
+      rise_code <= fall_code ^ codes_next[0];
+      pending   <= codes_next[3:1];
+    end else begin
+      rise_code <= fall_code ^ pending[2];
+    end
+  end
 
   always_ff @(negedge ck2 or negedge rst_n)
     if (!rst_n)
       fall_code <= '0;
     else
-      fall_code <= rise_code ^ (word_clk ? codes[0] : codes[2]);
-
-  always_ff @(posedge ck2 or negedge rst_n) begin
-    if (!rst_n) begin
-      rise_code <= '0;
-      last_code <= '0;
-    end else if (word_clk) begin
-      rise_code <= fall_code ^ codes[1];
-      last_code <= codes[3];
-    end else begin
-      rise_code <= fall_code ^ last_code;
-    end
-  end
+      fall_code <= rise_code ^ (word_clk ? pending[3] : pending[1]);
 
   assign code = rise_code ^ fall_code;
 

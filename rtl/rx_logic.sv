@@ -4,10 +4,16 @@
 // and steps the interpolator code at every ck2 edge. Everything else runs on the word
 // clock: the sequencer brings the lane up, adapt sets the error slicer's levels, map_est
 // estimates the sampling phase from them, and the PRBS blocks and registers serve test.
+//
+// Codes and thresholds go out in words that start half a word after a word clock edge. If the
+// lane takes another half word from a code leaving the logic to its decisions leaving the
+// demultiplexers, a word read at a word clock edge holds the samples taken with the codes
+// that deser2 reported at the edge before, so CODE_DELAY is 1. The estimate updated with that
+// word sets the codes three code words after the ones it was sampled with, so PREDICT_WORDS is 3.
 
 module rx_logic #(
-  parameter int PREDICT_WORDS = 3,  // loop latency from a word's samples to its codes
-  parameter int CODE_DELAY    = 2   // words from a code or threshold word to its decisions
+  parameter int PREDICT_WORDS = 3,  // code words from a word's samples to the codes they set
+  parameter int CODE_DELAY    = 1   // words from a code or threshold word to its decisions
 ) (
   input  logic        ck2,
   input  logic        rst_n,
@@ -42,6 +48,15 @@ module rx_logic #(
 
   assign reset_n = reset_sync[1];
 
+  // idle request from outside the ck2 domain
+  logic [1:0] idle_sync;
+
+  always_ff @(posedge word_clk or negedge reset_n)
+    if (!reset_n)
+      idle_sync <= '0;
+    else
+      idle_sync <= {idle_sync[0], idle_req};
+
   // registers
   logic              idle_mode, force_mode, pattern_mode, pattern_long, restart, error_clear;
   logic [1:0]        check_mode;
@@ -66,7 +81,9 @@ module rx_logic #(
   logic               acquiring, est_locked;
 
   // levels
-  logic [5:0] h0_code, post_code, pre_code;
+  localparam int START_LEVEL = 32;
+
+  logic [5:0] level_code, h0_code, post_code, pre_code;
   logic       predict_only, at_rail, level_settled;
 
   // sequencer
@@ -117,7 +134,7 @@ module rx_logic #(
     .clk                 (word_clk),
     .rst_n               (reset_n),
     .restart             (restart),
-    .idle_request        (idle_req || idle_mode),
+    .idle_request        (idle_sync[1] || idle_mode),
     .dec                 (dec),
     .level_settled       (level_settled),
     .level_at_rail       (at_rail),
@@ -137,7 +154,7 @@ module rx_logic #(
     .flag_no_lock        (flag_no_lock)
   );
 
-  adapt #(.DECISION_DELAY(CODE_DELAY)) level (
+  adapt #(.START_CODE(START_LEVEL), .DECISION_DELAY(CODE_DELAY + 1)) level (
     .clk          (word_clk),
     .rst_n        (reset_n),
     .start        (adapt_start),
@@ -145,7 +162,7 @@ module rx_logic #(
     .obs_valid    (observe_levels),
     .dec          (dec),
     .err          (err),
-    .thr_code     (thr_code),
+    .thr_code     (level_code),
     .h0_code      (h0_code),
     .post_code    (post_code),
     .pre_code     (pre_code),
@@ -153,6 +170,13 @@ module rx_logic #(
     .at_rail      (at_rail),
     .settled      (level_settled)
   );
+
+  // thresholds change with the code words
+  always_ff @(posedge ck2 or negedge reset_n)
+    if (!reset_n)
+      thr_code <= 6'(START_LEVEL);
+    else if (word_clk)
+      thr_code <= level_code;
 
   gamma_table gains (
     .clk          (word_clk),

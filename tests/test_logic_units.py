@@ -1,0 +1,721 @@
+"""Known-answer checks of the lane logic's blocks in Icarus, and of the reset test's parser."""
+
+import pathlib
+import random
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from lane.measure import prbs7  # noqa: E402
+from lane.pi_phase import code_levels  # noqa: E402
+import reset_test  # noqa: E402
+
+
+def simulate(folder, testbench, modules, stimulus=None):
+    """Compile testbench with the named rtl/ modules, run it, and return its printed lines."""
+    (folder / "tb.sv").write_text(testbench)
+    if stimulus is not None:
+        (folder / "stimulus.hex").write_text("\n".join(stimulus) + "\n")
+    sources = [str(RTL / f"{module}.sv") for module in modules]
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wno-sensitivity-entire-vector", "-s", "tb",
+                               "-o", str(folder / "tb.vvp"), str(folder / "tb.sv"), *sources],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(folder / "tb.vvp")], capture_output=True, text=True,
+                         cwd=folder)
+    assert ran.returncode == 0, ran.stderr
+    assert not ran.stderr.strip(), ran.stderr
+    lines = ran.stdout.splitlines()
+    assert not any(set(line.lower()) & set("xz") for line in lines), "unknown value in the printout"
+    return lines
+
+
+def prbs31(count, state=(1 << 31) - 1):
+    """PRBS31 (x^31 + x^28 + 1) with the newest bit in bit 0, each new bit bit 30 XOR bit 27."""
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 30) ^ (state >> 27)) & 1
+        state = ((state << 1) | bit) & ((1 << 31) - 1)
+        bits.append(bit)
+    return bits
+
+
+def prbs7_bits(count, state):
+    return [int(bit) for bit in prbs7(count, state)]
+
+
+def words_of(bits):
+    """16-bit words with bit 0 first in time."""
+    return [sum(bit << i for i, bit in enumerate(bits[k:k + 16])) for k in range(0, len(bits) - 15, 16)]
+
+
+# interpolator decoder
+
+PI_DECODER_TB = """
+module tb;
+  logic [5:0] code;
+  logic [1:0] pi_q;
+  logic [15:0] pi_w;
+  pi_decoder dut (.*);
+  initial begin
+    for (int c = 0; c < 64; c++) begin
+      code = 6'(c);
+      #1 $display("%0d %b %b", c, pi_q, pi_w);
+    end
+  end
+endmodule
+"""
+
+
+def test_pi_decoder_matches_code_levels(tmp_path):
+    lines = simulate(tmp_path, PI_DECODER_TB, ["pi_decoder"])
+    assert len(lines) == 64
+    for line in lines:
+        code, quadrant, weight = line.split()
+        levels = [int(quadrant[1]), int(quadrant[0])] + [int(bit) for bit in reversed(weight)]
+        assert levels == code_levels(int(code)), line
+
+
+# pattern generator
+
+PRBS_GEN_TB = """
+module tb;
+  logic clk = 0, rst_n = 1, enable = 0, long_pattern = LONG;
+  logic [15:0] word;
+  prbs_gen dut (.*);
+  always #500 clk = ~clk;
+  initial begin
+    #10 rst_n = 0;
+    #1200 rst_n = 1;
+    @(negedge clk) enable = 1;
+    repeat (40) begin
+      @(posedge clk) #1 $display("%h", word);
+    end
+    $finish(0);
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("long_pattern", [0, 1])
+def test_prbs_gen_sequences(tmp_path, long_pattern):
+    lines = simulate(tmp_path, PRBS_GEN_TB.replace("LONG", str(long_pattern)), ["prbs_gen"])
+    bits = []
+    for line in lines:
+        word = int(line, 16)
+        bits += [(word >> i) & 1 for i in range(16)]
+    expected = prbs31(len(bits)) if long_pattern else prbs7_bits(len(bits), 0x7F)
+    assert bits == expected
+
+
+def test_prbs31_reference_against_known_start():
+    # From all ones, bits 30 and 27 stay equal for the first 27 bits, so they come out zero, and
+    # the 28th is 1 XOR 0 once the first zero has reached bit 27.
+    bits = prbs31(40)
+    assert bits[:28] == [0] * 28
+    assert bits[28] == 1
+
+
+# pattern checker
+
+PRBS_CHECK_TB = """
+module tb;
+  logic clk = 0, rst_n = 1, enable = 0, long_pattern = 0, valid = 0, clear = 0;
+  logic [15:0] word = 0;
+  logic locked;
+  logic [15:0] errors;
+  logic [18:0] stimulus [0:4095];
+  int count;
+  prbs_check dut (.*);
+  always #500 clk = ~clk;
+  initial begin
+    $readmemh("stimulus.hex", stimulus, 0, COUNT - 1);
+    count = COUNT;
+    #10 rst_n = 0;
+    #1200 rst_n = 1;
+    for (int n = 0; n < count; n++) begin
+      @(negedge clk) {enable, long_pattern, clear, word} = stimulus[n];
+      valid = 1;
+      @(posedge clk) #1 $display("%0d %0d %0d", n, locked, errors);
+    end
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def check_run(folder, words, long_pattern=0, enable=1, clear_at=()):
+    stimulus = [f"{(enable << 18) | (long_pattern << 17) | ((n in clear_at) << 16) | word:05x}"
+                for n, word in enumerate(words)]
+    lines = simulate(folder, PRBS_CHECK_TB.replace("COUNT", str(len(words))), ["prbs_check"], stimulus)
+    rows = [tuple(int(value) for value in line.split()) for line in lines]
+    assert [row[0] for row in rows] == list(range(len(words)))
+    return [row[1] for row in rows], [row[2] for row in rows]
+
+
+@pytest.mark.parametrize("long_pattern", [0, 1])
+def test_prbs_check_locks_and_counts_each_error_once(tmp_path, long_pattern):
+    bits = prbs31(16 * 64, state=0x1234567) if long_pattern else prbs7_bits(16 * 64, 0x15)
+    planted = [16 * 20 + 3, 16 * 33 + 15, 16 * 34, 16 * 50 + 7]
+    for position in planted:
+        bits[position] ^= 1
+    locked, errors = check_run(tmp_path, words_of(bits), long_pattern)
+
+    # a full history, then four clean words
+    first_lock = locked.index(1)
+    assert 4 <= first_lock <= 6
+    assert all(locked[first_lock:])
+    assert errors[19] == 0
+    assert errors[20] == 1
+    assert errors[34] == 3
+    assert errors[-1] == len(planted)
+
+
+def test_prbs_check_clear_and_saturation_free_count(tmp_path):
+    bits = prbs7_bits(16 * 40, 0x7F)
+    for position in (16 * 15, 16 * 30 + 1):
+        bits[position] ^= 1
+    locked, errors = check_run(tmp_path, words_of(bits), clear_at=(20,))
+    assert errors[19] == 1
+    assert errors[20] == 0
+    assert errors[-1] == 1
+
+
+def test_prbs_check_refuses_dead_and_wrong_patterns(tmp_path):
+    (tmp_path / "dead").mkdir()
+    locked, errors = check_run(tmp_path / "dead", [0] * 40)
+    assert not any(locked)
+    (tmp_path / "wrong").mkdir()
+    locked, errors = check_run(tmp_path / "wrong", words_of(prbs31(16 * 40, 0x5A5A5A5)), long_pattern=0)
+    assert not any(locked)
+    assert errors[-1] == 0
+
+
+def test_prbs_check_loses_lock_on_a_slip(tmp_path):
+    bits = prbs7_bits(16 * 60, 0x7F)
+    del bits[16 * 30]                       # one bit slip
+    bits = bits[:16 * 59]
+    locked, _ = check_run(tmp_path, words_of(bits))
+    assert locked[29]
+    assert not all(locked[30:40])
+    assert locked[-1]                       # and locks again on the new alignment
+
+
+# word order of the last 2:1 stage, and the code stepper
+
+DESER2_TB = """
+module tb;
+  logic ck2 = 0, rst_n = 1;
+  logic [3:0] ev = 0, od = 0, er = 0;
+  logic word_clk;
+  logic [15:0] dec;
+  logic [7:0] err;
+  logic [21:0] phase = 0;
+  logic signed [27:0] slope = 0;
+  logic [3:0][5:0] codes;
+  logic [5:0] code;
+  logic [11:0] streams [0:4095];
+  logic [49:0] targets [0:4095];
+  int cycle = 0, word_index = 0;
+  deser2 dut (.*);
+  always #250 ck2 = ~ck2;
+  initial begin
+    $readmemh("stimulus.hex", streams, 0, CYCLES - 1);
+    $readmemh("targets.hex", targets, 0, TARGETS - 1);
+    #10 rst_n = 0;
+    #1040 rst_n = 1;
+    #(CYCLES * 500) $finish(0);
+  end
+  always @(posedge ck2) if (rst_n) begin
+    #40 {ev, od, er} <= streams[cycle];
+    cycle <= cycle + 1;
+  end
+  always @(posedge word_clk) begin
+    #100 $display("word %0d %h %h %0d %0d %0d %0d", word_index, dec, err, codes[0], codes[1], codes[2], codes[3]);
+    if (word_index < TARGETS)
+      {phase, slope} <= targets[word_index];
+    word_index <= word_index + 1;
+  end
+  always @(ck2) if (rst_n) #150 $display("bus %0d", code);
+endmodule
+"""
+
+
+def run_deser2(folder, streams, targets):
+    (folder / "targets.hex").write_text("\n".join(f"{((phase & 0x3FFFFF) << 28) | (slope & 0xFFFFFFF):013x}"
+                                                  for phase, slope in targets) + "\n")
+    stimulus = [f"{(ev << 8) | (od << 4) | er:03x}" for ev, od, er in streams]
+    testbench = DESER2_TB.replace("CYCLES", str(len(streams))).replace("TARGETS", str(len(targets)))
+    lines = simulate(folder, testbench, ["deser2"], stimulus)
+    words, bus = [], []
+    for line in lines:
+        fields = line.split()
+        if fields[0] == "word":
+            words.append((int(fields[2], 16), int(fields[3], 16), [int(value) for value in fields[4:]]))
+        elif fields[0] == "bus":
+            bus.append(int(fields[1]))
+        else:
+            raise AssertionError(line)
+    return words, bus
+
+
+def test_deser2_word_order(tmp_path):
+    rng = random.Random(2)
+    periods = 200
+    serial = [rng.randint(0, 1) for _ in range(8 * periods)]
+    errors = [rng.randint(0, 1) for _ in range(4 * periods)]
+    # the lane's order in one ck2 period: od[0], ev[0], od[1], ev[1], ..., od[3], ev[3]
+    streams = []
+    for p in range(periods):
+        ev = sum(serial[8 * p + 2 * k + 1] << k for k in range(4))
+        od = sum(serial[8 * p + 2 * k] << k for k in range(4))
+        er = sum(errors[4 * p + k] << k for k in range(4))
+        streams.append((ev, od, er))
+    words, _ = run_deser2(tmp_path, streams, [(0, 0)] * (periods // 2))
+
+    # one alignment of the serial stream must hold for every word after reset
+    checked = words[4:-4]
+    candidates = [start for start in range(len(serial) - 16 * len(checked))
+                  if all(dec == sum(serial[start + 16 * m + i] << i for i in range(16))
+                         for m, (dec, _, _) in enumerate(checked))]
+    assert len(candidates) == 1
+    start = candidates[0]
+    assert start % 8 == 1                         # bit 0 is ev[0], bit 1 the od[1] after it
+    for m, (_, err, _) in enumerate(checked):
+        for i in range(8):
+            position = start + 16 * m + 2 * i
+            assert (err >> i) & 1 == errors[4 * (position // 8) + (position % 8) // 2]
+
+
+def step_reference(start, target):
+    difference = ((target - start + 32) % 64) - 32
+    difference = max(-6, min(6, difference))
+    if difference > 0:
+        difference = min(difference, 16 - start % 16)
+    if difference < 0 and start % 16:
+        difference = max(difference, -(start % 16))
+    return (start + difference) % 64
+
+
+def run_steps(folder, targets):
+    streams = [(0, 0, 0)] * (2 * len(targets) + 8)
+    words, bus = run_deser2(folder, streams, targets)
+    return words, bus
+
+
+def test_stepper_known_steps(tmp_path):
+    code = 1 << 16
+    targets = [(0, 0)] * 2 + [(20 * code, 0)] * 2 + [(60 * code, 0)] * 3 + [(4 * code, 0)] * 3 \
+        + [(62 * code, 0)] * 2 + [(0, 16 << 20), (16 * code, 16 << 20)] + [(16 * code, 0)] * 2
+    words, _ = run_steps(tmp_path, targets)
+    codes = [word[2] for word in words]
+    # the word after a target is set carries its steps
+    assert codes[3] == [6, 12, 16, 20]            # split at 15/16
+    assert codes[5] == [16, 10, 4, 0]             # down from 20: to 16, then 10, 4 and 63/0 split
+    assert codes[6] == [60, 60, 60, 60]
+    assert codes[8] == [0, 4, 4, 4]               # up across 63/0: to the boundary, then the rest
+    assert codes[11] == [0, 62, 62, 62]           # down across 0/63
+    assert codes[13] == [0, 5, 9, 13]             # 16 codes a word, from 62 across 63/0 first
+    assert codes[14] == [16, 21, 25, 29]          # split at 15/16 then on at the slope
+    assert codes[15] == [23, 17, 16, 16]          # back down, 6 codes a step
+
+
+def test_stepper_limits_and_serialiser(tmp_path):
+    rng = random.Random(7)
+    targets = [(rng.randrange(1 << 22), rng.randrange(-(21 << 20), 21 << 20)) for _ in range(150)]
+    words, bus = run_steps(tmp_path, targets)
+
+    # every step, across words too, against the reference and within one quadrant span
+    flat = [code for word in words for code in word[2]]
+    assert len(flat) > 400
+    for before, after in zip(flat, flat[1:]):
+        step = ((after - before + 32) % 64) - 32
+        assert abs(step) <= 6, (before, after)
+        low = before - before % 16 if step >= 0 or before % 16 else before - 16
+        assert low <= before + step <= low + 16, (before, after)
+
+    previous = 0
+    for (phase, slope), (_, _, codes) in zip([(0, 0)] + targets, words):
+        expected = []
+        for q in range(4):
+            target = ((phase + ((slope * (4 * q + 1)) >> 8) + 0x8000) >> 16) % 64
+            previous = step_reference(previous, target)
+            expected.append(previous)
+        assert codes == expected
+
+    # the bus shows codes[0] to codes[3] at the four ck2 edges after the word clock edge
+    joined = "," + ",".join(map(str, bus)) + ","
+    assert "," + ",".join(map(str, flat[200:260])) + "," in joined
+
+
+# sequencer
+
+SEQUENCER_TB = """
+module tb;
+  logic clk = 0, rst_n = 1;
+  logic restart = 0, idle_request = 0, level_settled = 0, level_at_rail = 0, estimator_locked = 0;
+  logic [15:0] dec = 0;
+  logic [5:0] h0_code = 32;
+  logic [2:0] state;
+  logic adapt_start, estimator_start, estimator_idle, follow, observe_levels, observe_timing;
+  logic windows, tracking, flag_no_transitions, flag_level_rail, flag_no_lock;
+  logic [26:0] stimulus [0:65535];
+  sequencer dut (.*);
+  always #500 clk = ~clk;
+  initial begin
+    $readmemh("stimulus.hex", stimulus, 0, COUNT - 1);
+    #10 rst_n = 0;
+    #1200 rst_n = 1;
+    for (int n = 0; n < COUNT; n++) begin
+      {dec, h0_code, level_settled, level_at_rail, estimator_locked, idle_request, restart} = stimulus[n];
+      @(posedge clk) #1 $display("%0d %0d %b%b%b%b%b%b%b%b %b%b%b", n, state, adapt_start, estimator_start,
+        estimator_idle, follow, observe_levels, observe_timing, windows, tracking,
+        flag_no_transitions, flag_level_rail, flag_no_lock);
+    end
+    $finish(0);
+  end
+endmodule
+"""
+
+STATES = ["reset", "settle", "level", "timing", "track", "idle", "wake"]
+
+
+def sequence(folder, words):
+    """Run the sequencer over per-word inputs (dicts) and return per-word outputs after each edge."""
+    stimulus = []
+    for word in words:
+        value = (word.get("dec", 0) << 11) | (word.get("h0", 32) << 5) | (word.get("settled", 0) << 4) \
+            | (word.get("rail", 0) << 3) | (word.get("locked", 0) << 2) | (word.get("idle", 0) << 1) \
+            | word.get("restart", 0)
+        stimulus.append(f"{value:07x}")
+    lines = simulate(folder, SEQUENCER_TB.replace("COUNT", str(len(words))), ["sequencer"], stimulus)
+    rows = []
+    for line in lines:
+        index, state, controls, flags = line.split()
+        rows.append(dict(state=STATES[int(state)], adapt_start=controls[0] == "1",
+                         estimator_start=controls[1] == "1", idle=controls[2] == "1",
+                         follow=controls[3] == "1", windows=controls[6] == "1",
+                         tracking=controls[7] == "1", no_transitions=flags[0] == "1",
+                         level_rail=flags[1] == "1", no_lock=flags[2] == "1"))
+    assert len(rows) == len(words)
+    return rows
+
+
+def live_words(count, rng, **fields):
+    return [dict(dec=rng.randrange(1 << 16), **fields) for _ in range(count)]
+
+
+def first(rows, key, value=True):
+    return next(n for n, row in enumerate(rows) if row[key] == value)
+
+
+def test_sequencer_bring_up_idle_and_wake(tmp_path):
+    rng = random.Random(3)
+    words = live_words(100, rng) + live_words(100, rng, settled=1) + live_words(50, rng, settled=1) \
+        + live_words(200, rng, settled=1, locked=1) + [dict(settled=1, locked=1, idle=1)] * 100 \
+        + live_words(10, rng, settled=1) + live_words(100, rng, settled=1, locked=1)
+    rows = sequence(tmp_path, words)
+    states = [row["state"] for row in rows]
+
+    assert states[0] == "settle"
+    level_start = states.index("level")
+    assert 16 <= level_start <= 18
+    assert rows[level_start]["adapt_start"]
+    timing_start = states.index("timing")
+    assert timing_start == 100                    # settled from word 100, after 64 words of level
+    assert rows[timing_start]["estimator_start"] and rows[timing_start]["follow"]
+    assert states.index("track") == 250
+    assert rows[260]["windows"] and rows[260]["tracking"]
+    assert states[450] == "idle" and rows[450]["idle"] and not rows[450]["windows"]
+    wake_start = states.index("wake")
+    assert wake_start == 550
+    assert states.index("track", wake_start) == wake_start + 33
+    assert sum(row["estimator_start"] for row in rows) == 1
+    assert not any(row["no_transitions"] or row["level_rail"] or row["no_lock"] for row in rows)
+
+
+@pytest.mark.parametrize("dead", ["even", "odd"])
+def test_sequencer_no_transitions_in_either_stream(tmp_path, dead):
+    rng = random.Random(4)
+    mask = 0x5555 if dead == "even" else 0xAAAA
+    live = live_words(300, rng, settled=1)
+    for word in live[40:]:
+        word["dec"] &= ~mask                      # the dead stream reads steady zeros
+    rows = sequence(tmp_path, live)
+    # the stream still moves in word 40, whose first bit follows the last of word 39
+    last_bit = 14 if dead == "even" else 15
+    quiet_from = 41 if (live[39]["dec"] >> last_bit) & 1 else 40
+    assert first(rows, "no_transitions") == quiet_from + 255
+    assert not rows[quiet_from + 254]["no_transitions"]
+
+
+def test_sequencer_target_level_at_zero_and_rail(tmp_path):
+    rng = random.Random(5)
+    words = live_words(80, rng, settled=1) + live_words(20, rng, settled=1, h0=1) \
+        + live_words(20, rng, settled=1, h0=0, rail=1) + live_words(20, rng, settled=1, h0=63, rail=1) \
+        + live_words(20, rng, settled=1)
+    rows = sequence(tmp_path, words)
+    assert not any(row["no_transitions"] or row["level_rail"] for row in rows[:100])
+    assert all(row["no_transitions"] and row["level_rail"] for row in rows[100:120])
+    assert all(row["level_rail"] and not row["no_transitions"] for row in rows[120:140])
+    assert not any(row["level_rail"] or row["no_transitions"] for row in rows[140:])
+
+
+def timing_entry(folder, rng):
+    rows = sequence(folder, live_words(200, rng, settled=1))
+    return [row["state"] for row in rows].index("timing")
+
+
+def test_sequencer_no_lock_time_out(tmp_path):
+    rng = random.Random(6)
+    (tmp_path / "entry").mkdir()
+    entry = timing_entry(tmp_path / "entry", rng)
+    rows = sequence(tmp_path, live_words(entry + 8300, rng, settled=1))
+    starts = [n for n, row in enumerate(rows) if row["estimator_start"]]
+    # the estimator starts in the word after entry, and gets 4,096 words
+    assert starts[:2] == [entry, entry + 4097]
+    assert first(rows, "no_lock") == entry + 4097
+    assert rows[-1]["state"] == "timing" and rows[-1]["no_lock"]
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_sequencer_lock_at_the_time_out(tmp_path, late):
+    rng = random.Random(8)
+    (tmp_path / "entry").mkdir()
+    entry = timing_entry(tmp_path / "entry", rng)
+    lock_word = entry + 4097 + late
+    words = live_words(lock_word, rng, settled=1) + live_words(20, rng, settled=1, locked=1)
+    rows = sequence(tmp_path, words)
+    assert rows[-1]["state"] == "track"
+    assert any(row["no_lock"] for row in rows) == bool(late)
+
+
+def test_sequencer_level_time_out(tmp_path):
+    rng = random.Random(9)
+    rows = sequence(tmp_path, live_words(700, rng))
+    states = [row["state"] for row in rows]
+    level_start = states.index("level")
+    assert states.index("timing") == level_start + 513
+
+
+def test_sequencer_wake_time_out_and_dead_input_wait(tmp_path):
+    rng = random.Random(10)
+    words = live_words(100, rng, settled=1, locked=1) + [dict(settled=1, idle=1)] * 20 \
+        + live_words(4200, rng, settled=1)
+    rows = sequence(tmp_path, words)
+    states = [row["state"] for row in rows]
+    wake_start = states.index("wake")
+    assert states[wake_start + 4096] == "wake" and states[wake_start + 4097] == "timing"
+    assert rows[wake_start + 4097]["estimator_start"] and rows[wake_start + 4097]["no_lock"]
+
+    (tmp_path / "dead").mkdir()
+    rows = sequence(tmp_path / "dead", [dict(dec=0x5555)] * 600)
+    assert all(row["state"] == "settle" for row in rows)
+    assert first(rows, "no_transitions") == 256
+
+
+# cursor windows
+
+ADAPT_TB = """
+module tb;
+  logic clk = 0, rst_n = 1, start = 0, windows = 0, obs_valid = 0;
+  logic [15:0] dec = 0;
+  logic [7:0] err = 0;
+  logic [5:0] thr_code, h0_code, post_code, pre_code;
+  logic predict_only, at_rail, settled;
+  logic [26:0] stimulus [0:65535];
+  adapt #(.DECISION_DELAY(@DELAY@)) dut (.*);
+  always #500 clk = ~clk;
+  initial begin
+    $readmemh("stimulus.hex", stimulus, 0, COUNT - 1);
+    #10 rst_n = 0;
+    #1200 rst_n = 1;
+    for (int n = 0; n < COUNT; n++) begin
+      {start, windows, obs_valid, dec, err} = stimulus[n];
+      @(posedge clk) #1 $display("%0d %0d %0d %0d %0d %b %b %b", n, thr_code, h0_code, post_code, pre_code,
+        predict_only, at_rail, settled);
+    end
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def adapt_run(folder, words, delay=2):
+    stimulus = [f"{(w.get('start', 0) << 26) | (w.get('windows', 0) << 25) | (w.get('valid', 1) << 24) | (w['dec'] << 8) | w['err']:07x}"
+                for w in words]
+    testbench = ADAPT_TB.replace("COUNT", str(len(words))).replace("@DELAY@", str(delay))
+    lines = simulate(folder, testbench, ["adapt"], stimulus)
+    keys = ["n", "thr", "h0", "post", "pre", "predict_only", "at_rail", "settled"]
+    return [dict(zip(keys, map(int, line.split()))) for line in lines]
+
+
+# Even samples all +1; the post pattern (d[n-1] = +1) always reads above its threshold and the
+# pre pattern (d[n+1] = +1) always below, so the post level climbs, the pre level falls, and the
+# target level, with as many votes each way, holds.
+SPLIT_DEC = sum(1 << (2 * i) for i in range(8)) | sum(1 << (2 * i + 1) for i in (1, 3, 5, 7))
+SPLIT_ERR = sum(1 << i for i in (0, 2, 4, 6))
+
+
+@pytest.mark.parametrize("delay", [1, 2, 3])
+def test_adapt_window_schedule(tmp_path, delay):
+    words = [dict(start=1, dec=SPLIT_DEC, err=SPLIT_ERR)] + [dict(dec=SPLIT_DEC, err=SPLIT_ERR)] * 20 \
+        + [dict(windows=1, dec=SPLIT_DEC, err=SPLIT_ERR)] * 300
+    rows = adapt_run(tmp_path, words, delay)
+    opened = 21                                   # the first word with windows set
+
+    assert all(row["h0"] == 32 for row in rows)
+    for row in rows[opened:]:
+        slot = (row["n"] - opened) % 32
+        block = (row["n"] - opened) // 32
+        in_window = slot < 2
+        if not in_window:
+            assert row["thr"] == row["h0"], row
+        elif block % 2 == 0:
+            assert row["thr"] == row["post"], row
+        else:
+            assert row["thr"] == row["pre"], row
+        seen = row["n"] - delay
+        assert row["predict_only"] == int(seen >= opened and (seen - opened) % 32 < 2), row
+
+    # each level moves once a window of its own, in the window's second word
+    post = [row["post"] for row in rows]
+    pre = [row["pre"] for row in rows]
+    assert post[-1] > 32 > pre[-1]
+    post_moves = [n for n in range(1, len(rows)) if post[n] != post[n - 1]]
+    pre_moves = [n for n in range(1, len(rows)) if pre[n] != pre[n - 1]]
+    assert post_moves and pre_moves
+    for n in post_moves:
+        assert (n - 1 - delay - opened) % 64 == 1
+    for n in pre_moves:
+        assert (n - 1 - delay - opened) % 64 == 33
+
+
+def test_adapt_target_level_rises_and_rails(tmp_path):
+    ones = sum(1 << (2 * i) for i in range(8))
+    words = [dict(start=1, dec=ones, err=0xFF)] + [dict(dec=ones, err=0xFF)] * 200
+    rows = adapt_run(tmp_path, words)
+    levels = [row["h0"] for row in rows]
+    assert levels[0] == 32 and levels[-1] == 63
+    assert all(b >= a for a, b in zip(levels, levels[1:]))
+    # eight votes a word at a quarter code each: two codes a word in the coarse steps
+    assert levels[10] - levels[0] == 20
+    assert rows[-1]["at_rail"] and not rows[0]["at_rail"]
+
+    (tmp_path / "down").mkdir()
+    rows = adapt_run(tmp_path / "down", [dict(start=1, dec=ones, err=0)] + [dict(dec=ones, err=0)] * 40)
+    assert rows[-1]["h0"] == 0 and rows[-1]["at_rail"]
+
+
+# register port
+
+REGS_TB = """
+module tb;
+  logic ck2 = 0, rst_n = 1, reg_write = 0;
+  logic [7:0] reg_addr = 0;
+  logic [15:0] reg_wdata = 0, reg_rdata;
+  logic idle_mode, force_mode, pattern_mode, pattern_long, restart, error_clear;
+  logic [1:0] check_mode;
+  logic [5:0] start_code, force_code;
+  logic [11:0] sigma_e;
+  logic [9:0] slope_factor;
+  logic [63:0][11:0] code_phase;
+  logic [2:0] state = 3'd4, flags = 0;
+  logic locked = 1, acquiring = 0, prbs_locked = 1, level_settled = 1;
+  logic [5:0] h0_code = 23, post_code = 31, pre_code = 17, thr_code = 23, code = 45;
+  logic [15:0] prbs_errors = 16'd1234, p11 = 16'h1111, p12 = 16'h2222, p22 = 16'h3333, slope = 16'hff80;
+  regs dut (.*);
+  always #250 ck2 = ~ck2;
+
+  task automatic write(input logic [7:0] address, input logic [15:0] data);
+    @(negedge ck2) begin reg_write = 1; reg_addr = address; reg_wdata = data; end
+    @(negedge ck2) reg_write = 0;
+  endtask
+
+  task automatic read(input logic [7:0] address);
+    @(negedge ck2) reg_addr = address;
+    @(negedge ck2) $display("read %h %h", address, reg_rdata);
+  endtask
+
+  initial begin
+    #10 rst_n = 0;
+    #1040 rst_n = 1;
+    read(8'h02); read(8'h03); read(8'h45); read(8'h40);
+    write(8'h00, 16'h003e); write(8'h01, 16'h2a15); write(8'h02, 16'h0abc); write(8'h03, 16'h0155);
+    write(8'h45, 16'h0123); write(8'h7f, 16'h0fff); write(8'h40, 16'h0777);
+    for (int a = 0; a < 14; a++) read(8'(a));
+    read(8'h45); read(8'h7f); read(8'h40); read(8'h41);
+    $display("settings %b %b %0d %b %b %0d %0d %0d %0d %0d %0d", idle_mode, force_mode, check_mode,
+      pattern_mode, pattern_long, start_code, force_code, sigma_e, slope_factor, code_phase[5], code_phase[63]);
+    @(negedge ck2) flags = 3'b101;
+    @(negedge ck2) flags = 3'b000;
+    read(8'h05);
+    write(8'h05, 16'h0001);
+    read(8'h05);
+    write(8'h05, 16'h0004);
+    read(8'h05);
+    @(negedge ck2) $display("restart %b", restart);
+    @(negedge ck2) begin reg_write = 1; reg_addr = 8'h00; reg_wdata = 16'h0040; end
+    @(negedge ck2) begin reg_write = 0; $display("restart %b", restart); end
+    @(negedge ck2) $display("restart %b", restart);
+    @(negedge ck2) $display("restart %b", restart);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def test_regs_write_and_read_back(tmp_path):
+    lines = simulate(tmp_path, REGS_TB, ["regs"])
+    reads = [line.split()[1:] for line in lines if line.startswith("read")]
+    values = [int(value, 16) for _, value in reads]
+    # reset values: sigma_e 1.5 steps, slope factor 1.0, a linear phase table
+    assert values[:4] == [384, 256, 5 << 6, 0]
+    after = dict(zip(range(14), values[4:18]))
+    assert after[0x00] == 0x3e
+    assert after[0x01] == 0x2a15
+    assert after[0x02] == 0xabc and after[0x03] == 0x155
+    assert after[0x04] == (4 | 1 << 3 | 1 << 5 | 1 << 6)
+    assert after[0x06] == (23 << 8) | 23 and after[0x07] == (17 << 8) | 31
+    assert after[0x08] == 1234 and after[0x09] == 45
+    assert (after[0x0a], after[0x0b], after[0x0c], after[0x0d]) == (0x1111, 0x3333, 0x2222, 0xff80)
+    assert values[18:22] == [0x123, 0xfff, 0, 1 << 6]     # entry 0 stays zero
+
+    settings = [line for line in lines if line.startswith("settings")][0].split()[1:]
+    assert settings == ["0", "1", "3", "1", "1", "21", "42", str(0xabc), str(0x155), str(0x123), str(0xfff)]
+
+    sticky = values[22:25]
+    assert sticky == [0b101, 0b100, 0b000]
+    restarts = [line.split()[1] for line in lines if line.startswith("restart")]
+    assert restarts == ["0", "1", "1", "0"]
+
+
+# reset test parser
+
+def test_reset_parser_counts_unknown_bits():
+    lines = ["width 4", "check 0 0101", "check 1 01x1", "check 2 z0X1", "done 3"]
+    assert reset_test.count_unknowns(lines) == (3, 12, 3)
+    assert reset_test.count_unknowns(["width 2", "check 0 11", "done 1"]) == (0, 2, 1)
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["width 4", "check 0 0101"],                                    # no done line
+    ["width 4", "check 0 0101", "done 2"],                          # edge count disagrees
+    ["width 4", "check 0 010", "done 1"],                           # short bit string
+    ["width 4", "check 0 01011", "done 1"],                         # long bit string
+    ["width 4", "check 1 0101", "done 1"],                          # skipped edge
+    ["width 4", "check 0 01q1", "done 1"],                          # not a logic value
+    ["width 4", "check 0 0101", "warning: something", "done 1"],    # stray line
+    ["check 0 0101", "done 1"],                                     # no width line
+    ["width 0", "done 0"],
+])
+def test_reset_parser_refuses_garbled_printouts(lines):
+    with pytest.raises(ValueError):
+        reset_test.count_unknowns(lines)
