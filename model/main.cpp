@@ -54,7 +54,7 @@ static void load_parameters(const std::string& path) {
     // required entries and their lengths (0 for any length of 2 or more)
     const std::vector<std::pair<std::string, size_t>> required = {
         {"ui_ps", 1}, {"pulse_step_ps", 1}, {"pulse", 0}, {"even_sample_ps", 64},
-        {"odd_sample_ps", 64}, {"thr_lsb_v", 1}, {"thr_zero_v", 1}};
+        {"odd_sample_ps", 64}, {"code_phase", 64}, {"slope_factor", 1}, {"thr_lsb_v", 1}, {"thr_zero_v", 1}};
     for (const auto& [name, count] : required) {
         auto entry = parameters.find(name);
         if (entry == parameters.end()) fail(path + ": missing " + name);
@@ -62,7 +62,7 @@ static void load_parameters(const std::string& path) {
         if ((count == 0 && have < 2) || (count != 0 && have != count))
             fail(path + ": " + name + " has " + std::to_string(have) + " values");
     }
-    for (const char* name : {"ui_ps", "pulse_step_ps", "thr_lsb_v"})
+    for (const char* name : {"ui_ps", "pulse_step_ps", "thr_lsb_v", "slope_factor"})
         if (parameters[name][0] <= 0) fail(path + ": " + name + " must be positive");
 
     const std::map<std::string, double> defaults = {

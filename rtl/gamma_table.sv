@@ -3,26 +3,43 @@
 module gamma_table (
   input  logic              clk,
   input  logic              rst_n,
-  input  logic [5:0]        target,
-  input  logic signed [6:0] cursor_diff,
+  input  logic [5:0]        h0_code,
+  input  logic [5:0]        post_code,
+  input  logic [5:0]        pre_code,
+  input  logic [9:0]        slope_factor,
   output logic [7:0][11:0]  gamma
 );
 
-  // gamma = (h0/2)(d[n-1] - d[n+1]) - d[n](h1 - h-1)/2 in volts per UI, held
-  // divided by 32 and by the DAC step, so in DAC steps per code with 8 fraction bits
+  // Central differences of the adapted cursors, (h0/2)(d[n-1] - d[n+1]) - d[n](h1 - h-1)/2, overstate
+  // the slope on a smooth response, so the register's slope factor (Q2.8) scales them. Held divided
+  // by 32, so the table is in DAC steps a code with 8 fraction bits.
+  logic signed [7:0] cursor_diff;
+
+  assign cursor_diff = $signed({2'b00, post_code}) - $signed({2'b00, pre_code});
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       gamma <= '0;
     end else begin
       for (int index = 0; index < 8; index++) begin
-        logic signed [3:0]  earlier, present, later;
-        logic signed [12:0] value;
-        earlier = index[2] ? 4'sd1 : -4'sd1;
-        present    = index[1] ? 4'sd1 : -4'sd1;
-        later  = index[0] ? 4'sd1 : -4'sd1;
-        value  = 13'(earlier - later) * $signed({7'd0, target}) * 13'sd4
-               - 13'(present) * 13'(cursor_diff) * 13'sd4;
-        gamma[index] <= value[11:0];
+        logic signed [2:0]  earlier, present, later;
+        logic signed [9:0]  twice_slope;
+        logic signed [21:0] scaled;
+        earlier = index[2] ? 3'sd1 : -3'sd1;
+        present = index[1] ? 3'sd1 : -3'sd1;
+        later   = index[0] ? 3'sd1 : -3'sd1;
+
+        // twice the bracket, in DAC steps a UI
+        twice_slope = 10'(earlier - later) * $signed({4'd0, h0_code}) - 10'(present) * 10'(cursor_diff);
+
+        // times the factor / 256, / 2, / 32 and * 256 for the Q4.8 result
+        scaled = (22'(twice_slope) * $signed({12'd0, slope_factor})) >>> 6;
+        if (scaled > 22'sd2047)
+          gamma[index] <= 12'h7ff;
+        else if (scaled < -22'sd2048)
+          gamma[index] <= 12'h800;
+        else
+          gamma[index] <= scaled[11:0];
       end
     end
   end

@@ -1,36 +1,39 @@
 // MAP timing estimator
 //
-// The state is the sampling phase tau (codes) and its slope mu (codes a word),
-// with covariance P held in a smaller floating-point format. Every word we fold in
-// the informative even samples in information form, using the innovation
-// sigma_e*e + gamma*(c - tau) with c the code at which the sample was really
-// taken, then predict one word ahead and add the random-walk covariance K_v(16 UI).
-// The phase handed to the code stepper is predicted PREDICT_WORDS words past the
-// word whose samples were just used, which must equal the loop latency.
+// The state is the sampling phase tau (measured codes) and its slope mu (codes a word), with covariance P
+// in a small floating-point format. Every word we fold in the informative even samples in information form,
+// using the innovation sigma_e*e + gamma*(c - tau) with c the measured phase of the code at which the sample
+// was really taken, then predict one word ahead and add the random-walk covariance K_v(16 UI). The phase for
+// the code stepper is predicted PREDICT_WORDS words past the observed word and mapped back to a code through
+// the measured phase table.
 
 module map_est #(
   parameter int PREDICT_WORDS = 3,
   parameter int CODE_DELAY    = 1,
   parameter int LOCK_GEAR     = 512,
-  parameter int WAKE_GEAR     = 32
+  parameter int WAKE_GEAR     = 32,
+  parameter int LOCK_WINDOW   = 64
 ) (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               start,
   input  logic [5:0]         start_code,
-  input  logic               wake,
+  input  logic               idle,
   input  logic [3:0][5:0]    code_applied,
   input  logic               obs_valid,
+  input  logic               predict_only,
   input  logic [15:0]        dec,
   input  logic [7:0]         err,
   input  logic [11:0]        sigma_e,
   input  logic [7:0][11:0]   gamma,
+  input  logic [63:0][11:0]  code_phase,
   output logic [21:0]        phase,
   output logic signed [27:0] slope,
   output logic [15:0]        p11,
   output logic [15:0]        p12,
   output logic [15:0]        p22,
-  output logic               acquiring
+  output logic               acquiring,
+  output logic               locked
 );
 
   // Floating point: {exponent[5:0], mantissa[9:0]}, value = m * 2^(e - 41),
@@ -38,7 +41,7 @@ module map_est #(
   localparam int BIAS = 41;
 
   localparam logic [15:0] FP_ONE    = {6'd32, 10'd512};
-  localparam logic [15:0] P11_START = {6'd40, 10'd512};  // 256 codes^2
+  localparam logic [15:0] P11_START = {6'd40, 10'd512};  // 256 codes^2, T^2/4
   localparam logic [15:0] P22_START = {6'd36, 10'd839};  // 26.2 (codes/word)^2
 
   // K_v(16 UI) in codes and words, sigma_R = sigma_S = 1e-5 and ten times that
@@ -48,6 +51,14 @@ module map_est #(
   localparam logic [15:0] KV11_ACQ   = {6'd25, 10'd927};  // 1.414e-2
   localparam logic [15:0] KV12_ACQ   = {6'd26, 10'd687};  // 2.097e-2
   localparam logic [15:0] KV22_ACQ   = {6'd27, 10'd687};  // 4.194e-2
+
+  // K_v over n idle words: K11 = a*n + b*n^3, K12 = c*n^2, K22 = d*n
+  localparam logic [15:0] KV11_LINEAR = {6'd12, 10'd880};  // 1.638e-6
+  localparam logic [15:0] KV11_CUBIC  = {6'd19, 10'd586};  // 1.398e-4
+  localparam logic [15:0] KV12_SQUARE = KV12_TRACK;
+  localparam logic [15:0] KV22_LINEAR = KV22_TRACK;
+
+  localparam logic signed [27:0] MU_LIMIT = 28'sd21 <<< 20;
 
   function automatic logic [15:0] fp_pack(input int exponent, input logic [9:0] mantissa);
     if (mantissa == 0 || exponent < 0)
@@ -65,6 +76,12 @@ module map_est #(
     if (product[19])
       return fp_pack(int'(a[15:10]) + int'(b[15:10]) - BIAS + 10, product[19:10]);
     return fp_pack(int'(a[15:10]) + int'(b[15:10]) - BIAS + 9, product[18:9]);
+  endfunction
+
+  function automatic logic [15:0] fp_double(input logic [15:0] a);
+    if (a[9:0] == 0)
+      return 16'd0;
+    return fp_pack(int'(a[15:10]) + 1, a[9:0]);
   endfunction
 
   function automatic logic [15:0] fp_add(input logic [15:0] a, input logic [15:0] b);
@@ -106,6 +123,10 @@ module map_est #(
     return fp_pack(int'(a[15:10]) - 13 + top, 10'(diff << (9 - top)));
   endfunction
 
+  function automatic logic fp_above(input logic [15:0] a, input logic [15:0] b);
+    return a[15:10] > b[15:10] || (a[15:10] == b[15:10] && a[9:0] > b[9:0]);
+  endfunction
+
   // unsigned fixed point with 16 fraction bits to float
   function automatic logic [15:0] fp_from_fixed(input logic [31:0] value);
     int top;
@@ -143,12 +164,14 @@ module map_est #(
   endfunction
 
   // state
-  logic [21:0]        tau;       // Q6.16, wraps with the code
-  logic signed [27:0] mu;        // Q8.20
+  logic [21:0]        tau;       // Q6.16 measured codes, wraps with the period
+  logic signed [27:0] mu;        // Q8.20 codes a word
   logic [15:0]        cov11, cov12, cov22;
   logic [9:0]         gear_left;
   logic               last_bit;
   logic [3:0][5:0]    code_fifo [CODE_DELAY];
+  logic               was_idle;
+  logic [15:0]        idle_words;
 
   // 1/sigma_e in Q1.15, sigma_e in Q4.8 and at least one step
   logic [9:0]  sigma_recip;
@@ -170,10 +193,16 @@ module map_est #(
 
   assign inv_sigma = 16'(sigma_recip) << (13 - sigma_top);
 
-  // observations of one word
+  // Observations of one word
+  logic                waking, folding;
   logic [3:0][5:0]     codes_used;
   logic [31:0]         info;        // S, Q.16
   logic signed [47:0]  weighted;    // b, Q.16
+  logic [4:0]          informative, level_samples, level_high;
+  logic signed [4:0]   timing_votes;
+
+  assign waking  = was_idle && !idle;
+  assign folding = obs_valid && !predict_only && !idle && !waking;
 
   always_comb begin
     logic signed [15:0] gain;
@@ -181,11 +210,16 @@ module map_est #(
     logic signed [27:0] drift;
     logic signed [37:0] product;
     logic signed [47:0] term;
+    logic [11:0]        entry;
     logic               earlier, present, later;
 
     codes_used = code_fifo[CODE_DELAY-1];
     info = '0;
     weighted = '0;
+    informative = '0;
+    level_samples = '0;
+    level_high = '0;
+    timing_votes = '0;
 
     for (int i = 0; i < 8; i++) begin
       gain    = '0;
@@ -194,27 +228,63 @@ module map_est #(
       product = '0;
       term    = '0;
       earlier = (i == 0) ? last_bit : dec[2*i-1];
-      present    = dec[2*i];
-      later  = dec[2*i+1];
+      present = dec[2*i];
+      later   = dec[2*i+1];
+      entry   = gamma[{earlier, present, later}];
 
-      if (obs_valid && present && (earlier != later)) begin
+      if (folding && present) begin
+        level_samples += 5'd1;
+        if (err[i]) level_high += 5'd1;
+      end
+
+      if (folding && present && (earlier != later)) begin
         // g = gamma / sigma_e, Q3.12
-        gain = 16'((32'($signed(gamma[{earlier, present, later}])) * 32'($signed({1'b0, inv_sigma}))) >>> 11);
+        gain = 16'((32'($signed(entry)) * 32'($signed({1'b0, inv_sigma}))) >>> 11);
 
         // c - tau at this sample, wrapped to +-32 codes
         drift  = 28'((36'(mu) * 36'(i)) >>> 7);
-        offset = $signed({codes_used[i/2], 16'd0} - tau - 22'(drift));
+        offset = $signed({code_phase[codes_used[i/2]], 10'd0} - tau - 22'(drift));
 
         info += 32'((32'(gain) * 32'(gain)) >>> 8);
 
         product = 38'(gain) * 38'(offset);
         term = 48'(err[i] ? 48'sd65536 : -48'sd65536) + 48'(product >>> 12);
         weighted += (48'(gain) * term) >>> 12;
+
+        // a phase error shows as error-slicer signs that agree with the slope's sign
+        informative += 5'd1;
+        timing_votes += (err[i] ^ entry[11]) ? 5'sd1 : -5'sd1;
       end
     end
   end
 
-  // covariance and state update
+  // Covariance carried over idle
+  logic [15:0] idle_count, idle_square;
+  logic [15:0] carried11, carried12, carried22;
+
+  always_comb begin
+    idle_count  = fp_from_fixed({idle_words, 16'd0});
+    idle_square = fp_mul(idle_count, idle_count);
+
+    carried11 = fp_add(fp_add(cov11, fp_mul(idle_count, fp_double(cov12))), fp_mul(idle_square, cov22));
+    carried12 = fp_add(cov12, fp_mul(idle_count, cov22));
+    carried22 = cov22;
+
+    carried11 = fp_add(carried11, fp_add(fp_mul(KV11_LINEAR, idle_count),
+                                         fp_mul(fp_mul(fp_mul(KV11_CUBIC, idle_count), idle_count), idle_count)));
+    carried12 = fp_add(carried12, fp_mul(fp_mul(KV12_SQUARE, idle_count), idle_count));
+    carried22 = fp_add(carried22, fp_mul(KV22_LINEAR, idle_count));
+
+    // The phase is known only modulo a UI, so P11 stops at T^2/4. P12 goes to zero with it, because
+    // clipping P11 alone leaves P indefinite.
+    if (fp_above(carried11, P11_START)) begin
+      carried11 = P11_START;
+      carried12 = '0;
+    end
+  end
+
+  // Covariance and state update
+  logic [15:0] prior11, prior12, prior22;
   logic [15:0] info_fp, ratio, gain1, gain2;
   logic [15:0] cov11_post, cov12_post, cov22_post;
   logic [15:0] kv11, kv12, kv22;
@@ -226,8 +296,12 @@ module map_est #(
   logic signed [27:0] mu_next;
 
   always_comb begin
+    prior11 = waking ? carried11 : cov11;
+    prior12 = waking ? carried12 : cov12;
+    prior22 = waking ? carried22 : cov22;
+
     info_fp     = fp_from_fixed(info);
-    denominator = fp_add(FP_ONE, fp_mul(info_fp, cov11));
+    denominator = fp_add(FP_ONE, fp_mul(info_fp, prior11));
   end
 
   recip_table ratio_table (
@@ -240,59 +314,157 @@ module map_est #(
     if (info == 0)
       ratio = FP_ONE;
 
-    gain1 = fp_mul(cov11, ratio);
-    gain2 = fp_mul(cov12, ratio);
+    gain1 = fp_mul(prior11, ratio);
+    gain2 = fp_mul(prior12, ratio);
 
     cov11_post = gain1;
     cov12_post = gain2;
-    cov22_post = fp_sub(cov22, fp_mul(fp_mul(info_fp, cov12), gain2));
+    cov22_post = fp_sub(prior22, fp_mul(fp_mul(info_fp, prior12), gain2));
 
     kv11 = (gear_left != 0) ? KV11_ACQ : KV11_TRACK;
     kv12 = (gear_left != 0) ? KV12_ACQ : KV12_TRACK;
     kv22 = (gear_left != 0) ? KV22_ACQ : KV22_TRACK;
 
     // one word ahead with A = [[1, 1], [0, 1]]
-    cov11_next = fp_add(fp_add(cov11_post, {cov12_post[15:10] + 6'(cov12_post[9:0] != 0), cov12_post[9:0]}),
-                        fp_add(cov22_post, kv11));
+    cov11_next = fp_add(fp_add(cov11_post, fp_double(cov12_post)), fp_add(cov22_post, kv11));
     cov12_next = fp_add(fp_add(cov12_post, cov22_post), kv12);
     cov22_next = fp_add(cov22_post, kv22);
+    if (fp_above(cov11_next, P11_START)) begin
+      cov11_next = P11_START;
+      cov12_next = '0;
+    end
 
     tau_step = fp_scale(gain1, weighted, 0);
     mu_step  = fp_scale(gain2, weighted, 4);
 
-    mu_next  = mu + 28'(mu_step);
+    mu_next = mu + 28'(mu_step);
+    if (mu_next > MU_LIMIT)
+      mu_next = MU_LIMIT;
+    else if (mu_next < -MU_LIMIT)
+      mu_next = -MU_LIMIT;
     tau_next = tau + 22'(tau_step) + 22'(mu_next >>> 4);
+  end
+
+  // Lock detector
+  // Over each window we count the informative samples and how far their slope-signed error signs lean
+  // one way, and the share of +1 samples above the target level. Two windows that fail both tests in a
+  // row drop lock, which reopens P and restarts the acquisition gear.
+  logic [5:0]         window_word;
+  logic [9:0]         window_informative, window_samples, window_high;
+  logic signed [10:0] window_votes;
+  logic [9:0]         total_informative, total_samples, total_high, vote_size;
+  logic signed [10:0] total_votes;
+  logic               window_end, window_good, window_bad, lock_lost;
+  logic [1:0]         good_run, bad_run;
+
+  always_comb begin
+    total_informative = window_informative + 10'(informative);
+    total_samples     = window_samples + 10'(level_samples);
+    total_high        = window_high + 10'(level_high);
+    total_votes       = window_votes + 11'(timing_votes);
+    vote_size         = 10'(total_votes < 0 ? -total_votes : total_votes);
+
+    window_end  = !idle && !waking && window_word == 6'(LOCK_WINDOW - 1);
+    window_good = total_informative >= 10'd16
+               && 11'(vote_size) * 2 <= 11'(total_informative)
+               && 12'(total_high) * 4 >= 12'(total_samples)
+               && 12'(total_high) * 4 <= 12'(total_samples) * 3;
+    window_bad  = total_informative < 10'd16
+               || 12'(vote_size) * 4 > 12'(total_informative) * 3
+               || 13'(total_high) * 8 < 13'(total_samples)
+               || 13'(total_high) * 8 > 13'(total_samples) * 7;
+    lock_lost   = locked && window_end && window_bad && bad_run == 2'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      tau       <= '0;
-      mu        <= '0;
-      cov11     <= P11_START;
-      cov12     <= '0;
-      cov22     <= P22_START;
-      gear_left <= '0;
-      last_bit  <= 1'b0;
+      tau        <= '0;
+      mu         <= '0;
+      cov11      <= P11_START;
+      cov12      <= '0;
+      cov22      <= P22_START;
+      gear_left  <= '0;
+      last_bit   <= 1'b0;
+      was_idle   <= 1'b0;
+      idle_words <= '0;
     end else if (start) begin
-      tau       <= {start_code, 16'd0};
-      mu        <= '0;
-      cov11     <= P11_START;
-      cov12     <= '0;
-      cov22     <= P22_START;
-      gear_left <= 10'(LOCK_GEAR);
-      last_bit  <= 1'b0;
+      tau        <= {start_code, 16'd0};
+      mu         <= '0;
+      cov11      <= P11_START;
+      cov12      <= '0;
+      cov22      <= P22_START;
+      gear_left  <= 10'(LOCK_GEAR);
+      last_bit   <= 1'b0;
+      was_idle   <= 1'b0;
+      idle_words <= '0;
+    end else if (idle) begin
+      // P held and the words counted, while tau runs on at mu
+      tau        <= tau + 22'(mu >>> 4);
+      was_idle   <= 1'b1;
+      if (idle_words != 16'hffff)
+        idle_words <= idle_words + 16'd1;
     end else begin
-      tau   <= tau_next;
-      mu    <= mu_next;
-      cov11 <= cov11_next;
-      cov12 <= cov12_next;
-      cov22 <= cov22_next;
-      if (wake)
-        gear_left <= 10'(WAKE_GEAR);
-      else if (gear_left != 0)
-        gear_left <= gear_left - 10'd1;
+      tau        <= tau_next;
+      mu         <= mu_next;
+      was_idle   <= 1'b0;
+      idle_words <= '0;
+      if (lock_lost) begin
+        cov11     <= P11_START;
+        cov12     <= '0;
+        cov22     <= P22_START;
+        gear_left <= 10'(LOCK_GEAR);
+      end else begin
+        cov11 <= cov11_next;
+        cov12 <= cov12_next;
+        cov22 <= cov22_next;
+        if (waking)
+          gear_left <= 10'(WAKE_GEAR);
+        else if (gear_left != 0)
+          gear_left <= gear_left - 10'd1;
+      end
       if (obs_valid)
         last_bit <= dec[15];
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_word        <= '0;
+      window_informative <= '0;
+      window_samples     <= '0;
+      window_high        <= '0;
+      window_votes       <= '0;
+      good_run           <= '0;
+      bad_run            <= '0;
+      locked             <= 1'b0;
+    end else if (start || waking) begin
+      window_word        <= '0;
+      window_informative <= '0;
+      window_samples     <= '0;
+      window_high        <= '0;
+      window_votes       <= '0;
+      good_run           <= '0;
+      bad_run            <= '0;
+      locked             <= 1'b0;
+    end else if (!idle) begin
+      window_word <= window_word + 6'd1;
+      if (window_end) begin
+        window_informative <= '0;
+        window_samples     <= '0;
+        window_high        <= '0;
+        window_votes       <= '0;
+        good_run <= window_good ? (good_run == 2'd3 ? good_run : good_run + 2'd1) : 2'd0;
+        bad_run  <= window_bad && !lock_lost ? (bad_run == 2'd3 ? bad_run : bad_run + 2'd1) : 2'd0;
+        if (!locked && window_good && good_run != 0)
+          locked <= 1'b1;
+        else if (lock_lost)
+          locked <= 1'b0;
+      end else begin
+        window_informative <= total_informative;
+        window_samples     <= total_samples;
+        window_high        <= total_high;
+        window_votes       <= total_votes;
+      end
     end
   end
 
@@ -303,7 +475,47 @@ module map_est #(
       code_fifo[i] <= code_fifo[i-1];
   end
 
-  assign phase     = tau + 22'((36'(mu) * 36'(PREDICT_WORDS - 1)) >>> 4);
+  // Predicted phase back to a code
+  // The code is the last table entry at or below the phase, and the fraction is the phase's place
+  // between that entry and the next, so the stepper sees the interpolator's real step sizes.
+  logic [21:0] predicted;
+  logic [5:0]  below;
+  logic [12:0] lower, upper, width;
+  logic [21:0] beyond;
+  logic [9:0]  width_recip;
+  int          width_top;
+  logic [31:0] fraction;
+
+  always_comb begin
+    predicted = tau + 22'((36'(mu) * 36'(PREDICT_WORDS - 1)) >>> 4);
+
+    below = '0;
+    for (int k = 1; k < 64; k++)
+      if (code_phase[k] <= predicted[21:10])
+        below = 6'(k);
+    lower = {1'b0, code_phase[below]};
+    upper = (below == 6'd63) ? 13'd4096 : {1'b0, code_phase[below + 6'd1]};
+    width = (upper > lower) ? upper - lower : 13'd0;
+    beyond = predicted - {lower[11:0], 10'd0};
+
+    width_top = 0;
+    for (int i = 0; i < 13; i++)
+      if (width[i]) width_top = i;
+  end
+
+  recip_table width_table (
+    .index (width_top >= 6 ? 6'(width >> (width_top - 6)) : 6'(width << (6 - width_top))),
+    .value (width_recip)
+  );
+
+  always_comb begin
+    // 1/width in codes is width_recip * 2^(-4 - width_top)
+    fraction = (width == 0) ? 32'd0 : (32'(beyond[17:0]) * 32'(width_recip)) >> (4 + width_top);
+    if (beyond[21:18] != 0 || fraction > 32'hffff)
+      fraction = 32'hffff;
+  end
+
+  assign phase     = {below, fraction[15:0]};
   assign slope     = mu;
   assign p11       = cov11;
   assign p12       = cov12;
