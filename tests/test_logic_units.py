@@ -719,3 +719,109 @@ def test_reset_parser_counts_unknown_bits():
 def test_reset_parser_refuses_garbled_printouts(lines):
     with pytest.raises(ValueError):
         reset_test.count_unknowns(lines)
+
+
+# rx_logic wiring
+
+RX_LOGIC_TB = """
+`timescale 1ps / 1ps
+module tb;
+  logic ck2 = 0, rst_n = 1, idle_req = 0, reg_write = 0;
+  logic [3:0] ev = 0, od = 0, er = 0;
+  logic [7:0] reg_addr = 0;
+  logic [15:0] reg_wdata = 0;
+  logic [1:0] pi_q;
+  logic [15:0] pi_w, word, reg_rdata;
+  logic [5:0] thr_code;
+  logic word_clk, locked, flag_no_transitions, flag_level_rail, flag_no_lock;
+  rx_logic dut (.*);
+  always #250 ck2 = ~ck2;
+
+  // PRBS31 in the lane's order, od[k] then ev[k]; one bit can be flipped and the input stopped.
+  // The error slicer reads a PRBS7 of its own, so the target level wanders about mid-range.
+  logic [30:0] source = 31'h1234567;
+  logic [6:0] noise = 7'h2b;
+  int cycle = 0, flip_cycle = -1;
+  logic dead = 0;
+  always @(posedge ck2) begin
+    logic [7:0] bits;
+    for (int i = 0; i < 8; i++) begin
+      bits[i] = source[30] ^ source[27];
+      source = {source[29:0], bits[i]};
+    end
+    if (cycle == flip_cycle)
+      bits[3] = ~bits[3];
+    cycle++;
+    #40;
+    for (int k = 0; k < 4; k++) begin
+      er[k] <= noise[6] ^ noise[5];
+      noise = {noise[5:0], noise[6] ^ noise[5]};
+      od[k] <= dead ? 1'b0 : bits[2*k];
+      ev[k] <= dead ? 1'b1 : bits[2*k + 1];
+    end
+  end
+
+  task automatic write(input logic [7:0] address, input logic [15:0] data);
+    @(negedge ck2) begin reg_write = 1; reg_addr = address; reg_wdata = data; end
+    @(negedge ck2) reg_write = 0;
+  endtask
+
+  task automatic read(input string name, input logic [7:0] address);
+    @(negedge ck2) reg_addr = address;
+    @(negedge ck2) $display("%s %0d", name, reg_rdata);
+  endtask
+
+  initial begin
+    #10 rst_n = 0;
+    #3000 rst_n = 1;
+    repeat (4) @(posedge ck2);
+    write(8'h00, 16'h0008);
+    repeat (400) @(posedge word_clk);
+    read("status", 8'h04);
+    read("errors", 8'h08);
+    flip_cycle = cycle + 10;
+    repeat (100) @(posedge word_clk);
+    read("errors", 8'h08);
+
+    write(8'h01, 16'd40 << 8);
+    write(8'h00, 16'h000a);
+    repeat (20) @(posedge word_clk);
+    read("code", 8'h09);
+    #1 $display("bus %0d %b", pi_q, pi_w);
+
+    write(8'h00, 16'h0010);
+    repeat (4) @(posedge word_clk);
+    repeat (20) begin
+      @(posedge word_clk) #1 $display("word %0d", word);
+    end
+
+    dead = 1;
+    repeat (300) @(posedge word_clk);
+    #1 $display("dead %b", flag_no_transitions);
+    read("flags", 8'h05);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def test_rx_logic_checker_force_pattern_and_dead_input(tmp_path):
+    modules = [path.stem for path in sorted(RTL.glob("*.sv"))]
+    lines = simulate(tmp_path, RX_LOGIC_TB, modules)
+    reads = [line.split() for line in lines if not line.startswith(("word", "bus", "dead"))]
+    status = int(reads[0][1])
+    assert (status >> 5) & 1                      # checker locked on the lane's bit order
+    assert (status >> 8) & 7 == 0                 # no flag with a live input
+    assert reads[1] == ["errors", "0"]
+    assert reads[2] == ["errors", "1"]
+    assert reads[3] == ["code", "40"]
+    assert [line for line in lines if line.startswith("bus")] == ["bus 2 0000000011111111"]
+
+    words = [int(line.split()[1]) for line in lines if line.startswith("word")]
+    bits = [(value >> i) & 1 for value in words for i in range(16)]
+    reference = prbs7_bits(127 + len(bits), 0x7F)
+    text = "".join(map(str, reference + reference))
+    assert "".join(map(str, bits)) in text
+
+    assert "dead 1" in lines
+    assert int(reads[4][1]) & 1
