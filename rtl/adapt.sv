@@ -165,8 +165,10 @@ module adapt #(
     end
   end
 
-  // settling of the target level over blocks of 32 observed words
-  logic [4:0] block_words;
+  // settling of the target level
+  // The coarse steps dither by up to two codes a word about the level, so the level counts as
+  // settled when it ends a block of 16 observed words within two codes of where it began.
+  logic [3:0] block_words;
   logic [5:0] block_code;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -179,10 +181,10 @@ module adapt #(
       block_code  <= 6'(START_CODE);
       settled     <= 1'b0;
     end else if (obs_valid && !observed_window) begin
-      block_words <= block_words + 5'd1;
-      if (block_words == 5'd31) begin
+      block_words <= block_words + 4'd1;
+      if (block_words == 4'd15) begin
         block_code <= h0_code;
-        settled    <= (7'(h0_code) <= 7'(block_code) + 7'd1) && (7'(block_code) <= 7'(h0_code) + 7'd1);
+        settled    <= (7'(h0_code) <= 7'(block_code) + 7'd2) && (7'(block_code) <= 7'(h0_code) + 7'd2);
       end
     end
   end

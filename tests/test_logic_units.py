@@ -571,6 +571,7 @@ def test_adapt_window_schedule(tmp_path, delay):
     opened = 21                                   # the first word with windows set
 
     assert all(row["h0"] == 32 for row in rows)
+    assert not rows[15]["settled"] and rows[16]["settled"]       # one block of 16 words
     for row in rows[opened:]:
         slot = (row["n"] - opened) % 32
         block = (row["n"] - opened) // 32
@@ -607,6 +608,7 @@ def test_adapt_target_level_rises_and_rails(tmp_path):
     # eight votes a word at a quarter code each: two codes a word in the coarse steps
     assert levels[10] - levels[0] == 20
     assert rows[-1]["at_rail"] and not rows[0]["at_rail"]
+    assert not any(row["settled"] for row in rows[:17]) and rows[-1]["settled"]
 
     (tmp_path / "down").mkdir()
     rows = adapt_run(tmp_path / "down", [dict(start=1, dec=ones, err=0)] + [dict(dec=ones, err=0)] * 40)
@@ -825,3 +827,14 @@ def test_rx_logic_checker_force_pattern_and_dead_input(tmp_path):
 
     assert "dead 1" in lines
     assert int(reads[4][1]) & 1
+
+
+@pytest.mark.parametrize("err, every, settles", [(1, 1, False), (0, 1, False), (1, 4, True), (0, 4, True)])
+def test_adapt_settled_within_two_codes_a_block(tmp_path, err, every, settles):
+    # one even sample decided +1 a word, a quarter code a vote in the coarse steps
+    words = [dict(start=1, dec=0, err=0)]
+    words += [dict(dec=1 if n % every == 0 else 0, err=err) for n in range(1, 97)]
+    rows = adapt_run(tmp_path, words)
+    moved = abs(rows[-1]["h0"] - 32)
+    assert moved == (24 if every == 1 else 6)
+    assert all(row["settled"] == settles for row in rows[32:])
