@@ -838,3 +838,131 @@ def test_adapt_settled_within_two_codes_a_block(tmp_path, err, every, settles):
     moved = abs(rows[-1]["h0"] - 32)
     assert moved == (24 if every == 1 else 6)
     assert all(row["settled"] == settles for row in rows[32:])
+
+
+# rx_logic closed around a triangle pulse
+
+LOOP_TB = """
+`timescale 1ps / 1ps
+module tb;
+  localparam real UI = 62.5;
+  localparam real CODE_PS = 125.0 / 64.0;
+  localparam real OFFSET = OFFSET_VALUE;       // sent bits are this much shorter than the UI
+  localparam real START_PS = 31.25;            // code 0 samples half a UI from the bit centres
+  localparam real LATENCY_PS = 200.0;          // bus to sampling instant, inside the interpolator
+  localparam real H0 = 25.0;                   // main cursor in thr_dac steps
+  localparam real SPAN = 1.5;                  // half width of the triangle in UI
+
+  logic ck2 = 0, rst_n = 1, idle_req = 0, reg_write = 0;
+  logic [3:0] ev = 0, od = 0, er = 0;
+  logic [7:0] reg_addr = 0;
+  logic [15:0] reg_wdata = 0;
+  logic [1:0] pi_q;
+  logic [15:0] pi_w, word, reg_rdata;
+  logic [5:0] thr_code;
+  logic word_clk, locked, flag_no_transitions, flag_level_rail, flag_no_lock;
+  rx_logic dut (.*);
+  always #250 ck2 = ~ck2;
+
+  // bus code at every ck2 edge, unwrapped
+  int code_at [0:20000];
+  int edges = 0, unwrapped = 0, last_code = 0;
+  always @(ck2) begin
+    int code;
+    #1 code = 16 * pi_q + $countones(pi_w);
+    unwrapped += ((code - last_code + 32) % 64 + 64) % 64 - 32;
+    last_code = code;
+    code_at[edges] = unwrapped;
+    edges++;
+  end
+
+  bit bits [0:70000];
+  initial begin
+    logic [30:0] state;
+    state = 31'h1234567;
+    for (int n = 0; n <= 70000; n++) begin
+      bits[n] = state[30] ^ state[27];
+      state = {state[29:0], bits[n]};
+    end
+  end
+
+  function automatic real signal_at(real t);
+    real bit_ps, x, sum;
+    int n;
+    bit_ps = UI * (1.0 - OFFSET);
+    n = $rtoi((t - START_PS) / bit_ps);
+    sum = 0.0;
+    for (int m = n - 3; m <= n + 3; m++) begin
+      x = (t - START_PS - m * bit_ps) / (SPAN * UI);
+      if (x < 0.0) x = -x;
+      if (m >= 0 && x < 1.0) sum += (bits[m] ? H0 : -H0) * (1.0 - x);
+    end
+    return sum;
+  endfunction
+
+  // the last ck2 period's samples, od[k] then ev[k], launched after the next rising edge
+  always @(posedge ck2) begin
+    logic [3:0] even, odd, error;
+    real t, y;
+    int edge_index;
+    for (int i = 0; i < 8; i++) begin
+      t = $realtime - 500.0 + i * UI;
+      edge_index = $rtoi((t - LATENCY_PS) / 250.0);
+      t += (edge_index >= 0 ? code_at[edge_index] : 0) * CODE_PS;
+      y = signal_at(t);
+      if (i % 2 == 0)
+        odd[i/2] = y > 0.0;
+      else begin
+        even[i/2] = y > 0.0;
+        error[i/2] = y > real'(thr_code) - 0.5;
+      end
+    end
+    #40 {ev, od, er} <= {even, odd, error};
+  end
+
+  task automatic write(input logic [7:0] address, input logic [15:0] data);
+    @(negedge ck2) begin reg_write = 1; reg_addr = address; reg_wdata = data; end
+    @(negedge ck2) reg_write = 0;
+  endtask
+
+  task automatic read(input string name, input logic [7:0] address);
+    @(negedge ck2) reg_addr = address;
+    @(negedge ck2) $display("%s %0d", name, reg_rdata);
+  endtask
+
+  initial begin
+    #10 rst_n = 0;
+    #3000 rst_n = 1;
+    repeat (4) @(posedge ck2);
+    write(8'h00, 16'h0008);
+    for (int w = 1; w <= 1600; w++) begin
+      @(posedge word_clk);
+      if (w % 100 == 0)
+        $display("word %0d %0d", w, dut.state);
+    end
+    write(8'h08, 16'h0000);
+    repeat (1000) @(posedge word_clk);
+    read("status", 8'h04);
+    read("errors", 8'h08);
+    read("flags", 8'h05);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.004, -0.004])
+def test_rx_logic_locks_on_a_triangle_pulse(tmp_path, offset):
+    # The bits come in half a UI away from code 0, and 0.4 % fast or slow, as in the model's lock row.
+    modules = [path.stem for path in sorted(RTL.glob("*.sv"))]
+    lines = simulate(tmp_path, LOOP_TB.replace("OFFSET_VALUE", repr(offset)), modules)
+    states = {int(line.split()[1]): int(line.split()[2]) for line in lines if line.startswith("word")}
+    tracking_from = min(word for word, state in states.items() if state == 4)
+    assert tracking_from <= 1000
+    assert all(state == 4 for word, state in states.items() if word >= tracking_from)
+
+    reads = dict(line.split() for line in lines if not line.startswith("word"))
+    status = int(reads["status"])
+    assert status & 7 == 4 and (status >> 3) & 1 and (status >> 5) & 1
+    assert reads["errors"] == "0"                 # 16,000 bits checked after tracking began
+    assert reads["flags"] == "0"
