@@ -4,12 +4,6 @@
 // and steps the interpolator code at every ck2 edge. Everything else runs on the word
 // clock: the sequencer brings the lane up, adapt sets the error slicer's levels, map_est
 // estimates the sampling phase from them, and the PRBS blocks and registers serve test.
-//
-// Codes and thresholds go out in words that start half a word after a word clock edge. If the
-// lane takes another half word from a code leaving the logic to its decisions leaving the
-// demultiplexers, a word read at a word clock edge holds the samples taken with the codes
-// that deser2 reported at the edge before, so CODE_DELAY is 1. The estimate updated with that
-// word sets the codes three code words after the ones it was sampled with, so PREDICT_WORDS is 3.
 
 module rx_logic #(
   parameter int PREDICT_WORDS = 3,  // code words from a word's samples to the codes they set
@@ -188,6 +182,11 @@ module rx_logic #(
     .gamma        (gamma)
   );
 
+  // Codes and thresholds go out in words that start half a word after a word clock edge. If the
+  // lane takes another half word from a code leaving the logic to its decisions leaving the
+  // demultiplexers, a word read at a word clock edge holds the samples taken with the codes that
+  // deser2 reported at the edge before, so CODE_DELAY is 1. The estimate updated with that word
+  // sets the codes three code words after the ones it was sampled with, so PREDICT_WORDS is 3.
   map_est #(.PREDICT_WORDS(PREDICT_WORDS), .CODE_DELAY(CODE_DELAY)) estimator (
     .clk          (word_clk),
     .rst_n        (reset_n),
