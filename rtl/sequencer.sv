@@ -12,7 +12,8 @@ module sequencer #(
   parameter int LEVEL_MIN_WORDS = 64,
   parameter int LEVEL_WORDS     = 512,   // level acquisition time-out
   parameter int LOCK_WORDS      = 4096,  // timing acquisition and wake time-out
-  parameter int WAKE_MIN_WORDS  = 32     // the estimator's wake gear
+  parameter int WAKE_MIN_WORDS  = 32,    // the estimator's wake gear
+  parameter int IDLE_WORDS      = 65535  // the longest idle that the estimator's count carries
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -45,7 +46,8 @@ module sequencer #(
   localparam logic [2:0] IDLE   = 3'd5;
   localparam logic [2:0] WAKE   = 3'd6;
 
-  localparam int COUNT_BITS = $clog2(LOCK_WORDS + 1);
+  localparam int COUNT_LIMIT = (IDLE_WORDS > LOCK_WORDS) ? IDLE_WORDS : LOCK_WORDS;
+  localparam int COUNT_BITS  = $clog2(COUNT_LIMIT + 1);
 
   logic [COUNT_BITS-1:0] words;
   logic [2:0]            state_next;
@@ -122,9 +124,15 @@ module sequencer #(
         else if (!estimator_locked)
           state_next = TIMING;
 
+      // Past the estimator's count the carried covariance is too small, so a long idle ends
+      // in a fresh acquisition rather than a wake.
       IDLE:
-        if (!idle_request)
+        if (!idle_request && int'(words) >= IDLE_WORDS) begin
+          state_next           = TIMING;
+          estimator_start_next = 1'b1;
+        end else if (!idle_request) begin
           state_next = WAKE;
+        end
 
       WAKE:
         if (idle_request)
@@ -161,7 +169,7 @@ module sequencer #(
 
       if (state_next != state || estimator_start_next)
         words <= '0;
-      else if (int'(words) < LOCK_WORDS)
+      else if (int'(words) < COUNT_LIMIT)
         words <= words + 1'b1;
 
       if (state_next == SETTLE && state != SETTLE) begin

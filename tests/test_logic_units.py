@@ -366,7 +366,7 @@ module tb;
   logic adapt_start, estimator_start, estimator_idle, follow, observe_levels, observe_timing;
   logic windows, tracking, flag_no_transitions, flag_level_rail, flag_no_lock;
   logic [26:0] stimulus [0:65535];
-  sequencer dut (.*);
+  sequencer #(.IDLE_WORDS(IDLE_LIMIT)) dut (.*);
   always #500 clk = ~clk;
   initial begin
     $readmemh("stimulus.hex", stimulus, 0, COUNT - 1);
@@ -386,7 +386,7 @@ endmodule
 STATES = ["reset", "settle", "level", "timing", "track", "idle", "wake"]
 
 
-def sequence(folder, words):
+def sequence(folder, words, idle_limit=65535):
     """Run the sequencer over per-word inputs (dicts) and return per-word outputs after each edge."""
     stimulus = []
     for word in words:
@@ -394,7 +394,8 @@ def sequence(folder, words):
             | (word.get("rail", 0) << 3) | (word.get("locked", 0) << 2) | (word.get("idle", 0) << 1) \
             | word.get("restart", 0)
         stimulus.append(f"{value:07x}")
-    lines = simulate(folder, SEQUENCER_TB.replace("COUNT", str(len(words))), ["sequencer"], stimulus)
+    testbench = SEQUENCER_TB.replace("COUNT", str(len(words))).replace("IDLE_LIMIT", str(idle_limit))
+    lines = simulate(folder, testbench, ["sequencer"], stimulus)
     rows = []
     for line in lines:
         index, state, controls, flags = line.split()
@@ -518,6 +519,19 @@ def test_sequencer_wake_time_out_and_dead_input_wait(tmp_path):
     rows = sequence(tmp_path / "dead", [dict(dec=0x5555)] * 600)
     assert all(row["state"] == "settle" for row in rows)
     assert first(rows, "no_transitions") == 256
+
+
+@pytest.mark.parametrize("idle_words, fresh", [(100, False), (101, True)])
+def test_sequencer_idle_time_out(tmp_path, idle_words, fresh):
+    rng = random.Random(11)
+    words = live_words(150, rng, settled=1, locked=1) + [dict(settled=1, idle=1)] * idle_words \
+        + live_words(50, rng, settled=1)
+    rows = sequence(tmp_path, words, idle_limit=100)
+    states = [row["state"] for row in rows]
+    after = states.index("idle") + idle_words
+    assert states[after - 1] == "idle"
+    assert states[after] == ("timing" if fresh else "wake")
+    assert rows[after]["estimator_start"] == fresh
 
 
 # cursor windows
