@@ -2,10 +2,9 @@
 //
 // Two 4-bit groups of each 2 Gb/s stream, plus the first odd bit of the group after them,
 // make one 16-bit word at 1 GHz, in which bit 2i is an even sample and bit 2i+1 the odd
-// sample after it. Once a word the stepper turns the target phase and slope into four codes,
-// each at most 6 codes from the one before and never across a quadrant boundary, and the
-// serialiser puts them on the interpolator bus at four successive ck2 edges, starting half a
-// word after the word clock edge that produced the target.
+// sample after it. Once a word the target phase and slope give four target codes, and at
+// four successive ck2 edges, starting half a word after the word clock edge, the stepper moves
+// the interpolator code towards them by at most 6 codes and never across a quadrant boundary.
 
 module deser2 (
   input  logic               ck2,
@@ -16,8 +15,8 @@ module deser2 (
   output logic               word_clk,
   output logic [15:0]        dec,
   output logic [7:0]         err,
-  input  logic [21:0]        phase,       // target phase, Q6.16 codes
-  input  logic signed [27:0] slope,       // Q8.20 codes a word
+  input  logic [21:0]        phase,       // target phase, Q6.16 codes, changed at word_clk edges only
+  input  logic signed [27:0] slope,       // Q8.20 codes a word, likewise
   output logic [3:0][5:0]    codes,       // codes first put out half a word before this word, earliest first
   output logic [5:0]         code         // code on the interpolator bus now
 );
@@ -96,40 +95,44 @@ module deser2 (
 
   // The phase of quarter q is taken at (4q + 1)/16 of the word, the mean instant of its
   // two even samples, and rounded to the nearest code.
-  logic [3:0][5:0] codes_next;
+  logic [3:0][5:0] targets, codes_next;
 
   always_comb begin
     logic [5:0] previous;
     previous = codes[3];
     for (int q = 0; q < 4; q++) begin
-      codes_next[q] = step_toward(previous, 6'((phase + 22'((32'(slope) * (4 * q + 1)) >>> 8) + 22'h8000) >> 16));
+      targets[q]    = 6'((phase + 22'((32'(slope) * (4 * q + 1)) >>> 8) + 22'h8000) >> 16);
+      codes_next[q] = step_toward(previous, targets[q]);
       previous      = codes_next[q];
     end
   end
 
+  // The estimator's record of the codes repeats the bus stepper's steps once a word, which
+  // keeps the chained steps off the paths into the ck2 edges.
   always_ff @(posedge word_clk or negedge rst_n)
     if (!rst_n)
       codes <= '0;
     else
       codes <= codes_next;
 
-  // dual-edge serialiser
+  // bus stepper, one step at every ck2 edge
   // The bus is the XOR of a rising-edge and a falling-edge register, so it can change at
-  // both ck2 edges without a clock in its data path. The first code is taken straight from
-  // the stepper half a word after the word clock edge, and the other three from a copy held
-  // in the ck2 domain.
+  // both ck2 edges without a clock in its data path. The first step is taken half a word
+  // after the word clock edge, and the other three from targets held in the ck2 domain.
   logic [5:0]      rise_code, fall_code;
-  logic [3:1][5:0] pending;
+  logic [3:1][5:0] held_targets;
+
+  assign code = rise_code ^ fall_code;
 
   always_ff @(posedge ck2 or negedge rst_n) begin
     if (!rst_n) begin
-      rise_code <= '0;
-      pending   <= '0;
+      rise_code    <= '0;
+      held_targets <= '0;
     end else if (word_clk) begin
-      rise_code <= fall_code ^ codes_next[0];
-      pending   <= codes_next[3:1];
+      rise_code    <= fall_code ^ step_toward(code, targets[0]);
+      held_targets <= targets[3:1];
     end else begin
-      rise_code <= fall_code ^ pending[2];
+      rise_code <= fall_code ^ step_toward(code, held_targets[2]);
     end
   end
 
@@ -137,8 +140,6 @@ module deser2 (
     if (!rst_n)
       fall_code <= '0;
     else
-      fall_code <= rise_code ^ (word_clk ? pending[3] : pending[1]);
-
-  assign code = rise_code ^ fall_code;
+      fall_code <= rise_code ^ step_toward(code, word_clk ? held_targets[3] : held_targets[1]);
 
 endmodule

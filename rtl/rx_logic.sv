@@ -111,15 +111,26 @@ module rx_logic #(
   );
 
   // stepper target
+  // The register settings that steer it are moved to the word clock first, because deser2's
+  // record of the codes assumes that its target changes only at word clock edges.
+  logic       forced;
+  logic [5:0] forced_code, first_code;
+
+  always_ff @(posedge word_clk or negedge reset_n)
+    if (!reset_n)
+      {forced, forced_code, first_code} <= '0;
+    else
+      {forced, forced_code, first_code} <= {force_mode, force_code, start_code};
+
   always_comb begin
-    if (force_mode) begin
-      target_phase = {force_code, 16'd0};
+    if (forced) begin
+      target_phase = {forced_code, 16'd0};
       target_slope = '0;
     end else if (follow) begin
       target_phase = est_phase;
       target_slope = est_slope;
     end else begin
-      target_phase = {start_code, 16'd0};
+      target_phase = {first_code, 16'd0};
       target_slope = '0;
     end
   end
@@ -191,7 +202,7 @@ module rx_logic #(
     .clk          (word_clk),
     .rst_n        (reset_n),
     .start        (est_start),
-    .start_code   (start_code),
+    .start_code   (first_code),
     .idle         (est_idle),
     .code_applied (codes),
     .obs_valid    (observe_timing),

@@ -349,9 +349,11 @@ def test_stepper_limits_and_serialiser(tmp_path):
             expected.append(previous)
         assert codes == expected
 
-    # the bus shows codes[0] to codes[3] at the four ck2 edges after the word clock edge
-    joined = "," + ",".join(map(str, bus)) + ","
-    assert "," + ",".join(map(str, flat[200:260])) + "," in joined
+    # the bus steps through exactly the recorded codes, one a ck2 edge
+    tail = flat[8:]
+    offsets = [k for k in range(len(bus) - 100)
+               if all(bus[k + j] == tail[j] for j in range(min(len(tail), len(bus) - k)))]
+    assert len(offsets) == 1
 
 
 # sequencer
