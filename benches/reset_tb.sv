@@ -47,7 +47,11 @@ module reset_tb;
   end
 
   // every output bit, one line an edge
-  logic [61:0] outputs;
+  localparam int OUTPUT_BITS = $bits(pi_q) + $bits(pi_w) + $bits(thr_code) + $bits(word_clk)
+                               + $bits(word) + $bits(locked) + $bits(flag_no_transitions)
+                               + $bits(flag_level_rail) + $bits(flag_no_lock) + $bits(reg_rdata);
+
+  logic [OUTPUT_BITS-1:0] outputs;
   assign outputs = {pi_q, pi_w, thr_code, word_clk, word, locked, flag_no_transitions,
                     flag_level_rail, flag_no_lock, reg_rdata};
 
