@@ -866,6 +866,7 @@ module tb;
   localparam real OFFSET = OFFSET_VALUE;       // sent bits are this much shorter than the UI
   localparam real START_PS = 31.25;            // code 0 samples half a UI from the bit centres
   localparam real LATENCY_PS = 200.0;          // bus to sampling instant, inside the interpolator
+  localparam real CODE_EFFECT = CODE_EFFECT_VALUE;  // 0 cuts the loop: the code moves no sample
   localparam real H0 = 25.0;                   // main cursor in thr_dac steps
   localparam real SPAN = 1.5;                  // half width of the triangle in UI
 
@@ -881,7 +882,7 @@ module tb;
   always #250 ck2 = ~ck2;
 
   // bus code at every ck2 edge, unwrapped
-  int code_at [0:20000];
+  int code_at [0:40000];
   int edges = 0, unwrapped = 0, last_code = 0;
   always @(ck2) begin
     int code;
@@ -892,11 +893,11 @@ module tb;
     edges++;
   end
 
-  bit bits [0:70000];
+  bit bits [0:120000];
   initial begin
     logic [30:0] state;
     state = 31'h1234567;
-    for (int n = 0; n <= 70000; n++) begin
+    for (int n = 0; n <= 120000; n++) begin
       bits[n] = state[30] ^ state[27];
       state = {state[29:0], bits[n]};
     end
@@ -924,7 +925,7 @@ module tb;
     for (int i = 0; i < 8; i++) begin
       t = $realtime - 500.0 + i * UI;
       edge_index = $rtoi((t - LATENCY_PS) / 250.0);
-      t += (edge_index >= 0 ? code_at[edge_index] : 0) * CODE_PS;
+      t += (edge_index >= 0 ? code_at[edge_index] : 0) * CODE_PS * CODE_EFFECT;
       y = signal_at(t);
       if (i % 2 == 0)
         odd[i/2] = y > 0.0;
@@ -951,7 +952,7 @@ module tb;
     #3000 rst_n = 1;
     repeat (4) @(posedge ck2);
     write(8'h00, 16'h0008);
-    for (int w = 1; w <= 1600; w++) begin
+    for (int w = 1; w <= RUN_WORDS; w++) begin
       @(posedge word_clk);
       if (w % 100 == 0)
         $display("word %0d %0d", w, dut.state);
@@ -971,7 +972,9 @@ endmodule
 def test_rx_logic_locks_on_a_triangle_pulse(tmp_path, offset):
     # The bits come in half a UI away from code 0, and 0.4 % fast or slow, as in the model's lock row.
     modules = [path.stem for path in sorted(RTL.glob("*.sv"))]
-    lines = simulate(tmp_path, LOOP_TB.replace("OFFSET_VALUE", repr(offset)), modules)
+    testbench = LOOP_TB.replace("OFFSET_VALUE", repr(offset)).replace("CODE_EFFECT_VALUE", "1.0") \
+        .replace("RUN_WORDS", "1600")
+    lines = simulate(tmp_path, testbench, modules)
     states = {int(line.split()[1]): int(line.split()[2]) for line in lines if line.startswith("word")}
     tracking_from = min(word for word, state in states.items() if state == 4)
     assert tracking_from <= 1000
@@ -982,3 +985,16 @@ def test_rx_logic_locks_on_a_triangle_pulse(tmp_path, offset):
     assert status & 7 == 4 and (status >> 3) & 1 and (status >> 5) & 1
     assert reads["errors"] == "0"                 # 16,000 bits checked after tracking began
     assert reads["flags"] == "0"
+
+
+@pytest.mark.xfail(strict=True, reason="map_est's lock detector reports lock while the phase slips; "
+                   "see the failure note logic-no-lock-flag")
+def test_rx_logic_raises_no_lock_when_the_loop_is_cut(tmp_path):
+    # The code moves no sample, so the phase slips two codes a word and lock can never be right.
+    modules = [path.stem for path in sorted(RTL.glob("*.sv"))]
+    testbench = LOOP_TB.replace("OFFSET_VALUE", "0.004").replace("CODE_EFFECT_VALUE", "0.0") \
+        .replace("RUN_WORDS", "4400")
+    lines = simulate(tmp_path, testbench, modules)
+    reads = dict(line.split() for line in lines if not line.startswith("word"))
+    assert int(reads["status"]) & 7 != 4
+    assert int(reads["flags"]) & 4
