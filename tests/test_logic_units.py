@@ -867,6 +867,7 @@ module tb;
   localparam real START_PS = 31.25;            // code 0 samples half a UI from the bit centres
   localparam real LATENCY_PS = 200.0;          // bus to sampling instant, inside the interpolator
   localparam real CODE_EFFECT = CODE_EFFECT_VALUE;  // 0 cuts the loop: the code moves no sample
+  localparam int IDLE_WORDS_VALUE = IDLE_VALUE;     // idle after tracking, the slicers stopped
   localparam real H0 = 25.0;                   // main cursor in thr_dac steps
   localparam real SPAN = 1.5;                  // half width of the triangle in UI
 
@@ -934,7 +935,7 @@ module tb;
         error[i/2] = y > real'(thr_code) - 0.5;
       end
     end
-    #40 {ev, od, er} <= {even, odd, error};
+    #40 {ev, od, er} <= idle_req ? 12'd0 : {even, odd, error};
   end
 
   task automatic write(input logic [7:0] address, input logic [15:0] data);
@@ -957,6 +958,12 @@ module tb;
       if (w % 100 == 0)
         $display("word %0d %0d", w, dut.state);
     end
+    repeat (IDLE_WORDS_VALUE) @(posedge word_clk) idle_req = 1;
+    if (IDLE_WORDS_VALUE > 0) begin
+      $display("idle %0d", dut.state);
+      idle_req = 0;
+      repeat (64) @(posedge word_clk);
+    end
     write(8'h08, 16'h0000);
     repeat (1000) @(posedge word_clk);
     read("status", 8'h04);
@@ -973,7 +980,7 @@ def test_rx_logic_locks_on_a_triangle_pulse(tmp_path, offset):
     # The bits come in half a UI away from code 0, and 0.4 % fast or slow, as in the model's lock row.
     modules = [path.stem for path in sorted(RTL.glob("*.sv"))]
     testbench = LOOP_TB.replace("OFFSET_VALUE", repr(offset)).replace("CODE_EFFECT_VALUE", "1.0") \
-        .replace("RUN_WORDS", "1600")
+        .replace("RUN_WORDS", "1600").replace("IDLE_VALUE", "0")
     lines = simulate(tmp_path, testbench, modules)
     states = {int(line.split()[1]): int(line.split()[2]) for line in lines if line.startswith("word")}
     tracking_from = min(word for word, state in states.items() if state == 4)
@@ -993,8 +1000,23 @@ def test_rx_logic_raises_no_lock_when_the_loop_is_cut(tmp_path):
     # The code moves no sample, so the phase slips two codes a word and lock can never be right.
     modules = [path.stem for path in sorted(RTL.glob("*.sv"))]
     testbench = LOOP_TB.replace("OFFSET_VALUE", "0.004").replace("CODE_EFFECT_VALUE", "0.0") \
-        .replace("RUN_WORDS", "4400")
+        .replace("RUN_WORDS", "4400").replace("IDLE_VALUE", "0")
     lines = simulate(tmp_path, testbench, modules)
     reads = dict(line.split() for line in lines if not line.startswith("word"))
     assert int(reads["status"]) & 7 != 4
     assert int(reads["flags"]) & 4
+
+
+def test_rx_logic_wakes_after_a_microsecond_of_idle(tmp_path):
+    # 1,000 words of idle at 0.4 % offset with the slicers stopped, then errors counted from
+    # 64 words after the request drops, the specification's wake limit.
+    modules = [path.stem for path in sorted(RTL.glob("*.sv"))]
+    testbench = LOOP_TB.replace("OFFSET_VALUE", "0.004").replace("CODE_EFFECT_VALUE", "1.0") \
+        .replace("RUN_WORDS", "1600").replace("IDLE_VALUE", "1000")
+    lines = simulate(tmp_path, testbench, modules)
+    reads = dict(line.split() for line in lines if not line.startswith("word"))
+    assert reads["idle"] == "5"
+    status = int(reads["status"])
+    assert status & 7 == 4 and (status >> 5) & 1
+    assert reads["errors"] == "0"
+    assert reads["flags"] == "0"
