@@ -40,8 +40,6 @@ def run(body, folder, name, includes=(), minutes=None):
     lines = [f"* {name}", f".include {header}", f".include {netlist}", *(f".include {Path(path).resolve()}" for path in includes), body, ".end", ""]
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines))
-    # one thread a run, so parallel benches share the cores evenly
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
     print(f"{Path(folder).name}: {name} started", file=sys.stderr, flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
