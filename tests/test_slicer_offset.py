@@ -1,0 +1,240 @@
+"""Tests of the slicer offset bench's netlist handling, draws, bisection and statistics."""
+
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lane.ngspice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("slicer_offset", ROOT / "benches" / "slicer_offset.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def threshold_decider(thresholds, calls=None):
+    """Decides high wherever the input lies above a known threshold."""
+    thresholds = np.asarray(thresholds)
+
+    def decides(points):
+        if calls is not None:
+            calls.append(np.array(points))
+        return points > thresholds
+
+    return decides
+
+
+# netlist reading
+
+def test_reads_devices_fins_and_gates():
+    cell = bench.read_cell((CASES / "slicer_offset_cell.sp").read_text(), "latch")
+    assert cell.ports == ("inp", "inn", "out", "vdd", "vss")
+    assert [(device.name, device.gate, device.fins) for device in cell.devices] == [
+        ("Ninp", "inp", 24), ("Ninn", "inn", 6), ("Nload", "mid", 1)]
+
+
+def test_reads_the_real_slicers():
+    data = bench.read_cell((ROOT / "circuits" / "slicer.sp").read_text(), "slicer")
+    error = bench.read_cell((ROOT / "circuits" / "slicer_err.sp").read_text(), "slicer_err")
+    assert len(data.devices) == 19
+    assert len(error.devices) == 22
+    assert [device.name for device in data.devices if device.gate == "inp"] == ["Ninp"]
+
+
+def test_no_device_fails():
+    with pytest.raises(bench.NetlistError, match="no device"):
+        bench.read_cell((CASES / "slicer_offset_no_device.sp").read_text(), "latch")
+
+
+def test_garbled_line_fails():
+    with pytest.raises(bench.NetlistError, match="not a parameter"):
+        bench.read_cell((CASES / "slicer_offset_garbled.sp").read_text(), "latch")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 definitions"),
+    (".subckt latch a vss\nN1 a a vss vss nmos_slvt nfin=2\n", "no .ends"),
+    (".subckt latch a vss\nN1 a a vss vss nmos_slvt l=20n\n.ends\n", "no nfin"),
+    (".subckt latch a vss\nN1 a a vss vss nmos_slvt nfin=two\n.ends\n", "not a number"),
+    (".subckt latch a vss\nN1 a a vss vss nmos_slvt nfin=2 delvtrand=1m\n.ends\n", "already"),
+    (".subckt latch a vss\nN1 a a vss vss nmos_slvt nfin=2\nX1 a vss inv\n.ends\n", "cannot read"),
+    (".subckt latch a vss\nN1 a a vss\n.ends\n", "too few"),
+    (".subckt latch a vss\nN1 a a vss vss resistor nfin=2\n.ends\n", "FinFET"),
+    (".subckt latch a\n.ends\n.subckt latch a\n.ends\n", "2 definitions"),
+])
+def test_unreadable_cells_fail(text, message):
+    with pytest.raises(bench.NetlistError, match=message):
+        bench.read_cell(text, "latch")
+
+
+def test_shifted_cell_adds_delvtrand_to_named_devices_only():
+    cell = bench.read_cell((CASES / "slicer_offset_cell.sp").read_text(), "latch")
+    text = bench.shifted_cell(cell, "latch_seed07", {"Ninp": 2.5e-3, "Nload": -1e-3})
+    lines = text.splitlines()
+    assert lines[0] == ".subckt latch_seed07 inp inn out vdd vss"
+    assert lines[-1] == ".ends latch_seed07"
+    assert [line for line in lines if "delvtrand" in line] == [
+        "Ninp out inp tail vss nmos_slvt l=20n nfin=24  asej={24*ajfin} adej={24*ajfin} delvtrand=2.500000e-03",
+        "Nload out mid vdd vdd pmos_slvt l=20n nfin=1 delvtrand=-1.000000e-03"]
+
+    # the copy reads back with the same devices
+    again = bench.read_cell(text.replace("delvtrand", "mult"), "latch_seed07")
+    assert again.devices == cell.devices
+
+
+# draws
+
+def test_draws_repeat_for_a_seed_and_differ_between_seeds():
+    assert bench.draw(3, "slicer", "Ninp", 24) == bench.draw(3, "slicer", "Ninp", 24)
+    assert bench.draw(3, "slicer", "Ninp", 24) != bench.draw(4, "slicer", "Ninp", 24)
+    assert bench.draw(3, "slicer", "Ninp", 24) != bench.draw(3, "slicer", "Ninn", 24)
+
+
+@pytest.mark.parametrize("fins, expected", [(1, 10e-3), (4, 5e-3), (24, 10e-3 / np.sqrt(24))])
+def test_draw_sigma_is_10_mv_over_the_root_of_the_fins(fins, expected):
+    values = [bench.draw(seed, "slicer", "Nlnp", fins) for seed in range(4000)]
+    assert np.std(values) == pytest.approx(expected, rel=0.05)
+    assert abs(np.mean(values)) < 0.1 * expected
+
+
+def test_resizing_one_device_leaves_the_others():
+    cell = bench.read_cell((CASES / "slicer_offset_cell.sp").read_text(), "latch")
+    resized = bench.read_cell((CASES / "slicer_offset_cell.sp").read_text().replace("nfin=1", "nfin=4"), "latch")
+    before, after = bench.seed_shifts(cell, 5), bench.seed_shifts(resized, 5)
+    assert before["Ninp"] == after["Ninp"]
+    assert after["Nload"] == pytest.approx(before["Nload"] / 2)
+
+
+# bisection
+
+def test_bisection_finds_known_thresholds_within_the_resolution():
+    thresholds = [-3.3e-3, 0.7e-3, 12.1e-3, -24.9e-3]
+    calls = []
+    found = bench.bisect_all(threshold_decider(thresholds, calls), [-0.025] * 4, [0.025] * 4, 0.4e-3)
+    assert np.all(np.abs(found - thresholds) <= 0.2e-3)
+
+    # two ends, then halving 50 mV down to 0.39 mV
+    assert len(calls) == 2 + 7
+
+
+def test_bisection_keeps_each_range():
+    found = bench.bisect_all(threshold_decider([0.08, -0.01]), [-0.05, -0.03], [0.25, 0.02], 0.1e-3)
+    assert found == pytest.approx([0.08, -0.01], abs=0.05e-3)
+
+
+def test_bisection_direction_is_low_to_high():
+    # a decision that is high below its threshold has no change from low to high
+    with pytest.raises(ValueError, match="instances \\[0\\]"):
+        bench.bisect_all(lambda points: points < 0.003, [-0.025], [0.025], 0.4e-3)
+
+
+@pytest.mark.parametrize("thresholds, outside", [([0.03, 0.0], [0]), ([0.0, -0.03], [1])])
+def test_bisection_fails_outside_the_range(thresholds, outside):
+    with pytest.raises(ValueError, match=re.escape(f"instances {outside}")):
+        bench.bisect_all(threshold_decider(thresholds), [-0.025] * 2, [0.025] * 2, 0.4e-3)
+
+
+def test_bisection_asks_ends_only_for_the_ends():
+    ends, middles = [], []
+    bench.bisect_all(threshold_decider([0.001], middles), [-0.025], [0.025], 0.4e-3,
+                     ends=threshold_decider([0.001], ends))
+    assert [points.tolist() for points in ends] == [[-0.025], [0.025]]
+    assert len(middles) == 7
+
+
+@pytest.mark.parametrize("answer", [lambda points: (points > 0).astype(int), lambda points: (points > 0)[:1], lambda points: None])
+def test_bisection_refuses_a_garbled_decision(answer):
+    with pytest.raises(ValueError):
+        bench.bisect_all(answer, [-0.025, -0.025], [0.025, 0.025], 0.4e-3)
+
+
+@pytest.mark.parametrize("low, high, resolution", [([0.0], [0.0], 1e-3), ([0.01], [-0.01], 1e-3), ([0.0], [1.0], 0),
+                                                   ([np.nan], [1.0], 1e-3), ([], [], 1e-3), ([0.0], [1.0, 2.0], 1e-3)])
+def test_bisection_refuses_bad_ranges(low, high, resolution):
+    with pytest.raises(ValueError):
+        bench.bisect_all(threshold_decider([0.5]), low, high, resolution)
+
+
+# statistics
+
+def test_sigma_of_known_values():
+    assert bench.sigma([1.0, 2.0, 3.0, 4.0, 5.0]) == pytest.approx(np.sqrt(2.5))
+    assert bench.sigma([-2e-3, 2e-3]) == pytest.approx(2 * np.sqrt(2) * 1e-3)
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, np.nan], [[1.0, 2.0]]])
+def test_sigma_refuses_too_few_or_bad_values(values):
+    with pytest.raises(ValueError):
+        bench.sigma(values)
+
+
+def test_worst_in_both_orders():
+    assert bench.worst({3: 4e-3, 9: -7e-3}) == (9, -7e-3)
+    assert bench.worst({9: -7e-3, 3: 4e-3}) == (9, -7e-3)
+    assert bench.worst({3: -4e-3, 9: 7e-3}) == (9, 7e-3)
+    assert bench.worst({9: 7e-3, 3: -4e-3}) == (9, 7e-3)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        bench.worst({})
+
+
+def test_centre_and_memory():
+    centre, memory = bench.centre_and_memory({"x_after_high": 86e-3, "x_after_low": 78e-3}, "x")
+    assert centre == pytest.approx(82e-3)
+    assert memory == pytest.approx(4e-3)
+
+
+# deck and readings
+
+def units(cells, after="high"):
+    return [bench.Unit(f"u{index}", cell, cell, after) for index, cell in enumerate(cells)]
+
+
+def readings(history, decision, label="u0"):
+    return {f"history_q_{label}": history, f"history_qb_{label}": 0.0,
+            f"decision_q_{label}": max(decision, 0.0), f"decision_qb_{label}": max(-decision, 0.0)}
+
+
+def test_groups_hold_one_cell_and_at_most_the_deck_size():
+    cells = ["slicer"] * 23 + ["slicer_err"] * 4
+    spans = list(bench.groups(units(cells)))
+    assert spans == [(0, 10), (10, 20), (20, 23), (23, 27)]
+
+
+def test_decisions_follow_the_sign_inside_the_range():
+    assert bench.read_decisions(readings(0.66, 0.2), units(["slicer"]), 0.665, clear=False).tolist() == [True]
+    assert bench.read_decisions(readings(0.66, -0.1), units(["slicer"]), 0.665, clear=False).tolist() == [False]
+
+
+def test_unclear_decision_at_an_end_fails():
+    with pytest.raises(SimulationError, match="undecided"):
+        bench.read_decisions(readings(0.66, 0.2), units(["slicer"]), 0.665, clear=True)
+
+
+@pytest.mark.parametrize("history", [-0.66, 0.1])
+def test_missed_history_fails(history):
+    with pytest.raises(SimulationError, match="forced edges"):
+        bench.read_decisions(readings(history, 0.66), units(["slicer"]), 0.665, clear=False)
+
+
+def test_missing_reading_fails():
+    found = readings(0.66, 0.66)
+    del found["decision_qb_u0"]
+    with pytest.raises(SimulationError, match="decision_qb_u0"):
+        bench.read_decisions(found, units(["slicer"]), 0.665, clear=False)
+
+
+def test_input_steps_from_the_forced_level_to_the_probe_before_the_deciding_edge():
+    points = bench.differential_pwl(0.004, -0.025)
+    assert points[0] == (0.0, -0.025)
+    assert points[1][1] == -0.025 and points[2][1] == 0.004
+    deciding = bench.FIRST_EDGE + bench.FORCED_EDGES * bench.PERIOD
+    forced_last = deciding - bench.PERIOD
+    assert forced_last + bench.PERIOD / 2 < points[1][0] < points[2][0] < deciding - 20e-12
