@@ -318,9 +318,9 @@ def read_decisions(found, units, vdd, clear):
     for unit in units:
         levels = {}
         for key in (f"{prefix}_{node}_{unit.label}" for prefix in ("history", "decision") for node in ("q", "qb")):
-            if key not in found:
+            if key.lower() not in found:
                 raise ngspice.SimulationError(f"the run printed no {key}")
-            levels[key] = found[key]
+            levels[key] = found[key.lower()]
         history = levels[f"history_q_{unit.label}"] - levels[f"history_qb_{unit.label}"]
         decision = levels[f"decision_q_{unit.label}"] - levels[f"decision_qb_{unit.label}"]
 
