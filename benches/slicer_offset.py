@@ -388,6 +388,49 @@ def centre_and_memory(thresholds, label):
     return (high + low) / 2, (high - low) / 2
 
 
+def summary(thresholds, seeds):
+    """Figures in mV from every unit's threshold, and a comment line for each seed. Offsets are taken
+    against the seed-free cell, the data slicer's as well as the error slicer's."""
+    figures, lines = {"error_code": ERROR_CODE}, []
+    centres, offsets, memories, sigmas, worsts = {}, {}, {}, {}, {}
+    for label in ("data", "error"):
+        centre, memory = centre_and_memory(thresholds, f"{label}_nominal")
+        centres[label] = centre
+        offsets[label], memories[label] = {}, {}
+        for seed in seeds:
+            middle, memories[label][seed] = centre_and_memory(thresholds, f"{label}_seed{seed:02d}")
+            offsets[label][seed] = middle - centre
+        sigmas[label] = sigma(list(offsets[label].values()))
+        worsts[label] = worst(offsets[label])
+        memory_seed, worst_memory = worst(memories[label])
+        figures.update({
+            f"{label}_nominal_mv": centre * 1e3,
+            f"{label}_nominal_memory_mv": abs(memory) * 1e3,
+            f"{label}_sigma_mv": sigmas[label] * 1e3,
+            f"{label}_mean_mv": float(np.mean(list(offsets[label].values()))) * 1e3,
+            f"{label}_worst_offset_mv": abs(worsts[label][1]) * 1e3,
+            f"{label}_worst_seed": worsts[label][0],
+            f"{label}_worst_memory_mv": abs(worst_memory) * 1e3,
+            f"{label}_worst_memory_seed": memory_seed,
+        })
+
+    for seed in seeds:
+        lines.append(f"# seed {seed:2d}: slicer {offsets['data'][seed] * 1e3:+7.2f} mV, memory {memories['data'][seed] * 1e3:+5.2f} mV; "
+                     f"slicer_err {offsets['error'][seed] * 1e3:+7.2f} mV, memory {memories['error'][seed] * 1e3:+5.2f} mV")
+    (cell, seed), offset = worst({("slicer", worsts["data"][0]): worsts["data"][1],
+                                  ("slicer_err", worsts["error"][0]): worsts["error"][1]})
+    lines.append(f"# worst offset: {cell} seed {seed}, {offset * 1e3:+.2f} mV")
+
+    figures.update({
+        "check_offset_mv": (centre_and_memory(thresholds, "data_check")[0] - centres["data"]) * 1e3,
+        "worst_offset_mv": abs(offset) * 1e3,
+        "worst_seed": seed,
+        "offset_sigma_mv": max(sigmas.values()) * 1e3,
+        "seeds": len(seeds),
+    })
+    return figures, lines
+
+
 def main():
     _, netlist = ngspice.corner_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -412,49 +455,17 @@ def main():
     found = search(units, cells, middles - SEARCH_SPAN_V, middles + SEARCH_SPAN_V, folder, vdd, runs)
     thresholds.update(zip((unit.label for unit in units), found))
 
-    # offsets against the seed-free cells
-    figures = {}
-    for label in ("data", "error"):
-        centre, memory = centre_and_memory(thresholds, f"{label}_nominal")
-        offsets, memories = {}, {}
-        for seed in SEEDS:
-            middle, memories[seed] = centre_and_memory(thresholds, f"{label}_seed{seed:02d}")
-            offsets[seed] = middle - centre
-        figures[label] = (centre, memory, offsets, memories)
-    check = centre_and_memory(thresholds, "data_check")[0] - figures["data"][0]
-
-    for seed in SEEDS:
-        print(f"# seed {seed:2d}: slicer {figures['data'][2][seed] * 1e3:+7.2f} mV, memory {figures['data'][3][seed] * 1e3:+5.2f} mV; "
-              f"slicer_err {figures['error'][2][seed] * 1e3:+7.2f} mV, memory {figures['error'][3][seed] * 1e3:+5.2f} mV")
-    print(f"error_code = {ERROR_CODE}")
-    print(f"check_offset_mv = {check * 1e3:.3f}")
-
-    sigmas = {}
-    worsts = {}
-    for label, (centre, memory, offsets, memories) in figures.items():
-        sigmas[label] = sigma(list(offsets.values()))
-        worsts[label] = worst(offsets)
-        memory_seed, worst_memory = worst(memories)
-        print(f"{label}_nominal_mv = {centre * 1e3:.3f}")
-        print(f"{label}_nominal_memory_mv = {abs(memory) * 1e3:.3f}")
-        print(f"{label}_sigma_mv = {sigmas[label] * 1e3:.3f}")
-        print(f"{label}_mean_mv = {np.mean(list(offsets.values())) * 1e3:.3f}")
-        print(f"{label}_worst_offset_mv = {abs(worsts[label][1]) * 1e3:.3f}")
-        print(f"{label}_worst_seed = {worsts[label][0]}")
-        print(f"{label}_worst_memory_mv = {abs(worst_memory) * 1e3:.3f}")
-        print(f"{label}_worst_memory_seed = {memory_seed}")
-
-    (cell, seed), offset = worst({("slicer", worsts["data"][0]): worsts["data"][1], ("slicer_err", worsts["error"][0]): worsts["error"][1]})
-    print(f"# worst offset: {cell} seed {seed}, {offset * 1e3:+.2f} mV")
-    print(f"worst_offset_mv = {abs(offset) * 1e3:.3f}")
-    print(f"worst_seed = {seed}")
-    print(f"offset_sigma_mv = {max(sigmas.values()) * 1e3:.3f}")
-    print(f"seeds = {len(SEEDS)}")
+    figures, lines = summary(thresholds, SEEDS)
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulations = {len(runs)}")
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
 
+    check = figures["check_offset_mv"] * 1e-3
     if abs(check + CHECK_SHIFT_V) > CHECK_TOLERANCE_V:
         print(f"the check instance reads {check * 1e3:.2f} mV against {-CHECK_SHIFT_V * 1e3:.1f} mV, "
               "so the threshold shifts do not reach the devices as drawn", file=sys.stderr)

@@ -238,3 +238,54 @@ def test_input_steps_from_the_forced_level_to_the_probe_before_the_deciding_edge
     deciding = bench.FIRST_EDGE + bench.FORCED_EDGES * bench.PERIOD
     forced_last = deciding - bench.PERIOD
     assert forced_last + bench.PERIOD / 2 < points[1][0] < points[2][0] < deciding - 20e-12
+
+
+# figures
+
+def thresholds_for(data_offsets, error_offsets, memory=1e-3, error_centre=82e-3, check=-10e-3):
+    """Thresholds after high and after low decisions that give known offsets, memories and check."""
+    found = {}
+
+    def put(label, centre):
+        found[f"{label}_after_high"] = centre + memory
+        found[f"{label}_after_low"] = centre - memory
+
+    put("data_nominal", 0.2e-3)
+    put("error_nominal", error_centre)
+    put("data_check", 0.2e-3 + check)
+    for seed, offset in data_offsets.items():
+        put(f"data_seed{seed:02d}", 0.2e-3 + offset)
+    for seed, offset in error_offsets.items():
+        put(f"error_seed{seed:02d}", error_centre + offset)
+    return found
+
+
+def test_summary_takes_offsets_against_the_seed_free_cells():
+    data = {1: 2e-3, 2: -2e-3, 3: 4e-3}
+    error = {1: -6e-3, 2: 3e-3, 3: 0.0}
+    figures, lines = bench.summary(thresholds_for(data, error), (1, 2, 3))
+    assert figures["data_sigma_mv"] == pytest.approx(np.std([2, -2, 4], ddof=1))
+    assert figures["error_sigma_mv"] == pytest.approx(np.std([-6, 3, 0], ddof=1))
+    assert figures["error_nominal_mv"] == pytest.approx(82.0)
+    assert figures["error_nominal_memory_mv"] == pytest.approx(1.0)
+    assert figures["check_offset_mv"] == pytest.approx(-10.0)
+    assert figures["seeds"] == 3
+    assert lines[0] == "# seed  1: slicer   +2.00 mV, memory +1.00 mV; slicer_err   -6.00 mV, memory +1.00 mV"
+
+
+def test_summary_picks_the_larger_sigma_and_worst_in_both_orders():
+    wide = {1: 9e-3, 2: -8e-3, 3: 0.0}
+    narrow = {1: 1e-3, 2: -1e-3, 3: 0.5e-3}
+    for data, error, cell, seed in ((wide, narrow, "slicer", 1), (narrow, wide, "slicer_err", 1)):
+        figures, lines = bench.summary(thresholds_for(data, error), (1, 2, 3))
+        assert figures["offset_sigma_mv"] == pytest.approx(np.std([9, -8, 0], ddof=1))
+        assert figures["worst_offset_mv"] == pytest.approx(9.0)
+        assert figures["worst_seed"] == seed
+        assert lines[-1] == f"# worst offset: {cell} seed {seed}, +9.00 mV"
+
+
+def test_summary_fails_on_a_missing_threshold():
+    found = thresholds_for({1: 1e-3, 2: 2e-3}, {1: 1e-3, 2: 2e-3})
+    del found["error_seed02_after_low"]
+    with pytest.raises(KeyError):
+        bench.summary(found, (1, 2))
