@@ -1,7 +1,7 @@
 """Each device's share of a slicer's offset sigma, from a 10 mV shift on one device at a time.
 
 Run by hand on the folder of a slicer_offset run, whose header and cells it reuses:
-    python3 benches/slicer_sensitivity.py build/signoff/prakal.sim.slicer_offset/spec/slicer_offset/ss slicer_err
+    python3 benches/slicer_sensitivity.py build/signoff/prakal.sim.slicer_offset/spec/slicer_offset/ss slicer_err --code 63
 """
 
 import argparse
@@ -22,7 +22,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="folder of a slicer_offset run")
     parser.add_argument("cell", choices=("slicer", "slicer_err"))
+    parser.add_argument("--code", type=int, default=bench.ERROR_CODE, choices=range(64), metavar="0..63",
+                        help="thr_dac code of the error slicer")
     arguments = parser.parse_args()
+    bench.ERROR_CODE = arguments.code
 
     # the run's own header, cells and ngspice start-up file
     folder = arguments.run.resolve()
@@ -31,7 +34,7 @@ def main():
     os.environ["SPICE_USERINIT_DIR"] = str(folder.parents[2] / "spice")
     vdd = float(next(line.split("=")[1] for line in (folder / "header.spice").read_text().splitlines()
                      if line.startswith(".param vdd=")))
-    work = folder / f"sensitivity_{arguments.cell}"
+    work = folder / f"sensitivity_{arguments.cell}_{arguments.code}"
     work.mkdir(exist_ok=True)
 
     cell = bench.read_cell((folder / "cells.spice").read_text(), arguments.cell)
@@ -50,6 +53,7 @@ def main():
     thresholds = dict(zip((unit.label for unit in units), np.concatenate((found, shifted))))
 
     centre, memory = bench.centre_and_memory(thresholds, "nominal")
+    print(f"error_code = {arguments.code}")
     print(f"nominal_mv = {centre * 1e3:.3f}")
     print(f"nominal_memory_mv = {abs(memory) * 1e3:.3f}")
     total = 0.0

@@ -13,3 +13,5 @@ Every figure below is from `signoff sim signoff/prakal.toml slicer_offset --corn
 
 A 24-fin latch NMOS did not resolve 5 mV at ss and 100 C (`signoff sim signoff/prakal.toml slicer --corner ss --at temp=100`), so it was not kept. The larger pairs only helped once the precharge devices could reset the larger drains, as described in "Error slicer: threshold moved with the last decision".
 We kept the last row. The slicer bench at ss then gives resolve_ps = 30.5 at 0 C and 33.2 at 100 C, and resolve_5mv_ps = 33.7 and 36.4, and the error slicer is now the slower slicer. A copy of the ctle bench's deck with the real error slicer at code 32 as the third load, run by hand at ss, showed the CTLE's gain at 8 GHz 0.04 dB lower and its peaking 0.05 dB lower than with the old error slicer.
+
+The bench judges the error slicer at code 32 only, and its offset grows with the code. At code 48 the threshold pair and the latch carry more unequal currents, the tails enter at 0.55 and the latch NMOS at 1.2, and `python3 benches/slicer_sensitivity.py build/signoff/prakal.sim.slicer_offset/spec/slicer_offset/ss slicer_err --code 48` predicts 5.9 mV with a memory of 2.9 mV. The same command gives 7.9 mV and 5.3 mV at code 63 and 4.5 mV and 0.6 mV at code 0, against 4.9 mV and 1.5 mV at code 32. This stays open for the codes above about 45.
