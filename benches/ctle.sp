@@ -8,9 +8,9 @@ Vdd_slicer vdd_slicer 0 {vdd}
 * 20 uA reference
 Iref vdd_ctle iref 20u
 
-* source, 50 ohm a leg, common mode at the rx_term fraction (9/14 of vdd)
-Vsrc_p src_p 0 dc {vdd*9/14} ac 0.5
-Vsrc_n src_n 0 dc {vdd*9/14} ac 0.5 180
+* source, 50 ohm a leg, common mode at the rx_term fraction (14.5/21 of vdd)
+Vsrc_p src_p 0 dc {vdd*14.5/21} ac 0.5
+Vsrc_n src_n 0 dc {vdd*14.5/21} ac 0.5 180
 Rsrc_p src_p padp 50
 Rsrc_n src_n padn 50
 
@@ -36,9 +36,21 @@ op
 let outcm_v = (v(outp) + v(outn))/2
 let vcm_v = v(vcm)
 let supply_ma = -i(vdd_ctle)*1000
+let divider_ua = -i(vdd_term)*1e6
 echo "outcm_v = $&outcm_v"
 echo "vcm_v = $&vcm_v"
 echo "supply_ma = $&supply_ma"
+echo "divider_ua = $&divider_ua"
+
+* saturation margins, drain-source voltage over the model's vdssat, the smaller of each pair
+let pair_p = v(outn) - v(xctle.src_p) - @n.xctle.nin_p[vdssat]
+let pair_n = v(outp) - v(xctle.src_n) - @n.xctle.nin_n[vdssat]
+let tail_p = v(xctle.src_p) - @n.xctle.ntail_p[vdssat]
+let tail_n = v(xctle.src_n) - @n.xctle.ntail_n[vdssat]
+let pair_margin_mv = 1000*(pair_p + pair_n - abs(pair_p - pair_n))/2
+let tail_margin_mv = 1000*(tail_p + tail_n - abs(tail_p - tail_n))/2
+echo "pair_margin_mv = $&pair_margin_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
 
 ac dec 100 1meg 40g
 let gain = db(v(outp) - v(outn)) - db(v(padp) - v(padn))
@@ -47,8 +59,10 @@ meas ac peak_gain_db max gain
 meas ac peak_hz max_at gain
 meas ac gain_8ghz_db find gain at=8g
 let peaking_db = peak_gain_db - dc_gain_db
+let boost_8ghz_db = gain_8ghz_db - dc_gain_db
 let peak_ghz = peak_hz/1e9
 echo "peaking_db = $&peaking_db"
 echo "peak_ghz = $&peak_ghz"
+echo "boost_8ghz_db = $&boost_8ghz_db"
 .endc
 .end

@@ -11,7 +11,7 @@ Rload_p load outn {670*rscale}
 Rload_n load outp {670*rscale}
 
 * input pair
-* slvt, 20 fins: 5.5 uA a fin leaves the tail 0.15 V at ss with the gates at 0.43 V, 3.2 mV of pair offset sigma
+* slvt, 20 fins: 5.5 uA a fin leaves the tail 0.18 V at ss with the gates at 0.46 V, 3.2 mV of pair offset sigma
 Nin_p outn inp src_p vss nmos_slvt l=20n nfin=20 asej={20*ajfin} adej={20*ajfin} psej={20*pjfin} pdej={20*pjfin}
 Nin_n outp inn src_n vss nmos_slvt l=20n nfin=20 asej={20*ajfin} adej={20*ajfin} psej={20*pjfin} pdej={20*pjfin}
 
@@ -21,9 +21,15 @@ Ntail_p src_p nbias vss vss nmos_slvt l=20n nfin=24 asej={24*ajfin} adej={24*ajf
 Ntail_n src_n nbias vss vss nmos_slvt l=20n nfin=24 asej={24*ajfin} adej={24*ajfin} psej={24*pjfin} pdej={24*pjfin}
 
 * RC degeneration
-* 1.7 kohm puts the DC gain at -7 dB, and 60 fF gives about 6 dB of boost at 8 GHz, flat to 12 GHz
-Rdegen src_p src_n {1.7k*rscale}
-Cdegen src_p src_n {60f*cscale}
+* Most of the resistance is a triode NMOS with its gate on vdd, so it rises with the pair's falling gm at slow,
+* hot or low-supply corners and ignores rscale. A resistor alone let the boost at 8 GHz run from 3.9 dB
+* (ss devices, R and C at 0.85) to 7.3 dB (ff devices, R and C at 1.15).
+* 3 fins: 2.0 kohm at tt, 1.6 to 2.7 kohm over the corners
+Ndegen src_p vdd src_n vss nmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+* 8 kohm in parallel keeps a linear share for long runs, 1.6 kohm in all at tt and a DC gain of -7 dB
+Rdegen src_p src_n {8k*rscale}
+* 70 fF puts the zero near 1.4 GHz and the boost at 8 GHz at 5.7 dB at tt
+Cdegen src_p src_n {70f*cscale}
 
 * wire loads
 Cw_load load vss {0.15f*cscale*wscale}
