@@ -1,0 +1,106 @@
+# Crossed corners
+
+The locked corners move the devices, supply, temperature and passives together: tt (0.70 V, 25 C, R and C nominal), ss (0.665 V, 100 C, rscale = cscale = 1.15) and ff (0.735 V, 0 C, rscale = cscale = 0.85). The specification's ranges (supply 0.70 V ±5 %, 0 to 100 C, R and C ±15 %) also allow combinations that none of them covers. Before the corners count as closed, the shortest bench of every block that is not being redesigned was run once at four crossings, outside CI.
+
+| Crossing | Devices | Supply | Temperature | rscale, cscale |
+|---|---|---|---|---|
+| ss cold | ss | 0.665 V | 0 C | 1.15 |
+| ff hot, low supply | ff | 0.665 V | 100 C | 0.85 |
+| ss, low R and C | ss | 0.665 V | 100 C | 0.85 |
+| ff, high R and C | ff | 0.735 V | 0 C | 1.15 |
+
+The last two keep their corner's own supply and temperature. Their ctle runs were repeated at the other end of the temperature range, and the slicer bench runs both ends anyway, because its locked row sets 0 C and 100 C.
+
+## How the runs were made
+
+Supply, temperature and the slicer deck's rscale and cscale are set with `--at` on the project's configuration. The ctle deck uses no {rscale} of its own (the resistors are all inside the cells), so signoff refuses `--at rscale=...` for it. Its two R and C crossings were run from a scratch configuration under build/, which is not committed. It holds the same [[cell]] entries and ctle bench as signoff/prakal.toml, no rows, and these two corners:
+
+| Corner | process | vdd | temp | rscale | cscale | wscale |
+|---|---|---|---|---|---|---|
+| ss_rc_low | ss | 0.665 | 100 | 0.85 | 0.85 | 1.0 |
+| ff_rc_high | ff | 0.735 | 0 | 1.15 | 1.15 | 1.0 |
+
+The ctle bench's row (below) carries its own temperature and supply, and `signoff sim` applies them to whichever corner `--corner` names, so the ctle commands give both explicitly. Every run used one core. All figures are from the schematics.
+
+## What each block is held to
+
+The budgets are those of the plan's block table, with the tails' saturation margin added beside the input pair's. The plan asks for "about 6 dB" of CTLE peaking at 8 GHz, which we read as 5 to 7 dB of boost at 8 GHz over the DC gain.
+
+| Block | Bench | Figure | Held when |
+|---|---|---|---|
+| ctle | ctle | supply_ma (CTLE, bias and the 20 uA reference) | under 3 mA |
+| ctle | ctle | boost_8ghz_db | 5 to 7 dB |
+| ctle | ctle | pair_margin_mv, input pair drain-source voltage over vdssat | above 0 |
+| ctle | ctle | tail_margin_mv, the same for the tails | above 0 |
+| rx_term | ctle | divider_ua | under 50 uA |
+| slicer, slicer_err | slicer | resolve_ps, 20 mV input | at most 50 ps |
+| slicer, slicer_err | slicer | resolve_5mv_ps, 5 mV input | at most 40 ps |
+| slicer_err, thr_dac | slicer | thr_mv_code0 and thr_mv_code63 | code 0 within a step of 0 mV, code 63 at least 125 mV (250 mVppd) |
+| thr_dac | slicer | thr_mv_code0, 32 and 63 | rising with the code |
+
+The termination is 50 ohm times rscale a leg, so it stays within ±15 % at every crossing by construction, and the bias takes the 20 uA that the bench supplies.
+
+## CTLE, termination and bias
+
+The CTLE missed its boost at three of the four crossings, and its tails had 1 mV of margin with slow devices and low resistors. Both were mended (see "CTLE: boost followed the resistor corner against the devices" and "CTLE: tails at the edge of saturation with slow devices and low resistors" in the failure notes). The degeneration is now mostly a triode NMOS, and the termination's common mode sits at 0.69 of vdd. The table gives the ctle deck after the mend.
+
+| Condition | Command | boost_8ghz_db | peaking_db at peak_ghz | dc_gain_db | supply_ma | outcm_v | pair_margin_mv | tail_margin_mv | divider_ua | Held |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | `signoff sim signoff/prakal.toml ctle --corner tt --at temp=25 --at vdd=0.70` | 5.72 | 5.79 at 10.5 | -6.88 | 0.306 | 0.459 | 143 | 85 | 33.3 | yes |
+| ss | `signoff sim signoff/prakal.toml ctle --corner ss --at temp=100 --at vdd=0.665` | 5.65 | 5.65 at 8.4 | -8.12 | 0.257 | 0.433 | 123 | 48 | 27.5 | yes |
+| ff | `signoff sim signoff/prakal.toml ctle --corner ff --at temp=0 --at vdd=0.735` | 5.46 | 5.74 at 12.6 | -6.31 | 0.375 | 0.482 | 146 | 117 | 41.2 | yes |
+| ss cold | `signoff sim signoff/prakal.toml ctle --corner ss --at temp=0 --at vdd=0.665` | 5.80 | 5.81 at 8.9 | -6.88 | 0.247 | 0.442 | 166 | 54 | 27.5 | yes |
+| ff hot, low supply | `signoff sim signoff/prakal.toml ctle --corner ff --at temp=100 --at vdd=0.665` | 5.39 | 5.56 at 11.8 | -7.96 | 0.344 | 0.433 | 106 | 76 | 37.3 | yes |
+| ss, low R and C | `signoff sim build/crossed.toml ctle --corner ss_rc_low` | 5.27 | 5.38 at 11.8 | -9.76 | 0.304 | 0.464 | 159 | 27 | 37.3 | yes |
+| the same at 0 C | `signoff sim build/crossed.toml ctle --corner ss_rc_low --at temp=0` | 5.42 | 5.59 at 12.4 | -8.65 | 0.295 | 0.470 | 199 | 35 | 37.3 | yes |
+| ff, high R and C | `signoff sim build/crossed.toml ctle --corner ff_rc_high` | 5.67 | 5.68 at 9.2 | -4.49 | 0.307 | 0.454 | 113 | 136 | 30.4 | yes |
+| the same at 100 C | `signoff sim build/crossed.toml ctle --corner ff_rc_high --at temp=100` | 5.56 | 5.57 at 8.7 | -6.11 | 0.320 | 0.440 | 63 | 130 | 30.4 | yes |
+| the same at 100 C and 0.665 V | `signoff sim build/crossed.toml ctle --corner ff_rc_high --at temp=100 --at vdd=0.665` | 5.55 | 5.55 at 8.5 | -6.37 | 0.285 | 0.404 | 70 | 95 | 27.5 | yes |
+
+Before the mend, the same commands on the previous circuits gave these figures.
+
+| Condition | boost_8ghz_db | dc_gain_db | tail_margin_mv |
+|---|---|---|---|
+| tt | 5.77 | -7.02 | 56 |
+| ss | 5.11 | -7.64 | 21 |
+| ff | 5.73 | -6.75 | 85 |
+| ss cold | 5.73 | -6.93 | 26 |
+| ff hot, low supply | 4.89 | -7.60 | 48 |
+| ss, low R and C | 3.85 | -8.61 | 1 |
+| ff, high R and C | 7.27 | -6.04 | 104 |
+
+The row ctle_boost_fast_hot in signoff/prakal.toml now holds the boost at 5 to 7 dB with fast devices at 100 C and 0.665 V. The two R and C crossings can't be rows while the ctle deck has no {rscale} of its own, so they are kept in this document and the scratch configuration above.
+
+The DC gain still moves with the resistor corner, because the gain at high frequency is the pair's gm times the load resistor. The main cursor at the slicer input is therefore 60 mV with slow devices and low resistors and 122 mV with fast devices and high resistors, against 84 to 91 mV at tt, ss and ff. These cursors come from the lane script's pulse response through the channel, run by hand at each condition from the scratch configuration. Both ends lie within the error slicer's threshold range below.
+
+## Slicers and threshold DAC
+
+circuits/slicer.sp, slicer_err.sp and thr_dac.sp were not changed. The slicer deck runs each condition at 0 C and 100 C, because its locked row sets both. At ss its 0 C run is the ss cold crossing, so that crossing is already part of CI.
+
+| Condition | Command | Temperature | resolve_ps | resolve_5mv_ps | thr_mv_code0 | thr_mv_code32 | thr_mv_code63 | Held |
+|---|---|---|---|---|---|---|---|---|
+| tt | `signoff sim signoff/prakal.toml slicer --corner tt` | 0 C | 22.5 | 25.1 | -1 | 89 | 179.5 | yes |
+| | | 100 C | 24.6 | 27.5 | -1 | 87 | 173.5 | yes |
+| ss | `signoff sim signoff/prakal.toml slicer --corner ss` | 0 C | 28.6 | 32.0 | -1 | 83 | 167.5 | yes |
+| | | 100 C | 31.2 | 34.9 | -3 | 79 | 155.5 | yes |
+| ff | `signoff sim signoff/prakal.toml slicer --corner ff` | 0 C | 18.0 | 20.1 | -1 | 93 | 185.5 | yes |
+| | | 100 C | 19.8 | 22.1 | -3 | 89 | 179.5 | yes |
+| ss cold | `signoff sim signoff/prakal.toml slicer --corner ss --at temp=0` | 0 C | 28.6 | 32.0 | -1 | 83 | 167.5 | yes |
+| ff hot, low supply | `signoff sim signoff/prakal.toml slicer --corner ff --at temp=100 --at vdd=0.665` | 100 C | 21.6 | 24.3 | -1 | 81 | 161.5 | yes |
+| ss, low R and C | `signoff sim signoff/prakal.toml slicer --corner ss --at rscale=0.85 --at cscale=0.85` | 0 C | 28.1 | 31.4 | -1 | 81 | 158.5 | yes |
+| | | 100 C | 30.6 | 34.3 | -3 | 77 | 152.5 | yes |
+| ff, high R and C | `signoff sim signoff/prakal.toml slicer --corner ff --at rscale=1.15 --at cscale=1.15` | 0 C | 18.3 | 20.4 | -1 | 99 | 203.5 | yes |
+| | | 100 C | 20.1 | 22.5 | -3 | 93 | 191.5 | yes |
+
+The slowest decision at any crossing is 30.6 ps for 20 mV and 34.3 ps for 5 mV, with slow devices and low resistors at 100 C. The threshold at code 0 is -1 to -3 mV, within one step of zero, and code 63 reaches 152.5 to 203.5 mV, so the span covers 250 mVppd everywhere and the largest main cursor above (122 mV) with room to spare. The bench reads the threshold at codes 0, 32 and 63 only, which shows that the DAC rises with the code but does not judge every step. A DC sweep of thr_dac over all 64 codes, run from a scratch deck that is not committed, gave a smallest step of 1.67 mV at the outputs (slow devices, low resistors) against about 2.4 mV nominal, and 41 uA at most from vdd (ff).
+
+## Not run yet
+
+| Block | Bench | Reason |
+|---|---|---|
+| pi, clkbuf | pi | being redesigned, to be run at the crossings afterwards |
+| demux14, divider | demux | being redesigned, to be run at the crossings afterwards |
+| whole lane | model, lane | not run at the crossings |
+| channel | channel | no corners, a fixed package and board model |
+
+The CTLE change moves the locked corners slightly (boost at ss from 5.1 to 5.6 dB, DC gain within 0.5 dB), and the model and lane benches were not rerun after it.
