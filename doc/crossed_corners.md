@@ -94,13 +94,26 @@ circuits/slicer.sp, slicer_err.sp and thr_dac.sp were not changed. The slicer de
 
 The slowest decision at any crossing is 30.6 ps for 20 mV and 34.3 ps for 5 mV, with slow devices and low resistors at 100 C. The threshold at code 0 is -1 to -3 mV, within one step of zero, and code 63 reaches 152.5 to 203.5 mV, so the span covers 250 mVppd everywhere and the largest main cursor above (122 mV) with room to spare. The bench reads the threshold at codes 0, 32 and 63 only, which shows that the DAC rises with the code but does not judge every step. A DC sweep of thr_dac over all 64 codes, run from a scratch deck that is not committed, gave a smallest step of 1.67 mV at the outputs (slow devices, low resistors) against about 2.4 mV nominal, and 41 uA at most from vdd (ff).
 
+## Lane after the mend
+
+The CTLE change also moves the locked corners a little (boost at ss from 5.1 to 5.6 dB, DC gain within 0.5 dB), so the lane bench was rerun at tt, ss and ff. These runs came from the scratch configuration, with a command bench that calls the lane script through a small wrapper. The wrapper writes the kit's OSDI load into each run folder's ngspice start-up file, which the lane script's own start-up file leaves out. The command was `signoff sim build/crossed.toml lane --corner tt` and the same for ss and ff. Each compared 136 of 232 bits.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| prbs7_errors | 0 | 0 | 0 | 0 |
+| eye_height_mvppd | 136.8 | 134.7 | 143.8 | 60 at ss |
+| eye_width_ui | 0.928 | 0.913 | 0.945 | 0.45 at ss |
+| timing_margin_ui | 0.449 | 0.218 | 0.366 | stretch |
+| energy_pj_per_bit | 0.056 | 0.048 | 0.067 | 0.8 at tt |
+| eye_width_error_pct | 0.5 | 0.9 | 1.2 | 20 |
+
+Before the mend, the README's figures from `make check` on commit 6ec9a3c gave eye heights of 137.0, 143.9 and 137.5 mVppd and eye widths of 0.937, 0.942 and 0.942 UI at tt, ss and ff. The eye at ss is 6 % lower now and the one at ff 5 % higher, which matches the pulse responses.
+
 ## Not run yet
 
 | Block | Bench | Reason |
 |---|---|---|
 | pi, clkbuf | pi | being redesigned, to be run at the crossings afterwards |
 | demux14, divider | demux | being redesigned, to be run at the crossings afterwards |
-| whole lane | model, lane | not run at the crossings |
+| whole lane | model, lane | the model bench was not run, and the lane only as above |
 | channel | channel | no corners, a fixed package and board model |
-
-The CTLE change moves the locked corners slightly (boost at ss from 5.1 to 5.6 dB, DC gain within 0.5 dB), and the model and lane benches were not rerun after it.
