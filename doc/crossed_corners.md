@@ -107,6 +107,8 @@ The CTLE change also moves the locked corners a little (boost at ss from 5.1 to 
 | energy_pj_per_bit | 0.056 | 0.048 | 0.067 | 0.8 at tt |
 | eye_width_error_pct | 0.5 | 0.9 | 1.2 | 20 |
 
+The lane was also run once at the worst crossing for the front end, `signoff sim build/crossed.toml lane --corner ss_rc_low`, with the interpolator, clock buffers, divider and demux as they stand before their redesign. It compared 136 bits without error, with an eye height of 96.4 mVppd, an eye width of 0.942 UI, a timing margin of 0.322 UI and a main cursor of 59.7 mV, and the estimator chose thr_dac code 21. The eye is well above the specification's 60 mVppd but under the 100 mVppd that the plan's voltage budget designs for, because the main cursor follows the pair's gm times the load resistors, and both are low here.
+
 Before the mend, the README's figures from `make check` on commit 6ec9a3c gave eye heights of 137.0, 143.9 and 137.5 mVppd and eye widths of 0.937, 0.942 and 0.942 UI at tt, ss and ff. The eye at ss is 6 % lower now and the one at ff 5 % higher, which matches the pulse responses.
 
 ## Not run yet
