@@ -21,9 +21,9 @@ xclkbuf piout clk clkb vdd vss clkbuf
 xdiv clk rstb ck4 ck4b ck2 vdd vss divider
 
 * demultiplexers
-xdmeven qe vdd clkb ck4 ck4b ck2 ev0 ev1 ev2 ev3 vdd vss demux14
-xdmodd qo clk clkb ck4 ck4b ck2 od0 od1 od2 od3 vdd vss demux14
-xdmerr qr vdd clkb ck4 ck4b ck2 er0 er1 er2 er3 vdd vss demux14
+xdmeven qe clk vdd ck4 ck4b ck2 ev0 ev1 ev2 ev3 vdd vss demux14
+xdmodd qo clkb clkb ck4 ck4b ck2 od0 od1 od2 od3 vdd vss demux14
+xdmerr qr clk vdd ck4 ck4b ck2 er0 er1 er2 er3 vdd vss demux14
 
 * wire loads between blocks
 Cw_vcm vcm vss {0.15f*cscale*wscale}
