@@ -58,16 +58,18 @@ Nck2_buf_n ck2p ck2n vss vss nmos_slvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin
 * front latches
 * The master is open while ck8master is low and the slave while ck8slave is high. The even and
 * error copies tie ck8slave to vdd, so they retime on one latch that closes on the next clk edge.
-* 3 fins: a decision 60 ps late must cross both and reach the ck4 flops before ck4 moves.
-xfront_master d ck8master_n ck8master front vdd vss demux14_latch fins=3
-xfront_slave front ck8slave ck8slave_n stream vdd vss demux14_latch fins=3
+* 4 fins: a decision 60 ps late must cross both and reach the ck4 flops before ck4 moves,
+* after a 6-code step and with doubled wires at ss too.
+xfront_master d ck8master_n ck8master front vdd vss demux14_latch fins=4
+xfront_slave front ck8slave ck8slave_n stream vdd vss demux14_latch fins=4
 
 * 1:2 on ck4
-* 2 fins here and below: every stage has at least half a clk period to settle
-xhalf_a stream ck4 ck4b half_a vdd vss demux14_flop fins=2
-xhalf_b stream ck4b ck4 half_b vdd vss demux14_flop fins=2
+* 3 fins: after a step a late bit reaches these masters about 35 ps before ck4 shuts them
+xhalf_a stream ck4 ck4b half_a vdd vss demux14_flop fins=3
+xhalf_b stream ck4b ck4 half_b vdd vss demux14_flop fins=3
 
-* half_b launches on the edge where the align_b slave closes, so it is delayed by two 1-fin inverters
+* half_b launches on the edge where the align_b slave closes, so it is delayed by two 1-fin inverters.
+* 2 fins from here on: every stage has at least half a clk period to settle.
 Nhalf_b_delay1_p half_b_delayn half_b vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
 Nhalf_b_delay1_n half_b_delayn half_b vss vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
 Nhalf_b_delay2_p half_b_delayed half_b_delayn vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
