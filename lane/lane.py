@@ -178,23 +178,67 @@ def clock_phases(folder):
 
 # Model
 
-def write_params(path, grid, pulse, even, odd, cm_fields):
+MODEL_SEEDS = range(1, 17)
+WAKE_SEED = 1
+WAKES = 32
+
+
+def timing_gains(grid, pulse, scale):
+    """The two informative patterns' timing gains at the lock point, in DAC steps a code, and the slope
+    factor and main-cursor slope that bring the gamma table onto them."""
+    lock = measure.lock_point(grid, pulse, UI)
+    gains = measure.timing_gains(grid, pulse, UI, lock, PERIOD / 64, scale["thr_lsb_v"])
+    h0_code = (float(np.interp(lock, grid, pulse)) - scale["thr_zero_v"]) / scale["thr_lsb_v"]
+    return gains, measure.slope_factor(gains, h0_code), measure.main_slope(gains)
+
+
+def write_params(path, grid, pulse, even, odd, code_phase, factor, main, fields):
     lines = [f"# written by lane/lane.py at corner {corner()['name']}", f"ui_ps {UI * 1e12:g}", "pulse_step_ps 1.0",
              "pulse " + " ".join(f"{value:.6e}" for value in pulse),
              "even_sample_ps " + " ".join(f"{value:.4f}" for value in even),
-             "odd_sample_ps " + " ".join(f"{value:.4f}" for value in odd)]
-    lines += [f"{name} {value:.6g}" for name, value in cm_fields.items()]
+             "odd_sample_ps " + " ".join(f"{value:.4f}" for value in odd),
+             "code_phase " + " ".join(f"{value:.4f}" for value in code_phase),
+             f"slope_factor {factor:.4f}", f"main_slope {main:.4f}"]
+    lines += [f"{name} {value:.6g}" for name, value in fields.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(params, mode, extra=()):
+def run_model(params, mode, extra=(), log_name=None):
     if not MODEL.is_file():
         raise ngspice.SimulationError(f"{MODEL} is missing; build it with make model")
-    done = subprocess.run([str(MODEL), f"+params={params}", f"+mode={mode}", *extra], capture_output=True, text=True, timeout=1800)
-    (params.parent / f"model_{mode}.log").write_text(done.stdout + done.stderr)
+    done = subprocess.run([str(MODEL), f"+params={params}", f"+mode={mode}", *extra], capture_output=True, text=True)
+    (params.parent / f"model_{log_name or mode}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise ngspice.SimulationError(f"the model failed in mode {mode}: {(done.stdout + done.stderr)[-300:]}")
     return ngspice.values(done.stdout)
+
+
+def worst_over_seeds(runs):
+    """Each row's worst over the seeds, with the seed that gave it; runs maps seed to figures."""
+    if not runs:
+        raise ValueError("no seeds were run")
+    for seed, figures in runs.items():
+        missing = {"lock_words", "prbs31_errors", "prbs31_bits"} - set(figures)
+        if missing:
+            raise ValueError(f"seed {seed} printed no {', '.join(sorted(missing))}")
+    lock_seed = max(runs, key=lambda seed: (runs[seed]["lock_words"], -seed))
+    error_seed = max(runs, key=lambda seed: (runs[seed]["prbs31_errors"], -seed))
+    bits_seed = min(runs, key=lambda seed: (runs[seed]["prbs31_bits"], seed))
+    return {"lock_words": runs[lock_seed]["lock_words"], "worst_lock_seed": lock_seed,
+            "prbs31_errors": runs[error_seed]["prbs31_errors"], "worst_error_seed": error_seed,
+            "prbs31_bits": runs[bits_seed]["prbs31_bits"], "seeds": len(runs)}
+
+
+def model_rows(params):
+    """Lock and PRBS31 over the fixed seeds, then the wakes."""
+    runs = {seed: run_model(params, "track", [f"+seed={seed}"], f"track_seed{seed}") for seed in MODEL_SEEDS}
+    for name, value in worst_over_seeds(runs).items():
+        print(f"{name} = {value:g}")
+    wake = run_model(params, "wake", [f"+seed={WAKE_SEED}", f"+wakes={WAKES}", "+verbose"])
+    for name in ("wake_error_words", "wakes", "worst_wake", "worst_wake_phase_ui"):
+        if name not in wake:
+            raise ngspice.SimulationError(f"the model's wake run printed no {name}")
+        print(f"{name} = {wake[name]:g}")
 
 
 # Transistor lane
@@ -238,24 +282,28 @@ def main():
     print(f"ck0_to_odd_sample_ps = {(sweep.phases_b_ps[0] + delay * 1e12):.3f}")
 
     # sampling instants in the pulse's frame: bit 2k is launched at 2k UI, ck0 first rises at UI
-    # The model takes the odd slicer's instant half a period after the even one. The measured clkb edge
-    # is printed but not used yet: at ss it lands 62 to 76 ps after clk, and the estimator fails to lock on it.
     phases = sweep.phases_ps * 1e-12
-    even, odd = measure.sampling_instants(phases, UI + EDGE / 2, delay, PERIOD, phases + PERIOD / 2)
+    even, odd = measure.sampling_instants(phases, UI + EDGE / 2, delay, PERIOD, sweep.phases_b_ps * 1e-12)
     offsets = sweep.phases_b_ps - sweep.phases_ps
     print(f"clkb_after_clk_min_ps = {offsets.min():.3f}")
     print(f"clkb_after_clk_max_ps = {offsets.max():.3f}")
+    code_phase = measure.code_phase_table(phases, PERIOD)
+    gains, factor, main = timing_gains(grid, pulse, scale)
+    print(f"slope_factor = {factor:.4f}")
+    print(f"main_slope_steps = {main:.4f}")
     params = folder / "model_params.txt"
-    write_params(params, grid, pulse, even * 1e12, odd * 1e12, {"offset_even_v": 0.0, "offset_odd_v": 0.0, "offset_err_v": 0.0,
-                                                  "noise_v": 1.5e-3, "jitter_ui_rms": 0.01, **scale})
+    write_params(params, grid, pulse, even * 1e12, odd * 1e12, code_phase, factor, main,
+                 {"offset_even_v": 0.0, "offset_odd_v": 0.0, "offset_err_v": 0.0, "noise_v": 1.5e-3,
+                  "jitter_ui_rms": 0.01, **scale})
     found = run_model(params, "code")
     code, threshold = int(found["code"]), int(found["thr_code"])
     print(f"model_code = {code}")
     print(f"model_thr_code = {threshold}")
+    table = {"rise": found["gamma_rise_steps"], "fall": found["gamma_fall_steps"]}
+    print(f"gamma_error_pct = {measure.gamma_error_pct(table, gains):.2f}")
 
     if bench == "model":
-        for name, value in run_model(params, "track").items():
-            print(f"{name} = {value:g}")
+        model_rows(params)
         return
 
     model_eye = run_model(params, "eye")["eye_width_ui"]

@@ -221,3 +221,88 @@ def sampling_instants(phases, clock_start, delay, period, phases_b):
             or not (np.all(np.isfinite(phases)) and np.all(np.isfinite(phases_b))):
         raise ValueError("phases and phases_b must be finite 1-D arrays of one length")
     return np.mod(clock_start + delay + phases, period), np.mod(clock_start + delay + phases_b, period)
+
+
+def _pulse(grid, pulse):
+    grid = np.asarray(grid, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    if grid.ndim != 1 or pulse.shape != grid.shape or len(grid) < 3:
+        raise ValueError("grid and pulse must be 1-D, of one length and at least three points")
+    if not (np.all(np.isfinite(grid)) and np.all(np.isfinite(pulse))) or np.any(np.diff(grid) <= 0):
+        raise ValueError("grid must rise and both must be finite")
+    if pulse.max() <= 0:
+        raise ValueError("the pulse has no positive peak")
+    return grid, pulse
+
+
+def lock_point(grid, pulse, ui):
+    """Instant within half a UI of the pulse's peak where the first post- and pre-cursor are equal,
+    p(t + ui) = p(t - ui), which is where the estimator settles."""
+    grid, pulse = _pulse(grid, pulse)
+    peak = grid[int(np.argmax(pulse))]
+    instants = np.linspace(peak - ui / 2, peak + ui / 2, 2001)
+    if instants[0] - ui < grid[0] or instants[-1] + ui > grid[-1]:
+        raise ValueError("the pulse does not cover a UI beyond half a UI each side of its peak")
+    difference = np.interp(instants + ui, grid, pulse) - np.interp(instants - ui, grid, pulse)
+    change = np.nonzero(np.signbit(difference[1:]) != np.signbit(difference[:-1]))[0]
+    if len(change) == 0:
+        raise ValueError("the first pre- and post-cursor are never equal within half a UI of the peak")
+    index = change[np.argmin(np.abs(instants[change] - peak))]
+    left, right = difference[index], difference[index + 1]
+    return float(instants[index] + (instants[index + 1] - instants[index]) * left / (left - right))
+
+
+def timing_gains(grid, pulse, ui, instant, code, lsb):
+    """Timing gain, minus the mean slope of the slicer input, for the two informative patterns
+    (d[n-1], d[n], d[n+1]) = (-1, +1, +1) and (+1, +1, -1) sampled at instant, in DAC steps a code.
+    The other bits average out, so only the three cursors' slopes enter."""
+    grid, pulse = _pulse(grid, pulse)
+    if not (ui > 0 and code > 0 and lsb > 0):
+        raise ValueError("ui, code and lsb must be positive")
+    if instant - ui < grid[0] or instant + ui > grid[-1]:
+        raise ValueError("the instant and its neighbours lie outside the pulse")
+    slope = np.gradient(pulse, grid)
+    post, main, pre = (float(np.interp(instant + shift, grid, slope)) for shift in (ui, 0.0, -ui))
+    scale = -code / lsb
+    return {"rise": scale * (-post + main + pre), "fall": scale * (post + main - pre)}
+
+
+def slope_factor(gains, h0_code):
+    """Factor onto the central-difference gains, +-h0_code/32 DAC steps a code at the lock point, that
+    gives the part of the two informative patterns' gains that is equal and opposite."""
+    rise, fall = gains["rise"], gains["fall"]
+    if not (h0_code > 0 and fall - rise > 0):
+        raise ValueError(f"expected the falling gain above the rising one and h0 above zero, "
+                         f"got {rise:g}, {fall:g} and {h0_code:g}")
+    return (fall - rise) / 2 / (h0_code / 32)
+
+
+def main_slope(gains):
+    """The part of the two informative patterns' gains that they share, which is the main cursor's own
+    slope at the lock point (with the gain's sign), in DAC steps a code."""
+    return -(gains["rise"] + gains["fall"]) / 2
+
+
+def gamma_error_pct(table, measured):
+    """Worst error in % of the table's gains against the measured ones, over the patterns they share."""
+    if not table or set(table) != set(measured):
+        raise ValueError("the table and the measurement must name the same patterns")
+    errors = []
+    for pattern, value in measured.items():
+        if value == 0 or not np.isfinite(value) or not np.isfinite(table[pattern]):
+            raise ValueError(f"no usable gain for pattern {pattern}")
+        errors.append(abs(table[pattern] - value) / abs(value) * 100)
+    return max(errors)
+
+
+def code_phase_table(phases, period):
+    """Each code's phase in codes (period / 64) after code 0's, unwrapped over the codes and folded
+    into one period, as the estimator's code_phase registers hold it."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or len(phases) != 64 or not np.all(np.isfinite(phases)):
+        raise ValueError("expected 64 finite phases")
+    steps = np.mod(np.diff(phases) + period / 2, period) - period / 2
+    relative = np.concatenate([[0.0], np.cumsum(steps)])
+    if np.any(steps <= 0) or relative[-1] >= period:
+        raise ValueError("the phases do not rise through one period over the codes")
+    return relative * 64 / period

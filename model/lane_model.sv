@@ -28,7 +28,7 @@ module lane_model (
 
   // parameters from the file
   real ui, pulse_step, thr_lsb, thr_zero;
-  real offset_even, offset_odd, offset_err, noise, jitter, slope_factor;
+  real offset_even, offset_odd, offset_err, noise, jitter, slope_factor, main_slope;
   real pulse [MAX_PULSE];
   int  pulse_length;
   real even_table [64], odd_table [64];   // as given, folded into one period
@@ -44,7 +44,7 @@ module lane_model (
   string mode, trace_path;
   int    seed, trace_file, bits_wanted, wakes;
   real   freq_offset, start_ui;
-  bit    walk_on;
+  bit    walk_on, verbose;
 
   // Random numbers, xorshift64* with Box-Muller
   longint unsigned rng_state;
@@ -289,6 +289,7 @@ module lane_model (
     noise        = param_value("noise_v", 0);
     jitter       = param_value("jitter_ui_rms", 0);
     slope_factor = param_value("slope_factor", 0);
+    main_slope   = param_value("main_slope", 0);
     period       = 2.0 * ui;
     code_ps      = period / 64.0;
 
@@ -307,6 +308,7 @@ module lane_model (
       end
     if (main_cursor <= 0.0) model_fail("pulse has no positive peak");
     if (slope_factor >= 4.0) model_fail("slope_factor must be below 4");
+    if (main_slope <= -8.0 || main_slope >= 8.0) model_fail("main_slope must lie within +-8 steps a code");
 
     // PI tables, unwrapped; the phase must rise with the code
     for (int c = 0; c < 64; c++) begin
@@ -350,6 +352,7 @@ module lane_model (
     if (!$value$plusargs("wakes=%d", wakes)) wakes = 32;
     if (!$value$plusargs("freq_offset=%f", freq_offset)) freq_offset = 0.004;
     if (!$value$plusargs("start_ui=%f", start_ui)) start_ui = 0.5;
+    verbose = $test$plusargs("verbose");
     if (wakes < 1) model_fail("wakes must be 1 or more");
 
     rng_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
@@ -360,7 +363,7 @@ module lane_model (
     if (trace_path != "") begin
       trace_file = $fopen(trace_path, "w");
       if (trace_file == 0) model_fail("cannot write the trace file");
-      $fwrite(trace_file, "# word phase_error_codes code p11_codes2 thr_code locked\n");
+      $fwrite(trace_file, "# word phase_error_codes code p11_codes2 thr_code locked errors slope p12 p22 true_slope\n");
     end
 
     if (mode == "eye") begin
@@ -392,6 +395,7 @@ module lane_model (
   logic [5:0]  start_code = '0;
   logic [11:0] sigma_e = 12'd384;
   logic [9:0]  slope_register = 10'd256;
+  logic [11:0] main_slope_register = '0;
   logic [63:0][11:0] code_phase = '0;
 
   logic [5:0]         thr_code;
@@ -421,6 +425,7 @@ module lane_model (
     .post_code    (thr_code),
     .pre_code     (thr_code),
     .slope_factor (slope_register),
+    .main_slope   (main_slope_register),
     .gamma        (gamma)
   );
 
@@ -541,6 +546,7 @@ module lane_model (
     // registers the lane script loads
     scaled = $rtoi(slope_factor * 256.0 + 0.5);
     slope_register = 10'((scaled < 1) ? 1 : scaled);
+    main_slope_register = 12'($rtoi(main_slope * 256.0 + (main_slope < 0 ? -0.5 : 0.5)));
     for (int c = 0; c < 64; c++) begin
       scaled = $rtoi(code_phase_table[c] * 64.0 + 0.5);
       code_phase[c] = 12'((scaled > 4095) ? 4095 : scaled);
@@ -633,8 +639,9 @@ module lane_model (
     end
 
     if (trace_file != 0)
-      $fwrite(trace_file, "%0d %0.4f %0d %0.6g %0d %0d\n", word, phase_error, codes[0], fp_value(p11), thr_code,
-              est_locked);
+      $fwrite(trace_file, "%0d %0.4f %0d %0.6g %0d %0d %0d %0.4f %0.6g %0.6g %0.4f\n", word, phase_error, codes[0],
+              fp_value(p11), thr_code, est_locked, word_errors, real'(est_slope) / 1048576.0, fp_value(p12),
+              fp_value(p22), (walk_slope * 16.0 - freq_offset * 16.0) * 32.0);
 
     if (mode == "code") begin
       if (locked && word >= 1024) begin
@@ -692,6 +699,9 @@ module lane_model (
       end else begin
         if (word_errors) last_error_word = WAKE_WATCH - wake_phase_left + 1;
         if (--wake_phase_left == 0) begin
+          if (verbose)
+            $display("wake %0d at %0.4f UI: last error in word %0d", wake_number, wake_error_ui(wake_number),
+                     last_error_word);
           if (last_error_word > worst_wake) begin
             worst_wake = last_error_word;
             worst_wake_number = wake_number;

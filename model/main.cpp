@@ -54,7 +54,7 @@ static void load_parameters(const std::string& path) {
     // required entries and their lengths (0 for any length of 2 or more)
     const std::vector<std::pair<std::string, size_t>> required = {
         {"ui_ps", 1}, {"pulse_step_ps", 1}, {"pulse", 0}, {"even_sample_ps", 64},
-        {"odd_sample_ps", 64}, {"code_phase", 64}, {"slope_factor", 1}, {"thr_lsb_v", 1}, {"thr_zero_v", 1}};
+        {"odd_sample_ps", 64}, {"code_phase", 64}, {"slope_factor", 1}, {"main_slope", 1}, {"thr_lsb_v", 1}, {"thr_zero_v", 1}};
     for (const auto& [name, count] : required) {
         auto entry = parameters.find(name);
         if (entry == parameters.end()) fail(path + ": missing " + name);

@@ -7,12 +7,16 @@ module gamma_table (
   input  logic [5:0]        post_code,
   input  logic [5:0]        pre_code,
   input  logic [9:0]        slope_factor,
+  input  logic [11:0]       main_slope,
   output logic [7:0][11:0]  gamma
 );
 
   // Central differences of the adapted cursors, (h0/2)(d[n-1] - d[n+1]) - d[n](h1 - h-1)/2, overstate
-  // the slope on a smooth response, so the register's slope factor (Q2.8) scales them. Held divided
-  // by 32, so the table is in DAC steps a code with 8 fraction bits.
+  // the slope on a smooth response, so the register's slope factor (Q2.8) scales them. At the lock point
+  // h1 = h-1, so the difference term says nothing of the main cursor's own slope there, which on a
+  // response that rises within one UI is as large as the rest. It comes from a second register,
+  // main_slope (signed Q4.8 DAC steps a code), and enters as -d[n]*main_slope. The table is in DAC steps
+  // a code with 8 fraction bits.
   logic signed [7:0] cursor_diff;
 
   assign cursor_diff = $signed({2'b00, post_code}) - $signed({2'b00, pre_code});
@@ -25,6 +29,7 @@ module gamma_table (
         logic signed [2:0]  earlier, present, later;
         logic signed [9:0]  twice_slope;
         logic signed [21:0] scaled;
+        logic signed [13:0] value;
         earlier = index[2] ? 3'sd1 : -3'sd1;
         present = index[1] ? 3'sd1 : -3'sd1;
         later   = index[0] ? 3'sd1 : -3'sd1;
@@ -34,12 +39,18 @@ module gamma_table (
 
         // times the factor / 256, / 2, / 32 and * 256 for the Q4.8 result
         scaled = (22'(twice_slope) * $signed({12'd0, slope_factor})) >>> 6;
-        if (scaled > 22'sd2047)
+        if (scaled > 22'sd4095)
+          scaled = 22'sd4095;
+        else if (scaled < -22'sd4096)
+          scaled = -22'sd4096;
+        value = 14'(scaled) - 14'(present) * 14'($signed(main_slope));
+
+        if (value > 14'sd2047)
           gamma[index] <= 12'h7ff;
-        else if (scaled < -22'sd2048)
+        else if (value < -14'sd2048)
           gamma[index] <= 12'h800;
         else
-          gamma[index] <= scaled[11:0];
+          gamma[index] <= value[11:0];
       end
     end
   end

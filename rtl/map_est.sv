@@ -12,7 +12,12 @@ module map_est #(
   parameter int CODE_DELAY    = 1,
   parameter int LOCK_GEAR     = 512,
   parameter int WAKE_GEAR     = 32,
-  parameter int LOCK_WINDOW   = 64
+  parameter int LOCK_WIDE     = 64,
+  parameter int WAKE_WIDE     = 8,
+  parameter int WIDE_SHIFT    = 2,
+  parameter int RATIO_SHIFT   = 3,
+  parameter int GEAR_MU_LIMIT = 4,
+  parameter int GEAR_MU_STEP  = 3
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -123,6 +128,13 @@ module map_est #(
     return fp_pack(int'(a[15:10]) - 13 + top, 10'(diff << (9 - top)));
   endfunction
 
+  // a * 2^power
+  function automatic logic [15:0] fp_scale_power(input logic [15:0] a, input int power);
+    if (a[9:0] == 0)
+      return 16'd0;
+    return fp_pack(int'(a[15:10]) + power, a[9:0]);
+  endfunction
+
   function automatic logic fp_above(input logic [15:0] a, input logic [15:0] b);
     return a[15:10] > b[15:10] || (a[15:10] == b[15:10] && a[9:0] > b[9:0]);
   endfunction
@@ -168,6 +180,9 @@ module map_est #(
   logic signed [27:0] mu;        // Q8.20 codes a word
   logic [15:0]        cov11, cov12, cov22;
   logic [9:0]         gear_left;
+  logic               lock_gear;
+  logic [1:0]         widen;
+  logic [6:0]         widen_left, widen_span;
   logic               last_bit;
   logic [3:0][5:0]    code_fifo [CODE_DELAY];
   logic               was_idle;
@@ -191,14 +206,17 @@ module map_est #(
     .value (sigma_recip)
   );
 
-  assign inv_sigma = 16'(sigma_recip) << (13 - sigma_top);
+  // Early in a gear sigma_e is taken 4 and then 2 times larger, with K_v 16 and 4 times larger. The gains
+  // stay those of the gear, but a sign then stands for a larger phase error, because the term
+  // gamma*(c - tau) otherwise pulls tau back to the applied codes after a step of more than sigma_e/gamma.
+  assign inv_sigma = (16'(sigma_recip) << (13 - sigma_top)) >> widen;
 
   // Observations of one word
   logic                waking, folding;
   logic [3:0][5:0]     codes_used;
   logic [31:0]         info;        // S, Q.16
   logic signed [47:0]  weighted;    // b, Q.16
-  logic [4:0]          informative, level_samples, level_high;
+  logic [4:0]          informative;
   logic signed [4:0]   timing_votes;
 
   assign waking  = was_idle && !idle;
@@ -217,8 +235,6 @@ module map_est #(
     info = '0;
     weighted = '0;
     informative = '0;
-    level_samples = '0;
-    level_high = '0;
     timing_votes = '0;
 
     for (int i = 0; i < 8; i++) begin
@@ -231,11 +247,6 @@ module map_est #(
       present = dec[2*i];
       later   = dec[2*i+1];
       entry   = gamma[{earlier, present, later}];
-
-      if (folding && present) begin
-        level_samples += 5'd1;
-        if (err[i]) level_high += 5'd1;
-      end
 
       if (folding && present && (earlier != later)) begin
         // g = gamma / sigma_e, Q3.12
@@ -295,6 +306,12 @@ module map_est #(
   logic [21:0]        tau_next;
   logic signed [27:0] mu_next;
 
+  // The lock gear starts from a known small offset, so mu is held to GEAR_MU_LIMIT there, which keeps
+  // sign noise from carrying it off to a false lock on a rotating phase.
+  logic signed [27:0] mu_limit;
+
+  assign mu_limit = (gear_left != 0 && lock_gear) ? 28'(GEAR_MU_LIMIT) <<< 20 : MU_LIMIT;
+
   always_comb begin
     prior11 = waking ? carried11 : cov11;
     prior12 = waking ? carried12 : cov12;
@@ -321,9 +338,9 @@ module map_est #(
     cov12_post = gain2;
     cov22_post = fp_sub(prior22, fp_mul(fp_mul(info_fp, prior12), gain2));
 
-    kv11 = (gear_left != 0) ? KV11_ACQ : KV11_TRACK;
-    kv12 = (gear_left != 0) ? KV12_ACQ : KV12_TRACK;
-    kv22 = (gear_left != 0) ? KV22_ACQ : KV22_TRACK;
+    kv11 = (gear_left != 0) ? fp_scale_power(KV11_ACQ, 2 * widen) : KV11_TRACK;
+    kv12 = (gear_left != 0) ? fp_scale_power(KV12_ACQ, 2 * widen) : KV12_TRACK;
+    kv22 = (gear_left != 0) ? fp_scale_power(KV22_ACQ, 2 * widen) : KV22_TRACK;
 
     // one word ahead with A = [[1, 1], [0, 1]]
     cov11_next = fp_add(fp_add(cov11_post, fp_double(cov12_post)), fp_add(cov22_post, kv11));
@@ -334,46 +351,73 @@ module map_est #(
       cov12_next = '0;
     end
 
+    if (RATIO_SHIFT > 0 && fp_above(cov12_next, fp_scale_power(cov11_next, -RATIO_SHIFT)))
+      cov12_next = fp_scale_power(cov11_next, -RATIO_SHIFT);
+
+    // While the gear is widest we pull in the phase alone, so a phase error that the sign innovations
+    // cannot yet remove is not read as a frequency error.
+    if (widen == 2'd2)
+      cov12_next = '0;
+
     tau_step = fp_scale(gain1, weighted, 0);
     mu_step  = fp_scale(gain2, weighted, 4);
 
+    // In the lock gear mu moves at most 2^-GEAR_MU_STEP codes a word in one word, like the small
+    // integral path of a bang-bang loop, so a few early signs cannot throw it to a false lock.
+    if (lock_gear && gear_left != 0 && mu_step > (48'sd1 <<< (20 - GEAR_MU_STEP)))
+      mu_step = 48'sd1 <<< (20 - GEAR_MU_STEP);
+    else if (lock_gear && gear_left != 0 && mu_step < -(48'sd1 <<< (20 - GEAR_MU_STEP)))
+      mu_step = -(48'sd1 <<< (20 - GEAR_MU_STEP));
+
     mu_next = mu + 28'(mu_step);
-    if (mu_next > MU_LIMIT)
-      mu_next = MU_LIMIT;
-    else if (mu_next < -MU_LIMIT)
-      mu_next = -MU_LIMIT;
+    if (mu_next > mu_limit)
+      mu_next = mu_limit;
+    else if (mu_next < -mu_limit)
+      mu_next = -mu_limit;
     tau_next = tau + 22'(tau_step) + 22'(mu_next >>> 4);
   end
 
   // Lock detector
-  // Over each window we count the informative samples and how far their slope-signed error signs lean
-  // one way, and the share of +1 samples above the target level. Two windows that fail both tests in a
-  // row drop lock, which reopens P and restarts the acquisition gear.
-  logic [5:0]         window_word;
-  logic [9:0]         window_informative, window_samples, window_high;
-  logic signed [10:0] window_votes;
-  logic [9:0]         total_informative, total_samples, total_high, vote_size;
-  logic signed [10:0] total_votes;
-  logic               window_end, window_good, window_bad, lock_lost;
-  logic [1:0]         good_run, bad_run;
+  // The informative samples' slope-signed error signs are summed over blocks of four words. In lock they
+  // split about evenly, while a phase that is held off, or that slips slowly because mu is wrong, makes
+  // many blocks lean hard one way. A window of 16 blocks with at most two leaning is good and one with six
+  // or more is bad. Three good windows in a row give lock. After the gear has run out, two bad windows in
+  // three, or 63 windows without lock, drop it, which reopens P, clears mu and restarts the gear.
+  localparam int BLOCK_WORDS   = 4;
+  localparam int WINDOW_BLOCKS = 16;
+  localparam int WAIT_WINDOWS  = 63;
+
+  logic [1:0]         block_word;
+  logic [4:0]         block_count;
+  logic [5:0]         block_informative;
+  logic signed [6:0]  block_votes;
+  logic [4:0]         leaning_blocks;
+  logic [5:0]         block_total;
+  logic signed [6:0]  votes_total;
+  logic [5:0]         lean_size;
+  logic               block_end, leaning, window_end, window_good, window_bad, lock_lost;
+  logic [4:0]         leaning_total;
+  logic [1:0]         recent_bad;
+  logic [1:0]         good_run;
+  logic [5:0]         waiting;
+  logic               narrowing;
 
   always_comb begin
-    total_informative = window_informative + 10'(informative);
-    total_samples     = window_samples + 10'(level_samples);
-    total_high        = window_high + 10'(level_high);
-    total_votes       = window_votes + 11'(timing_votes);
-    vote_size         = 10'(total_votes < 0 ? -total_votes : total_votes);
+    block_total   = block_informative + 6'(informative);
+    votes_total   = block_votes + 7'(timing_votes);
+    lean_size     = 6'(votes_total < 0 ? -votes_total : votes_total);
 
-    window_end  = !idle && !waking && window_word == 6'(LOCK_WINDOW - 1);
-    window_good = total_informative >= 10'd16
-               && 11'(vote_size) * 2 <= 11'(total_informative)
-               && 12'(total_high) * 4 >= 12'(total_samples)
-               && 12'(total_high) * 4 <= 12'(total_samples) * 3;
-    window_bad  = total_informative < 10'd16
-               || 12'(vote_size) * 4 > 12'(total_informative) * 3
-               || 13'(total_high) * 8 < 13'(total_samples)
-               || 13'(total_high) * 8 > 13'(total_samples) * 7;
-    lock_lost   = locked && window_end && window_bad && bad_run == 2'd1;
+    block_end     = !idle && !waking && block_word == 2'(BLOCK_WORDS - 1);
+    leaning       = block_total >= 6'd4 && 8'(lean_size) * 4 >= 8'(block_total) * 3;
+    leaning_total = leaning_blocks + 5'(leaning);
+    window_end    = block_end && block_count == 5'(WINDOW_BLOCKS - 1);
+
+    window_good = leaning_total <= 5'd2;
+    window_bad  = leaning_total >= 5'd6;
+    lock_lost   = window_end && gear_left == 0
+               && ((window_bad && recent_bad != 2'b00) || (!locked && !window_good && waiting == 6'(WAIT_WINDOWS)));
+
+    narrowing   = widen != 0 && widen_left == 0;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -384,6 +428,10 @@ module map_est #(
       cov12      <= '0;
       cov22      <= P22_START;
       gear_left  <= '0;
+      lock_gear  <= 1'b0;
+      widen      <= '0;
+      widen_left <= '0;
+      widen_span <= '0;
       last_bit   <= 1'b0;
       was_idle   <= 1'b0;
       idle_words <= '0;
@@ -394,6 +442,10 @@ module map_est #(
       cov12      <= '0;
       cov22      <= P22_START;
       gear_left  <= 10'(LOCK_GEAR);
+      lock_gear  <= 1'b1;
+      widen      <= 2'(WIDE_SHIFT);
+      widen_left <= 7'(LOCK_WIDE);
+      widen_span <= 7'(LOCK_WIDE);
       last_bit   <= 1'b0;
       was_idle   <= 1'b0;
       idle_words <= '0;
@@ -409,18 +461,40 @@ module map_est #(
       was_idle   <= 1'b0;
       idle_words <= '0;
       if (lock_lost) begin
-        cov11     <= P11_START;
-        cov12     <= '0;
-        cov22     <= P22_START;
-        gear_left <= 10'(LOCK_GEAR);
+        mu         <= '0;
+        cov11      <= P11_START;
+        cov12      <= '0;
+        cov22      <= P22_START;
+        gear_left  <= 10'(LOCK_GEAR);
+        lock_gear  <= 1'b1;
+        widen      <= 2'(WIDE_SHIFT);
+        widen_left <= 7'(LOCK_WIDE);
+        widen_span <= 7'(LOCK_WIDE);
+      end else if (waking) begin
+        cov11      <= cov11_next;
+        cov12      <= cov12_next;
+        cov22      <= cov22_next;
+        gear_left  <= 10'(WAKE_GEAR);
+        lock_gear  <= 1'b0;
+        widen      <= 2'(WIDE_SHIFT);
+        widen_left <= 7'(WAKE_WIDE);
+        widen_span <= 7'(WAKE_WIDE);
+      end else if (narrowing) begin
+        // sigma_e halves, so P goes to a quarter to keep the gains
+        cov11      <= fp_scale_power(cov11_next, -2);
+        cov12      <= fp_scale_power(cov12_next, -2);
+        cov22      <= fp_scale_power(cov22_next, -2);
+        widen      <= widen - 2'd1;
+        widen_left <= (widen == 2'd2) ? widen_span : 7'd0;
+        gear_left  <= gear_left - 10'd1;
       end else begin
-        cov11 <= cov11_next;
-        cov12 <= cov12_next;
-        cov22 <= cov22_next;
-        if (waking)
-          gear_left <= 10'(WAKE_GEAR);
-        else if (gear_left != 0)
+        cov11      <= cov11_next;
+        cov12      <= cov12_next;
+        cov22      <= cov22_next;
+        if (gear_left != 0)
           gear_left <= gear_left - 10'd1;
+        if (widen_left != 0)
+          widen_left <= widen_left - 7'd1;
       end
       if (obs_valid)
         last_bit <= dec[15];
@@ -429,41 +503,47 @@ module map_est #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      window_word        <= '0;
-      window_informative <= '0;
-      window_samples     <= '0;
-      window_high        <= '0;
-      window_votes       <= '0;
-      good_run           <= '0;
-      bad_run            <= '0;
-      locked             <= 1'b0;
-    end else if (start || waking) begin
-      window_word        <= '0;
-      window_informative <= '0;
-      window_samples     <= '0;
-      window_high        <= '0;
-      window_votes       <= '0;
-      good_run           <= '0;
-      bad_run            <= '0;
-      locked             <= 1'b0;
+      block_word        <= '0;
+      block_count       <= '0;
+      block_informative <= '0;
+      block_votes       <= '0;
+      leaning_blocks    <= '0;
+      recent_bad        <= '0;
+      good_run          <= '0;
+      waiting           <= '0;
+      locked            <= 1'b0;
+    end else if (start || waking || lock_lost) begin
+      block_word        <= '0;
+      block_count       <= '0;
+      block_informative <= '0;
+      block_votes       <= '0;
+      leaning_blocks    <= '0;
+      recent_bad        <= '0;
+      good_run          <= '0;
+      waiting           <= '0;
+      locked            <= 1'b0;
     end else if (!idle) begin
-      window_word <= window_word + 6'd1;
-      if (window_end) begin
-        window_informative <= '0;
-        window_samples     <= '0;
-        window_high        <= '0;
-        window_votes       <= '0;
-        good_run <= window_good ? (good_run == 2'd3 ? good_run : good_run + 2'd1) : 2'd0;
-        bad_run  <= window_bad && !lock_lost ? (bad_run == 2'd3 ? bad_run : bad_run + 2'd1) : 2'd0;
-        if (!locked && window_good && good_run != 0)
-          locked <= 1'b1;
-        else if (lock_lost)
-          locked <= 1'b0;
+      block_word <= block_word + 2'd1;
+      if (block_end) begin
+        block_informative <= '0;
+        block_votes       <= '0;
+        block_count       <= window_end ? 5'd0 : block_count + 5'd1;
       end else begin
-        window_informative <= total_informative;
-        window_samples     <= total_samples;
-        window_high        <= total_high;
-        window_votes       <= total_votes;
+        block_informative <= block_total;
+        block_votes       <= votes_total;
+      end
+
+      if (window_end) begin
+        leaning_blocks <= '0;
+        recent_bad     <= {recent_bad[0], window_bad};
+        good_run       <= window_good ? (good_run == 2'd3 ? good_run : good_run + 2'd1) : 2'd0;
+        if (gear_left == 0 && !locked && waiting != 6'(WAIT_WINDOWS))
+          waiting <= waiting + 6'd1;
+        if (!locked && window_good && good_run == 2'd2 && gear_left == 0)
+          locked <= 1'b1;
+      end else begin
+        if (block_end)
+          leaning_blocks <= leaning_total;
       end
     end
   end
