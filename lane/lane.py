@@ -231,14 +231,20 @@ def worst_over_seeds(runs):
 
 def model_rows(params):
     """Lock and PRBS31 over the fixed seeds, then the wakes."""
+    started = clock.time()
     runs = {seed: run_model(params, "track", [f"+seed={seed}"], f"track_seed{seed}") for seed in MODEL_SEEDS}
+    bits = sum(figures.get("prbs31_bits", 0) for figures in runs.values())
     for name, value in worst_over_seeds(runs).items():
-        print(f"{name} = {value:g}")
+        print(f"{name} = {value:.0f}")
+    print(f"model_bits_per_second = {bits / (clock.time() - started):.3g}")
     wake = run_model(params, "wake", [f"+seed={WAKE_SEED}", f"+wakes={WAKES}", "+verbose"])
     for name in ("wake_error_words", "wakes", "worst_wake", "worst_wake_phase_ui"):
         if name not in wake:
             raise ngspice.SimulationError(f"the model's wake run printed no {name}")
-        print(f"{name} = {wake[name]:g}")
+    print(f"wake_error_words = {wake['wake_error_words']:.0f}")
+    print(f"wakes = {wake['wakes']:.0f}")
+    print(f"worst_wake = {wake['worst_wake']:.0f}")
+    print(f"worst_wake_phase_ui = {wake['worst_wake_phase_ui']:.4f}")
 
 
 # Transistor lane

@@ -584,6 +584,43 @@ module lane_model (
     $finish(0);
   endfunction
 
+  task automatic wake_step(input bit word_errors);
+    if (wake_state == 0) begin
+      counting = 0;
+      if (--wake_phase_left == 0) begin
+        wake_state = 1;
+        wake_phase_left = IDLE_WORDS;
+      end
+    end else if (wake_state == 1) begin
+      wake_phase_left--;
+    end else begin
+      if (word_errors) last_error_word = WAKE_WATCH - wake_phase_left + 1;
+      if (--wake_phase_left == 0) begin
+        if (verbose)
+          $display("wake %0d at %0.4f UI: last error in word %0d", wake_number, wake_error_ui(wake_number),
+                   last_error_word);
+        if (last_error_word > worst_wake) begin
+          worst_wake = last_error_word;
+          worst_wake_number = wake_number;
+          worst_wake_ui = wake_error_ui(wake_number);
+        end
+        wake_number++;
+        wake_state = 0;
+        counting = 0;
+        wake_phase_left = TRACK_WORDS;
+        if (wake_number == wakes) begin
+          $display("lock_words = %0d", locked ? lock_word : LOCK_LIMIT);
+          $display("wake_error_words = %0d", worst_wake);
+          $display("wakes = %0d", wakes);
+          $display("worst_wake = %0d", worst_wake_number);
+          $display("worst_wake_phase_ui = %0.4f", worst_wake_ui);
+          $display("wake_bits = %0d", checked_bits);
+          report_and_finish(0);
+        end
+      end
+    end
+  endtask
+
   initial word = 0;
 
   always @(posedge clk) begin
@@ -681,47 +718,10 @@ module lane_model (
       end
     end
 
-    // Wake: lock once, then track, idle for 1 us and watch the words after each wake
-    if (mode == "wake") begin
-      if (!locked) begin
-        if (word >= LOCK_LIMIT) begin
-          $display("lock_words = %0d", word);
-          model_fail("no lock within 16384 words before the first idle");
-        end
-      end else if (wake_state == 0) begin
-        counting = 0;
-        if (--wake_phase_left == 0) begin
-          wake_state = 1;
-          wake_phase_left = IDLE_WORDS;
-        end
-      end else if (wake_state == 1) begin
-        wake_phase_left--;
-      end else begin
-        if (word_errors) last_error_word = WAKE_WATCH - wake_phase_left + 1;
-        if (--wake_phase_left == 0) begin
-          if (verbose)
-            $display("wake %0d at %0.4f UI: last error in word %0d", wake_number, wake_error_ui(wake_number),
-                     last_error_word);
-          if (last_error_word > worst_wake) begin
-            worst_wake = last_error_word;
-            worst_wake_number = wake_number;
-            worst_wake_ui = wake_error_ui(wake_number);
-          end
-          wake_number++;
-          wake_state = 0;
-          counting = 0;
-          wake_phase_left = TRACK_WORDS;
-          if (wake_number == wakes) begin
-            $display("wake_error_words = %0d", worst_wake);
-            $display("wakes = %0d", wakes);
-            $display("worst_wake = %0d", worst_wake_number);
-            $display("worst_wake_phase_ui = %0.4f", worst_wake_ui);
-            $display("wake_bits = %0d", checked_bits);
-            report_and_finish(0);
-          end
-        end
-      end
-    end
+    // Wake: lock once, then track, idle for 1 us and watch the words after each wake. Without lock the
+    // wakes still run from the limit on, so the row fails on its figure.
+    if (mode == "wake" && (locked || word >= LOCK_LIMIT))
+      wake_step(word_errors);
 
     word++;
   end

@@ -271,24 +271,28 @@ module map_est #(
 
   // Covariance carried over idle
   logic [15:0] idle_count, idle_square;
+  logic [15:0] spread11, spread12, spread22;
   logic [15:0] carried11, carried12, carried22;
 
   always_comb begin
     idle_count  = fp_from_fixed({idle_words, 16'd0});
     idle_square = fp_mul(idle_count, idle_count);
 
-    carried11 = fp_add(fp_add(cov11, fp_mul(idle_count, fp_double(cov12))), fp_mul(idle_square, cov22));
-    carried12 = fp_add(cov12, fp_mul(idle_count, cov22));
-    carried22 = cov22;
-
-    carried11 = fp_add(carried11, fp_add(fp_mul(KV11_LINEAR, idle_count),
-                                         fp_mul(fp_mul(fp_mul(KV11_CUBIC, idle_count), idle_count), idle_count)));
-    carried12 = fp_add(carried12, fp_mul(fp_mul(KV12_SQUARE, idle_count), idle_count));
-    carried22 = fp_add(carried22, fp_mul(KV22_LINEAR, idle_count));
+    // A^n P A^n' + K_v(16 n UI), added once because K_v(16 UI) a word would round away
+    spread11 = fp_add(fp_add(cov11, fp_mul(idle_count, fp_double(cov12))), fp_mul(idle_square, cov22));
+    spread12 = fp_add(cov12, fp_mul(idle_count, cov22));
+    spread22 = cov22;
+    spread11 = fp_add(spread11, fp_add(fp_mul(KV11_LINEAR, idle_count),
+                                       fp_mul(fp_mul(fp_mul(KV11_CUBIC, idle_count), idle_count), idle_count)));
+    spread12 = fp_add(spread12, fp_mul(fp_mul(KV12_SQUARE, idle_count), idle_count));
+    spread22 = fp_add(spread22, fp_mul(KV22_LINEAR, idle_count));
 
     // The phase is known only modulo a UI, so P11 stops at T^2/4. P12 goes to zero with it, because
     // clipping P11 alone leaves P indefinite.
-    if (fp_above(carried11, P11_START)) begin
+    carried11 = spread11;
+    carried12 = spread12;
+    carried22 = spread22;
+    if (fp_above(spread11, P11_START)) begin
       carried11 = P11_START;
       carried12 = '0;
     end

@@ -1,0 +1,66 @@
+"""map_est's covariance over idle, in Icarus, against the random walk's closed form."""
+
+import pathlib
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "tests/benches/map_est_idle_tb.sv", ROOT / "rtl/recip_table.sv", ROOT / "rtl/map_est.sv"]
+
+# the covariance the bench forces before idle, as the 10-bit mantissas hold it
+HELD = (0.2998046875, 0.029998779296875, 0.00499725341796875)
+SIGMA_SQUARED = 1e-10
+CODES_PER_UI = 32
+WORD_UI = 16
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    image = tmp_path_factory.mktemp("map_est") / "idle.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)], check=True, capture_output=True)
+    return image
+
+
+def run(bench, words):
+    done = subprocess.run(["vvp", "-n", str(bench), f"+idle={words}"], capture_output=True, text=True, check=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def spread(words):
+    """A^n P A^n' + K_v(16 n UI) in codes and words."""
+    p11, p12, p22 = HELD
+    t = WORD_UI * words
+    slope_scale = CODES_PER_UI * WORD_UI
+    k11 = CODES_PER_UI ** 2 * SIGMA_SQUARED * (t + t ** 3 / 3)
+    k12 = CODES_PER_UI * slope_scale * SIGMA_SQUARED * t ** 2 / 2
+    k22 = slope_scale ** 2 * SIGMA_SQUARED * t
+    return (p11 + 2 * words * p12 + words ** 2 * p22 + k11, p12 + words * p22 + k12, p22 + k22)
+
+
+@pytest.mark.parametrize("words", [1, 20, 60])
+def test_short_idle_adds_the_walk_once(bench, words):
+    figures = run(bench, words)
+    assert figures["idle_counted"] == words
+    expected = spread(words)
+    for index, name in enumerate(("spread11", "spread12", "spread22")):
+        assert figures[name] == pytest.approx(expected[index], rel=0.01)
+        assert figures[f"carried{name[-2:]}"] == figures[name]
+
+
+def test_long_idle_clips_p11_and_clears_p12(bench):
+    figures = run(bench, 1000)
+    expected = spread(1000)
+    # about [[1.45e5, 215], [215, 0.42]] before the clip
+    assert figures["spread11"] == pytest.approx(expected[0], rel=0.01)
+    assert figures["spread12"] == pytest.approx(expected[1], rel=0.01)
+    assert figures["spread22"] == pytest.approx(expected[2], rel=0.01)
+    assert figures["carried11"] == 256
+    assert figures["carried12"] == 0
+    assert figures["carried22"] == figures["spread22"]
+    assert figures["acquiring"] == 1

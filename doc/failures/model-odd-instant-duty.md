@@ -1,3 +1,3 @@
-# model: no lock with the odd slicer's measured instant at the slow corner
+# model: odd slicer's instant from clk inverted
 
-The lane script first gave the model the odd slicer's sampling instant from clkb's measured rising edge for each code. At ss the interpolator's duty error puts that edge 62 to 76 ps after clk instead of 62.5 ps (lane bench at ss in make check), and the model's estimator then wandered (phase error 9 codes rms, the code sweeping all 64 values with no frequency offset) and never met its lock criterion with seeds 1 and 2. With the odd instant half a period after the even one, the same corner locks in code mode and the transistor lane at that code runs error-free. The model keeps the half period for now, and the lane bench prints the measured clkb offset (clkb_after_clk_min_ps and clkb_after_clk_max_ps). The cause in the estimator is not found yet, and the interpolator's duty error is the fix that matters.
+The first lane script gave the model the odd slicer's instant from clkb's measured rising edge, and at ss, where clkb was clk inverted, that edge lay 62 to 76 ps after clk instead of 62.5 ps. The model's estimator then never met its lock criterion with seeds 1 and 2, so the model went back to half a period after the even instant. It now takes clkb's measured edge again. With the ss block figures of that interpolator (clkb 62.1 to 75.7 ps after clk) and a monotonic stand-in for its phase table, the estimator locks on 16 of 16 seeds but a wake can slip for the whole 256 watched words, while the same runs with the odd instant at half a period wake within 41 words (lane_model +mode=wake, seeds 1 to 3). The odd decisions set d[n-1] and d[n+1] of every informative sample, so an odd instant 0.2 UI late misreads the patterns near a data edge. The fix is clkb from its own interpolator copy, whose spacing stays within 62.5 +- 1 ps.
