@@ -4,12 +4,6 @@
 // and steps the interpolator code at every ck2 edge. Everything else runs on the word
 // clock: the sequencer brings the lane up, adapt sets the error slicer's levels, map_est
 // estimates the sampling phase from them, and the PRBS blocks and registers serve test.
-//
-// Codes and thresholds go out in words that start half a word after a word clock edge. If the
-// lane takes another half word from a code leaving the logic to its decisions leaving the
-// demultiplexers, a word read at a word clock edge holds the samples taken with the codes
-// that deser2 reported at the edge before, so CODE_DELAY is 1. The estimate updated with that
-// word sets the codes three code words after the ones it was sampled with, so PREDICT_WORDS is 3.
 
 module rx_logic #(
   parameter int PREDICT_WORDS = 3,  // code words from a word's samples to the codes they set
@@ -117,15 +111,26 @@ module rx_logic #(
   );
 
   // stepper target
+  // The register settings that steer it are moved to the word clock first, because deser2's
+  // record of the codes assumes that its target changes only at word clock edges.
+  logic       forced;
+  logic [5:0] forced_code, first_code;
+
+  always_ff @(posedge word_clk or negedge reset_n)
+    if (!reset_n)
+      {forced, forced_code, first_code} <= '0;
+    else
+      {forced, forced_code, first_code} <= {force_mode, force_code, start_code};
+
   always_comb begin
-    if (force_mode) begin
-      target_phase = {force_code, 16'd0};
+    if (forced) begin
+      target_phase = {forced_code, 16'd0};
       target_slope = '0;
     end else if (follow) begin
       target_phase = est_phase;
       target_slope = est_slope;
     end else begin
-      target_phase = {start_code, 16'd0};
+      target_phase = {first_code, 16'd0};
       target_slope = '0;
     end
   end
@@ -188,11 +193,16 @@ module rx_logic #(
     .gamma        (gamma)
   );
 
+  // Codes and thresholds go out in words that start half a word after a word clock edge. If the
+  // lane takes another half word from a code leaving the logic to its decisions leaving the
+  // demultiplexers, a word read at a word clock edge holds the samples taken with the codes that
+  // deser2 reported at the edge before, so CODE_DELAY is 1. The estimate updated with that word
+  // sets the codes three code words after the ones it was sampled with, so PREDICT_WORDS is 3.
   map_est #(.PREDICT_WORDS(PREDICT_WORDS), .CODE_DELAY(CODE_DELAY)) estimator (
     .clk          (word_clk),
     .rst_n        (reset_n),
     .start        (est_start),
-    .start_code   (start_code),
+    .start_code   (first_code),
     .idle         (est_idle),
     .code_applied (codes),
     .obs_valid    (observe_timing),
