@@ -1,7 +1,7 @@
 # Verilator build of the lane model
 
 VERILATOR ?= verilator
-RTL = ../rtl/recip_table.sv ../rtl/gamma_table.sv ../rtl/adapt.sv ../rtl/map_est.sv
+RTL = $(wildcard ../rtl/*.sv)
 SOURCES = lane_model.sv $(RTL)
 
 # -march=native is left out on purpose because gcc 12.2 miscompiles under it on some hosts

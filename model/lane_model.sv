@@ -1,9 +1,11 @@
-// Real-number model of the receive lane around the timing and level logic
+// Real-number model of the receive lane around rx_logic
 //
-// One clock cycle is one 16-bit word. Every cycle we take the word's samples from a linear pulse model
-// of channel and CTLE at instants set by the measured PI tables, the clock offset, the random walk and
-// jitter, and hand the decisions to the logic, which returns the phase for the word PREDICT_WORDS later.
-// The lane side lives in its own functions so that the logic side can be exchanged as one block.
+// The clock input is ck2. At every rising edge we take four clk periods of samples from a linear pulse model
+// of channel and CTLE, at instants set by the measured PI tables, the clock offset, the random walk and
+// jitter, and launch them to rx_logic as the demultiplexers do. The code and threshold that rx_logic puts
+// out at each ck2 edge set the samples after the interpolator's own latency.
+
+/* verilator lint_off WIDTH */
 
 module lane_model (
   input logic clk
@@ -14,16 +16,20 @@ module lane_model (
   import "DPI-C" function void model_fail(input string message);
   import "DPI-C" function void model_exit(input int code);
 
-  localparam int PREDICT_WORDS = 3;
   localparam int MAX_PULSE     = 16384;
   localparam int RING          = 4096;
-  localparam int MAX_STEP      = 6;
   localparam int LOCK_RUN      = 256;
   localparam int LOCK_LIMIT    = 16384;
-  localparam int WINDOW_EVERY  = 32;
   localparam int IDLE_WORDS    = 1000;   // 1 us at 1 GHz
   localparam int TRACK_WORDS   = 768;    // between wakes, past the 512-word lock gear
   localparam int WAKE_WATCH    = 256;
+  localparam int RESET_FROM    = 1;      // rising ck2 edges: rst_n low from here
+  localparam int RESET_UNTIL   = 5;      // and high again here
+  localparam int START_LIMIT   = 4096;   // words from reset to the estimator's start
+  localparam int HISTORY       = 32;     // clk periods of bus and sample history
+  localparam int PORT_QUEUE    = 128;
+  localparam int PHASE_WORDS   = 256;    // words averaged for the phase before and after a step
+  localparam int RELOCK_RUN    = 64;
   localparam real PI           = 3.14159265358979;
 
   // parameters from the file
@@ -45,6 +51,12 @@ module lane_model (
   int    seed, trace_file, bits_wanted, wakes;
   real   freq_offset, start_ui;
   bit    walk_on, verbose;
+  int    code_latency, walk_setting;
+  real   input_gain;
+
+  // logic bench hooks
+  int    scenario_words, step_after, idle_words, idle_after;
+  real   step_ui;
 
   // Random numbers, xorshift64* with Box-Muller
   longint unsigned rng_state;
@@ -198,11 +210,11 @@ module lane_model (
     eye_centre_ps = centre - period * $floor(centre / period);
   endtask
 
-  // Clock of the lane: offset, random walk and the sample instants of one word
+  // Clock of the lane: offset, random walk and the samples of one clk period
   longint sample_index;
   real    origin, walk_phase, walk_slope;
   real    walk_a, walk_b, walk_c;
-  real    phase_error;   // codes, first even sample of the last word
+  real    period_error;   // codes, even sample of the last period taken
 
   function automatic void setup_walk();
     real k11, k12, k22;
@@ -240,35 +252,31 @@ module lane_model (
     return wrap(instant - real'($rtoi($floor(instant / ui))) * ui - lock_ps, ui);
   endfunction
 
-  // samples of one word at the four quarter codes; an idle word only moves the clock
-  function automatic void take_word(input int unwrapped [4], input bit idle, input real threshold,
-                                    output logic [15:0] dec, output logic [7:0] err);
+  // even, error and odd decisions of one clk period; while idle the slicers stop and only the clock moves
+  function automatic void take_period(input int code, input real threshold, input bit idle,
+                                      output bit even, output bit error, output bit odd);
     real base, instant, value;
-    int  code;
-    dec = '0;
-    err = '0;
-    for (int i = 0; i < 8; i++) begin
-      code = unwrapped[i/2];
-      walk_step();
-      base = clock_base();
-      instant = base + unwrapped_phase(0, code);
-      if (i == 0)
-        phase_error = sampling_error(instant) / code_ps;
-      if (!idle) begin
-        instant += jitter * ui * gauss();
-        value = signal_at(instant);
-        dec[2*i] = (value + offset_even + noise * gauss()) > 0.0;
-        err[i]   = (value - threshold + offset_err + noise * gauss()) > 0.0;
+    walk_step();
+    base = clock_base();
+    instant = base + unwrapped_phase(0, code);
+    period_error = sampling_error(instant) / code_ps;
+    even = 0;
+    error = 0;
+    odd = 0;
+    if (!idle) begin
+      instant += jitter * ui * gauss();
+      value = input_gain * signal_at(instant);
+      even  = (value + offset_even + noise * gauss()) > 0.0;
+      error = (value - threshold + offset_err + noise * gauss()) > 0.0;
 
-        instant = base + unwrapped_phase(1, code) + jitter * ui * gauss();
-        value = signal_at(instant);
-        dec[2*i+1] = (value + offset_odd + noise * gauss()) > 0.0;
-      end
-      sample_index++;
+      instant = base + unwrapped_phase(1, code) + jitter * ui * gauss();
+      value = input_gain * signal_at(instant);
+      odd = (value + offset_odd + noise * gauss()) > 0.0;
     end
+    sample_index++;
   endfunction
 
-  // move the lane's clock so that the next word's first even sample lands error_ui off the lock point
+  // move the lane's clock so that the next period's even sample lands error_ui off the lock point
   function automatic void set_phase_error(input int code, input real error_ui);
     real instant;
     instant = clock_base() + unwrapped_phase(0, code);
@@ -353,7 +361,19 @@ module lane_model (
     if (!$value$plusargs("freq_offset=%f", freq_offset)) freq_offset = 0.004;
     if (!$value$plusargs("start_ui=%f", start_ui)) start_ui = 0.5;
     verbose = $test$plusargs("verbose");
+    if (!$value$plusargs("code_latency=%d", code_latency)) code_latency = 3;
+    if (!$value$plusargs("input_gain=%f", input_gain)) input_gain = 1.0;
+    if (!$value$plusargs("walk=%d", walk_setting)) walk_setting = 1;
+    if (!$value$plusargs("words=%d", scenario_words)) scenario_words = 8192;
+    if (!$value$plusargs("step_ui=%f", step_ui)) step_ui = 0.0;
+    if (!$value$plusargs("step_after=%d", step_after)) step_after = 1024;
+    if (!$value$plusargs("idle_words=%d", idle_words)) idle_words = 0;
+    if (!$value$plusargs("idle_after=%d", idle_after)) idle_after = 1024;
     if (wakes < 1) model_fail("wakes must be 1 or more");
+    if (code_latency < 0 || code_latency > 16) model_fail("code_latency must lie in 0 to 16 clk periods");
+    if (input_gain < 0.0) model_fail("input_gain must not be negative");
+    if (scenario_words < 1 || step_after < PHASE_WORDS || idle_after < 1 || idle_words < 0)
+      model_fail("scenario word counts out of range");
 
     rng_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
     for (int k = 0; k < 8; k++) void'(uniform());
@@ -375,122 +395,174 @@ module lane_model (
     end else if (mode == "code") begin
       freq_offset = 0.0;
       walk_on = 0;
-    end else if (mode == "track" || mode == "wake") begin
-      walk_on = 1;
+    end else if (mode == "track" || mode == "wake" || mode == "scenario") begin
+      walk_on = walk_setting != 0;
     end else begin
       model_fail({"unknown mode ", mode});
     end
     setup_run();
   end
 
+
   // Logic under test
-  logic        start = 1'b1;
-  logic        idle = 1'b0;
-  logic        obs_valid = 1'b0;
-  logic        level_valid = 1'b0;
-  logic        predict_only = 1'b0;
-  logic [15:0] obs_dec = '0;
-  logic [7:0]  obs_err = '0;
-  logic [3:0][5:0] code_applied = '0;
-  logic [5:0]  start_code = '0;
-  logic [11:0] sigma_e = 12'd384;
-  logic [9:0]  slope_register = 10'd256;
-  logic [11:0] main_slope_register = '0;
-  logic [63:0][11:0] code_phase = '0;
+  logic        rst_n = 1'b1;
+  logic        idle_req = 1'b0;
+  logic [3:0]  ev = '0, od = '0, er = '0;
+  logic        reg_write = 1'b0;
+  logic [7:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
 
-  logic [5:0]         thr_code;
-  logic               thr_rail;
-  logic [7:0][11:0]   gamma;
-  logic [21:0]        est_phase;
-  logic signed [27:0] est_slope;
-  logic [15:0]        p11, p12, p22;
-  logic               acquiring, est_locked;
+  logic [1:0]  pi_q;
+  logic [15:0] pi_w, word_out, reg_rdata;
+  logic [5:0]  thr_code;
+  logic        word_clk, rx_locked, flag_no_transitions, flag_level_rail, flag_no_lock;
 
-  adapt level (
-    .clk          (clk),
-    .rst_n        (1'b1),
-    .start        (start),
-    .windows      (1'b0),
-    .obs_valid    (level_valid),
-    .dec          (obs_dec),
-    .err          (obs_err),
-    .thr_code     (thr_code),
-    .h0_code      (),
-    .post_code    (),
-    .pre_code     (),
-    .predict_only (),
-    .at_rail      (thr_rail),
-    .settled      ()
+  rx_logic logic_under_test (
+    .ck2                 (clk),
+    .rst_n               (rst_n),
+    .ev                  (ev),
+    .od                  (od),
+    .er                  (er),
+    .idle_req            (idle_req),
+    .pi_q                (pi_q),
+    .pi_w                (pi_w),
+    .thr_code            (thr_code),
+    .word_clk            (word_clk),
+    .word                (word_out),
+    .locked              (rx_locked),
+    .flag_no_transitions (flag_no_transitions),
+    .flag_level_rail     (flag_level_rail),
+    .flag_no_lock        (flag_no_lock),
+    .reg_write           (reg_write),
+    .reg_addr            (reg_addr),
+    .reg_wdata           (reg_wdata),
+    .reg_rdata           (reg_rdata)
   );
 
-  // adapt keeps no cursor levels yet, so both sit at the target, as they do at the lock point
-  gamma_table gains (
-    .clk          (clk),
-    .rst_n        (1'b1),
-    .h0_code      (thr_code),
-    .post_code    (thr_code),
-    .pre_code     (thr_code),
-    .slope_factor (slope_register),
-    .main_slope   (main_slope_register),
-    .gamma        (gamma)
-  );
+  // register map
+  localparam logic [7:0] CONTROL      = 8'h00;
+  localparam logic [7:0] CODES        = 8'h01;
+  localparam logic [7:0] SIGMA_E      = 8'h02;
+  localparam logic [7:0] SLOPE_FACTOR = 8'h03;
+  localparam logic [7:0] STATUS       = 8'h04;
+  localparam logic [7:0] FLAGS        = 8'h05;
+  localparam logic [7:0] LEVELS       = 8'h06;
+  localparam logic [7:0] PRBS_ERRORS  = 8'h08;
+  localparam logic [7:0] CODE         = 8'h09;
+  localparam logic [7:0] PHASE_TABLE  = 8'h40;
+  localparam logic [15:0] CHECK_PRBS31 = 16'h0008;
 
-  map_est #(.PREDICT_WORDS(PREDICT_WORDS), .CODE_DELAY(1)) estimator (
-    .clk          (clk),
-    .rst_n        (1'b1),
-    .start        (start),
-    .start_code   (start_code),
-    .idle         (idle),
-    .code_applied (code_applied),
-    .obs_valid    (obs_valid),
-    .predict_only (predict_only),
-    .dec          (obs_dec),
-    .err          (obs_err),
-    .sigma_e      (sigma_e),
-    .gamma        (gamma),
-    .code_phase   (code_phase),
-    .phase        (est_phase),
-    .slope        (est_slope),
-    .p11          (p11),
-    .p12          (p12),
-    .p22          (p22),
-    .acquiring    (acquiring),
-    .locked       (est_locked)
-  );
+  // Register port: one access a rising ck2 edge; regs answers a read at the next rising edge, and we
+  // take the data at the one after that.
+  logic [7:0]  port_address [PORT_QUEUE];
+  logic [15:0] port_data [PORT_QUEUE];
+  bit          port_is_read [PORT_QUEUE];
+  int          port_head, port_tail;
+  logic [7:0]  read_address [2];
+  bit          read_waiting [2];
+  logic [15:0] read_back [256];
 
-  // Code stepper, four steps a word of up to MAX_STEP codes, split at quadrant boundaries
-  int last_code, unwrapped_code, first_code;
-
-  function automatic void step_codes(input logic [21:0] target_phase, input logic signed [27:0] slope,
-                                     output int codes [4], output int unwrapped [4]);
-    int target, difference, boundary;
-    for (int q = 0; q < 4; q++) begin
-      target = int'(target_phase) + int'((36'(slope) * 36'(4 * q + 1)) >>> 8);
-      target = ((target + 32768) >>> 16) & 63;
-      difference = ((target - last_code + 32) & 63) - 32;
-      if (difference > MAX_STEP) difference = MAX_STEP;
-      if (difference < -MAX_STEP) difference = -MAX_STEP;
-      if (difference > 0) begin
-        boundary = (last_code / 16 + 1) * 16;
-        if (last_code + difference > boundary) difference = boundary - last_code;
-      end else if (difference < 0) begin
-        boundary = (last_code % 16 == 0) ? last_code - 16 : (last_code / 16) * 16;
-        if (last_code + difference < boundary) difference = boundary - last_code;
-      end
-      last_code = (last_code + difference) & 63;
-      unwrapped_code += difference;
-      codes[q] = last_code;
-      unwrapped[q] = unwrapped_code;
-    end
+  function automatic void port_write(input logic [7:0] address, input logic [15:0] data);
+    if (port_tail - port_head >= PORT_QUEUE) model_fail("register port queue is full");
+    port_address[port_tail % PORT_QUEUE] = address;
+    port_data[port_tail % PORT_QUEUE] = data;
+    port_is_read[port_tail % PORT_QUEUE] = 0;
+    port_tail++;
   endfunction
 
+  function automatic void port_read(input logic [7:0] address);
+    port_write(address, '0);
+    port_is_read[(port_tail - 1) % PORT_QUEUE] = 1;
+  endfunction
+
+  function automatic bit port_busy();
+    return port_tail != port_head || read_waiting[0] || read_waiting[1];
+  endfunction
+
+  task automatic serve_port();
+    if (read_waiting[1]) read_back[read_address[1]] = reg_rdata;
+    read_waiting[1] = read_waiting[0];
+    read_address[1] = read_address[0];
+    read_waiting[0] = 0;
+    if (port_head != port_tail) begin
+      reg_write <= !port_is_read[port_head % PORT_QUEUE];
+      reg_addr  <= port_address[port_head % PORT_QUEUE];
+      reg_wdata <= port_data[port_head % PORT_QUEUE];
+      read_waiting[0] = port_is_read[port_head % PORT_QUEUE];
+      read_address[0] = port_address[port_head % PORT_QUEUE];
+      port_head++;
+    end else begin
+      reg_write <= 1'b0;
+    end
+  endtask
+
+  // registers the lane script loads after reset
+  task automatic load_registers();
+    int scaled;
+    real residual, cursor;
+
+    // sigma_e from noise, jitter and the cursors beyond the first
+    residual = noise * noise + (jitter * main_cursor) ** 2;
+    for (int m = 2; m < span_bits; m++) begin
+      cursor = pulse_at(lock_ps + real'(m) * ui);
+      residual += cursor * cursor;
+      cursor = pulse_at(lock_ps - real'(m) * ui);
+      residual += cursor * cursor;
+    end
+    residual = $sqrt(PI / 2.0 * residual) / thr_lsb;
+    if (residual < 1.5) residual = 1.5;
+    if (residual > 15.0) residual = 15.0;
+    sigma_e = 12'($rtoi(residual * 256.0));
+
+    scaled = $rtoi(slope_factor * 256.0 + 0.5);
+    port_write(CODES, 16'(first_code));
+    port_write(SIGMA_E, 16'(sigma_e));
+    port_write(SLOPE_FACTOR, 16'((scaled < 1) ? 1 : scaled));
+    for (int c = 1; c < 64; c++) begin
+      scaled = $rtoi(code_phase_table[c] * 64.0 + 0.5);
+      port_write(PHASE_TABLE + 8'(c), 16'((scaled > 4095) ? 4095 : scaled));
+    end
+    port_write(CONTROL, CHECK_PRBS31);
+  endtask
+
+  // Code and threshold of every clk period
+  // A code put out at a ck2 edge reaches the interpolator's first flops within two clk periods and is
+  // used from the clk period after they capture it, so it first sets the sample code_latency periods
+  // after that edge. The threshold takes the same path in time.
+  int     period_code [HISTORY];
+  int     period_level [HISTORY];
+  int     bus_code, bus_last;
+  longint edges;
+
+  task automatic read_bus();
+    int     raw, ones;
+    longint first;
+    ones = $countones(pi_w);
+    if (pi_w != 16'((32'd1 << ones) - 1)) model_fail("pi_w is not a thermometer code");
+    raw = 16 * int'(pi_q) + ones;
+    bus_code += ((raw - bus_last + 32) & 63) - 32;
+    bus_last = raw;
+
+    // the values read at this edge were put out at the edge before
+    first = 2 * (edges - 1) + longint'(code_latency);
+    for (longint n = first; n <= first + 1; n++)
+      if (n >= 0) begin
+        period_code[n % HISTORY] = bus_code;
+        period_level[n % HISTORY] = int'(thr_code);
+      end
+    edges++;
+  endtask
+
   // Run state
-  longint word;
-  logic [15:0] held_dec;
-  logic [7:0]  held_err;
-  bit     held_valid, held_window;
-  int     in_lock_run, lock_word;
-  bit     locked;
+  longint rises, next_period, word;
+  bit     even_bits [HISTORY], error_bits [HISTORY], odd_bits [HISTORY];
+  bit     stopped, word_errors;
+  int     word_code, periods_in_word;
+  real    word_error;
+  bit     started, locked;
+  longint start_word, lock_word;
+  int     in_lock_run, first_code;
+  logic [11:0] sigma_e;
 
   // checker on the received stream, self-synchronising
   bit [30:0] received;
@@ -505,6 +577,18 @@ module lane_model (
   int  wake_number, wake_phase_left, worst_wake, worst_wake_number, last_error_word;
   int  wake_state;   // 0 tracking, 1 idle, 2 watching after wake
   real worst_wake_ui;
+
+  // scenario mode
+  longint rx_locked_word, no_transitions_word, level_rail_word, no_lock_word;
+  longint step_word, relock_word, relock_run_start, last_step_error;
+  longint idle_word, wake_word, wake_lock_word, last_wake_error;
+  real    phase_ring [PHASE_WORDS];
+  real    phase_before, step_error;
+  int     h0_before, h0_wake;
+  real    slope_before, slope_wake;
+  real    p11_before, p12_before, p22_before, p11_wake, p12_wake, p22_wake;
+  bit     estimator_idle_seen, wake_covariance_taken, reading_out;
+  longint errors_cleared_word;
 
   function automatic bit check_bit(bit value);
     bit expected, wrong;
@@ -524,10 +608,11 @@ module lane_model (
     return wrap(real'(number) / real'(wakes), 1.0);
   endfunction
 
-  task automatic setup_run();
-    real residual, cursor;
-    int  code0, scaled;
+  function automatic real slope_codes();
+    return real'(logic_under_test.est_slope) / 1048576.0;
+  endfunction
 
+  task automatic setup_run();
     // PRBS31 from all ones has long runs for thousands of bits, so start from a mixed state
     prbs_long = 1;
     prbs_state = 31'($rtoi(uniform() * 2147483647.0)) | 31'd1;
@@ -536,34 +621,31 @@ module lane_model (
     sample_index = 0;
     setup_walk();
 
-    // sigma_e from noise, jitter and the cursors beyond the first
-    residual = noise * noise + (jitter * main_cursor) ** 2;
-    for (int m = 2; m < span_bits; m++) begin
-      cursor = pulse_at(lock_ps + real'(m) * ui);
-      residual += cursor * cursor;
-      cursor = pulse_at(lock_ps - real'(m) * ui);
-      residual += cursor * cursor;
+    first_code = code_of(lock_ps + start_ui * ui);
+    for (int k = 0; k < HISTORY; k++) begin
+      period_code[k] = 0;
+      period_level[k] = 32;
+      even_bits[k] = 0;
+      error_bits[k] = 0;
+      odd_bits[k] = 0;
     end
-    residual = $sqrt(PI / 2.0 * residual) / thr_lsb;
-    if (residual < 1.5) residual = 1.5;
-    if (residual > 15.0) residual = 15.0;
-    sigma_e = 12'($rtoi(residual * 256.0));
+    bus_code = 0;
+    bus_last = 0;
+    edges = 0;
+    rises = 0;
+    next_period = 0;
+    word = 0;
+    port_head = 0;
+    port_tail = 0;
+    read_waiting[0] = 0;
+    read_waiting[1] = 0;
+    for (int k = 0; k < 256; k++) read_back[k] = '0;
 
-    // registers the lane script loads
-    scaled = $rtoi(slope_factor * 256.0 + 0.5);
-    slope_register = 10'((scaled < 1) ? 1 : scaled);
-    main_slope_register = 12'($rtoi(main_slope * 256.0 + (main_slope < 0 ? -0.5 : 0.5)));
-    for (int c = 0; c < 64; c++) begin
-      scaled = $rtoi(code_phase_table[c] * 64.0 + 0.5);
-      code_phase[c] = 12'((scaled > 4095) ? 4095 : scaled);
-    end
-
-    code0 = code_of(lock_ps + start_ui * ui);
-    start_code = 6'(code0);
-    last_code = code0;
-    first_code = code0;
-    unwrapped_code = code0;
-
+    stopped = 0;
+    word_errors = 0;
+    periods_in_word = 0;
+    started = 0;
+    start_word = -1;
     received = '0;
     received_count = 0;
     checked_bits = 0;
@@ -574,14 +656,41 @@ module lane_model (
     lock_word = -1;
     settle_words = 0;
     code_sum = 0.0;
-    held_valid = 0;
-    held_window = 0;
     wake_number = 0;
     wake_state = 0;
     wake_phase_left = TRACK_WORDS;
     worst_wake = -1;
     worst_wake_number = 0;
     worst_wake_ui = 0.0;
+
+    rx_locked_word = -1;
+    no_transitions_word = -1;
+    level_rail_word = -1;
+    no_lock_word = -1;
+    step_word = -1;
+    relock_word = -1;
+    relock_run_start = -1;
+    last_step_error = -1;
+    idle_word = -1;
+    wake_word = -1;
+    wake_lock_word = -1;
+    last_wake_error = -1;
+    phase_before = 0.0;
+    step_error = 0.0;
+    estimator_idle_seen = 0;
+    wake_covariance_taken = 0;
+    reading_out = 0;
+    errors_cleared_word = -1;
+    h0_before = -1;
+    h0_wake = -1;
+    slope_before = 0.0;
+    slope_wake = 0.0;
+    p11_before = 0.0;
+    p12_before = 0.0;
+    p22_before = 0.0;
+    p11_wake = 0.0;
+    p12_wake = 0.0;
+    p22_wake = 0.0;
   endtask
 
   function automatic void report_and_finish(int code);
@@ -590,7 +699,7 @@ module lane_model (
     $finish(0);
   endfunction
 
-  task automatic wake_step(input bit word_errors);
+  task automatic wake_step(input bit errors_in_word);
     if (wake_state == 0) begin
       counting = 0;
       if (--wake_phase_left == 0) begin
@@ -600,7 +709,7 @@ module lane_model (
     end else if (wake_state == 1) begin
       wake_phase_left--;
     end else begin
-      if (word_errors) last_error_word = WAKE_WATCH - wake_phase_left + 1;
+      if (errors_in_word) last_error_word = WAKE_WATCH - wake_phase_left + 1;
       if (--wake_phase_left == 0) begin
         if (verbose)
           $display("wake %0d at %0.4f UI: last error in word %0d", wake_number, wake_error_ui(wake_number),
@@ -615,7 +724,7 @@ module lane_model (
         counting = 0;
         wake_phase_left = TRACK_WORDS;
         if (wake_number == wakes) begin
-          $display("lock_words = %0d", locked ? lock_word : LOCK_LIMIT);
+          $display("lock_words = %0d", locked ? lock_word - start_word : LOCK_LIMIT);
           $display("wake_error_words = %0d", worst_wake);
           $display("wakes = %0d", wakes);
           $display("worst_wake = %0d", worst_wake_number);
@@ -627,95 +736,200 @@ module lane_model (
     end
   endtask
 
-  initial word = 0;
+  // Scenario: the hooks of the logic bench, then the flags, levels and registers at the end
+  function automatic void print_figure(input string name, input longint value);
+    $display("%s = %0d", name, value);
+  endfunction
 
-  always @(posedge clk) begin
-    int codes [4], unwrapped [4];
-    logic [15:0] dec;
-    logic [7:0]  err;
-    bit idle_word, window_word, word_errors;
+  task automatic scenario_step();
+    real phase_now;
+    int  slot;
 
-    // phase for this word
-    if (word == 0) step_codes({start_code, 16'd0}, 28'sd0, codes, unwrapped);
-    else step_codes(est_phase, est_slope, codes, unwrapped);
+    if (rx_locked && rx_locked_word < 0) rx_locked_word = word;
+    if (flag_no_transitions && no_transitions_word < 0) no_transitions_word = word;
+    if (flag_level_rail && level_rail_word < 0) level_rail_word = word;
+    if (flag_no_lock && no_lock_word < 0) no_lock_word = word;
 
-    idle_word = (mode == "wake") && wake_state == 1;
-    window_word = (word % WINDOW_EVERY) >= WINDOW_EVERY - 2;
-
-    // wake with the sampling phase set off the lock point by this wake's share of a UI
-    if (mode == "wake" && wake_state == 1 && wake_phase_left == 0) begin
-      set_phase_error(unwrapped[0], wake_error_ui(wake_number));
-      wake_state = 2;
-      wake_phase_left = WAKE_WATCH;
-      last_error_word = 0;
-      received_count = 0;
-      counting = 1;
-      idle_word = 0;
+    // the logic's own checker counts from 256 words after lock
+    if (rx_locked_word >= 0 && errors_cleared_word < 0 && word == rx_locked_word + 256) begin
+      port_write(PRBS_ERRORS, '0);
+      errors_cleared_word = word;
     end
 
-    take_word(unwrapped, idle_word, thr_zero + thr_lsb * real'(thr_code), dec, err);
+    // sampling phase of the word in measured codes, for the step
+    phase_now = unwrapped_phase(0, word_code) / code_ps;
+    slot = int'(word % PHASE_WORDS);
 
-    // the logic sees this word's codes now and its decisions next cycle
-    start        <= (word == 0);
-    idle         <= idle_word;
-    code_applied <= {6'(codes[3]), 6'(codes[2]), 6'(codes[1]), 6'(codes[0])};
-    obs_valid    <= held_valid;
-    level_valid  <= held_valid && !held_window;
-    predict_only <= held_window;
-    obs_dec      <= held_dec;
-    obs_err      <= held_err;
-    held_valid  = !idle_word;
-    held_window = window_word;
-    held_dec    = dec;
-    held_err    = err;
+    // phase step: the data moves step_ui later, so the sampling phase has to follow by as much
+    if (step_ui != 0.0 && step_word < 0 && rx_locked_word >= 0 && word == rx_locked_word + step_after) begin
+      phase_before = 0.0;
+      for (int k = 0; k < PHASE_WORDS; k++) phase_before += phase_ring[k];
+      phase_before /= real'(PHASE_WORDS);
+      origin -= step_ui * ui;
+      step_word = word;
+    end
+    phase_ring[slot] = phase_now;
 
-    word_errors = 0;
-    if (!idle_word)
-      for (int i = 0; i < 16; i++) word_errors |= check_bit(dec[i]);
+    if (step_word >= 0 && word > step_word) begin
+      if (word == step_word + 1) step_error = word_error;
+      if (word_errors) last_step_error = word - step_word;
+      if (word_error < 3.2 && word_error > -3.2) begin
+        if (relock_run_start < 0) relock_run_start = word;
+        if (relock_word < 0 && word - relock_run_start + 1 >= RELOCK_RUN) relock_word = relock_run_start;
+      end else begin
+        relock_run_start = -1;
+      end
+    end
 
-    // locked once the phase error stays within 0.1 UI for LOCK_RUN words
-    if (phase_error < 3.2 && phase_error > -3.2) in_lock_run++;
-    else in_lock_run = 0;
-    if (!locked && in_lock_run >= LOCK_RUN) begin
-      locked = 1;
-      lock_word = int'(word) - LOCK_RUN + 1;
+    // idle and wake: the slicers stop and idle_req is held for idle_words words
+    if (idle_words > 0 && idle_word < 0 && rx_locked_word >= 0 && word == rx_locked_word + idle_after) begin
+      idle_word = word;
+      h0_before = int'(logic_under_test.h0_code);
+      slope_before = slope_codes();
+      p11_before = fp_value(logic_under_test.p11);
+      p12_before = fp_value(logic_under_test.p12);
+      p22_before = fp_value(logic_under_test.p22);
+    end
+    if (idle_word >= 0 && wake_word < 0 && word == idle_word + idle_words) begin
+      wake_word = word + 1;
+      received_count = 0;
+    end
+    if (wake_word >= 0 && word >= wake_word) begin
+      if (word_errors) last_wake_error = word - wake_word + 1;
+      if (rx_locked && wake_lock_word < 0) wake_lock_word = word;
+    end
+
+    // The covariance is frozen through idle, and the first word that differs from it after idle
+    // holds the wake update.
+    if (idle_word >= 0) begin
+      if (logic_under_test.est_idle) begin
+        estimator_idle_seen = 1;
+        p11_wake = fp_value(logic_under_test.p11);
+        p12_wake = fp_value(logic_under_test.p12);
+        p22_wake = fp_value(logic_under_test.p22);
+      end else if (estimator_idle_seen && !wake_covariance_taken) begin
+        if (h0_wake < 0) begin
+          h0_wake = int'(logic_under_test.h0_code);
+          slope_wake = slope_codes();
+        end
+        if (fp_value(logic_under_test.p11) != p11_wake || fp_value(logic_under_test.p12) != p12_wake
+            || fp_value(logic_under_test.p22) != p22_wake) begin
+          p11_wake = fp_value(logic_under_test.p11);
+          p12_wake = fp_value(logic_under_test.p12);
+          p22_wake = fp_value(logic_under_test.p22);
+          wake_covariance_taken = 1;
+        end
+      end
+    end
+
+    // end of the run: read the registers back, then print
+    if (word == longint'(scenario_words)) begin
+      port_read(STATUS);
+      port_read(FLAGS);
+      port_read(LEVELS);
+      port_read(PRBS_ERRORS);
+      port_read(CODE);
+      reading_out = 1;
+    end
+  endtask
+
+  task automatic finish_scenario();
+    real phase_after;
+    phase_after = 0.0;
+    for (int k = 0; k < PHASE_WORDS; k++) phase_after += phase_ring[k];
+    phase_after /= real'(PHASE_WORDS);
+
+    print_figure("words", word);
+    print_figure("start_word", start_word);
+    print_figure("model_lock_word", lock_word);
+    print_figure("locked_word", rx_locked_word);
+    print_figure("flag_no_transitions_word", no_transitions_word);
+    print_figure("flag_level_rail_word", level_rail_word);
+    print_figure("flag_no_lock_word", no_lock_word);
+    if (step_word >= 0) begin
+      print_figure("step_word", step_word);
+      $display("step_codes = %0.3f", step_ui * ui / code_ps);
+      $display("step_error_codes = %0.3f", step_error);
+      print_figure("relock_words", relock_word < 0 ? -1 : relock_word - step_word);
+      print_figure("step_error_words", last_step_error);
+      $display("phase_moved_codes = %0.3f", phase_after - phase_before);
+    end
+    if (idle_word >= 0) begin
+      print_figure("idle_word", idle_word);
+      print_figure("wake_word", wake_word);
+      print_figure("wake_error_words", last_wake_error);
+      print_figure("wake_lock_words", wake_lock_word < 0 ? -1 : wake_lock_word - wake_word);
+      print_figure("h0_before", h0_before);
+      print_figure("h0_wake", h0_wake);
+      $display("slope_before = %0.4f", slope_before);
+      $display("slope_wake = %0.4f", slope_wake);
+      $display("p11_before = %0.6g", p11_before);
+      $display("p12_before = %0.6g", p12_before);
+      $display("p22_before = %0.6g", p22_before);
+      print_figure("wake_covariance_seen", wake_covariance_taken);
+      $display("p11_wake = %0.6g", p11_wake);
+      $display("p12_wake = %0.6g", p12_wake);
+      $display("p22_wake = %0.6g", p22_wake);
+    end
+    print_figure("state", read_back[STATUS][2:0]);
+    print_figure("prbs_locked", read_back[STATUS][5]);
+    print_figure("flags", read_back[FLAGS][2:0]);
+    print_figure("h0_code", read_back[LEVELS][5:0]);
+    print_figure("thr_code", read_back[LEVELS][13:8]);
+    print_figure("prbs_errors", errors_cleared_word < 0 ? -1 : longint'(read_back[PRBS_ERRORS]));
+    print_figure("code", read_back[CODE][5:0]);
+    report_and_finish(0);
+  endtask
+
+  // One model word: lock, trace and the mode's own steps, then the state of the next word
+  task automatic word_step();
+    if (started) begin
+      if (word_error < 3.2 && word_error > -3.2) in_lock_run++;
+      else in_lock_run = 0;
+      if (!locked && in_lock_run >= LOCK_RUN) begin
+        locked = 1;
+        lock_word = word - LOCK_RUN + 1;
+      end
+    end else if (mode != "scenario" && word >= START_LIMIT) begin
+      model_fail("the estimator did not start within 4096 words of reset");
     end
 
     if (trace_file != 0)
-      $fwrite(trace_file, "%0d %0.4f %0d %0.6g %0d %0d %0d %0.4f %0.6g %0.6g %0.4f\n", word, phase_error, codes[0],
-              fp_value(p11), thr_code, est_locked, word_errors, real'(est_slope) / 1048576.0, fp_value(p12),
-              fp_value(p22), (walk_slope * 16.0 - freq_offset * 16.0) * 32.0);
+      $fwrite(trace_file, "%0d %0.4f %0d %0.6g %0d %0d %0d %0.4f %0.6g %0.6g %0.4f\n", word, word_error, word_code & 63,
+              fp_value(logic_under_test.p11), thr_code, logic_under_test.est_locked, word_errors, slope_codes(),
+              fp_value(logic_under_test.p12), fp_value(logic_under_test.p22),
+              (walk_slope * 16.0 - freq_offset * 16.0) * 32.0);
 
     if (mode == "code") begin
-      if (locked && word >= 1024) begin
-        code_sum += real'(unwrapped_code - first_code);
+      if (locked && word - start_word >= 1024) begin
+        code_sum += real'(word_code);
         settle_words++;
       end
       if (settle_words == 1024) begin
         int code;
-        real mean;
-        mean = code_sum / real'(settle_words) + real'(first_code);
-        code = $rtoi($floor(mean + 0.5)) & 63;
+        code = $rtoi($floor(code_sum / real'(settle_words) + 0.5)) & 63;
         $display("code = %0d", code);
         $display("thr_code = %0d", thr_code);
-        $display("lock_words = %0d", lock_word);
+        $display("lock_words = %0d", lock_word - start_word);
+        $display("bring_up_words = %0d", start_word);
         $display("phase_ps = %0.3f", even_table[code]);
         $display("lock_point_ps = %0.3f", lock_ps - period * $floor(lock_ps / period));
-        $display("gamma_rise_steps = %0.4f", real'($signed(gamma[3])) / 256.0);
-        $display("gamma_fall_steps = %0.4f", real'($signed(gamma[6])) / 256.0);
+        $display("gamma_rise_steps = %0.4f", real'($signed(logic_under_test.gamma[3])) / 256.0);
+        $display("gamma_fall_steps = %0.4f", real'($signed(logic_under_test.gamma[6])) / 256.0);
         $display("sigma_e_steps = %0.3f", real'(sigma_e) / 256.0);
         report_and_finish(0);
-      end else if (word >= LOCK_LIMIT && !locked) begin
-        $display("lock_words = %0d", word);
+      end else if (started && word - start_word >= LOCK_LIMIT && !locked) begin
+        $display("lock_words = %0d", word - start_word);
         model_fail("no lock within 16384 words");
       end
     end
 
     // A seed that does not lock still checks its bits from the limit on, so its rows fail on figures.
     if (mode == "track") begin
-      if ((locked || word >= LOCK_LIMIT) && !counting) counting = 1;
+      if ((locked || (started && word - start_word >= LOCK_LIMIT)) && !counting) counting = 1;
       if (counting && checked_bits >= longint'(bits_wanted)) begin
-        $display("lock_words = %0d", locked ? lock_word : LOCK_LIMIT);
+        $display("lock_words = %0d", locked ? lock_word - start_word : LOCK_LIMIT);
+        $display("bring_up_words = %0d", start_word);
         $display("prbs31_errors = %0d", errors);
         $display("prbs31_bits = %0d", checked_bits);
         $display("thr_code = %0d", thr_code);
@@ -726,10 +940,96 @@ module lane_model (
 
     // Wake: lock once, then track, idle for 1 us and watch the words after each wake. Without lock the
     // wakes still run from the limit on, so the row fails on its figure.
-    if (mode == "wake" && (locked || word >= LOCK_LIMIT))
+    if (mode == "wake" && (locked || (started && word - start_word >= LOCK_LIMIT)))
       wake_step(word_errors);
 
-    word++;
+    if (mode == "scenario") begin
+      scenario_step();
+      if (reading_out && !port_busy()) finish_scenario();
+    end
+
+    // next word
+    if (!started && logic_under_test.est_start) begin
+      // every seed starts its timing acquisition start_ui off the lock point
+      set_phase_error(period_code[next_period % HISTORY], start_ui);
+      started = 1;
+      start_word = word + 1;
+      counting = mode == "scenario";
+    end
+    if (mode == "wake" && wake_state == 1 && wake_phase_left == 0) begin
+      // wake with the sampling phase set off the lock point by this wake's share of a UI
+      set_phase_error(period_code[next_period % HISTORY], wake_error_ui(wake_number));
+      wake_state = 2;
+      wake_phase_left = WAKE_WATCH;
+      last_error_word = 0;
+      received_count = 0;
+      counting = 1;
+    end
+    if (mode == "wake")
+      stopped = wake_state == 1;
+    else if (mode == "scenario")
+      stopped = idle_word >= 0 && word >= idle_word && word < idle_word + longint'(idle_words);
+    idle_req <= stopped;
+  endtask
+
+  // One rising ck2 edge: reset and registers, the samples up to two clk periods before the edge, and
+  // the groups that the demultiplexers launch on it
+  task automatic rising_edge();
+    longint m, first;
+    int     slot;
+    bit     even, error, odd;
+    logic [3:0] even_group, odd_group, error_group;
+
+    m = rises;
+    rises++;
+    if (m == RESET_FROM) rst_n <= 1'b0;
+    if (m == RESET_UNTIL) rst_n <= 1'b1;
+    // rx_logic holds its registers in reset for two more ck2 edges
+    if (m == RESET_UNTIL + 3) load_registers();
+    serve_port();
+
+    while (next_period <= 4 * m - 2) begin
+      slot = int'(next_period % HISTORY);
+      take_period(period_code[slot], thr_zero + thr_lsb * real'(period_level[slot]), stopped, even, error, odd);
+      even_bits[slot] = even;
+      error_bits[slot] = error;
+      odd_bits[slot] = odd;
+      if (periods_in_word == 0) begin
+        word_error = period_error;
+        word_code = period_code[slot];
+      end
+      periods_in_word++;
+      if (!stopped) begin
+        word_errors |= check_bit(even);
+        word_errors |= check_bit(odd);
+      end
+      next_period++;
+    end
+
+    // ev[k] and er[k] come from the even sample of period 4m-5+k; od[k] is the odd sample just before ev[k]
+    first = 4 * m - 5;
+    for (int k = 0; k < 4; k++) begin
+      even_group[k]  = (first + k >= 0) && even_bits[(first + k) % HISTORY];
+      error_group[k] = (first + k >= 0) && error_bits[(first + k) % HISTORY];
+      odd_group[k]   = (first + k - 1 >= 0) && odd_bits[(first + k - 1) % HISTORY];
+    end
+    ev <= even_group;
+    od <= odd_group;
+    er <= error_group;
+
+    if (m % 2 == 1) begin
+      if (m > RESET_UNTIL) begin
+        word_step();
+        word++;
+      end
+      word_errors = 0;
+      periods_in_word = 0;
+    end
+  endtask
+
+  always @(posedge clk or negedge clk) begin
+    read_bus();
+    if (clk) rising_edge();
   end
 
 endmodule

@@ -102,7 +102,7 @@ int main(int argc, char** argv) {
     context->commandArgs(argc, argv);
     auto model = std::make_unique<Vlane_model>(context.get());
 
-    // one clock cycle a word; the model ends the run itself
+    // one clock cycle a ck2 period; the model ends the run itself
     const long long max_cycles = 50'000'000;
     model->clk = 0;
     model->eval();
