@@ -363,6 +363,8 @@ module lane_model (
     verbose = $test$plusargs("verbose");
     if (!$value$plusargs("code_latency=%d", code_latency)) code_latency = 3;
     if (!$value$plusargs("input_gain=%f", input_gain)) input_gain = 1.0;
+    if ($value$plusargs("offset_even_mv=%f", offset_even)) offset_even *= 1e-3;
+    if ($value$plusargs("offset_odd_mv=%f", offset_odd)) offset_odd *= 1e-3;
     if (!$value$plusargs("walk=%d", walk_setting)) walk_setting = 1;
     if (!$value$plusargs("words=%d", scenario_words)) scenario_words = 8192;
     if (!$value$plusargs("step_ui=%f", step_ui)) step_ui = 0.0;
@@ -584,9 +586,9 @@ module lane_model (
   longint idle_word, wake_word, wake_lock_word, last_wake_error;
   real    phase_ring [PHASE_WORDS];
   real    phase_before, step_error;
-  int     h0_before, h0_wake;
-  real    slope_before, slope_wake;
-  real    p11_before, p12_before, p22_before, p11_wake, p12_wake, p22_wake;
+  int     h0_idle_start, h0_idle_end;
+  real    slope_idle_start, slope_idle_end;
+  real    p11_idle, p12_idle, p22_idle, p11_wake, p12_wake, p22_wake;
   bit     estimator_idle_seen, wake_covariance_taken, reading_out;
   longint errors_cleared_word;
 
@@ -681,13 +683,13 @@ module lane_model (
     wake_covariance_taken = 0;
     reading_out = 0;
     errors_cleared_word = -1;
-    h0_before = -1;
-    h0_wake = -1;
-    slope_before = 0.0;
-    slope_wake = 0.0;
-    p11_before = 0.0;
-    p12_before = 0.0;
-    p22_before = 0.0;
+    h0_idle_start = -1;
+    h0_idle_end = -1;
+    slope_idle_start = 0.0;
+    slope_idle_end = 0.0;
+    p11_idle = 0.0;
+    p12_idle = 0.0;
+    p22_idle = 0.0;
     p11_wake = 0.0;
     p12_wake = 0.0;
     p22_wake = 0.0;
@@ -782,14 +784,8 @@ module lane_model (
     end
 
     // idle and wake: the slicers stop and idle_req is held for idle_words words
-    if (idle_words > 0 && idle_word < 0 && rx_locked_word >= 0 && word == rx_locked_word + idle_after) begin
+    if (idle_words > 0 && idle_word < 0 && rx_locked_word >= 0 && word == rx_locked_word + idle_after)
       idle_word = word;
-      h0_before = int'(logic_under_test.h0_code);
-      slope_before = slope_codes();
-      p11_before = fp_value(logic_under_test.p11);
-      p12_before = fp_value(logic_under_test.p12);
-      p22_before = fp_value(logic_under_test.p22);
-    end
     if (idle_word >= 0 && wake_word < 0 && word == idle_word + idle_words) begin
       wake_word = word + 1;
       received_count = 0;
@@ -799,19 +795,24 @@ module lane_model (
       if (rx_locked && wake_lock_word < 0) wake_lock_word = word;
     end
 
-    // The covariance is frozen through idle, and the first word that differs from it after idle
-    // holds the wake update.
+    // The estimator holds its state through idle, so we take it on the first and the last word of
+    // the estimator's idle, and the covariance again on the first word after idle that differs.
     if (idle_word >= 0) begin
       if (logic_under_test.est_idle) begin
+        if (!estimator_idle_seen) begin
+          h0_idle_start = int'(logic_under_test.h0_code);
+          slope_idle_start = slope_codes();
+          p11_idle = fp_value(logic_under_test.p11);
+          p12_idle = fp_value(logic_under_test.p12);
+          p22_idle = fp_value(logic_under_test.p22);
+        end
         estimator_idle_seen = 1;
+        h0_idle_end = int'(logic_under_test.h0_code);
+        slope_idle_end = slope_codes();
         p11_wake = fp_value(logic_under_test.p11);
         p12_wake = fp_value(logic_under_test.p12);
         p22_wake = fp_value(logic_under_test.p22);
       end else if (estimator_idle_seen && !wake_covariance_taken) begin
-        if (h0_wake < 0) begin
-          h0_wake = int'(logic_under_test.h0_code);
-          slope_wake = slope_codes();
-        end
         if (fp_value(logic_under_test.p11) != p11_wake || fp_value(logic_under_test.p12) != p12_wake
             || fp_value(logic_under_test.p22) != p22_wake) begin
           p11_wake = fp_value(logic_under_test.p11);
@@ -859,13 +860,13 @@ module lane_model (
       print_figure("wake_word", wake_word);
       print_figure("wake_error_words", last_wake_error);
       print_figure("wake_lock_words", wake_lock_word < 0 ? -1 : wake_lock_word - wake_word);
-      print_figure("h0_before", h0_before);
-      print_figure("h0_wake", h0_wake);
-      $display("slope_before = %0.4f", slope_before);
-      $display("slope_wake = %0.4f", slope_wake);
-      $display("p11_before = %0.6g", p11_before);
-      $display("p12_before = %0.6g", p12_before);
-      $display("p22_before = %0.6g", p22_before);
+      print_figure("h0_idle_start", h0_idle_start);
+      print_figure("h0_idle_end", h0_idle_end);
+      $display("slope_idle_start = %0.4f", slope_idle_start);
+      $display("slope_idle_end = %0.4f", slope_idle_end);
+      $display("p11_idle = %0.6g", p11_idle);
+      $display("p12_idle = %0.6g", p12_idle);
+      $display("p22_idle = %0.6g", p22_idle);
       print_figure("wake_covariance_seen", wake_covariance_taken);
       $display("p11_wake = %0.6g", p11_wake);
       $display("p12_wake = %0.6g", p12_wake);

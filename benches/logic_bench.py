@@ -1,0 +1,204 @@
+"""Logic bench: rx_logic closed around the lane model, in cases that calibration can and cannot pass."""
+
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model" / "obj_dir" / "Vlane_model"
+CASES = ROOT / "tests" / "cases"
+
+# sequencer and estimator figures the cases are held to
+QUIET_WORDS = 256
+SETTLE_WORDS = 16
+LEVEL_WORDS = 512
+LOCK_WORDS = 4096
+WAKE_WORDS = 64
+CODES_PER_UI = 32
+P11_LIMIT = CODES_PER_UI ** 2 / 4
+KV22_WORD = 4.194e-4   # K_v(16 UI) of mu in (codes a word)^2, sigma_S = 1e-5
+
+TRACK, SETTLE = 4, 1
+NO_TRANSITIONS, LEVEL_RAIL, NO_LOCK = 1, 2, 4
+
+FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
+FINISH = re.compile(r"^- \S+:\d+: Verilog \$finish$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_figures(text):
+    """name = number lines of a model run. Any other line, a repeated name or an empty run is an error."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or FINISH.match(line):
+            continue
+        found = FIGURE.match(line.strip())
+        if not found:
+            raise BenchError(f"line {number} of the model's output is not a figure: {line!r}")
+        name, value = found[1], float(found[2])
+        if name in figures:
+            raise BenchError(f"the model printed {name} twice")
+        figures[name] = value
+    if not figures:
+        raise BenchError("the model printed no figures")
+    return figures
+
+
+@dataclass
+class Check:
+    text: str
+    test: Callable[[dict], bool]
+
+
+@dataclass
+class Case:
+    name: str
+    params: str
+    options: list
+    checks: list
+    unsuccessful: bool = False
+    figures: dict = field(default_factory=dict)
+
+
+def within(value, low, high):
+    return low <= value <= high
+
+
+def run_case(case, model=MODEL):
+    """Run the model on one case and return its figures; a case that cannot run raises BenchError."""
+    params = CASES / case.params
+    if not model.is_file():
+        raise BenchError(f"{model} is missing; build it with make model")
+    if not params.is_file():
+        raise BenchError(f"{params} is missing")
+    done = subprocess.run([str(model), f"+params={params}", "+mode=scenario", *case.options],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"case {case.name}: the model failed: {(done.stdout + done.stderr)[-300:]}")
+    return parse_figures(done.stdout)
+
+
+def judge(case, figures):
+    """The checks of one case that failed. A check that asks for a figure the run did not print raises."""
+    failed = []
+    for check in case.checks:
+        try:
+            passed = check.test(figures)
+        except KeyError as missing:
+            raise BenchError(f"case {case.name}: the model printed no {missing.args[0]}") from None
+        print(f"{case.name}: {check.text}: {'pass' if passed else 'FAIL'}")
+        if not passed:
+            failed.append(check.text)
+    return failed
+
+
+def timing_start(f):
+    return within(f["start_word"], SETTLE_WORDS, SETTLE_WORDS + LEVEL_WORDS + 8)
+
+
+def cases():
+    lane = "lane_tt.params"
+    clear = "model_clear.params"
+    return [
+        Case("lock", lane, ["+seed=1", "+words=8192"], [
+            Check("timing acquisition starts within 536 words of reset", timing_start),
+            Check("locked within 4,096 words of the start of timing acquisition",
+                  lambda f: f["locked_word"] >= 0 and f["locked_word"] - f["start_word"] <= LOCK_WORDS),
+            Check("the model's phase error is within 0.1 UI when locked asserts",
+                  lambda f: 0 <= f["model_lock_word"] <= f["locked_word"]),
+            Check("tracking at the end, no flag raised",
+                  lambda f: f["state"] == TRACK and f["flags"] == 0 and f["flag_no_transitions_word"] < 0
+                  and f["flag_level_rail_word"] < 0 and f["flag_no_lock_word"] < 0),
+            Check("the logic's PRBS31 checker is locked and counts no error from 256 words after lock",
+                  lambda f: f["prbs_locked"] == 1 and f["prbs_errors"] == 0),
+        ]),
+        Case("phase_step", lane, ["+seed=2", "+words=8192", "+freq_offset=0", "+walk=0", "+step_ui=0.25",
+                                  "+step_after=1024"], [
+            Check("the step takes the sampling phase 8 codes early",
+                  lambda f: within(f["step_error_codes"], -f["step_codes"] - 2, -f["step_codes"] + 2)),
+            Check("the phase error is back within 0.1 UI for 64 words within 512 words of the step",
+                  lambda f: within(f["relock_words"], 0, 512)),
+            Check("the sampling phase moves by the step, 8 +- 1.5 codes",
+                  lambda f: abs(f["phase_moved_codes"] - f["step_codes"]) <= 1.5),
+            Check("errors stop within 512 words of the step", lambda f: f["step_error_words"] <= 512),
+            Check("tracking at the end, no flag raised", lambda f: f["state"] == TRACK and f["flags"] == 0),
+        ]),
+        Case("wake", lane, ["+seed=3", "+words=8192", "+idle_words=1000", "+idle_after=1024"], [
+            Check("errors stop within 64 words of wake after 1 us of idle",
+                  lambda f: f["wake_error_words"] <= WAKE_WORDS),
+            Check("the target level is kept through idle", lambda f: f["h0_idle_end"] == f["h0_idle_start"]),
+            Check("mu is kept through idle", lambda f: f["slope_idle_end"] == f["slope_idle_start"]),
+            Check("P11 grows on wake", lambda f: f["wake_covariance_seen"] == 1 and f["p11_wake"] > f["p11_idle"]),
+            Check("P22 grows by K_v(t_idle) on wake, within a factor of 1.5",
+                  lambda f: within(f["p22_wake"] - f["p22_idle"], 1000 * KV22_WORD / 1.5, 1000 * KV22_WORD * 1.5)),
+            Check("locked again within 4,096 words of wake", lambda f: within(f["wake_lock_words"], 0, LOCK_WORDS)),
+            Check("tracking at the end, no flag raised", lambda f: f["state"] == TRACK and f["flags"] == 0),
+        ]),
+        Case("long_idle", lane, ["+seed=4", "+words=24000", "+idle_words=10000", "+idle_after=1024"], [
+            Check("P11 stops at T^2/4 = 256 codes^2 on wake",
+                  lambda f: f["wake_covariance_seen"] == 1 and within(f["p11_wake"], 0.95 * P11_LIMIT, 1.1 * P11_LIMIT)),
+            Check("P12 is zeroed where P11 saturates (at most the P22 of one prediction)",
+                  lambda f: f["p12_wake"] <= 1.01 * f["p22_wake"]),
+            Check("P22 is kept and grows by K_v(t_idle), within a factor of 1.5",
+                  lambda f: within(f["p22_wake"] - f["p22_idle"], 10000 * KV22_WORD / 1.5, 10000 * KV22_WORD * 1.5)),
+            Check("P stays positive definite", lambda f: f["p12_wake"] ** 2 < f["p11_wake"] * f["p22_wake"]),
+            Check("locked again within 4,096 words of wake", lambda f: within(f["wake_lock_words"], 0, LOCK_WORDS)),
+            Check("tracking at the end, no flag raised", lambda f: f["state"] == TRACK and f["flags"] == 0),
+        ]),
+        Case("dead_input", clear, ["+seed=5", "+words=1024", "+input_gain=0", "+offset_even_mv=8",
+                                   "+offset_odd_mv=-8"], [
+            Check("flag_no_transitions raised 256 to 264 words after reset, the odd stream static throughout",
+                  lambda f: within(f["flag_no_transitions_word"], QUIET_WORDS, QUIET_WORDS + 8)),
+            Check("the sequencer waits for transitions and never starts the estimator",
+                  lambda f: f["state"] == SETTLE and f["start_word"] < 0),
+            Check("locked never asserts", lambda f: f["locked_word"] < 0),
+            Check("the sticky flags hold no_transitions alone", lambda f: f["flags"] == NO_TRANSITIONS),
+        ], unsuccessful=True),
+        Case("dead_input_noise", clear, ["+seed=6", "+words=2048", "+input_gain=0"], [
+            Check("flag_no_transitions raised when the target level falls to zero, within 128 words",
+                  lambda f: within(f["flag_no_transitions_word"], 0, 128)),
+            Check("locked never asserts", lambda f: f["locked_word"] < 0),
+            Check("the sticky flags hold no_transitions", lambda f: int(f["flags"]) & NO_TRANSITIONS),
+        ], unsuccessful=True),
+        Case("level_rail", clear, ["+seed=7", "+words=2048", "+input_gain=4"], [
+            Check("flag_level_rail raised within 536 words of reset",
+                  lambda f: within(f["flag_level_rail_word"], 0, SETTLE_WORDS + LEVEL_WORDS + 8)),
+            Check("the target level sits at code 63", lambda f: f["h0_code"] == 63),
+            Check("the sticky flags hold level_rail", lambda f: int(f["flags"]) & LEVEL_RAIL),
+        ], unsuccessful=True),
+        Case("no_lock", clear, ["+seed=8", "+words=8192", "+freq_offset=0.06"], [
+            Check("flag_no_lock raised 4,096 words after timing acquisition starts, within 4 words",
+                  lambda f: f["flag_no_lock_word"] >= 0
+                  and within(f["flag_no_lock_word"] - f["start_word"], LOCK_WORDS, LOCK_WORDS + 4)),
+            Check("locked never asserts at 6 % offset", lambda f: f["locked_word"] < 0),
+            Check("the sticky flags hold no_lock", lambda f: int(f["flags"]) & NO_LOCK),
+        ], unsuccessful=True),
+    ]
+
+
+def main():
+    failures = run = unsuccessful = 0
+    for case in cases():
+        figures = run_case(case)
+        failed = judge(case, figures)
+        run += 1
+        failures += len(failed)
+        if case.unsuccessful and not failed:
+            unsuccessful += 1
+    print(f"failures = {failures}")
+    print(f"cases = {run}")
+    print(f"unsuccessful_cases = {unsuccessful}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)
