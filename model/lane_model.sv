@@ -405,7 +405,6 @@ module lane_model (
     setup_run();
   end
 
-
   // Logic under test
   logic        rst_n = 1'b1;
   logic        idle_req = 1'b0;
@@ -454,8 +453,8 @@ module lane_model (
   localparam logic [7:0] PHASE_TABLE  = 8'h40;
   localparam logic [15:0] CHECK_PRBS31 = 16'h0008;
 
-  // Register port: one access a rising ck2 edge; regs answers a read at the next rising edge, and we
-  // take the data at the one after that.
+  // Register port, one access a rising ck2 edge
+  // regs answers a read at the rising edge after its address, so we take the data at the one after that.
   logic [7:0]  port_address [PORT_QUEUE];
   logic [15:0] port_data [PORT_QUEUE];
   bit          port_is_read [PORT_QUEUE];
@@ -528,9 +527,11 @@ module lane_model (
   endtask
 
   // Code and threshold of every clk period
-  // A code put out at a ck2 edge reaches the interpolator's first flops within two clk periods and is
-  // used from the clk period after they capture it, so it first sets the sample code_latency periods
-  // after that edge. The threshold takes the same path in time.
+  // The bus reaches the interpolator 160 to 330 ps after the ck2 edge that puts it out, is captured on the
+  // interpolator's next output edge and used from the edge after that. A code therefore first sets the
+  // sample code_latency clk periods after its edge, 3 for a bus within 250 ps and 4 for a later one. The
+  // threshold gets the same delay. With ev[3] launched two clk periods after its sample, 3 periods is the
+  // timing that rx_logic's CODE_DELAY of one word assumes.
   int     period_code [HISTORY];
   int     period_level [HISTORY];
   int     bus_code, bus_last;
@@ -1007,7 +1008,7 @@ module lane_model (
       next_period++;
     end
 
-    // ev[k] and er[k] come from the even sample of period 4m-5+k; od[k] is the odd sample just before ev[k]
+    // ev[k] and er[k] are the even sample of period 4m-5+k, and od[k] the odd sample just before it
     first = 4 * m - 5;
     for (int k = 0; k < 4; k++) begin
       even_group[k]  = (first + k >= 0) && even_bits[(first + k) % HISTORY];
