@@ -384,9 +384,10 @@ module map_est #(
   // Lock detector
   // The informative samples' slope-signed error signs are summed over blocks of four words. In lock they
   // split about evenly, while a phase that is held off, or that slips slowly because mu is wrong, makes
-  // many blocks lean hard one way. A window of 16 blocks with at most two leaning is good and one with six
-  // or more is bad. Three good windows in a row give lock. After the gear has run out, two bad windows in
-  // three, or 63 windows without lock, drop it, which reopens P, clears mu and restarts the gear.
+  // most blocks lean hard one way. A window of 16 blocks with at most two leaning is good and one with ten
+  // or more is bad. Three good windows in a row give lock. After the gear has run out, three bad windows in
+  // a row, or 63 windows without lock, drop it, which reopens P, clears mu and restarts the gear. Tracking
+  // at ff wanders 4 to 5 codes for tens of words, which leans up to about half the blocks.
   localparam int BLOCK_WORDS   = 4;
   localparam int WINDOW_BLOCKS = 16;
   localparam int WAIT_WINDOWS  = 63;
@@ -417,9 +418,9 @@ module map_est #(
     window_end    = block_end && block_count == 5'(WINDOW_BLOCKS - 1);
 
     window_good = leaning_total <= 5'd2;
-    window_bad  = leaning_total >= 5'd6;
+    window_bad  = leaning_total >= 5'd10;
     lock_lost   = window_end && gear_left == 0
-               && ((window_bad && recent_bad != 2'b00) || (!locked && !window_good && waiting == 6'(WAIT_WINDOWS)));
+               && ((window_bad && recent_bad == 2'b11) || (!locked && !window_good && waiting == 6'(WAIT_WINDOWS)));
 
     narrowing   = widen != 0 && widen_left == 0;
   end
