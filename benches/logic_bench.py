@@ -185,6 +185,7 @@ def cases():
 def main():
     failures = run = unsuccessful = 0
     for case in cases():
+        print(f"{case.name}: tests/cases/{case.params} {' '.join(case.options)}")
         figures = run_case(case)
         failed = judge(case, figures)
         run += 1
