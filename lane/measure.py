@@ -297,12 +297,13 @@ def gamma_error_pct(table, measured):
 
 def code_phase_table(phases, period):
     """Each code's phase in codes (period / 64) after code 0's, unwrapped over the codes and folded
-    into one period, as the estimator's code_phase registers hold it."""
+    into one period, as the estimator's code_phase registers hold it. A step that goes back is kept as
+    measured, since the estimator must see the interpolator as it is."""
     phases = np.asarray(phases, dtype=float)
     if phases.ndim != 1 or len(phases) != 64 or not np.all(np.isfinite(phases)):
         raise ValueError("expected 64 finite phases")
     steps = np.mod(np.diff(phases) + period / 2, period) - period / 2
     relative = np.concatenate([[0.0], np.cumsum(steps)])
-    if np.any(steps <= 0) or relative[-1] >= period:
-        raise ValueError("the phases do not rise through one period over the codes")
+    if relative.min() < 0 or relative[-1] >= period or relative[-1] < period / 2:
+        raise ValueError("the phases do not run once round the period over the codes")
     return relative * 64 / period

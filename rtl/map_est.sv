@@ -13,7 +13,7 @@ module map_est #(
   parameter int LOCK_GEAR     = 512,
   parameter int WAKE_GEAR     = 32,
   parameter int LOCK_WIDE     = 64,
-  parameter int WAKE_WIDE     = 8,
+  parameter int WAKE_WIDE     = 12,
   parameter int WIDE_SHIFT    = 2,
   parameter int RATIO_SHIFT   = 3,
   parameter int GEAR_MU_LIMIT = 4,
@@ -209,7 +209,10 @@ module map_est #(
   // Early in a gear sigma_e is taken 4 and then 2 times larger, with K_v 16 and 4 times larger. The gains
   // stay those of the gear, but a sign then stands for a larger phase error, because the term
   // gamma*(c - tau) otherwise pulls tau back to the applied codes after a step of more than sigma_e/gamma.
-  assign inv_sigma = (16'(sigma_recip) << (13 - sigma_top)) >> widen;
+  logic [1:0] widen_now;
+
+  assign widen_now = (gear_left != 0) ? widen : 2'd0;
+  assign inv_sigma = (16'(sigma_recip) << (13 - sigma_top)) >> widen_now;
 
   // Observations of one word
   logic                waking, folding;
@@ -342,9 +345,9 @@ module map_est #(
     cov12_post = gain2;
     cov22_post = fp_sub(prior22, fp_mul(fp_mul(info_fp, prior12), gain2));
 
-    kv11 = (gear_left != 0) ? fp_scale_power(KV11_ACQ, 2 * widen) : KV11_TRACK;
-    kv12 = (gear_left != 0) ? fp_scale_power(KV12_ACQ, 2 * widen) : KV12_TRACK;
-    kv22 = (gear_left != 0) ? fp_scale_power(KV22_ACQ, 2 * widen) : KV22_TRACK;
+    kv11 = (gear_left != 0) ? fp_scale_power(KV11_ACQ, 2 * widen_now) : KV11_TRACK;
+    kv12 = (gear_left != 0) ? fp_scale_power(KV12_ACQ, 2 * widen_now) : KV12_TRACK;
+    kv22 = (gear_left != 0) ? fp_scale_power(KV22_ACQ, 2 * widen_now) : KV22_TRACK;
 
     // one word ahead with A = [[1, 1], [0, 1]]
     cov11_next = fp_add(fp_add(cov11_post, fp_double(cov12_post)), fp_add(cov22_post, kv11));
@@ -360,7 +363,7 @@ module map_est #(
 
     // While the gear is widest we pull in the phase alone, so a phase error that the sign innovations
     // cannot yet remove is not read as a frequency error.
-    if (widen == 2'd2)
+    if (widen_now == 2'd2)
       cov12_next = '0;
 
     tau_step = fp_scale(gain1, weighted, 0);
@@ -422,7 +425,7 @@ module map_est #(
     lock_lost   = window_end && gear_left == 0
                && ((window_bad && recent_bad == 2'b11) || (!locked && !window_good && waiting == 6'(WAIT_WINDOWS)));
 
-    narrowing   = widen != 0 && widen_left == 0;
+    narrowing   = widen_now != 0 && widen_left == 0;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

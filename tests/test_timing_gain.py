@@ -139,8 +139,15 @@ def test_code_phase_keeps_uneven_steps_across_the_wrap():
     assert table[63] == pytest.approx(np.sum(steps) / CODE)
 
 
-@pytest.mark.parametrize("phases", [np.arange(64) * 2 * CODE, np.arange(63) * CODE,
-                                    np.concatenate([np.arange(32), [30.5], np.arange(33, 64)]) * CODE,
+def test_code_phase_keeps_a_step_back():
+    phases = np.concatenate([np.arange(32), [30.5], np.arange(33, 64)]) * CODE
+    table = code_phase_table(phases, PERIOD)
+    assert table[32] == pytest.approx(30.5)
+    assert table[33] == pytest.approx(33.0)
+
+
+@pytest.mark.parametrize("phases", [np.arange(64) * 2 * CODE, np.arange(64) * 0.3 * CODE, np.arange(63) * CODE,
+                                    np.concatenate([[0.0], 5 * CODE - np.arange(1, 64) * 0.05 * CODE]),
                                     np.where(np.arange(64) == 5, np.nan, np.arange(64) * CODE)])
 def test_code_phase_refuses_bad_tables(phases):
     with pytest.raises(ValueError):
