@@ -109,3 +109,34 @@ def test_bad_params_fail(tmp_path, edit):
     path.write_text("\n".join(lines) + "\n")
     result, figures = run(path, "+mode=eye", check=False)
     assert result.returncode != 0 and not figures
+
+
+def test_wake_phases_spread_over_one_ui():
+    result, figures = run(CASES / "model_clear.params", "+mode=wake", "+wakes=4", "+seed=3", "+verbose")
+    phases = [float(line.split(" at ")[1].split()[0]) for line in result.stdout.splitlines() if line.startswith("wake ")]
+    assert phases == pytest.approx([0.0, 0.25, -0.5, -0.25])
+    assert figures["wakes"] == 4
+    assert 0 <= figures["wake_error_words"] <= 64
+
+
+@pytest.mark.parametrize("options", [("+mode=wake", "+wakes=0"), ("+mode=sleep",)])
+def test_bad_wake_options_fail(options):
+    result, figures = run(CASES / "model_clear.params", *options, check=False)
+    assert result.returncode != 0 and "wake_error_words" not in figures
+
+
+def test_gamma_table_holds_the_measured_gains():
+    # model_clear's slope factor and main slope rebuild its measured gains of -0.841 and 1.453 steps a code
+    _, figures = run(CASES / "model_clear.params", "+mode=code")
+    h0_code = figures["thr_code"]
+    assert figures["gamma_rise_steps"] == pytest.approx(-0.7284 * h0_code / 32 + 0.3063, abs=0.01)
+    assert figures["gamma_fall_steps"] == pytest.approx(0.7284 * h0_code / 32 + 0.3063, abs=0.01)
+    assert figures["gamma_fall_steps"] == pytest.approx(1.453, rel=0.1)
+
+
+def test_missing_main_slope_fails(tmp_path):
+    lines = (CASES / "model_clear.params").read_text().splitlines()
+    path = tmp_path / "no_main_slope.params"
+    path.write_text("\n".join(line for line in lines if not line.startswith("main_slope")) + "\n")
+    result, figures = run(path, "+mode=code", check=False)
+    assert result.returncode != 0 and not figures
