@@ -17,7 +17,8 @@ module map_est #(
   parameter int WIDE_SHIFT    = 2,
   parameter int RATIO_SHIFT   = 3,
   parameter int GEAR_MU_LIMIT = 4,
-  parameter int GEAR_MU_STEP  = 3
+  parameter int GEAR_MU_STEP  = 3,
+  parameter int WAIT_WINDOWS  = 8
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -313,11 +314,21 @@ module map_est #(
   logic [21:0]        tau_next;
   logic signed [27:0] mu_next;
 
-  // The lock gear starts from a known small offset, so mu is held to GEAR_MU_LIMIT there, which keeps
-  // sign noise from carrying it off to a false lock on a rotating phase.
-  logic signed [27:0] mu_limit;
+  // In the lock gear mu stays within GEAR_MU_LIMIT of where the gear began (zero after start, the last
+  // estimate after lost lock), which keeps sign noise from carrying it off to a false lock on a rotating
+  // phase.
+  logic signed [27:0] mu_base, mu_high, mu_low;
 
-  assign mu_limit = (gear_left != 0 && lock_gear) ? 28'(GEAR_MU_LIMIT) <<< 20 : MU_LIMIT;
+  always_comb begin
+    mu_high = MU_LIMIT;
+    mu_low  = -MU_LIMIT;
+    if (gear_left != 0 && lock_gear) begin
+      if (mu_base + (28'(GEAR_MU_LIMIT) <<< 20) < MU_LIMIT)
+        mu_high = mu_base + (28'(GEAR_MU_LIMIT) <<< 20);
+      if (mu_base - (28'(GEAR_MU_LIMIT) <<< 20) > -MU_LIMIT)
+        mu_low = mu_base - (28'(GEAR_MU_LIMIT) <<< 20);
+    end
+  end
 
   always_comb begin
     prior11 = waking ? carried11 : cov11;
@@ -377,10 +388,10 @@ module map_est #(
       mu_step = -(48'sd1 <<< (20 - GEAR_MU_STEP));
 
     mu_next = mu + 28'(mu_step);
-    if (mu_next > mu_limit)
-      mu_next = mu_limit;
-    else if (mu_next < -mu_limit)
-      mu_next = -mu_limit;
+    if (mu_next > mu_high)
+      mu_next = mu_high;
+    else if (mu_next < mu_low)
+      mu_next = mu_low;
     tau_next = tau + 22'(tau_step) + 22'(mu_next >>> 4);
   end
 
@@ -389,11 +400,10 @@ module map_est #(
   // split about evenly, while a phase that is held off, or that slips slowly because mu is wrong, makes
   // most blocks lean hard one way. A window of 16 blocks with at most two leaning is good and one with ten
   // or more is bad. Three good windows in a row give lock. After the gear has run out, three bad windows in
-  // a row, or 63 windows without lock, drop it, which reopens P, clears mu and restarts the gear. Tracking
+  // a row, or eight windows without lock, drop it, which reopens P and restarts the gear. Tracking
   // at ff wanders 4 to 5 codes for tens of words, which leans up to about half the blocks.
   localparam int BLOCK_WORDS   = 4;
   localparam int WINDOW_BLOCKS = 16;
-  localparam int WAIT_WINDOWS  = 63;
 
   logic [1:0]         block_word;
   logic [4:0]         block_count;
@@ -432,6 +442,7 @@ module map_est #(
     if (!rst_n) begin
       tau        <= '0;
       mu         <= '0;
+      mu_base    <= '0;
       cov11      <= P11_START;
       cov12      <= '0;
       cov22      <= P22_START;
@@ -446,6 +457,7 @@ module map_est #(
     end else if (start) begin
       tau        <= {start_code, 16'd0};
       mu         <= '0;
+      mu_base    <= '0;
       cov11      <= P11_START;
       cov12      <= '0;
       cov22      <= P22_START;
@@ -469,7 +481,7 @@ module map_est #(
       was_idle   <= 1'b0;
       idle_words <= '0;
       if (lock_lost) begin
-        mu         <= '0;
+        mu_base    <= mu;
         cov11      <= P11_START;
         cov12      <= '0;
         cov22      <= P22_START;
