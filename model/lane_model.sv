@@ -44,7 +44,7 @@ module lane_model (
   string mode, trace_path;
   int    seed, trace_file, bits_wanted, wakes;
   real   freq_offset, start_ui;
-  bit    walk_on, verbose;
+  bit    walk_on, verbose, loop_cut;
 
   // Random numbers, xorshift64* with Box-Muller
   longint unsigned rng_state;
@@ -353,6 +353,7 @@ module lane_model (
     if (!$value$plusargs("freq_offset=%f", freq_offset)) freq_offset = 0.004;
     if (!$value$plusargs("start_ui=%f", start_ui)) start_ui = 0.5;
     verbose = $test$plusargs("verbose");
+    loop_cut = $test$plusargs("cut_loop");
     if (wakes < 1) model_fail("wakes must be 1 or more");
 
     rng_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
@@ -479,7 +480,7 @@ module lane_model (
   endfunction
 
   // Run state
-  longint word;
+  longint word, locked_words;
   logic [15:0] held_dec;
   logic [7:0]  held_err;
   bit     held_valid, held_window;
@@ -621,7 +622,10 @@ module lane_model (
     end
   endtask
 
-  initial word = 0;
+  initial begin
+    word = 0;
+    locked_words = 0;
+  end
 
   always @(posedge clk) begin
     int codes [4], unwrapped [4];
@@ -630,8 +634,11 @@ module lane_model (
     bit idle_word, window_word, word_errors;
 
     // phase for this word
-    if (word == 0) step_codes({start_code, 16'd0}, 28'sd0, codes, unwrapped);
+    // with the loop cut the code stays at the start code, so the phase slips at the frequency offset
+    if (word == 0 || loop_cut) step_codes({start_code, 16'd0}, 28'sd0, codes, unwrapped);
     else step_codes(est_phase, est_slope, codes, unwrapped);
+
+    if (est_locked) locked_words++;
 
     idle_word = (mode == "wake") && wake_state == 1;
     window_word = (word % WINDOW_EVERY) >= WINDOW_EVERY - 2;
@@ -714,6 +721,7 @@ module lane_model (
         $display("prbs31_bits = %0d", checked_bits);
         $display("thr_code = %0d", thr_code);
         $display("sigma_e_steps = %0.3f", real'(sigma_e) / 256.0);
+        $display("estimator_locked_words = %0d", locked_words);
         report_and_finish(0);
       end
     end

@@ -140,3 +140,14 @@ def test_missing_main_slope_fails(tmp_path):
     path.write_text("\n".join(line for line in lines if not line.startswith("main_slope")) + "\n")
     result, figures = run(path, "+mode=code", check=False)
     assert result.returncode != 0 and not figures
+
+
+@pytest.mark.parametrize("cut", [False, True])
+def test_lock_detector_against_a_cut_loop(cut):
+    # with the code held at the start code the phase slips two codes a word at 0.4 % offset
+    options = ["+mode=track", "+bits=100000", "+seed=5"] + (["+cut_loop"] if cut else [])
+    _, figures = run(CASES / "model_clear.params", *options)
+    if cut:
+        assert figures["estimator_locked_words"] == 0 and figures["prbs31_errors"] > 1000
+    else:
+        assert figures["estimator_locked_words"] > 2000 and figures["prbs31_errors"] == 0
