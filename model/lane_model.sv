@@ -50,7 +50,7 @@ module lane_model (
   string mode, trace_path;
   int    seed, trace_file, bits_wanted, wakes;
   real   freq_offset, start_ui;
-  bit    walk_on, verbose;
+  bit    walk_on, verbose, loop_cut;
   int    code_latency, walk_setting;
   real   input_gain;
 
@@ -361,6 +361,7 @@ module lane_model (
     if (!$value$plusargs("freq_offset=%f", freq_offset)) freq_offset = 0.004;
     if (!$value$plusargs("start_ui=%f", start_ui)) start_ui = 0.5;
     verbose = $test$plusargs("verbose");
+    loop_cut = $test$plusargs("cut_loop");
     if (!$value$plusargs("code_latency=%d", code_latency)) code_latency = 3;
     if (!$value$plusargs("input_gain=%f", input_gain)) input_gain = 1.0;
     if ($value$plusargs("offset_even_mv=%f", offset_even)) offset_even *= 1e-3;
@@ -452,6 +453,7 @@ module lane_model (
   localparam logic [7:0] CODE         = 8'h09;
   localparam logic [7:0] PHASE_TABLE  = 8'h40;
   localparam logic [15:0] CHECK_PRBS31 = 16'h0008;
+  localparam logic [15:0] FORCE_CODE   = 16'h0002;
 
   // Register port, one access a rising ck2 edge
   // regs answers a read at the rising edge after its address, so we take the data at the one after that.
@@ -516,14 +518,16 @@ module lane_model (
     sigma_e = 12'($rtoi(residual * 256.0));
 
     scaled = $rtoi(slope_factor * 256.0 + 0.5);
-    port_write(CODES, 16'(first_code));
+    // With the loop cut the force mode holds the bus at the start code, so the phase slips at the
+    // frequency offset while the estimator still runs.
+    port_write(CODES, {2'b00, 6'(first_code), 2'b00, 6'(first_code)});
     port_write(SIGMA_E, 16'(sigma_e));
     port_write(SLOPE_FACTOR, 16'((scaled < 1) ? 1 : scaled));
     for (int c = 1; c < 64; c++) begin
       scaled = $rtoi(code_phase_table[c] * 64.0 + 0.5);
       port_write(PHASE_TABLE + 8'(c), 16'((scaled > 4095) ? 4095 : scaled));
     end
-    port_write(CONTROL, CHECK_PRBS31);
+    port_write(CONTROL, loop_cut ? CHECK_PRBS31 | FORCE_CODE : CHECK_PRBS31);
   endtask
 
   // Code and threshold of every clk period
@@ -557,7 +561,7 @@ module lane_model (
   endtask
 
   // Run state
-  longint rises, next_period, word;
+  longint rises, next_period, word, locked_words;
   bit     even_bits [HISTORY], error_bits [HISTORY], odd_bits [HISTORY];
   bit     stopped, word_errors;
   int     word_code, periods_in_word;
@@ -638,6 +642,7 @@ module lane_model (
     rises = 0;
     next_period = 0;
     word = 0;
+    locked_words = 0;
     port_head = 0;
     port_tail = 0;
     read_waiting[0] = 0;
@@ -885,6 +890,8 @@ module lane_model (
 
   // One model word: lock, trace and the mode's own steps, then the state of the next word
   task automatic word_step();
+    if (logic_under_test.est_locked) locked_words++;
+
     if (started) begin
       if (word_error < 3.2 && word_error > -3.2) in_lock_run++;
       else in_lock_run = 0;
@@ -936,6 +943,7 @@ module lane_model (
         $display("prbs31_bits = %0d", checked_bits);
         $display("thr_code = %0d", thr_code);
         $display("sigma_e_steps = %0.3f", real'(sigma_e) / 256.0);
+        $display("estimator_locked_words = %0d", locked_words);
         report_and_finish(0);
       end
     end

@@ -13,11 +13,12 @@ module map_est #(
   parameter int LOCK_GEAR     = 512,
   parameter int WAKE_GEAR     = 32,
   parameter int LOCK_WIDE     = 64,
-  parameter int WAKE_WIDE     = 8,
+  parameter int WAKE_WIDE     = 12,
   parameter int WIDE_SHIFT    = 2,
   parameter int RATIO_SHIFT   = 3,
   parameter int GEAR_MU_LIMIT = 4,
-  parameter int GEAR_MU_STEP  = 3
+  parameter int GEAR_MU_STEP  = 3,
+  parameter int WAIT_WINDOWS  = 8
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -209,7 +210,10 @@ module map_est #(
   // Early in a gear sigma_e is taken 4 and then 2 times larger, with K_v 16 and 4 times larger. The gains
   // stay those of the gear, but a sign then stands for a larger phase error, because the term
   // gamma*(c - tau) otherwise pulls tau back to the applied codes after a step of more than sigma_e/gamma.
-  assign inv_sigma = (16'(sigma_recip) << (13 - sigma_top)) >> widen;
+  logic [1:0] widen_now;
+
+  assign widen_now = (gear_left != 0) ? widen : 2'd0;
+  assign inv_sigma = (16'(sigma_recip) << (13 - sigma_top)) >> widen_now;
 
   // Observations of one word
   logic                waking, folding;
@@ -310,11 +314,21 @@ module map_est #(
   logic [21:0]        tau_next;
   logic signed [27:0] mu_next;
 
-  // The lock gear starts from a known small offset, so mu is held to GEAR_MU_LIMIT there, which keeps
-  // sign noise from carrying it off to a false lock on a rotating phase.
-  logic signed [27:0] mu_limit;
+  // In the lock gear mu stays within GEAR_MU_LIMIT of where the gear began (zero after start, the last
+  // estimate after lost lock), which keeps sign noise from carrying it off to a false lock on a rotating
+  // phase.
+  logic signed [27:0] mu_base, mu_high, mu_low;
 
-  assign mu_limit = (gear_left != 0 && lock_gear) ? 28'(GEAR_MU_LIMIT) <<< 20 : MU_LIMIT;
+  always_comb begin
+    mu_high = MU_LIMIT;
+    mu_low  = -MU_LIMIT;
+    if (gear_left != 0 && lock_gear) begin
+      if (mu_base + (28'(GEAR_MU_LIMIT) <<< 20) < MU_LIMIT)
+        mu_high = mu_base + (28'(GEAR_MU_LIMIT) <<< 20);
+      if (mu_base - (28'(GEAR_MU_LIMIT) <<< 20) > -MU_LIMIT)
+        mu_low = mu_base - (28'(GEAR_MU_LIMIT) <<< 20);
+    end
+  end
 
   always_comb begin
     prior11 = waking ? carried11 : cov11;
@@ -342,9 +356,9 @@ module map_est #(
     cov12_post = gain2;
     cov22_post = fp_sub(prior22, fp_mul(fp_mul(info_fp, prior12), gain2));
 
-    kv11 = (gear_left != 0) ? fp_scale_power(KV11_ACQ, 2 * widen) : KV11_TRACK;
-    kv12 = (gear_left != 0) ? fp_scale_power(KV12_ACQ, 2 * widen) : KV12_TRACK;
-    kv22 = (gear_left != 0) ? fp_scale_power(KV22_ACQ, 2 * widen) : KV22_TRACK;
+    kv11 = (gear_left != 0) ? fp_scale_power(KV11_ACQ, 2 * widen_now) : KV11_TRACK;
+    kv12 = (gear_left != 0) ? fp_scale_power(KV12_ACQ, 2 * widen_now) : KV12_TRACK;
+    kv22 = (gear_left != 0) ? fp_scale_power(KV22_ACQ, 2 * widen_now) : KV22_TRACK;
 
     // one word ahead with A = [[1, 1], [0, 1]]
     cov11_next = fp_add(fp_add(cov11_post, fp_double(cov12_post)), fp_add(cov22_post, kv11));
@@ -360,7 +374,7 @@ module map_est #(
 
     // While the gear is widest we pull in the phase alone, so a phase error that the sign innovations
     // cannot yet remove is not read as a frequency error.
-    if (widen == 2'd2)
+    if (widen_now == 2'd2)
       cov12_next = '0;
 
     tau_step = fp_scale(gain1, weighted, 0);
@@ -374,10 +388,10 @@ module map_est #(
       mu_step = -(48'sd1 <<< (20 - GEAR_MU_STEP));
 
     mu_next = mu + 28'(mu_step);
-    if (mu_next > mu_limit)
-      mu_next = mu_limit;
-    else if (mu_next < -mu_limit)
-      mu_next = -mu_limit;
+    if (mu_next > mu_high)
+      mu_next = mu_high;
+    else if (mu_next < mu_low)
+      mu_next = mu_low;
     tau_next = tau + 22'(tau_step) + 22'(mu_next >>> 4);
   end
 
@@ -386,11 +400,10 @@ module map_est #(
   // split about evenly, while a phase that is held off, or that slips slowly because mu is wrong, makes
   // most blocks lean hard one way. A window of 16 blocks with at most two leaning is good and one with ten
   // or more is bad. Three good windows in a row give lock. After the gear has run out, three bad windows in
-  // a row, or 63 windows without lock, drop it, which reopens P, clears mu and restarts the gear. Tracking
+  // a row, or eight windows without lock, drop it, which reopens P and restarts the gear. Tracking
   // at ff wanders 4 to 5 codes for tens of words, which leans up to about half the blocks.
   localparam int BLOCK_WORDS   = 4;
   localparam int WINDOW_BLOCKS = 16;
-  localparam int WAIT_WINDOWS  = 63;
 
   logic [1:0]         block_word;
   logic [4:0]         block_count;
@@ -422,13 +435,14 @@ module map_est #(
     lock_lost   = window_end && gear_left == 0
                && ((window_bad && recent_bad == 2'b11) || (!locked && !window_good && waiting == 6'(WAIT_WINDOWS)));
 
-    narrowing   = widen != 0 && widen_left == 0;
+    narrowing   = widen_now != 0 && widen_left == 0;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       tau        <= '0;
       mu         <= '0;
+      mu_base    <= '0;
       cov11      <= P11_START;
       cov12      <= '0;
       cov22      <= P22_START;
@@ -443,6 +457,7 @@ module map_est #(
     end else if (start) begin
       tau        <= {start_code, 16'd0};
       mu         <= '0;
+      mu_base    <= '0;
       cov11      <= P11_START;
       cov12      <= '0;
       cov22      <= P22_START;
@@ -466,7 +481,7 @@ module map_est #(
       was_idle   <= 1'b0;
       idle_words <= '0;
       if (lock_lost) begin
-        mu         <= '0;
+        mu_base    <= mu;
         cov11      <= P11_START;
         cov12      <= '0;
         cov22      <= P22_START;
