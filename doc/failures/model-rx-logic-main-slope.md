@@ -6,4 +6,4 @@ The cause is the gamma table's main-cursor slope. gamma_table takes it from a ma
 
 That scratch run still showed 17 PRBS31 errors on seed 7, in words 4,184 to 4,187 after reset. The model's phase error had stayed within 0.16 UI since it locked, 1,149 words after the estimator's start at word 85, but map_est's lock detector had not asserted. The sequencer's 4,096-word timing time-out therefore restarted the estimator from mu = 0 at word 4,181, and the phase slipped during the new acquisition. map_est alone has no time-out, so its harness cannot show this.
 
-At ff the missing slope matters more, with a gamma error of 398 % in the code mode, and the lane's ff parameters (tests/cases/lane_ff.params) locked after 7,892 words on the worst of 16 seeds. With main_slope tied to 55 in the scratch copy, 14 of 64 seeds (1 to 64, `+mode=track +bits=100000`) still took over 4,096 words and 10 never locked within 16,384. Seed 12 is one of them, a false frequency lock in which mu ran to 12.8 codes a word while the walk needed about 2 and the lock detector asserted. map_est alone in the estimator's harness, with the same map_est, had 5 and 4 such seeds of 64, so the row misses at ff either way and rx_logic's bring-up makes it worse. At tt the same 64 seeds all locked within 3,244 words through the scratch copy and within 3,127 alone.
+At ff the missing slope matters more, with a gamma error of 398 % in the code mode, and the lane's ff parameters (tests/cases/lane_ff.params) locked after 7,892 words on the worst of 16 seeds. With main_slope tied to 55 in the scratch copy, 14 of 64 seeds (1 to 64, `+mode=track +bits=100000`) still took over 4,096 words and 10 never locked within 16,384. Seed 12 is one of them, a false frequency lock in which mu ran to -12.8 codes a word while the walk needed about +2 and the lock detector asserted. map_est alone in the estimator's harness, with the same map_est, had 5 and 4 such seeds of 64, so the row misses at ff either way and rx_logic's bring-up makes it worse. At tt the same 64 seeds all locked within 3,244 words through the scratch copy and within 3,127 alone.
