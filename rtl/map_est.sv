@@ -18,7 +18,7 @@ module map_est #(
   parameter int RATIO_SHIFT   = 3,
   parameter int GEAR_MU_LIMIT = 4,
   parameter int GEAR_MU_STEP  = 3,
-  parameter int WAIT_WINDOWS  = 8
+  parameter int WAIT_WINDOWS  = 16
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -400,7 +400,7 @@ module map_est #(
   // split about evenly, while a phase that is held off, or that slips slowly because mu is wrong, makes
   // most blocks lean hard one way. A window of 16 blocks with at most two leaning is good and one with ten
   // or more is bad. Three good windows in a row give lock. After the gear has run out, three bad windows in
-  // a row, or eight windows without lock, drop it, which reopens P and restarts the gear. Tracking
+  // a row, or 16 windows without lock, drop it, which reopens P and restarts the gear. Tracking
   // at ff wanders 4 to 5 codes for tens of words, which leans up to about half the blocks.
   localparam int BLOCK_WORDS   = 4;
   localparam int WINDOW_BLOCKS = 16;
