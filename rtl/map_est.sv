@@ -540,8 +540,10 @@ module map_est #(
       leaning_blocks    <= '0;
       recent_bad        <= '0;
       good_run          <= '0;
-      waiting           <= '0;
       locked            <= 1'b0;
+      // a wake keeps the count of windows without lock, so wakes that never pull in still restart the gear
+      if (!waking)
+        waiting <= '0;
     end else if (!idle) begin
       block_word <= block_word + 2'd1;
       if (block_end) begin
@@ -559,8 +561,10 @@ module map_est #(
         good_run       <= window_good ? (good_run == 2'd3 ? good_run : good_run + 2'd1) : 2'd0;
         if (gear_left == 0 && !locked && waiting != 6'(WAIT_WINDOWS))
           waiting <= waiting + 6'd1;
-        if (!locked && window_good && good_run == 2'd2 && gear_left == 0)
-          locked <= 1'b1;
+        if (!locked && window_good && good_run == 2'd2 && gear_left == 0) begin
+          locked  <= 1'b1;
+          waiting <= '0;
+        end
       end else begin
         if (block_end)
           leaning_blocks <= leaning_total;
