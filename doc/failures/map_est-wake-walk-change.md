@@ -1,6 +1,6 @@
 # map_est: wakes after a large change of the walk's slope
 
-Over 1 us of idle the specification's walk moves the slope by 0.65 codes a word rms, and mu cannot follow it in idle. A wake whose slope has moved by more than about 1.2 codes a word does not pull in within the wake gear, and the tracking gains after it are too small to catch up, so the phase slips until the lock detector restarts the gear. The restarted lock gear then starts 2.5 to 3 codes a word from the walk's slope, which is more than it pulls in, and it can settle into a phase slipping at about 6 codes a word that the detector takes for lock. With the design as committed, 3 of 12 runs of 32 wakes at ff had wakes with errors for 244 to 256 words, and every later wake of those runs failed as well (lane_model +mode=wake, seeds 1 to 12, with the ff model_params.txt). Seed 1, which the model bench runs, stays within 27 words, and at tt all 12 runs stayed within 57 words. Attempts, each over the same 12 runs at ff:
+Over 1 us of idle the specification's walk moves the slope by 0.65 codes a word rms, and mu cannot follow it in idle. A wake whose slope has moved by more than about 1.2 codes a word does not pull in within the wake gear, and the tracking gains after it are too small to catch up, so the phase slips until the lock detector restarts the gear. The restarted lock gear then starts 2.5 to 3 codes a word from the walk's slope, which is more than it pulls in, and it can settle into a phase slipping at about 6 codes a word that the detector takes for lock. With the design as committed, 3 of 12 runs of 32 wakes at ff had wakes with errors for 244 to 256 words, and every later wake of those runs failed as well (lane_model +mode=wake, seeds 1 to 12, with the ff model_params.txt). Seed 1, which the model bench runs, stays within 27 words, and at tt all 12 runs stayed within 28 words. Attempts, each over the same 12 runs at ff:
 
 | Change | Runs with a wake over 64 words |
 |---|---|
