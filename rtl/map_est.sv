@@ -18,7 +18,7 @@ module map_est #(
   parameter int RATIO_SHIFT   = 3,
   parameter int GEAR_MU_LIMIT = 4,
   parameter int GEAR_MU_STEP  = 3,
-  parameter int WAIT_WINDOWS  = 8
+  parameter int WAIT_WINDOWS  = 16
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -400,7 +400,7 @@ module map_est #(
   // split about evenly, while a phase that is held off, or that slips slowly because mu is wrong, makes
   // most blocks lean hard one way. A window of 16 blocks with at most two leaning is good and one with ten
   // or more is bad. Three good windows in a row give lock. After the gear has run out, three bad windows in
-  // a row, or eight windows without lock, drop it, which reopens P and restarts the gear. Tracking
+  // a row, or 16 windows without lock, drop it, which reopens P and restarts the gear. Tracking
   // at ff wanders 4 to 5 codes for tens of words, which leans up to about half the blocks.
   localparam int BLOCK_WORDS   = 4;
   localparam int WINDOW_BLOCKS = 16;
@@ -540,8 +540,10 @@ module map_est #(
       leaning_blocks    <= '0;
       recent_bad        <= '0;
       good_run          <= '0;
-      waiting           <= '0;
       locked            <= 1'b0;
+      // a wake keeps the count of windows without lock, so wakes that never pull in still restart the gear
+      if (!waking)
+        waiting <= '0;
     end else if (!idle) begin
       block_word <= block_word + 2'd1;
       if (block_end) begin
@@ -559,8 +561,10 @@ module map_est #(
         good_run       <= window_good ? (good_run == 2'd3 ? good_run : good_run + 2'd1) : 2'd0;
         if (gear_left == 0 && !locked && waiting != 6'(WAIT_WINDOWS))
           waiting <= waiting + 6'd1;
-        if (!locked && window_good && good_run == 2'd2 && gear_left == 0)
-          locked <= 1'b1;
+        if (!locked && window_good && good_run == 2'd2 && gear_left == 0) begin
+          locked  <= 1'b1;
+          waiting <= '0;
+        end
       end else begin
         if (block_end)
           leaning_blocks <= leaning_total;
