@@ -172,14 +172,20 @@ def cases():
             Check("the target level sits at code 63", lambda f: f["h0_code"] == 63),
             Check("the sticky flags hold level_rail", lambda f: int(f["flags"]) & LEVEL_RAIL),
         ], unsuccessful=True),
-        Case("no_lock", clear, ["+seed=8", "+words=8192", "+freq_offset=0.06"], [
-            Check("flag_no_lock raised 4,096 words after timing acquisition starts, within 4 words",
-                  lambda f: f["flag_no_lock_word"] >= 0
-                  and within(f["flag_no_lock_word"] - f["start_word"], LOCK_WORDS, LOCK_WORDS + 4)),
-            Check("locked never asserts at 6 % offset", lambda f: f["locked_word"] < 0),
-            Check("the sticky flags hold no_lock", lambda f: int(f["flags"]) & NO_LOCK),
-        ], unsuccessful=True),
+        no_lock_case("no_lock", clear, 0.06),
+        no_lock_case("no_lock_far", clear, 0.10),
     ]
+
+
+def no_lock_case(name, params, offset):
+    # the stepper reaches 21.3 codes a word, 4.2 %
+    return Case(name, params, ["+seed=8", "+words=8192", f"+freq_offset={offset}"], [
+        Check("flag_no_lock raised 4,096 words after timing acquisition starts, within 4 words",
+              lambda f: f["flag_no_lock_word"] >= 0
+              and within(f["flag_no_lock_word"] - f["start_word"], LOCK_WORDS, LOCK_WORDS + 4)),
+        Check(f"locked never asserts at {offset * 100:.0f} % offset", lambda f: f["locked_word"] < 0),
+        Check("the sticky flags hold no_lock", lambda f: int(f["flags"]) & NO_LOCK),
+    ], unsuccessful=True)
 
 
 def main():
