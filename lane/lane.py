@@ -236,6 +236,9 @@ def model_rows(params):
     bits = sum(figures.get("prbs31_bits", 0) for figures in runs.values())
     for name, value in worst_over_seeds(runs).items():
         print(f"{name} = {value:.0f}")
+    # the rows are estimates with the slicer noise and clock jitter that the model applies
+    print(f"model_noise_mv = {runs[MODEL_SEEDS[0]]['noise_mv']:.3f}")
+    print(f"model_jitter_ui_rms = {runs[MODEL_SEEDS[0]]['jitter_ui_rms']:.4f}")
     print(f"model_bits_per_second = {bits / (clock.time() - started):.3g}")
     wake = run_model(params, "wake", [f"+seed={WAKE_SEED}", f"+wakes={WAKES}", "+verbose"])
     for name in ("wake_error_words", "wakes", "worst_wake", "worst_wake_phase_ui"):

@@ -722,6 +722,8 @@ module lane_model (
         $display("thr_code = %0d", thr_code);
         $display("sigma_e_steps = %0.3f", real'(sigma_e) / 256.0);
         $display("estimator_locked_words = %0d", locked_words);
+        $display("noise_mv = %0.3f", noise * 1.0e3);
+        $display("jitter_ui_rms = %0.4f", jitter);
         report_and_finish(0);
       end
     end
