@@ -112,6 +112,8 @@ def cases():
                   lambda f: f["locked_word"] >= 0 and f["locked_word"] - f["start_word"] <= LOCK_WORDS),
             Check("the model's phase error is within 0.1 UI when locked asserts",
                   lambda f: 0 <= f["model_lock_word"] <= f["locked_word"]),
+            Check("every word, deser2's record holds the codes its even samples were taken at",
+                  lambda f: f["code_words_checked"] >= 8000 and f["code_mismatch_words"] == 0),
             Check("tracking at the end, no flag raised",
                   lambda f: f["state"] == TRACK and f["flags"] == 0 and f["flag_no_transitions_word"] < 0
                   and f["flag_level_rail_word"] < 0 and f["flag_no_lock_word"] < 0),

@@ -562,6 +562,7 @@ module lane_model (
 
   // Run state
   longint rises, next_period, word, locked_words;
+  longint code_words_checked, code_mismatch_words;
   bit     even_bits [HISTORY], error_bits [HISTORY], odd_bits [HISTORY];
   bit     stopped, word_errors;
   int     word_code, periods_in_word;
@@ -643,6 +644,8 @@ module lane_model (
     next_period = 0;
     word = 0;
     locked_words = 0;
+    code_words_checked = 0;
+    code_mismatch_words = 0;
     port_head = 0;
     port_tail = 0;
     read_waiting[0] = 0;
@@ -853,6 +856,8 @@ module lane_model (
     print_figure("flag_no_transitions_word", no_transitions_word);
     print_figure("flag_level_rail_word", level_rail_word);
     print_figure("flag_no_lock_word", no_lock_word);
+    print_figure("code_words_checked", code_words_checked);
+    print_figure("code_mismatch_words", code_mismatch_words);
     if (step_word >= 0) begin
       print_figure("step_word", step_word);
       $display("step_codes = %0.3f", step_ui * ui / code_ps);
@@ -1028,6 +1033,18 @@ module lane_model (
     ev <= even_group;
     od <= odd_group;
     er <= error_group;
+
+    // At a word clock edge deser2's record of the codes must hold the codes of the even samples in the
+    // two groups launched at this edge and the one before, which is what map_est pairs them with.
+    if (!word_clk && m > RESET_UNTIL + 8) begin
+      bit mismatch;
+      mismatch = 0;
+      for (int k = 0; k < 8; k++)
+        if ((period_code[(4 * (m - 1) - 5 + k) % HISTORY] & 63) != int'(logic_under_test.codes[k / 2]))
+          mismatch = 1;
+      code_words_checked++;
+      if (mismatch) code_mismatch_words++;
+    end
 
     if (m % 2 == 1) begin
       if (m > RESET_UNTIL) begin

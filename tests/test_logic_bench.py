@@ -1,6 +1,7 @@
 """Parsing and judging of the logic bench."""
 
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -86,3 +87,16 @@ def test_totals_count_failures_and_unsuccessful_cases(monkeypatch, capsys):
     logic_bench.main()
     lines = capsys.readouterr().out.splitlines()
     assert lines[-3:] == ["failures = 1", "cases = 3", "unsuccessful_cases = 1"]
+
+
+@pytest.mark.parametrize("latency, aligned", [(3, True), (2, False), (4, False)])
+def test_model_pairs_codes_with_their_samples(latency, aligned):
+    # rx_logic assumes a code first sets the sample three clk periods after its ck2 edge
+    subprocess.run(["make", "-C", str(ROOT / "model")], check=True, capture_output=True)
+    case = Case("probe", "lane_tt.params", ["+seed=1", "+words=2048", f"+code_latency={latency}"], [])
+    figures = logic_bench.run_case(case)
+    assert figures["code_words_checked"] > 2000
+    if aligned:
+        assert figures["code_mismatch_words"] == 0
+    else:
+        assert figures["code_mismatch_words"] > 1000
