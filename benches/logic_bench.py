@@ -3,7 +3,7 @@
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
@@ -63,7 +63,6 @@ class Case:
     options: list
     checks: list
     unsuccessful: bool = False
-    figures: dict = field(default_factory=dict)
 
 
 def within(value, low, high):
@@ -110,7 +109,7 @@ def cases():
             Check("timing acquisition starts within 536 words of reset", timing_start),
             Check("locked within 4,096 words of the start of timing acquisition",
                   lambda f: f["locked_word"] >= 0 and f["locked_word"] - f["start_word"] <= LOCK_WORDS),
-            Check("the model's phase error is within 0.1 UI when locked asserts",
+            Check("the model's phase error begins its 256 words within 0.1 UI before locked asserts",
                   lambda f: 0 <= f["model_lock_word"] <= f["locked_word"]),
             Check("every word, deser2's record holds the codes its even samples were taken at",
                   lambda f: f["code_words_checked"] >= 8000 and f["code_mismatch_words"] == 0),
