@@ -451,6 +451,7 @@ module lane_model (
   localparam logic [7:0] LEVELS       = 8'h06;
   localparam logic [7:0] PRBS_ERRORS  = 8'h08;
   localparam logic [7:0] CODE         = 8'h09;
+  localparam logic [7:0] MAIN_SLOPE   = 8'h0e;
   localparam logic [7:0] PHASE_TABLE  = 8'h40;
   localparam logic [15:0] CHECK_PRBS31 = 16'h0008;
   localparam logic [15:0] FORCE_CODE   = 16'h0002;
@@ -523,6 +524,7 @@ module lane_model (
     port_write(CODES, {2'b00, 6'(first_code), 2'b00, 6'(first_code)});
     port_write(SIGMA_E, 16'(sigma_e));
     port_write(SLOPE_FACTOR, 16'((scaled < 1) ? 1 : scaled));
+    port_write(MAIN_SLOPE, 16'($rtoi(main_slope * 256.0 + (main_slope < 0.0 ? -0.5 : 0.5))));
     for (int c = 1; c < 64; c++) begin
       scaled = $rtoi(code_phase_table[c] * 64.0 + 0.5);
       port_write(PHASE_TABLE + 8'(c), 16'((scaled > 4095) ? 4095 : scaled));
@@ -924,6 +926,9 @@ module lane_model (
         code = $rtoi($floor(code_sum / real'(settle_words) + 0.5)) & 63;
         $display("code = %0d", code);
         $display("thr_code = %0d", thr_code);
+        $display("h0_code = %0d", logic_under_test.h0_code);
+        $display("post_code = %0d", logic_under_test.post_code);
+        $display("pre_code = %0d", logic_under_test.pre_code);
         $display("lock_words = %0d", lock_word - start_word);
         $display("bring_up_words = %0d", start_word);
         $display("phase_ps = %0.3f", even_table[code]);
@@ -947,6 +952,9 @@ module lane_model (
         $display("prbs31_errors = %0d", errors);
         $display("prbs31_bits = %0d", checked_bits);
         $display("thr_code = %0d", thr_code);
+        $display("h0_code = %0d", logic_under_test.h0_code);
+        $display("post_code = %0d", logic_under_test.post_code);
+        $display("pre_code = %0d", logic_under_test.pre_code);
         $display("sigma_e_steps = %0.3f", real'(sigma_e) / 256.0);
         $display("estimator_locked_words = %0d", locked_words);
         $display("noise_mv = %0.3f", noise * 1.0e3);

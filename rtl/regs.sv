@@ -22,6 +22,7 @@ module regs (
   output logic [5:0]         force_code,
   output logic [11:0]        sigma_e,
   output logic [9:0]         slope_factor,
+  output logic [11:0]        main_slope,     // signed Q4.8 DAC steps a code
   output logic [63:0][11:0]  code_phase,
 
   // read back
@@ -57,6 +58,7 @@ module regs (
   localparam logic [7:0] P22          = 8'h0b;
   localparam logic [7:0] P12          = 8'h0c;
   localparam logic [7:0] SLOPE        = 8'h0d;
+  localparam logic [7:0] MAIN_SLOPE   = 8'h0e;
   localparam logic [1:0] PHASE_PAGE   = 2'b01;   // 0x40 to 0x7f
 
   logic       write_control, write_flags, write_errors, write_phase;
@@ -82,6 +84,7 @@ module regs (
       force_code   <= '0;
       sigma_e      <= 12'd384;
       slope_factor <= 10'd256;
+      main_slope   <= '0;
     end else if (reg_write) begin
       case (reg_addr)
         CONTROL: begin
@@ -97,6 +100,7 @@ module regs (
         end
         SIGMA_E:      sigma_e      <= reg_wdata[11:0];
         SLOPE_FACTOR: slope_factor <= reg_wdata[9:0];
+        MAIN_SLOPE:   main_slope   <= reg_wdata[11:0];
         default: ;
       endcase
     end
@@ -156,6 +160,7 @@ module regs (
         P12:          reg_rdata <= p12;
         P22:          reg_rdata <= p22;
         SLOPE:        reg_rdata <= slope;
+        MAIN_SLOPE:   reg_rdata <= {{4{main_slope[11]}}, main_slope};
         default:
           if (reg_addr[7:6] == PHASE_PAGE)
             reg_rdata <= {4'd0, code_phase[phase_index]};

@@ -57,6 +57,7 @@ module rx_logic #(
   logic [5:0]        start_code, force_code;
   logic [11:0]       sigma_e;
   logic [9:0]        slope_factor;
+  logic [11:0]       main_slope;
   logic [63:0][11:0] code_phase;
 
   // word path and stepper
@@ -190,6 +191,7 @@ module rx_logic #(
     .post_code    (post_code),
     .pre_code     (pre_code),
     .slope_factor (slope_factor),
+    .main_slope   (main_slope),
     .gamma        (gamma)
   );
 
@@ -268,6 +270,7 @@ module rx_logic #(
     .force_code    (force_code),
     .sigma_e       (sigma_e),
     .slope_factor  (slope_factor),
+    .main_slope    (main_slope),
     .code_phase    (code_phase),
     .state         (state),
     .locked        (est_locked),

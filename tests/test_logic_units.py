@@ -643,6 +643,7 @@ module tb;
   logic [5:0] start_code, force_code;
   logic [11:0] sigma_e;
   logic [9:0] slope_factor;
+  logic [11:0] main_slope;
   logic [63:0][11:0] code_phase;
   logic [2:0] state = 3'd4, flags = 0;
   logic locked = 1, acquiring = 0, prbs_locked = 1, level_settled = 1;
@@ -683,6 +684,10 @@ module tb;
     @(negedge ck2) begin reg_write = 0; $display("restart %b", restart); end
     @(negedge ck2) $display("restart %b", restart);
     @(negedge ck2) $display("restart %b", restart);
+    read(8'h0e);
+    write(8'h0e, 16'h0f88);
+    read(8'h0e);
+    $display("main_slope %0d", $signed(main_slope));
     $finish(0);
   end
 endmodule
@@ -712,6 +717,10 @@ def test_regs_write_and_read_back(tmp_path):
     assert sticky == [0b101, 0b100, 0b000]
     restarts = [line.split()[1] for line in lines if line.startswith("restart")]
     assert restarts == ["0", "1", "1", "0"]
+
+    # main slope resets to zero and reads back sign-extended
+    assert values[25:27] == [0, 0xff88]
+    assert [line for line in lines if line.startswith("main_slope")] == ["main_slope -120"]
 
 
 # reset test parser

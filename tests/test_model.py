@@ -128,9 +128,10 @@ def test_bad_wake_options_fail(options):
 def test_gamma_table_holds_the_measured_gains():
     # model_clear's slope factor and main slope rebuild its measured gains of -0.841 and 1.453 steps a code
     _, figures = run(CASES / "model_clear.params", "+mode=code")
-    h0_code = figures["thr_code"]
-    assert figures["gamma_rise_steps"] == pytest.approx(-0.7284 * h0_code / 32 + 0.3063, abs=0.01)
-    assert figures["gamma_fall_steps"] == pytest.approx(0.7284 * h0_code / 32 + 0.3063, abs=0.01)
+    h0_code = figures["h0_code"]
+    half_difference = (figures["post_code"] - figures["pre_code"]) / 2
+    assert figures["gamma_rise_steps"] == pytest.approx(-0.7284 * (h0_code + half_difference) / 32 + 0.3063, abs=0.01)
+    assert figures["gamma_fall_steps"] == pytest.approx(0.7284 * (h0_code - half_difference) / 32 + 0.3063, abs=0.01)
     assert figures["gamma_fall_steps"] == pytest.approx(1.453, rel=0.1)
 
 
