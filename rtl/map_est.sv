@@ -65,6 +65,7 @@ module map_est #(
   localparam logic [15:0] KV22_LINEAR = KV22_TRACK;
 
   localparam logic signed [27:0] MU_LIMIT = 28'sd21 <<< 20;
+  localparam int FAR_CODES = 8;   // codes between tau and an applied code that a closed loop never reaches
 
   function automatic logic [15:0] fp_pack(input int exponent, input logic [9:0] mantissa);
     if (mantissa == 0 || exponent < 0)
@@ -222,6 +223,7 @@ module map_est #(
   logic signed [47:0]  weighted;    // b, Q.16
   logic [4:0]          informative;
   logic signed [4:0]   timing_votes;
+  logic                code_far;
 
   assign waking  = was_idle && !idle;
   assign folding = obs_valid && !predict_only && !idle && !waking;
@@ -240,6 +242,7 @@ module map_est #(
     weighted = '0;
     informative = '0;
     timing_votes = '0;
+    code_far = 1'b0;
 
     for (int i = 0; i < 8; i++) begin
       gain    = '0;
@@ -259,6 +262,9 @@ module map_est #(
         // c - tau at this sample, wrapped to +-32 codes
         drift  = 28'((36'(mu) * 36'(i)) >>> 7);
         offset = $signed({code_phase[codes_used[i/2]], 10'd0} - tau - 22'(drift));
+
+        if (offset > $signed(22'(FAR_CODES) <<< 16) || offset < -$signed(22'(FAR_CODES) <<< 16))
+          code_far = 1'b1;
 
         info += 32'((32'(gain) * 32'(gain)) >>> 8);
 
@@ -402,6 +408,11 @@ module map_est #(
   // or more is bad. Three good windows in a row give lock. After the gear has run out, three bad windows in
   // a row, or 16 windows without lock, drop it, which reopens P and restarts the gear. Tracking
   // at ff wanders 4 to 5 codes for tens of words, which leans up to about half the blocks.
+  //
+  // A phase that slips against the applied codes, because the loop is cut or cannot follow, still
+  // gives balanced signs once mu matches the slip. The codes that the samples were taken at then run
+  // away from tau, which a closed loop never lets happen, so a word with a sample more than FAR_CODES
+  // from tau counts against the window (code_far, in the observations above).
   localparam int BLOCK_WORDS   = 4;
   localparam int WINDOW_BLOCKS = 16;
 
@@ -415,6 +426,7 @@ module map_est #(
   logic [5:0]         lean_size;
   logic               block_end, leaning, window_end, window_good, window_bad, lock_lost;
   logic [4:0]         leaning_total;
+  logic [6:0]         far_words, far_total;
   logic [1:0]         recent_bad;
   logic [1:0]         good_run;
   logic [5:0]         waiting;
@@ -430,8 +442,9 @@ module map_est #(
     leaning_total = leaning_blocks + 5'(leaning);
     window_end    = block_end && block_count == 5'(WINDOW_BLOCKS - 1);
 
-    window_good = leaning_total <= 5'd2;
-    window_bad  = leaning_total >= 5'd10;
+    far_total   = far_words + 7'(code_far);
+    window_good = leaning_total <= 5'd2 && far_total == 7'd0;
+    window_bad  = leaning_total >= 5'd10 || far_total >= 7'd16;
     lock_lost   = window_end && gear_left == 0
                && ((window_bad && recent_bad == 2'b11) || (!locked && !window_good && waiting == 6'(WAIT_WINDOWS)));
 
@@ -528,6 +541,7 @@ module map_est #(
       block_informative <= '0;
       block_votes       <= '0;
       leaning_blocks    <= '0;
+      far_words         <= '0;
       recent_bad        <= '0;
       good_run          <= '0;
       waiting           <= '0;
@@ -538,6 +552,7 @@ module map_est #(
       block_informative <= '0;
       block_votes       <= '0;
       leaning_blocks    <= '0;
+      far_words         <= '0;
       recent_bad        <= '0;
       good_run          <= '0;
       locked            <= 1'b0;
@@ -555,13 +570,15 @@ module map_est #(
         block_votes       <= votes_total;
       end
 
+      far_words <= window_end ? 7'd0 : far_total;
+
       if (window_end) begin
         leaning_blocks <= '0;
         recent_bad     <= {recent_bad[0], window_bad};
         good_run       <= window_good ? (good_run == 2'd3 ? good_run : good_run + 2'd1) : 2'd0;
         if (gear_left == 0 && !locked && waiting != 6'(WAIT_WINDOWS))
           waiting <= waiting + 6'd1;
-        if (!locked && window_good && good_run == 2'd2 && gear_left == 0) begin
+        if (!locked && window_good && good_run >= 2'd2 && gear_left == 0) begin
           locked  <= 1'b1;
           waiting <= '0;
         end

@@ -108,15 +108,15 @@ module sequencer #(
           estimator_start_next = 1'b1;
         end
 
+      // The time-out only raises the flag. map_est restarts its own gear after windows without
+      // lock, and a restart from here would throw away a loop that tracks but has not yet shown it.
       TIMING:
         if (idle_request)
           state_next = IDLE;
         else if (estimator_locked && words != 0)
           state_next = TRACK;
-        else if (int'(words) >= LOCK_WORDS) begin
-          lock_failed          = 1'b1;
-          estimator_start_next = 1'b1;
-        end
+        else if (int'(words) >= LOCK_WORDS)
+          lock_failed = 1'b1;
 
       TRACK:
         if (idle_request)
@@ -140,9 +140,8 @@ module sequencer #(
         else if (int'(words) >= WAKE_MIN_WORDS && estimator_locked)
           state_next = TRACK;
         else if (int'(words) >= LOCK_WORDS) begin
-          state_next           = TIMING;
-          lock_failed          = 1'b1;
-          estimator_start_next = 1'b1;
+          state_next  = TIMING;
+          lock_failed = 1'b1;
         end
 
       default:

@@ -481,8 +481,8 @@ def test_sequencer_no_lock_time_out(tmp_path):
     entry = timing_entry(tmp_path / "entry", rng)
     rows = sequence(tmp_path, live_words(entry + 8300, rng, settled=1))
     starts = [n for n, row in enumerate(rows) if row["estimator_start"]]
-    # the estimator starts in the word after entry, and gets 4,096 words
-    assert starts[:2] == [entry, entry + 4097]
+    # the estimator starts in the word after entry, and the time-out flags without restarting it
+    assert starts == [entry]
     assert first(rows, "no_lock") == entry + 4097
     assert rows[-1]["state"] == "timing" and rows[-1]["no_lock"]
 
@@ -515,7 +515,8 @@ def test_sequencer_wake_time_out_and_dead_input_wait(tmp_path):
     states = [row["state"] for row in rows]
     wake_start = states.index("wake")
     assert states[wake_start + 4096] == "wake" and states[wake_start + 4097] == "timing"
-    assert rows[wake_start + 4097]["estimator_start"] and rows[wake_start + 4097]["no_lock"]
+    assert not rows[wake_start + 4097]["estimator_start"] and rows[wake_start + 4097]["no_lock"]
+    assert not any(row["estimator_start"] for row in rows[wake_start:])
 
     (tmp_path / "dead").mkdir()
     rows = sequence(tmp_path / "dead", [dict(dec=0x5555)] * 600)
@@ -1003,8 +1004,6 @@ def test_rx_logic_locks_on_a_triangle_pulse(tmp_path, offset):
     assert reads["flags"] == "0"
 
 
-@pytest.mark.xfail(strict=True, reason="map_est's lock detector reports lock while the phase slips; "
-                   "see the failure note logic-no-lock-flag")
 def test_rx_logic_raises_no_lock_when_the_loop_is_cut(tmp_path):
     # The code moves no sample, so the phase slips two codes a word and lock can never be right.
     modules = [path.stem for path in sorted(RTL.glob("*.sv"))]
