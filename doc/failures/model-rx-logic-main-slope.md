@@ -8,8 +8,18 @@ With rx_logic in place of map_est alone, the model bench (`signoff sim signoff/p
 | ss | 1,976 (12) | 21 (13) | 32 (18) | 29.9 |
 | ff | 7,892 (16) | 126 (1) | 156 (16) | 398 |
 
-The first cause is the gamma table's main-cursor slope. gamma_table takes it from a main_slope input, which rx_logic leaves unconnected because the register block has no main_slope register, so the model cannot load it and the table runs with zero there. That is the gamma error above. In a scratch copy of rx_logic with main_slope tied to the tt file's value (40, 0.156 steps a code), seeds 1 to 64 all locked within 3,244 words on tests/cases/lane_tt.params (`model/obj_dir/Vlane_model +params=tests/cases/lane_tt.params +mode=track +bits=100000 +seed=N`), against 3,127 words for map_est alone in the estimator's word-level harness with the same map_est, and the worst of 32 wakes ended its errors by word 33. The harness's latency, bit order and register loads are therefore not the cause. The model also checks at every word clock edge that deser2's record of the codes, which map_est pairs with the decisions, equals the codes the samples were taken at, and the logic bench's lock case finds no word where it differs. rx_logic needs a main_slope register that the lane script loads with the others.
+The first cause was the gamma table's main-cursor slope. gamma_table takes it from a main_slope input, which rx_logic left unconnected because the register block had no main_slope register, so the table ran with an unknown value there. The register is now at address 0x0e (signed Q4.8 DAC steps a code, reset to zero), and the model writes the parameter file's main_slope to it after the slope factor.
 
-The second cause is that map_est's lock detector can stay low while the loop tracks, and the logic then restarts the estimator. On tt seed 5 the model locked at word 2,362 after reset and ran without a bit error, with the phase error wandering as far as 0.43 UI at times, and the lock detector never asserted. The sequencer's 4,096-word timing time-out restarted the estimator from mu = 0 at word 4,181, with the phase error at 0.03 codes, and the new acquisition cost the 83 errors. On ss seed 13 (tests/cases/lane_ss.params) the phase error had stayed within 0.15 UI for 650 words when the estimator reopened P and restarted its gear at word 1,748, and the new acquisition cost the 21 errors. map_est alone has no sequencer time-out, so its harness shows the first of these only as a slow lock figure.
+The second cause was that the sequencer's 4,096-word timing time-out restarted the estimator from mu = 0. On tt seed 5 the model locked at word 2,362 and ran without a bit error, the lock detector stayed low, and the restart at word 4,181 cost 83 errors. The time-out now raises flag_no_lock and leaves the estimator running, because map_est restarts its own gear after 16 windows without lock. A wake that times out goes back to timing acquisition in the same way.
 
-At ff the missing slope matters most, and tying it is not enough. With main_slope tied to 55 in the scratch copy, 14 of 64 seeds on tests/cases/lane_ff.params still took over 4,096 words and 10 never locked within 16,384. Seed 12 is one of them, a false frequency lock in which mu ran to -12.8 codes a word while the walk needed about +2 and the lock detector asserted. map_est alone had 5 and 4 such seeds of 64, so the row misses at ff either way and rx_logic's bring-up makes it worse.
+After both fixes and the lock-count fix in the note on map_est's saturated count, the binary gave the figures below on the parameter files in tests/cases (`model/obj_dir/Vlane_model +params=tests/cases/lane_CORNER.params +mode=track +seed=N` for seeds 1 to 16, 1e6 bits each, and `+mode=wake +seed=1 +wakes=32`). These are binary runs, not the signoff bench.
+
+| Corner | Worst lock_words (seed) | Seeds with PRBS31 errors | wake_error_words |
+|---|---|---|---|
+| tt | 3,161 (10) | none | 12 |
+| ss | 2,392 (3) | seed 15, 3 errors | 256 |
+| ff | no lock in 16,384 (12) | seed 12, 499,971 errors | 11 |
+
+tt now meets all three rows in these runs. At ss, seed 15 locked at word 808 and stayed locked, and the 3 errors came at words 61,312 and 61,314, where the walk ran at about 10 codes a word and the phase error had sat 2 to 4 codes on one side for tens of words. This is a tracking lag at the fastest walk and was there before the changes above (3 errors on the same seed with the register alone). The ss wake run lost the lane from wake 9 on, and every wake after it ran its errors to the end of the 256-word watch. With the register alone the same run also gave 256 words, first at wake 4. Neither ss failure has been traced further.
+
+At ff, seeds 5, 6 and 16 locked after 5,561, 4,174 and 8,585 words, and seed 12 is a false frequency lock, with mu at about -16 codes a word against the walk's +0.7 to +7.6, reported locked by the detector. The notes on map_est's false frequency lock and on the cut loop give the detector's weakness. No change to the acquisition has been tried since, so the ff row stays open.
