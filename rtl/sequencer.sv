@@ -13,6 +13,7 @@ module sequencer #(
   parameter int LEVEL_WORDS     = 512,   // level acquisition time-out
   parameter int LOCK_WORDS      = 4096,  // timing acquisition and wake time-out
   parameter int WAKE_MIN_WORDS  = 32,    // the estimator's wake gear
+  parameter int EYE_MIN_CODE    = 8,     // about 22 mV, under the 30 mV half eye of the slowest lane
   parameter int IDLE_WORDS      = 65535  // the longest idle that the estimator's count carries
 ) (
   input  logic        clk,
@@ -51,7 +52,7 @@ module sequencer #(
 
   logic [COUNT_BITS-1:0] words;
   logic [2:0]            state_next;
-  logic                  adapt_start_next, estimator_start_next, lock_failed;
+  logic                  adapt_start_next, estimator_start_next, lock_failed, eye_open;
 
   // transition monitor, even and odd streams counted apart
   logic [8:0] even_quiet, odd_quiet;
@@ -84,6 +85,8 @@ module sequencer #(
     end
   end
 
+  assign eye_open = !flag_no_transitions && h0_code >= 6'(EYE_MIN_CODE);
+
   // steps
   always_comb begin
     state_next           = state;
@@ -108,12 +111,14 @@ module sequencer #(
           estimator_start_next = 1'b1;
         end
 
+      // A lane without transitions or with a target level far under the smallest eye is never
+      // taken as locked, whatever the detector says, because the signs of noise balance as in lock.
       // The time-out only raises the flag. map_est restarts its own gear after windows without
       // lock, and a restart from here would throw away a loop that tracks but has not yet shown it.
       TIMING:
         if (idle_request)
           state_next = IDLE;
-        else if (estimator_locked && words != 0)
+        else if (estimator_locked && words != 0 && eye_open)
           state_next = TRACK;
         else if (int'(words) >= LOCK_WORDS)
           lock_failed = 1'b1;
@@ -121,7 +126,7 @@ module sequencer #(
       TRACK:
         if (idle_request)
           state_next = IDLE;
-        else if (!estimator_locked)
+        else if (!estimator_locked || !eye_open)
           state_next = TIMING;
 
       // Past the estimator's count the carried covariance is too small, so a long idle ends
@@ -137,7 +142,7 @@ module sequencer #(
       WAKE:
         if (idle_request)
           state_next = IDLE;
-        else if (int'(words) >= WAKE_MIN_WORDS && estimator_locked)
+        else if (int'(words) >= WAKE_MIN_WORDS && estimator_locked && eye_open)
           state_next = TRACK;
         else if (int'(words) >= LOCK_WORDS) begin
           state_next  = TIMING;
