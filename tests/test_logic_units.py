@@ -487,6 +487,20 @@ def test_sequencer_no_lock_time_out(tmp_path):
     assert rows[-1]["state"] == "timing" and rows[-1]["no_lock"]
 
 
+@pytest.mark.parametrize("h0, tracks", [(7, False), (8, True)])
+def test_sequencer_takes_no_lock_under_the_smallest_eye(tmp_path, h0, tracks):
+    # the estimator reports lock throughout, and the target level sits just under or at 8 codes
+    rng = random.Random(12)
+    (tmp_path / "entry").mkdir()
+    entry = timing_entry(tmp_path / "entry", rng)
+    words = live_words(entry, rng, settled=1) + live_words(300, rng, settled=1, locked=1, h0=h0) \
+        + live_words(100, rng, settled=1, locked=1, h0=2)
+    rows = sequence(tmp_path, words)
+    states = [row["state"] for row in rows]
+    assert ("track" in states[:entry + 300]) == tracks
+    assert states[-1] == "timing"
+
+
 @pytest.mark.parametrize("late", [0, 1])
 def test_sequencer_lock_at_the_time_out(tmp_path, late):
     rng = random.Random(8)
