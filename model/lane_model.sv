@@ -593,7 +593,7 @@ module lane_model (
   longint step_word, relock_word, relock_run_start, last_step_error;
   longint idle_word, wake_word, wake_lock_word, last_wake_error;
   real    phase_ring [PHASE_WORDS];
-  real    phase_before, step_error;
+  real    phase_before, step_error, error_before_step;
   int     h0_idle_start, h0_idle_end;
   real    slope_idle_start, slope_idle_end;
   real    p11_idle, p12_idle, p22_idle, p11_wake, p12_wake, p22_wake;
@@ -690,6 +690,7 @@ module lane_model (
     last_wake_error = -1;
     phase_before = 0.0;
     step_error = 0.0;
+    error_before_step = 0.0;
     estimator_idle_seen = 0;
     wake_covariance_taken = 0;
     reading_out = 0;
@@ -780,11 +781,13 @@ module lane_model (
       phase_before /= real'(PHASE_WORDS);
       origin -= step_ui * ui;
       step_word = word;
+      error_before_step = word_error;
     end
     phase_ring[slot] = phase_now;
 
     if (step_word >= 0 && word > step_word) begin
-      if (word == step_word + 1) step_error = word_error;
+      // the jump across the step, so the tracking error of that one word is not counted
+      if (word == step_word + 1) step_error = word_error - error_before_step;
       if (word_errors) last_step_error = word - step_word;
       if (word_error < 3.2 && word_error > -3.2) begin
         if (relock_run_start < 0) relock_run_start = word;
