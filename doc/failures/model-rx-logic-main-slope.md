@@ -23,3 +23,5 @@ After both fixes and the lock-count fix in the note on map_est's saturated count
 tt now meets all three rows in these runs. At ss, seed 15 locked at word 808 and stayed locked, and the 3 errors came at words 61,312 and 61,314, where the walk ran at about 10 codes a word and the phase error had sat 2 to 4 codes on one side for tens of words. This is a tracking lag at the fastest walk and was there before the changes above (3 errors on the same seed with the register alone). The ss wake run lost the lane from wake 9 on, and every wake after it ran its errors to the end of the 256-word watch. With the register alone the same run also gave 256 words, first at wake 4. Neither ss failure has been traced further.
 
 At ff, seeds 5, 6 and 16 locked after 5,561, 4,174 and 8,585 words, and seed 12 is a false frequency lock, with mu at about -16 codes a word against the walk's +0.7 to +7.6, reported locked by the detector. The notes on map_est's false frequency lock and on the cut loop give the detector's weakness. No change to the acquisition has been tried since, so the ff row stays open.
+
+The model bench through signoff at tt (`PATH=/work/venv/bin:$PATH signoff sim signoff/prakal.toml model --corner tt`), which runs on parameters measured from the current circuits (slope_factor 0.3443, main_slope_steps 0.1537, gamma_error_pct 1.16), gave lock_words = 5384 (seed 14), prbs31_errors = 0 over 16 seeds of 1e6 bits, and wake_error_words = 27 over 32 wakes. The lock row misses. On seed 14 with that run's parameter file, map_est locked at word 852 and mu followed the walk within about 0.2 codes a word from then on, but the phase error left the model's ±3.2-code band (0.1 UI) every few hundred words by up to 5 codes. The model counts lock from the first run of 256 words inside the band, which came at word 5,384. The wander is the tracking loop's own phase noise at this corner's smaller slope factor, and no change for it has been tried.
