@@ -481,10 +481,24 @@ def test_sequencer_no_lock_time_out(tmp_path):
     entry = timing_entry(tmp_path / "entry", rng)
     rows = sequence(tmp_path, live_words(entry + 8300, rng, settled=1))
     starts = [n for n, row in enumerate(rows) if row["estimator_start"]]
-    # the estimator starts in the word after entry, and gets 4,096 words
-    assert starts[:2] == [entry, entry + 4097]
+    # the estimator starts in the word after entry, and the time-out flags without restarting it
+    assert starts == [entry]
     assert first(rows, "no_lock") == entry + 4097
     assert rows[-1]["state"] == "timing" and rows[-1]["no_lock"]
+
+
+@pytest.mark.parametrize("h0, tracks", [(7, False), (8, True)])
+def test_sequencer_takes_no_lock_under_the_smallest_eye(tmp_path, h0, tracks):
+    # the estimator reports lock throughout, and the target level sits just under or at 8 codes
+    rng = random.Random(12)
+    (tmp_path / "entry").mkdir()
+    entry = timing_entry(tmp_path / "entry", rng)
+    words = live_words(entry, rng, settled=1) + live_words(300, rng, settled=1, locked=1, h0=h0) \
+        + live_words(100, rng, settled=1, locked=1, h0=2)
+    rows = sequence(tmp_path, words)
+    states = [row["state"] for row in rows]
+    assert ("track" in states[:entry + 300]) == tracks
+    assert states[-1] == "timing"
 
 
 @pytest.mark.parametrize("late", [0, 1])
@@ -515,7 +529,8 @@ def test_sequencer_wake_time_out_and_dead_input_wait(tmp_path):
     states = [row["state"] for row in rows]
     wake_start = states.index("wake")
     assert states[wake_start + 4096] == "wake" and states[wake_start + 4097] == "timing"
-    assert rows[wake_start + 4097]["estimator_start"] and rows[wake_start + 4097]["no_lock"]
+    assert not rows[wake_start + 4097]["estimator_start"] and rows[wake_start + 4097]["no_lock"]
+    assert not any(row["estimator_start"] for row in rows[wake_start:])
 
     (tmp_path / "dead").mkdir()
     rows = sequence(tmp_path / "dead", [dict(dec=0x5555)] * 600)
@@ -643,6 +658,7 @@ module tb;
   logic [5:0] start_code, force_code;
   logic [11:0] sigma_e;
   logic [9:0] slope_factor;
+  logic [11:0] main_slope;
   logic [63:0][11:0] code_phase;
   logic [2:0] state = 3'd4, flags = 0;
   logic locked = 1, acquiring = 0, prbs_locked = 1, level_settled = 1;
@@ -683,6 +699,10 @@ module tb;
     @(negedge ck2) begin reg_write = 0; $display("restart %b", restart); end
     @(negedge ck2) $display("restart %b", restart);
     @(negedge ck2) $display("restart %b", restart);
+    read(8'h0e);
+    write(8'h0e, 16'h0f88);
+    read(8'h0e);
+    $display("main_slope %0d", $signed(main_slope));
     $finish(0);
   end
 endmodule
@@ -712,6 +732,10 @@ def test_regs_write_and_read_back(tmp_path):
     assert sticky == [0b101, 0b100, 0b000]
     restarts = [line.split()[1] for line in lines if line.startswith("restart")]
     assert restarts == ["0", "1", "1", "0"]
+
+    # main slope resets to zero and reads back sign-extended
+    assert values[25:27] == [0, 0xff88]
+    assert [line for line in lines if line.startswith("main_slope")] == ["main_slope -120"]
 
 
 # reset test parser
@@ -994,8 +1018,6 @@ def test_rx_logic_locks_on_a_triangle_pulse(tmp_path, offset):
     assert reads["flags"] == "0"
 
 
-@pytest.mark.xfail(strict=True, reason="map_est's lock detector reports lock while the phase slips; "
-                   "see the failure note logic-no-lock-flag")
 def test_rx_logic_raises_no_lock_when_the_loop_is_cut(tmp_path):
     # The code moves no sample, so the phase slips two codes a word and lock can never be right.
     modules = [path.stem for path in sorted(RTL.glob("*.sv"))]
