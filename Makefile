@@ -8,11 +8,15 @@ PYTHON := $(VENV)/bin/python
 # bench commands call python3, which must be the environment's own
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH" TMPDIR=/tmp
 
-.PHONY: all build model test signoff check lane channel plots clean
+.PHONY: all build model rtl test signoff check lane channel plots clean
 
 all: build
 
-build: model
+build: model rtl
+
+# Lint and synthesis of the logic, so a latch or an undriven net stops the build
+rtl:
+	$(MAKE) -C rtl lint synth-check
 
 # Python environment of this clone, from requirements.txt
 $(VENV)/done: requirements.txt

@@ -363,7 +363,7 @@ def lane(folder, cm, code, threshold, delay, peak, model_eye, vdd, started):
     stop = total_bits * UI
     bits = measure.prbs7(total_bits + 2 * 127)
     body, columns = lane_deck(bits[:total_bits + 8], cm, code, threshold, stop, reset_release)
-    ngspice.run(body, folder, "lane", includes=[CHANNEL, TOP], minutes=40)
+    ngspice.run(body, folder, "lane", includes=[CHANNEL, TOP])
     figures, summary = analyse(folder, columns, bits, stop, delay, peak, vdd)
     figures["eye_width_error_pct"] = abs(model_eye - figures["eye_width_ui"]) / figures["eye_width_ui"] * 100
     for name, value in figures.items():

@@ -30,11 +30,10 @@ def workdir():
     return folder
 
 
-def run(body, folder, name, includes=(), minutes=None):
+def run(body, folder, name, includes=()):
     """Run one deck in its own folder and return its log. Any error, a crash or a run cut short raises.
 
     There is no time-out here: work is bounded by the deck itself, and signoff holds the bench's minutes.
-    minutes is accepted for older callers and ignored.
     """
     header, netlist = corner_files()
     lines = [f"* {name}", f".include {header}", f".include {netlist}", *(f".include {Path(path).resolve()}" for path in includes), body, ".end", ""]

@@ -159,7 +159,7 @@ def _code_sources(order, hold, start):
     return lines
 
 
-def simulate(folder, loads="", name="pi_sweep", includes=(), minutes=20, order=None):
+def simulate(folder, loads="", name="pi_sweep", includes=(), order=None):
     """One transient of pi and clkbuf that steps through every code.
 
     loads holds extra netlist lines on clk and clkb. Returns a Sweep with the phase of clk's rising
@@ -192,7 +192,7 @@ def simulate(folder, loads="", name="pi_sweep", includes=(), minutes=20, order=N
         f"wrdata {data.name} v(vdd) v(ck0) v(clk) v(clkb)",
         ".endc",
     ]
-    ngspice.run("\n".join(deck), folder, name, includes=includes, minutes=minutes)
+    ngspice.run("\n".join(deck), folder, name, includes=includes)
     time, (supply, ck0, clk, clkb) = ngspice.read_wrdata(data, 4)
     ngspice.check_end(time, stop)
     return measure(time, supply, ck0, clk, clkb, order, hold, SETTLE)
