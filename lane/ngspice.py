@@ -35,8 +35,11 @@ def run(body, folder, name, includes=(), minutes=30):
     lines = [f"* {name}", f".include {header}", f".include {netlist}", *(f".include {Path(path).resolve()}" for path in includes), body, ".end", ""]
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines))
-    # one thread a run, so parallel benches share the cores evenly
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    # One thread a run, so parallel benches share the cores evenly. A .spiceinit here shadows the one
+    # signoff points SPICE_USERINIT_DIR at, which loads the device models, so that one is copied first.
+    userinit = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    settings = userinit.read_text() if os.environ.get("SPICE_USERINIT_DIR") and userinit.is_file() else ""
+    (Path(folder) / ".spiceinit").write_text(settings + "set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
