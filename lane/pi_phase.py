@@ -17,13 +17,14 @@ CLOCK_RESISTANCE = 100
 CODE_RESISTANCE = 1000
 SETTLE = 3 * PERIOD
 HOLD_PERIODS = 3
-# The clk copy takes its code about 20 ps after ck0 at code 0 (tt), so the held-still run changes the
-# bus 80 ps after ck0, well clear of that edge at every corner.
-HELD_CHANGE = 80e-12
+# The clk copy takes its code about 70 ps after ck0 at code 0 (tt) and later at ss, so the held-still run
+# changes the bus 10 ps after ck0, well clear of that edge at every corner.
+HELD_CHANGE = 10e-12
 # The logic steps the code at every ck2 edge, four clk periods apart.
 STEP_PERIODS = 4
 MAX_STEP = 6
 SETTLED_PS = 0.5
+SHORTEST_LATENCY = 1.5 * PERIOD
 CODE_LINES = ["q0", "q1"] + [f"w{index}" for index in range(16)]
 REGISTERED_LINES = ["qr0", "qr1"] + [f"wr{index}" for index in range(16)]
 
@@ -289,9 +290,12 @@ def step_settling(time, ck0, clk, vdd, changes, targets_ps):
         raise ValueError("one target phase is needed before the first change and after every change")
     ck0_rise, _ = crossings(time, ck0, vdd / 2)
     rises, _ = crossings(time, clk, vdd / 2)
-    ends = list(changes[1:]) + [time[-1]]
+    # A step reaches the clock two to three periods after its bus change, so each window is its own change
+    # to the next, both moved on by the shortest of those latencies.
+    starts = [change + SHORTEST_LATENCY for change in changes]
+    ends = starts[1:] + [time[-1]]
     counts = []
-    for old, new, change, end in zip(targets[:-1], targets[1:], changes, ends):
+    for old, new, change, end in zip(targets[:-1], targets[1:], starts, ends):
         edges = rises[(rises > change) & (rises <= end)]
         if len(edges) == 0:
             raise ValueError(f"no clock edge after the change at {change:.4e} s")
@@ -411,7 +415,7 @@ def simulate_steps(folder, sweep, loads="", includes=(), name="pi_steps", minute
     time, (supply, ck0, clk, clkb) = _run(folder, name, order, changes, stop, loads, includes, minutes)
     vdd = _supply(supply)
     reference_b = np.asarray(sweep.phases_b_ps) % (PERIOD * 1e12)
-    pulse = min(shortest_pulse(time, clk, vdd, start=SETTLE), shortest_pulse(time, clkb, vdd, start=SETTLE))
+    pulse = min(shortest_pulse(time, clk, vdd, start=changes[0]), shortest_pulse(time, clkb, vdd, start=changes[0]))
     return Steps(
         shortest_pulse_ps=pulse,
         settling_periods=settling(time, ck0, clk, vdd, order, changes, sweep.phases_ps),

@@ -264,13 +264,15 @@ def stepped_clock(reference_ps, order, changes, paths, stop):
     time = np.arange(0.0, stop, 0.25e-12)
     ck0 = clock_wave(time, np.arange(0.0, stop, PERIOD), PERIOD / 2)
     rises = []
+    # each step reaches the clock two periods after its bus change, as through the two capture stages
+    arrivals = [change + 2 * PERIOD for change in changes]
     for period in range(1, int(stop / PERIOD) - 1):
-        step = sum(1 for change in changes if period * PERIOD > change) - 1
+        step = sum(1 for arrival in arrivals if period * PERIOD > arrival) - 1
         if step < 0:
             phase = reference_ps[order[0]]
         else:
             path = paths.get(step, [reference_ps[order[step + 1]]])
-            since = sum(1 for earlier in range(1, period) if earlier * PERIOD > changes[step])
+            since = sum(1 for earlier in range(1, period) if earlier * PERIOD > arrivals[step])
             phase = path[min(since, len(path) - 1)]
         rises.append(period * PERIOD + phase * 1e-12)
     return time, ck0, clock_wave(time, np.array(rises), PERIOD / 2)
@@ -280,7 +282,7 @@ def settling_case(paths):
     reference = 30.0 + np.arange(64) * 125 / 64
     order = [0, 6, 12, 16]
     changes = [0.5e-9 + index * 4 * PERIOD + 10e-12 for index in range(3)]
-    stop = changes[-1] + 5 * PERIOD
+    stop = changes[-1] + 7 * PERIOD
     time, ck0, clk = stepped_clock(reference, order, changes, paths, stop)
     return pi_phase.settling(time, ck0, clk, 0.7, order, changes, reference)
 
