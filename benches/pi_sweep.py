@@ -70,7 +70,7 @@ def run_part(folder, index, order):
 
 def _one(time, ck0, wave, vdd, changes, targets, step):
     """Settling count of one step, with the next change as the end of its window."""
-    window = time <= (changes[step + 1] if step + 1 < len(changes) else time[-1])
+    window = time <= (changes[step + 1] + pi_phase.SHORTEST_LATENCY if step + 1 < len(changes) else time[-1])
     return pi_phase.step_settling(time[window], ck0[window], wave[window], vdd, [changes[step]],
                                   [targets[step], targets[step + 1]])[0]
 
@@ -79,6 +79,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--parts", type=int, default=3)
+    parser.add_argument("--only", type=int, action="append", help="run only these parts (from 0)")
     args = parser.parse_args()
     folder = ROOT / "build" / "pi_sweep" / args.corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -87,11 +88,14 @@ def main():
     chain = pi_phase.every_step_order()
     pi_phase.check_order(chain)
     size = -(-(len(chain) - 1) // args.parts)
-    orders = [chain[start:start + size + 1] for start in range(0, len(chain) - 1, size)]
-    with ThreadPoolExecutor(args.parts) as pool:
-        results = list(pool.map(lambda item: run_part(folder, *item), enumerate(orders)))
+    orders = list(enumerate(chain[start:start + size + 1] for start in range(0, len(chain) - 1, size)))
+    if args.only:
+        orders = [item for item in orders if item[0] in args.only]
+    with ThreadPoolExecutor(len(orders)) as pool:
+        results = list(pool.map(lambda item: run_part(folder, *item), orders))
 
-    report = [f"# pi-sweep at {args.corner}: old new settling_clk settling_clkb (periods, -1 not held still)"]
+    report = [f"# written by benches/pi_sweep.py at {args.corner}, parts {[index for index, _ in orders]} of {args.parts}",
+              "# old new settling_clk settling_clkb (periods, -1 where the step's final phase was not held still)"]
     worst, unsettled, steps = 0, 0, 0
     for result in results:
         for step, (old, new) in enumerate(zip(result["order"][:-1], result["order"][1:])):

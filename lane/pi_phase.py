@@ -315,13 +315,13 @@ def step_settling(time, ck0, clk, vdd, changes, targets_ps):
 
 
 def final_phases(time, ck0, clk, vdd, changes):
-    """Phase of the last edge before each change and at the end, or NaN where the last two edges there
-    disagree by more than SETTLED_PS."""
+    """Phase of the last edge before each change (moved on by SHORTEST_LATENCY) and at the end, or NaN
+    where the last two edges there disagree by more than SETTLED_PS."""
     time = _check_wave(time, [ck0, clk])
     ck0_rise, _ = crossings(time, ck0, vdd / 2)
     rises, _ = crossings(time, clk, vdd / 2)
     phases = []
-    for end in list(changes) + [time[-1]]:
+    for end in [change + SHORTEST_LATENCY for change in changes] + [time[-1]]:
         edges = rises[rises <= end]
         if len(edges) < 2:
             raise ValueError(f"fewer than two clock edges before {end:.4e} s")

@@ -330,3 +330,30 @@ def test_settling_garbled_input_raises():
     broken[10] = np.nan
     with pytest.raises(ValueError):
         pi_phase.settling(time, ck0, broken, 0.7, order, changes, reference)
+
+
+def test_every_step_order_makes_each_allowed_step_once():
+    order = pi_phase.every_step_order()
+    pi_phase.check_order(order)
+    steps = list(zip(order[:-1], order[1:]))
+    assert len(steps) == 648 and len(set(steps)) == 648
+    assert order[0] == order[-1]
+
+
+def test_final_phases_known_answer_and_unsettled_step():
+    reference = 30.0 + np.arange(64) * 125 / 64
+    order = [0, 6, 12, 16]
+    changes = [0.5e-9 + index * 4 * PERIOD + 10e-12 for index in range(3)]
+    stop = changes[-1] + 7 * PERIOD
+    time, ck0, clk = stepped_clock(reference, order, changes, {1: [reference[12] + 3.0, reference[12] + 1.5]}, stop)
+    phases = pi_phase.final_phases(time, ck0, clk, 0.7, changes)
+    assert phases[0] == pytest.approx(reference[0], abs=0.05)
+    assert phases[1] == pytest.approx(reference[6], abs=0.05)
+    # step 1 ends on two edges 1.5 ps off its phase but equal to each other, so it counts as held
+    assert phases[2] == pytest.approx(reference[12] + 1.5, abs=0.05)
+    assert phases[3] == pytest.approx(reference[16], abs=0.05)
+    time, ck0, clk = stepped_clock(reference, order, changes, {1: [reference[12] + 3.0, reference[12] + 2.0, reference[12] + 1.0,
+                                                                   reference[12]]}, stop)
+    assert np.isnan(pi_phase.final_phases(time, ck0, clk, 0.7, changes)[2])
+    with pytest.raises(ValueError):
+        pi_phase.final_phases(time, ck0, clk[:-1], 0.7, changes)
