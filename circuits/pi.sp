@@ -180,10 +180,8 @@ Nr3p out r2 vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*
 Nr3n out r2 vss vss nmos_lvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}
 
 * capture clock
-* The first stage takes the code on the falling edge of the output, four 1-fin inverters late. Its
-* outputs then change 12 to 100 ps after the strobe falls over codes and corners (ss 0 C earliest, tt
-* latest), clear of the edge on which the second stage closes. The output's path from the input phases
-* is about 150 ps long against the strobe's 25 ps, so this spacing moves by some 55 ps over corners.
+* Four 1-fin inverters delay the capture about 20 ps, so the first stage changes while the strobe is
+* low at every code of the quadrant, clear of the second stage's edges.
 Nkd0p kd0 r2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nkd0n kd0 r2 vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nkd1p kd1 kd0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
@@ -223,25 +221,25 @@ Nsbn sy strobe1 vss vss nmos_lvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} p
 Nkcp syb sy vdd vdd pmos_lvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}
 Nkcn syb sy vss vss nmos_lvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}
 
-* first stage, on the falling edge of the interpolator's output
-Xfa_q0 q0 ackb ack qr0 qr0b vdd vss pi_flop
-Xfa_q1 q1 ackb ack qr1 qr1b vdd vss pi_flop
-Xfa_w0 w0 ackb ack wr0 wr0b vdd vss pi_flop
-Xfa_w1 w1 ackb ack wr1 wr1b vdd vss pi_flop
-Xfa_w2 w2 ackb ack wr2 wr2b vdd vss pi_flop
-Xfa_w3 w3 ackb ack wr3 wr3b vdd vss pi_flop
-Xfa_w4 w4 ackb ack wr4 wr4b vdd vss pi_flop
-Xfa_w5 w5 ackb ack wr5 wr5b vdd vss pi_flop
-Xfa_w6 w6 ackb ack wr6 wr6b vdd vss pi_flop
-Xfa_w7 w7 ackb ack wr7 wr7b vdd vss pi_flop
-Xfa_w8 w8 ackb ack wr8 wr8b vdd vss pi_flop
-Xfa_w9 w9 ackb ack wr9 wr9b vdd vss pi_flop
-Xfa_w10 w10 ackb ack wr10 wr10b vdd vss pi_flop
-Xfa_w11 w11 ackb ack wr11 wr11b vdd vss pi_flop
-Xfa_w12 w12 ackb ack wr12 wr12b vdd vss pi_flop
-Xfa_w13 w13 ackb ack wr13 wr13b vdd vss pi_flop
-Xfa_w14 w14 ackb ack wr14 wr14b vdd vss pi_flop
-Xfa_w15 w15 ackb ack wr15 wr15b vdd vss pi_flop
+* first stage, on the interpolator's output
+Xfa_q0 q0 ack ackb qr0 qr0b vdd vss pi_flop
+Xfa_q1 q1 ack ackb qr1 qr1b vdd vss pi_flop
+Xfa_w0 w0 ack ackb wr0 wr0b vdd vss pi_flop
+Xfa_w1 w1 ack ackb wr1 wr1b vdd vss pi_flop
+Xfa_w2 w2 ack ackb wr2 wr2b vdd vss pi_flop
+Xfa_w3 w3 ack ackb wr3 wr3b vdd vss pi_flop
+Xfa_w4 w4 ack ackb wr4 wr4b vdd vss pi_flop
+Xfa_w5 w5 ack ackb wr5 wr5b vdd vss pi_flop
+Xfa_w6 w6 ack ackb wr6 wr6b vdd vss pi_flop
+Xfa_w7 w7 ack ackb wr7 wr7b vdd vss pi_flop
+Xfa_w8 w8 ack ackb wr8 wr8b vdd vss pi_flop
+Xfa_w9 w9 ack ackb wr9 wr9b vdd vss pi_flop
+Xfa_w10 w10 ack ackb wr10 wr10b vdd vss pi_flop
+Xfa_w11 w11 ack ackb wr11 wr11b vdd vss pi_flop
+Xfa_w12 w12 ack ackb wr12 wr12b vdd vss pi_flop
+Xfa_w13 w13 ack ackb wr13 wr13b vdd vss pi_flop
+Xfa_w14 w14 ack ackb wr14 wr14b vdd vss pi_flop
+Xfa_w15 w15 ack ackb wr15 wr15b vdd vss pi_flop
 
 * second stage, open while the strobe is high
 Xlb_q0 qr0 sy syb q0s q0sb vdd vss pi_latch
@@ -395,23 +393,12 @@ Xlw0 w0s syb sy w0c w0cb vdd vss pi_latch
 * The quadrant of the second stage picks the strobe, unless that code is a quadrant's first, in which
 * case the selects keep theirs. A step down from a boundary then strobes in the new quadrant, and a step
 * up to one in the old. The mux only changes while its old and new phases agree, so it makes no edge.
-* The second stage's quadrant reaches the mux two inverters after w0s. On a step up to a boundary w0s
-* then hands the mux to the unit selects' quadrant before the new quadrant arrives, so the strobe
-* never glitches.
-Nq0ap q0sd q0s vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nq0an q0sd q0s vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nq0bp q0d q0sd vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nq0bn q0d q0sd vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nq1ap q1sd q1s vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nq1an q1sd q1s vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nq1bp q1d q1sd vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nq1bn q1d q1sd vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nsqa0n q0d w0s sq0 vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nsqa0p q0d w0sb sq0 vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Nsqa0n q0s w0s sq0 vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Nsqa0p q0s w0sb sq0 vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nsqc0n q0c w0sb sq0 vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nsqc0p q0c w0s sq0 vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nsqa1n q1d w0s sq1 vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nsqa1p q1d w0sb sq1 vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Nsqa1n q1s w0s sq1 vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Nsqa1p q1s w0sb sq1 vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nsqc1n q1c w0sb sq1 vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nsqc1p q1c w0s sq1 vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nsq0ip sq0b sq0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
@@ -444,10 +431,9 @@ Nst3ip st3b st3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej
 Nst3in st3b st3 vss vss nmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 
 * phase net selects
-* A net's select latch is open while the unit selects leave the net unused (the even net at an odd
-* quadrant's first code, the odd net at an even quadrant's first code), or when the select disagrees with
-* the unit selects' quadrant, which only happens after power-up. It follows the first stage, so on a step
-* down from a boundary the net has about a period to settle before the units come onto it.
+* A net's select latch opens while the strobe is high and the unit selects leave the net unused (the
+* even net at an odd quadrant's first code, the odd net at an even quadrant's first code), or when the
+* select disagrees with the unit selects' quadrant, which only happens after power-up.
 Neip1 eidle_x q0cb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Neip2 eidle w0c eidle_x vdd pmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nein1 eidle q0cb vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
@@ -478,12 +464,16 @@ Nocp1 ocondb_x oidle vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin}
 Nocp2 ocondb omis ocondb_x vdd pmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nocn1 ocondb oidle vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nocn2 ocondb omis vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Neop eopen econdb vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Neon eopen econdb vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Neop1 eopen_x syb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Neop2 eopen econdb eopen_x vdd pmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Neon1 eopen syb vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Neon2 eopen econdb vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Neoip eopenb eopen vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Neoin eopenb eopen vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Noop oopen ocondb vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Noon oopen ocondb vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Noop1 oopen_x syb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Noop2 oopen ocondb oopen_x vdd pmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Noon1 oopen syb vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Noon2 oopen ocondb vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nooip oopenb oopen vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nooin oopenb oopen vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 * the even net carries ck180 in quadrants 1 and 2, the odd net ck270 in quadrants 2 and 3
@@ -693,14 +683,12 @@ Cw_econdb_x econdb_x vss {0.15f*cscale*wscale}
 Cw_ocondb ocondb vss {0.15f*cscale*wscale}
 Cw_ocondb_x ocondb_x vss {0.15f*cscale*wscale}
 Cw_eopen eopen vss {0.15f*cscale*wscale}
+Cw_eopen_x eopen_x vss {0.15f*cscale*wscale}
 Cw_eopenb eopenb vss {0.15f*cscale*wscale}
 Cw_oopen oopen vss {0.15f*cscale*wscale}
+Cw_oopen_x oopen_x vss {0.15f*cscale*wscale}
 Cw_oopenb oopenb vss {0.15f*cscale*wscale}
 Cw_xq xq vss {0.15f*cscale*wscale}
-Cw_q0sd q0sd vss {0.15f*cscale*wscale}
-Cw_q0d q0d vss {0.15f*cscale*wscale}
-Cw_q1sd q1sd vss {0.15f*cscale*wscale}
-Cw_q1d q1d vss {0.15f*cscale*wscale}
 Cw_esel esel vss {0.15f*cscale*wscale}
 Cw_eselb eselb vss {0.15f*cscale*wscale}
 Cw_osel osel vss {0.15f*cscale*wscale}

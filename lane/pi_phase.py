@@ -17,9 +17,9 @@ CLOCK_RESISTANCE = 100
 CODE_RESISTANCE = 1000
 SETTLE = 3 * PERIOD
 HOLD_PERIODS = 3
-# The clk copy takes its code about 70 ps after ck0 at code 0 (tt) and later at ss, so the held-still run
-# changes the bus 10 ps after ck0, well clear of that edge at every corner.
-HELD_CHANGE = 10e-12
+# The clk copy takes its code about 20 ps after ck0 at code 0 (tt), so the held-still run changes the
+# bus 80 ps after ck0, well clear of that edge at every corner.
+HELD_CHANGE = 80e-12
 # The logic steps the code at every ck2 edge, four clk periods apart.
 STEP_PERIODS = 4
 MAX_STEP = 6
