@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan was reviewed against the requirements alone. Concrete cases were worked through it by reading and arithmetic, with small numpy models of the estimator's update, and no circuit was run. The plan was fixed for each fault below (R1 to R10), and no requirement was eased. A second reading of the plan and the specification, again with no simulation, added five cases (S1 to S5), entered here with their state.
+Before any design work the plan was reviewed against the requirements alone. Concrete cases were worked through it by reading and arithmetic, with small numpy models of the estimator's update, and no circuit was run. The plan was fixed for each fault below (R1 to R10), and no requirement was eased. A second reading of the plan and the specification, again with no simulation, added five cases (S1 to S5), entered here with their state. The review of the first lane (L1 to L8) and of the revised plan (P1 to P5) follow in their own tables.
 
 The last column says what covers each case now. "Lane, tt" means the lane bench at the typical corner (``signoff sim signoff/prakal.toml lane --corner tt``), and "pending" points at a row of ``signoff/pending``.
 
@@ -18,27 +18,27 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - Cursor windows of 64 words in every 1,024 leave the estimator blind for 1,024 UI, and about 42 % of windows end with the phase outside the half-eye.
      - blocker
      - Windows of two words in every 32, alternating the two cursor levels, with a stored threshold code for each level.
-     - Pending (``rtl_adapt_cursors``). The first adapt moves only the target level, so no window exists yet and the estimator sees every word.
+     - Built in ``rtl/adapt.sv``: two window words in every 32, alternating the pre- and post-cursor levels, with map_est predicting only in those words. Unit tests of the window schedule in ``tests/test_logic_units.py``; the model rows run through it (``model_prbs31_errors``).
    * - R2
      - The sign innovation was taken against the predicted phase although the sample was taken at a code applied several words earlier. The loop is then unstable at acquisition gains.
      - blocker
      - The innovation uses the applied code, σ_e·e_n + γ_n(c_n − τ̂), with the codes kept in a FIFO and a loop latency of at most 3 words.
-     - Built in ``rtl/map_est.sv`` (3-word latency). Model track mode locks at tt and ss in the model bench, but not at ff (``model_lock``). The logic bench case with a phase step is pending (``bench_logic``).
+     - Built in ``rtl/map_est.sv`` with the applied codes recorded by ``rtl/deser2.sv``. The model checks at every word that the recorded codes are those its samples were taken at. The logic bench's phase-step case passes. The model rows at every corner are still open (``model_lock``).
    * - R3
      - The specification's random walk carries the frequency about 1 % rms, beyond a slew of 4 codes a word.
      - blocker
      - The code steps at every ck2 edge, up to 6 codes a step (24 codes a word).
-     - The model steps four times a word, 6 codes at most. The RTL stepper is pending (``rtl_deser2``), and so is the interpolator's shortest pulse over 6-code steps (``pi`` bench, printed).
+     - Built in ``rtl/deser2.sv``: one step of up to 6 codes at each ck2 edge, split at quadrant boundaries, with unit tests. The model applies the codes rx_logic puts on the bus. The interpolator's shortest pulse over 6-code steps is printed by the ``pi`` bench.
    * - R4
      - After 1 µs of idle the phase is a fresh acquisition, and simplified wakes kept errors past 64 words.
      - major
      - Acquisition gear with σR and σS ten times larger for 512 words at lock and 32 after wake.
-     - The gear is built for lock. Wake is pending (``model_wake``, ``wake_cases``).
+     - Built: the gear runs after lock and after wake, and the wake row runs 32 wakes a corner. Open at ss (``model_wake``).
    * - R5
      - The even slicer retimed on clkb left about 8 ps of setup at the slow corner.
      - major
      - A latch transparent while clkb is high closes on the next clk edge, so a late decision still has about 60 ps of setup.
-     - Built in ``circuits/demux14.sp``. The ``demux`` deck decodes 72 bits at every corner, with 20 ps of setup margin at tt (``signoff sim``) but 8 ps at ss (the same deck run by hand) against the 10 ps target (``demux_setup_slow``).
+     - Built in ``circuits/demux14.sp``. The ``demux`` deck decodes 144 bits at every corner with clk and clkb duty at 47 and 53 %, with 24 ps of setup margin at ss, 32 at tt and 36 at ff (``signoff sim``). The doubled-wire run is still to be repeated (``demux_setup_wire2x``).
    * - R6
      - The odd stream retimed on clk raced the ck4 edge, so the bit order could change between corners.
      - blocker
@@ -53,7 +53,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The model's sampling instant left out the clock buffer and the slicer's aperture, so the code found on the model would sample the transistor eye about half a UI late.
      - blocker
      - The lane script measures, at each corner, the delay from the bench's ck0 edge at code 0 through the interpolator and clock buffer to each slicer's sampling instant.
-     - The lane bench at tt, ss and ff prints ``ck0_to_sample_ps`` and ``aperture_ps``, and the transistor lane runs error-free at the model's code. The odd slicer's instant is still taken as half a period after the even one (``model_odd_instant``).
+     - The lane bench at tt, ss and ff prints ``ck0_to_sample_ps`` and ``aperture_ps``, and the model takes the odd slicer's instant from clkb's measured edge.
    * - R9
      - γ in volts per UI against τ and P in codes made S·P11 1,024 times too large.
      - major
@@ -63,29 +63,122 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The timing budget left out interpolator INL while the code sweeps and the odd phase's duty and skew, and took tracking from the posterior.
      - major
      - Internal targets of 6 degrees INL, 50 ± 0.5 % duty, 0.6 ps skew and a latency of at most 3 words. The eye must be 0.44 UI wide, and we design for 0.60 UI at the slow corner.
-     - ``pi`` bench prints INL, duty and skew. ``budget/timing_budget.py`` is pending (``budget_timing``).
+     - The ``pi`` bench prints INL and duty. ``budget/timing_budget.py`` is pending (``budget_timing``).
    * - S1
      - The code bus can be captured torn at a quadrant crossing, because no timing is set between the logic and the interpolator's 8 GHz flops.
      - major
      - Capture the whole code bus in the interpolator on one ck4 edge in the middle of its valid window, and constrain the logic's outputs to that edge.
-     - Still open, listed as ``pi_code_capture``. The lane holds its code still, so no run shows it yet.
+     - Still open (``pi_code_capture``). A two-stage capture on the interpolator's own output was designed and run at ss, but is not in the lane (see L1).
    * - S2
      - A dead input reads as 0101 from the slicers' offsets, and no flag is raised.
      - major
      - Count transitions within the even and odd streams separately, and raise the time-out flag when either is static for 256 words or the target level falls to zero.
-     - Not built yet (``dead_input_flag`` with ``rtl_sequencer``).
+     - Built in ``rtl/sequencer.sv``, with unit tests and two dead-input cases in the logic bench (clean offsets and noisy), both of which raise the flag.
    * - S3
      - One fixed wake seed can land near lock and pass the wake row by luck.
      - major
      - Run 32 or more wakes a corner with phases spread over 1 UI, 0.5 UI included, and report the worst.
-     - Not built yet (``wake_cases``).
+     - Built: the model bench runs 32 wakes a corner at phases k/32 UI, 0.5 UI included, and prints the worst and the count.
    * - S4
      - A 10-bit mantissa rounds away the idle covariance growth after a few microseconds, so P22 stops growing.
      - major
      - Freeze P in idle, count the words, and on wake propagate P over that count and add K_v(t_idle) once, with a stated ceiling.
-     - Not built yet (``idle_covariance``).
+     - Built in ``rtl/map_est.sv``, with an Icarus test of the covariance after 1,000 idle words and the logic bench's long-idle case (P11 at 256, P12 zero, P22 kept).
    * - S5
      - The logic can close timing at 500 ps while 6-code steps shorten the recovered ck2 period to 477 ps.
      - major
      - Constrain ck2 at 476 ps, its half periods at 238 ps and the word clock at 953 ps, less jitter, with the 5 % derate kept.
      - Not built yet (``flow_clock_constraints`` with ``bench_flow``).
+
+Review of the first lane
+------------------------
+
+The first lane was reviewed by reading its netlists and benches and by simulation: the interpolator and clock buffer at fixed and stepped codes over corners, a second interpolator copy in a scratch deck, the model in track mode over ten seeds, and the whole CI on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - L1
+     - clkb is clk inverted, so its rising edge follows clk's high time and lands 58.9 to 76.9 ps after clk's over codes and corners.
+     - blocker
+     - A second interpolator copy at the same code, phases rotated half a period, through its own clock buffer with a dummy slicer load. The model uses clkb's measured edge.
+     - The model takes the odd instant from clkb's measured edge. The two-copy interpolator was designed and run at ss but is not in the lane: its clkb copy loses codes 32 and 48 at ss 0 C, and two copies cost about 25 minutes of held-still characterisation a corner. Open (``pi_two_copies``).
+   * - L2
+     - At ss the blend node swings 0.07 to 0.50 V, so a step settles over three or four periods and the duty moves with the code.
+     - major
+     - A code's phase settles within two periods after any step.
+     - Open with L1 (``pi_two_copies``).
+   * - L3
+     - Quadrant crossings lose a period or leave runt pulses, at tt too.
+     - blocker
+     - The update strobe comes from the input phases, the whole bus is captured on one edge, and the stepper splits a crossing at the boundary.
+     - The stepper's split is built in ``rtl/deser2.sv``. The interpolator side is open with L1.
+   * - L4
+     - The pi bench reads one period after a three-period hold and drops codes that are still settling.
+     - minor
+     - Phases are measured with each code held still, and settling is a figure of its own.
+     - Open with L1; the held-still bench was written with the two-copy design.
+   * - L5
+     - γ from central differences is 2.9 to 3.4 times the measured slope, so the estimator follows its own codes; μ̂ is unbounded.
+     - blocker
+     - γ from the adapted cursors times a slope factor set from the measured pulse, c_n from the measured phase table, μ̂ bounded, a lock detector that reopens P.
+     - Built. ``gamma_table`` also takes the main cursor's own slope (``main_slope``), because at the h1 = h−1 lock point the two informative patterns' slopes differ by up to ten times. The model bench prints ``gamma_error_pct`` at every corner. The lock detector still reports lock on a slipping phase (``logic_lock_detector``).
+   * - L6
+     - Model rows were judged on one seed.
+     - major
+     - 16 or more seeds a corner and 32 or more wakes, worst printed.
+     - Built in the model bench, which prints the worst seed and the counts.
+   * - L7
+     - The lane script's own time-outs failed CI on a loaded machine, and a lane corner cost about 1,550 CPU s.
+     - major
+     - No time-out shorter than the bench's minutes, work limited by counts, 600 CPU s a lane corner.
+     - The scripts hold no time-outs. The lane's cost is not reduced yet (``lane_cost``).
+   * - L8
+     - ``make lane`` had no step that installs Python packages, printed nothing for its whole run, and wrote over the committed eye plot.
+     - minor
+     - ``make lane`` and ``make check`` build their own environment, the lane prints its progress, and plots go to build/.
+     - Built in the Makefile and ``lane/ngspice.py`` (each deck is named as it starts); ``.ci/run`` runs ``make check`` on a clean clone.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - P1
+     - A strobe from the bench's phases is asynchronous to the code bus, so a torn capture brings back runt pulses.
+     - blocker
+     - Two stages: capture on the interpolator's own output, then update the units on an input-phase strobe chosen by the registered quadrant.
+     - Open with L1 (``pi_code_capture``).
+   * - P2
+     - With clk and clkb from independent copies, a latch pair on clk and clkb levels can be transparent end to end.
+     - major
+     - Latch pairs take one clock and its own local inverse; each copy's duty stays within 50 ± 3 %.
+     - Built in ``circuits/demux14.sp`` and ``circuits/divider.sp``. The ``demux`` deck runs clk and clkb as separate sources at 47 and 53 % duty both ways round.
+   * - P3
+     - Full blend swing and linear blending cannot both hold with 15 ps input edges.
+     - major
+     - The rule is settling within two periods; pre-interpolated 45-degree phases are one way to meet it.
+     - Open with L1.
+   * - P4
+     - Clipping P11 alone at T²/4 leaves P indefinite, and a wake correction moves μ̂ by 8.7 codes a word.
+     - major
+     - Where P11 saturates, P12 is zeroed and P22 kept.
+     - Built in ``rtl/map_est.sv``. The logic bench's long-idle case checks P11, P12 and P22 after 10 µs of idle.
+   * - P5
+     - Every step on two copies costs about 13,500 CPU s over three corners.
+     - major
+     - CI runs one chained transient; the full sweep is a make target.
+     - Open with L1.
