@@ -64,7 +64,7 @@ def simulate(folder):
                        flat=PULSE_WIDTH - EDGE, points=round(FREQ_TOP / FREQ_STEP) + 1, top=FREQ_TOP,
                        step=TIME_STEP, span=TIME_SPAN)
     (folder / "channel_bench.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "channel_bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["ngspice", "-b", "channel_bench.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "channel_bench.log").write_text(log)
     found = ERROR.search(log)

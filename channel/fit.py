@@ -154,7 +154,7 @@ print loss
     with tempfile.TemporaryDirectory() as folder:
         Path(folder, ".spiceinit").write_text("set num_threads=1\n")
         Path(folder, "fit.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+        done = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=folder, capture_output=True, text=True)
     for line in done.stdout.splitlines():
         if line.strip().startswith("loss"):
             return float(line.split("=")[1])

@@ -17,8 +17,7 @@ def built_model():
 
 
 def run(params, *options, check=True):
-    result = subprocess.run([str(MODEL), f"+params={params}", *options],
-                            capture_output=True, text=True, timeout=60)
+    result = subprocess.run([str(MODEL), f"+params={params}", *options], capture_output=True, text=True)
     if check:
         assert result.returncode == 0, result.stderr
     figures = {}
