@@ -111,11 +111,23 @@ The lane was also run once at the worst crossing for the front end, `signoff sim
 
 Before the mend, the README's figures from `make check` on commit 6ec9a3c gave eye heights of 137.0, 143.9 and 137.5 mVppd and eye widths of 0.937, 0.942 and 0.942 UI at tt, ss and ff. The eye at ss is 6 % lower now and the one at ff 5 % higher, which matches the pulse responses.
 
+## Demultiplexers and divider
+
+demux14 and the divider were run after their rebuild on one clock and its own local inverse, from the committed circuits (commit 9aed9f2), with the demux deck's two duty cases (clk at 47 % and clkb at 53 %, and the reverse). `--at` sets rscale and cscale for this deck, because it scales its clock source resistors by rscale. Each run checked 144 bits.
+
+| Condition | Command | setup_margin_ps | hold_margin_ps | bit_errors | Held |
+|---|---|---|---|---|---|
+| ss cold | `signoff sim signoff/prakal.toml demux --corner ss --at temp=0` | 28 | 35 | 0 | yes |
+| ff hot, low supply | `signoff sim signoff/prakal.toml demux --corner ff --at temp=100 --at vdd=0.665` | 32 | 35 | 0 | yes |
+| ss, low R and C | `signoff sim signoff/prakal.toml demux --corner ss --at rscale=0.85 --at cscale=0.85` | 24 | 35 | 0 | yes |
+| ff, high R and C | `signoff sim signoff/prakal.toml demux --corner ff --at rscale=1.15 --at cscale=1.15` | 36 | 35 | 0 | yes |
+
+The target is more than 10 ps of setup and hold at every corner. The hold figure is the floor of the deck's search, so the real hold margin is at least 35 ps. At the locked corners the same deck gives 24, 32 and 36 ps of setup at ss, tt and ff.
+
 ## Not run yet
 
 | Block | Bench | Reason |
 |---|---|---|
-| pi, clkbuf | pi | being redesigned, to be run at the crossings afterwards |
-| demux14, divider | demux | being redesigned, to be run at the crossings afterwards |
+| pi, clkbuf | pi | the lane's interpolator is still to be replaced by the two-copy design, which will be run at the crossings then |
 | whole lane | model, lane | the model bench was not run, and the lane only as above |
 | channel | channel | no corners, a fixed package and board model |
