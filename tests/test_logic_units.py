@@ -765,7 +765,20 @@ def test_reset_parser_refuses_garbled_printouts(lines):
 
 # rx_logic wiring
 
-RX_LOGIC_TB = """
+# register port access, shared by the rx_logic testbenches
+REGISTER_TASKS = """
+  task automatic write(input logic [7:0] address, input logic [15:0] data);
+    @(negedge ck2) begin reg_write = 1; reg_addr = address; reg_wdata = data; end
+    @(negedge ck2) reg_write = 0;
+  endtask
+
+  task automatic read(input string name, input logic [7:0] address);
+    @(negedge ck2) reg_addr = address;
+    @(negedge ck2) $display("%s %0d", name, reg_rdata);
+  endtask
+"""
+
+RX_LOGIC_TB = ("""
 `timescale 1ps / 1ps
 module tb;
   logic ck2 = 0, rst_n = 1, idle_req = 0, reg_write = 0;
@@ -803,16 +816,9 @@ module tb;
     end
   end
 
-  task automatic write(input logic [7:0] address, input logic [15:0] data);
-    @(negedge ck2) begin reg_write = 1; reg_addr = address; reg_wdata = data; end
-    @(negedge ck2) reg_write = 0;
-  endtask
-
-  task automatic read(input string name, input logic [7:0] address);
-    @(negedge ck2) reg_addr = address;
-    @(negedge ck2) $display("%s %0d", name, reg_rdata);
-  endtask
-
+"""
+    + REGISTER_TASKS
+    + """
   initial begin
     #10 rst_n = 0;
     #3000 rst_n = 1;
@@ -844,7 +850,7 @@ module tb;
     $finish(0);
   end
 endmodule
-"""
+""")
 
 
 def test_rx_logic_checker_force_pattern_and_dead_input(tmp_path):
@@ -882,7 +888,7 @@ def test_adapt_settled_within_two_codes_a_block(tmp_path, err, every, settles):
 
 # rx_logic closed around a triangle pulse
 
-LOOP_TB = """
+LOOP_TB = ("""
 `timescale 1ps / 1ps
 module tb;
   localparam real UI = 62.5;
@@ -962,16 +968,9 @@ module tb;
     #40 {ev, od, er} <= idle_req ? 12'd0 : {even, odd, error};
   end
 
-  task automatic write(input logic [7:0] address, input logic [15:0] data);
-    @(negedge ck2) begin reg_write = 1; reg_addr = address; reg_wdata = data; end
-    @(negedge ck2) reg_write = 0;
-  endtask
-
-  task automatic read(input string name, input logic [7:0] address);
-    @(negedge ck2) reg_addr = address;
-    @(negedge ck2) $display("%s %0d", name, reg_rdata);
-  endtask
-
+"""
+    + REGISTER_TASKS
+    + """
   initial begin
     #10 rst_n = 0;
     #3000 rst_n = 1;
@@ -996,7 +995,7 @@ module tb;
     $finish(0);
   end
 endmodule
-"""
+""")
 
 
 @pytest.mark.parametrize("offset", [0.0, 0.004, -0.004])
