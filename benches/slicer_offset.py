@@ -3,7 +3,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 import zlib
 from dataclasses import dataclass
@@ -342,21 +341,6 @@ def groups(units):
             start = index
 
 
-def simulate(body, folder, name):
-    """Run one deck and return its log. lane/ngspice.run is not used, because the .spiceinit it writes
-    into the run folder hides the one signoff points ngspice at, and with it the kit's OSDI models."""
-    header, netlist = ngspice.corner_files()
-    deck_file = Path(folder) / f"{name}.sp"
-    deck_file.write_text("\n".join([f"* {name}", f".include {header}", f".include {netlist}", body, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    found = ngspice.ERROR.search(log)
-    if done.returncode != 0 or found:
-        raise ngspice.SimulationError(f"ngspice failed on {deck_file} (exit {done.returncode}): {found[0] if found else log[-300:]}")
-    return log
-
-
 def decider(units, cells, forced, folder, vdd, runs, clear=False):
     """Decisions of every unit at one input each."""
 
@@ -365,7 +349,7 @@ def decider(units, cells, forced, folder, vdd, runs, clear=False):
         for start, stop in groups(units):
             name = f"offset_{len(runs):03d}"
             body = deck(units[start:stop], cells, inputs[start:stop], forced[start:stop])
-            log = simulate(body, folder, name)
+            log = ngspice.run(body, folder, name)
             runs.append(name)
             decisions.append(read_decisions(ngspice.values(log), units[start:stop], vdd, clear))
         return np.concatenate(decisions)
