@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 # bench commands call python3, which must be the environment's own
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH" TMPDIR=/tmp
 
-.PHONY: all build model rtl test signoff check lane channel plots clean
+.PHONY: all build model rtl test signoff check lane channel plots pi-sweep clean
 
 all: build
 
@@ -41,6 +41,10 @@ check: build test signoff
 lane: build $(VENV)/done
 	$(RUN) $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wscale=1
 	$(RUN) $(PYTHON) lane/show.py build/signoff/prakal.sim.lane/spec/lane/$(CORNER)_wscale_1.0 build/plots/eye_$(CORNER).png
+
+# Every step the code stepper can make, on both interpolator copies (about 2.5 CPU hours at tt)
+pi-sweep: $(VENV)/done
+	$(RUN) $(PYTHON) benches/pi_sweep.py --corner $(CORNER)
 
 channel: $(VENV)/done
 	$(RUN) $(SIGNOFF) sim $(CONFIG) channel --corner tt

@@ -163,16 +163,21 @@ def aperture(folder, cm_in, vdd):
 
 
 def clock_phases(folder):
-    """PI and clock buffer phase for every code, with the lane's slicers and demux latches as load."""
+    """Held-still phase of every code on both interpolator copies, loaded as in the lane.
+
+    clk carries the even slicer, the error slicer and the divider, clkb the odd slicer and the dummy
+    error slicer. The returned sweep holds phases_ps (clk's rising edge after ck0's) and phases_b_ps
+    (the clkb rising edge that follows it, as a phase after the same ck0 edge).
+    """
     loads = "\n".join([
         "vcm_s cms 0 {0.62*vdd}", "xle cms cms clk le leb vdd 0 slicer", "xlr cms cms cms cms clk lr lrb vdd 0 slicer_err",
-        "xlo cms cms clkb lo lob vdd 0 slicer",
+        "xlo cms cms clkb lo lob vdd 0 slicer", "xld cms cms cms cms clkb ld ldb vdd 0 slicer_err",
+        "xldiv clk lrstb lck4 lck4b lck2 vdd 0 divider", "vlrst lrstb 0 {vdd}",
     ])
-    # Single-code steps upward cross each quadrant where no unit uses the phase being switched,
-    # so every code's phase is read clean. The pi bench covers 6-code steps.
-    sweep = pi_phase.simulate(folder, loads=loads, order=range(pi_phase.CODES))
-    if sweep.codes_measured != pi_phase.CODES or np.isnan(sweep.phases_ps).any() or np.isnan(sweep.phases_b_ps).any():
-        raise ngspice.SimulationError(f"the interpolator gave a phase for {sweep.codes_measured} of {pi_phase.CODES} codes")
+    sweep = pi_phase.simulate_held(folder, loads=loads)
+    if sweep.codes_measured != pi_phase.CODES or sweep.codes_measured_b != pi_phase.CODES:
+        raise ngspice.SimulationError(f"the interpolator held {sweep.codes_measured} codes on clk and "
+                                      f"{sweep.codes_measured_b} on clkb of {pi_phase.CODES}")
     return sweep
 
 

@@ -1,4 +1,4 @@
-"""Phase, duty and pulse measurements of the interpolator and clock buffer."""
+"""Phase, duty, spacing, pulse and settling measurements of the two interpolator copies and their clock buffers."""
 
 import math
 from dataclasses import dataclass
@@ -10,24 +10,45 @@ from lane import ngspice
 
 PERIOD = 125e-12
 CODES = 64
+QUADRANT = 16
 DEGREES_PER_CODE = 360.0 / CODES
 SOURCE_EDGE = 15e-12
 CLOCK_RESISTANCE = 100
 CODE_RESISTANCE = 1000
+SETTLE = 3 * PERIOD
 HOLD_PERIODS = 3
-LATENCY = PERIOD / 2
-SETTLE = 0.5e-9
+# The clk copy takes its code about 20 ps after ck0 at code 0 (tt), so the held-still run changes the
+# bus 80 ps after ck0, well clear of that edge at every corner.
+HELD_CHANGE = 80e-12
+# The logic steps the code at every ck2 edge, four clk periods apart.
+STEP_PERIODS = 4
+MAX_STEP = 6
+SETTLED_PS = 0.5
+SHORTEST_LATENCY = 1.5 * PERIOD
 CODE_LINES = ["q0", "q1"] + [f"w{index}" for index in range(16)]
+REGISTERED_LINES = ["qr0", "qr1"] + [f"wr{index}" for index in range(16)]
 
 
 @dataclass
 class Sweep:
+    """Held-still figures. phases_ps is clk's rising edge after ck0's, in [0, 125 ps). phases_b_ps is the
+    clkb rising edge that follows it, as a phase after the same ck0 edge (so phases_b_ps - phases_ps is
+    the clk-to-clkb spacing)."""
     phases_ps: np.ndarray
-    duty_pct: float
-    skew_ps: float
-    shortest_pulse_ps: float
-    codes_measured: int
     phases_b_ps: np.ndarray
+    duty_pct: float
+    duty_b_pct: float
+    spacing_error_ps: float
+    codes_measured: int
+    codes_measured_b: int
+
+
+@dataclass
+class Steps:
+    shortest_pulse_ps: float
+    settling_periods: int
+    settling_periods_b: int
+    steps: int
 
 
 def code_levels(code):
@@ -38,11 +59,50 @@ def code_levels(code):
     return [quadrant & 1, quadrant >> 1] + [1 if index < weight else 0 for index in range(16)]
 
 
-def sweep_order():
-    """Every code once, in steps of 6 codes up through the even codes and 6 down through the odd ones."""
-    evens = [(6 * step) % CODES for step in range(32)]
-    odds = [(63 - 6 * step) % CODES for step in range(32)]
-    return evens + odds
+def step_allowed(old, new):
+    """A step the logic's stepper can make: up to six codes, and across a quadrant boundary only from or to it."""
+    move = (new - old + CODES // 2) % CODES - CODES // 2
+    if move == 0 or abs(move) > MAX_STEP:
+        return False
+    if old % QUADRANT == 0 or new % QUADRANT == 0:
+        return True
+    return old // QUADRANT == (old + move) // QUADRANT
+
+
+def held_order():
+    """Every code once, upward in single steps, so each code is reached by an allowed step."""
+    return list(range(CODES))
+
+
+def step_order():
+    """Chained steps from code 0: six codes up around the circle, then six codes down, split at every boundary."""
+    up = [0, 6, 12, 16, 22, 28, 32, 38, 44, 48, 54, 60, 0]
+    down = [58, 52, 48, 42, 36, 32, 26, 20, 16, 10, 4, 0]
+    return up + down
+
+
+def every_step_order(start=0):
+    """A closed chain of codes that makes every step the stepper allows exactly once (648 of them).
+
+    Every code has as many allowed steps in as out, so such a chain exists. It is built by Hierholzer's
+    method, taking the smallest unused step first so the chain is the same on every run.
+    """
+    remaining = {code: sorted((new for new in range(CODES) if step_allowed(code, new)), reverse=True)
+                 for code in range(CODES)}
+    stack, chain = [start], []
+    while stack:
+        code = stack[-1]
+        if remaining[code]:
+            stack.append(remaining[code].pop())
+        else:
+            chain.append(stack.pop())
+    return chain[::-1]
+
+
+def check_order(order):
+    for old, new in zip(order[:-1], order[1:]):
+        if not step_allowed(old, new):
+            raise ValueError(f"the stepper cannot step from code {old} to {new}")
 
 
 def crossings(time, wave, level):
@@ -70,6 +130,13 @@ def _check_wave(time, waves):
         if not np.all(np.isfinite(wave)):
             raise ValueError("a waveform holds NaN or infinite values")
     return time
+
+
+def _supply(supply):
+    vdd = float(np.median(supply))
+    if not vdd > 0:
+        raise ValueError(f"bad supply level {vdd}")
+    return vdd
 
 
 def linearity(phases_ps, period_ps=PERIOD * 1e12):
@@ -102,7 +169,6 @@ def linearity(phases_ps, period_ps=PERIOD * 1e12):
 def shortest_pulse(time, wave, vdd, start=0.0):
     """Shortest high or low pulse in ps between 50 % crossings after start."""
     time = _check_wave(time, [wave])
-    wave = np.asarray(wave, dtype=float)
     if not vdd > 0:
         raise ValueError(f"bad vdd {vdd}")
     rising, falling = crossings(time, wave, vdd / 2)
@@ -113,42 +179,163 @@ def shortest_pulse(time, wave, vdd, start=0.0):
     return float(np.min(np.diff(edges)) * 1e12)
 
 
-def duty_and_skew(time, clk, clkb, vdd, windows):
-    """Worst duty cycle of clk (furthest from 50 %) and worst clk/clkb skew in ps over the windows.
+def _phase(edge, reference):
+    before = reference[reference <= edge]
+    if len(before) == 0:
+        raise ValueError("a clock edge comes before the first ck0 edge")
+    return ((edge - before[-1]) % PERIOD) * 1e12
 
-    Each window is (start, stop) in seconds. Skew is the time from each clk crossing to the nearest
-    opposite crossing of clkb.
+
+def _circular_ps(a, b):
+    return abs((a - b + PERIOD * 5e11) % (PERIOD * 1e12) - PERIOD * 5e11)
+
+
+def _held_reads(rises, falls, ck0_rise, changes, hold):
+    """Phase, duty and time of the last edge of each code, or None where the code was not held still.
+
+    The latency from a bus change to the clock is found from the first change: the first edge after it
+    that leaves code 0's phase. Each code is then read on the edges from its own change plus that latency,
+    less a quarter period, to the next. The last two edges there must agree within SETTLED_PS.
     """
-    time = _check_wave(time, [clk, clkb])
-    clk_rise, clk_fall = crossings(time, clk, vdd / 2)
-    clkb_rise, clkb_fall = crossings(time, clkb, vdd / 2)
-    duties, skews = [], []
-    for start, stop in windows:
-        for rise in clk_rise[(clk_rise >= start) & (clk_rise < stop)]:
-            after = clk_fall[clk_fall > rise]
-            again = clk_rise[clk_rise > rise]
-            if len(after) and len(again) and after[0] < again[0]:
-                duties.append(100.0 * (after[0] - rise) / (again[0] - rise))
-        for edges, opposite in ((clk_rise, clkb_fall), (clk_fall, clkb_rise)):
-            for edge in edges[(edges >= start) & (edges < stop)]:
-                if len(opposite):
-                    skews.append(opposite[np.argmin(np.abs(opposite - edge))] - edge)
-    if not duties or not skews:
-        raise ValueError("no complete clock period in the windows")
-    duties = np.array(duties)
-    return float(duties[np.argmax(np.abs(duties - 50.0))]), float(np.max(np.abs(skews)) * 1e12)
+    before = rises[rises < changes[0]]
+    if len(before) == 0:
+        raise ValueError("no clock edge before the first code change")
+    first = _phase(before[-1], ck0_rise)
+    after = rises[rises > changes[0]]
+    moved = [edge for edge in after if _circular_ps(_phase(edge, ck0_rise), first) > SETTLED_PS]
+    if not moved or moved[0] - changes[0] > 2 * hold:
+        raise ValueError("the clock did not follow the first code change within two holds")
+    latency = moved[0] - changes[0] - PERIOD / 4
+    starts = [changes[0] - hold] + list(changes)
+    ends = list(changes) + [changes[-1] + hold]
+    reads = []
+    for begin, finish in zip(starts, ends):
+        edges = rises[(rises >= begin + latency) & (rises < finish + latency)]
+        if len(edges) < 2:
+            reads.append(None)
+            continue
+        phase, previous = _phase(edges[-1], ck0_rise), _phase(edges[-2], ck0_rise)
+        fall = falls[(falls > edges[-2]) & (falls < edges[-1])]
+        if _circular_ps(phase, previous) > SETTLED_PS or len(fall) != 1:
+            reads.append(None)
+            continue
+        reads.append((edges[-1], phase, 100.0 * (fall[0] - edges[-2]) / (edges[-1] - edges[-2])))
+    return reads
 
 
-def _code_sources(order, hold, start):
-    """PWL sources for the code lines.
+def held_phases(time, supply, ck0, clk, clkb, order, changes, hold):
+    """Held-still figures of a run made by simulate_held().
 
-    Each code lands at a different point in the first half of its hold. The output phase itself spans
-    the whole period over the codes, so the arrival covers every phase of the retiming clock.
+    A code counts as measured when its last two edges agree within SETTLED_PS on that clock. Duty is the
+    high time over the last period, the one furthest from 50 %. The clkb phase is taken only where both
+    clocks were held still.
     """
+    time = _check_wave(time, [supply, ck0, clk, clkb])
+    if len(order) < 2 or len(changes) != len(order) - 1 or not hold > 0:
+        raise ValueError("a held-still run needs at least two codes and a change between each")
+    vdd = _supply(supply)
+    ck0_rise, _ = crossings(time, ck0, vdd / 2)
+    if len(ck0_rise) == 0:
+        raise ValueError("ck0 never rises")
+    reads = _held_reads(*crossings(time, clk, vdd / 2), ck0_rise, changes, hold)
+    reads_b = _held_reads(*crossings(time, clkb, vdd / 2), ck0_rise, changes, hold)
+
+    phases = np.full(CODES, np.nan)
+    phases_b = np.full(CODES, np.nan)
+    duties, duties_b, spacings = [], [], []
+    for code, read, read_b in zip(order, reads, reads_b):
+        if read is not None:
+            phases[code] = read[1]
+            duties.append(read[2])
+        if read is not None and read_b is not None:
+            spacing = ((read_b[0] - read[0]) % PERIOD) * 1e12
+            phases_b[code] = read[1] + spacing
+            spacings.append(spacing)
+            duties_b.append(read_b[2])
+    if not duties or not duties_b:
+        raise ValueError("no code was held still on both clocks")
+    duties, duties_b = np.array(duties), np.array(duties_b)
+    return Sweep(
+        phases_ps=phases,
+        phases_b_ps=phases_b,
+        duty_pct=float(duties[np.argmax(np.abs(duties - 50))]),
+        duty_b_pct=float(duties_b[np.argmax(np.abs(duties_b - 50))]),
+        spacing_error_ps=float(np.max(np.abs(np.array(spacings) - PERIOD * 5e11))),
+        codes_measured=int(np.sum(np.isfinite(phases))),
+        codes_measured_b=int(np.sum(np.isfinite(phases_b))),
+    )
+
+
+def settling(time, ck0, clk, vdd, order, changes, reference_ps):
+    """Worst count of clk periods a step takes to reach its held-still phase.
+
+    After the bus changes, the edges stay at the old code's phase until the step arrives. The count runs
+    from the last edge at the old phase to the first edge from which every later edge before the next
+    change lies within SETTLED_PS of the new code's held-still phase, so a clean step counts 1. A step
+    that never settles counts one more than the edges it had.
+    """
+    reference = np.asarray(reference_ps, dtype=float)
+    if reference.shape != (CODES,) or not np.all(np.isfinite(reference)):
+        raise ValueError("settling needs a held-still phase for every code")
+    counts = step_settling(time, ck0, clk, vdd, changes, reference[list(order)])
+    return max(counts)
+
+
+def step_settling(time, ck0, clk, vdd, changes, targets_ps):
+    """Settling count of each step against targets_ps, the phase before the first change and then the
+    phase each step should reach."""
+    time = _check_wave(time, [ck0, clk])
+    targets = np.asarray(targets_ps, dtype=float)
+    if len(changes) == 0 or targets.shape != (len(changes) + 1,) or not np.all(np.isfinite(targets)):
+        raise ValueError("one target phase is needed before the first change and after every change")
+    ck0_rise, _ = crossings(time, ck0, vdd / 2)
+    rises, _ = crossings(time, clk, vdd / 2)
+    # A step reaches the clock two to three periods after its bus change, so each window is its own change
+    # to the next, both moved on by the shortest of those latencies.
+    starts = [change + SHORTEST_LATENCY for change in changes]
+    ends = starts[1:] + [time[-1]]
+    counts = []
+    for old, new, change, end in zip(targets[:-1], targets[1:], starts, ends):
+        edges = rises[(rises > change) & (rises <= end)]
+        if len(edges) == 0:
+            raise ValueError(f"no clock edge after the change at {change:.4e} s")
+        phases = np.array([_phase(edge, ck0_rise) for edge in edges])
+        at_old = np.array([_circular_ps(phase, old) <= SETTLED_PS for phase in phases])
+        at_new = np.array([_circular_ps(phase, new) <= SETTLED_PS for phase in phases])
+        moved = np.nonzero(~at_old)[0]
+        first_moved = moved[0] if len(moved) else len(phases)
+        settled = len(phases)
+        while settled > 0 and at_new[settled - 1]:
+            settled -= 1
+        if settled == len(phases):
+            counts.append(len(phases) - first_moved + 1)
+        else:
+            counts.append(settled - first_moved + 1)
+    return counts
+
+
+def final_phases(time, ck0, clk, vdd, changes):
+    """Phase of the last edge before each change (moved on by SHORTEST_LATENCY) and at the end, or NaN
+    where the last two edges there disagree by more than SETTLED_PS."""
+    time = _check_wave(time, [ck0, clk])
+    ck0_rise, _ = crossings(time, ck0, vdd / 2)
+    rises, _ = crossings(time, clk, vdd / 2)
+    phases = []
+    for end in [change + SHORTEST_LATENCY for change in changes] + [time[-1]]:
+        edges = rises[rises <= end]
+        if len(edges) < 2:
+            raise ValueError(f"fewer than two clock edges before {end:.4e} s")
+        last, previous = _phase(edges[-1], ck0_rise), _phase(edges[-2], ck0_rise)
+        phases.append(last if _circular_ps(last, previous) <= SETTLED_PS else np.nan)
+    return np.array(phases)
+
+
+# Decks
+
+def _code_sources(order, changes):
+    """PWL sources for the code lines, through the logic's output resistance."""
     times, levels = [0.0], [code_levels(order[0])]
-    for index, code in enumerate(order[1:], start=1):
-        offset = ((index * 23) % 32) / 64 * PERIOD
-        change = start + index * hold + offset
+    for change, code in zip(changes, order[1:]):
         times += [change, change + SOURCE_EDGE]
         levels += [levels[-1], code_levels(code)]
     lines = []
@@ -159,77 +346,79 @@ def _code_sources(order, hold, start):
     return lines
 
 
-def simulate(folder, loads="", name="pi_sweep", includes=(), order=None):
-    """One transient of pi and clkbuf that steps through every code.
-
-    loads holds extra netlist lines on clk and clkb. Returns a Sweep with the phase of clk's rising
-    50 % crossing after ck0's at the bench for each code, folded into [0, 125 ps).
-    """
-    folder = Path(folder)
-    order = sweep_order() if order is None else list(order)
-    if sorted(order) != list(range(CODES)):
-        raise ValueError("the sweep must visit every code once")
-    hold = HOLD_PERIODS * PERIOD
-    stop = SETTLE + len(order) * hold + PERIOD
-    data = folder / f"{name}.txt"
+def deck(order, changes, stop, loads, data):
+    """Both interpolator copies and their buffers. The clkb copy takes the phases half a period round and
+    its code from the clk copy's first-stage register."""
     half = PERIOD / 2 - SOURCE_EDGE
-    deck = [
+    registered_b = [f"{name}_b" for name in REGISTERED_LINES]
+    return [
         "Vsupply vdd 0 {vdd}",
         f"Vck0 ck0_src 0 pulse(0 {{vdd}} 0 {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
         f"Vck90 ck90_src 0 pulse(0 {{vdd}} {PERIOD / 4} {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
         f"Vck180 ck180_src 0 pulse({{vdd}} 0 0 {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
         f"Vck270 ck270_src 0 pulse({{vdd}} 0 {PERIOD / 4} {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
         *(f"Rck{phase} ck{phase}_src ck{phase} {CLOCK_RESISTANCE}" for phase in (0, 90, 180, 270)),
-        *_code_sources(order, hold, SETTLE),
-        "Xpi ck0 ck90 ck180 ck270 " + " ".join(CODE_LINES) + " piout vdd 0 pi",
-        "Xclkbuf piout clk clkb vdd 0 clkbuf",
-        "Cw_piout piout 0 {0.15f*cscale*wscale}",
-        "Cw_clk clk 0 {0.15f*cscale*wscale}",
-        "Cw_clkb clkb 0 {0.15f*cscale*wscale}",
+        *_code_sources(order, changes),
+        "Xpi ck0 ck90 ck180 ck270 " + " ".join(CODE_LINES + REGISTERED_LINES) + " piout vdd 0 pi",
+        "Xpib ck180 ck270 ck0 ck90 " + " ".join(REGISTERED_LINES + registered_b) + " pioutb vdd 0 pi",
+        "Xclkbuf piout pioutb clk vdd 0 clkbuf",
+        "Xclkbufb pioutb piout clkb vdd 0 clkbuf",
+        *(f"Cw_{net} {net} 0 {{0.15f*cscale*wscale}}" for net in ["piout", "pioutb", "clk", "clkb"] + REGISTERED_LINES + registered_b),
         loads,
         ".control",
-        f"tran 0.5p {stop:.6e} 0 2p",
-        f"wrdata {data.name} v(vdd) v(ck0) v(clk) v(clkb)",
+        # The run starts from rest (uic): the operating point of the registers fails at ss even with source
+        # stepping, and the first SETTLE lets every register take the first code.
+        f"tran 0.5p {stop:.6e} 0 2p uic",
+        f"wrdata {data} v(vdd) v(ck0) v(clk) v(clkb)",
         ".endc",
     ]
-    ngspice.run("\n".join(deck), folder, name, includes=includes)
-    time, (supply, ck0, clk, clkb) = ngspice.read_wrdata(data, 4)
+
+
+def _run(folder, name, order, changes, stop, loads, includes):
+    folder = Path(folder)
+    data = folder / f"{name}.txt"
+    ngspice.run("\n".join(deck(order, changes, stop, loads, data.name)), folder, name, includes=includes)
+    time, waves = ngspice.read_wrdata(data, 4)
     ngspice.check_end(time, stop)
-    return measure(time, supply, ck0, clk, clkb, order, hold, SETTLE)
+    return time, waves
 
 
-def measure(time, supply, ck0, clk, clkb, order, hold, start):
-    """Sweep figures from the waveforms of a run made by simulate()."""
-    time = _check_wave(time, [supply, ck0, clk, clkb])
-    vdd = float(np.median(supply))
-    ck0_rise, _ = crossings(time, ck0, vdd / 2)
-    clk_rise, _ = crossings(time, clk, vdd / 2)
-    clkb_rise, _ = crossings(time, clkb, vdd / 2)
-    if len(ck0_rise) == 0:
-        raise ValueError("ck0 never rises")
+def held_changes(count, hold, start=SETTLE):
+    """Bus change times for the held-still run. Each change lands about half a period after the clk copy
+    takes its code, and follows that point as the phase moves a code at a time."""
+    return [start + index * hold + HELD_CHANGE + (index - 1) * PERIOD / CODES for index in range(1, count)]
 
-    phases = np.full(CODES, np.nan)
-    phases_b = np.full(CODES, np.nan)
-    windows = []
-    # The window trails the hold by LATENCY because a clk edge leaves the blend about 60 ps before it
-    # reaches clk, so an edge early in a hold can still belong to the previous code.
-    for index, code in enumerate(order):
-        end = start + (index + 1) * hold + LATENCY
-        window = (end - PERIOD, end)
-        edges = clk_rise[(clk_rise >= window[0]) & (clk_rise < window[1])]
-        if len(edges) != 1:
-            continue
-        reference = ck0_rise[ck0_rise <= edges[0]]
-        if len(reference) == 0:
-            continue
-        phases[code] = ((edges[0] - reference[-1]) % PERIOD) * 1e12
-        # clkb's rising edge after it, which the odd slicer samples on
-        following = clkb_rise[(clkb_rise > edges[0]) & (clkb_rise < edges[0] + PERIOD)]
-        if len(following) == 1:
-            phases_b[code] = phases[code] + (following[0] - edges[0]) * 1e12
-        windows.append(window)
 
-    duty, skew = duty_and_skew(time, clk, clkb, vdd, windows)
-    pulse = shortest_pulse(time, clk, vdd, start=start)
-    measured = int(np.sum(np.isfinite(phases) & np.isfinite(phases_b)))
-    return Sweep(phases, duty, skew, pulse, measured, phases_b)
+def simulate_held(folder, loads="", includes=(), name="pi_held"):
+    """Every code held still for HOLD_PERIODS, both copies in one transient. loads holds the netlist
+    lines on clk and clkb."""
+    order = held_order()
+    check_order(order)
+    hold = HOLD_PERIODS * PERIOD
+    changes = held_changes(len(order), hold)
+    stop = changes[-1] + 2 * hold
+    time, (supply, ck0, clk, clkb) = _run(folder, name, order, changes, stop, loads, includes)
+    return held_phases(time, supply, ck0, clk, clkb, order, changes, hold)
+
+
+def step_changes(count, start=SETTLE + STEP_PERIODS * PERIOD):
+    """Bus change times a ck2 period apart, each arriving at a different point of the clk period."""
+    return [start + index * STEP_PERIODS * PERIOD + ((index * 7) % count) / count * PERIOD for index in range(count)]
+
+
+def simulate_steps(folder, sweep, loads="", includes=(), name="pi_steps"):
+    """One chained transient of both copies through step_order(), against the held-still phases of sweep."""
+    order = step_order()
+    check_order(order)
+    changes = step_changes(len(order) - 1)
+    stop = changes[-1] + (STEP_PERIODS + 1) * PERIOD
+    time, (supply, ck0, clk, clkb) = _run(folder, name, order, changes, stop, loads, includes)
+    vdd = _supply(supply)
+    reference_b = np.asarray(sweep.phases_b_ps) % (PERIOD * 1e12)
+    pulse = min(shortest_pulse(time, clk, vdd, start=changes[0]), shortest_pulse(time, clkb, vdd, start=changes[0]))
+    return Steps(
+        shortest_pulse_ps=pulse,
+        settling_periods=settling(time, ck0, clk, vdd, order, changes, sweep.phases_ps),
+        settling_periods_b=settling(time, ck0, clkb, vdd, order, changes, reference_b),
+        steps=len(order) - 1,
+    )

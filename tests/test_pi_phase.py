@@ -139,47 +139,7 @@ def test_pulse_garbled_input_raises():
         pi_phase.shortest_pulse(time, np.zeros_like(wave), 1.0)
 
 
-# duty and skew
-
-def test_duty_and_skew_known_answer():
-    clk_edges = np.arange(1, 12) * 62.5
-    time, clk = square(clk_edges, stop_ps=800)
-    shifted = clk_edges + 0.4
-    _, clkb = square(shifted, high_first=True, stop_ps=800)
-    duty, skew = pi_phase.duty_and_skew(time, clk, clkb, 1.0, [(0, 600e-12)])
-    assert duty == pytest.approx(50, abs=0.1)
-    assert skew == pytest.approx(0.4, abs=0.05)
-
-
-@pytest.mark.parametrize("stretch", [+5.0, -5.0])
-def test_duty_worst_period_in_both_directions(stretch):
-    clk_edges = np.arange(1, 12) * 62.5
-    clk_edges[5] += stretch
-    time, clk = square(clk_edges, stop_ps=800)
-    _, clkb = square(clk_edges, high_first=True, stop_ps=800)
-    duty, _ = pi_phase.duty_and_skew(time, clk, clkb, 1.0, [(0, 600e-12)])
-    assert duty == pytest.approx(50 + 100 * stretch / 125, abs=0.1)
-
-
-def test_skew_worst_in_both_directions():
-    clk_edges = np.arange(1, 12) * 62.5
-    time, clk = square(clk_edges, stop_ps=800)
-    for late, early in ((0.3, -0.9), (-0.9, 0.3)):
-        shifted = clk_edges.copy()
-        shifted[2] += late
-        shifted[5] += early
-        _, clkb = square(shifted, high_first=True, stop_ps=800)
-        _, skew = pi_phase.duty_and_skew(time, clk, clkb, 1.0, [(0, 600e-12)])
-        assert skew == pytest.approx(0.9, abs=0.05)
-
-
-def test_duty_without_a_period_raises():
-    time, clk = square([62.5, 125], stop_ps=150)
-    with pytest.raises(ValueError):
-        pi_phase.duty_and_skew(time, clk, 1 - clk, 1.0, [(0, 150e-12)])
-
-
-# code lines
+# code lines and the stepper
 
 def test_code_levels():
     assert pi_phase.code_levels(0) == [0, 0] + [0] * 16
@@ -189,18 +149,38 @@ def test_code_levels():
         pi_phase.code_levels(64)
 
 
-def test_sweep_visits_every_code_in_steps_up_to_six():
-    order = pi_phase.sweep_order()
-    assert sorted(order) == list(range(64))
-    steps = (np.diff(order) + 32) % 64 - 32
-    assert np.max(np.abs(steps)) == 6
-    assert np.any(steps == 6) and np.any(steps == -6)
+@pytest.mark.parametrize("old, new, allowed", [
+    (10, 16, True), (16, 10, True), (16, 22, True), (22, 16, True), (60, 0, True), (0, 58, True),
+    (13, 19, False), (19, 13, False), (62, 2, False), (10, 17, False), (5, 5, False), (4, 11, False),
+])
+def test_stepper_rules(old, new, allowed):
+    assert pi_phase.step_allowed(old, new) is allowed
 
 
-# phases read from a sweep's waveforms
+def test_step_order_crosses_every_boundary_both_ways():
+    order = pi_phase.step_order()
+    pi_phase.check_order(order)
+    moves = [(old, (new - old + 32) % 64 - 32) for old, new in zip(order[:-1], order[1:])]
+    for boundary in (0, 16, 32, 48):
+        assert any(old == (boundary - 4) % 64 or (old - boundary) % 64 > 58 for old, move in moves if move > 0 and (old + move) % 64 == boundary)
+        assert any(old == boundary and move < 0 for old, move in moves)
+    assert any(move == 6 for _, move in moves) and any(move == -6 for _, move in moves)
 
-SECONDS = 125e-12
 
+def test_bad_order_raises():
+    with pytest.raises(ValueError):
+        pi_phase.check_order([0, 6, 13])
+
+
+def test_held_order_is_allowed():
+    pi_phase.check_order(pi_phase.held_order())
+
+
+# held-still phases read from a run's waveforms
+
+PERIOD = 125e-12
+HOLD = 3 * PERIOD
+LATENCY = 2.3 * PERIOD
 
 
 def clock_wave(time, rises, high_time):
@@ -211,38 +191,169 @@ def clock_wave(time, rises, high_time):
     return 0.7 * level
 
 
-def sweep_waves(order, hold, start, duty):
-    time = np.arange(0.0, start + len(order) * hold + 2 * SECONDS, 0.25e-12)
-    ck0 = clock_wave(time, np.arange(0.0, time[-1], SECONDS), SECONDS / 2)
-    rises, last = [], start
-    for index, code in enumerate(order):
-        # each code's edges fall where its phase lands, a period apart, as the interpolator's do
-        phase = code * SECONDS / 64 + 3e-12
-        edge = last + SECONDS / 2
-        edge += (phase - edge) % SECONDS
-        while edge < start + (index + 1) * hold + SECONDS / 2:
-            rises.append(edge)
-            last, edge = edge, edge + SECONDS
-    clk = clock_wave(time, rises, duty * SECONDS)
-    clkb = 0.7 - clk
-    return time, np.full_like(time, 0.7), ck0, clk, clkb
+def held_run(phase_of, duty=0.5, spacing=62.5e-12, count=8, extra=None):
+    """Waves of a held-still run: the edge of period k takes the phase of the code whose bus change came
+    LATENCY or more before it. extra maps an edge index to a time added to that edge only."""
+    changes = [3 * PERIOD + index * HOLD + 80e-12 for index in range(1, count)]
+    stop = changes[-1] + 2 * HOLD
+    time = np.arange(0.0, stop, 0.25e-12)
+    ck0 = clock_wave(time, np.arange(0.0, stop, PERIOD), PERIOD / 2)
+    rises = []
+    for period in range(1, int(stop / PERIOD) - 1):
+        code = sum(1 for change in changes if period * PERIOD >= change + LATENCY)
+        rises.append(period * PERIOD + phase_of(code))
+    rises = np.array(rises)
+    for index, shift in (extra or {}).items():
+        rises[index] += shift
+    clk = clock_wave(time, rises, duty * PERIOD)
+    clkb = clock_wave(time, rises + spacing, (1 - duty) * PERIOD)
+    return time, np.full_like(time, 0.7), ck0, clk, clkb, list(range(count)), changes
 
 
-def test_measure_reads_clk_and_clkb_phases():
-    order = list(range(64))
-    hold = 3 * SECONDS
-    time, supply, ck0, clk, clkb = sweep_waves(order, hold, 0.5e-9, 0.55)
-    sweep = pi_phase.measure(time, supply, ck0, clk, clkb, order, hold, 0.5e-9)
-    expected = (np.arange(64) * SECONDS / 64 + 3e-12) * 1e12
-    assert sweep.codes_measured == 64
-    assert np.allclose(sweep.phases_ps, expected % 125, atol=0.05)
-    assert np.allclose(sweep.phases_b_ps - sweep.phases_ps, 0.55 * 125, atol=0.05)
+def linear_phase(code):
+    return 20e-12 + code * PERIOD / 64
 
 
-def test_measure_odd_offset_follows_duty_in_both_directions():
-    order = list(range(64))
-    hold = 3 * SECONDS
-    for duty in (0.45, 0.55):
-        time, supply, ck0, clk, clkb = sweep_waves(order, hold, 0.5e-9, duty)
-        sweep = pi_phase.measure(time, supply, ck0, clk, clkb, order, hold, 0.5e-9)
-        assert np.allclose(sweep.phases_b_ps - sweep.phases_ps, duty * 125, atol=0.05)
+def test_held_phases_known_answer():
+    time, supply, ck0, clk, clkb, order, changes = held_run(linear_phase, duty=0.52, spacing=63.1e-12)
+    sweep = pi_phase.held_phases(time, supply, ck0, clk, clkb, order, changes, HOLD)
+    expected = np.array([linear_phase(code) for code in order]) * 1e12
+    assert sweep.codes_measured == len(order) and sweep.codes_measured_b == len(order)
+    assert np.allclose(sweep.phases_ps[:len(order)], expected, atol=0.05)
+    assert np.allclose(sweep.phases_b_ps[:len(order)] - expected, 63.1, atol=0.05)
+    assert sweep.spacing_error_ps == pytest.approx(0.6, abs=0.05)
+    assert sweep.duty_pct == pytest.approx(52, abs=0.1)
+    assert sweep.duty_b_pct == pytest.approx(48, abs=0.1)
+
+
+@pytest.mark.parametrize("spacing, error", [(61.7e-12, 0.8), (63.3e-12, 0.8)])
+def test_spacing_error_either_side(spacing, error):
+    time, supply, ck0, clk, clkb, order, changes = held_run(linear_phase, spacing=spacing)
+    sweep = pi_phase.held_phases(time, supply, ck0, clk, clkb, order, changes, HOLD)
+    assert sweep.spacing_error_ps == pytest.approx(error, abs=0.05)
+
+
+def test_code_still_moving_is_not_measured():
+    time, supply, ck0, clk, clkb, order, changes = held_run(linear_phase)
+    rises = pi_phase.crossings(time, clk, 0.35)[0]
+    # move the last edge of code 4 by 1.5 ps, so its last two edges disagree
+    last_of_four = np.nonzero(rises < changes[4] + LATENCY - PERIOD / 4)[0][-1]
+    time, supply, ck0, clk, clkb, order, changes = held_run(linear_phase, extra={int(last_of_four): 1.5e-12})
+    sweep = pi_phase.held_phases(time, supply, ck0, clk, clkb, order, changes, HOLD)
+    assert np.isnan(sweep.phases_ps[4])
+    assert sweep.codes_measured == len(order) - 1
+
+
+def test_held_phases_garbled_input_raises():
+    time, supply, ck0, clk, clkb, order, changes = held_run(linear_phase)
+    with pytest.raises(ValueError):
+        pi_phase.held_phases(time, supply, ck0, clk[:-1], clkb, order, changes, HOLD)
+    with pytest.raises(ValueError):
+        pi_phase.held_phases(time, supply, ck0, clk, clkb, order, changes[:-1], HOLD)
+    with pytest.raises(ValueError):
+        pi_phase.held_phases(time, supply, ck0, np.zeros_like(clk), clkb, order, changes, HOLD)
+    with pytest.raises(ValueError):
+        pi_phase.held_phases(time, supply, np.zeros_like(ck0), clk, clkb, order, changes, HOLD)
+
+
+# settling after code steps
+
+def stepped_clock(reference_ps, order, changes, paths, stop):
+    """Rising edges that follow each step: paths maps a step index to the phases (ps) of the edges after
+    its change, the last repeated until the next change."""
+    time = np.arange(0.0, stop, 0.25e-12)
+    ck0 = clock_wave(time, np.arange(0.0, stop, PERIOD), PERIOD / 2)
+    rises = []
+    # each step reaches the clock two periods after its bus change, as through the two capture stages
+    arrivals = [change + 2 * PERIOD for change in changes]
+    for period in range(1, int(stop / PERIOD) - 1):
+        step = sum(1 for arrival in arrivals if period * PERIOD > arrival) - 1
+        if step < 0:
+            phase = reference_ps[order[0]]
+        else:
+            path = paths.get(step, [reference_ps[order[step + 1]]])
+            since = sum(1 for earlier in range(1, period) if earlier * PERIOD > arrivals[step])
+            phase = path[min(since, len(path) - 1)]
+        rises.append(period * PERIOD + phase * 1e-12)
+    return time, ck0, clock_wave(time, np.array(rises), PERIOD / 2)
+
+
+def settling_case(paths):
+    reference = 30.0 + np.arange(64) * 125 / 64
+    order = [0, 6, 12, 16]
+    changes = [0.5e-9 + index * 4 * PERIOD + 10e-12 for index in range(3)]
+    stop = changes[-1] + 7 * PERIOD
+    time, ck0, clk = stepped_clock(reference, order, changes, paths, stop)
+    return pi_phase.settling(time, ck0, clk, 0.7, order, changes, reference)
+
+
+def test_clean_steps_settle_in_one_period():
+    assert settling_case({}) == 1
+
+
+def test_slow_settling_step_counts_its_periods():
+    reference = 30.0 + np.arange(64) * 125 / 64
+    target = reference[12]
+    # the step from 6 to 12 approaches its phase over three edges
+    assert settling_case({1: [target - 3.0, target - 1.2, target - 0.3]}) == 3
+
+
+def test_worst_step_in_either_order():
+    reference = 30.0 + np.arange(64) * 125 / 64
+    slow = {0: [reference[6] - 2.0, reference[6] - 0.2], 2: [reference[16] + 2.0, reference[16] + 1.0, reference[16]]}
+    assert settling_case(slow) == 3
+    slow = {0: [reference[6] - 2.0, reference[6] - 1.0, reference[6]], 2: [reference[16] + 2.0, reference[16] + 0.2]}
+    assert settling_case(slow) == 3
+
+
+def test_late_step_counts_from_its_first_moved_edge():
+    reference = 30.0 + np.arange(64) * 125 / 64
+    # two edges still at the old phase, then a clean arrival
+    assert settling_case({1: [reference[6], reference[6], reference[12]]}) == 1
+
+
+def test_step_that_never_settles():
+    reference = 30.0 + np.arange(64) * 125 / 64
+    assert settling_case({1: [reference[12] + 2.0]}) >= 4
+
+
+def test_settling_garbled_input_raises():
+    reference = 30.0 + np.arange(64) * 125 / 64
+    order = [0, 6]
+    changes = [0.5e-9]
+    time, ck0, clk = stepped_clock(reference, order, changes, {}, 1.5e-9)
+    with pytest.raises(ValueError):
+        pi_phase.settling(time, ck0, clk, 0.7, order, [], reference)
+    with pytest.raises(ValueError):
+        pi_phase.settling(time, ck0, clk, 0.7, order, changes, reference[:10])
+    broken = clk.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        pi_phase.settling(time, ck0, broken, 0.7, order, changes, reference)
+
+
+def test_every_step_order_makes_each_allowed_step_once():
+    order = pi_phase.every_step_order()
+    pi_phase.check_order(order)
+    steps = list(zip(order[:-1], order[1:]))
+    assert len(steps) == 648 and len(set(steps)) == 648
+    assert order[0] == order[-1]
+
+
+def test_final_phases_known_answer_and_unsettled_step():
+    reference = 30.0 + np.arange(64) * 125 / 64
+    order = [0, 6, 12, 16]
+    changes = [0.5e-9 + index * 4 * PERIOD + 10e-12 for index in range(3)]
+    stop = changes[-1] + 7 * PERIOD
+    time, ck0, clk = stepped_clock(reference, order, changes, {1: [reference[12] + 3.0, reference[12] + 1.5]}, stop)
+    phases = pi_phase.final_phases(time, ck0, clk, 0.7, changes)
+    assert phases[0] == pytest.approx(reference[0], abs=0.05)
+    assert phases[1] == pytest.approx(reference[6], abs=0.05)
+    # step 1 ends on two edges 1.5 ps off its phase but equal to each other, so it counts as held
+    assert phases[2] == pytest.approx(reference[12] + 1.5, abs=0.05)
+    assert phases[3] == pytest.approx(reference[16], abs=0.05)
+    time, ck0, clk = stepped_clock(reference, order, changes, {1: [reference[12] + 3.0, reference[12] + 2.0, reference[12] + 1.0,
+                                                                   reference[12]]}, stop)
+    assert np.isnan(pi_phase.final_phases(time, ck0, clk, 0.7, changes)[2])
+    with pytest.raises(ValueError):
+        pi_phase.final_phases(time, ck0, clk[:-1], 0.7, changes)
