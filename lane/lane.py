@@ -26,6 +26,7 @@ CODE_OHMS = 1000
 IREF = 20e-6
 SETTLE_BITS = 32
 COMPARED_WORDS = 17  # 2 GHz windows, 8 data bits each
+LANE_STEP = 1.5e-12
 MODEL = ROOT / "model/obj_dir/Vlane_model"
 CHANNEL = ROOT / "channel/channel.sp"
 TOP = ROOT / "circuits/rx_lane.sp"
@@ -126,7 +127,7 @@ def pulse_response(folder, cm):
         "rclk clk 0 100", "xeven slp sln clk qe qeb vdd 0 slicer", "xodd slp sln clk qo qob vdd 0 slicer",
         "xerr slp sln thp thn clk qr qrb vdd 0 slicer_err", "xdac 0 0 0 0 0 0 thp thn vdd 0 thr_dac",
         f".tran 0.25p {stop:.5e} 0 0.5p",
-        ".control", "run", "wrdata pulse.dat v(slp)-v(sln) (v(slp)+v(sln))/2", ".endc",
+        ".control", "save slp sln", "run", "wrdata pulse.dat v(slp)-v(sln) (v(slp)+v(sln))/2", ".endc",
     ])
     ngspice.run(body, folder, "pulse", includes=[CHANNEL])
     time, (volts, common) = ngspice.read_wrdata(folder / "pulse.dat", 2)
@@ -257,9 +258,18 @@ def model_rows(params):
 
 # Transistor lane
 
+def lane_stop(peak):
+    """End of the lane run: the last compared ck2 window, which lies at most COMPARED_WORDS ck2 periods
+    after the point where analyse() starts to take windows, and two clk periods to spare."""
+    if not (np.isfinite(peak) and peak > 0):
+        raise ValueError(f"pulse peak delay {peak!r} must be positive")
+    return SETTLE_BITS * UI + peak + 8 * PERIOD + COMPARED_WORDS * 4 * PERIOD + 2 * PERIOD
+
+
 def lane_deck(bits, cm, code, threshold, stop, reset_release):
     loads = "\n".join(f"xload_{name} {name} vdd 0 logic_input" for name in OUTPUTS + ["ck2"])
     probes = ["v(xlane.slp)-v(xlane.sln)", "v(xlane.clk)", "v(xlane.clkb)", "v(ck2)", "i(vdd)", "v(ck0)"] + [f"v({name})" for name in OUTPUTS]
+    saved = ["xlane.slp", "xlane.sln", "xlane.clk", "xlane.clkb", "ck2", "vdd#branch", "ck0"] + OUTPUTS
     return "\n".join([
         LOGIC_LOAD, "vdd vdd 0 {vdd}", f"iref vdd iref {IREF}", data_source(bits, 0.0, cm), clock_sources(UI),
         code_lines(code), threshold_lines(threshold),
@@ -267,8 +277,11 @@ def lane_deck(bits, cm, code, threshold, stop, reset_release):
         "xlane padp padn iref ck0 ck90 ck180 ck270 pq0 pq1 " + " ".join(f"pw{index}" for index in range(16)) + " "
         + " ".join(f"tc{index}" for index in range(6)) + " rstb " + " ".join(OUTPUTS) + " ck2 vdd 0 rx_lane",
         loads,
-        f".tran 0.25p {stop:.5e} 0 0.5p",
-        ".control", "run", "wrdata lane.dat " + " ".join(probes), ".endc",
+        # Source stepping alone reaches the operating point that the gmin ladder gives up on after about
+        # 150 CPU s. A 1.5 ps step keeps clk's edges within 0.2 ps of a 0.5 ps run.
+        ".options klu gminsteps=0",
+        f".tran {LANE_STEP:.3g} {stop:.5e} 0 {LANE_STEP:.3g}",
+        ".control", "save " + " ".join(saved), "run", "rusage all", "wrdata lane.dat " + " ".join(probes), ".endc",
     ]), len(probes)
 
 
@@ -364,7 +377,7 @@ def threshold_scale(folder, cm_in, vdd):
 
 def lane(folder, cm, code, threshold, delay, peak, model_eye, vdd, started):
     reset_release = 4 * PERIOD + PERIOD / 4
-    total_bits = SETTLE_BITS + 8 * (COMPARED_WORDS + 6) + 16
+    total_bits = int(np.ceil(lane_stop(peak) / UI))
     stop = total_bits * UI
     bits = measure.prbs7(total_bits + 2 * 127)
     body, columns = lane_deck(bits[:total_bits + 8], cm, code, threshold, stop, reset_release)
@@ -374,6 +387,8 @@ def lane(folder, cm, code, threshold, delay, peak, model_eye, vdd, started):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"bits_simulated = {total_bits}")
+    for name, spent in ngspice.COSTS.items():
+        print(f"cpu_seconds_{name} = {spent:.1f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_seconds = {clock.time() - started:.1f}")
@@ -418,7 +433,8 @@ def analyse(folder, columns, bits, stop, delay, peak, vdd):
     energy = measure.energy_pj_per_bit(time, -supply, vdd, first, last, compared)
 
     figures = {"prbs7_errors": errors, "bits_compared": compared, "eye_height_mvppd": eye.height_v * 1e3,
-               "eye_width_ui": eye.width_ui, "timing_margin_ui": min(margins), "energy_pj_per_bit": energy}
+               "eye_width_ui": eye.width_ui, "timing_margin_ui": min(margins), "timing_margin_clk_ui": margins[0],
+               "timing_margin_clkb_ui": margins[1], "energy_pj_per_bit": energy}
     summary = {"corner": corner()["name"], "columns": columns, "ui": UI, "first": first, "last": last, "phase": 0.0,
                "samples": phases, "height_mvppd": eye.height_v * 1e3, "width_ui": eye.width_ui, "bits": compared}
     return figures, summary

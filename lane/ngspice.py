@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +13,18 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|no such vector", re.M)
 
 
+# each deck's CPU seconds, summed over repeated runs of one name
+COSTS = {}
+CPU_LINE = "* ngspice cpu seconds:"
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def corner_files():
@@ -40,9 +51,12 @@ def run(body, folder, name, includes=()):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines))
     print(f"{Path(folder).name}: {name} started", file=sys.stderr, flush=True)
+    before = child_cpu_seconds()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    spent = child_cpu_seconds() - before
     log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
+    (Path(folder) / f"{name}.log").write_text(log + f"\n{CPU_LINE} {spent:.2f}\n")
+    COSTS[name] = COSTS.get(name, 0.0) + spent
     if done.returncode != 0 or ERROR.search(log):
         found = ERROR.search(log)
         raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode}): {found[0] if found else log[-300:]}")
