@@ -1,5 +1,6 @@
 """Interpolator testbench: both copies held at every code, then one chained run of code steps."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -29,6 +30,11 @@ Cclkb clkb 0 {3f*cscale}
 """
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     header, netlist = ngspice.corner_files()
     text = netlist.read_text().lower()
@@ -36,38 +42,45 @@ def main():
     folder = ngspice.workdir()
 
     sweep = pi_phase.simulate_held(folder, loads=LOADS, includes=includes)
-    print(f"codes_measured = {sweep.codes_measured}")
+    held_seconds = cpu_seconds()
+    print(f"codes_measured = {min(sweep.codes_measured, sweep.codes_measured_b)}")
+    print(f"codes_measured_clk = {sweep.codes_measured}")
     print(f"codes_measured_clkb = {sweep.codes_measured_b}")
     print(f"duty_clk_pct = {sweep.duty_pct:.3f}")
     print(f"duty_clkb_pct = {sweep.duty_b_pct:.3f}")
     print(f"spacing_error_ps = {sweep.spacing_error_ps:.3f}")
+    print(f"held_cpu_seconds = {held_seconds:.1f}")
     for code, (phase, phase_b) in enumerate(zip(sweep.phases_ps, sweep.phases_b_ps)):
         print(f"# code {code:2d} clk {phase:7.2f} ps clkb {phase_b:7.2f} ps")
 
-    complete = True
-    for suffix, phases, count in (("", sweep.phases_ps, sweep.codes_measured),
-                                  ("_clkb", sweep.phases_b_ps % (pi_phase.PERIOD * 1e12), sweep.codes_measured_b)):
+    copies = {}
+    for name, phases, count in (("clk", sweep.phases_ps, sweep.codes_measured),
+                                ("clkb", sweep.phases_b_ps % (pi_phase.PERIOD * 1e12), sweep.codes_measured_b)):
         if count != pi_phase.CODES:
             missing = [code for code, phase in enumerate(phases) if phase != phase]
-            print(f"codes not held still on clk{suffix[1:] and 'b'}: {missing}", file=sys.stderr)
-            complete = False
+            print(f"codes not held still on {name}: {missing}", file=sys.stderr)
             continue
-        result = pi_phase.linearity(phases)
-        print(f"inl_deg{suffix} = {result['inl_deg']:.3f}")
-        print(f"dnl_deg{suffix} = {result['dnl_deg']:.3f}")
-        print(f"nonmonotonic_codes{suffix} = {result['nonmonotonic_codes']}")
-    # The step run is judged against the held-still phases of both copies. Without all of them its
-    # figures are not printed, and the rows that read them stay unmeasured.
-    if not complete:
+        copies[name] = pi_phase.linearity(phases)
+        for figure in ("inl_deg", "dnl_deg", "nonmonotonic_codes"):
+            value = copies[name][figure]
+            print(f"{figure}_{name} = {value:.3f}" if isinstance(value, float) else f"{figure}_{name} = {value}")
+    # The step run is judged against the held-still phases of both copies. Without all of them no linearity
+    # or step figure is printed, and the rows that read them stay unmeasured.
+    if len(copies) != 2:
         print("no step run: a held-still phase is missing", file=sys.stderr)
         return 0
+    print(f"inl_deg = {max(copy['inl_deg'] for copy in copies.values()):.3f}")
+    print(f"nonmonotonic_codes = {max(copy['nonmonotonic_codes'] for copy in copies.values())}")
 
     steps = pi_phase.simulate_steps(folder, sweep, loads=LOADS, includes=includes)
     print(f"shortest_pulse_ps = {steps.shortest_pulse_ps:.2f}")
     print(f"settling_periods = {max(steps.settling_periods, steps.settling_periods_b)}")
     print(f"settling_periods_clk = {steps.settling_periods}")
     print(f"settling_periods_clkb = {steps.settling_periods_b}")
+    print(f"step_phase_error_ps = {max(steps.phase_error_ps, steps.phase_error_b_ps):.3f}")
+    print(f"unheld_steps = {steps.unheld_steps}")
     print(f"steps = {steps.steps}")
+    print(f"step_cpu_seconds = {cpu_seconds() - held_seconds:.1f}")
     return 0
 
 

@@ -40,7 +40,7 @@ def corner_files(folder, corner):
     netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
     userinit = folder / "userinit"
     userinit.mkdir(exist_ok=True)
-    (userinit / ".spiceinit").write_text(f"osdi {kit / 'osdi' / 'bsimcmg.osdi'}\n")
+    (userinit / ".spiceinit").write_text(f"osdi {kit / 'osdi' / 'bsimcmg.osdi'}\nset num_threads=1\n")
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SPICE_USERINIT_DIR=str(userinit))
 
 
@@ -58,21 +58,8 @@ def run_part(folder, index, order):
     result = {"order": order, "pulse": min(pi_phase.shortest_pulse(time, clk, vdd, start=pi_phase.SETTLE),
                                            pi_phase.shortest_pulse(time, clkb, vdd, start=pi_phase.SETTLE))}
     for name, wave in (("clk", clk), ("clkb", clkb)):
-        # each step against its own phase at the end of its hold
-        targets = pi_phase.final_phases(time, ck0, wave, vdd, changes)
-        counts = np.full(len(changes), -1)
-        for step in range(len(changes)):
-            if np.isfinite(targets[step]) and np.isfinite(targets[step + 1]):
-                counts[step] = _one(time, ck0, wave, vdd, changes, targets, step)
-        result[name] = counts
+        result[name] = pi_phase.settling_to_final(time, ck0, wave, vdd, changes)[0]
     return result
-
-
-def _one(time, ck0, wave, vdd, changes, targets, step):
-    """Settling count of one step, with the next change as the end of its window."""
-    window = time <= (changes[step + 1] + pi_phase.SHORTEST_LATENCY if step + 1 < len(changes) else time[-1])
-    return pi_phase.step_settling(time[window], ck0[window], wave[window], vdd, [changes[step]],
-                                  [targets[step], targets[step + 1]])[0]
 
 
 def main():

@@ -16,17 +16,26 @@ SOURCE_EDGE = 15e-12
 CLOCK_RESISTANCE = 100
 CODE_RESISTANCE = 1000
 SETTLE = 3 * PERIOD
+# rstb rises once the strobe polarity has been chosen on the first code, before the first step.
+RESET_RELEASE = 2.5 * PERIOD
+STEP_RUN_STEP = "2p"
 HOLD_PERIODS = 3
-# The clk copy takes its code about 20 ps after ck0 at code 0 (tt), so the held-still run changes the
-# bus 80 ps after ck0, well clear of that edge at every corner.
-HELD_CHANGE = 80e-12
-# The logic steps the code at every ck2 edge, four clk periods apart.
-STEP_PERIODS = 4
+# The held-still run drives each core's selects as the select latches would, about 30 ps after the end
+# phase of the strobe quadrant rises, and half a period later for the clkb core.
+SELECT_DELAY = 30e-12
+SELECT_EDGE = 10e-12
+SELECT_RESISTANCE = 1000
+HELD_STEP = "2p"
+# The logic steps the code at every ck2 edge, four clk periods apart. A step reaches the clock 0.9 to 3.3
+# periods after its bus change, so the step runs space their changes six periods apart to show at least
+# two periods of every step after its latency, and each step's window opens 0.75 periods after its change.
+STEP_PERIODS = 6
 MAX_STEP = 6
 SETTLED_PS = 0.5
-SHORTEST_LATENCY = 1.5 * PERIOD
+SHORTEST_LATENCY = 0.75 * PERIOD
 CODE_LINES = ["q0", "q1"] + [f"w{index}" for index in range(16)]
-REGISTERED_LINES = ["qr0", "qr1"] + [f"wr{index}" for index in range(16)]
+CORE_SELECTS = ["esel", "eselb", "osel", "oselb"] + [f"{net}{pair}{polarity}" for pair in range(8)
+                                                     for net in ("se", "sm", "so") for polarity in ("", "b")]
 
 
 @dataclass
@@ -45,9 +54,14 @@ class Sweep:
 
 @dataclass
 class Steps:
+    """Step-run figures of each copy. Settling is counted against each step's own phase at the end of its
+    hold, and phase_error_ps is the largest distance of those end phases from the held-still ones."""
     shortest_pulse_ps: float
     settling_periods: int
     settling_periods_b: int
+    phase_error_ps: float
+    phase_error_b_ps: float
+    unheld_steps: int
     steps: int
 
 
@@ -57,6 +71,23 @@ def code_levels(code):
         raise ValueError(f"code {code} is outside 0..{CODES - 1}")
     quadrant, weight = code >> 4, code & 15
     return [quadrant & 1, quadrant >> 1] + [1 if index < weight else 0 for index in range(16)]
+
+
+def select_levels(code):
+    """Levels of the core's net and unit selects for one code, in CORE_SELECTS order.
+
+    Pair i of units is on the quadrant's start net up to weight i, on the mid net up to weight i + 8 and
+    on the end net above. The start net is the even net in quadrants 0 and 2. The even net carries ck180
+    in quadrants 1 and 2, and the odd net ck270 in quadrants 2 and 3.
+    """
+    q0, q1 = code_levels(code)[:2]
+    weight = code & 15
+    levels = [q0 ^ q1, 1 - (q0 ^ q1), q1, 1 - q1]
+    for pair in range(8):
+        start, mid, end = weight <= pair, pair < weight <= pair + 8, weight > pair + 8
+        even, odd = (end, start) if q0 else (start, end)
+        levels += [int(even), int(not even), int(mid), int(not mid), int(odd), int(not odd)]
+    return levels
 
 
 def step_allowed(old, new):
@@ -290,7 +321,7 @@ def step_settling(time, ck0, clk, vdd, changes, targets_ps):
         raise ValueError("one target phase is needed before the first change and after every change")
     ck0_rise, _ = crossings(time, ck0, vdd / 2)
     rises, _ = crossings(time, clk, vdd / 2)
-    # A step reaches the clock two to three periods after its bus change, so each window is its own change
+    # A step reaches the clock 0.9 to 3.3 periods after its bus change, so each window is its own change
     # to the next, both moved on by the shortest of those latencies.
     starts = [change + SHORTEST_LATENCY for change in changes]
     ends = starts[1:] + [time[-1]]
@@ -312,6 +343,39 @@ def step_settling(time, ck0, clk, vdd, changes, targets_ps):
         else:
             counts.append(settled - first_moved + 1)
     return counts
+
+
+def settling_to_final(time, ck0, clk, vdd, changes):
+    """Settling count of every step against its own final phase, and those final phases (NaN where a step
+    ended still moving, which counts -1)."""
+    time = _check_wave(time, [ck0, clk])
+    targets = final_phases(time, ck0, clk, vdd, changes)
+    counts = []
+    for step in range(len(changes)):
+        if not (np.isfinite(targets[step]) and np.isfinite(targets[step + 1])):
+            counts.append(-1)
+            continue
+        end = changes[step + 1] + SHORTEST_LATENCY if step + 1 < len(changes) else time[-1]
+        window = time <= end
+        counts.append(step_settling(time[window], ck0[window], clk[window], vdd, [changes[step]],
+                                    [targets[step], targets[step + 1]])[0])
+    return np.array(counts), targets
+
+
+def step_figures(time, ck0, clk, vdd, order, changes, reference_ps):
+    """Worst settling, largest end-phase error against reference_ps and the count of steps not held still."""
+    reference = np.asarray(reference_ps, dtype=float) % (PERIOD * 1e12)
+    if reference.shape != (CODES,) or not np.all(np.isfinite(reference)):
+        raise ValueError("the step figures need a held-still phase for every code")
+    if len(order) != len(changes) + 1:
+        raise ValueError("a step run needs one change between each pair of codes")
+    counts, targets = settling_to_final(time, ck0, clk, vdd, changes)
+    held = np.isfinite(targets)
+    errors = [_circular_ps(target, reference[code]) for code, target, ok in zip(order, targets, held) if ok]
+    unheld = int(np.sum(counts < 0))
+    # a step still moving at the end of its hold counts as one more period than the hold
+    worst = int(counts.max()) if unheld == 0 else max(int(counts.max()), STEP_PERIODS + 1)
+    return worst, (max(errors) if errors else math.inf), unheld
 
 
 def final_phases(time, ck0, clk, vdd, changes):
@@ -347,10 +411,9 @@ def _code_sources(order, changes):
 
 
 def deck(order, changes, stop, loads, data):
-    """Both interpolator copies and their buffers. The clkb copy takes the phases half a period round and
-    its code from the clk copy's first-stage register."""
+    """The interpolator with both cores and their buffers, stepped through order. rstb is released at
+    RESET_RELEASE, with the first code on the bus."""
     half = PERIOD / 2 - SOURCE_EDGE
-    registered_b = [f"{name}_b" for name in REGISTERED_LINES]
     return [
         "Vsupply vdd 0 {vdd}",
         f"Vck0 ck0_src 0 pulse(0 {{vdd}} 0 {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
@@ -359,45 +422,101 @@ def deck(order, changes, stop, loads, data):
         f"Vck270 ck270_src 0 pulse({{vdd}} 0 {PERIOD / 4} {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
         *(f"Rck{phase} ck{phase}_src ck{phase} {CLOCK_RESISTANCE}" for phase in (0, 90, 180, 270)),
         *_code_sources(order, changes),
-        "Xpi ck0 ck90 ck180 ck270 " + " ".join(CODE_LINES + REGISTERED_LINES) + " piout vdd 0 pi",
-        "Xpib ck180 ck270 ck0 ck90 " + " ".join(REGISTERED_LINES + registered_b) + " pioutb vdd 0 pi",
+        f"Vreset rstb_src 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + SOURCE_EDGE:.6e} {{vdd}})",
+        f"Rreset rstb_src rstb {CODE_RESISTANCE}",
+        "Xpi ck0 ck90 ck180 ck270 " + " ".join(CODE_LINES) + " rstb piout pioutb vdd 0 pi",
         "Xclkbuf piout pioutb clk vdd 0 clkbuf",
         "Xclkbufb pioutb piout clkb vdd 0 clkbuf",
-        *(f"Cw_{net} {net} 0 {{0.15f*cscale*wscale}}" for net in ["piout", "pioutb", "clk", "clkb"] + REGISTERED_LINES + registered_b),
+        *(f"Cw_{net} {net} 0 {{0.15f*cscale*wscale}}" for net in ["piout", "pioutb", "clk", "clkb", "rstb"]),
         loads,
         ".control",
         # The run starts from rest (uic): the operating point of the registers fails at ss even with source
         # stepping, and the first SETTLE lets every register take the first code.
-        f"tran 0.5p {stop:.6e} 0 2p uic",
+        f"tran 0.5p {stop:.6e} 0 {STEP_RUN_STEP} uic",
         f"wrdata {data} v(vdd) v(ck0) v(clk) v(clkb)",
         ".endc",
     ]
 
 
-def _run(folder, name, order, changes, stop, loads, includes):
+def _select_sources(order, changes, suffix):
+    """PWL sources for one core's selects, through the select latches' output resistance."""
+    times, levels = [0.0], [select_levels(order[0])]
+    for change, code in zip(changes, order[1:]):
+        times += [change, change + SELECT_EDGE]
+        levels += [levels[-1], select_levels(code)]
+    lines = []
+    for bit, name in enumerate(CORE_SELECTS):
+        points = " ".join(f"{at:.6e} {{{level[bit]}*vdd}}" for at, level in zip(times, levels))
+        lines.append(f"V{name}{suffix} {name}{suffix}_src 0 pwl({points})")
+        lines.append(f"R{name}{suffix} {name}{suffix}_src {name}{suffix} {SELECT_RESISTANCE}")
+    return lines
+
+
+def core_deck(order, changes, stop, loads, data):
+    """Both interpolator cores and their buffers, with the selects driven from sources. The clkb core
+    takes the phases half a period round and its selects half a period after the clk core's."""
+    half = PERIOD / 2 - SOURCE_EDGE
+    lines = [
+        "Vsupply vdd 0 {vdd}",
+        f"Vck0 ck0_src 0 pulse(0 {{vdd}} 0 {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
+        f"Vck90 ck90_src 0 pulse(0 {{vdd}} {PERIOD / 4} {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
+        f"Vck180 ck180_src 0 pulse({{vdd}} 0 0 {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
+        f"Vck270 ck270_src 0 pulse({{vdd}} 0 {PERIOD / 4} {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
+        *(f"Rck{phase} ck{phase}_src ck{phase} {CLOCK_RESISTANCE}" for phase in (0, 90, 180, 270)),
+    ]
+    for suffix, phases, delay in (("", "ck0 ck90 ck180 ck270", 0.0), ("_b", "ck180 ck270 ck0 ck90", PERIOD / 2)):
+        selects = " ".join(f"{name}{suffix}" for name in CORE_SELECTS)
+        taps = " ".join(f"{name}{suffix}" for name in ("cks0", "cks90", "cks180", "cks270", "r2"))
+        out = "piout" + ("b" if suffix else "")
+        lines += _select_sources(order, [change + delay for change in changes], suffix)
+        lines += [f"Xcore{suffix} {phases} {selects} {taps} {out} vdd 0 pi_core",
+                  # the capture clock's first inverter, the only other load on r2
+                  f"Nkdp{suffix} kd{suffix} r2{suffix} vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7",
+                  f"Nkdn{suffix} kd{suffix} r2{suffix} 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7"]
+        lines += [f"Cw_{name}{suffix} {name}{suffix} 0 {{0.15f*cscale*wscale}}" for name in ("cks0", "cks90", "cks180", "cks270", "kd")]
+    return lines + [
+        "Xclkbuf piout pioutb clk vdd 0 clkbuf",
+        "Xclkbufb pioutb piout clkb vdd 0 clkbuf",
+        *(f"Cw_{net} {net} 0 {{0.15f*cscale*wscale}}" for net in ["piout", "pioutb", "clk", "clkb"]),
+        loads,
+        ".control",
+        f"tran 0.5p {stop:.6e} 0 {HELD_STEP} uic",
+        f"wrdata {data} v(vdd) v(ck0) v(clk) v(clkb)",
+        ".endc",
+    ]
+
+
+def _run(folder, name, lines, stop, includes):
     folder = Path(folder)
     data = folder / f"{name}.txt"
-    ngspice.run("\n".join(deck(order, changes, stop, loads, data.name)), folder, name, includes=includes)
+    ngspice.run("\n".join(lines).replace("@DATA@", data.name), folder, name, includes=includes)
     time, waves = ngspice.read_wrdata(data, 4)
     ngspice.check_end(time, stop)
     return time, waves
 
 
-def held_changes(count, hold, start=SETTLE):
-    """Bus change times for the held-still run. Each change lands about half a period after the clk copy
-    takes its code, and follows that point as the phase moves a code at a time."""
-    return [start + index * hold + HELD_CHANGE + (index - 1) * PERIOD / CODES for index in range(1, count)]
+def select_changes(order, hold, start=SETTLE):
+    """Select change times for the held-still run, one hold apart and moved on to the clk core's quiet
+    window: just after the rising edge of the strobe quadrant's end phase. A quadrant's first code keeps
+    the quadrant below as its strobe quadrant."""
+    changes = []
+    for index, code in enumerate(order[1:], start=1):
+        strobe = (code // QUADRANT - (code % QUADRANT == 0)) % 4
+        window = (strobe + 1) * PERIOD / 4 + SELECT_DELAY
+        nominal = start + index * hold
+        changes.append(nominal + (window - nominal) % PERIOD)
+    return changes
 
 
 def simulate_held(folder, loads="", includes=(), name="pi_held"):
-    """Every code held still for HOLD_PERIODS, both copies in one transient. loads holds the netlist
+    """Every code held still for HOLD_PERIODS on both cores, in one transient. loads holds the netlist
     lines on clk and clkb."""
     order = held_order()
     check_order(order)
     hold = HOLD_PERIODS * PERIOD
-    changes = held_changes(len(order), hold)
+    changes = select_changes(order, hold)
     stop = changes[-1] + 2 * hold
-    time, (supply, ck0, clk, clkb) = _run(folder, name, order, changes, stop, loads, includes)
+    time, (supply, ck0, clk, clkb) = _run(folder, name, core_deck(order, changes, stop, loads, "@DATA@"), stop, includes)
     return held_phases(time, supply, ck0, clk, clkb, order, changes, hold)
 
 
@@ -412,13 +531,17 @@ def simulate_steps(folder, sweep, loads="", includes=(), name="pi_steps"):
     check_order(order)
     changes = step_changes(len(order) - 1)
     stop = changes[-1] + (STEP_PERIODS + 1) * PERIOD
-    time, (supply, ck0, clk, clkb) = _run(folder, name, order, changes, stop, loads, includes)
+    time, (supply, ck0, clk, clkb) = _run(folder, name, deck(order, changes, stop, loads, "@DATA@"), stop, includes)
     vdd = _supply(supply)
-    reference_b = np.asarray(sweep.phases_b_ps) % (PERIOD * 1e12)
     pulse = min(shortest_pulse(time, clk, vdd, start=changes[0]), shortest_pulse(time, clkb, vdd, start=changes[0]))
+    settling_clk, error_clk, unheld_clk = step_figures(time, ck0, clk, vdd, order, changes, sweep.phases_ps)
+    settling_clkb, error_clkb, unheld_clkb = step_figures(time, ck0, clkb, vdd, order, changes, sweep.phases_b_ps)
     return Steps(
         shortest_pulse_ps=pulse,
-        settling_periods=settling(time, ck0, clk, vdd, order, changes, sweep.phases_ps),
-        settling_periods_b=settling(time, ck0, clkb, vdd, order, changes, reference_b),
+        settling_periods=settling_clk,
+        settling_periods_b=settling_clkb,
+        phase_error_ps=error_clk,
+        phase_error_b_ps=error_clkb,
+        unheld_steps=unheld_clk + unheld_clkb,
         steps=len(order) - 1,
     )

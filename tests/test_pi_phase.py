@@ -176,6 +176,55 @@ def test_held_order_is_allowed():
     pi_phase.check_order(pi_phase.held_order())
 
 
+# selects of the held-still run
+
+def pairs(code):
+    levels = pi_phase.select_levels(code)
+    nets = levels[:4]
+    units = [tuple(levels[4 + 6 * pair:10 + 6 * pair:2]) for pair in range(8)]
+    return nets, units
+
+
+def test_select_levels_known_answers():
+    # code 0: even net on ck0, odd net on ck90, every unit on the start (even) net
+    assert pairs(0) == ([0, 1, 0, 1], [(1, 0, 0)] * 8)
+    # code 8: half a quadrant, every unit on the mid net
+    assert pairs(8)[1] == [(0, 1, 0)] * 8
+    # code 15: pairs 0 to 6 on the end (odd) net, pair 7 on the mid net
+    assert pairs(15)[1] == [(0, 0, 1)] * 7 + [(0, 1, 0)]
+    # code 19: quadrant 1 starts on the odd net, the even net carries ck180
+    assert pairs(19) == ([1, 0, 0, 1], [(0, 1, 0)] * 3 + [(0, 0, 1)] * 5)
+    # code 40: quadrant 2, even net on ck180, odd net on ck270
+    assert pairs(40)[0] == [1, 0, 1, 0]
+    # code 48: quadrant 3, even net back on ck0, odd net on ck270
+    assert pairs(48)[0] == [0, 1, 1, 0]
+
+
+def test_every_code_enables_one_net_a_unit_with_true_complements():
+    for code in range(64):
+        levels = pi_phase.select_levels(code)
+        assert len(levels) == len(pi_phase.CORE_SELECTS)
+        assert all(levels[index] + levels[index + 1] == 1 for index in range(0, len(levels), 2))
+        assert all(sum(unit) == 1 for unit in pairs(code)[1])
+
+
+def test_select_levels_reject_a_bad_code():
+    with pytest.raises(ValueError):
+        pi_phase.select_levels(64)
+    with pytest.raises(ValueError):
+        pi_phase.select_levels(-1)
+
+
+def test_select_changes_follow_the_strobe_quadrant():
+    order = [14, 15, 16, 17, 18]
+    changes = pi_phase.select_changes(order, HOLD, start=0.0)
+    offsets = [(change % PERIOD) / PERIOD for change in changes]
+    quiet = [(strobe + 1) / 4 + pi_phase.SELECT_DELAY / PERIOD for strobe in (0, 0, 1, 1)]
+    assert np.allclose(offsets, np.mod(quiet, 1), atol=1e-9)
+    assert all(later > earlier for earlier, later in zip(changes[:-1], changes[1:]))
+    assert all(0 <= change - (index + 1) * HOLD < PERIOD for index, change in enumerate(changes))
+
+
 # held-still phases read from a run's waveforms
 
 PERIOD = 125e-12
@@ -264,8 +313,8 @@ def stepped_clock(reference_ps, order, changes, paths, stop):
     time = np.arange(0.0, stop, 0.25e-12)
     ck0 = clock_wave(time, np.arange(0.0, stop, PERIOD), PERIOD / 2)
     rises = []
-    # each step reaches the clock two periods after its bus change, as through the two capture stages
-    arrivals = [change + 2 * PERIOD for change in changes]
+    # each step reaches the clock a period after its bus change, as through the capture stages
+    arrivals = [change + PERIOD for change in changes]
     for period in range(1, int(stop / PERIOD) - 1):
         step = sum(1 for arrival in arrivals if period * PERIOD > arrival) - 1
         if step < 0:
@@ -357,3 +406,49 @@ def test_final_phases_known_answer_and_unsettled_step():
     assert np.isnan(pi_phase.final_phases(time, ck0, clk, 0.7, changes)[2])
     with pytest.raises(ValueError):
         pi_phase.final_phases(time, ck0, clk[:-1], 0.7, changes)
+
+
+# step figures against the held-still phases
+
+def step_case(paths, shift_ps=0.0):
+    reference = 30.0 + np.arange(64) * 125 / 64
+    order = [0, 6, 12, 16]
+    changes = [0.5e-9 + index * pi_phase.STEP_PERIODS * PERIOD + 10e-12 for index in range(3)]
+    stop = changes[-1] + (pi_phase.STEP_PERIODS + 2) * PERIOD
+    time, ck0, clk = stepped_clock(reference, order, changes, paths, stop)
+    return pi_phase.step_figures(time, ck0, clk, 0.7, order, changes, reference + shift_ps)
+
+
+def test_step_figures_of_clean_steps():
+    worst, error, unheld = step_case({})
+    assert (worst, unheld) == (1, 0)
+    assert error == pytest.approx(0, abs=0.05)
+
+
+@pytest.mark.parametrize("offset", [1.2, -1.2])
+def test_step_ending_off_its_held_phase(offset):
+    reference = 30.0 + np.arange(64) * 125 / 64
+    worst, error, unheld = step_case({1: [reference[12] + offset]})
+    assert (worst, unheld) == (1, 0)
+    assert error == pytest.approx(1.2, abs=0.05)
+
+
+def test_slow_step_and_unheld_step():
+    reference = 30.0 + np.arange(64) * 125 / 64
+    assert step_case({1: [reference[12] - 3.0, reference[12] - 1.2, reference[12]]})[0] == 3
+    moving = [reference[12] + 0.8 * (8 - edge) for edge in range(9)]
+    worst, error, unheld = step_case({1: moving})
+    assert unheld == 2 and worst == pi_phase.STEP_PERIODS + 1
+
+
+def test_step_figures_garbled_input_raises():
+    reference = 30.0 + np.arange(64) * 125 / 64
+    order = [0, 6]
+    changes = [0.5e-9]
+    time, ck0, clk = stepped_clock(reference, order, changes, {}, 1.5e-9)
+    with pytest.raises(ValueError):
+        pi_phase.step_figures(time, ck0, clk, 0.7, order, changes, reference[:20])
+    with pytest.raises(ValueError):
+        pi_phase.step_figures(time, ck0, clk, 0.7, [0, 6, 12], changes, reference)
+    with pytest.raises(ValueError):
+        pi_phase.step_figures(time, ck0, clk[:-1], 0.7, order, changes, reference)
