@@ -16,8 +16,13 @@ xerr slp sln thp thn clk qr qrb vdd vss slicer_err
 xdac tc0 tc1 tc2 tc3 tc4 tc5 thp thn vdd vss thr_dac
 
 * clocks
-xpi ck0 ck90 ck180 ck270 pq0 pq1 pw0 pw1 pw2 pw3 pw4 pw5 pw6 pw7 pw8 pw9 pw10 pw11 pw12 pw13 pw14 pw15 piout vdd vss pi
-xclkbuf piout clk clkb vdd vss clkbuf
+* One interpolator cell holds both copies, clk's on the phases in order and clkb's half a period round.
+* The dummy error slicer gives clkb the same slicer load as clk.
+xpi ck0 ck90 ck180 ck270 pq0 pq1 pw0 pw1 pw2 pw3 pw4 pw5 pw6 pw7 pw8 pw9 pw10 pw11 pw12 pw13 pw14 pw15
++ rstb piout pioutb vdd vss pi
+xclkbuf piout pioutb clk vdd vss clkbuf
+xclkbufb pioutb piout clkb vdd vss clkbuf
+xdummy slp sln thp thn clkb qdm qdmb vdd vss slicer_err
 xdiv clk rstb ck4 ck4b ck2 vdd vss divider
 
 * demultiplexers
@@ -33,6 +38,9 @@ Cw_sln sln vss {0.15f*cscale*wscale}
 Cw_thp thp vss {0.15f*cscale*wscale}
 Cw_thn thn vss {0.15f*cscale*wscale}
 Cw_piout piout vss {0.15f*cscale*wscale}
+Cw_pioutb pioutb vss {0.15f*cscale*wscale}
+Cw_qdm qdm vss {0.15f*cscale*wscale}
+Cw_qdmb qdmb vss {0.15f*cscale*wscale}
 Cw_clk clk vss {0.15f*cscale*wscale}
 Cw_clkb clkb vss {0.15f*cscale*wscale}
 Cw_ck4 ck4 vss {0.15f*cscale*wscale}
