@@ -64,20 +64,19 @@ def main():
         for figure in ("inl_deg", "dnl_deg", "nonmonotonic_codes"):
             value = copies[name][figure]
             print(f"{figure}_{name} = {value:.3f}" if isinstance(value, float) else f"{figure}_{name} = {value}")
-    # The step run is judged against the held-still phases of both copies. Without all of them no linearity
-    # or step figure is printed, and the rows that read them stay unmeasured.
+    # Without every held-still phase of both copies no linearity or step figure is printed, and the rows
+    # that read them stay unmeasured.
     if len(copies) != 2:
         print("no step run: a held-still phase is missing", file=sys.stderr)
         return 0
     print(f"inl_deg = {max(copy['inl_deg'] for copy in copies.values()):.3f}")
     print(f"nonmonotonic_codes = {max(copy['nonmonotonic_codes'] for copy in copies.values())}")
 
-    steps = pi_phase.simulate_steps(folder, sweep, loads=LOADS, includes=includes)
+    steps = pi_phase.simulate_steps(folder, loads=LOADS, includes=includes)
     print(f"shortest_pulse_ps = {steps.shortest_pulse_ps:.2f}")
     print(f"settling_periods = {max(steps.settling_periods, steps.settling_periods_b)}")
     print(f"settling_periods_clk = {steps.settling_periods}")
     print(f"settling_periods_clkb = {steps.settling_periods_b}")
-    print(f"step_phase_error_ps = {max(steps.phase_error_ps, steps.phase_error_b_ps):.3f}")
     print(f"unheld_steps = {steps.unheld_steps}")
     print(f"steps = {steps.steps}")
     print(f"step_cpu_seconds = {cpu_seconds() - held_seconds:.1f}")

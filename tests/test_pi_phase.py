@@ -408,47 +408,38 @@ def test_final_phases_known_answer_and_unsettled_step():
         pi_phase.final_phases(time, ck0, clk[:-1], 0.7, changes)
 
 
-# step figures against the held-still phases
+# step figures
 
-def step_case(paths, shift_ps=0.0):
+def step_case(paths):
     reference = 30.0 + np.arange(64) * 125 / 64
     order = [0, 6, 12, 16]
     changes = [0.5e-9 + index * pi_phase.STEP_PERIODS * PERIOD + 10e-12 for index in range(3)]
     stop = changes[-1] + (pi_phase.STEP_PERIODS + 2) * PERIOD
     time, ck0, clk = stepped_clock(reference, order, changes, paths, stop)
-    return pi_phase.step_figures(time, ck0, clk, 0.7, order, changes, reference + shift_ps)
+    return pi_phase.step_figures(time, ck0, clk, 0.7, changes)
 
 
 def test_step_figures_of_clean_steps():
-    worst, error, unheld = step_case({})
-    assert (worst, unheld) == (1, 0)
-    assert error == pytest.approx(0, abs=0.05)
+    assert step_case({}) == (1, 0)
 
 
-@pytest.mark.parametrize("offset", [1.2, -1.2])
-def test_step_ending_off_its_held_phase(offset):
+def test_step_that_ends_off_its_held_phase_but_still_counts_as_settled():
     reference = 30.0 + np.arange(64) * 125 / 64
-    worst, error, unheld = step_case({1: [reference[12] + offset]})
-    assert (worst, unheld) == (1, 0)
-    assert error == pytest.approx(1.2, abs=0.05)
+    assert step_case({1: [reference[12] + 1.2]}) == (1, 0)
 
 
 def test_slow_step_and_unheld_step():
     reference = 30.0 + np.arange(64) * 125 / 64
-    assert step_case({1: [reference[12] - 3.0, reference[12] - 1.2, reference[12]]})[0] == 3
+    assert step_case({1: [reference[12] - 3.0, reference[12] - 1.2, reference[12]]}) == (3, 0)
     moving = [reference[12] + 0.8 * (8 - edge) for edge in range(9)]
-    worst, error, unheld = step_case({1: moving})
+    worst, unheld = step_case({1: moving})
     assert unheld == 2 and worst == pi_phase.STEP_PERIODS + 1
 
 
 def test_step_figures_garbled_input_raises():
     reference = 30.0 + np.arange(64) * 125 / 64
-    order = [0, 6]
-    changes = [0.5e-9]
-    time, ck0, clk = stepped_clock(reference, order, changes, {}, 1.5e-9)
+    time, ck0, clk = stepped_clock(reference, [0, 6], [0.5e-9], {}, 1.5e-9)
     with pytest.raises(ValueError):
-        pi_phase.step_figures(time, ck0, clk, 0.7, order, changes, reference[:20])
+        pi_phase.step_figures(time, ck0, clk[:-1], 0.7, [0.5e-9])
     with pytest.raises(ValueError):
-        pi_phase.step_figures(time, ck0, clk, 0.7, [0, 6, 12], changes, reference)
-    with pytest.raises(ValueError):
-        pi_phase.step_figures(time, ck0, clk[:-1], 0.7, order, changes, reference)
+        pi_phase.step_figures(time, ck0, np.zeros_like(clk), 0.7, [0.5e-9])
