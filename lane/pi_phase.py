@@ -221,12 +221,13 @@ def _circular_ps(a, b):
     return abs((a - b + PERIOD * 5e11) % (PERIOD * 1e12) - PERIOD * 5e11)
 
 
-def _held_reads(rises, falls, ck0_rise, changes, hold):
+def _held_reads(rises, falls, ck0_rise, changes, hold, latency=None):
     """Phase, duty and time of the last edge of each code, or None where the code was not held still.
 
-    The latency from a bus change to the clock is found from the first change: the first edge after it
-    that leaves code 0's phase. Each code is then read on the edges from its own change plus that latency,
-    less a quarter period, to the next. The last two edges there must agree within SETTLED_PS.
+    Without a given latency, the latency from a bus change to the clock is found from the first change:
+    the first edge after it that leaves code 0's phase, less a quarter period. Each code is then read on
+    the edges from its own change plus the latency to the next. The last two edges there must agree
+    within SETTLED_PS.
     """
     before = rises[rises < changes[0]]
     if len(before) == 0:
@@ -236,7 +237,8 @@ def _held_reads(rises, falls, ck0_rise, changes, hold):
     moved = [edge for edge in after if _circular_ps(_phase(edge, ck0_rise), first) > SETTLED_PS]
     if not moved or moved[0] - changes[0] > 2 * hold:
         raise ValueError("the clock did not follow the first code change within two holds")
-    latency = moved[0] - changes[0] - PERIOD / 4
+    if latency is None:
+        latency = moved[0] - changes[0] - PERIOD / 4
     starts = [changes[0] - hold] + list(changes)
     ends = list(changes) + [changes[-1] + hold]
     reads = []
@@ -254,8 +256,9 @@ def _held_reads(rises, falls, ck0_rise, changes, hold):
     return reads
 
 
-def held_phases(time, supply, ck0, clk, clkb, order, changes, hold):
-    """Held-still figures of a run made by simulate_held().
+def held_phases(time, supply, ck0, clk, clkb, order, changes, hold, latency=None, latency_b=None):
+    """Held-still figures of a held-still run. latency and latency_b, where given, are the delays from a
+    change to the first edge of each clock that can follow it.
 
     A code counts as measured when its last two edges agree within SETTLED_PS on that clock. Duty is the
     high time over the last period, the one furthest from 50 %. The clkb phase is taken only where both
@@ -268,8 +271,8 @@ def held_phases(time, supply, ck0, clk, clkb, order, changes, hold):
     ck0_rise, _ = crossings(time, ck0, vdd / 2)
     if len(ck0_rise) == 0:
         raise ValueError("ck0 never rises")
-    reads = _held_reads(*crossings(time, clk, vdd / 2), ck0_rise, changes, hold)
-    reads_b = _held_reads(*crossings(time, clkb, vdd / 2), ck0_rise, changes, hold)
+    reads = _held_reads(*crossings(time, clk, vdd / 2), ck0_rise, changes, hold, latency)
+    reads_b = _held_reads(*crossings(time, clkb, vdd / 2), ck0_rise, changes, hold, latency_b)
 
     phases = np.full(CODES, np.nan)
     phases_b = np.full(CODES, np.nan)
@@ -510,7 +513,9 @@ def simulate_held(folder, loads="", includes=(), name="pi_held"):
     changes = select_changes(order, hold)
     stop = changes[-1] + 2 * hold
     time, (supply, ck0, clk, clkb) = _run(folder, name, core_deck(order, changes, stop, loads, "@DATA@"), stop, includes)
-    return held_phases(time, supply, ck0, clk, clkb, order, changes, hold)
+    # No edge before a select change can follow it, so each code is read up to the next change (the clkb
+    # core's selects change half a period after the clk core's).
+    return held_phases(time, supply, ck0, clk, clkb, order, changes, hold, latency=0.0, latency_b=PERIOD / 2)
 
 
 def step_changes(count, start=SETTLE + STEP_PERIODS * PERIOD):
