@@ -18,9 +18,9 @@ CODE_RESISTANCE = 1000
 SETTLE = 3 * PERIOD
 # rstb rises once the strobe polarity has been chosen on the first code, before the first step.
 RESET_RELEASE = 2.5 * PERIOD
-# Steps are judged within their own run, so the step run takes a 5 ps largest time step. It moves every
-# edge by about 1.5 ps against the held-still run's 2 ps, the same for every code.
-STEP_RUN_STEP = "5p"
+# Steps are judged within their own run, so the step run takes a 3 ps largest time step. At 5 ps the edges
+# of a held code scattered by 0.3 ps from period to period, too close to SETTLED_PS.
+STEP_RUN_STEP = "3p"
 HOLD_PERIODS = 3
 # The held-still run drives each core's selects as the select latches would, about 30 ps after the end
 # phase of the strobe quadrant rises, and half a period later for the clkb core.
