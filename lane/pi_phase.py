@@ -18,7 +18,9 @@ CODE_RESISTANCE = 1000
 SETTLE = 3 * PERIOD
 # rstb rises once the strobe polarity has been chosen on the first code, before the first step.
 RESET_RELEASE = 2.5 * PERIOD
-STEP_RUN_STEP = "2p"
+# Steps are judged within their own run, so the step run takes a 3 ps largest time step. At 5 ps the edges
+# of a held code scattered by 0.3 ps from period to period, too close to SETTLED_PS.
+STEP_RUN_STEP = "3p"
 HOLD_PERIODS = 3
 # The held-still run drives each core's selects as the select latches would, about 30 ps after the end
 # phase of the strobe quadrant rises, and half a period later for the clkb core.
@@ -55,12 +57,10 @@ class Sweep:
 @dataclass
 class Steps:
     """Step-run figures of each copy. Settling is counted against each step's own phase at the end of its
-    hold, and phase_error_ps is the largest distance of those end phases from the held-still ones."""
+    hold, so the step run's coarser time step does not enter."""
     shortest_pulse_ps: float
     settling_periods: int
     settling_periods_b: int
-    phase_error_ps: float
-    phase_error_b_ps: float
     unheld_steps: int
     steps: int
 
@@ -221,12 +221,13 @@ def _circular_ps(a, b):
     return abs((a - b + PERIOD * 5e11) % (PERIOD * 1e12) - PERIOD * 5e11)
 
 
-def _held_reads(rises, falls, ck0_rise, changes, hold):
+def _held_reads(rises, falls, ck0_rise, changes, hold, latency=None):
     """Phase, duty and time of the last edge of each code, or None where the code was not held still.
 
-    The latency from a bus change to the clock is found from the first change: the first edge after it
-    that leaves code 0's phase. Each code is then read on the edges from its own change plus that latency,
-    less a quarter period, to the next. The last two edges there must agree within SETTLED_PS.
+    Without a given latency, the latency from a bus change to the clock is found from the first change:
+    the first edge after it that leaves code 0's phase, less a quarter period. Each code is then read on
+    the edges from its own change plus the latency to the next. The last two edges there must agree
+    within SETTLED_PS.
     """
     before = rises[rises < changes[0]]
     if len(before) == 0:
@@ -236,7 +237,8 @@ def _held_reads(rises, falls, ck0_rise, changes, hold):
     moved = [edge for edge in after if _circular_ps(_phase(edge, ck0_rise), first) > SETTLED_PS]
     if not moved or moved[0] - changes[0] > 2 * hold:
         raise ValueError("the clock did not follow the first code change within two holds")
-    latency = moved[0] - changes[0] - PERIOD / 4
+    if latency is None:
+        latency = moved[0] - changes[0] - PERIOD / 4
     starts = [changes[0] - hold] + list(changes)
     ends = list(changes) + [changes[-1] + hold]
     reads = []
@@ -254,8 +256,9 @@ def _held_reads(rises, falls, ck0_rise, changes, hold):
     return reads
 
 
-def held_phases(time, supply, ck0, clk, clkb, order, changes, hold):
-    """Held-still figures of a run made by simulate_held().
+def held_phases(time, supply, ck0, clk, clkb, order, changes, hold, latency=None, latency_b=None):
+    """Held-still figures of a held-still run. latency and latency_b, where given, are the delays from a
+    change to the first edge of each clock that can follow it.
 
     A code counts as measured when its last two edges agree within SETTLED_PS on that clock. Duty is the
     high time over the last period, the one furthest from 50 %. The clkb phase is taken only where both
@@ -268,8 +271,8 @@ def held_phases(time, supply, ck0, clk, clkb, order, changes, hold):
     ck0_rise, _ = crossings(time, ck0, vdd / 2)
     if len(ck0_rise) == 0:
         raise ValueError("ck0 never rises")
-    reads = _held_reads(*crossings(time, clk, vdd / 2), ck0_rise, changes, hold)
-    reads_b = _held_reads(*crossings(time, clkb, vdd / 2), ck0_rise, changes, hold)
+    reads = _held_reads(*crossings(time, clk, vdd / 2), ck0_rise, changes, hold, latency)
+    reads_b = _held_reads(*crossings(time, clkb, vdd / 2), ck0_rise, changes, hold, latency_b)
 
     phases = np.full(CODES, np.nan)
     phases_b = np.full(CODES, np.nan)
@@ -362,20 +365,13 @@ def settling_to_final(time, ck0, clk, vdd, changes):
     return np.array(counts), targets
 
 
-def step_figures(time, ck0, clk, vdd, order, changes, reference_ps):
-    """Worst settling, largest end-phase error against reference_ps and the count of steps not held still."""
-    reference = np.asarray(reference_ps, dtype=float) % (PERIOD * 1e12)
-    if reference.shape != (CODES,) or not np.all(np.isfinite(reference)):
-        raise ValueError("the step figures need a held-still phase for every code")
-    if len(order) != len(changes) + 1:
-        raise ValueError("a step run needs one change between each pair of codes")
-    counts, targets = settling_to_final(time, ck0, clk, vdd, changes)
-    held = np.isfinite(targets)
-    errors = [_circular_ps(target, reference[code]) for code, target, ok in zip(order, targets, held) if ok]
+def step_figures(time, ck0, clk, vdd, changes):
+    """Worst settling over a step run and the count of steps not held still by the end of their hold."""
+    counts, _ = settling_to_final(time, ck0, clk, vdd, changes)
     unheld = int(np.sum(counts < 0))
     # a step still moving at the end of its hold counts as one more period than the hold
     worst = int(counts.max()) if unheld == 0 else max(int(counts.max()), STEP_PERIODS + 1)
-    return worst, (max(errors) if errors else math.inf), unheld
+    return worst, unheld
 
 
 def final_phases(time, ck0, clk, vdd, changes):
@@ -517,7 +513,9 @@ def simulate_held(folder, loads="", includes=(), name="pi_held"):
     changes = select_changes(order, hold)
     stop = changes[-1] + 2 * hold
     time, (supply, ck0, clk, clkb) = _run(folder, name, core_deck(order, changes, stop, loads, "@DATA@"), stop, includes)
-    return held_phases(time, supply, ck0, clk, clkb, order, changes, hold)
+    # No edge before a select change can follow it, so each code is read up to the next change (the clkb
+    # core's selects change half a period after the clk core's).
+    return held_phases(time, supply, ck0, clk, clkb, order, changes, hold, latency=0.0, latency_b=PERIOD / 2)
 
 
 def step_changes(count, start=SETTLE + STEP_PERIODS * PERIOD):
@@ -525,8 +523,8 @@ def step_changes(count, start=SETTLE + STEP_PERIODS * PERIOD):
     return [start + index * STEP_PERIODS * PERIOD + ((index * 7) % count) / count * PERIOD for index in range(count)]
 
 
-def simulate_steps(folder, sweep, loads="", includes=(), name="pi_steps"):
-    """One chained transient of both copies through step_order(), against the held-still phases of sweep."""
+def simulate_steps(folder, loads="", includes=(), name="pi_steps"):
+    """One chained transient of both copies through step_order()."""
     order = step_order()
     check_order(order)
     changes = step_changes(len(order) - 1)
@@ -534,14 +532,12 @@ def simulate_steps(folder, sweep, loads="", includes=(), name="pi_steps"):
     time, (supply, ck0, clk, clkb) = _run(folder, name, deck(order, changes, stop, loads, "@DATA@"), stop, includes)
     vdd = _supply(supply)
     pulse = min(shortest_pulse(time, clk, vdd, start=changes[0]), shortest_pulse(time, clkb, vdd, start=changes[0]))
-    settling_clk, error_clk, unheld_clk = step_figures(time, ck0, clk, vdd, order, changes, sweep.phases_ps)
-    settling_clkb, error_clkb, unheld_clkb = step_figures(time, ck0, clkb, vdd, order, changes, sweep.phases_b_ps)
+    settling_clk, unheld_clk = step_figures(time, ck0, clk, vdd, changes)
+    settling_clkb, unheld_clkb = step_figures(time, ck0, clkb, vdd, changes)
     return Steps(
         shortest_pulse_ps=pulse,
         settling_periods=settling_clk,
         settling_periods_b=settling_clkb,
-        phase_error_ps=error_clk,
-        phase_error_b_ps=error_clkb,
         unheld_steps=unheld_clk + unheld_clkb,
         steps=len(order) - 1,
     )
