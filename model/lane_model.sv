@@ -564,7 +564,7 @@ module lane_model (
 
   // Run state
   longint rises, next_period, word, locked_words;
-  longint code_words_checked, code_mismatch_words;
+  longint code_words_checked, code_mismatch_words, eye_words_checked, eye_mismatch_words;
   bit     even_bits [HISTORY], error_bits [HISTORY], odd_bits [HISTORY];
   bit     stopped, word_errors;
   int     word_code, periods_in_word;
@@ -578,6 +578,10 @@ module lane_model (
   bit [30:0] received;
   longint    received_count, checked_bits, errors;
   bit        counting;
+
+  // tracking error over the checked words
+  longint tracked_words, outside_words;
+  real    tracked_square;
 
   // code mode
   longint settle_words;
@@ -648,6 +652,8 @@ module lane_model (
     locked_words = 0;
     code_words_checked = 0;
     code_mismatch_words = 0;
+    eye_words_checked = 0;
+    eye_mismatch_words = 0;
     port_head = 0;
     port_tail = 0;
     read_waiting[0] = 0;
@@ -669,6 +675,9 @@ module lane_model (
     lock_word = -1;
     settle_words = 0;
     code_sum = 0.0;
+    tracked_words = 0;
+    outside_words = 0;
+    tracked_square = 0.0;
     wake_number = 0;
     wake_state = 0;
     wake_phase_left = TRACK_WORDS;
@@ -863,6 +872,8 @@ module lane_model (
     print_figure("flag_no_lock_word", no_lock_word);
     print_figure("code_words_checked", code_words_checked);
     print_figure("code_mismatch_words", code_mismatch_words);
+    print_figure("eye_words_checked", eye_words_checked);
+    print_figure("eye_mismatch_words", eye_mismatch_words);
     if (step_word >= 0) begin
       print_figure("step_word", step_word);
       $display("step_codes = %0.3f", step_ui * ui / code_ps);
@@ -949,6 +960,11 @@ module lane_model (
     // A seed that does not lock still checks its bits from the limit on, so its rows fail on figures.
     if (mode == "track") begin
       if ((locked || (started && word - start_word >= LOCK_LIMIT)) && !counting) counting = 1;
+      if (counting) begin
+        tracked_words++;
+        tracked_square += word_error * word_error;
+        if (word_error >= 3.2 || word_error <= -3.2) outside_words++;
+      end
       if (counting && checked_bits >= longint'(bits_wanted)) begin
         $display("lock_words = %0d", locked ? lock_word - start_word : LOCK_LIMIT);
         $display("bring_up_words = %0d", start_word);
@@ -960,6 +976,8 @@ module lane_model (
         $display("pre_code = %0d", logic_under_test.pre_code);
         $display("sigma_e_steps = %0.3f", real'(sigma_e) / 256.0);
         $display("estimator_locked_words = %0d", locked_words);
+        $display("tracking_rms_codes = %0.3f", $sqrt(tracked_square / real'(tracked_words)));
+        $display("words_outside_band = %0d", outside_words);
         $display("noise_mv = %0.3f", noise * 1.0e3);
         $display("jitter_ui_rms = %0.4f", jitter);
         report_and_finish(0);
@@ -1055,6 +1073,16 @@ module lane_model (
           mismatch = 1;
       code_words_checked++;
       if (mismatch) code_mismatch_words++;
+
+      // an eye word's error samples were all taken at half the target level
+      if (logic_under_test.eye_word) begin
+        mismatch = 0;
+        for (int k = 0; k < 8; k++)
+          if (period_level[(4 * (m - 1) - 13 + k) % HISTORY] != int'(logic_under_test.h0_code >> 1))
+            mismatch = 1;
+        eye_words_checked++;
+        if (mismatch) eye_mismatch_words++;
+      end
     end
 
     if (m % 2 == 1) begin

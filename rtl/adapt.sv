@@ -5,7 +5,8 @@
 // in every 32 switch the error slicer to one of the cursor levels, alternating between the
 // level of d[n-1] = d[n] = +1 (h0 + h1) and that of d[n] = d[n+1] = +1 (h0 + h-1). The first
 // word of such a window lets thr_dac settle and the second adapts that level, and the
-// estimator only predicts in both.
+// estimator only predicts in both. Eye windows put the threshold at half the target level for
+// the lock detector, which counts the samples that read below it in their words after the first.
 
 module adapt #(
   parameter int FAST_WORDS     = 256,
@@ -16,6 +17,7 @@ module adapt #(
   input  logic        rst_n,
   input  logic        start,          // one cycle: levels to START_CODE, coarse steps
   input  logic        windows,        // run the cursor windows
+  input  logic        eye_checks,     // run the eye windows
   input  logic        obs_valid,
   input  logic [15:0] dec,
   input  logic [7:0]  err,
@@ -24,6 +26,7 @@ module adapt #(
   output logic [5:0]  post_code,
   output logic [5:0]  pre_code,
   output logic        predict_only,   // the observed word was taken in a window
+  output logic        eye_word,       // the observed word was counted in an eye window
   output logic        at_rail,
   output logic        settled
 );
@@ -40,15 +43,19 @@ module adapt #(
   // window schedule of the word now on thr_code
   logic [4:0] slot;
   logic       pre_turn;
-  logic       windows_on;
+  logic       windows_on, eye_on;
+  logic [7:0] dither;
+  logic [3:0] first_eye, second_eye;
+  logic       cursor_now, eye_first_now, eye_second_now, eye_now, second_now;
 
   // the same schedule as seen with the decisions
-  logic [DECISION_DELAY-1:0] seen_window, seen_second, seen_pre;
+  logic [DECISION_DELAY-1:0] seen_window, seen_second, seen_pre, seen_eye;
 
-  logic observed_window, observed_second, observed_pre;
+  logic observed_window, observed_second, observed_pre, observed_eye;
   assign observed_window = seen_window[DECISION_DELAY-1];
   assign observed_second = seen_second[DECISION_DELAY-1];
   assign observed_pre    = seen_pre[DECISION_DELAY-1];
+  assign observed_eye    = seen_eye[DECISION_DELAY-1];
 
   function automatic logic [5:0] rounded(input logic [13:7] value);
     return (value[13:8] == 6'd63) ? 6'd63 : value[13:8] + 6'(value[7]);
@@ -118,9 +125,9 @@ module adapt #(
           target_level <= moved(target_level, target_votes, target_step);
           if (fast_left != 0)
             fast_left <= fast_left - 10'd1;
-        end else if (observed_second && observed_pre) begin
+        end else if (observed_second && !observed_eye && observed_pre) begin
           pre_level <= moved(pre_level, pre_votes, cursor_step);
-        end else if (observed_second) begin
+        end else if (observed_second && !observed_eye) begin
           post_level <= moved(post_level, post_votes, cursor_step);
           if (cursor_fast_left != 0)
             cursor_fast_left <= cursor_fast_left - 5'd1;
@@ -135,33 +142,68 @@ module adapt #(
     end
   end
 
-  // window schedule
+  // Window schedule
+  // A cycle is 32 words. In tracking the cursor window takes its first two words, and outside
+  // tracking an eye window starts at a random slot of the first half. A second eye window starts
+  // at a random slot of the second half. The random start keeps a phase that slips by a whole
+  // number of codes a word from showing the eye windows the same place in the UI every time.
+  // An eye window is three words, one to let thr_dac settle and two that are counted.
+  function automatic logic in_eye(input logic [3:0] place, input logic [3:0] first);
+    return place >= first && place <= first + 4'd2;
+  endfunction
+
+  assign cursor_now     = windows_on && slot < 5'd2;
+  assign eye_first_now  = eye_on && !windows_on && slot[4] == 1'b0 && in_eye(slot[3:0], first_eye);
+  assign eye_second_now = eye_on && slot[4] == 1'b1 && in_eye(slot[3:0], second_eye);
+  assign eye_now        = eye_first_now || eye_second_now;
+  assign second_now     = (cursor_now && slot == 5'd1) || (eye_first_now && slot[3:0] != first_eye)
+                       || (eye_second_now && slot[3:0] != second_eye);
+
+  function automatic logic [3:0] start_slot(input logic [3:0] value);
+    return (value > 4'd13) ? value - 4'd8 : value;
+  endfunction
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       slot        <= '0;
       pre_turn    <= 1'b0;
       windows_on  <= 1'b0;
+      eye_on      <= 1'b0;
+      dither      <= 8'h5a;
+      first_eye   <= 4'd3;
+      second_eye  <= 4'd9;
       seen_window <= '0;
       seen_second <= '0;
       seen_pre    <= '0;
+      seen_eye    <= '0;
     end else begin
       windows_on <= windows;
-      if (windows && windows_on) begin
+      eye_on     <= eye_checks;
+      dither     <= {dither[6:0], dither[7] ^ dither[5] ^ dither[4] ^ dither[3]};
+
+      // a change of the windows in use starts a new cycle
+      if ((windows || eye_checks) && windows == windows_on && eye_checks == eye_on) begin
         slot <= slot + 5'd1;
-        if (slot == 5'd31)
+        if (slot == 5'd31 && windows_on)
           pre_turn <= ~pre_turn;
       end else begin
         slot <= '0;
+      end
+      if (slot == 5'd31 || !(windows_on || eye_on)) begin
+        first_eye  <= start_slot(dither[3:0]);
+        second_eye <= start_slot(dither[7:4]);
       end
 
       for (int k = DECISION_DELAY - 1; k > 0; k--) begin
         seen_window[k] <= seen_window[k-1];
         seen_second[k] <= seen_second[k-1];
         seen_pre[k]    <= seen_pre[k-1];
+        seen_eye[k]    <= seen_eye[k-1];
       end
-      seen_window[0] <= windows_on && slot < 5'd2;
-      seen_second[0] <= windows_on && slot == 5'd1;
+      seen_window[0] <= cursor_now || eye_now;
+      seen_second[0] <= second_now;
       seen_pre[0]    <= pre_turn;
+      seen_eye[0]    <= eye_now;
     end
   end
 
@@ -194,10 +236,13 @@ module adapt #(
   assign pre_code     = rounded(pre_level[13:7]);
   assign at_rail      = (h0_code == 6'd0) || (h0_code == 6'd63);
   assign predict_only = observed_window;
+  assign eye_word     = observed_window && observed_second && observed_eye;
 
   always_comb begin
-    if (windows_on && slot < 5'd2)
+    if (cursor_now)
       thr_code = pre_turn ? pre_code : post_code;
+    else if (eye_now)
+      thr_code = h0_code >> 1;
     else
       thr_code = h0_code;
   end

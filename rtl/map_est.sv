@@ -18,7 +18,10 @@ module map_est #(
   parameter int RATIO_SHIFT   = 3,
   parameter int GEAR_MU_LIMIT = 4,
   parameter int GEAR_MU_STEP  = 3,
-  parameter int WAIT_WINDOWS  = 16
+  parameter int WAIT_WINDOWS  = 16,
+  parameter int EYE_SAMPLES   = 32,
+  parameter int EYE_CLEAN     = 0,
+  parameter int EYE_CLOSED    = 3
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -28,6 +31,7 @@ module map_est #(
   input  logic [3:0][5:0]    code_applied,
   input  logic               obs_valid,
   input  logic               predict_only,
+  input  logic               eye_word,
   input  logic [15:0]        dec,
   input  logic [7:0]         err,
   input  logic [11:0]        sigma_e,
@@ -39,6 +43,7 @@ module map_est #(
   output logic [15:0]        p12,
   output logic [15:0]        p22,
   output logic               acquiring,
+  output logic               checking,
   output logic               locked
 );
 
@@ -320,10 +325,11 @@ module map_est #(
   logic [21:0]        tau_next;
   logic signed [27:0] mu_next;
 
-  // In the lock gear mu stays within GEAR_MU_LIMIT of where the gear began (zero after start, the last
-  // estimate after lost lock), which keeps sign noise from carrying it off to a false lock on a rotating
-  // phase.
-  logic signed [27:0] mu_base, mu_high, mu_low;
+  // In the lock gear mu stays within GEAR_MU_LIMIT of where the gear began, which keeps sign noise from
+  // carrying it off to a false lock on a rotating phase. The gear begins at zero after start and at
+  // mu_good after lost lock, the slope last seen with a clean eye while locked, because the slope at the
+  // moment the loss is noticed may be the false one that lost it.
+  logic signed [27:0] mu_base, mu_high, mu_low, mu_good;
 
   always_comb begin
     mu_high = MU_LIMIT;
@@ -405,14 +411,23 @@ module map_est #(
   // The informative samples' slope-signed error signs are summed over blocks of four words. In lock they
   // split about evenly, while a phase that is held off, or that slips slowly because mu is wrong, makes
   // most blocks lean hard one way. A window of 16 blocks with at most two leaning is good and one with ten
-  // or more is bad. Three good windows in a row give lock. After the gear has run out, three bad windows in
-  // a row, or 16 windows without lock, drop it, which reopens P and restarts the gear. Tracking
-  // at ff wanders 4 to 5 codes for tens of words, which leans up to about half the blocks.
+  // or more is bad. Tracking at ff wanders 4 to 5 codes for tens of words, which leans up to about half
+  // the blocks.
   //
-  // A phase that slips against the applied codes, because the loop is cut or cannot follow, still
-  // gives balanced signs once mu matches the slip. The codes that the samples were taken at then run
-  // away from tau, which a closed loop never lets happen, so a word with a sample more than FAR_CODES
-  // from tau counts against the window (code_far, in the observations above).
+  // A phase that rotates through the UI gives balanced signs as well, because the decisions that pick
+  // the informative samples are wrong near the crossing. The eye count cannot be fooled that way. In
+  // eye windows the error slicer sits at half the target level. An informative sample sits at the
+  // target level in lock whatever the size of h1, so one that reads below half of it is a phase more
+  // than about 0.2 UI off. A locked lane almost never gives one, while a rotating phase gives one in
+  // five to seven, whatever the decisions. A block of EYE_SAMPLES such samples is clean with at most
+  // EYE_CLEAN low and closed with EYE_CLOSED or more. Eye windows run only after the gear, so the
+  // blocks judge the loop that the gear has left.
+  //
+  // Lock needs two good windows in a row and the last two eye blocks clean. Three bad windows in a row,
+  // a closed eye block, or 16 windows without lock after the gear drop it, which reopens P and restarts
+  // the gear. A phase that slips against the applied codes, because the loop is cut or cannot follow,
+  // drives the codes away from tau, which a closed loop never lets happen, so a word with a sample more
+  // than FAR_CODES from tau counts against the window (code_far, above).
   localparam int BLOCK_WORDS   = 4;
   localparam int WINDOW_BLOCKS = 16;
 
@@ -432,6 +447,27 @@ module map_est #(
   logic [5:0]         waiting;
   logic               narrowing;
 
+  // eye count
+  logic [3:0] word_ones, word_lows;
+  logic [7:0] eye_samples, eye_lows, eye_samples_total, eye_lows_total;
+  logic       eye_end, eye_clean, eye_closed;
+  logic [1:0] clean_run;
+
+  always_comb begin
+    word_ones = '0;
+    word_lows = '0;
+    for (int i = 0; i < 8; i++)
+      if (dec[2*i] && ((i == 0 ? last_bit : dec[2*i-1]) != dec[2*i+1])) begin
+        word_ones += 4'd1;
+        word_lows += 4'(!err[i]);
+      end
+    eye_samples_total = eye_samples + 8'(word_ones);
+    eye_lows_total    = eye_lows + 8'(word_lows);
+    eye_end    = eye_word && !idle && !waking && eye_samples_total >= 8'(EYE_SAMPLES);
+    eye_clean  = eye_end && eye_lows_total <= 8'(EYE_CLEAN);
+    eye_closed = eye_end && eye_lows_total >= 8'(EYE_CLOSED);
+  end
+
   always_comb begin
     block_total   = block_informative + 6'(informative);
     votes_total   = block_votes + 7'(timing_votes);
@@ -445,8 +481,10 @@ module map_est #(
     far_total   = far_words + 7'(code_far);
     window_good = leaning_total <= 5'd2 && far_total == 7'd0;
     window_bad  = leaning_total >= 5'd10 || far_total >= 7'd16;
-    lock_lost   = window_end && gear_left == 0
-               && ((window_bad && recent_bad == 2'b11) || (!locked && !window_good && waiting == 6'(WAIT_WINDOWS)));
+    lock_lost   = gear_left == 0
+               && ((eye_closed)
+                || (window_end && window_bad && recent_bad == 2'b11)
+                || (window_end && !locked && !window_good && waiting == 6'(WAIT_WINDOWS)));
 
     narrowing   = widen_now != 0 && widen_left == 0;
   end
@@ -494,7 +532,8 @@ module map_est #(
       was_idle   <= 1'b0;
       idle_words <= '0;
       if (lock_lost) begin
-        mu_base    <= mu;
+        mu         <= mu_good;
+        mu_base    <= mu_good;
         cov11      <= P11_START;
         cov12      <= '0;
         cov22      <= P22_START;
@@ -545,6 +584,10 @@ module map_est #(
       recent_bad        <= '0;
       good_run          <= '0;
       waiting           <= '0;
+      eye_samples       <= '0;
+      eye_lows          <= '0;
+      clean_run         <= '0;
+      mu_good           <= '0;
       locked            <= 1'b0;
     end else if (start || waking || lock_lost) begin
       block_word        <= '0;
@@ -555,7 +598,12 @@ module map_est #(
       far_words         <= '0;
       recent_bad        <= '0;
       good_run          <= '0;
+      eye_samples       <= '0;
+      eye_lows          <= '0;
+      clean_run         <= '0;
       locked            <= 1'b0;
+      if (start)
+        mu_good <= '0;
       // a wake keeps the count of windows without lock, so wakes that never pull in still restart the gear
       if (!waking)
         waiting <= '0;
@@ -572,15 +620,27 @@ module map_est #(
 
       far_words <= window_end ? 7'd0 : far_total;
 
+      if (eye_end) begin
+        eye_samples <= '0;
+        eye_lows    <= '0;
+        clean_run   <= eye_clean ? (clean_run == 2'd3 ? clean_run : clean_run + 2'd1) : 2'd0;
+        if (locked && eye_clean)
+          mu_good <= mu;
+      end else if (eye_word) begin
+        eye_samples <= eye_samples_total;
+        eye_lows    <= eye_lows_total;
+      end
+
       if (window_end) begin
         leaning_blocks <= '0;
         recent_bad     <= {recent_bad[0], window_bad};
         good_run       <= window_good ? (good_run == 2'd3 ? good_run : good_run + 2'd1) : 2'd0;
         if (gear_left == 0 && !locked && waiting != 6'(WAIT_WINDOWS))
           waiting <= waiting + 6'd1;
-        if (!locked && window_good && good_run >= 2'd2 && gear_left == 0) begin
+        if (!locked && window_good && good_run >= 2'd1 && clean_run >= 2'd2 && gear_left == 0) begin
           locked  <= 1'b1;
           waiting <= '0;
+          mu_good <= mu;
         end
       end else begin
         if (block_end)
@@ -642,5 +702,6 @@ module map_est #(
   assign p12       = cov12;
   assign p22       = cov22;
   assign acquiring = gear_left != 0;
+  assign checking  = gear_left == 0;
 
 endmodule

@@ -73,13 +73,13 @@ module rx_logic #(
   logic [21:0]        est_phase;
   logic signed [27:0] est_slope;
   logic [15:0]        p11, p12, p22;
-  logic               acquiring, est_locked;
+  logic               acquiring, checking, est_locked;
 
   // levels
   localparam int START_LEVEL = 32;
 
   logic [5:0] level_code, h0_code, post_code, pre_code;
-  logic       predict_only, at_rail, level_settled;
+  logic       predict_only, eye_word, at_rail, level_settled;
 
   // sequencer
   logic [2:0] state;
@@ -165,6 +165,7 @@ module rx_logic #(
     .rst_n        (reset_n),
     .start        (adapt_start),
     .windows      (windows),
+    .eye_checks   (observe_timing && checking),
     .obs_valid    (observe_levels),
     .dec          (dec),
     .err          (err),
@@ -173,6 +174,7 @@ module rx_logic #(
     .post_code    (post_code),
     .pre_code     (pre_code),
     .predict_only (predict_only),
+    .eye_word     (eye_word),
     .at_rail      (at_rail),
     .settled      (level_settled)
   );
@@ -209,6 +211,7 @@ module rx_logic #(
     .code_applied (codes),
     .obs_valid    (observe_timing),
     .predict_only (predict_only),
+    .eye_word     (eye_word),
     .dec          (dec),
     .err          (err),
     .sigma_e      (sigma_e),
@@ -220,6 +223,7 @@ module rx_logic #(
     .p12          (p12),
     .p22          (p22),
     .acquiring    (acquiring),
+    .checking     (checking),
     .locked       (est_locked)
   );
 

@@ -555,12 +555,12 @@ def test_sequencer_idle_time_out(tmp_path, idle_words, fresh):
 
 ADAPT_TB = """
 module tb;
-  logic clk = 0, rst_n = 1, start = 0, windows = 0, obs_valid = 0;
+  logic clk = 0, rst_n = 1, start = 0, windows = 0, eye_checks = 0, obs_valid = 0;
   logic [15:0] dec = 0;
   logic [7:0] err = 0;
   logic [5:0] thr_code, h0_code, post_code, pre_code;
-  logic predict_only, at_rail, settled;
-  logic [26:0] stimulus [0:65535];
+  logic predict_only, eye_word, at_rail, settled;
+  logic [27:0] stimulus [0:65535];
   adapt #(.DECISION_DELAY(@DELAY@)) dut (.*);
   always #500 clk = ~clk;
   initial begin
@@ -568,9 +568,9 @@ module tb;
     #10 rst_n = 0;
     #1200 rst_n = 1;
     for (int n = 0; n < COUNT; n++) begin
-      {start, windows, obs_valid, dec, err} = stimulus[n];
-      @(posedge clk) #1 $display("%0d %0d %0d %0d %0d %b %b %b", n, thr_code, h0_code, post_code, pre_code,
-        predict_only, at_rail, settled);
+      {eye_checks, start, windows, obs_valid, dec, err} = stimulus[n];
+      @(posedge clk) #1 $display("%0d %0d %0d %0d %0d %b %b %b %b", n, thr_code, h0_code, post_code, pre_code,
+        predict_only, at_rail, settled, eye_word);
     end
     $finish(0);
   end
@@ -579,11 +579,11 @@ endmodule
 
 
 def adapt_run(folder, words, delay=2):
-    stimulus = [f"{(w.get('start', 0) << 26) | (w.get('windows', 0) << 25) | (w.get('valid', 1) << 24) | (w['dec'] << 8) | w['err']:07x}"
+    stimulus = [f"{(w.get('eye', 0) << 27) | (w.get('start', 0) << 26) | (w.get('windows', 0) << 25) | (w.get('valid', 1) << 24) | (w['dec'] << 8) | w['err']:07x}"
                 for w in words]
     testbench = ADAPT_TB.replace("COUNT", str(len(words))).replace("@DELAY@", str(delay))
     lines = simulate(folder, testbench, ["adapt"], stimulus)
-    keys = ["n", "thr", "h0", "post", "pre", "predict_only", "at_rail", "settled"]
+    keys = ["n", "thr", "h0", "post", "pre", "predict_only", "at_rail", "settled", "eye_word"]
     return [dict(zip(keys, map(int, line.split()))) for line in lines]
 
 
@@ -627,6 +627,45 @@ def test_adapt_window_schedule(tmp_path, delay):
         assert (n - 1 - delay - opened) % 64 == 1
     for n in pre_moves:
         assert (n - 1 - delay - opened) % 64 == 33
+
+
+@pytest.mark.parametrize("tracking", [False, True])
+def test_adapt_eye_windows(tmp_path, tracking):
+    # The level settles at code 32 on the split pattern, so eye windows sit at code 16.
+    words = [dict(start=1, dec=SPLIT_DEC, err=SPLIT_ERR)] + [dict(dec=SPLIT_DEC, err=SPLIT_ERR)] * 20 \
+        + [dict(eye=1, windows=int(tracking), dec=SPLIT_DEC, err=SPLIT_ERR)] * 32 * 40
+    rows = adapt_run(tmp_path, words)
+    opened = 21
+    cursor_slot = [tracking and n >= opened and (n - opened) % 32 < 2 for n in range(len(rows))]
+    eye = [row["thr"] == 16 and not cursor_slot[row["n"]] for row in rows]
+    windows_a_cycle = 1 if tracking else 2
+    # Two windows can run into each other across the middle of a cycle, so runs are split in threes.
+    starts, run = [], 0
+    for n in range(opened, len(rows)):
+        run = run + 1 if eye[n] else 0
+        if run % 3 == 1:
+            starts.append(n)
+    assert len(starts) == windows_a_cycle * 40
+    assert sum(eye) == 3 * len(starts)
+
+    # Each eye window is three words. The first lets the threshold settle, and the other two are
+    # counted when their decisions come back two words later.
+    counted = {row["n"] for row in rows if row["eye_word"]}
+    expected = {start + 2 + k for start in starts for k in (1, 2) if start + 2 + k < len(rows)}
+    assert counted == expected
+    for start in starts[:-1]:
+        assert all(rows[start + 2 + k]["predict_only"] for k in range(3))
+
+    # the windows start at random slots, not every 32 words
+    assert len({b - a for a, b in zip(starts, starts[1:])}) >= 8
+
+    # the cursor windows keep their place, and the target level does not move in any window
+    for row in rows[opened:]:
+        if cursor_slot[row["n"]]:
+            assert row["thr"] in (row["post"], row["pre"]), row
+        elif not eye[row["n"]]:
+            assert row["thr"] == row["h0"], row
+    assert all(row["h0"] == 32 for row in rows)
 
 
 def test_adapt_target_level_rises_and_rails(tmp_path):
@@ -896,6 +935,7 @@ module tb;
   localparam real OFFSET = OFFSET_VALUE;       // sent bits are this much shorter than the UI
   localparam real START_PS = 31.25;            // code 0 samples half a UI from the bit centres
   localparam real LATENCY_PS = 200.0;          // bus to sampling instant, inside the interpolator
+  localparam real THRESHOLD_PS = 950.0;        // thr_code to the error slicer's samples
   localparam real CODE_EFFECT = CODE_EFFECT_VALUE;  // 0 cuts the loop: the code moves no sample
   localparam int IDLE_WORDS_VALUE = IDLE_VALUE;     // idle after tracking, the slicers stopped
   localparam real H0 = 25.0;                   // main cursor in thr_dac steps
@@ -912,8 +952,9 @@ module tb;
   rx_logic dut (.*);
   always #250 ck2 = ~ck2;
 
-  // bus code at every ck2 edge, unwrapped
+  // bus code and threshold at every ck2 edge, the code unwrapped
   int code_at [0:40000];
+  int threshold_at [0:40000];
   int edges = 0, unwrapped = 0, last_code = 0;
   always @(ck2) begin
     int code;
@@ -921,6 +962,7 @@ module tb;
     unwrapped += ((code - last_code + 32) % 64 + 64) % 64 - 32;
     last_code = code;
     code_at[edges] = unwrapped;
+    threshold_at[edges] = thr_code;
     edges++;
   end
 
@@ -948,7 +990,9 @@ module tb;
     return sum;
   endfunction
 
-  // the last ck2 period's samples, od[k] then ev[k], launched after the next rising edge
+  // The last ck2 period's samples, od[k] then ev[k], launched after the next rising edge. A
+  // threshold word reaches the error slicer one word after it leaves rx_logic, so that its samples
+  // come back in the word that adapt accounts it to, as in the lane model.
   always @(posedge ck2) begin
     logic [3:0] even, odd, error;
     real t, y;
@@ -962,7 +1006,8 @@ module tb;
         odd[i/2] = y > 0.0;
       else begin
         even[i/2] = y > 0.0;
-        error[i/2] = y > real'(thr_code) - 0.5;
+        edge_index = $rtoi(($realtime - 500.0 + i * UI - THRESHOLD_PS) / 250.0);
+        error[i/2] = y > real'(edge_index >= 0 ? threshold_at[edge_index] : 32) - 0.5;
       end
     end
     #40 {ev, od, er} <= idle_req ? 12'd0 : {even, odd, error};

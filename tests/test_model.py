@@ -142,9 +142,7 @@ def test_missing_main_slope_fails(tmp_path):
     assert result.returncode != 0 and not figures
 
 
-@pytest.mark.parametrize("cut", [False, pytest.param(True, marks=pytest.mark.xfail(
-    strict=True, reason="with the code held, mu stays near zero and the slipping phase leaves the "
-    "block votes balanced, so map_est reports lock; see the failure note model-cut-loop-lock"))])
+@pytest.mark.parametrize("cut", [False, True])
 def test_lock_detector_against_a_cut_loop(cut):
     # with the code held at the start code the phase slips two codes a word at 0.4 % offset
     options = ["+mode=track", "+bits=100000", "+seed=5"] + (["+cut_loop"] if cut else [])

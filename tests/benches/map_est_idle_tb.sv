@@ -27,6 +27,7 @@ module map_est_idle_tb;
     .code_applied ('0),
     .obs_valid    (1'b0),
     .predict_only (1'b0),
+    .eye_word     (1'b0),
     .dec          ('0),
     .err          ('0),
     .sigma_e      (12'd512),
@@ -38,6 +39,7 @@ module map_est_idle_tb;
     .p12          (p12),
     .p22          (p22),
     .acquiring    (acquiring),
+    .checking     (),
     .locked       (locked)
   );
 
