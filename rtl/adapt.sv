@@ -145,16 +145,18 @@ module adapt #(
   // Window schedule
   // A cycle is 32 words. In tracking the cursor window takes its first two words, and outside
   // tracking an eye window starts at a random slot of the first half. A second eye window starts
-  // at a random slot of the second half. The random start keeps a phase that slips by a whole
-  // number of codes a word from showing the eye windows the same place in the UI every time.
-  // An eye window is three words, one to let thr_dac settle and two that are counted.
+  // at a random slot of the second half, in every cycle before lock and every other cycle in
+  // tracking, where every word without a window counts towards the phase. The random start keeps a
+  // phase that slips by a whole number of codes a word from showing the eye windows the same place
+  // in the UI every time. An eye window is three words, one to let thr_dac settle and two that are
+  // counted.
   function automatic logic in_eye(input logic [3:0] place, input logic [3:0] first);
     return place >= first && place <= first + 4'd2;
   endfunction
 
   assign cursor_now     = windows_on && slot < 5'd2;
   assign eye_first_now  = eye_on && !windows_on && slot[4] == 1'b0 && in_eye(slot[3:0], first_eye);
-  assign eye_second_now = eye_on && slot[4] == 1'b1 && in_eye(slot[3:0], second_eye);
+  assign eye_second_now = eye_on && (!windows_on || pre_turn) && slot[4] == 1'b1 && in_eye(slot[3:0], second_eye);
   assign eye_now        = eye_first_now || eye_second_now;
   assign second_now     = (cursor_now && slot == 5'd1) || (eye_first_now && slot[3:0] != first_eye)
                        || (eye_second_now && slot[3:0] != second_eye);

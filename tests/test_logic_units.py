@@ -638,14 +638,14 @@ def test_adapt_eye_windows(tmp_path, tracking):
     opened = 21
     cursor_slot = [tracking and n >= opened and (n - opened) % 32 < 2 for n in range(len(rows))]
     eye = [row["thr"] == 16 and not cursor_slot[row["n"]] for row in rows]
-    windows_a_cycle = 1 if tracking else 2
+    windows = 20 if tracking else 80
     # Two windows can run into each other across the middle of a cycle, so runs are split in threes.
     starts, run = [], 0
     for n in range(opened, len(rows)):
         run = run + 1 if eye[n] else 0
         if run % 3 == 1:
             starts.append(n)
-    assert len(starts) == windows_a_cycle * 40
+    assert len(starts) == windows
     assert sum(eye) == 3 * len(starts)
 
     # Each eye window is three words. The first lets the threshold settle, and the other two are
