@@ -15,3 +15,5 @@ Over 1 us of idle the specification's walk moves the slope by 0.65 codes a word 
 | widened for 12 words, restart after 16 windows, kept over wakes | 3 of 12 |
 
 A wake gear that also searches mu, for example trying the carried slope and one code a word either side, is the likely fix and has not been tried.
+
+With the eye-count lock detector, 12 runs of 32 wakes on the CI parameters (`+mode=wake +seed=N +wakes=32`, seeds 1 to 12) had a wake over 64 words in 2 runs at tt, 10 at ss and 2 at ff, against 0, 9 and 3 with the detector before it. Seed 1 fails at tt (233 words) where it passed before, because its first idle moves the walk's slope by 1.9 codes a word, about three times its rms. With the odd instant half a period after the even one the same runs fail only at ff, on seed 1 (256 words, the same idle), so the ss failures belong to the first interpolator's odd instant. The eye check does not help here, because after a wake its blocks take about 150 words. The search over mu is still untried.
