@@ -11,7 +11,7 @@ module map_est #(
   parameter int PREDICT_WORDS = 3,
   parameter int CODE_DELAY    = 1,
   parameter int LOCK_GEAR     = 512,
-  parameter int WAKE_GEAR     = 32,
+  parameter int WAKE_GEAR     = 128,
   parameter int LOCK_WIDE     = 64,
   parameter int WAKE_WIDE     = 12,
   parameter int WIDE_SHIFT    = 2,

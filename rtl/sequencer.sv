@@ -12,7 +12,7 @@ module sequencer #(
   parameter int LEVEL_MIN_WORDS = 64,
   parameter int LEVEL_WORDS     = 512,   // level acquisition time-out
   parameter int LOCK_WORDS      = 4096,  // timing acquisition and wake time-out
-  parameter int WAKE_MIN_WORDS  = 32,    // the estimator's wake gear
+  parameter int WAKE_MIN_WORDS  = 32,    // shortest wake before tracking resumes
   parameter int EYE_MIN_CODE    = 8,     // about 22 mV, under the 30 mV half eye of the slowest lane
   parameter int IDLE_WORDS      = 65535  // the longest idle that the estimator's count carries
 ) (

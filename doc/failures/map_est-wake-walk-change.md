@@ -16,4 +16,14 @@ Over 1 us of idle the specification's walk moves the slope by 0.65 codes a word 
 
 A wake gear that also searches mu, for example trying the carried slope and one code a word either side, is the likely fix and has not been tried.
 
-With the eye-count lock detector, 12 runs of 32 wakes on the CI parameters (`+mode=wake +seed=N +wakes=32`, seeds 1 to 12) had a wake over 64 words in 2 runs at tt, 10 at ss and 2 at ff, against 0, 9 and 3 with the detector before it. Seed 1 fails at tt (233 words) where it passed before, because its first idle moves the walk's slope by 1.9 codes a word, about three times its rms. With the odd instant half a period after the even one the same runs fail only at ff, on seed 1 (256 words, the same idle), so the ss failures belong to the first interpolator's odd instant. The eye check does not help here, because after a wake its blocks take about 150 words. The search over mu is still untried.
+With the eye-count lock detector, 12 runs of 32 wakes on the CI parameters (`+mode=wake +seed=N +wakes=32`, seeds 1 to 12) had a wake over 64 words in 1 run at tt, 8 at ss and 3 at ff, against 0, 9 and 3 with the detector before it. With the odd instant half a period after the even one, as the two-copy interpolator gives, only ff seed 1 failed (256 words). Its first idle moves the walk's slope by 1.9 codes a word, about three times its rms. The eye check does not help here, because after a wake its blocks take about 150 words. Further attempts, over the same 12 runs at tt, ss and ff with both odd instants:
+
+| Change | Runs with a wake over 64 words, CI parameters | Same, odd instant at half a period |
+|---|---|---|
+| none (wake gear 32 words) | 1, 8 and 3 | 0, 0 and 1 |
+| sum of the phase corrections over words 12 to 28 of the gear moved into mu | 2, 9 and 6 | 0, 1 and 2 |
+| wake gear 48 words | 1, 10 and 3 | 1, 0 and 0 |
+| wake gear 48 words, phase corrections over words 24 to 40 moved into mu | 2, 8 and 2 | 0, 0 and 0 |
+| wake gear 128 words | 2, 12 and 2 | 0, 0 and 0 |
+
+The wake gear now runs 128 words, because with the odd instant of the two-copy interpolator it passes all 36 runs, the worst wake ending its errors by word 36, and with either table the model bench's own run (seed 1) passes at tt and ff. The slope then has ten times the tracking K_v for long enough to follow a change of two codes a word. At ss with the first interpolator every run fails, the model bench's by word 143, because its odd instant lies up to 0.2 UI late (see the note on the odd instant). That case stays open until the lane has the second copy. The search over mu is still untried.
