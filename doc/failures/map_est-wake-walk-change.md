@@ -22,7 +22,7 @@ With the eye-count lock detector, 12 runs of 32 wakes on the CI parameters (`+mo
 |---|---|---|
 | none (wake gear 32 words) | 1, 8 and 3 | 0, 0 and 1 |
 | sum of the phase corrections over words 12 to 28 of the gear moved into mu | 2, 9 and 6 | 0, 1 and 2 |
-| wake gear 48 words | 1, 10 and 3 | 1, 0 and 0 |
+| wake gear 48 words | 1, 11 and 3 | 1, 0 and 0 |
 | wake gear 48 words, phase corrections over words 24 to 40 moved into mu | 2, 8 and 2 | 0, 0 and 0 |
 | wake gear 128 words | 2, 12 and 2 | 0, 0 and 0 |
 
