@@ -328,8 +328,20 @@ module map_est #(
   // In the lock gear mu stays within GEAR_MU_LIMIT of where the gear began, which keeps sign noise from
   // carrying it off to a false lock on a rotating phase. The gear begins at zero after start and at
   // mu_good after lost lock, the slope last seen with a clean eye while locked, because the slope at the
-  // moment the loss is noticed may be the false one that lost it.
-  logic signed [27:0] mu_base, mu_high, mu_low, mu_good;
+  // moment the loss is noticed may be the false one that lost it. Restarts that find no lock try that
+  // slope twice, then SEARCH_STEP above and below it, which reaches offsets beyond the gear's range.
+  localparam logic signed [27:0] SEARCH_STEP = 28'sd8 <<< 20;
+
+  logic signed [27:0] mu_base, mu_high, mu_low, mu_good, mu_restart;
+  logic [1:0]         search;
+
+  always_comb begin
+    case (search)
+      2'd2:    mu_restart = mu_good + SEARCH_STEP;
+      2'd3:    mu_restart = mu_good - SEARCH_STEP;
+      default: mu_restart = mu_good;
+    endcase
+  end
 
   always_comb begin
     mu_high = MU_LIMIT;
@@ -532,8 +544,8 @@ module map_est #(
       was_idle   <= 1'b0;
       idle_words <= '0;
       if (lock_lost) begin
-        mu         <= mu_good;
-        mu_base    <= mu_good;
+        mu         <= mu_restart;
+        mu_base    <= mu_restart;
         cov11      <= P11_START;
         cov12      <= '0;
         cov22      <= P22_START;
@@ -588,6 +600,7 @@ module map_est #(
       eye_lows          <= '0;
       clean_run         <= '0;
       mu_good           <= '0;
+      search            <= '0;
       locked            <= 1'b0;
     end else if (start || waking || lock_lost) begin
       block_word        <= '0;
@@ -602,8 +615,12 @@ module map_est #(
       eye_lows          <= '0;
       clean_run         <= '0;
       locked            <= 1'b0;
-      if (start)
+      if (start) begin
         mu_good <= '0;
+        search  <= '0;
+      end else if (lock_lost) begin
+        search  <= locked ? 2'd1 : search + 2'd1;
+      end
       // a wake keeps the count of windows without lock, so wakes that never pull in still restart the gear
       if (!waking)
         waiting <= '0;
@@ -640,6 +657,7 @@ module map_est #(
         if (!locked && window_good && good_run >= 2'd1 && clean_run >= 2'd2 && gear_left == 0) begin
           locked  <= 1'b1;
           waiting <= '0;
+          search  <= '0;
           mu_good <= mu;
         end
       end else begin

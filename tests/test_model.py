@@ -151,3 +151,16 @@ def test_lock_detector_against_a_cut_loop(cut):
         assert figures["estimator_locked_words"] == 0 and figures["prbs31_errors"] > 1000
     else:
         assert figures["estimator_locked_words"] > 2000 and figures["prbs31_errors"] == 0
+
+
+@pytest.mark.parametrize("offset, locks", [(0.02, True), (0.05, False)])
+def test_restarts_search_past_the_gear_range(offset, locks):
+    # At 2 % the bits slip about 10 codes a word, past the 4 codes a word that one lock gear reaches
+    # from zero, so lock needs the restarts' slope search. At 5 % the stepper cannot follow at all.
+    _, figures = run(CASES / "model_clear.params", "+mode=scenario", "+seed=8", "+words=8192",
+                     f"+freq_offset={offset}")
+    if locks:
+        assert 0 < figures["locked_word"] - figures["start_word"] <= 4096
+        assert figures["state"] == 4 and figures["flags"] == 0 and figures["prbs_errors"] == 0
+    else:
+        assert figures["locked_word"] < 0 and int(figures["flags"]) & 4
