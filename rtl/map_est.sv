@@ -494,7 +494,7 @@ module map_est #(
     window_good = leaning_total <= 5'd2 && far_total == 7'd0;
     window_bad  = leaning_total >= 5'd10 || far_total >= 7'd16;
     lock_lost   = gear_left == 0
-               && ((eye_closed)
+               && (eye_closed
                 || (window_end && window_bad && recent_bad == 2'b11)
                 || (window_end && !locked && !window_good && waiting == 6'(WAIT_WINDOWS)));
 

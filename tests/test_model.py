@@ -164,3 +164,15 @@ def test_restarts_search_past_the_gear_range(offset, locks):
         assert figures["state"] == 4 and figures["flags"] == 0 and figures["prbs_errors"] == 0
     else:
         assert figures["locked_word"] < 0 and int(figures["flags"]) & 4
+
+
+@pytest.mark.parametrize("latency, aligned", [(3, True), (4, True), (2, False)])
+def test_eye_words_are_sampled_at_half_the_level(latency, aligned):
+    # The settle word of an eye window covers a threshold that arrives late, but not one that leaves early.
+    _, figures = run(CASES / "lane_tt.params", "+mode=scenario", "+seed=1", "+words=3000",
+                     f"+code_latency={latency}")
+    assert figures["eye_words_checked"] >= 100
+    if aligned:
+        assert figures["eye_mismatch_words"] <= 1
+    else:
+        assert figures["eye_mismatch_words"] >= 0.4 * figures["eye_words_checked"]
