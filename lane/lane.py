@@ -234,6 +234,17 @@ def worst_over_seeds(runs):
             "prbs31_bits": runs[bits_seed]["prbs31_bits"], "seeds": len(runs)}
 
 
+def worst_tracking(runs):
+    """The largest rms phase error over the checked words of any seed, in codes, with its seed."""
+    if not runs:
+        raise ValueError("no seeds were run")
+    for seed, figures in runs.items():
+        if "tracking_rms_codes" not in figures:
+            raise ValueError(f"seed {seed} printed no tracking_rms_codes")
+    seed = max(runs, key=lambda seed: (runs[seed]["tracking_rms_codes"], -seed))
+    return runs[seed]["tracking_rms_codes"], seed
+
+
 def model_rows(params):
     """Lock and PRBS31 over the fixed seeds, then the wakes."""
     started = clock.time()
@@ -241,6 +252,9 @@ def model_rows(params):
     bits = sum(figures.get("prbs31_bits", 0) for figures in runs.values())
     for name, value in worst_over_seeds(runs).items():
         print(f"{name} = {value:.0f}")
+    tracking, tracking_seed = worst_tracking(runs)
+    print(f"tracking_rms_codes = {tracking:.3f}")
+    print(f"worst_tracking_seed = {tracking_seed}")
     # the rows are estimates with the slicer noise and clock jitter that the model applies
     print(f"model_noise_mv = {runs[MODEL_SEEDS[0]]['noise_mv']:.3f}")
     print(f"model_jitter_ui_rms = {runs[MODEL_SEEDS[0]]['jitter_ui_rms']:.4f}")

@@ -6,6 +6,8 @@ import subprocess
 import numpy as np
 import pytest
 
+from lane.lane import worst_tracking
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "obj_dir" / "Vlane_model"
 CASES = ROOT / "tests" / "cases"
@@ -176,3 +178,29 @@ def test_eye_words_are_sampled_at_half_the_level(latency, aligned):
         assert figures["eye_mismatch_words"] <= 1
     else:
         assert figures["eye_mismatch_words"] >= 0.4 * figures["eye_words_checked"]
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_worst_tracking_in_either_order(order):
+    figures = {3: {"tracking_rms_codes": 1.85}, 7: {"tracking_rms_codes": 2.04}}
+    assert worst_tracking({seed: figures[seed] for seed in order}) == (2.04, 7)
+
+
+def test_worst_tracking_refuses_a_missing_figure():
+    with pytest.raises(ValueError):
+        worst_tracking({1: {"tracking_rms_codes": 1.9}, 2: {"lock_words": 900}})
+    with pytest.raises(ValueError):
+        worst_tracking({})
+
+
+def test_track_mode_prints_its_tracking_error(tmp_path):
+    # Checking starts when the model's 256-word run inside 0.1 UI is complete, so the figure is the
+    # rms over the trace's words from there to the end.
+    trace = tmp_path / "track.trace"
+    _, figures = run(CASES / "model_clear.params", "+mode=track", "+bits=200000", "+seed=7", f"+trace={trace}")
+    rows = np.loadtxt(trace)
+    first = figures["bring_up_words"] + figures["lock_words"] + 255
+    errors = rows[rows[:, 0] >= first, 1]
+    assert len(errors) > 12000
+    assert figures["tracking_rms_codes"] == pytest.approx(np.sqrt(np.mean(errors ** 2)), rel=0.01)
+    assert figures["words_outside_band"] == np.sum(np.abs(errors) >= 3.2)
