@@ -6,4 +6,4 @@ With the main_slope register, the sequencer time-out that no longer restarts the
 
 The sequencer now takes no lock while a stream is quiet or the target level is under 8 codes (about 22 mV, under the 30 mV half eye that the specification's smallest eye at the slicer gives), and drops tracking when either happens. The dead noisy input, whose target level wanders between 0 and 2 codes, then never locks. The phase step case had also started to fail, because the model reported the phase error of the one word after the step, and with lock now at word 661 that word's tracking error was -2.1 codes against 1.6 codes rms over the 256 words before (-10.13 for a step of 8). The model now reports the jump across the step word, which gives -8.000. After both, the bench gave failures = 6, cases = 9 and unsuccessful_cases = 3, the six being the three checks of each of the 6 % and 10 % cases.
 
-With the eye count described in the note on the cut loop, both offset cases raise flag_no_lock 4,096 words after timing acquisition starts and never lock, and the bench gives failures = 0, cases = 9 and unsuccessful_cases = 5 (`PATH=/work/venv/bin:$PATH signoff sim signoff/prakal.toml logic --corner tt`). The lock case's check that the model's in-band run begins before locked asserts depends on the tracking wander described in the note on the lock row. On seed 1 it holds with lock at word 917 and the run from word 827, while seeds 2, 5 and 6 of the same case would fail it.
+With the eye count described in the note on the cut loop, both offset cases raise flag_no_lock 4,096 words after timing acquisition starts and never lock, and the bench gives failures = 0, cases = 9 and unsuccessful_cases = 5 (`PATH=/work/venv/bin:$PATH signoff sim signoff/prakal.toml logic --corner tt`). The lock case's check that the model's in-band run begins before locked asserts depends on the tracking wander described in the note on the lock row. On seed 1 it holds with lock at word 917 and the run from word 827, while seeds 2, 3, 5 and 6 of the same case would fail it.

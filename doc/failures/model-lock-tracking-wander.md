@@ -2,7 +2,7 @@
 
 The model counts lock from the first run of 256 words with the sampling phase within 0.1 UI (3.2 codes) of the lock point. With the eye-count lock detector the 16 seeds of each corner's CI parameters gave a worst lock of 25,100 words at tt (seed 5), 10,719 at ss (seed 12) and 7,684 at ff (seed 16), against 4,096 allowed (`model/obj_dir/Vlane_model +params=model_params.txt +mode=track +seed=N`, seeds 1 to 16). The first three seeds at tt lock in 912 to 6,909 words. The figure is a matter of when the wander first stays inside the band for 256 words, not of acquisition.
 
-The wander is the estimator's own tracking error. Over the 1e6 checked bits the phase error is 1.8 to 2.0 codes rms at every corner (tracking_rms_codes), and 6,400 of about 62,500 words at tt lie outside the band (words_outside_band). With the walk and the offset turned off it is still 1.5 codes rms at tt (`+walk=0 +freq_offset=0`, seeds 1 to 4). map_est's own P11 settles near 2 codes² in tracking, four to ten times the plan's 0.2 to 0.5, and the timing budget assumes 0.019 UI rms where we see 0.06 UI. The cause is the information per word. About two informative samples a word carry signs with sigma_e of 2.58 DAC steps at tt and 3.09 at ss, set by the second and third cursors (-4.7 and -2.2 mV at tt) that the observation y° = T leaves in. Those cursors also split the samples into clusters either side of the target level, which leaves the sign flat for about a code either side of lock.
+The wander is the estimator's own tracking error. Over the 1e6 checked bits the phase error is 1.8 to 2.0 codes rms at every corner (tracking_rms_codes), and 6,400 of about 62,500 words at tt lie outside the band (words_outside_band). With the walk and the offset turned off it is still 1.5 codes rms at tt (`+walk=0 +freq_offset=0`, seeds 1 to 4). map_est's own P11 settles near 2 codes² in tracking, four to ten times the plan's 0.2 to 0.5, and the timing budget assumes 0.019 UI rms where we see 0.06 UI. The cause is the information per word. About two informative samples a word carry signs with sigma_e of 2.58 DAC steps at tt and 3.09 at ss, set by the second and third cursors (-4.7 and -2.2 mV at tt) that the observation y° = T leaves in. Those cursors also split the samples into clusters either side of the target level, which leaves the sign flat for about a code either side of lock. The interpolator's uneven steps are not the cause: with the tt tables replaced by a linear one the error stays at 1.84 to 1.95 codes rms (seeds 1 to 4, 300,000 bits).
 
 | Attempt | Change | Figure |
 |---|---|---|
