@@ -12,5 +12,6 @@ The wander is the estimator's own tracking error. Over the 1e6 checked bits the 
 | 4 | sigma_e scaled by 0.6, 0.8 and 1.3 | tracking_rms_codes 2.03 to 2.13, 1.88 to 2.06 and 1.81 to 1.96 at tt on seeds 1 to 8, against 1.85 to 1.99 |
 | 5 | Threshold stepped one code above and below the level in alternate words, the step added back into the innovation | mean words outside the band 6,252 at tt, 4,544 at ss and 7,005 at ff, against 6,738, 3,946 and 4,726 |
 | 6 | Eye windows only outside tracking | 6,013, 3,413 and 4,194; kept at every other cycle in tracking (6,392, 3,698 and 4,511) so lock can still be lost on a closed eye |
+| 7 | The flat patterns (+1, +1, +1) and (-1, +1, -1) folded in as well, with y° - T = +-(h1 + h-1) from the cursor levels taken back out of the sign | 6,211 and 3,723 words outside at tt and ss, and PRBS31 errors on 13 of 16 seeds at ff, whose flat entries of the gamma table have never been checked against the pulse |
 
 Each attempt was run over seeds 1 to 16 at tt, ss and ff with the CI parameters copied into build/, as the model bench runs them. Attempts 1, 2 and 4 ran with the first version of the eye count (see the note on the small inner eye), which differs only in when lock is reported. With the odd instant set half a period after the even one, as the two-copy interpolator will give, the worst locks are 9,516, 11,095 and 6,762 words and no seed has a PRBS31 error. The row needs more information per word, for example a y° that takes the second cursor from the decisions or an error slicer threshold chosen per sample, and stays open.
