@@ -6,6 +6,8 @@ import subprocess
 import numpy as np
 import pytest
 
+from lane.lane import worst_tracking
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "obj_dir" / "Vlane_model"
 CASES = ROOT / "tests" / "cases"
@@ -142,9 +144,7 @@ def test_missing_main_slope_fails(tmp_path):
     assert result.returncode != 0 and not figures
 
 
-@pytest.mark.parametrize("cut", [False, pytest.param(True, marks=pytest.mark.xfail(
-    strict=True, reason="with the code held, mu stays near zero and the slipping phase leaves the "
-    "block votes balanced, so map_est reports lock; see the failure note model-cut-loop-lock"))])
+@pytest.mark.parametrize("cut", [False, True])
 def test_lock_detector_against_a_cut_loop(cut):
     # with the code held at the start code the phase slips two codes a word at 0.4 % offset
     options = ["+mode=track", "+bits=100000", "+seed=5"] + (["+cut_loop"] if cut else [])
@@ -153,3 +153,54 @@ def test_lock_detector_against_a_cut_loop(cut):
         assert figures["estimator_locked_words"] == 0 and figures["prbs31_errors"] > 1000
     else:
         assert figures["estimator_locked_words"] > 2000 and figures["prbs31_errors"] == 0
+
+
+@pytest.mark.parametrize("offset, locks", [(0.02, True), (0.05, False)])
+def test_restarts_search_past_the_gear_range(offset, locks):
+    # At 2 % the bits slip about 10 codes a word, past the 4 codes a word that one lock gear reaches
+    # from zero, so lock needs the restarts' slope search. At 5 % the stepper cannot follow at all.
+    _, figures = run(CASES / "model_clear.params", "+mode=scenario", "+seed=8", "+words=8192",
+                     f"+freq_offset={offset}")
+    if locks:
+        assert 0 < figures["locked_word"] - figures["start_word"] <= 4096
+        assert figures["state"] == 4 and figures["flags"] == 0 and figures["prbs_errors"] == 0
+    else:
+        assert figures["locked_word"] < 0 and int(figures["flags"]) & 4
+
+
+@pytest.mark.parametrize("latency, aligned", [(3, True), (4, True), (2, False)])
+def test_eye_words_are_sampled_at_half_the_level(latency, aligned):
+    # The settle word of an eye window covers a threshold that arrives late, but not one that leaves early.
+    _, figures = run(CASES / "lane_tt.params", "+mode=scenario", "+seed=1", "+words=3000",
+                     f"+code_latency={latency}")
+    assert figures["eye_words_checked"] >= 100
+    if aligned:
+        assert figures["eye_mismatch_words"] <= 1
+    else:
+        assert figures["eye_mismatch_words"] >= 0.4 * figures["eye_words_checked"]
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_worst_tracking_in_either_order(order):
+    figures = {3: {"tracking_rms_codes": 1.85}, 7: {"tracking_rms_codes": 2.04}}
+    assert worst_tracking({seed: figures[seed] for seed in order}) == (2.04, 7)
+
+
+def test_worst_tracking_refuses_a_missing_figure():
+    with pytest.raises(ValueError):
+        worst_tracking({1: {"tracking_rms_codes": 1.9}, 2: {"lock_words": 900}})
+    with pytest.raises(ValueError):
+        worst_tracking({})
+
+
+def test_track_mode_prints_its_tracking_error(tmp_path):
+    # Checking starts when the model's 256-word run inside 0.1 UI is complete, so the figure is the
+    # rms over the trace's words from there to the end.
+    trace = tmp_path / "track.trace"
+    _, figures = run(CASES / "model_clear.params", "+mode=track", "+bits=200000", "+seed=7", f"+trace={trace}")
+    rows = np.loadtxt(trace)
+    first = figures["bring_up_words"] + figures["lock_words"] + 255
+    errors = rows[rows[:, 0] >= first, 1]
+    assert len(errors) > 12000
+    assert figures["tracking_rms_codes"] == pytest.approx(np.sqrt(np.mean(errors ** 2)), rel=0.01)
+    assert figures["words_outside_band"] == np.sum(np.abs(errors) >= 3.2)
