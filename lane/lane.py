@@ -186,14 +186,22 @@ def clock_phases(folder):
 MODEL_SEEDS = range(1, 17)
 WAKE_SEED = 1
 WAKES = 32
+FILTER_DEPTH = 0  # reset value of the logic's filter_depth register
 
 
-def timing_gains(grid, pulse, scale):
+def timing_gains(grid, pulse, scale, depth=FILTER_DEPTH):
     """The two informative patterns' timing gains at the lock point, in DAC steps a code, and the slope
-    factor and main-cursor slope that bring the gamma table onto them."""
+    factor and main-cursor slope that bring the gamma table onto them. The estimator folds in only
+    samples with the first depth cursors beyond h1 decided +1, so their levels and slopes are added."""
     lock = measure.lock_point(grid, pulse, UI)
-    gains = measure.timing_gains(grid, pulse, UI, lock, PERIOD / 64, scale["thr_lsb_v"])
-    h0_code = (float(np.interp(lock, grid, pulse)) - scale["thr_zero_v"]) / scale["thr_lsb_v"]
+    code, lsb = PERIOD / 64, scale["thr_lsb_v"]
+    gains = measure.timing_gains(grid, pulse, UI, lock, code, lsb)
+    held = [lock + m * UI for m in range(2, 2 + depth)]
+    slope = np.gradient(pulse, grid)
+    shared = -code / lsb * sum(float(np.interp(instant, grid, slope)) for instant in held)
+    gains = {name: value + shared for name, value in gains.items()}
+    level = sum(float(np.interp(instant, grid, pulse)) for instant in [lock] + held)
+    h0_code = (level - scale["thr_zero_v"]) / lsb
     return gains, measure.slope_factor(gains, h0_code), measure.main_slope(gains)
 
 

@@ -51,7 +51,7 @@ module lane_model (
   int    seed, trace_file, bits_wanted, wakes;
   real   freq_offset, start_ui;
   bit    walk_on, verbose, loop_cut;
-  int    code_latency, walk_setting;
+  int    code_latency, walk_setting, depth_setting;
   real   input_gain;
 
   // logic bench hooks
@@ -367,6 +367,7 @@ module lane_model (
     if ($value$plusargs("offset_even_mv=%f", offset_even)) offset_even *= 1e-3;
     if ($value$plusargs("offset_odd_mv=%f", offset_odd)) offset_odd *= 1e-3;
     if (!$value$plusargs("walk=%d", walk_setting)) walk_setting = 1;
+    if (!$value$plusargs("filter_depth=%d", depth_setting)) depth_setting = -1;
     if (!$value$plusargs("words=%d", scenario_words)) scenario_words = 8192;
     if (!$value$plusargs("step_ui=%f", step_ui)) step_ui = 0.0;
     if (!$value$plusargs("step_after=%d", step_after)) step_after = 1024;
@@ -374,6 +375,7 @@ module lane_model (
     if (!$value$plusargs("idle_after=%d", idle_after)) idle_after = 1024;
     if (wakes < 1) model_fail("wakes must be 1 or more");
     if (code_latency < 0 || code_latency > 16) model_fail("code_latency must lie in 0 to 16 clk periods");
+    if (depth_setting < -1 || depth_setting > 2) model_fail("filter_depth must lie in 0 to 2");
     if (input_gain < 0.0) model_fail("input_gain must not be negative");
     if (scenario_words < 1 || step_after < PHASE_WORDS || idle_after < 1 || idle_words < 0)
       model_fail("scenario word counts out of range");
@@ -452,6 +454,7 @@ module lane_model (
   localparam logic [7:0] PRBS_ERRORS  = 8'h08;
   localparam logic [7:0] CODE         = 8'h09;
   localparam logic [7:0] MAIN_SLOPE   = 8'h0e;
+  localparam logic [7:0] FILTER_DEPTH = 8'h0f;
   localparam logic [7:0] PHASE_TABLE  = 8'h40;
   localparam logic [15:0] CHECK_PRBS31 = 16'h0008;
   localparam logic [15:0] FORCE_CODE   = 16'h0002;
@@ -502,19 +505,21 @@ module lane_model (
 
   // registers the lane script loads after reset
   task automatic load_registers();
-    int scaled;
+    int scaled, depth;
     real residual, cursor;
 
-    // sigma_e from noise, jitter and the cursors beyond the first
+    depth = (depth_setting < 0) ? int'(logic_under_test.filter_depth) : depth_setting;
+
+    // sigma_e from noise, jitter and the cursors beyond the first, less those the filter holds fixed
     residual = noise * noise + (jitter * main_cursor) ** 2;
     for (int m = 2; m < span_bits; m++) begin
-      cursor = pulse_at(lock_ps + real'(m) * ui);
+      cursor = (m <= depth + 1) ? 0.0 : pulse_at(lock_ps + real'(m) * ui);
       residual += cursor * cursor;
       cursor = pulse_at(lock_ps - real'(m) * ui);
       residual += cursor * cursor;
     end
     residual = $sqrt(PI / 2.0 * residual) / thr_lsb;
-    if (residual < 1.5) residual = 1.5;
+    if (residual < 1.0) residual = 1.0;
     if (residual > 15.0) residual = 15.0;
     sigma_e = 12'($rtoi(residual * 256.0));
 
@@ -525,6 +530,7 @@ module lane_model (
     port_write(SIGMA_E, 16'(sigma_e));
     port_write(SLOPE_FACTOR, 16'((scaled < 1) ? 1 : scaled));
     port_write(MAIN_SLOPE, 16'($rtoi(main_slope * 256.0 + (main_slope < 0.0 ? -0.5 : 0.5))));
+    if (depth_setting >= 0) port_write(FILTER_DEPTH, 16'(depth_setting));
     for (int c = 1; c < 64; c++) begin
       scaled = $rtoi(code_phase_table[c] * 64.0 + 0.5);
       port_write(PHASE_TABLE + 8'(c), 16'((scaled > 4095) ? 4095 : scaled));

@@ -1,12 +1,12 @@
 // Target level and first-cursor adaptation for the error slicer
 //
-// Sign-sign LMS on every even sample decided +1 moves the target level towards the main
-// cursor h0, because the four ISI patterns around it are symmetric. In tracking, two words
-// in every 32 switch the error slicer to one of the cursor levels, alternating between the
-// level of d[n-1] = d[n] = +1 (h0 + h1) and that of d[n] = d[n+1] = +1 (h0 + h-1). The first
-// word of such a window lets thr_dac settle and the second adapts that level, and the
-// estimator only predicts in both. Eye windows put the threshold at half the target level for
-// the lock detector, which counts the samples that read below it in their words after the first.
+// Sign-sign LMS on even samples decided +1 moves the target level towards the main cursor h0,
+// because the four ISI patterns around it are symmetric. filter_depth can restrict the samples to
+// those with d[n-2] (and d[n-3]) also +1, which puts the level at h0 + h2 (+ h3) and lets the
+// estimator fold in only samples of that pattern. In tracking, two words in every 32 switch the
+// error slicer to the level of d[n-1] = +1 (h0 + h1) or of d[n+1] = +1 (h0 + h-1) in turn, the
+// first word settling thr_dac and the second adapting the level. Eye windows put the threshold at
+// half the target level for the lock detector.
 
 module adapt #(
   parameter int FAST_WORDS     = 256,
@@ -19,8 +19,11 @@ module adapt #(
   input  logic        windows,        // run the cursor windows
   input  logic        eye_checks,     // run the eye windows
   input  logic        obs_valid,
+  input  logic [1:0]  filter_depth,   // earlier decisions that must be +1: none, d[n-2], d[n-2] and d[n-3]
   input  logic [15:0] dec,
   input  logic [7:0]  err,
+  output logic [7:0]  matched,        // even samples of the observed word with that pattern
+  output logic signed [8:0] level_offset,  // threshold less target level of the observed word, Q.8 steps
   output logic [5:0]  thr_code,       // thr_dac code for the word now starting
   output logic [5:0]  h0_code,
   output logic [5:0]  post_code,
@@ -38,7 +41,7 @@ module adapt #(
   logic [9:0]  fast_left;
   logic [4:0]  cursor_fast_left;
   logic        cursors_live;
-  logic        last_bit;
+  logic [2:0]  last_bits;             // dec[15:13] of the word before
 
   // window schedule of the word now on thr_code
   logic [4:0] slot;
@@ -50,6 +53,8 @@ module adapt #(
 
   // the same schedule as seen with the decisions
   logic [DECISION_DELAY-1:0] seen_window, seen_second, seen_pre, seen_eye;
+  logic signed [8:0]         seen_offset [DECISION_DELAY];
+  logic signed [8:0]         offset_now;
 
   logic observed_window, observed_second, observed_pre, observed_eye;
   assign observed_window = seen_window[DECISION_DELAY-1];
@@ -75,20 +80,25 @@ module adapt #(
   // votes of one word
   logic signed [4:0] target_votes, post_votes, pre_votes;
 
+  // history[k + 3] is dec[k], and history[2:0] the last three decisions of the word before
+  logic [18:0] history;
+  assign history = {dec, last_bits};
+
   always_comb begin
     logic earlier, present, later;
     target_votes = '0;
     post_votes   = '0;
     pre_votes    = '0;
     for (int i = 0; i < 8; i++) begin
-      earlier = (i == 0) ? last_bit : dec[2*i - 1];
-      present = dec[2*i];
-      later   = dec[2*i + 1];
-      if (present)
+      earlier    = history[2*i + 2];
+      present    = history[2*i + 3];
+      later      = history[2*i + 4];
+      matched[i] = (filter_depth < 2'd1 || history[2*i + 1]) && (filter_depth < 2'd2 || history[2*i]);
+      if (present && matched[i])
         target_votes = err[i] ? target_votes + 5'sd1 : target_votes - 5'sd1;
-      if (present && earlier)
+      if (present && earlier && matched[i])
         post_votes = err[i] ? post_votes + 5'sd1 : post_votes - 5'sd1;
-      if (present && later)
+      if (present && later && matched[i])
         pre_votes = err[i] ? pre_votes + 5'sd1 : pre_votes - 5'sd1;
     end
   end
@@ -106,7 +116,7 @@ module adapt #(
       fast_left        <= '0;
       cursor_fast_left <= '0;
       cursors_live     <= 1'b0;
-      last_bit         <= 1'b0;
+      last_bits        <= '0;
     end else if (start) begin
       target_level     <= 14'(START_CODE) << 8;
       post_level       <= 14'(START_CODE) << 8;
@@ -114,13 +124,13 @@ module adapt #(
       fast_left        <= 10'(FAST_WORDS);
       cursor_fast_left <= 5'(CURSOR_FAST_WINDOWS);
       cursors_live     <= 1'b0;
-      last_bit         <= 1'b0;
+      last_bits        <= '0;
     end else begin
       if (windows)
         cursors_live <= 1'b1;
 
       if (obs_valid) begin
-        last_bit <= dec[15];
+        last_bits <= dec[15:13];
         if (!observed_window) begin
           target_level <= moved(target_level, target_votes, target_step);
           if (fast_left != 0)
@@ -178,6 +188,8 @@ module adapt #(
       seen_second <= '0;
       seen_pre    <= '0;
       seen_eye    <= '0;
+      for (int k = 0; k < DECISION_DELAY; k++)
+        seen_offset[k] <= '0;
     end else begin
       windows_on <= windows;
       eye_on     <= eye_checks;
@@ -201,11 +213,13 @@ module adapt #(
         seen_second[k] <= seen_second[k-1];
         seen_pre[k]    <= seen_pre[k-1];
         seen_eye[k]    <= seen_eye[k-1];
+        seen_offset[k] <= seen_offset[k-1];
       end
       seen_window[0] <= cursor_now || eye_now;
       seen_second[0] <= second_now;
       seen_pre[0]    <= pre_turn;
       seen_eye[0]    <= eye_now;
+      seen_offset[0] <= offset_now;
     end
   end
 
@@ -238,6 +252,21 @@ module adapt #(
   assign pre_code     = rounded(pre_level[13:7]);
   assign at_rail      = (h0_code == 6'd0) || (h0_code == 6'd63);
   assign predict_only = observed_window;
+  assign level_offset = seen_offset[DECISION_DELAY-1];
+
+  // The threshold is the level rounded to a whole DAC step, so it sits up to half a step off the
+  // level that the samples straddle. map_est adds the difference back into each sign, because a
+  // threshold that flips between two steps otherwise reads as a phase error of about a code.
+  always_comb begin
+    logic signed [15:0] difference;
+    difference = $signed({2'b00, h0_code, 8'd0}) - $signed({2'b00, target_level});
+    if (difference > 16'sd255)
+      offset_now = 9'sd255;
+    else if (difference < -16'sd255)
+      offset_now = -9'sd255;
+    else
+      offset_now = 9'(difference);
+  end
   assign eye_word     = observed_window && observed_second && observed_eye;
 
   always_comb begin

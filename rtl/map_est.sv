@@ -1,11 +1,12 @@
 // MAP timing estimator
 //
 // The state is the sampling phase tau (measured codes) and its slope mu (codes a word), with covariance P
-// in a small floating-point format. Every word we fold in the informative even samples in information form,
-// using the innovation sigma_e*e + gamma*(c - tau) with c the measured phase of the code at which the sample
-// was really taken, then predict one word ahead and add the random-walk covariance K_v(16 UI). The phase for
-// the code stepper is predicted PREDICT_WORDS words past the observed word and mapped back to a code through
-// the measured phase table.
+// in a small floating-point format. Every word we fold in the informative even samples that adapt marks as
+// matching the target level's pattern, in information form, using the innovation
+// sigma_e*e + (threshold - level) + gamma*(c - tau) with c the measured phase of the code at which the
+// sample was really taken. We then predict one word ahead and add the random-walk covariance K_v(16 UI).
+// The phase for the code stepper is predicted PREDICT_WORDS words past the observed word and mapped back
+// to a code through the measured phase table.
 
 module map_est #(
   parameter int PREDICT_WORDS = 3,
@@ -32,6 +33,8 @@ module map_est #(
   input  logic               obs_valid,
   input  logic               predict_only,
   input  logic               eye_word,
+  input  logic [7:0]         matched,
+  input  logic signed [8:0]  level_offset,   // threshold less target level, Q.8 steps
   input  logic [15:0]        dec,
   input  logic [7:0]         err,
   input  logic [11:0]        sigma_e,
@@ -229,9 +232,11 @@ module map_est #(
   logic [4:0]          informative;
   logic signed [4:0]   timing_votes;
   logic                code_far;
+  logic signed [47:0]  level_term;  // (threshold - level) / sigma_e, Q.16
 
-  assign waking  = was_idle && !idle;
-  assign folding = obs_valid && !predict_only && !idle && !waking;
+  assign waking     = was_idle && !idle;
+  assign folding    = obs_valid && !predict_only && !idle && !waking;
+  assign level_term = (48'(level_offset) * 48'($signed({1'b0, inv_sigma}))) >>> 7;
 
   always_comb begin
     logic signed [15:0] gain;
@@ -271,11 +276,15 @@ module map_est #(
         if (offset > $signed(22'(FAR_CODES) <<< 16) || offset < -$signed(22'(FAR_CODES) <<< 16))
           code_far = 1'b1;
 
-        info += 32'((32'(gain) * 32'(gain)) >>> 8);
+        // A sample whose d[n-2] (or d[n-3]) differs from the target level's pattern sits a second
+        // cursor or more from the threshold, so its sign says little of the phase and is left out.
+        if (matched[i]) begin
+          info += 32'((32'(gain) * 32'(gain)) >>> 8);
 
-        product = 38'(gain) * 38'(offset);
-        term = 48'(err[i] ? 48'sd65536 : -48'sd65536) + 48'(product >>> 12);
-        weighted += (48'(gain) * term) >>> 12;
+          product = 38'(gain) * 38'(offset);
+          term = 48'(err[i] ? 48'sd65536 : -48'sd65536) + 48'(product >>> 12) + level_term;
+          weighted += (48'(gain) * term) >>> 12;
+        end
 
         // a phase error shows as error-slicer signs that agree with the slope's sign
         informative += 5'd1;

@@ -23,6 +23,7 @@ module regs (
   output logic [11:0]        sigma_e,
   output logic [9:0]         slope_factor,
   output logic [11:0]        main_slope,     // signed Q4.8 DAC steps a code
+  output logic [1:0]         filter_depth,   // earlier decisions that select the level's samples
   output logic [63:0][11:0]  code_phase,
 
   // read back
@@ -59,6 +60,7 @@ module regs (
   localparam logic [7:0] P12          = 8'h0c;
   localparam logic [7:0] SLOPE        = 8'h0d;
   localparam logic [7:0] MAIN_SLOPE   = 8'h0e;
+  localparam logic [7:0] FILTER_DEPTH = 8'h0f;
   localparam logic [1:0] PHASE_PAGE   = 2'b01;   // 0x40 to 0x7f
 
   logic       write_control, write_flags, write_errors, write_phase;
@@ -85,6 +87,7 @@ module regs (
       sigma_e      <= 12'd384;
       slope_factor <= 10'd256;
       main_slope   <= '0;
+      filter_depth <= 2'd0;
     end else if (reg_write) begin
       case (reg_addr)
         CONTROL: begin
@@ -101,6 +104,7 @@ module regs (
         SIGMA_E:      sigma_e      <= reg_wdata[11:0];
         SLOPE_FACTOR: slope_factor <= reg_wdata[9:0];
         MAIN_SLOPE:   main_slope   <= reg_wdata[11:0];
+        FILTER_DEPTH: filter_depth <= reg_wdata[1:0];
         default: ;
       endcase
     end
@@ -161,6 +165,7 @@ module regs (
         P22:          reg_rdata <= p22;
         SLOPE:        reg_rdata <= slope;
         MAIN_SLOPE:   reg_rdata <= {{4{main_slope[11]}}, main_slope};
+        FILTER_DEPTH: reg_rdata <= {14'd0, filter_depth};
         default:
           if (reg_addr[7:6] == PHASE_PAGE)
             reg_rdata <= {4'd0, code_phase[phase_index]};

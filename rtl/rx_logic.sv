@@ -58,6 +58,7 @@ module rx_logic #(
   logic [11:0]       sigma_e;
   logic [9:0]        slope_factor;
   logic [11:0]       main_slope;
+  logic [1:0]        filter_depth;
   logic [63:0][11:0] code_phase;
 
   // word path and stepper
@@ -79,6 +80,8 @@ module rx_logic #(
   localparam int START_LEVEL = 32;
 
   logic [5:0] level_code, h0_code, post_code, pre_code;
+  logic [7:0] matched;
+  logic signed [8:0] level_offset;
   logic       predict_only, eye_word, at_rail, level_settled;
 
   // sequencer
@@ -167,8 +170,11 @@ module rx_logic #(
     .windows      (windows),
     .eye_checks   (observe_timing && checking),
     .obs_valid    (observe_levels),
+    .filter_depth (filter_depth),
     .dec          (dec),
     .err          (err),
+    .matched      (matched),
+    .level_offset (level_offset),
     .thr_code     (level_code),
     .h0_code      (h0_code),
     .post_code    (post_code),
@@ -212,6 +218,8 @@ module rx_logic #(
     .obs_valid    (observe_timing),
     .predict_only (predict_only),
     .eye_word     (eye_word),
+    .matched      (matched),
+    .level_offset (level_offset),
     .dec          (dec),
     .err          (err),
     .sigma_e      (sigma_e),
@@ -275,6 +283,7 @@ module rx_logic #(
     .sigma_e       (sigma_e),
     .slope_factor  (slope_factor),
     .main_slope    (main_slope),
+    .filter_depth  (filter_depth),
     .code_phase    (code_phase),
     .state         (state),
     .locked        (est_locked),

@@ -556,8 +556,10 @@ def test_sequencer_idle_time_out(tmp_path, idle_words, fresh):
 ADAPT_TB = """
 module tb;
   logic clk = 0, rst_n = 1, start = 0, windows = 0, eye_checks = 0, obs_valid = 0;
+  logic [1:0] filter_depth = @DEPTH@;
   logic [15:0] dec = 0;
-  logic [7:0] err = 0;
+  logic [7:0] err = 0, matched;
+  logic signed [8:0] level_offset;
   logic [5:0] thr_code, h0_code, post_code, pre_code;
   logic predict_only, eye_word, at_rail, settled;
   logic [27:0] stimulus [0:65535];
@@ -569,8 +571,8 @@ module tb;
     #1200 rst_n = 1;
     for (int n = 0; n < COUNT; n++) begin
       {eye_checks, start, windows, obs_valid, dec, err} = stimulus[n];
-      @(posedge clk) #1 $display("%0d %0d %0d %0d %0d %b %b %b %b", n, thr_code, h0_code, post_code, pre_code,
-        predict_only, at_rail, settled, eye_word);
+      @(posedge clk) #1 $display("%0d %0d %0d %0d %0d %b %b %b %b %0d %0d", n, thr_code, h0_code, post_code, pre_code,
+        predict_only, at_rail, settled, eye_word, matched, level_offset);
     end
     $finish(0);
   end
@@ -578,12 +580,12 @@ endmodule
 """
 
 
-def adapt_run(folder, words, delay=2):
+def adapt_run(folder, words, delay=2, depth=0):
     stimulus = [f"{(w.get('eye', 0) << 27) | (w.get('start', 0) << 26) | (w.get('windows', 0) << 25) | (w.get('valid', 1) << 24) | (w['dec'] << 8) | w['err']:07x}"
                 for w in words]
-    testbench = ADAPT_TB.replace("COUNT", str(len(words))).replace("@DELAY@", str(delay))
+    testbench = ADAPT_TB.replace("COUNT", str(len(words))).replace("@DELAY@", str(delay)).replace("@DEPTH@", str(depth))
     lines = simulate(folder, testbench, ["adapt"], stimulus)
-    keys = ["n", "thr", "h0", "post", "pre", "predict_only", "at_rail", "settled", "eye_word"]
+    keys = ["n", "thr", "h0", "post", "pre", "predict_only", "at_rail", "settled", "eye_word", "matched", "offset"]
     return [dict(zip(keys, map(int, line.split()))) for line in lines]
 
 
@@ -685,6 +687,59 @@ def test_adapt_target_level_rises_and_rails(tmp_path):
     assert rows[-1]["h0"] == 0 and rows[-1]["at_rail"]
 
 
+# Even samples 3 and 5 of every word are -1, so samples 4 and 6 have d[n-2] = -1, and the odd
+# sample just before sample 6 (dec[9]) is also -1, which gives sample 7 d[n-3] = -1. Samples decided
+# +1 read high where d[n-2] = +1 and low elsewhere: two votes a word down and four up without the
+# filter, four up with d[n-2], and three up with d[n-3] as well.
+FILTER_EVEN = [1, 1, 0, 1, 0, 1, 1, 1]
+FILTER_ODD = [1, 1, 1, 1, 1, 0, 1, 1]
+FILTER_DEC = sum(bit << (2 * i) for i, bit in enumerate(FILTER_EVEN)) \
+    | sum(bit << (2 * i + 1) for i, bit in enumerate(FILTER_ODD))
+FILTER_ERR = sum(1 << i for i in range(8) if FILTER_EVEN[i - 1])
+
+
+def filter_reference(depth):
+    """Samples of the repeated word with d[n-2] (and d[n-3]) +1, from the bit list."""
+    bits = [bit for i in range(8) for bit in (FILTER_EVEN[i], FILTER_ODD[i])]
+    mask = 0
+    for i in range(8):
+        second, third = bits[(2 * i - 2) % 16], bits[(2 * i - 3) % 16]
+        if (depth < 1 or second) and (depth < 2 or third):
+            mask |= 1 << i
+    return mask
+
+
+@pytest.mark.parametrize("depth, mask, codes_a_word", [(0, 0xFF, 0.5), (1, 0xD7, 1.0), (2, 0x57, 0.75)])
+def test_adapt_filter_on_earlier_decisions(tmp_path, depth, mask, codes_a_word):
+    assert filter_reference(depth) == mask
+    words = [dict(start=1, dec=FILTER_DEC, err=FILTER_ERR)] + [dict(dec=FILTER_DEC, err=FILTER_ERR)] * 24
+    rows = adapt_run(tmp_path, words, depth=depth)
+    assert all(row["matched"] == mask for row in rows[2:])
+
+    # a quarter code a vote in the coarse steps
+    assert rows[20]["h0"] - rows[4]["h0"] == round(16 * codes_a_word)
+
+    # The threshold is the level rounded to a step. The first word after start sees the earlier
+    # decisions as -1, so with d[n-2] it has three votes and leaves the level at a quarter past.
+    offsets = {row["offset"] for row in rows[6:]}
+    expected = {0: {0, 128}, 1: {64}, 2: {-64, 0, 64, 128}}[depth]
+    assert offsets == expected
+
+
+@pytest.mark.parametrize("delay", [1, 2, 3])
+def test_adapt_level_offset_sign_and_delay(tmp_path, delay):
+    # Four votes each way hold the level at 32. One word of three up and five down takes it half a
+    # code down to 31.5, which still rounds to code 32, so the threshold sits half a step above the
+    # level, and that is reported with the decisions of the words taken after the change.
+    ones = sum(1 << (2 * i) for i in range(8))
+    words = [dict(start=1, dec=ones, err=0)] + [dict(dec=ones, err=0xF0)] * 3 + [dict(dec=ones, err=0x07)] \
+        + [dict(dec=ones, err=0xF0)] * 6
+    rows = adapt_run(tmp_path, words, delay=delay)
+    assert all(row["h0"] == 32 for row in rows)
+    offsets = [row["offset"] for row in rows]
+    assert offsets == [0] * (4 + delay) + [128] * (len(rows) - 4 - delay)
+
+
 # register port
 
 REGS_TB = """
@@ -698,6 +753,7 @@ module tb;
   logic [11:0] sigma_e;
   logic [9:0] slope_factor;
   logic [11:0] main_slope;
+  logic [1:0] filter_depth;
   logic [63:0][11:0] code_phase;
   logic [2:0] state = 3'd4, flags = 0;
   logic locked = 1, acquiring = 0, prbs_locked = 1, level_settled = 1;
@@ -742,6 +798,10 @@ module tb;
     write(8'h0e, 16'h0f88);
     read(8'h0e);
     $display("main_slope %0d", $signed(main_slope));
+    read(8'h0f);
+    write(8'h0f, 16'hfffe);
+    read(8'h0f);
+    $display("filter_depth %0d", filter_depth);
     $finish(0);
   end
 endmodule
@@ -775,6 +835,10 @@ def test_regs_write_and_read_back(tmp_path):
     # main slope resets to zero and reads back sign-extended
     assert values[25:27] == [0, 0xff88]
     assert [line for line in lines if line.startswith("main_slope")] == ["main_slope -120"]
+
+    # the sample filter resets to off and takes two bits
+    assert values[27:29] == [0, 2]
+    assert [line for line in lines if line.startswith("filter_depth")] == ["filter_depth 2"]
 
 
 # reset test parser

@@ -6,7 +6,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from lane.lane import worst_tracking
+from lane import measure
+from lane.lane import PERIOD, UI, timing_gains, worst_tracking
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "obj_dir" / "Vlane_model"
@@ -171,7 +172,7 @@ def test_restarts_search_past_the_gear_range(offset, locks):
 @pytest.mark.parametrize("latency, aligned", [(3, True), (4, True), (2, False)])
 def test_eye_words_are_sampled_at_half_the_level(latency, aligned):
     # The settle word of an eye window covers a threshold that arrives late, but not one that leaves early.
-    _, figures = run(CASES / "lane_tt.params", "+mode=scenario", "+seed=1", "+words=3000",
+    _, figures = run(CASES / "lane_tt.params", "+mode=scenario", "+seed=1", "+words=4000",
                      f"+code_latency={latency}")
     assert figures["eye_words_checked"] >= 100
     if aligned:
@@ -204,3 +205,49 @@ def test_track_mode_prints_its_tracking_error(tmp_path):
     assert len(errors) > 12000
     assert figures["tracking_rms_codes"] == pytest.approx(np.sqrt(np.mean(errors ** 2)), rel=0.01)
     assert figures["words_outside_band"] == np.sum(np.abs(errors) >= 3.2)
+
+
+def test_filter_depth_takes_the_second_cursor_out_of_sigma_e():
+    # sigma_e^2 is pi/2 times the residual's variance, so leaving h2 out lowers it by pi/2 (h2/lsb)^2
+    params = read_params(CASES / "lane_tt.params")
+    step, lsb = params["pulse_step_ps"][0] * 1e-12, params["thr_lsb_v"][0]
+    pulse = np.array(params["pulse"])
+    grid = np.arange(len(pulse)) * step
+    second = np.interp(measure.lock_point(grid, pulse, UI) + 2 * UI, grid, pulse) / lsb
+    sigma = {depth: run(CASES / "lane_tt.params", "+mode=code", f"+filter_depth={depth}")[1]["sigma_e_steps"]
+             for depth in (0, 1)}
+    assert abs(second) > 1
+    assert sigma[0] ** 2 - sigma[1] ** 2 == pytest.approx(np.pi / 2 * second ** 2, abs=0.1)
+
+
+@pytest.mark.parametrize("depth", ["3", "-2"])
+def test_bad_filter_depth_fails(depth):
+    result, figures = run(CASES / "model_clear.params", "+mode=code", f"+filter_depth={depth}", check=False)
+    assert result.returncode != 0 and not figures
+
+
+def test_timing_gains_add_the_filtered_cursor():
+    # A Gaussian pulse with a dip 2 UI later, so the slope at lock + 2 UI is known in closed form.
+    # Filtering on d[n-2] adds that slope to both gains and the pulse there to the level.
+    grid = np.arange(0, 1000e-12, 0.1e-12)
+    peak, width, height = 300e-12, 40e-12, 0.1
+    bump, bump_width, bump_height = peak + 2 * UI - 8e-12, 12e-12, -0.006
+    pulse = height * np.exp(-0.5 * ((grid - peak) / width) ** 2) \
+        + bump_height * np.exp(-0.5 * ((grid - bump) / bump_width) ** 2)
+    scale = {"thr_lsb_v": 0.0025, "thr_zero_v": 0.001}
+    lock = measure.lock_point(grid, pulse, UI)
+    at = lock + 2 * UI
+    slope = -height * (at - peak) / width ** 2 * np.exp(-0.5 * ((at - peak) / width) ** 2) \
+        - bump_height * (at - bump) / bump_width ** 2 * np.exp(-0.5 * ((at - bump) / bump_width) ** 2)
+    shared = -PERIOD / 64 / scale["thr_lsb_v"] * slope
+
+    plain, plain_factor, plain_main = timing_gains(grid, pulse, scale, 0)
+    filtered, filtered_factor, filtered_main = timing_gains(grid, pulse, scale, 1)
+    assert abs(shared) > 0.01
+    for name in ("rise", "fall"):
+        assert filtered[name] - plain[name] == pytest.approx(shared, rel=0.02)
+    assert filtered_main - plain_main == pytest.approx(-shared, rel=0.02)
+
+    level = float(np.interp(lock, grid, pulse)) - scale["thr_zero_v"]
+    second = float(np.interp(at, grid, pulse))
+    assert filtered_factor / plain_factor == pytest.approx(level / (level + second), rel=1e-3)

@@ -28,6 +28,8 @@ module map_est_idle_tb;
     .obs_valid    (1'b0),
     .predict_only (1'b0),
     .eye_word     (1'b0),
+    .matched      (8'hff),
+    .level_offset (9'sd0),
     .dec          ('0),
     .err          ('0),
     .sigma_e      (12'd512),
