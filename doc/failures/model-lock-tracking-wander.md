@@ -17,15 +17,17 @@ The wander is the estimator's own tracking error. Over the 1e6 checked bits the 
 | 9 | Threshold's rounding to a whole DAC step taken back out of each sign (kept), depth 0, 1 and 2 | depth 0: tt 15,776, ss 6,285 (3 errors), ff 8,138, tth 8,091, ssh 4,819, ffh 3,314. Depth 1: tt 4,080, ss 9,318 (27 errors), ff 5,454 (128), tth 3,032, ssh 8,609, ffh 10,144 (372). Depth 2: errors at every corner, up to 91,072 at ffh |
 | 10 | Target level four times slower in tracking, depth 0 and 1 | depth 1: tt 2,507, ss 9,108 (39 errors), ff 9,574 (626), tth 2,070, ssh 9,108, ffh 5,297 (161). Depth 0: tt 13,890, ff 17,392, ffh 11,617 |
 | 11 | The flat patterns folded in again, their gains from a register holding h1' + h-1' measured from the pulse (gamma_ones_steps 0.059 and gamma_alternate_steps -0.426 at tt against 0.060 and -0.424 from a numpy sweep), depth 0 with attempt 9, and again with the level eight times slower | tt 42,736 (1,304 errors) and ff 53,435 (214,596 errors), then tt 63,311 and ff 30,439 (40,039 errors) |
+| 12 | sigma_e in the register load taken as 1/(2 f(0)), with f the residual's density at the threshold from its characteristic function, which gives 4.07, 3.08 and 1.68 steps against 2.58, 3.09 and 1.51 from the rms, with attempt 9 | tt 35,152, ss 12,923 (3 errors), ff 7,533, tth 25,451, ssh 8,937, ffh 5,478 |
+| 13 | Target level four times slower only once tracking, so that it still follows the phase through acquisition, with attempt 9 | tt 13,708, ss 7,444 (3 errors), ff 17,392, tth 11,636, ssh 4,800, ffh 2,930 |
 
 Each attempt was run over seeds 1 to 16 at tt, ss and ff with the CI parameters copied into build/, as the model bench runs them. Attempts 1, 2 and 4 ran with the first version of the eye count (see the note on the small inner eye), which differs only in when lock is reported. With the odd instant set half a period after the even one, as the two-copy interpolator will give, the worst locks are 9,516, 11,095 and 6,762 words and no seed has a PRBS31 error. The row needs more information per word, for example a y° that takes the second cursor from the decisions or an error slicer threshold chosen per sample, and stays open.
 
-Attempts 8 to 11 were run over seeds 1 to 16 on build/ci/{tt,ss,ff}.params and the *h files with the odd instant half a period after the even one (`model/obj_dir/Vlane_model +params=FILE +mode=track +seed=N`, with `+filter_depth=N` and, for depths 1 and 2, copies of the files whose slope_factor and main_slope come from lane.py's timing_gains at that depth). Figures are the worst lock_words.
+Attempts 8 to 13 were run over seeds 1 to 16 on build/ci/{tt,ss,ff}.params and the *h files with the odd instant half a period after the even one (`model/obj_dir/Vlane_model +params=FILE +mode=track +seed=N`, with `+filter_depth=N` and, for depths 1 and 2, copies of the files whose slope_factor and main_slope come from lane.py's timing_gains at that depth). Figures are the worst lock_words.
 
 The filter of attempt 8 follows a numpy estimate of the Fisher information that the informative signs carry a word near lock (2e6 PRBS bits on each corner's pulse with 1.5 mV of noise and 0.01 UI of jitter). For depths 0, 1 and 2 it is 0.021, 0.071 and 0.122 codes^-2 at tt, 0.067, 0.049 and 0.078 at ss, and 0.098, 0.121 and 0.064 at ff. At tt the second and third cursors dominate the spread and the filter pays. At ss the cursors beyond h2 (-3.4, -1.8 and -0.9 mV) keep the spread wide, so halving the count loses more than the narrower spread gains, and at ff h3 is almost zero, so depth 2 only halves the count again. The runs also show a cost that the estimate misses. With one or half a folded sample a word the signs move the phase by at most a few tenths of a code a word, so when the walk turns and mu lags, the phase runs 10 to 15 codes off before it is pulled back (tt seed 12 at depth 2, a slope error of 0.3 codes a word carried the phase from 0 to +15 codes in 120 words, with 422 PRBS31 errors). That is where the PRBS31 errors of depths 1 and 2 come from.
 
-Attempt 9 came out of the depth 1 traces at ff, where thr_code flipped between two steps about every 7 words and the phase error 4 to 8 words later differed by 0.5 codes between the two. adapt now reports the threshold less the fractional target level with each observed word, and map_est adds it to each sign's innovation. It helps at depth 0 on five of the six files, and the 12 runs of 32 wakes per file (`+mode=wake +seed=N +wakes=32`, seeds 1 to 12) give 1, 12, 3, 0, 0 and 0 runs with a wake over 64 words on tt, ss, ff, tth, ssh and ffh, against 2, 12, 2, 0, 0 and 0 before. The filter stays in the logic as a register (filter_depth, reset to 0), because at tt it is the only change that met the row. A depth chosen per corner from the pulse would meet the row at tt, tth and ffh and still miss ss, ssh and ff.
+Attempt 9 came out of the depth 1 traces at ff, where thr_code flipped between two steps about every 7 words and the phase error 4 to 8 words later differed by 0.5 codes between the two. adapt now reports the threshold less the fractional target level with each observed word, and map_est adds it to each sign's innovation. It helps at depth 0 on five of the six files, and the 12 runs of 32 wakes per file (`+mode=wake +seed=N +wakes=32`, seeds 1 to 12) give 1, 12, 3, 0, 0 and 0 runs with a wake over 64 words on tt, ss, ff, tth, ssh and ffh, against 2, 12, 2, 0, 0 and 0 before. The model bench's own wake run at ff (seed 1) now ends its errors at word 65 of a wake half a UI off, against 27 before. The filter stays in the logic as a register (filter_depth, reset to 0), because at tt it is the only change that met the row. A depth chosen per corner from the pulse would meet the row at tt, tth and ffh and still miss ss, ssh and ff.
 
-The flat patterns of attempts 7 and 11 carry the main cursor's slope, which the target level follows within a few tens of words, so the gains in the table hold for fast errors only. Slowing the level did not help them.
+The flat patterns of attempts 7 and 11 carry the main cursor's slope, which the target level follows within a few tens of words, so the gains in the table hold for fast errors only. Slowing the level did not help them. Attempt 12 makes sigma_e match the signs' real slope at tt, as a numpy sweep of the sign's mean against phase confirms, yet the lock got worse there, and attempt 13 moved the seeds about without a trend. Small changes move single seeds by a factor of two or more (ff seed 9 locks after 4,801 words before attempt 9, 8,138 with it and 17,392 with attempt 13), so a change is judged here by all six files together.
 
 The row stays open. With attempt 9 the worst tracking_rms_codes is 2.01 at tt, 1.77 at ss and 1.99 at ff, and the runs suggest that about 1.7 codes rms is needed to lock within 4,096 words on the worst of 16 seeds. What is left to try is an estimate of the second cursor in the logic, so that the samples the filter drops can be folded in with their own offset rather than left out.
