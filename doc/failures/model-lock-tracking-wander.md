@@ -26,7 +26,7 @@ Attempts 8 to 13 were run over seeds 1 to 16 on build/ci/{tt,ss,ff}.params and t
 
 The filter of attempt 8 follows a numpy estimate of the Fisher information that the informative signs carry a word near lock (2e6 PRBS bits on each corner's pulse with 1.5 mV of noise and 0.01 UI of jitter). For depths 0, 1 and 2 it is 0.021, 0.071 and 0.122 codes^-2 at tt, 0.067, 0.049 and 0.078 at ss, and 0.098, 0.121 and 0.064 at ff. At tt the second and third cursors dominate the spread and the filter pays. At ss the cursors beyond h2 (-3.4, -1.8 and -0.9 mV) keep the spread wide, so halving the count loses more than the narrower spread gains, and at ff h3 is almost zero, so depth 2 only halves the count again. The runs also show a cost that the estimate misses. With one or half a folded sample a word the signs move the phase by at most a few tenths of a code a word, so when the walk turns and mu lags, the phase runs 10 to 15 codes off before it is pulled back (tt seed 12 at depth 2, a slope error of 0.3 codes a word carried the phase from 0 to +15 codes in 120 words, with 422 PRBS31 errors). That is where the PRBS31 errors of depths 1 and 2 come from.
 
-Attempt 9 came out of the depth 1 traces at ff, where thr_code flipped between two steps about every 7 words and the phase error 4 to 8 words later differed by 0.5 codes between the two. adapt now reports the threshold less the fractional target level with each observed word, and map_est adds it to each sign's innovation. It helps at depth 0 on five of the six files, and the 12 runs of 32 wakes per file (`+mode=wake +seed=N +wakes=32`, seeds 1 to 12) give 1, 12, 3, 0, 0 and 0 runs with a wake over 64 words on tt, ss, ff, tth, ssh and ffh, against 2, 12, 2, 0, 0 and 0 before. The model bench's own wake run at ff (seed 1) now ends its errors at word 65 of a wake half a UI off, against 27 before. The filter stays in the logic as a register (filter_depth, reset to 0), because at tt it is the only change that met the row. A depth chosen per corner from the pulse would meet the row at tt, tth and ffh and still miss ss, ssh and ff.
+Attempt 9 came out of the depth 1 traces at ff, where thr_code flipped between two steps about every 7 words and the phase error 4 to 8 words later differed by 0.5 codes between the two. adapt now reports the threshold less the fractional target level with each observed word, and map_est adds it to each sign's innovation. At depth 1 it cuts the mean words outside the band over the 16 seeds from 3,755, 5,040 and 7,227 to 3,263, 4,861 and 5,102 at tt, ss and ff. At depth 0, where sigma_e is large against a step, the mean is unchanged within 3 % (6,499, 3,605 and 4,419 against 6,391, 3,697 and 4,510), so its lower worst locks there are more likely the spread of the seeds than a gain. The 12 runs of 32 wakes per file (`+mode=wake +seed=N +wakes=32`, seeds 1 to 12) give 1, 12, 3, 0, 0 and 0 runs with a wake over 64 words on tt, ss, ff, tth, ssh and ffh, against 2, 12, 2, 0, 0 and 0 before. The model bench's own wake run at ff (seed 1) now ends its errors at word 65 of a wake half a UI off, against 27 before. The filter stays in the logic as a register (filter_depth, reset to 0), because at tt it is the only change that met the row. A depth chosen per corner from the pulse would meet the row at tt, tth and ffh and still miss ss, ssh and ff.
 
 The flat patterns of attempts 7 and 11 carry the main cursor's slope, which the target level follows within a few tens of words, so the gains in the table hold for fast errors only. Slowing the level did not help them. Attempt 12 makes sigma_e match the signs' real slope at tt, as a numpy sweep of the sign's mean against phase confirms, yet the lock got worse there, and attempt 13 moved the seeds about without a trend. Small changes move single seeds by a factor of two or more (ff seed 9 locks after 4,801 words before attempt 9, 8,138 with it and 17,392 with attempt 13), so a change is judged here by all six files together.
 
