@@ -256,7 +256,7 @@ module adapt #(
 
   // The threshold is the level rounded to a whole DAC step, so it sits up to half a step off the
   // level that the samples straddle. map_est adds the difference back into each sign, because a
-  // threshold that flips between two steps otherwise reads as a phase error of about a code.
+  // threshold that flips between two steps otherwise reads as a phase error of up to a code.
   always_comb begin
     logic signed [15:0] difference;
     difference = $signed({2'b00, h0_code, 8'd0}) - $signed({2'b00, target_level});
