@@ -278,7 +278,7 @@ def lane_deck(bits, cm, code, threshold, stop, reset_release):
         + " ".join(f"tc{index}" for index in range(6)) + " rstb " + " ".join(OUTPUTS) + " ck2 vdd 0 rx_lane",
         loads,
         # Source stepping alone reaches the operating point that the gmin ladder gives up on after about
-        # 150 CPU s. A 1.5 ps step keeps clk's edges within 0.2 ps of a 0.5 ps run.
+        # 160 CPU s. A 1.5 ps step keeps clk's edges within 0.2 ps of a 0.5 ps run.
         ".options klu gminsteps=0",
         f".tran {LANE_STEP:.3g} {stop:.5e} 0 {LANE_STEP:.3g}",
         ".control", "save " + " ".join(saved), "run", "rusage all", "wrdata lane.dat " + " ".join(probes), ".endc",
