@@ -1,7 +1,7 @@
 """Every step the stepper can make (648), on both interpolator copies: shortest pulse and settling.
 
 Run by `make pi-sweep` outside sign-off. The chain of steps is split into parts that run side by side,
-each a chained transient with a step every ck2 period and the bus arrival swept over the clk period.
+each a chained transient with steps six periods apart and the bus arrival swept over the clk period.
 """
 
 import argparse
@@ -24,9 +24,6 @@ CORNERS = {
     "ff": ("FF", 0.735, 0, 0.85),
 }
 CELLS = ["pi", "clkbuf", "slicer", "slicer_err", "divider"]
-# A 5 ps largest time step halves the run time. Settling is judged against each step's own final phase
-# in the same run, so the 0.5 ps by which it moves every edge does not enter.
-STEP = "tran 0.5p {stop:.6e} 0 5p uic"
 
 
 def corner_files(folder, corner):
@@ -50,7 +47,6 @@ def run_part(folder, index, order):
     changes = pi_phase.step_changes(len(order) - 1)
     stop = changes[-1] + (pi_phase.STEP_PERIODS + 1) * pi_phase.PERIOD
     lines = pi_phase.deck(order, changes, stop, LOADS, "steps.txt")
-    lines = [STEP.format(stop=stop) if line.startswith("tran ") else line for line in lines]
     ngspice.run("\n".join(lines), part, "steps")
     time, (supply, ck0, clk, clkb) = ngspice.read_wrdata(part / "steps.txt", 4)
     ngspice.check_end(time, stop)

@@ -507,6 +507,7 @@ def select_changes(order, hold, start=SETTLE):
 def simulate_held(folder, loads="", includes=(), name="pi_held"):
     """Every code held still for HOLD_PERIODS on both cores, in one transient. loads holds the netlist
     lines on clk and clkb."""
+    # The capture stages are static while a code is held, so this run drives the cores' selects directly.
     order = held_order()
     check_order(order)
     hold = HOLD_PERIODS * PERIOD
