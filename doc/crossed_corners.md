@@ -124,10 +124,27 @@ demux14 and the divider were run after their rebuild on one clock and its own lo
 
 The target is more than 10 ps of setup and hold at every corner. The hold figure is the floor of the deck's search, so the real hold margin is at least 35 ps. At the locked corners the same deck gives 24, 32 and 36 ps of setup at ss, tt and ff.
 
+## Interpolator and clock buffers
+
+The pi bench was run on the cell that holds both interpolator copies (commit 85ce4b1 and later) at the three locked corners and at the four crossings, one condition a run, with both clock buffers and the lane's clock loads. The held-still figures come from the two cores with their selects driven directly, the step figures from one chained run of the whole cell through 24 steps (every quadrant crossing and 6-code steps both ways, the bus arrival moved across the period), six periods apart. A code counts as held when its last two edges agree within 0.5 ps, and a step settles when every later edge of its hold lies within 0.5 ps of its end phase. The ss cold crossing is the ss run at 0 C.
+
+| Condition | Command | Codes held (clk, clkb) | inl_deg | nonmonotonic_codes | duty_clk_pct, duty_clkb_pct | spacing_error_ps | shortest_pulse_ps | settling_periods (clk, clkb) | Steps not held |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1` | 64, 64 | 8.42 | 0 | 51.82, 51.88 | 0.25 | 44.30 | 2, 2 | 0 |
+| ss 100 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=1` | 64, 64 | 2.78 | 0 | 52.79, 52.69 | 0.28 | 44.07 | 7, 7 | 14 |
+| ss cold | `signoff sim signoff/prakal.toml pi --corner ss --at temp=0 --at wscale=1` | 64, 64 | 5.70 | 0 | 52.26, 52.29 | 0.27 | 45.61 | 3, 7 | 6 |
+| ff | `signoff sim signoff/prakal.toml pi --corner ff --at temp=0 --at wscale=1` | 64, 64 | 11.23 | 0 | 51.49, 51.61 | 0.19 | 31.62 | 2, 3 | 0 |
+| ff hot, low supply | `signoff sim signoff/prakal.toml pi --corner ff --at temp=100 --at vdd=0.665 --at wscale=1` | 64, 64 | 9.08 | 0 | 51.43, 51.53 | 0.25 | 47.55 | 1, 2 | 0 |
+| ss, low R and C | `signoff sim signoff/prakal.toml pi --corner ss --at rscale=0.85 --at cscale=0.85 --at temp=100 --at wscale=1` | 64, 64 | 5.13 | 0 | 52.27, 52.29 | 0.29 | 47.19 | 7, 7 | 14 |
+| ff, high R and C | `signoff sim signoff/prakal.toml pi --corner ff --at rscale=1.15 --at cscale=1.15 --at temp=0 --at wscale=1` | 64, 64 | 10.16 | 0 | 51.71, 51.86 | 0.22 | 46.45 | 2, 3 | 0 |
+
+inl_deg and nonmonotonic_codes are the worse of the two copies, and the duty is the code furthest from 50 %. A step that is still moving at the end of its hold is counted as seven periods, one more than the hold.
+
+Every condition holds all 64 codes on both copies, with INL within 15 degrees, no code that fails to advance, the duty within 50 ± 3 % and the clk-to-clkb spacing within 0.3 ps of 62.5 ps. So the held-still rows hold at every crossing and need no project row of their own. The step figures hold at tt and with fast devices at 100 C and 0.665 V, but not elsewhere. With slow devices the steps across a quadrant boundary and the steps just below one settle in three periods or more (and with fast devices and high R and C the step 0 to 58 takes three periods on clkb), and on the clkb copy a step can reach the clock four periods after its bus change, which leaves too few edges of a six-period hold to judge. With fast devices at 0 C one step (44 to 48) lands its bus change on the first stage's capture clock and leaves a 31.6 ps pulse. Both are described in the note "pi: runt pulses and slow settling on steps across a quadrant boundary". With doubled wire loads at ss 100 C (`signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2`) code 48 was not held still on either copy and the worst duty read 53.8 %, so that run gave no INL.
+
 ## Not run yet
 
 | Block | Bench | Reason |
 |---|---|---|
-| pi, clkbuf | pi | the lane's interpolator is still to be replaced by the two-copy design, which will be run at the crossings then |
 | whole lane | model, lane | the model bench was not run, and the lane only as above |
 | channel | channel | no corners, a fixed package and board model |

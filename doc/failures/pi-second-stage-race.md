@@ -13,4 +13,4 @@ Hand runs of the pi bench's step deck with the capture clock and strobe probed s
 
 Attempt 4 is the design now committed. The second stage always takes the code on the rising strobe. While rstb is low the logic holds code 0, and a flop samples the capture clock, two inverters late, on the falling strobe. When the first stage changes near the falling strobe the flop reads high, the hold stage stays open and the code passes straight on to the rising strobe. Otherwise the hold stage closes on the falling strobe, so the code is taken half a period earlier. Either way the hand-over sees at least 17 ps on each side. The choice holds from the release of rstb, because the decision depends on the code.
 
-The choice came out as "open" at tt, ff, ss 0 C and ss 100 C in the hand runs of attempt 4, and the held-still and step figures are in the interpolator's lines of the crossed-corners document.
+In the hand runs of attempt 4 the hold stage was left open at tt, ss 0 C and ss 100 C and clocked at ff 0 C. No code was lost on either copy in the 24-step chain of the bench at tt, ss 0 C, ss 100 C, ff 0 C or the three other crossings: every step that ended held still lay within 1.3 ps of its code's held-still phase. Every condition held all 64 codes on both copies (see "Interpolator and clock buffers" in the crossed-corners document for the commands and figures). At ss 0 C that gave 5.7 degrees of INL and at ss 100 C 2.8 degrees, with no code failing to advance. The steps' settling is a separate case, kept in the note on steps across a quadrant boundary.

@@ -22,7 +22,7 @@ The held-still run now simulates the two cores alone (pi_core), with their selec
 
 | Largest time step | Held periods | CPU s | Codes held (clk, clkb) | Largest phase difference to the 0.5 ps run |
 |---|---|---|---|---|
-| 2 ps (committed) | 3 | 381 (`signoff sim signoff/prakal.toml pi --corner tt`) | 64, 64 | 0.34 ps, of which 0.29 ps is a shift shared by every code |
+| 2 ps (committed) | 3 | 340 (`signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1`) | 64, 64 | 0.34 ps, of which 0.29 ps is a shift shared by every code |
 | 3 ps | 3 | 305 | 64, 64 | 0.69 ps |
 | 5 ps | 3 | 238 | 64, 64 | 1.65 ps |
 | 5 ps | 2 | 177 | 11, 11 | not read |
@@ -31,8 +31,8 @@ The held-still run now simulates the two cores alone (pi_core), with their selec
 
 The largest step sets the accuracy here: `.option trtol=1` at 5 ps gave the same phases as the default to within 0.01 ps. Two held periods are not enough, because the first edge after a change is still 0.1 to 0.2 ps from its final place.
 
-The held run now costs about 6.4 CPU minutes a corner at tt, against about 25 before and a target of 5. The target is still missed: the step that holds every code within 0.2 ps of the fine-step run is under 2 ps, while a 3 ps step is needed to reach 5 minutes. The 2 ps step was kept, with its 0.34 ps difference, most of it a shift common to all codes that leaves INL, DNL and the clk-to-clkb spacing unchanged.
+The held run now costs about 5.7 CPU minutes a corner at tt, against about 25 before and a target of 5. The target is still missed: the step that holds every code within 0.2 ps of the fine-step run is under 2 ps, while a 3 ps step is needed to reach 5 minutes. The 2 ps step was kept, with its 0.34 ps difference, most of it a shift common to all codes that leaves INL, DNL and the clk-to-clkb spacing unchanged.
 
 ## Step run
 
-The step run keeps the whole cell and takes a 5 ps largest step, because each step is judged against its own end phase in the same run. At tt its 2 ps version cost 1,004 CPU s for the 24 steps six periods apart.
+The step run keeps the whole cell and takes a 3 ps largest step, because each step is judged against its own end phase in the same run. At 5 ps the edges of a held code scattered by 0.3 ps from one period to the next, too close to the 0.5 ps settling criterion, and at 2 ps the run cost 1,004 CPU s. At tt the whole bench now costs 914 CPU s (340 for the held run and 574 for the step run, `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1`), within the 20 minutes set for it. The held run at tt, ss and ff cost 329 to 454 CPU s and the step run 574 to 803 CPU s over the seven conditions in the crossed-corners document, on a machine loaded with 8 to 10 other runs.
