@@ -28,10 +28,10 @@ SELECT_DELAY = 30e-12
 SELECT_EDGE = 10e-12
 SELECT_RESISTANCE = 1000
 HELD_STEP = "2p"
-# The logic steps the code at every ck2 edge, four clk periods apart. A step reaches the clock 0.9 to 3.3
-# periods after its bus change, so the step runs space their changes six periods apart to show at least
-# two periods of every step after its latency, and each step's window opens 0.75 periods after its change.
-STEP_PERIODS = 6
+# The logic steps the code at every ck2 edge, four clk periods apart. A step reaches the clock 0.9 to about
+# 4 periods after its bus change (clkb at ss), so the step runs space their changes eight periods apart to
+# show every step's settling after its latency, and each step's window opens 0.75 periods after its change.
+STEP_PERIODS = 8
 MAX_STEP = 6
 SETTLED_PS = 0.5
 SHORTEST_LATENCY = 0.75 * PERIOD
