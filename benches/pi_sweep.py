@@ -1,7 +1,7 @@
 """Every step the stepper can make (648), on both interpolator copies: shortest pulse and settling.
 
 Run by `make pi-sweep` outside sign-off. The chain of steps is split into parts that run side by side,
-each a chained transient with steps six periods apart and the bus arrival swept over the clk period.
+each a chained transient with steps eight periods apart and the bus arrival swept over the clk period.
 """
 
 import argparse
