@@ -277,9 +277,8 @@ def lane_deck(bits, cm, code, threshold, stop, reset_release):
         "xlane padp padn iref ck0 ck90 ck180 ck270 pq0 pq1 " + " ".join(f"pw{index}" for index in range(16)) + " "
         + " ".join(f"tc{index}" for index in range(6)) + " rstb " + " ".join(OUTPUTS) + " ck2 vdd 0 rx_lane",
         loads,
-        # Source stepping alone reaches the operating point that the gmin ladder gives up on after about
-        # 160 CPU s. A 1.5 ps step keeps clk's edges within 0.2 ps of a 0.5 ps run.
-        ".options klu gminsteps=0",
+        # A 1.5 ps step keeps clk's edges within 0.2 ps of a 0.5 ps run. The default solver and the full gmin
+        # ladder stay: at ff, with KLU or with source stepping alone, the operating point fails.
         f".tran {LANE_STEP:.3g} {stop:.5e} 0 {LANE_STEP:.3g}",
         ".control", "save " + " ".join(saved), "run", "rusage all", "wrdata lane.dat " + " ".join(probes), ".endc",
     ]), len(probes)
