@@ -2,7 +2,7 @@
 
 With the second interpolator copy in the lane (commit e8537fc), one lane corner at tt cost about 5,300 CPU s, against about 2,400 s that CI can carry for a lane corner. Every ngspice run now writes its CPU seconds at the end of its log, and the lane prints them by deck. The table gives the split at tt. The first column comes from `signoff sim signoff/prakal.toml lane --corner tt --at wscale=1` on that commit with only the CPU record added, stopped when the lane transient began, with that transient's deck then run by hand with ngspice in a scratch folder. Aperture and threshold are runs of a small deck repeated by a search, 11 and 26 times.
 
-| Deck | Before, e8537fc | Lane changes, cc8ae4b | With the new interpolator, 6705dc1 |
+| Deck | Before, e8537fc | Lane changes with KLU, cc8ae4b | New interpolator with KLU, 6705dc1 |
 |---|---|---|---|
 | common_mode | 0.0 | 0.0 | 0.0 |
 | pulse | 22.3 | 23.5 | 18.0 |
@@ -23,10 +23,10 @@ The lane transient has 10,460 circuit equations. Before the change it ran 31,697
 The lane deck now runs with these settings:
 
 - The largest step and tstep are 1.5 ps.
-- KLU is used in place of the default sparse solver.
-- The operating point goes straight to source stepping (`gminsteps=0`).
 - Only the vectors that are written out are saved.
 - The run stops two clk periods after the last ck2 window that can be compared, so at tt it is 195 bits long instead of 232.
+
+Commits cc8ae4b to d43689d also used KLU in place of the default sparse solver and went straight to source stepping for the operating point (`gminsteps=0`). Both were taken out in 7e552f0, because at ff on d43689d the lane's operating point failed with either of them (`signoff sim signoff/prakal.toml lane --corner ff,ss -j 2 --at wscale=1`, then the ff deck by hand with each option alone). With neither, the gmin ladders fail and source stepping then succeeds, as before. The ladders cost about 160 CPU s a corner, and KLU had saved about 13 % of the transient.
 
 Each setting was tried on the first 1.5 ns of the lane at tt, against the 0.5 ps deck. Every row but the first saves only the written vectors and goes straight to source stepping.
 
@@ -38,9 +38,9 @@ Each setting was tried on the first 1.5 ns of the lane at tt, against the 0.5 ps
 | 2 | no | 1,005 | 118 | 0.35 |
 | 2 | yes | 1,005 | 103 | 0.35 |
 
-Source stepping alone gave the same operating point as the full ladder, within 0.5 nV, in 17 CPU s. KLU moved no vector by more than 0.15 mV and took factor and solve from 16 to 5 CPU s. Saving only the written vectors changes no number in the output file. The 2 ps step was not taken, because it moves clk's edges by 0.35 ps, more than the 0.25 ps step of the aperture search that places the sampling instant.
+At tt, source stepping alone gave the same operating point as the full ladder, within 0.5 nV, in 17 CPU s. KLU moved no vector by more than 0.15 mV and took factor and solve from 16 to 5 CPU s. Saving only the written vectors changes no number in the output file. The 2 ps step was not taken, because it moves clk's edges by 0.35 ps, more than the 0.25 ps step of the aperture search that places the sampling instant.
 
-Both full runs used the same block characterisation (model_code 61, model_thr_code 33). The differences are within the resolutions of the lane's own searches, which are 0.25 ps in time and 0.2 mV in voltage.
+The two full runs below were made at tt on e8537fc and cc8ae4b, with KLU and source stepping alone in the second, and used the same block characterisation (model_code 61, model_thr_code 33). The differences are within the resolutions of the lane's own searches, which are 0.25 ps in time and 0.2 mV in voltage.
 
 | Figure | 0.5 ps, 232 bits | 1.5 ps, 195 bits |
 |---|---|---|
@@ -61,4 +61,4 @@ The pulse deck keeps its 0.5 ps step, because a 1 ps step moves the pulse by up 
 
 ## Still open
 
-At tt the corner now costs 1,389 CPU s, within what CI can carry but above the plan's 600 s. The lane transient is 970 s of it (10,626 points at about 0.09 CPU s each) and the held-still interpolator run 383 s. A 2 ps step would bring the transient to about 750 s, but it moves clk's edges by 0.35 ps. Comparing 16 words, the fewest that give the 127 bits the lane's row asks for, would save 8 of 195 bits. Neither reaches 600 s, so that target stays open.
+At tt on 6705dc1 the corner cost 1,389 CPU s (lane transient 970 s, held-still interpolator run 383 s) and at ss 1,189 s (720 s and 422 s), both with KLU and source stepping alone. That is within what CI can carry but above the plan's 600 s. Without those two options the operating point adds about 160 CPU s and the transient about 13 %. A 2 ps step would save about a quarter of the transient, but it moves clk's edges by 0.35 ps. Comparing 16 words, the fewest that give the 127 bits the lane's row asks for, would save 8 of 195 bits. Neither reaches 600 s, so that target stays open.
