@@ -15,6 +15,7 @@ module map_est #(
   parameter int WAKE_GEAR     = 128,
   parameter int LOCK_WIDE     = 64,
   parameter int WAKE_WIDE     = 12,
+  parameter int WAKE_RELEASE  = 3,
   parameter int WIDE_SHIFT    = 2,
   parameter int RATIO_SHIFT   = 3,
   parameter int GEAR_MU_LIMIT = 4,
@@ -71,6 +72,8 @@ module map_est #(
   localparam logic [15:0] KV11_CUBIC  = {6'd19, 10'd586};  // 1.398e-4
   localparam logic [15:0] KV12_SQUARE = KV12_TRACK;
   localparam logic [15:0] KV22_LINEAR = KV22_TRACK;
+
+  localparam logic [15:0] SPREAD_LIMIT = {6'd30, 10'd512};  // 0.25 (codes/word)^2, about 570 idle words from tracking
 
   localparam logic signed [27:0] MU_LIMIT = 28'sd21 <<< 20;
   localparam int FAR_CODES = 8;   // codes between tau and an applied code that a closed loop never reaches
@@ -197,6 +200,7 @@ module map_est #(
   logic [3:0][5:0]    code_fifo [CODE_DELAY];
   logic               was_idle;
   logic [15:0]        idle_words;
+  logic               wake_spread;
 
   // 1/sigma_e in Q1.15, sigma_e in Q4.8 and at least one step
   logic [9:0]  sigma_recip;
@@ -406,8 +410,9 @@ module map_est #(
       cov12_next = fp_scale_power(cov11_next, -RATIO_SHIFT);
 
     // While the gear is widest we pull in the phase alone, so a phase error that the sign innovations
-    // cannot yet remove is not read as a frequency error.
-    if (widen_now == 2'd2)
+    // cannot yet remove is not read as a frequency error. After a long idle the slope may have moved by
+    // more than the widest gear can follow, so mu is released WAKE_RELEASE words before that stage ends.
+    if (widen_now == 2'd2 && (!wake_spread || widen_left >= 7'(WAKE_RELEASE)))
       cov12_next = '0;
 
     tau_step = fp_scale(gain1, weighted, 0);
@@ -526,6 +531,7 @@ module map_est #(
       last_bit   <= 1'b0;
       was_idle   <= 1'b0;
       idle_words <= '0;
+      wake_spread <= 1'b0;
     end else if (start) begin
       tau        <= {start_code, 16'd0};
       mu         <= '0;
@@ -541,6 +547,7 @@ module map_est #(
       last_bit   <= 1'b0;
       was_idle   <= 1'b0;
       idle_words <= '0;
+      wake_spread <= 1'b0;
     end else if (idle) begin
       // P held and the words counted, while tau runs on at mu
       tau        <= tau + 22'(mu >>> 4);
@@ -563,6 +570,7 @@ module map_est #(
         widen      <= 2'(WIDE_SHIFT);
         widen_left <= 7'(LOCK_WIDE);
         widen_span <= 7'(LOCK_WIDE);
+        wake_spread <= 1'b0;
       end else if (waking) begin
         cov11      <= cov11_next;
         cov12      <= cov12_next;
@@ -572,6 +580,7 @@ module map_est #(
         widen      <= 2'(WIDE_SHIFT);
         widen_left <= 7'(WAKE_WIDE);
         widen_span <= 7'(WAKE_WIDE);
+        wake_spread <= fp_above(carried22, SPREAD_LIMIT);
       end else if (narrowing) begin
         // sigma_e halves, so P goes to a quarter to keep the gains
         cov11      <= fp_scale_power(cov11_next, -2);

@@ -64,3 +64,11 @@ def test_long_idle_clips_p11_and_clears_p12(bench):
     assert figures["carried12"] == 0
     assert figures["carried22"] == figures["spread22"]
     assert figures["acquiring"] == 1
+
+
+@pytest.mark.parametrize("words, released", [(60, 0), (560, 0), (620, 1), (1000, 1)])
+def test_wake_releases_the_slope_early_only_after_a_long_idle(bench, words, released):
+    # the slope's prior spread after idle crosses 0.25 (codes/word)^2 near 585 words
+    figures = run(bench, words)
+    assert (figures["spread22"] > 0.25) == bool(released)
+    assert figures["wake_spread"] == released

@@ -81,6 +81,7 @@ module map_est_idle_tb;
     $display("carried22 = %g", value(dut.carried22));
     @(negedge clk);
     $display("acquiring = %0d", acquiring);
+    $display("wake_spread = %0d", dut.wake_spread);
     $finish;
   end
 

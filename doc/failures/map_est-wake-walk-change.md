@@ -27,3 +27,37 @@ With the eye-count lock detector, 12 runs of 32 wakes on the CI parameters (`+mo
 | wake gear 128 words | 2, 12 and 2 | 0, 0 and 0 |
 
 The wake gear now runs 128 words, because with the odd instant of the two-copy interpolator it passes all 36 runs, the worst wake ending its errors by word 36, and with either table the model bench's own run (seed 1) passes at tt and ff. The slope then has ten times the tracking K_v for long enough to follow a change of two codes a word. At ss with the first interpolator every run fails, the model bench's by word 143, because its odd instant lies up to 0.2 UI late (see the note on the odd instant). That case stays open until the lane has the second copy. The search over mu is still untried.
+
+## Wakes after a change of three sigma
+
+With the block figures of the two-copy interpolator (build/wk/tt.params, ss.params and ff.params, written by the model bench on the merged tree), the model bench's own run (seed 1, 32 wakes) gave 10, 79 and 11 words at tt, ss and ff. Over seeds 1 to 12 one run failed at ss (seed 1, 79 words) and one at ff (seed 12, 125 words), and over seeds 13 to 32 one at tt (138) and two at ff (255 and 256). Both failures of seeds 1 to 12 have the same cause. The first idle of ss seed 1 moves the walk's slope from 2.6 to 4.5 codes a word and wake 26 of ff seed 12 moves it from 9.9 to 8.3. A sign can only move tau about 4 sigma_e/gamma past the applied code in the widest stage, and the code follows tau a few words later, so the held loop has a limited slew. In the trace of ss seed 1 (`+wakes=1 +trace=FILE`) it follows about 1.1 of the 1.8 codes a word, so the phase runs to half a UI within the 13 words of the stage and slips, and mu, once released, first learns the slip's direction, which is the wrong one.
+
+The kept change releases mu three words before the widest stage ends when P22 after the idle propagation is above 0.25 (codes a word)², which 1 us of idle always gives, while an idle from tracking shorter than about 570 words does not. It passes all 36 runs of seeds 1 to 12, with worst wakes of 36, 62 and 30 words (ss seed 1 now ends at word 29). Over seeds 13 to 32 it has the same three failing runs as before (tt 161, ff 174 and 124, against tt 138, ff 255 and 256), so the gain there is within the spread of the seeds, and the tail is not removed. Track mode is unchanged, because the hold only differs after an idle (seeds 1 to 16, worst lock_words 56,400, 3,909 and 12,882 at tt, ss and ff, and no PRBS31 errors).
+
+Each attempt was run with `model/obj_dir/Vlane_model +params=build/wk/C.params +mode=wake +seed=N +wakes=32` for seeds 1 to 12, with the logic rebuilt for each. Figures are the failing runs and, in brackets, the worst wake_error_words on tt, ss and ff.
+
+| Change | Failing runs (worst words) |
+|---|---|
+| none, mu held for the whole widest stage | 0 (36), 1 (79), 1 (125) |
+| mu released 8 words before the widest stage ends, after a long idle | 4 (256), 2 (106), 1 (255) |
+| released 6 words before the end | 0 (35), 0 (56), 1 (93) |
+| released 4 words before the end | 0 (58), 0 (41), 0 (30), and 3, 4 and 0 runs over seeds 13 to 32 |
+| released 3 words before the end (kept) | 0 (36), 0 (62), 0 (30), and 1, 0 and 2 runs over seeds 13 to 32 |
+| released 2 words before the end | 0 (64), 0 (39), 1 (75) |
+| a first stage at 8 times sigma_e for 12 words, mu held in the 8 and 4 times stages | 1 (65), 1 (71), 0 (44) |
+| the same, mu held in the 8 times stage only | 5 (256), 8 (256), 1 (234) |
+| mean phase correction of the last 4 held words moved into mu | 7 (256), 7 (255), 3 (245) |
+| mean over the last 8 held words moved into mu | 1 (147), 3 (256), 0 (25) |
+| the same, only when above 1.0 code a word | 2 (256), 3 (151), 2 (132) |
+| the same, only when above 1.5 codes a word | 1 (162), 2 (151), 3 (256) |
+| K_v22 during the hold 1 times instead of 16 times the gear's | 2 (100), 0 (62), 2 (242) |
+| K_v22 during the hold 4 times | 2 (250), 2 (84), 3 (231) |
+| mu stepped 1.5 codes a word toward the slope-signed votes when 3/4 of the last 4 held words' signs agree | 0 (46), 2 (254), 1 (125) |
+| the same step in the other direction | 3 (256), 4 (256), 10 (254) |
+| mu stepped 1.5 codes a word toward the held words' net phase correction when 7/8 of the last 4 words' informative samples read below the target level | 0 (36), 1 (79), 1 (125) |
+| the same with 5/8 | 0 (62), 1 (94), 1 (67) |
+| the same with 5/8, in the other direction | 2 (77), 4 (151), 7 (256) |
+| the same with 5/8 and a step of 1.0 code a word | 0 (53), 2 (90), 1 (67) |
+| the same with 6/8 and 1.5 codes a word | 1 (80), 1 (79), 2 (114) |
+
+The sign votes did not fire on either failing wake, most likely because the decisions that select the informative samples are often wrong near half a UI, so the signs balance. The mean correction is most likely swamped by the sign noise, which each word scales by 4 sigma_e/gamma. The below-level count does fire on the slipping wakes, and with 5/8 it brings ff seed 12 down to 67 words, but it costs ss seed 1 (94 words), probably because it also fires on wakes that are still pulling in a large phase error. A search that tries the carried slope and a step either side, each judged by the eye count after the gear, is still untried and would need the eye windows to run inside the wake gear.
