@@ -59,5 +59,6 @@ Each attempt was run with `model/obj_dir/Vlane_model +params=build/wk/C.params +
 | the same with 5/8, in the other direction | 2 (77), 4 (151), 7 (256) |
 | the same with 5/8 and a step of 1.0 code a word | 0 (53), 2 (90), 1 (67) |
 | the same with 6/8 and 1.5 codes a word | 1 (80), 1 (79), 2 (114) |
+| the kept release together with the step at 5/8 and 1.5 codes a word | 4 (117), 3 (125), 2 (103), and 3, 5 and 6 runs over seeds 13 to 32 |
 
 The sign votes did not fire on either failing wake, most likely because the decisions that select the informative samples are often wrong near half a UI, so the signs balance. The mean correction is most likely swamped by the sign noise, which each word scales by 4 sigma_e/gamma. The below-level count does fire on the slipping wakes, and with 5/8 it brings ff seed 12 down to 67 words, but it costs ss seed 1 (94 words), probably because it also fires on wakes that are still pulling in a large phase error. A search that tries the carried slope and a step either side, each judged by the eye count after the gear, is still untried and would need the eye windows to run inside the wake gear.
