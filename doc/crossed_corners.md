@@ -138,7 +138,7 @@ The pi bench was run on the cell that holds both interpolator copies (commit 85c
 | ss, low R and C | `signoff sim signoff/prakal.toml pi --corner ss --at rscale=0.85 --at cscale=0.85 --at temp=100 --at wscale=1` | 64, 64 | 5.13 | 0 | 52.27, 52.29 | 0.29 | 47.19 | 7, 7 | 14 |
 | ff, high R and C | `signoff sim signoff/prakal.toml pi --corner ff --at rscale=1.15 --at cscale=1.15 --at temp=0 --at wscale=1` | 64, 64 | 10.16 | 0 | 51.71, 51.86 | 0.22 | 46.45 | 2, 3 | 0 |
 
-inl_deg and nonmonotonic_codes are the worse of the two copies, and the duty is the code furthest from 50 %. A step that is still moving at the end of its hold is counted as seven periods, one more than the hold. These step columns come from the bench with the steps six periods apart (commit f66a5fa). It now spaces them eight apart, because at ss a step can take about four periods to reach clkb. Hand runs of its step deck so spaced held every step at ss 0 C and 100 C, with a worst settling of three periods.
+inl_deg and nonmonotonic_codes are the worse of the two copies, and the duty is the code furthest from 50 %. A step that is still moving at the end of its hold is counted as seven periods, one more than the hold. These step columns come from the bench with the steps six periods apart (commit f66a5fa). It now spaces them eight apart, because at ss a step can take about four periods to reach clkb. With that spacing the bench held every step at tt, ss 0 C and ss 100 C, and its worst settling was 2, 3 and 3 periods, with shortest pulses of 44.30, 45.61 and 44.07 ps (`signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1`, and `--corner ss` at temp=0 and temp=100).
 
 Every condition holds all 64 codes on both copies, with INL within 15 degrees, no code that fails to advance, the duty within 50 ± 3 % and the clk-to-clkb spacing within 0.3 ps of 62.5 ps. So the held-still rows hold at every crossing and need no project row of their own. The step figures hold at tt and with fast devices at 100 C and 0.665 V, but not elsewhere. With slow devices the steps across a quadrant boundary and the steps just below one settle in three periods or more (and with fast devices and high R and C the step 0 to 58 takes three periods on clkb), and on the clkb copy a step can reach the clock four periods after its bus change, which leaves too few edges of a six-period hold to judge. With fast devices at 0 C one step (44 to 48) lands its bus change on the first stage's capture clock and leaves a 31.6 ps pulse. Both are described in the note "pi: runt pulses and slow settling on steps across a quadrant boundary". With doubled wire loads at ss 100 C (`signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2`) code 48 was not held still on either copy and the worst duty read 53.8 %, so that run gave no INL.
 
