@@ -33,7 +33,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - After 1 µs of idle the phase is a fresh acquisition, and simplified wakes kept errors past 64 words.
      - major
      - Acquisition gear with σR and σS ten times larger for 512 words at lock and 32 after wake.
-     - Built: the gear runs after lock and after wake, and the wake row runs 32 wakes a corner. Open at ss (``model_wake``).
+     - Built: the gear runs 512 words after lock and 128 after wake, and mu is released three words early when the slope's spread after idle is large. The wake row runs 32 wakes a corner. A wake after the walk has moved the slope by about 1.6 codes a word still slips in 3 of 96 runs of 32 wakes (``map_est_wake_walk``).
    * - R5
      - The even slicer retimed on clkb left about 8 ps of setup at the slow corner.
      - major
@@ -68,7 +68,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The code bus can be captured torn at a quadrant crossing, because no timing is set between the logic and the interpolator's 8 GHz flops.
      - major
      - Capture the whole code bus in the interpolator on one ck4 edge in the middle of its valid window, and constrain the logic's outputs to that edge.
-     - Still open (``pi_code_capture``). A two-stage capture on the interpolator's own output was designed and run at ss, but is not in the lane (see L1).
+     - Built in ``circuits/pi.sp`` as P1's two stages, with a hold stage between them chosen at reset. The logic's outputs are not constrained to the capture edge yet, and at ff 0 C one step's bus change lands on the first stage's clock and leaves a 31.6 ps pulse (``pi_code_capture``).
    * - S2
      - A dead input reads as 0101 from the slicers' offsets, and no flag is raised.
      - major
@@ -108,27 +108,27 @@ The first lane was reviewed by reading its netlists and benches and by simulatio
      - clkb is clk inverted, so its rising edge follows clk's high time and lands 58.9 to 76.9 ps after clk's over codes and corners.
      - blocker
      - A second interpolator copy at the same code, phases rotated half a period, through its own clock buffer with a dummy slicer load. The model uses clkb's measured edge.
-     - The model takes the odd instant from clkb's measured edge. The two-copy interpolator was designed and run at ss but is not in the lane: its clkb copy loses codes 32 and 48 at ss 0 C, and two copies cost about 25 minutes of held-still characterisation a corner. Open (``pi_two_copies``).
+     - Built. The pi cell holds two cores at one code, the clkb core on the phases half a period round and its selects half a period behind, each with its own clkbuf and the dummy error slicer on clkb. clkb follows clk by 62.2 to 62.3 ps at every code in the lane benches at tt, ss and ff, and the model takes the odd instant from clkb's measured edge.
    * - L2
      - At ss the blend node swings 0.07 to 0.50 V, so a step settles over three or four periods and the duty moves with the code.
      - major
      - A code's phase settles within two periods after any step.
-     - Open with L1 (``pi_two_copies``).
+     - Built for held codes: duty 51.4 to 52.8 % at every corner and crossing. Steps settle in two periods at tt and ff, three at ss (``pi_step_settling``).
    * - L3
      - Quadrant crossings lose a period or leave runt pulses, at tt too.
      - blocker
      - The update strobe comes from the input phases, the whole bus is captured on one edge, and the stepper splits a crossing at the boundary.
-     - The stepper's split is built in ``rtl/deser2.sv``. The interpolator side is open with L1.
+     - Built: the stepper's split in ``rtl/deser2.sv`` and the strobe and two-stage capture in ``circuits/pi.sp``. The pi bench's step run crosses every quadrant boundary. Its shortest pulse is 44 to 48 ps at every corner and crossing but ff at 0 C, where one step leaves 31.6 ps (``pi_code_capture``).
    * - L4
      - The pi bench reads one period after a three-period hold and drops codes that are still settling.
      - minor
      - Phases are measured with each code held still, and settling is a figure of its own.
-     - Open with L1; the held-still bench was written with the two-copy design.
+     - Built in ``benches/pi_bench.py`` and ``lane/pi_phase.py``: each code is held still on both cores, and settling and the shortest pulse come from a chained step run of the whole cell.
    * - L5
      - γ from central differences is 2.9 to 3.4 times the measured slope, so the estimator follows its own codes; μ̂ is unbounded.
      - blocker
      - γ from the adapted cursors times a slope factor set from the measured pulse, c_n from the measured phase table, μ̂ bounded, a lock detector that reopens P.
-     - Built. ``gamma_table`` also takes the main cursor's own slope (``main_slope``), because at the h1 = h−1 lock point the two informative patterns' slopes differ by up to ten times. The model bench prints ``gamma_error_pct`` at every corner. The lock detector still reports lock on a slipping phase (``logic_lock_detector``).
+     - Built. ``gamma_table`` also takes the main cursor's own slope (``main_slope``), because at the h1 = h−1 lock point the two informative patterns' slopes differ by up to ten times. The model bench prints ``gamma_error_pct`` at every corner. The lock detector counts informative samples below half the target level in eye windows, so a slipping phase or a dead input no longer reports lock, and the logic bench's no-lock cases pass. The estimator's tracking error keeps ``model_lock`` open.
    * - L6
      - Model rows were judged on one seed.
      - major
@@ -138,7 +138,7 @@ The first lane was reviewed by reading its netlists and benches and by simulatio
      - The lane script's own time-outs failed CI on a loaded machine, and a lane corner cost about 1,550 CPU s.
      - major
      - No time-out shorter than the bench's minutes, work limited by counts, 600 CPU s a lane corner.
-     - The scripts hold no time-outs. The lane's cost is not reduced yet (``lane_cost``).
+     - The scripts hold no time-outs. The lane transient runs at a 1.5 ps step with only its written vectors saved, and a lane corner costs about 1,400 to 1,800 CPU s with both cores, above the 600 s target (``lane_cost``).
    * - L8
      - ``make lane`` had no step that installs Python packages, printed nothing for its whole run, and wrote over the committed eye plot.
      - minor
@@ -161,7 +161,7 @@ Review of the revised plan
      - A strobe from the bench's phases is asynchronous to the code bus, so a torn capture brings back runt pulses.
      - blocker
      - Two stages: capture on the interpolator's own output, then update the units on an input-phase strobe chosen by the registered quadrant.
-     - Open with L1 (``pi_code_capture``).
+     - Built in ``circuits/pi.sp``. The output constraint for the flow is open (``pi_code_capture``).
    * - P2
      - With clk and clkb from independent copies, a latch pair on clk and clkb levels can be transparent end to end.
      - major
@@ -171,7 +171,7 @@ Review of the revised plan
      - Full blend swing and linear blending cannot both hold with 15 ps input edges.
      - major
      - The rule is settling within two periods; pre-interpolated 45-degree phases are one way to meet it.
-     - Open with L1.
+     - Built with 45-degree pre-interpolated phases in ``pi_core``. Settling holds at tt and ff, not at ss (``pi_step_settling``).
    * - P4
      - Clipping P11 alone at T²/4 leaves P indefinite, and a wake correction moves μ̂ by 8.7 codes a word.
      - major
@@ -181,4 +181,4 @@ Review of the revised plan
      - Every step on two copies costs about 13,500 CPU s over three corners.
      - major
      - CI runs one chained transient; the full sweep is a make target.
-     - Open with L1.
+     - Built: CI runs one chained step run a corner, and ``make pi-sweep`` runs every step (``doc/pi_sweep.md``).

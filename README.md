@@ -14,7 +14,7 @@ It is a pre-layout design on predictive models. Every block of the data path is 
                                           +--> slicer_err (even, clk) -> demux14 -+    words at 1 GHz
                                                  ^ thp/thn
                                               thr_dac <--- threshold code ------------ adapt, map_est
- bench I/Q 8 GHz --> pi --> clkbuf --> clk, clkb --> slicers, divider, demuxes
+ bench I/Q 8 GHz --> pi (two cores, one code) --> clkbuf x2 --> clk, clkb --> slicers, divider, demuxes
                       ^
                       +--------- interpolator code <------------------------------------ map_est
 ```
@@ -47,7 +47,7 @@ The figures below come from one run of `.ci/run` (`make check`, then `signoff ru
 | Channel loss at 8 GHz (dB) | 8.00 | | | 7.9 to 8.1 |
 | Channel pulse against the inverse FFT of S21 (%) | 0.22 | | | 5 |
 
-The lane still runs the first interpolator, whose clkb is clk inverted, so at ss the odd slicer samples 61 to 75 ps after the even one instead of 62.5 ps, and the interpolator's own bench loses codes at ss. A two-copy interpolator was designed and run at ss (kept in the history at commit a3faf39), but is not in the lane yet. Through rx_logic the model locks too late on its worst seed at every corner, and at ff one seed makes a false frequency lock. The lock detector reports lock on a slipping phase, which the logic bench's two no-lock cases catch. These and every other open row are in `signoff/pending`, and the design review in `doc/design_review.rst` gives the state of each case.
+The interpolator cell holds two cores at one code. The clk core takes the quadrature phases in order and the clkb core takes them half a period round, each through its own clock buffer, so clkb follows clk by 62.2 to 62.3 ps at every code and corner. Through rx_logic the model still locks too late on its worst seed at tt and ff, because the estimator's tracking error (1.7 to 2.5 codes rms) rarely stays inside the model's 0.1 UI lock band for 256 words. The model's PRBS31 runs are error-free at every corner. These and every other open row are in `signoff/pending`, and the design review in `doc/design_review.rst` gives the state of each case.
 
 ![Eye at the slicer input, typical corner, lane bench of the run above](doc/plots/eye_tt.png)
 
