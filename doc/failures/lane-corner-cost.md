@@ -61,4 +61,4 @@ The pulse deck keeps its 0.5 ps step, because a 1 ps step moves the pulse by up 
 
 ## Still open
 
-At tt on 6705dc1 the corner cost 1,389 CPU s (lane transient 970 s, held-still interpolator run 383 s) and at ss 1,189 s (720 s and 422 s), both with KLU and source stepping alone. That is within what CI can carry but above the plan's 600 s. Without those two options the operating point adds about 160 CPU s and the transient about 13 %. A 2 ps step would save about a quarter of the transient, but it moves clk's edges by 0.35 ps. Comparing 16 words, the fewest that give the 127 bits the lane's row asks for, would save 8 of 195 bits. Neither reaches 600 s, so that target stays open.
+At tt on 6705dc1 the corner cost 1,389 CPU s (lane transient 970 s, held-still interpolator run 383 s) and at ss 1,189 s (720 s and 422 s), both with KLU and source stepping alone. That is within what CI can carry but above the plan's 600 s. Without those two options, on 7e552f0, ss cost 1,784 CPU s (lane transient 1,257 s, held-still run 483 s) with the same lane figures to the printed digits. A 2 ps step would save about a quarter of the transient, but it moves clk's edges by 0.35 ps. Comparing 16 words, the fewest that give the 127 bits the lane's row asks for, would save 8 of 195 bits. Neither reaches 600 s, so that target stays open.
