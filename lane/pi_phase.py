@@ -392,17 +392,17 @@ def final_phases(time, ck0, clk, vdd, changes):
 
 # Decks
 
-def _code_sources(order, changes):
-    """PWL sources for the code lines, through the logic's output resistance."""
-    times, levels = [0.0], [code_levels(order[0])]
+def _stepped_sources(order, changes, levels_of, names, edge, resistance, suffix=""):
+    """PWL sources for a group of lines stepped through order, each through its driver's output resistance."""
+    times, levels = [0.0], [levels_of(order[0])]
     for change, code in zip(changes, order[1:]):
-        times += [change, change + SOURCE_EDGE]
-        levels += [levels[-1], code_levels(code)]
+        times += [change, change + edge]
+        levels += [levels[-1], levels_of(code)]
     lines = []
-    for bit, name in enumerate(CODE_LINES):
+    for bit, name in enumerate(names):
         points = " ".join(f"{at:.6e} {{{level[bit]}*vdd}}" for at, level in zip(times, levels))
-        lines.append(f"V{name} {name}_src 0 pwl({points})")
-        lines.append(f"R{name} {name}_src {name} {CODE_RESISTANCE}")
+        lines.append(f"V{name}{suffix} {name}{suffix}_src 0 pwl({points})")
+        lines.append(f"R{name}{suffix} {name}{suffix}_src {name}{suffix} {resistance}")
     return lines
 
 
@@ -417,7 +417,7 @@ def deck(order, changes, stop, loads, data):
         f"Vck180 ck180_src 0 pulse({{vdd}} 0 0 {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
         f"Vck270 ck270_src 0 pulse({{vdd}} 0 {PERIOD / 4} {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
         *(f"Rck{phase} ck{phase}_src ck{phase} {CLOCK_RESISTANCE}" for phase in (0, 90, 180, 270)),
-        *_code_sources(order, changes),
+        *_stepped_sources(order, changes, code_levels, CODE_LINES, SOURCE_EDGE, CODE_RESISTANCE),
         f"Vreset rstb_src 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + SOURCE_EDGE:.6e} {{vdd}})",
         f"Rreset rstb_src rstb {CODE_RESISTANCE}",
         "Xpi ck0 ck90 ck180 ck270 " + " ".join(CODE_LINES) + " rstb piout pioutb vdd 0 pi",
@@ -432,20 +432,6 @@ def deck(order, changes, stop, loads, data):
         f"wrdata {data} v(vdd) v(ck0) v(clk) v(clkb)",
         ".endc",
     ]
-
-
-def _select_sources(order, changes, suffix):
-    """PWL sources for one core's selects, through the select latches' output resistance."""
-    times, levels = [0.0], [select_levels(order[0])]
-    for change, code in zip(changes, order[1:]):
-        times += [change, change + SELECT_EDGE]
-        levels += [levels[-1], select_levels(code)]
-    lines = []
-    for bit, name in enumerate(CORE_SELECTS):
-        points = " ".join(f"{at:.6e} {{{level[bit]}*vdd}}" for at, level in zip(times, levels))
-        lines.append(f"V{name}{suffix} {name}{suffix}_src 0 pwl({points})")
-        lines.append(f"R{name}{suffix} {name}{suffix}_src {name}{suffix} {SELECT_RESISTANCE}")
-    return lines
 
 
 def core_deck(order, changes, stop, loads, data):
@@ -464,7 +450,8 @@ def core_deck(order, changes, stop, loads, data):
         selects = " ".join(f"{name}{suffix}" for name in CORE_SELECTS)
         taps = " ".join(f"{name}{suffix}" for name in ("cks0", "cks90", "cks180", "cks270", "r2"))
         out = "piout" + ("b" if suffix else "")
-        lines += _select_sources(order, [change + delay for change in changes], suffix)
+        lines += _stepped_sources(order, [change + delay for change in changes], select_levels, CORE_SELECTS,
+                                  SELECT_EDGE, SELECT_RESISTANCE, suffix)
         lines += [f"Xcore{suffix} {phases} {selects} {taps} {out} vdd 0 pi_core",
                   # the capture clock's first inverter, the only other load on r2
                   f"Nkdp{suffix} kd{suffix} r2{suffix} vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7",
