@@ -1,21 +1,23 @@
-* CMOS 1:4 demultiplexer, 8 Gb/s in, four 2 Gb/s bits out
+* demux14: CMOS 1:4 demultiplexer, 8 Gb/s in, four 2 Gb/s bits out
 
 * C2MOS latch, open while en is high
 .subckt demux14_latch d en enb q vdd vss fins=2
 .param ajfin=9.18e-16 pjfin=1.22e-7
 
 * clocked input inverter
+* fins from the instance, set by the time its stage has to settle
 Nin_p in_up d vdd vdd pmos_slvt l=20n nfin={fins} asej={fins*ajfin} adej={fins*ajfin} psej={fins*pjfin} pdej={fins*pjfin}
 Nin_pc x enb in_up vdd pmos_slvt l=20n nfin={fins} asej={fins*ajfin} adej={fins*ajfin} psej={fins*pjfin} pdej={fins*pjfin}
 Nin_nc x en in_down vss nmos_slvt l=20n nfin={fins} asej={fins*ajfin} adej={fins*ajfin} psej={fins*pjfin} pdej={fins*pjfin}
 Nin_n in_down d vss vss nmos_slvt l=20n nfin={fins} asej={fins*ajfin} adej={fins*ajfin} psej={fins*pjfin} pdej={fins*pjfin}
 
 * output inverter
+* as wide as the input stage, because q drives a latch of the same size or the logic's input
 Nout_p q x vdd vdd pmos_slvt l=20n nfin={fins} asej={fins*ajfin} adej={fins*ajfin} psej={fins*pjfin} pdej={fins*pjfin}
 Nout_n q x vss vss nmos_slvt l=20n nfin={fins} asej={fins*ajfin} adej={fins*ajfin} psej={fins*pjfin} pdej={fins*pjfin}
 
 * clocked keeper
-* 1 fin: it only has to hold x against leakage for a few periods, and adds least load there
+* 1 fin: it only holds x against leakage while the latch is shut, and loads x least
 Nkeep_p keep_up q vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
 Nkeep_pc x en keep_up vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
 Nkeep_nc x enb keep_down vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
@@ -36,13 +38,27 @@ xslave mid ck ckb q vdd vss demux14_latch fins={fins}
 Cw_mid mid vss {0.15f*cscale*wscale}
 .ends demux14_flop
 
+* two inverters in series, for hold
+.subckt demux14_delay a y vdd vss
+.param ajfin=9.18e-16 pjfin=1.22e-7
+
+* 1 fin, the slowest inverter the kit offers, and the least load on a
+Nfirst_p mid a vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
+Nfirst_n mid a vss vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
+Nsecond_p y mid vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
+Nsecond_n y mid vss vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
+
+* wire loads
+Cw_mid mid vss {0.15f*cscale*wscale}
+.ends demux14_delay
+
 .subckt demux14 d ck8master ck8slave ck4 ck4b ck2 q0 q1 q2 q3 vdd vss
 .param ajfin=9.18e-16 pjfin=1.22e-7
 
 * front clock inverses
 * Each front latch is opened by its own clock and that clock's local inverse, never by the other
-* clock phase, because clk and clkb come from separate interpolators and can be high together.
-* 2 fins, one latch each.
+* phase, because clk and clkb come from separate interpolators and can be high together.
+* 2 fins: each drives the five fins of clocked gates on one side of a front latch
 Nmaster_inv_p ck8master_n ck8master vdd vdd pmos_slvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nmaster_inv_n ck8master_n ck8master vss vss nmos_slvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nslave_inv_p ck8slave_n ck8slave vdd vdd pmos_slvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
@@ -68,12 +84,9 @@ xfront_slave front ck8slave ck8slave_n stream vdd vss demux14_latch fins=4
 xhalf_a stream ck4 ck4b half_a vdd vss demux14_flop fins=3
 xhalf_b stream ck4b ck4 half_b vdd vss demux14_flop fins=3
 
-* half_b launches on the edge where the align_b slave closes, so it is delayed by two 1-fin inverters.
+* half_b launches on the edge where the align_b slave closes, so it is delayed first.
 * 2 fins from here on: every stage has at least half a clk period to settle.
-Nhalf_b_delay1_p half_b_delayn half_b vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
-Nhalf_b_delay1_n half_b_delayn half_b vss vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
-Nhalf_b_delay2_p half_b_delayed half_b_delayn vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
-Nhalf_b_delay2_n half_b_delayed half_b_delayn vss vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
+xhalf_b_delay half_b half_b_delayed vdd vss demux14_delay
 xalign_b half_b_delayed ck4 ck4b aligned_b vdd vss demux14_flop fins=2
 
 * first pair held over the ck2 falling edge
@@ -81,14 +94,8 @@ xheld_a half_a ck2n ck2p held_a vdd vss demux14_flop fins=2
 xheld_b aligned_b ck2n ck2p held_b vdd vss demux14_flop fins=2
 
 * held bits launch on the ck2 edge where the output slaves close, so they are delayed too
-Nheld_a_delay1_p held_a_delayn held_a vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
-Nheld_a_delay1_n held_a_delayn held_a vss vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
-Nheld_a_delay2_p held_a_delayed held_a_delayn vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
-Nheld_a_delay2_n held_a_delayed held_a_delayn vss vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
-Nheld_b_delay1_p held_b_delayn held_b vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
-Nheld_b_delay1_n held_b_delayn held_b vss vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
-Nheld_b_delay2_p held_b_delayed held_b_delayn vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
-Nheld_b_delay2_n held_b_delayed held_b_delayn vss vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
+xheld_a_delay held_a held_a_delayed vdd vss demux14_delay
+xheld_b_delay held_b held_b_delayed vdd vss demux14_delay
 
 * outputs on the ck2 rising edge
 xout0 held_b_delayed ck2p ck2n q0 vdd vss demux14_flop fins=2
@@ -105,13 +112,10 @@ Cw_front front vss {0.15f*cscale*wscale}
 Cw_stream stream vss {0.15f*cscale*wscale}
 Cw_half_a half_a vss {0.15f*cscale*wscale}
 Cw_half_b half_b vss {0.15f*cscale*wscale}
-Cw_half_b_delayn half_b_delayn vss {0.15f*cscale*wscale}
 Cw_half_b_delayed half_b_delayed vss {0.15f*cscale*wscale}
 Cw_aligned_b aligned_b vss {0.15f*cscale*wscale}
 Cw_held_a held_a vss {0.15f*cscale*wscale}
 Cw_held_b held_b vss {0.15f*cscale*wscale}
-Cw_held_a_delayn held_a_delayn vss {0.15f*cscale*wscale}
 Cw_held_a_delayed held_a_delayed vss {0.15f*cscale*wscale}
-Cw_held_b_delayn held_b_delayn vss {0.15f*cscale*wscale}
 Cw_held_b_delayed held_b_delayed vss {0.15f*cscale*wscale}
 .ends demux14

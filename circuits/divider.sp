@@ -1,24 +1,26 @@
-* clock divider, 8 GHz clk to ck4 and ck2
+* divider: 8 GHz clk to ck4 and ck2, shared by the three demultiplexers
 
 * C2MOS latch, open while en is high, output held high while rstb is low
 .subckt divider_latch d en enb x q rstb vdd vss
 .param ajfin=9.18e-16 pjfin=1.22e-7
 
 * clocked input inverter
-* 3 fins: the toggle loop must close within one clk half period at ss
+* 3 fins: in the ck4 slave x carries the ck4 driver, the XOR and the master's input, and its edge
+* sets how late ck4 rises after clk
 Nin_p in_up d vdd vdd pmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 Nin_pc x enb in_up vdd pmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 Nin_nc x en in_down vss nmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 Nin_n in_down d vss vss nmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 
 * output NAND with rstb
+* 3 fins, as the input stage: q drives the next latch and, in the slaves, the XOR and a 6-fin driver
 Nout_p q x vdd vdd pmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 Nout_pr q rstb vdd vdd pmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 Nout_n q x out_mid vss nmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 Nout_nr out_mid rstb vss vss nmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 
 * clocked keeper
-* 1 fin, the least load on x that still holds it while the latch is shut
+* 1 fin: it only holds x against leakage while the latch is shut, and loads x least
 Nkeep_p keep_up q vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
 Nkeep_pc x en keep_up vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
 Nkeep_nc x enb keep_down vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
@@ -46,6 +48,7 @@ Cw_master master vss {0.15f*cscale*wscale}
 
 * clk and its local inverse
 * Both flops run on clk alone. clkb comes from another interpolator and is never used here.
+* 3 fins: clkn and clkp each carry 16 fins of latch gates, and clk sees only 6 fins here
 Nclk_inv_p clkn clk vdd vdd pmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 Nclk_inv_n clkn clk vss vss nmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 Nclk_buf_p clkp clkn vdd vdd pmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
@@ -55,6 +58,7 @@ Nclk_buf_n clkp clkn vss vss nmos_slvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin
 xcount4 count4_x clkp clkn count4 count4_x rstb vdd vss divider_flop
 
 * ck2 toggles when count4 falls
+* 2 fins: next2 has most of a clk period to settle after count4 moves
 Nxor_a_n next2 count4 count2_x vss nmos_slvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nxor_a_p next2 count4_x count2_x vdd pmos_slvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nxor_b_n next2 count4_x count2 vss nmos_slvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
