@@ -12,7 +12,7 @@ Nin_nc x en in_down vss nmos_slvt l=20n nfin={fins} asej={fins*ajfin} adej={fins
 Nin_n in_down d vss vss nmos_slvt l=20n nfin={fins} asej={fins*ajfin} adej={fins*ajfin} psej={fins*pjfin} pdej={fins*pjfin}
 
 * output inverter
-* as wide as the input stage, because q drives a latch of the same size or the logic's input
+* the fins of the input stage, because q drives one or two latches of about that size
 Nout_p q x vdd vdd pmos_slvt l=20n nfin={fins} asej={fins*ajfin} adej={fins*ajfin} psej={fins*pjfin} pdej={fins*pjfin}
 Nout_n q x vss vss nmos_slvt l=20n nfin={fins} asej={fins*ajfin} adej={fins*ajfin} psej={fins*pjfin} pdej={fins*pjfin}
 
@@ -42,7 +42,7 @@ Cw_mid mid vss {0.15f*cscale*wscale}
 .subckt demux14_delay a y vdd vss
 .param ajfin=9.18e-16 pjfin=1.22e-7
 
-* 1 fin, the slowest inverter the kit offers, and the least load on a
+* 1 fin: the most delay for the area, and the least load on a
 Nfirst_p mid a vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
 Nfirst_n mid a vss vss nmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
 Nsecond_p y mid vdd vdd pmos_slvt l=20n nfin=1 asej={ajfin} adej={ajfin} psej={pjfin} pdej={pjfin}
