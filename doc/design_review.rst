@@ -38,7 +38,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The even slicer retimed on clkb left about 8 ps of setup at the slow corner.
      - major
      - A latch transparent while clkb is high closes on the next clk edge, so a late decision still has about 60 ps of setup.
-     - Built in ``circuits/demux14.sp``. The ``demux`` deck decodes 144 bits at every corner with clk and clkb duty at 47 and 53 %, with 24 ps of setup margin at ss, 32 at tt and 36 at ff (``signoff sim``). The doubled-wire run is still to be repeated (``demux_setup_wire2x``).
+     - Built in ``circuits/demux14.sp``. The ``demux`` deck decodes 144 bits at every corner with clk and clkb duty at 47 and 53 %, with 24 ps of setup margin at ss, 32 at tt, 36 at ff and 16 at ss with doubled wires (``signoff sim``).
    * - R6
      - The odd stream retimed on clk raced the ck4 edge, so the bit order could change between corners.
      - blocker

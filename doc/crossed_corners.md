@@ -122,7 +122,7 @@ demux14 and the divider were run after their rebuild on one clock and its own lo
 | ss, low R and C | `signoff sim signoff/prakal.toml demux --corner ss --at rscale=0.85 --at cscale=0.85` | 24 | 35 | 0 | yes |
 | ff, high R and C | `signoff sim signoff/prakal.toml demux --corner ff --at rscale=1.15 --at cscale=1.15` | 36 | 35 | 0 | yes |
 
-The target is more than 10 ps of setup and hold at every corner. The hold figure is the floor of the deck's search, so the real hold margin is at least 35 ps. At the locked corners the same deck gives 24, 32 and 36 ps of setup at ss, tt and ff.
+The target is more than 10 ps of setup and hold at every corner. The hold figure is the floor of the deck's search, so the real hold margin is at least 35 ps. At the locked corners the same deck gives 24, 32 and 36 ps of setup at ss, tt and ff, and 16 ps at ss with doubled wires, after the front latches and the ck4 flops were widened (commit 9904abd).
 
 ## Interpolator and clock buffers
 
