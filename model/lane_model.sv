@@ -585,9 +585,10 @@ module lane_model (
   longint    received_count, checked_bits, errors;
   bit        counting;
 
-  // tracking error over the checked words
+  // tracking error and code steps over the checked words
   longint tracked_words, outside_words;
-  real    tracked_square;
+  real    tracked_square, step_sum, step_square;
+  int     last_word_code;
 
   // code mode
   longint settle_words;
@@ -684,6 +685,9 @@ module lane_model (
     tracked_words = 0;
     outside_words = 0;
     tracked_square = 0.0;
+    step_sum = 0.0;
+    step_square = 0.0;
+    last_word_code = 0;
     wake_number = 0;
     wake_state = 0;
     wake_phase_left = TRACK_WORDS;
@@ -967,6 +971,12 @@ module lane_model (
     if (mode == "track") begin
       if ((locked || (started && word - start_word >= LOCK_LIMIT)) && !counting) counting = 1;
       if (counting) begin
+        // word_code is unwrapped, so a step across code 63 to 0 counts as one code
+        if (tracked_words > 0) begin
+          step_sum += real'(word_code - last_word_code);
+          step_square += real'(word_code - last_word_code) ** 2;
+        end
+        last_word_code = word_code;
         tracked_words++;
         tracked_square += word_error * word_error;
         if (word_error >= 3.2 || word_error <= -3.2) outside_words++;
@@ -984,6 +994,8 @@ module lane_model (
         $display("estimator_locked_words = %0d", locked_words);
         $display("tracking_rms_codes = %0.3f", $sqrt(tracked_square / real'(tracked_words)));
         $display("words_outside_band = %0d", outside_words);
+        $display("code_step_mean_codes = %0.3f", step_sum / real'(tracked_words - 1));
+        $display("code_step_rms_codes = %0.3f", $sqrt(step_square / real'(tracked_words - 1)));
         $display("noise_mv = %0.3f", noise * 1.0e3);
         $display("jitter_ui_rms = %0.4f", jitter);
         report_and_finish(0);

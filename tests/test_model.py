@@ -93,6 +93,16 @@ def test_track_mode_short_run():
     assert figures["prbs31_errors"] == 0
 
 
+@pytest.mark.parametrize("offset", [0.004, -0.004, 0.008])
+def test_code_steps_follow_the_frequency_offset(offset):
+    # with the walk off the code must move 16 UI times the offset a word, 32 codes a UI
+    _, figures = run(CASES / "model_clear.params", "+mode=track", "+bits=200000", "+seed=7", "+walk=0",
+                     f"+freq_offset={offset}")
+    expected = offset * 16 * 32
+    assert figures["code_step_mean_codes"] == pytest.approx(expected, abs=0.05)
+    assert abs(expected) <= figures["code_step_rms_codes"] < abs(expected) + 1.0
+
+
 def test_missing_params_file_fails(tmp_path):
     result, figures = run(tmp_path / "absent.params", "+mode=eye", check=False)
     assert result.returncode != 0 and not figures
