@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lane import measure, ngspice, pi_phase  # noqa: E402
+from lane import measure, ngspice, pi_phase, timing_inputs  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -356,6 +356,15 @@ def main():
 
     model_eye = run_model(params, "eye")["eye_width_ui"]
     print(f"model_eye_width_ui = {model_eye:.4f}")
+
+    # timing budget: one model run with its walk on, and the slicer's instant at the smallest input and at
+    # the pulse's full swing
+    track = run_model(params, "track", [f"+seed={timing_inputs.TRACK_SEED}"], "budget_track")
+    instants = [timing_inputs.sampling_instant(folder, slicer_cm, vdd, swing)
+                for swing in (timing_inputs.SMALL_SWING, 2 * pulse.max())]
+    for name, value in timing_inputs.budget_lines(track, sweep, instants):
+        print(f"{name} = {value:.4f}")
+
     peak = grid[int(np.argmax(pulse))]
     lane(folder, cm, code, threshold, delay, peak, model_eye, vdd, started)
 

@@ -1,0 +1,85 @@
+"""Figures of the timing budget at the lane's corner."""
+
+import numpy as np
+
+from budget import timing_budget
+from lane import measure, ngspice, pi_phase
+
+PERIOD = 125e-12
+EDGE = 15e-12
+TRACK_SEED = 1
+SMALL_SWING = 5e-3  # the smallest input the slicers must resolve
+INSTANT_RESOLUTION = 0.05e-12
+CLOCK_EDGE = 200e-12
+
+
+def instant_deck(cm_in, swing, offset):
+    """A differential step of swing volts, centred offset seconds after the clock's source edge, against
+    one data slicer."""
+    if not (np.isfinite(swing) and swing > 0):
+        raise ValueError(f"step swing {swing!r} must be positive")
+    step = CLOCK_EDGE + offset
+    low, high = cm_in - swing / 2, cm_in + swing / 2
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        f"vclk clks 0 pulse(0 {{vdd}} {CLOCK_EDGE - EDGE / 2:.5e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})",
+        "rclk clks clk 100",
+        f"vinp inp 0 pwl(0 {low:.6f} {step - 5e-12:.5e} {low:.6f} {step + 5e-12:.5e} {high:.6f})",
+        f"vinn inn 0 pwl(0 {high:.6f} {step - 5e-12:.5e} {high:.6f} {step + 5e-12:.5e} {low:.6f})",
+        "xs inp inn clk q qb vdd 0 slicer", "cq q 0 1f", "cqb qb 0 1f",
+        f".tran 0.25p {CLOCK_EDGE + 100e-12:.5e} 0 0.5p",
+        f".meas tran vq find v(q) at={CLOCK_EDGE + 90e-12:.5e}",
+        ".meas tran tclk when v(clk)={vdd/2} rise=1",
+    ])
+
+
+def sampling_instant(folder, cm_in, vdd, swing):
+    """The slicer's sampling instant after its clock's 50 % crossing, for a step of swing volts."""
+    crossing = []
+
+    def decides_low(offset):
+        values = ngspice.values(ngspice.run(instant_deck(cm_in, swing, offset), folder, "budget_instant"))
+        crossing.append(values["tclk"])
+        return values["vq"] < vdd / 2
+
+    # a step before the sampling instant is seen as high
+    offset = measure.bisect(decides_low, -40e-12, 30e-12, INSTANT_RESOLUTION)
+    return CLOCK_EDGE + offset - crossing[-1]
+
+
+def spread(instants):
+    """Largest less smallest instant, in seconds."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or len(instants) < 2 or not np.all(np.isfinite(instants)):
+        raise ValueError(f"need two or more finite sampling instants, not {instants!r}")
+    return float(instants.max() - instants.min())
+
+
+def interpolator_figures(sweep):
+    """Held-still INL of the worse copy in degrees, and the clk to clkb spacing error in ps."""
+    if sweep.codes_measured != pi_phase.CODES or sweep.codes_measured_b != pi_phase.CODES:
+        raise ValueError("the interpolator did not hold every code still on both copies")
+    inl = max(pi_phase.linearity(phases)["inl_deg"] for phases in (sweep.phases_ps, sweep.phases_b_ps))
+    if not (np.isfinite(sweep.spacing_error_ps) and sweep.spacing_error_ps >= 0):
+        raise ValueError(f"bad spacing error {sweep.spacing_error_ps!r}")
+    return {"inl": inl, "spacing_error": float(sweep.spacing_error_ps)}
+
+
+def model_figures(track):
+    """Jitter in UI rms, tracking error in UI rms and the rms code step a word, from one track run."""
+    missing = {"jitter_ui_rms", "tracking_rms_codes", "code_step_rms_codes"} - set(track)
+    if missing:
+        raise ValueError(f"the model's track run printed no {', '.join(sorted(missing))}")
+    return {"jitter": track["jitter_ui_rms"], "tracking": track["tracking_rms_codes"] * timing_budget.UNITS["codes"],
+            "code_step": track["code_step_rms_codes"]}
+
+
+def budget_lines(track, sweep, instants):
+    """The budget's figures and rows as printed name and value pairs, eye_width_needed_ui last."""
+    figures = {**model_figures(track), **interpolator_figures(sweep), "aperture": spread(instants) * 1e12}
+    rows = timing_budget.budget(**figures)
+    units = {"jitter": "ui_rms", "tracking": "ui_rms", "code_step": "codes", "inl": "deg", "spacing_error": "ps",
+             "aperture": "ps"}
+    lines = [(f"budget_{name}_{units[name]}", value) for name, value in figures.items()]
+    lines += [(f"budget_{name}", value) for name, value in rows.items() if name != "eye_width_needed_ui"]
+    return lines + [("eye_width_needed_ui", rows["eye_width_needed_ui"])]
