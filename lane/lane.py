@@ -357,13 +357,13 @@ def main():
     model_eye = run_model(params, "eye")["eye_width_ui"]
     print(f"model_eye_width_ui = {model_eye:.4f}")
 
-    # timing budget: one model run with its walk on, and the slicer's instant at the smallest input and at
-    # the pulse's full swing
-    track = run_model(params, "track", [f"+seed={timing_inputs.TRACK_SEED}"], "budget_track")
+    # timing budget: the model tracking with its walk on, on the model bench's seeds, and the slicer's
+    # instant at the smallest input and at the pulse's full swing
+    tracks = {seed: run_model(params, "track", [f"+seed={seed}"], f"budget_track_seed{seed}") for seed in MODEL_SEEDS}
     instants = [timing_inputs.sampling_instant(folder, slicer_cm, vdd, swing)
                 for swing in (timing_inputs.SMALL_SWING, 2 * pulse.max())]
-    for name, value in timing_inputs.budget_lines(track, sweep, instants):
-        print(f"{name} = {value:.4f}")
+    for name, value in timing_inputs.budget_lines(tracks, sweep, instants):
+        print(f"{name} = {value:.4g}")
 
     peak = grid[int(np.argmax(pulse))]
     lane(folder, cm, code, threshold, delay, peak, model_eye, vdd, started)

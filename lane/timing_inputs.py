@@ -7,7 +7,6 @@ from lane import measure, ngspice, pi_phase
 
 PERIOD = 125e-12
 EDGE = 15e-12
-TRACK_SEED = 1
 SMALL_SWING = 5e-3  # the smallest input the slicers must resolve
 INSTANT_RESOLUTION = 0.05e-12
 CLOCK_EDGE = 200e-12
@@ -74,12 +73,26 @@ def model_figures(track):
             "code_step": track["code_step_rms_codes"]}
 
 
-def budget_lines(track, sweep, instants):
-    """The budget's figures and rows as printed name and value pairs, eye_width_needed_ui last."""
-    figures = {**model_figures(track), **interpolator_figures(sweep), "aperture": spread(instants) * 1e12}
-    rows = timing_budget.budget(**figures)
+def worst_seed(tracks, sweep, instants):
+    """The seed whose track run needs the widest eye, with its figures and rows; tracks maps seed to the
+    run's printed figures."""
+    if not tracks:
+        raise ValueError("no track runs of the model")
+    fixed = {**interpolator_figures(sweep), "aperture": spread(instants) * 1e12}
+    results = {}
+    for seed, track in tracks.items():
+        figures = {**model_figures(track), **fixed}
+        results[seed] = figures, timing_budget.budget(**figures)
+    seed = max(results, key=lambda seed: (results[seed][1]["eye_width_needed_ui"], -seed))
+    return (seed, *results[seed])
+
+
+def budget_lines(tracks, sweep, instants):
+    """The worst seed's figures and rows as printed name and value pairs, eye_width_needed_ui last."""
+    seed, figures, rows = worst_seed(tracks, sweep, instants)
     units = {"jitter": "ui_rms", "tracking": "ui_rms", "code_step": "codes", "inl": "deg", "spacing_error": "ps",
              "aperture": "ps"}
-    lines = [(f"budget_{name}_{units[name]}", value) for name, value in figures.items()]
+    lines = [("budget_seed", seed)]
+    lines += [(f"budget_{name}_{units[name]}", value) for name, value in figures.items()]
     lines += [(f"budget_{name}", value) for name, value in rows.items() if name != "eye_width_needed_ui"]
     return lines + [("eye_width_needed_ui", rows["eye_width_needed_ui"])]

@@ -94,10 +94,11 @@ def test_model_run_without_a_figure_fails(name):
         timing_inputs.model_figures(track)
 
 
-# printed lines
+# worst seed and printed lines
 
 def test_lines_end_with_the_width_needed():
-    lines = dict(timing_inputs.budget_lines(TRACK, sweep(2.5), [6.26e-12, 6.91e-12]))
+    lines = dict(timing_inputs.budget_lines({3: TRACK}, sweep(2.5), [6.26e-12, 6.91e-12]))
+    assert list(lines)[0] == "budget_seed" and lines["budget_seed"] == 3
     assert list(lines)[-1] == "eye_width_needed_ui"
     assert lines["budget_aperture_ps"] == pytest.approx(0.65)
     assert lines["budget_inl_deg"] == pytest.approx(3.6)
@@ -108,6 +109,29 @@ def test_lines_end_with_the_width_needed():
     assert lines["eye_width_needed_ui"] == pytest.approx(2 * side)
 
 
-def test_negative_code_step_fails():
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1), (2, 3, 1)])
+def test_worst_seed_in_any_order(order):
+    # seed 2 adds 0.030 UI a side through tracking and seed 3 adds 0.0375 through its code step
+    runs = {1: TRACK, 2: dict(TRACK, tracking_rms_codes=1.8), 3: dict(TRACK, code_step_rms_codes=12.0)}
+    tracks = {seed: runs[seed] for seed in order}
+    seed, figures, rows = timing_inputs.worst_seed(tracks, sweep(), [6e-12, 7e-12])
+    assert seed == 3 and figures["code_step"] == 12.0
+    widths = {seed: timing_inputs.worst_seed({seed: runs[seed]}, sweep(), [6e-12, 7e-12])[2]["eye_width_needed_ui"]
+              for seed in runs}
+    assert rows["eye_width_needed_ui"] == max(widths.values())
+
+
+def test_equal_seeds_give_the_first():
+    seed, _, _ = timing_inputs.worst_seed({5: TRACK, 2: TRACK, 9: TRACK}, sweep(), [6e-12, 7e-12])
+    assert seed == 2
+
+
+def test_no_seed_fails():
     with pytest.raises(ValueError):
-        timing_inputs.budget_lines(dict(TRACK, code_step_rms_codes=-2.4), sweep(), [6e-12, 7e-12])
+        timing_inputs.worst_seed({}, sweep(), [6e-12, 7e-12])
+
+
+def test_one_bad_seed_fails():
+    tracks = {1: TRACK, 2: dict(TRACK, code_step_rms_codes=-2.4), 3: TRACK}
+    with pytest.raises(ValueError):
+        timing_inputs.budget_lines(tracks, sweep(), [6e-12, 7e-12])
