@@ -47,7 +47,7 @@ def budget(jitter, tracking, code_step, inl, spacing_error, aperture):
 
     rows = {
         "random_ui": Q * float(np.hypot(jitter, tracking)),
-        # the code steps four times a word, so it lags a straight line by an eighth of a word's step
+        # four steps a word keep the phase within an eighth of the word's step of a straight line
         "sawtooth_ui": (code_step / 8 + 0.5) * UNITS["codes"],
         "inl_ui": INL_PASSES * inl * UNITS["deg"],
         "spacing_ui": spacing_error * UNITS["ps"],

@@ -63,7 +63,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The timing budget left out interpolator INL while the code sweeps and the odd phase's duty and skew, and took tracking from the posterior.
      - major
      - Internal targets of 6 degrees INL, 50 ± 0.5 % duty, 0.6 ps skew and a latency of at most 3 words. The eye must be 0.44 UI wide, and we design for 0.60 UI at the slow corner.
-     - The ``pi`` bench prints INL and duty. ``budget/timing_budget.py`` is pending (``budget_timing``).
+     - The ``pi`` bench prints INL and duty. ``budget/timing_budget.py`` recomputes the budget, and the lane bench prints it at its corner from its own figures and the model's tracking on 16 seeds. At tt the eye needed is 0.952 UI against a transistor eye of 0.929 UI, because the tracking error is 2.30 codes rms where the plan took 0.6 (``model_lock``).
    * - S1
      - The code bus can be captured torn at a quadrant crossing, because no timing is set between the logic and the interpolator's 8 GHz flops.
      - major

@@ -357,8 +357,7 @@ def main():
     model_eye = run_model(params, "eye")["eye_width_ui"]
     print(f"model_eye_width_ui = {model_eye:.4f}")
 
-    # timing budget: the model tracking with its walk on, on the model bench's seeds, and the slicer's
-    # instant at the smallest input and at the pulse's full swing
+    # timing budget at this corner
     tracks = {seed: run_model(params, "track", [f"+seed={seed}"], f"budget_track_seed{seed}") for seed in MODEL_SEEDS}
     instants = [timing_inputs.sampling_instant(folder, slicer_cm, vdd, swing)
                 for swing in (timing_inputs.SMALL_SWING, 2 * pulse.max())]

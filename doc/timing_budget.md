@@ -1,0 +1,51 @@
+# Timing budget
+
+The timing budget adds up, for one side of the eye at the slicer input, how far the sampling instant can move from the point that the model chose. It is written for 1e6 error-free bits, so the random terms are summed in rms and multiplied by Q = 4.9, while the other terms add linearly. The eye width needed is twice the total of one side. `budget/timing_budget.py` computes the table from block figures, and the lane bench runs it at its own corner with the figures it has just measured.
+
+| Row | Block figure | Row in UI |
+|---|---|---|
+| Random jitter and tracking | random jitter and the model's phase error in tracking, UI rms (tracking also in codes) | Q times the rms sum |
+| Code sawtooth and quantisation | rms code step a word, in codes | an eighth of the step plus half a code |
+| Interpolator INL | held-still INL of the worse copy, in degrees | 1.5 times the INL |
+| clk to clkb spacing error | largest distance of the spacing from 62.5 ps, in ps | as given |
+| Slicer aperture uncertainty | spread of the sampling instant over the input's swing, in ps | as given |
+
+A UI is 62.5 ps, and a 125 ps period holds 64 codes and 360 degrees, so a code is 1/32 UI and 180 degrees make one UI.
+
+## Running the script
+
+Every figure carries its unit:
+
+```
+python3 budget/timing_budget.py --jitter 0.01ui --tracking 0.019ui --code-step 5codes \
+    --inl 6deg --spacing-error 1ps --aperture 0.625ps
+```
+
+These are the figures of the Budgets section of the Prakal architecture, and the script gives back its table at 0.216 UI a side and `eye_width_needed_ui = 0.433`, which the architecture rounds to 0.217 and 0.44. A missing, negative or garbled figure stops the script, and so does a unit that its row does not take (`--inl 2ps`). From Python, `budget()` takes the same figures as numbers in the units of the table above.
+
+## Figures in the lane bench
+
+The lane bench prints the inputs (`budget_jitter_ui_rms`, `budget_tracking_ui_rms`, `budget_code_step_codes`, `budget_inl_deg`, `budget_spacing_error_ps`, `budget_aperture_ps`), each row (`budget_random_ui` to `budget_side_ui`) and `eye_width_needed_ui`. They come after the model's eye and before the transistor run, and the eye that the transistor run measures (`eye_width_ui`) follows.
+
+Jitter is the model's stated 0.01 UI rms. Tracking error and code step come from track runs of the model on the model bench's seeds 1 to 16, each of 1e6 PRBS31 bits after lock with the specification's random walk and the 0.4 % offset. Each run prints `tracking_rms_codes` and `code_step_rms_codes`, and the budget is worked out for every seed. The bench prints the seed that needs the widest eye (`budget_seed`). We need these runs because the code run that finds the interpolator code has the walk and the offset turned off, so its code hardly moves. One seed is not enough, because the walk differs a lot from seed to seed. On the tt figures of the lane run below, the rms code step ranged from 1.6 to 6.5 codes a word over the 16 seeds.
+
+Note that the model's phase error is that of the applied code, so it already holds the code's quantisation and whatever INL the estimator's phase table leaves. The budget counts these twice, which errs on the safe side.
+
+INL and spacing error come from the held-still sweep of both interpolator copies that the lane already runs for its phase table. The aperture uncertainty is the spread of the slicer's sampling instant between a 5 mVppd step and a step of twice the pulse's peak, each found to 0.05 ps by the same search against the clock as the lane's `aperture_ps`. The instant itself needs no row, because the model already places the sample with it. Only its movement with the input's size is uncertain. Taking the two ends assumes that the instant moves one way as the step grows.
+
+At ss with doubled wires the lane stops at its phase table while code 48 is not held still, so no budget is printed there yet.
+
+## Result at tt
+
+The figures below come from `signoff sim signoff/prakal.toml lane --corner tt --at wscale=1 --out build/lane_tt` on commit 4c231e6. Seed 6 needs the widest eye.
+
+| Row | Block figure | UI a side |
+|---|---|---|
+| Random jitter and tracking | 0.01 UI rms and 2.302 codes rms (0.0719 UI) | 0.356 |
+| Code sawtooth and quantisation | 5.615 codes a word | 0.038 |
+| Interpolator INL | 8.448 degrees | 0.070 |
+| clk to clkb spacing error | 0.272 ps | 0.004 |
+| Slicer aperture uncertainty | 0.479 ps | 0.008 |
+| Total a side | | 0.476 |
+
+The eye width needed is 0.952 UI, and the transistor eye of the same run is 0.929 UI wide, with a timing margin of 0.458 UI at the model's code. The budget is therefore not met at tt. Over the 16 seeds the tracking error ranged from 1.96 to 2.30 codes rms and the code step from 1.6 to 6.5 codes a word. Seed 1's figures alone give 0.842 UI through the script. The tracking term is three times the architecture's, and the failure note on the timing budget at tt gives the cause. The budget's steps add under 2 % to the lane's 1,698 CPU s: 5.4 CPU s for the instants, and 23 CPU s for all of the bench's model runs, the code and eye runs included.
