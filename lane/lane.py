@@ -40,7 +40,8 @@ def corner():
 # Bench sources
 
 def pwl(times, levels):
-    return " ".join(f"{t:.4e} {v:.5g}" for t, v in zip(times, levels))
+    # Times need seven digits: with five, an edge after 10 ns lands on a 1 ps grid and moves by 0.5 ps.
+    return " ".join(f"{t:.6e} {v:.5g}" for t, v in zip(times, levels))
 
 
 def bit_source(bits, start, high, low):

@@ -491,6 +491,12 @@ def select_changes(order, hold, start=SETTLE):
     return changes
 
 
+def held_stop(changes, hold):
+    """End of a held-still run: the last code's clkb window closes half a period after its hold, and one
+    more edge pair follows it."""
+    return changes[-1] + hold + PERIOD
+
+
 def simulate_held(folder, loads="", includes=(), name="pi_held"):
     """Every code held still for HOLD_PERIODS on both cores, in one transient. loads holds the netlist
     lines on clk and clkb."""
@@ -499,7 +505,7 @@ def simulate_held(folder, loads="", includes=(), name="pi_held"):
     check_order(order)
     hold = HOLD_PERIODS * PERIOD
     changes = select_changes(order, hold)
-    stop = changes[-1] + 2 * hold
+    stop = held_stop(changes, hold)
     time, (supply, ck0, clk, clkb) = _run(folder, name, core_deck(order, changes, stop, loads, "@DATA@"), stop, includes)
     # No edge before a select change can follow it, so each code is read up to the next change (the clkb
     # core's selects change half a period after the clk core's).

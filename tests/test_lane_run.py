@@ -39,6 +39,13 @@ def test_stop_refuses_a_garbled_peak(peak):
 
 # deck
 
+def test_source_edges_keep_their_time_after_ten_ns():
+    bits = [0] * 161 + [1] * 3
+    points = [float(value) for value in lane.bit_source(bits, 0.0, 0.5, -0.5).split()]
+    times = points[0::2]
+    assert times[-2:] == pytest.approx([161 * UI, 161 * UI + lane.EDGE], abs=1e-16)
+
+
 def lane_body():
     bits = measure.prbs7(220)
     body, columns = lane.lane_deck(bits, 0.48, 40, 33, 200 * UI, 4.25 * PERIOD)

@@ -240,16 +240,16 @@ def clock_wave(time, rises, high_time):
     return 0.7 * level
 
 
-def held_run(phase_of, duty=0.5, spacing=62.5e-12, count=8, extra=None):
+def held_run(phase_of, duty=0.5, spacing=62.5e-12, count=8, extra=None, latency=LATENCY, stop=None):
     """Waves of a held-still run: the edge of period k takes the phase of the code whose bus change came
-    LATENCY or more before it. extra maps an edge index to a time added to that edge only."""
+    latency or more before it. extra maps an edge index to a time added to that edge only."""
     changes = [3 * PERIOD + index * HOLD + 80e-12 for index in range(1, count)]
-    stop = changes[-1] + 2 * HOLD
+    stop = changes[-1] + 2 * HOLD if stop is None else stop(changes)
     time = np.arange(0.0, stop, 0.25e-12)
     ck0 = clock_wave(time, np.arange(0.0, stop, PERIOD), PERIOD / 2)
     rises = []
     for period in range(1, int(stop / PERIOD) - 1):
-        code = sum(1 for change in changes if period * PERIOD >= change + LATENCY)
+        code = sum(1 for change in changes if period * PERIOD >= change + latency)
         rises.append(period * PERIOD + phase_of(code))
     rises = np.array(rises)
     for index, shift in (extra or {}).items():
@@ -291,6 +291,26 @@ def test_code_still_moving_is_not_measured():
     sweep = pi_phase.held_phases(time, supply, ck0, clk, clkb, order, changes, HOLD)
     assert np.isnan(sweep.phases_ps[4])
     assert sweep.codes_measured == len(order) - 1
+
+
+def test_held_run_ends_after_the_last_code_is_read():
+    # the select-driven run: edges follow a change within a fifth of a period, clkb half a period later
+    def short(changes):
+        return pi_phase.held_stop(changes, HOLD)
+
+    time, supply, ck0, clk, clkb, order, changes = held_run(linear_phase, latency=0.2 * PERIOD, stop=short)
+    sweep = pi_phase.held_phases(time, supply, ck0, clk, clkb, order, changes, HOLD,
+                                 latency=0.0, latency_b=PERIOD / 2)
+    assert sweep.codes_measured == len(order) and sweep.codes_measured_b == len(order)
+    assert sweep.phases_ps[order[-1]] == pytest.approx(linear_phase(order[-1]) * 1e12, abs=0.05)
+
+    def early(changes):
+        return pi_phase.held_stop(changes, HOLD) - PERIOD
+
+    time, supply, ck0, clk, clkb, order, changes = held_run(linear_phase, latency=0.2 * PERIOD, stop=early)
+    sweep = pi_phase.held_phases(time, supply, ck0, clk, clkb, order, changes, HOLD,
+                                 latency=0.0, latency_b=PERIOD / 2)
+    assert sweep.codes_measured_b == len(order) - 1
 
 
 def test_held_phases_garbled_input_raises():
