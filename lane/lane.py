@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -44,9 +45,12 @@ def pwl(times, levels):
     return " ".join(f"{t:.6e} {v:.5g}" for t, v in zip(times, levels))
 
 
-def bit_source(bits, start, high, low):
-    """PWL points of an NRZ pattern with linear edges of EDGE, each bit launched at start + k UI."""
+def bit_source(bits, start, high, low, rest=None):
+    """PWL points of an NRZ pattern with linear edges of EDGE, each bit launched at start + k UI. With a
+    rest level the source sits there until start and the first bit has an edge too."""
     times, levels = [0.0], [high if bits[0] else low]
+    if rest is not None:
+        times, levels = [0.0, start, start + EDGE], [rest, rest, levels[0]]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             edge = start + index * UI
@@ -55,10 +59,10 @@ def bit_source(bits, start, high, low):
     return pwl(times, levels)
 
 
-def data_source(bits, start, cm):
-    """Differential bench source, 50 ohm a leg."""
-    positive = bit_source(bits, start, cm + LEG_SWING, cm - LEG_SWING)
-    negative = bit_source(bits, start, cm - LEG_SWING, cm + LEG_SWING)
+def data_source(bits, start, cm, rest=False):
+    """Differential bench source, 50 ohm a leg, resting at cm before the first bit where rest is set."""
+    positive = bit_source(bits, start, cm + LEG_SWING, cm - LEG_SWING, cm if rest else None)
+    negative = bit_source(bits, start, cm - LEG_SWING, cm + LEG_SWING, cm if rest else None)
     return "\n".join([
         f"vsrcp srcp 0 pwl({positive})", f"rsrcp srcp txp {SOURCE_OHMS}",
         f"vsrcn srcn 0 pwl({negative})", f"rsrcn srcn txn {SOURCE_OHMS}",
@@ -289,20 +293,78 @@ def lane_stop(peak):
     return SETTLE_BITS * UI + peak + 8 * PERIOD + COMPARED_WORDS * 4 * PERIOD + 2 * PERIOD
 
 
-def lane_deck(bits, cm, code, threshold, stop, reset_release):
+def lane_sources(bits, cm, code, threshold, reset_release):
+    """Bench sources of the lane, the data source resting at cm until the first bit."""
+    return [
+        "vdd vdd 0 {vdd}", f"iref vdd iref {IREF}", data_source(bits, 0.0, cm, rest=True), clock_sources(UI),
+        code_lines(code), threshold_lines(threshold),
+        f"vrst rsts 0 pwl(0 0 {reset_release:.5e} 0 {reset_release + EDGE:.5e} {{vdd}})", f"rrst rsts rstb {CODE_OHMS}",
+    ]
+
+
+FRONT_CELLS = ("rx_term", "bias", "ctle", "slicer", "slicer_err", "thr_dac")
+FRONT_PORTS = ["padp", "padn", "iref", "tc0", "tc1", "tc2", "tc3", "tc4", "tc5", "vdd", "vss"]
+
+
+def front_end(top):
+    """rx_lane's analog blocks as subcircuit rx_front, with rx_lane's instance and node names and both
+    clocks held low through 100 ohm."""
+    lines = []
+    for line in top.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    kept, nodes = [], set()
+    for line in lines:
+        fields = line.split()
+        if fields[0].lower().startswith("x") and fields[-1] in FRONT_CELLS:
+            kept.append(line)
+            nodes.update(fields[1:-1])
+    if {"clk", "clkb", "slp", "sln"} - nodes:
+        raise ValueError("rx_lane holds no slicers on clk and clkb")
+    kept += [line for line in lines if line.lower().startswith("cw_") and line.split()[1] in nodes]
+    return "\n".join([f".subckt rx_front {' '.join(FRONT_PORTS)}", *kept,
+                      "rholdclk clk vss 100", "rholdclkb clkb vss 100", ".ends rx_front"])
+
+
+def start_state(log):
+    """Node voltages that print all wrote after an operating point, with the devices' internal nodes left
+    out. The lane's slicer inputs, bias and common mode must be among them."""
+    state = {}
+    for name, volts in re.findall(r"(?m)^([a-z_][\w.]*) = ([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", log.lower()):
+        state[name] = float(volts)
+    missing = {"xlane.slp", "xlane.sln", "xlane.nbias", "xlane.vcm", "vdd"} - set(state)
+    if missing:
+        raise ngspice.SimulationError(f"the start state holds no {', '.join(sorted(missing))}")
+    return state
+
+
+def lane_start(folder, bits, cm, code, threshold, reset_release):
+    """The lane's analog nodes at rest, from an operating point of its analog blocks alone."""
+    body = "\n".join([
+        *lane_sources(bits, cm, code, threshold, reset_release), front_end(TOP.read_text()),
+        "xlane " + " ".join(FRONT_PORTS[:-1]) + " 0 rx_front",
+        ".control", "op", "print all", ".endc",
+    ])
+    return start_state(ngspice.run(body, folder, "lane_start", includes=[CHANNEL]))
+
+
+def lane_deck(bits, cm, code, threshold, stop, reset_release, start):
     loads = "\n".join(f"xload_{name} {name} vdd 0 logic_input" for name in OUTPUTS + ["ck2"])
     probes = ["v(xlane.slp)-v(xlane.sln)", "v(xlane.clk)", "v(xlane.clkb)", "v(ck2)", "i(vdd)", "v(ck0)"] + [f"v({name})" for name in OUTPUTS]
     saved = ["xlane.slp", "xlane.sln", "xlane.clk", "xlane.clkb", "ck2", "vdd#branch", "ck0"] + OUTPUTS
     return "\n".join([
-        LOGIC_LOAD, "vdd vdd 0 {vdd}", f"iref vdd iref {IREF}", data_source(bits, 0.0, cm), clock_sources(UI),
-        code_lines(code), threshold_lines(threshold),
-        f"vrst rsts 0 pwl(0 0 {reset_release:.5e} 0 {reset_release + EDGE:.5e} {{vdd}})", f"rrst rsts rstb {CODE_OHMS}",
+        LOGIC_LOAD, *lane_sources(bits, cm, code, threshold, reset_release),
         "xlane padp padn iref ck0 ck90 ck180 ck270 pq0 pq1 " + " ".join(f"pw{index}" for index in range(16)) + " "
         + " ".join(f"tc{index}" for index in range(6)) + " rstb " + " ".join(OUTPUTS) + " ck2 vdd 0 rx_lane",
         loads,
-        # A 1.5 ps step keeps clk's edges within 0.2 ps of a 0.5 ps run. The default solver and the full gmin
-        # ladder stay: at ff, with KLU or with source stepping alone, the operating point fails.
-        f".tran {LANE_STEP:.3g} {stop:.5e} 0 {LANE_STEP:.3g}",
+        # The run starts from the analog blocks' own operating point (uic), because ngspice finds none for the
+        # whole lane at ff with this tree. The logic, interpolator and clock buffers start from 0 V and come up
+        # in the first clock periods, well before the settling bits end.
+        *(f".ic v({name})={volts:.10g}" for name, volts in start.items()),
+        # A 1.5 ps step keeps clk's edges within 0.2 ps of a 0.5 ps run.
+        f".tran {LANE_STEP:.3g} {stop:.5e} 0 {LANE_STEP:.3g} uic",
         ".control", "save " + " ".join(saved), "run", "rusage all", "wrdata lane.dat " + " ".join(probes), ".endc",
     ]), len(probes)
 
@@ -402,7 +464,8 @@ def lane(folder, cm, code, threshold, delay, peak, model_eye, vdd, started):
     total_bits = int(np.ceil(lane_stop(peak) / UI))
     stop = total_bits * UI
     bits = measure.prbs7(total_bits + 2 * 127)
-    body, columns = lane_deck(bits[:total_bits + 8], cm, code, threshold, stop, reset_release)
+    start = lane_start(folder, bits[:total_bits + 8], cm, code, threshold, reset_release)
+    body, columns = lane_deck(bits[:total_bits + 8], cm, code, threshold, stop, reset_release, start)
     ngspice.run(body, folder, "lane", includes=[CHANNEL, TOP])
     figures, summary = analyse(folder, columns, bits, stop, delay, peak, vdd)
     figures["eye_width_error_pct"] = abs(model_eye - figures["eye_width_ui"]) / figures["eye_width_ui"] * 100
