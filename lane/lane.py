@@ -25,8 +25,10 @@ SOURCE_OHMS = 50
 CLOCK_OHMS = 100
 CODE_OHMS = 1000
 IREF = 20e-6
-SETTLE_BITS = 32
-COMPARED_WORDS = 17  # 2 GHz windows, 8 data bits each
+# The source rests at the common mode before the first bit, and on the pulse response the eye no longer
+# feels that rest from the eighth bit on.
+SETTLE_BITS = 16
+COMPARED_WORDS = 16  # 2 GHz windows, 8 data bits each, so 128 bits cover the PRBS7 period
 LANE_STEP = 1.5e-12
 MODEL = ROOT / "model/obj_dir/Vlane_model"
 CHANNEL = ROOT / "channel/channel.sp"
@@ -287,10 +289,10 @@ def model_rows(params):
 
 def lane_stop(peak):
     """End of the lane run: the last compared ck2 window, which lies at most COMPARED_WORDS ck2 periods
-    after the point where analyse() starts to take windows, and two clk periods to spare."""
+    after the point where analyse() starts to take windows, and one clk period to spare."""
     if not (np.isfinite(peak) and peak > 0):
         raise ValueError(f"pulse peak delay {peak!r} must be positive")
-    return SETTLE_BITS * UI + peak + 8 * PERIOD + COMPARED_WORDS * 4 * PERIOD + 2 * PERIOD
+    return SETTLE_BITS * UI + peak + 8 * PERIOD + COMPARED_WORDS * 4 * PERIOD + PERIOD
 
 
 def lane_sources(bits, cm, code, threshold, reset_release):

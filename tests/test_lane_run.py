@@ -16,8 +16,8 @@ PERIOD = 2 * UI
 # run length
 
 def test_stop_has_a_known_value():
-    # 32 settling bits, 380 ps to the pulse peak, 8 clk periods, 17 ck2 periods and 2 clk periods
-    assert lane.lane_stop(380e-12) == pytest.approx(12130e-12, abs=1e-15)
+    # 16 settling bits, 380 ps to the pulse peak, 8 clk periods, 16 ck2 periods and 1 clk period
+    assert lane.lane_stop(380e-12) == pytest.approx(10505e-12, abs=1e-15)
 
 
 def test_stop_follows_the_peak_delay():
