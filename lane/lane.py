@@ -25,8 +25,7 @@ SOURCE_OHMS = 50
 CLOCK_OHMS = 100
 CODE_OHMS = 1000
 IREF = 20e-6
-# The source rests at the common mode before the first bit, and on the pulse response the eye no longer
-# feels that rest from the eighth bit on.
+# At tt, eyes over 128 bits that start anywhere from bit 8 to bit 44 are the same, so 16 settling bits do.
 SETTLE_BITS = 16
 COMPARED_WORDS = 16  # 2 GHz windows, 8 data bits each, so 128 bits cover the PRBS7 period
 LANE_STEP = 1.5e-12
@@ -361,9 +360,9 @@ def lane_deck(bits, cm, code, threshold, stop, reset_release, start):
         "xlane padp padn iref ck0 ck90 ck180 ck270 pq0 pq1 " + " ".join(f"pw{index}" for index in range(16)) + " "
         + " ".join(f"tc{index}" for index in range(6)) + " rstb " + " ".join(OUTPUTS) + " ck2 vdd 0 rx_lane",
         loads,
-        # The run starts from the analog blocks' own operating point (uic), because ngspice finds none for the
-        # whole lane at ff with this tree. The logic, interpolator and clock buffers start from 0 V and come up
-        # in the first clock periods, well before the settling bits end.
+        # ngspice finds no operating point for the whole lane at ff, so the run starts from rest with the analog
+        # nodes at their own operating point. The interpolator, clock buffers and logic start from 0 V and come
+        # up within the first nanosecond, well inside the settling bits.
         *(f".ic v({name})={volts:.10g}" for name, volts in start.items()),
         # A 1.5 ps step keeps clk's edges within 0.2 ps of a 0.5 ps run.
         f".tran {LANE_STEP:.3g} {stop:.5e} 0 {LANE_STEP:.3g} uic",
