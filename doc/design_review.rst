@@ -138,7 +138,7 @@ The first lane was reviewed by reading its netlists and benches and by simulatio
      - The lane script's own time-outs failed CI on a loaded machine, and a lane corner cost about 1,550 CPU s.
      - major
      - No time-out shorter than the bench's minutes, work limited by counts, 600 CPU s a lane corner.
-     - The scripts hold no time-outs. The lane transient runs at a 1.5 ps step with only its written vectors saved, and a lane corner costs about 1,400 to 1,800 CPU s with both cores, above the 600 s target (``lane_cost``).
+     - The scripts hold no time-outs. The lane transient runs at a 1.5 ps step with only its written vectors saved, starts from its analog blocks' operating point and compares 128 bits. A lane corner costs about 1,240 to 1,460 CPU s with both cores, above the 600 s target (``lane_cost``).
    * - L8
      - ``make lane`` had no step that installs Python packages, printed nothing for its whole run, and wrote over the committed eye plot.
      - minor
