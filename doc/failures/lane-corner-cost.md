@@ -119,6 +119,8 @@ Every column comes from `signoff sim signoff/prakal.toml lane --corner CORNER --
 
 At ss the eye height rose by 0.83 mV. On the run from the operating point, windows of 128 bits that start from bit 8 to bit 40 give 128.740 mV, and windows from bit 44 on, which take in more of the edges after 10 ns, give the printed 128.191 mV. Against 128.740 mV the new start adds 0.28 mV, as at tt. The energy at ss fell by 1.4 %. The run from the operating point draws 28 µA more supply current than the new one, the same from 2 ns to the end of the run, while clk, clkb and ck2 agree within 0.04 mV from 6 ns to 10 ns. So some node keeps a different DC state after the source-stepped operating point, which is not seen at tt.
 
+The node is the interpolator's hold-stage choice. Both ss decks were run by hand to 2.4 ns with every node saved (the ss decks of the two runs above, with `.tran 1.5p 2.4e-9 2.397e-9 1.5p`), and the largest differences are pol and polb in the pi cell. From the operating point pol is low, so the hold stage's enable follows the strobe and its 18 latches are clocked in every period. From rest pol is high, the enable stays high and those latches do not switch, which fits the lower current. pol is the capture clock sampled on the falling strobe while rstb is low, so at ss and code 44 that sample came out differently after the two starts. Either the capture clock's edge lies close to the strobe's there, or the start from rest has not settled when rstb rises at 4.25 periods. The clocks are the same either way. Note also that the pi cell expects the logic to hold code 0 while rstb is low, because the code moves the spacing of the two stages, but the lane bench holds the model's code from the start, so neither start chooses pol as the chip will.
+
 ## Still open
 
 The target of 600 CPU s a corner is out of reach with changes to the lane bench alone. The best corner is ss at 1,238.9 CPU s, with tt at 1,363.7 s and ff at 1,455.3 s. At tt the held-still interpolator run alone costs 411 to 599 CPU s, and the lane transient 904 s.
