@@ -7,11 +7,12 @@
 
 * set pulse on the rising edge of in
 * three 1-fin inverters: a pulse near 15 ps at tt, long enough to flip the output node at ss
+* slvt pull-up on the last one: the chain must recover in the 40 ps that in stays low at ss
 Nad0p ad0 in vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nad0n ad0 in vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nad1p ad1 ad0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nad1n ad1 ad0 vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nad2p ad2 ad1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Nad2p ad2 ad1 vdd vdd pmos_slvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nad2n ad2 ad1 vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Napn1 apb_x in vss vss nmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Napn2 apb ad2 apb_x vss nmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
@@ -19,14 +20,17 @@ Napp1 apb in vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1
 Napp2 apb ad2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 
 * reset pulse on the rising edge of inb
+* the same chain, slvt pull-up on the last inverter
 Nbd0p bd0 inb vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nbd0n bd0 inb vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nbd1p bd1 bd0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nbd1n bd1 bd0 vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nbd2p bd2 bd1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Nbd2p bd2 bd1 vdd vdd pmos_slvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nbd2n bd2 bd1 vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
-Nbpn1 bpb_x inb vss vss nmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
-Nbpn2 bpb bd2 bpb_x vss nmos_lvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+* 3 fins: this pulse also has the inverter below to drive, and with 2 fins clk stayed high for 53.8 % at ss
+* with doubled wires
+Nbpn1 bpb_x inb vss vss nmos_lvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nbpn2 bpb bd2 bpb_x vss nmos_lvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 Nbpp1 bpb inb vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nbpp2 bpb bd2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 
