@@ -3,11 +3,13 @@
 .param ajfin=9.18e-16 pjfin=1.22e-7
 
 * Only the rising edges of the two copies are used, half a period apart, so the duty cycle is set by
-* their spacing and not by the interpolator's own duty, which runs 53 to 59 % over codes and corners.
+* their spacing and not by the interpolator's own duty, which runs 53 to 59 % over codes and corners and up to
+* 67 % at ss with doubled wires.
 
 * set pulse on the rising edge of in
 * three 1-fin inverters: a pulse near 15 ps at tt, long enough to flip the output node at ss
-* slvt pull-up on the last one: the chain must recover in the 40 ps that in stays low at ss
+* slvt pull-up on the last one: at ss in stays low for only about 40 ps, and a chain that has not recovered
+* by the next rising edge makes the set delay follow the previous low time
 Nad0p ad0 in vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nad0n ad0 in vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nad1p ad1 ad0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
