@@ -2,7 +2,7 @@
 
 At ss 100 C with every wire load doubled, the held-still run held 63 of 64 codes on both copies. Code 48 was missing, and the worst duty read 53.8 % (`signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2` on commit 6a59675). A code counts as held when the last two edges of its window agree within 0.5 ps. At code 48 the window held one edge of code 47 and two of code 48, and the first edge of code 48 came 0.53 ps after the second.
 
-The figures below, up to the results table, come from hand runs of the held-still deck of lane/pi_phase.py over a few codes at ss 100 C with doubled wires, on commit 6a59675 with the changes named.
+Up to the results, the figures come from hand runs at ss 100 C with doubled wires, on commit 6a59675 with the changes named. Most are from the held-still deck of lane/pi_phase.py over a few codes, and the others from its step deck or the scratch deck described below.
 
 ## Cause
 
@@ -47,3 +47,21 @@ Commit 36c53ee, whose held-still deck is the same as that of commit 440771c. inl
 | Condition | Command | Codes held (clk, clkb) | inl_deg | nonmonotonic_codes | duty_clk_pct, duty_clkb_pct | spacing_error_ps | Margin, worst last-two-edge difference (ps) | shortest_pulse_ps | settling_periods (clk, clkb) |
 |---|---|---|---|---|---|---|---|---|---|
 | ss 100 C, doubled wires | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2` | 64, 64 | 1.03 | 0 | 51.07, 51.09 | 0.28 | 0.29 | 50.35 | 2, 2 |
+| ss 100 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=1` | 64, 64 | 0.52 | 0 | 50.43, 50.39 | 0.29 | 0.19 | 46.77 | 2, 3 |
+| ss 0 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=0 --at wscale=1` | 64, 64 | 3.74 | 0 | 50.22, 50.28 | 0.27 | 0.12 | 48.57 | 3, 3 |
+| tt | `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1` | 64, 64 | 6.87 | 0 | 50.37, 50.43 | 0.24 | 0.28 | 46.52 | 2, 2 |
+| ff | `signoff sim signoff/prakal.toml pi --corner ff --at temp=0 --at wscale=1` | 64, 64 | 10.11 | 0 | 50.42, 50.53 | 0.19 | 0.41 | not run to the end | not run to the end |
+
+Every step of the chained run was held still at each condition that finished it. The ff run was stopped during its step run. Its margin at code 48 (0.41 ps on clk, 0.40 ps on clkb) is the thinnest of these runs. Before these changes the same commands gave 8.42, 2.78, 5.70 and 11.23 degrees of INL at tt, ss 100 C, ss 0 C and ff, with duties up to 52.8 % (see "Interpolator and clock buffers" in Crossed corners).
+
+With every code held, the lane at ss no longer stops at its phase table. Both runs below are from commit 36c53ee and compared 136 bits.
+
+| Figure | ss, doubled wires | ss, single wires |
+|---|---|---|
+| Command | `signoff sim signoff/prakal.toml lane --corner ss --at wscale=2` | `signoff sim signoff/prakal.toml lane --corner ss --at wscale=1` |
+| prbs7_errors | 0 | 0 |
+| eye_height_mvppd | 128.3 | 126.8 |
+| eye_width_ui | 0.900 | 0.899 |
+| timing_margin_clk_ui, timing_margin_clkb_ui | 0.405, 0.381 | 0.405, 0.393 |
+| energy_pj_per_bit | 0.096 | 0.089 |
+| model_code | 39 | 44 |
