@@ -8,8 +8,9 @@
 
 * set pulse on the rising edge of in
 * three 1-fin inverters: a pulse near 15 ps at tt, long enough to flip the output node at ss
-* slvt pull-up on the last one: at ss in stays low for only about 40 ps, and a chain that has not recovered
-* by the next rising edge makes the set delay follow the previous low time
+* slvt pull-up on the last one only: at ss in stays low for only about 40 ps, and a chain that has not
+* recovered by the next rising edge makes the set delay follow the previous low time. A fully recovered
+* chain left the blend node's own memory of the previous code uncorrected, so codes were lost again.
 Nad0p ad0 in vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nad0n ad0 in vss vss nmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
 Nad1p ad1 ad0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
