@@ -142,6 +142,21 @@ inl_deg and nonmonotonic_codes are the worse of the two copies, and the duty is 
 
 Every condition holds all 64 codes on both copies, with INL within 15 degrees, no code that fails to advance, the duty within 50 ± 3 % and the clk-to-clkb spacing within 0.3 ps of 62.5 ps. So the held-still rows hold at every crossing and need no project row of their own. The step figures hold at tt and with fast devices at 100 C and 0.665 V, but not elsewhere. With slow devices the steps across a quadrant boundary and the steps just below one settle in three periods or more (and with fast devices and high R and C the step 0 to 58 takes three periods on clkb), and on the clkb copy a step can reach the clock four periods after its bus change, which leaves too few edges of a six-period hold to judge. With fast devices at 0 C one step (44 to 48) lands its bus change on the first stage's capture clock and leaves a 31.6 ps pulse. Both are described in the note "pi: runt pulses and slow settling on steps across a quadrant boundary". With doubled wire loads at ss 100 C (`signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2`) code 48 was not held still on either copy and the worst duty read 53.8 %, so that run gave no INL.
 
+The cell was then mended for doubled wires (the mid stage's own net drivers, a faster reset pulse in clkbuf and a wider capture clock chain, described in the note "pi: code 48 not held still at ss with doubled wire loads"), and every condition was run again on those circuits (commits 36c53ee and a4fc868, whose circuits are the same), with the steps eight periods apart.
+
+| Condition | Codes held (clk, clkb) | inl_deg | nonmonotonic_codes | duty_clk_pct, duty_clkb_pct | spacing_error_ps | shortest_pulse_ps | settling_periods (clk, clkb) | Steps not held |
+|---|---|---|---|---|---|---|---|---|
+| tt | 64, 64 | 6.87 | 0 | 50.37, 50.43 | 0.24 | 46.52 | 2, 2 | 0 |
+| ss 100 C | 64, 64 | 0.52 | 0 | 50.43, 50.39 | 0.29 | 46.77 | 2, 3 | 0 |
+| ss 100 C, doubled wires | 64, 64 | 1.03 | 0 | 51.07, 51.09 | 0.28 | 50.35 | 2, 2 | 0 |
+| ss cold | 64, 64 | 3.74 | 0 | 50.22, 50.28 | 0.27 | 48.57 | 3, 3 | 0 |
+| ff | 64, 64 | 10.11 | 0 | 50.42, 50.53 | 0.19 | 47.50 | 2, 2 | 0 |
+| ff hot, low supply | 64, 64 | 7.65 | 0 | 50.15, 50.22 | 0.25 | 49.98 | 1, 1 | 0 |
+| ss, low R and C | 64, 64 | 2.86 | 0 | 50.27, 50.31 | 0.30 | 49.46 | 2, 3 | 0 |
+| ff, high R and C | 64, 64 | 9.09 | 0 | 50.49, 50.59 | 0.22 | 32.81 | 2, 2 | 0 |
+
+The commands are those of the first table, with `--at wscale=2` for the doubled wires. The held-still figures hold everywhere, with the duty now within 1.1 % of 50 %. The step at ff 0 C no longer leaves a runt, but with fast devices and high R and C one step now leaves a 32.8 ps pulse, and with slow devices the boundary steps still settle in three periods. Both stay open in signoff/pending (pi_step_settling).
+
 ## Not run yet
 
 | Block | Bench | Reason |
