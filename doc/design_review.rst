@@ -113,12 +113,12 @@ The first lane was reviewed by reading its netlists and benches and by simulatio
      - At ss the blend node swings 0.07 to 0.50 V, so a step settles over three or four periods and the duty moves with the code.
      - major
      - A code's phase settles within two periods after any step.
-     - Built for held codes: duty 51.4 to 52.8 % at every corner and crossing. Steps settle in two periods at tt and ff, three at ss (``pi_step_settling``).
+     - Built for held codes: duty 50.2 to 51.1 % at every corner and crossing, doubled wires at ss included. Steps settle in two periods at tt, ff and ss with doubled wires, three at ss with normal wires (``pi_step_settling``).
    * - L3
      - Quadrant crossings lose a period or leave runt pulses, at tt too.
      - blocker
      - The update strobe comes from the input phases, the whole bus is captured on one edge, and the stepper splits a crossing at the boundary.
-     - Built: the stepper's split in ``rtl/deser2.sv`` and the strobe and two-stage capture in ``circuits/pi.sp``. The pi bench's step run crosses every quadrant boundary. Its shortest pulse is 44 to 48 ps at every corner and crossing but ff at 0 C, where one step leaves 31.6 ps (``pi_code_capture``).
+     - Built: the stepper's split in ``rtl/deser2.sv`` and the strobe and two-stage capture in ``circuits/pi.sp``. The pi bench's step run crosses every quadrant boundary. Its shortest pulse is 46.5 to 50.4 ps at every corner and crossing but ff devices with R and C at 1.15, where one step leaves 32.8 ps (``pi_step_settling``, ``pi_code_capture``).
    * - L4
      - The pi bench reads one period after a three-period hold and drops codes that are still settling.
      - minor
