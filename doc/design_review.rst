@@ -43,7 +43,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The odd stream retimed on clk raced the ck4 edge, so the bit order could change between corners.
      - blocker
      - The odd stream is taken on clkb, half a period later, so all three streams change after clkb edges.
-     - Built in ``circuits/demux14.sp``. The lane's comparison checks the bit order, and the lane runs error-free at tt, ss and ff. The doubled-wire lane is pending (``prbs7_errors_wire2x``).
+     - Built in ``circuits/demux14.sp``. The lane's comparison checks the bit order, and the lane runs error-free at tt, ss and ff, and at ss with doubled wires.
    * - R7
      - The code lines reach the interpolator over a path longer than its period, so no fixed change point holds at every corner.
      - major

@@ -23,31 +23,59 @@ It is a pre-layout design on predictive models. Every block of the data path is 
 
 Figures from the transistor lane are schematic-level ngspice runs with junction areas and estimated wire loads. Figures from the model are estimates with the noise and jitter that it states (1.5 mV rms at the slicer, 0.01 UI rms random jitter, σR = σS = 1e-5). ngspice's devices are silent in transient, so a transistor run proves no error rate beyond the bits it compared.
 
-The figures below come from one run of `.ci/run` (`make check`, then `signoff run signoff/prakal.toml`) on commit 8fcedb9, in a clean clone, on 2026-12-20, which ended SIGNOFF OPEN. Lane figures are the transistor lane's, each from 232 simulated bits of which 136 are compared after 32 settling bits, at about 1,800 CPU seconds a corner. Model figures are the model bench's at the same corner, with the whole logic (rx_logic) closed around the real-number lane, 16 seeds of 1e6 PRBS31 bits and 32 wakes a corner, each printed as the worst.
+The figures below come from one run of `.ci/run` (`make check`, then `signoff run signoff/prakal.toml`) on commit eacc22e, in a clean clone with an empty HOME, on 2026-12-20, which took 40 minutes on 8 cores and ended SIGNOFF OPEN. Lane figures are the transistor lane's, each from 169 simulated bits of which 128 are compared after 16 settling bits. Model figures are the model bench's at the same corner, with the whole logic (rx_logic) closed around the real-number lane, 16 seeds of 1e6 PRBS31 bits and 32 wakes a corner, each printed as the worst.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 errors, transistors (bits compared) | 0 (136) | 0 (136) | 0 (136) | 0, at least 127 compared |
-| Eye height at the slicer input (mVppd) | 137.3 | 138.9 | 138.8 | 60 at ss |
-| Eye width at the slicer input (UI) | 0.923 | 0.907 | 0.938 | 0.45 at ss |
-| Timing margin at the model's code (UI) | 0.427 | 0.225 | 0.344 | stretch |
-| Energy, interpolator and clock buffers included (pJ/bit) | 0.059 | 0.050 | 0.071 | 0.8 at tt |
-| Model eye width against transistors (%) | 0.97 | 0.06 | 1.97 | 20 |
-| Interpolator code found by rx_logic on the model | 40 | 62 | 50 | |
-| Model lock from 0.5 UI at 0.4 % offset, worst of 16 seeds (words) | 11,801 | 5,573 | no lock in 16,384 | 4,096 |
-| Model PRBS31 errors, worst of 16 seeds of 1e6 bits, estimate | 0 | 51 | 491,812 | 0 |
-| Model words with errors after 1 µs idle, worst of 32 wakes, estimate | 12 | 46 | 40 | 64 |
-| γ table against the measured slope, worst pattern (%) | 0.5 | 2.3 | 4.9 | 25 |
-| Logic bench: failed checks, cases, cases where calibration can't succeed | 6, 9, 3 | | | 0, at least 3, at least 1 |
+| PRBS7 errors, transistors (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0, at least 127 compared |
+| Eye height at the slicer input (mVppd) | 136.7 | 127.6 | 130.7 | 60 at ss |
+| Eye width at the slicer input (UI) | 0.930 | 0.899 | 0.956 | 0.45 at ss |
+| Timing margin at the model's code, worse of clk and clkb (UI) | 0.457 | 0.393 | 0.462 | stretch |
+| Eye width needed by the timing budget (UI) | 0.890 | 0.635 | 0.991 | |
+| Energy, interpolator and clock buffers included (pJ/bit) | 0.105 | 0.088 | 0.121 | 0.8 at tt |
+| Model eye width against transistors (%) | 0.23 | 0.98 | 0.05 | 20 |
+| Interpolator code found by rx_logic on the model | 61 | 44 | 40 | |
+| Model lock from 0.5 UI at 0.4 % offset, worst of 16 seeds (words) | 30,675 | 2,182 | 20,397 | 4,096 |
+| Model PRBS31 errors, worst of 16 seeds of 1e6 bits, estimate | 0 | 0 | 0 | 0 |
+| Model words with errors after 1 µs idle, worst of 32 wakes, estimate | 24 | 29 | 9 | 64 |
+| γ table against the measured slope, worst pattern (%) | 4.4 | 2.3 | 3.1 | 25 |
+| Interpolator INL held still, worse copy (degrees) | | 0.52 at 100 C, 3.74 at 0 C | | 15 at ss |
+| Interpolator codes held still, codes that fail to advance | | 64, 0 at both ends | | 64, 0 at ss |
+| Logic bench: failed checks, cases, cases where calibration can't succeed | 0, 9, 5 | | | 0, at least 3, at least 1 |
 | Reset test in Icarus: unknown output bits (bits checked) | 0 (1,464,000) | | | 0 |
 | Slicer resolve time, 20 mV (ps) | | 30.5 at 0 C, 33.2 at 100 C | | 50 at ss |
-| Slicer resolve time, 5 mV (ps) | | 33.7 at 0 C, 36.4 at 100 C | | |
 | Untrimmed slicer offset sigma, 40 seeds (mV) | | 5.30 (error slicer at code 32) | | 6 at ss |
 | CTLE boost at 8 GHz, ff devices at 100 C and 0.665 V (dB) | | | 5.39 | 5 to 7, own row |
 | Channel loss at 8 GHz (dB) | 8.00 | | | 7.9 to 8.1 |
 | Channel pulse against the inverse FFT of S21 (%) | 0.22 | | | 5 |
 
-The interpolator cell holds two cores at one code. The clk core takes the quadrature phases in order and the clkb core takes them half a period round, each through its own clock buffer, so clkb follows clk by 62.2 to 62.3 ps at every code and corner. Through rx_logic the model still locks too late on its worst seed at tt and ff, because the estimator's tracking error (1.7 to 2.5 codes rms) rarely stays inside the model's 0.1 UI lock band for 256 words. The model's PRBS31 runs are error-free at every corner. These and every other open row are in `signoff/pending`, and the design review in `doc/design_review.rst` gives the state of each case.
+The interpolator cell holds two cores at one code. The clk core takes the quadrature phases in order and the clkb core takes them half a period round, each through its own clock buffer, so clkb follows clk by 62.2 to 62.3 ps at every code and corner. Through rx_logic the model still locks too late on its worst seed at tt and ff, because the estimator's tracking error (1.7 to 2.3 codes rms) rarely stays inside the model's 0.1 UI lock band for 256 words. The same tracking error sets the timing budget, which needs more eye than the lane has at ff. The model's PRBS31 runs are error-free at every corner. These and every other open row are in `signoff/pending`, and the design review in `doc/design_review.rst` gives the state of each case.
+
+### Doubled wire loads
+
+No analog block is drawn, so the lane and the interpolator are also run at ss with every estimated wire load doubled (wscale = 2). The table gives each figure of the same CI run at ss with wscale = 1 and 2. `doc/doubled_wires.md` says how they move.
+
+| Bench | Figure | wscale = 1 | wscale = 2 | Difference |
+|---|---|---|---|---|
+| lane | PRBS7 errors (bits compared) | 0 (128) | 0 (128) | 0 |
+| lane | Eye height (mVppd) | 127.6 | 128.4 | +0.8 |
+| lane | Eye width (UI) | 0.899 | 0.900 | +0.001 |
+| lane | Timing margin, clk (UI) | 0.402 | 0.403 | +0.001 |
+| lane | Timing margin, clkb (UI) | 0.393 | 0.381 | -0.012 |
+| lane | Eye width needed by the timing budget (UI) | 0.635 | 0.645 | +0.010 |
+| lane | Interpolator code found by rx_logic | 44 | 39 | -5 |
+| lane | Energy (pJ/bit) | 0.0884 | 0.0948 | +0.0065 |
+| pi | INL, worse copy (deg) | 0.52 | 1.03 | +0.51 |
+| pi | Codes that fail to advance | 0 | 0 | 0 |
+| pi | Codes held still, each copy | 64 | 64 | 0 |
+| pi | Duty, clk and clkb (%) | 50.43, 50.39 | 51.07, 51.09 | +0.65, +0.70 |
+| pi | clk to clkb spacing error (ps) | 0.285 | 0.280 | -0.005 |
+| pi | Shortest pulse over the step run (ps) | 46.77 | 50.35 | +3.58 |
+| pi | Settling after a step, worse copy (periods) | 3 | 2 | -1 |
+
+### Cost of a lane corner
+
+A lane corner runs the pulse, aperture, held-still interpolator and threshold decks that characterise its blocks, the model through rx_logic, and then the lane transient. Its CPU seconds at tt, from `signoff sim signoff/prakal.toml lane --corner tt --at wscale=1`, were 2,076 before the lane's start and run length were changed (commit 6a59675) and 1,364 after (commit 6a0e539). The machine was loaded differently in the two runs (load average 13 to 16 before, 3 to 11 after), so the Newton iterations of the lane transient, which don't depend on load, are the firmer measure: 40,115 before and 31,757 after. In the CI run above a corner cost 1,459 to 1,740 CPU s, of which the lane transient took 865 to 1,136 s and the held-still interpolator run 483 to 512 s. That is above the 600 s target, and the attempts and their figures are in `doc/failures/lane-corner-cost.md`.
 
 ![Eye at the slicer input, typical corner, lane bench of the run above](doc/plots/eye_tt.png)
 
@@ -55,7 +83,7 @@ The interpolator cell holds two cores at one code. The clk core takes the quadra
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-![Training trace of the model through rx_logic, with the typical corner's parameters from the run above, seed 1](doc/plots/training_tt.png)
+![Training trace of the model through rx_logic, with the typical corner's parameters from the .ci/run of commit 8fcedb9, seed 1](doc/plots/training_tt.png)
 
 Rows not yet met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -67,11 +95,12 @@ Rows not yet met, and parts of the specification not built yet, are listed in `s
 | channel/ | the channel model, its generator and bench |
 | benches/ | block testbenches (ngspice decks and scripts), the slicer mismatch bench, the logic bench and the Icarus reset test |
 | lane/ | the lane and model benches, and the measurements they make |
+| budget/ | the timing budget, recomputed from block figures |
 | model/ | the real-number model in SystemVerilog, run in Verilator |
 | rtl/ | the logic under rx_logic: deser2 and the code stepper, pi_decoder, PRBS generator and checker, registers, sequencer, adaptation, MAP estimator and tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement, model and logic unit tests (pytest), with their inputs in tests/cases/ |
-| doc/ | design review, crossed-corner runs, failure notes and plots |
+| doc/ | design review, crossed-corner runs, doubled-wire and timing budget results, failure notes and plots |
 
 ## Running
 
@@ -82,5 +111,6 @@ The project needs ngspice 45 with OSDI, Verilator 5, Icarus Verilog, Yosys, Pyth
 | `make check` | the whole test: builds the model, lints and synthesises the logic, runs the tests, then `signoff run signoff/prakal.toml` |
 | `make lane` | the typical lane alone, with its figures and the eye plot in build/plots |
 | `signoff sim signoff/prakal.toml BENCH --corner tt` | one bench at one corner |
+| `python3 budget/timing_budget.py --jitter 0.01ui --tracking 0.019ui --code-step 5codes --inl 6deg --spacing-error 1ps --aperture 0.625ps` | the timing budget a side of the eye, and the eye width needed (`doc/timing_budget.md`) |
 
 `.ci/run` installs what the project uses and runs `make check`.

@@ -33,7 +33,18 @@ Note that the model's phase error is that of the applied code, so it already hol
 
 INL and spacing error come from the held-still sweep of both interpolator copies that the lane already runs for its phase table. The aperture uncertainty is the spread of the slicer's sampling instant between a 5 mVppd step and a step of twice the pulse's peak, each found to 0.05 ps by the same search against the clock as the lane's `aperture_ps`. The instant itself needs no row, because the model already places the sample with it. Only its movement with the input's size is uncertain. Taking the two ends assumes that the instant moves one way as the step grows.
 
-At ss with doubled wires the lane stops at its phase table while code 48 is not held still, so no budget is printed there yet.
+## Result at every corner
+
+The `.ci/run` of commit eacc22e in a clean clone printed the budget at every lane corner, at the interpolator code that rx_logic found on that corner's model.
+
+| Corner | Worst seed | Tracking (UI rms) | Code step (codes a word) | INL (deg) | Spacing error (ps) | Aperture (ps) | Total a side (UI) | eye_width_needed_ui | eye_width_ui, transistors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 0.0681 | 5.87 | 6.90 | 0.26 | 0.48 | 0.445 | 0.890 | 0.930 |
+| ss | 6 | 0.0521 | 5.39 | 0.53 | 0.29 | 0.75 | 0.318 | 0.635 | 0.899 |
+| ss, doubled wires | 6 | 0.0522 | 5.39 | 0.97 | 0.29 | 0.79 | 0.323 | 0.645 | 0.900 |
+| ff | 10 | 0.0733 | 5.96 | 10.14 | 0.21 | 0.41 | 0.496 | 0.991 | 0.956 |
+
+The budget is met at tt and ss, with and without doubled wires, and missed at ff, where the tracking term alone takes 0.362 UI a side.
 
 ## Result at tt
 
