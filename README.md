@@ -40,7 +40,7 @@ The figures below come from one run of `.ci/run` (`make check`, then `signoff ru
 | Model words with errors after 1 µs idle, worst of 32 wakes, estimate | 24 | 29 | 9 | 64 |
 | γ table against the measured slope, worst pattern (%) | 4.4 | 2.3 | 3.1 | 25 |
 | Interpolator INL held still, worse copy (degrees) | | 0.52 at 100 C, 3.74 at 0 C | | 15 at ss |
-| Interpolator codes held still, codes that fail to advance | | 64, 0 at both ends | | 64, 0 at ss |
+| Interpolator codes held still, codes that fail to advance | | 64, 0 at 0 C and 100 C | | 64, 0 at ss |
 | Logic bench: failed checks, cases, cases where calibration can't succeed | 0, 9, 5 | | | 0, at least 3, at least 1 |
 | Reset test in Icarus: unknown output bits (bits checked) | 0 (1,464,000) | | | 0 |
 | Slicer resolve time, 20 mV (ps) | | 30.5 at 0 C, 33.2 at 100 C | | 50 at ss |
@@ -75,7 +75,7 @@ No analog block is drawn, so the lane and the interpolator are also run at ss wi
 
 ### Cost of a lane corner
 
-A lane corner runs the pulse, aperture, held-still interpolator and threshold decks that characterise its blocks, the model through rx_logic, and then the lane transient. Its CPU seconds at tt, from `signoff sim signoff/prakal.toml lane --corner tt --at wscale=1`, were 2,076 before the lane's start and run length were changed (commit 6a59675) and 1,364 after (commit 6a0e539). The machine was loaded differently in the two runs (load average 13 to 16 before, 3 to 11 after), so the Newton iterations of the lane transient, which don't depend on load, are the firmer measure: 40,115 before and 31,757 after. In the CI run above a corner cost 1,459 to 1,740 CPU s, of which the lane transient took 865 to 1,136 s and the held-still interpolator run 483 to 512 s. That is above the 600 s target, and the attempts and their figures are in `doc/failures/lane-corner-cost.md`.
+A lane corner runs the pulse, aperture, held-still interpolator and threshold decks that characterise its blocks, the model through rx_logic, and then the lane transient. Its CPU seconds at tt, from `signoff sim signoff/prakal.toml lane --corner tt --at wscale=1`, were 2,076 before the lane's start and run length were changed (commit 6a59675) and 1,364 after (commit 6a0e539). The machine was loaded differently in the two runs (load average 13 to 16 before, 3 to 11 after), so the Newton iterations of the lane transient, which don't depend on load, are the firmer measure: 40,115 before and 31,757 after. In the CI run above a corner cost 1,459 to 1,740 CPU s, of which the lane transient took 865 to 1,136 s and the held-still interpolator run 483 to 512 s. That is above the 600 s target, and the whole CI run took 40 minutes on 8 cores against the 30 it aims at. The attempts and their figures are in `doc/failures/lane-corner-cost.md`.
 
 ![Eye at the slicer input, typical corner, lane bench of the run above](doc/plots/eye_tt.png)
 
