@@ -144,29 +144,7 @@ def pulse_response(folder, cm):
 
 def aperture(folder, cm_in, vdd):
     """Sampling instant of the slicer after its clock's 50 % crossing, by sliding a 20 mV step against the clock."""
-    clock_edge = 200e-12
-
-    def decides_low(offset):
-        step = clock_edge + offset
-        body = "\n".join([
-            "vdd vdd 0 {vdd}",
-            f"vclk clks 0 pulse(0 {{vdd}} {clock_edge - EDGE / 2:.5e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})",
-            "rclk clks clk 100",
-            f"vinp inp 0 pwl(0 {cm_in - 0.01} {step - 5e-12:.5e} {cm_in - 0.01} {step + 5e-12:.5e} {cm_in + 0.01})",
-            f"vinn inn 0 pwl(0 {cm_in + 0.01} {step - 5e-12:.5e} {cm_in + 0.01} {step + 5e-12:.5e} {cm_in - 0.01})",
-            "xs inp inn clk q qb vdd 0 slicer", "cq q 0 1f", "cqb qb 0 1f",
-            f".tran 0.25p {clock_edge + 100e-12:.5e} 0 0.5p",
-            f".meas tran vq find v(q) at={clock_edge + 90e-12:.5e}",
-            ".meas tran tclk when v(clk)={vdd/2} rise=1",
-        ])
-        values = ngspice.values(ngspice.run(body, folder, "aperture"))
-        crossing.append(values["tclk"])
-        return values["vq"] < vdd / 2
-
-    # a step before the sampling instant is seen as high
-    crossing = []
-    instant = measure.bisect(decides_low, -40e-12, 30e-12, 0.25e-12)
-    return clock_edge + instant - crossing[-1]
+    return timing_inputs.sampling_instant(folder, cm_in, vdd, 0.02, resolution=0.25e-12, name="aperture")
 
 
 def clock_phases(folder):

@@ -23,8 +23,8 @@ def instant_deck(cm_in, swing, offset):
         "vdd vdd 0 {vdd}",
         f"vclk clks 0 pulse(0 {{vdd}} {CLOCK_EDGE - EDGE / 2:.5e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})",
         "rclk clks clk 100",
-        f"vinp inp 0 pwl(0 {low:.6f} {step - 5e-12:.5e} {low:.6f} {step + 5e-12:.5e} {high:.6f})",
-        f"vinn inn 0 pwl(0 {high:.6f} {step - 5e-12:.5e} {high:.6f} {step + 5e-12:.5e} {low:.6f})",
+        f"vinp inp 0 pwl(0 {low} {step - 5e-12:.5e} {low} {step + 5e-12:.5e} {high})",
+        f"vinn inn 0 pwl(0 {high} {step - 5e-12:.5e} {high} {step + 5e-12:.5e} {low})",
         "xs inp inn clk q qb vdd 0 slicer", "cq q 0 1f", "cqb qb 0 1f",
         f".tran 0.25p {CLOCK_EDGE + 100e-12:.5e} 0 0.5p",
         f".meas tran vq find v(q) at={CLOCK_EDGE + 90e-12:.5e}",
@@ -32,17 +32,17 @@ def instant_deck(cm_in, swing, offset):
     ])
 
 
-def sampling_instant(folder, cm_in, vdd, swing):
+def sampling_instant(folder, cm_in, vdd, swing, resolution=INSTANT_RESOLUTION, name="budget_instant"):
     """The slicer's sampling instant after its clock's 50 % crossing, for a step of swing volts."""
     crossing = []
 
     def decides_low(offset):
-        values = ngspice.values(ngspice.run(instant_deck(cm_in, swing, offset), folder, "budget_instant"))
+        values = ngspice.values(ngspice.run(instant_deck(cm_in, swing, offset), folder, name))
         crossing.append(values["tclk"])
         return values["vq"] < vdd / 2
 
     # a step before the sampling instant is seen as high
-    offset = measure.bisect(decides_low, -40e-12, 30e-12, INSTANT_RESOLUTION)
+    offset = measure.bisect(decides_low, -40e-12, 30e-12, resolution)
     return CLOCK_EDGE + offset - crossing[-1]
 
 
