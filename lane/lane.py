@@ -172,6 +172,10 @@ MODEL_SEEDS = range(1, 17)
 WAKE_SEED = 1
 WAKES = 32
 FILTER_DEPTH = 0  # reset value of the logic's filter_depth register
+SJ_MHZ = 40.0
+SJ_STEP_UIPP = 0.025
+SJ_STEPS = 5  # bisection over 0.025 to 0.775 UIpp
+SJ_BITS = 400000
 
 
 def timing_gains(grid, pulse, scale, depth=FILTER_DEPTH):
@@ -238,6 +242,57 @@ def worst_tracking(runs):
     return runs[seed]["tracking_rms_codes"], seed
 
 
+def largest_passing(passes, step, steps):
+    """Largest amplitude k * step, k from 1 to 2**steps - 1, for which passes(amplitude) holds, found in
+    exactly steps calls. It returns 0 when the first step already fails, and takes every amplitude above
+    a failing one to fail as well."""
+    if steps < 1 or not step > 0:
+        raise ValueError(f"a search needs a positive step and at least one call, not {step!r} and {steps!r}")
+    low, high = 0, 2 ** steps
+    for _ in range(steps):
+        middle = (low + high) // 2
+        if passes(middle * step):
+            low = middle
+        else:
+            high = middle
+    return low * step
+
+
+def sj_clean(figures, amplitude, mhz, bits):
+    """Whether one sj run kept every bit and never slipped; a run that printed too little raises."""
+    missing = {"sj_uipp", "sj_mhz", "sj_errors", "sj_slips", "sj_bits", "lock_words"} - set(figures)
+    if missing:
+        raise ValueError(f"the sj run printed no {', '.join(sorted(missing))}")
+    if abs(figures["sj_uipp"] - amplitude) > 1e-4 or abs(figures["sj_mhz"] - mhz) > 1e-3:
+        raise ValueError(f"the sj run applied {figures['sj_uipp']} UIpp at {figures['sj_mhz']} MHz, "
+                         f"not {amplitude} at {mhz}")
+    if figures["sj_bits"] < bits:
+        raise ValueError(f"the sj run checked {figures['sj_bits']:.0f} bits of {bits}")
+    if min(figures["sj_errors"], figures["sj_slips"]) < 0:
+        raise ValueError("the sj run printed a negative count")
+    return figures["sj_errors"] == 0 and figures["sj_slips"] == 0
+
+
+def worst_tolerance(tolerances):
+    """The smallest tolerated amplitude over the seeds, with its seed."""
+    if not tolerances:
+        raise ValueError("no seeds were run")
+    seed = min(tolerances, key=lambda seed: (tolerances[seed], seed))
+    return tolerances[seed], seed
+
+
+def sj_tolerances(params, mhz=SJ_MHZ, step=SJ_STEP_UIPP, steps=SJ_STEPS, bits=SJ_BITS, seeds=MODEL_SEEDS):
+    """Each seed's largest sinusoidal jitter amplitude at mhz with no error and no slip in its bits."""
+    tolerances = {}
+    for seed in seeds:
+        def passes(amplitude):
+            options = [f"+seed={seed}", f"+sj_uipp={amplitude:.4f}", f"+sj_mhz={mhz:g}", f"+bits={bits}"]
+            figures = run_model(params, "sj", options, f"sj_{mhz:g}mhz_seed{seed}_{amplitude:.4f}")
+            return sj_clean(figures, amplitude, mhz, bits)
+        tolerances[seed] = largest_passing(passes, step, steps)
+    return tolerances
+
+
 def model_rows(params):
     """Lock and PRBS31 over the fixed seeds, then the wakes."""
     started = clock.time()
@@ -260,6 +315,17 @@ def model_rows(params):
     print(f"wakes = {wake['wakes']:.0f}")
     print(f"worst_wake = {wake['worst_wake']:.0f}")
     print(f"worst_wake_phase_ui = {wake['worst_wake_phase_ui']:.4f}")
+
+    tolerances = sj_tolerances(params)
+    for seed, amplitude in tolerances.items():
+        print(f"sj_seed{seed}_uipp = {amplitude:.4f}")
+    tolerance, seed = worst_tolerance(tolerances)
+    print(f"sj_tolerance_uipp = {tolerance:.4f}")
+    print(f"sj_worst_seed = {seed}")
+    print(f"sj_seeds = {len(tolerances)}")
+    print(f"sj_bits_per_amplitude = {SJ_BITS}")
+    print(f"sj_mhz = {SJ_MHZ:g}")
+    print(f"sj_grid_top_uipp = {(2 ** SJ_STEPS - 1) * SJ_STEP_UIPP:.4f}")
 
 
 # Transistor lane

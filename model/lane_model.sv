@@ -30,6 +30,7 @@ module lane_model (
   localparam int PORT_QUEUE    = 128;
   localparam int PHASE_WORDS   = 256;    // words averaged for the phase before and after a step
   localparam int RELOCK_RUN    = 64;
+  localparam int SJ_LOCK_LIMIT = 65536;  // twice the slowest lock seen at tt
   localparam real PI           = 3.14159265358979;
 
   // parameters from the file
@@ -53,6 +54,11 @@ module lane_model (
   bit    walk_on, verbose, loop_cut;
   int    code_latency, walk_setting, depth_setting;
   real   input_gain;
+
+  // sinusoidal jitter
+  real   sj_uipp, sj_mhz;
+  bit    sj_on;
+  real   sj_origin;
 
   // logic bench hooks
   int    scenario_words, step_after, idle_words, idle_after;
@@ -242,6 +248,10 @@ module lane_model (
     return origin + real'(sample_index) * period * (1.0 - freq_offset) + walk_phase * ui;
   endfunction
 
+  function automatic real sj_shift(real instant);
+    return 0.5 * sj_uipp * ui * $sin(2.0 * PI * sj_mhz * 1.0e-6 * (instant - sj_origin));
+  endfunction
+
   function automatic real unwrapped_phase(bit odd, int code);
     int turns;
     turns = (code >= 0) ? code / 64 : -((63 - code) / 64);
@@ -258,6 +268,7 @@ module lane_model (
     real base, instant, value;
     walk_step();
     base = clock_base();
+    if (sj_on) base += sj_shift(base);
     instant = base + unwrapped_phase(0, code);
     period_error = sampling_error(instant) / code_ps;
     even = 0;
@@ -373,6 +384,8 @@ module lane_model (
     if (!$value$plusargs("step_after=%d", step_after)) step_after = 1024;
     if (!$value$plusargs("idle_words=%d", idle_words)) idle_words = 0;
     if (!$value$plusargs("idle_after=%d", idle_after)) idle_after = 1024;
+    if (!$value$plusargs("sj_uipp=%f", sj_uipp)) sj_uipp = -1.0;
+    if (!$value$plusargs("sj_mhz=%f", sj_mhz)) sj_mhz = -1.0;
     if (wakes < 1) model_fail("wakes must be 1 or more");
     if (code_latency < 0 || code_latency > 16) model_fail("code_latency must lie in 0 to 16 clk periods");
     if (depth_setting < -1 || depth_setting > 2) model_fail("filter_depth must lie in 0 to 2");
@@ -402,6 +415,10 @@ module lane_model (
       walk_on = 0;
     end else if (mode == "track" || mode == "wake" || mode == "scenario") begin
       walk_on = walk_setting != 0;
+    end else if (mode == "sj") begin
+      walk_on = walk_setting != 0;
+      if (sj_uipp < 0.0 || sj_uipp > 16.0) model_fail("sj mode needs +sj_uipp within 0 to 16 UIpp");
+      if (sj_mhz <= 0.0 || sj_mhz > 1000.0) model_fail("sj mode needs +sj_mhz within 0 to 1000 MHz");
     end else begin
       model_fail({"unknown mode ", mode});
     end
@@ -599,6 +616,10 @@ module lane_model (
   int  wake_state;   // 0 tracking, 1 idle, 2 watching after wake
   real worst_wake_ui;
 
+  // sj mode, phase error in codes unwrapped from the first jittered word
+  real    sj_error, sj_last_error, sj_peak_error;
+  longint sj_slips;
+
   // scenario mode
   longint rx_locked_word, no_transitions_word, level_rail_word, no_lock_word;
   longint step_word, relock_word, relock_run_start, last_step_error;
@@ -694,6 +715,12 @@ module lane_model (
     worst_wake = -1;
     worst_wake_number = 0;
     worst_wake_ui = 0.0;
+    sj_on = 0;
+    sj_origin = 0.0;
+    sj_error = 0.0;
+    sj_last_error = 0.0;
+    sj_peak_error = 0.0;
+    sj_slips = 0;
 
     rx_locked_word = -1;
     no_transitions_word = -1;
@@ -996,6 +1023,48 @@ module lane_model (
         $display("words_outside_band = %0d", outside_words);
         $display("code_step_mean_codes = %0.3f", step_sum / real'(tracked_words - 1));
         $display("code_step_rms_codes = %0.3f", $sqrt(step_square / real'(tracked_words - 1)));
+        $display("noise_mv = %0.3f", noise * 1.0e3);
+        $display("jitter_ui_rms = %0.4f", jitter);
+        report_and_finish(0);
+      end
+    end
+
+    // Jitter starts at lock from zero phase, and every bit after that is checked. A slip is counted each
+    // time the sampling phase passes half a UI from the lock point, as the checker may resync across one.
+    if (mode == "sj") begin
+      if (locked && !counting) begin
+        counting = 1;
+        sj_on = 1;
+        sj_origin = clock_base();
+        sj_last_error = word_error;
+        sj_error = word_error;
+      end else if (!locked && started && word - start_word >= SJ_LOCK_LIMIT) begin
+        $display("lock_words = %0d", word - start_word);
+        model_fail("no lock within 65536 words");
+      end
+
+      if (counting) begin
+        sj_error += wrap(word_error - sj_last_error, ui / code_ps);
+        sj_last_error = word_error;
+        if (sj_error > sj_peak_error) sj_peak_error = sj_error;
+        if (-sj_error > sj_peak_error) sj_peak_error = -sj_error;
+        if (sj_error > 0.5 * ui / code_ps) begin
+          sj_slips++;
+          sj_error -= ui / code_ps;
+        end else if (sj_error < -0.5 * ui / code_ps) begin
+          sj_slips++;
+          sj_error += ui / code_ps;
+        end
+      end
+
+      if (counting && checked_bits >= longint'(bits_wanted)) begin
+        $display("lock_words = %0d", lock_word - start_word);
+        $display("sj_uipp = %0.4f", sj_uipp);
+        $display("sj_mhz = %0.3f", sj_mhz);
+        $display("sj_errors = %0d", errors);
+        $display("sj_slips = %0d", sj_slips);
+        $display("sj_bits = %0d", checked_bits);
+        $display("sj_peak_error_ui = %0.4f", sj_peak_error * code_ps / ui);
         $display("noise_mv = %0.3f", noise * 1.0e3);
         $display("jitter_ui_rms = %0.4f", jitter);
         report_and_finish(0);

@@ -261,3 +261,43 @@ def test_timing_gains_add_the_filtered_cursor():
     level = float(np.interp(lock, grid, pulse)) - scale["thr_zero_v"]
     second = float(np.interp(at, grid, pulse))
     assert filtered_factor / plain_factor == pytest.approx(level / (level + second), rel=1e-3)
+
+
+# sinusoidal jitter, with the loop cut so that the sampling phase follows the jitter alone
+
+CUT_STILL = ["+mode=sj", "+seed=1", "+sj_mhz=40", "+bits=40000", "+cut_loop", "+start_ui=0", "+walk=0",
+             "+freq_offset=0"]
+
+
+def test_sj_moves_the_phase_by_half_its_amplitude():
+    _, figures = run(CASES / "model_clear.params", *CUT_STILL, "+sj_uipp=0.4")
+    assert figures["sj_peak_error_ui"] == pytest.approx(0.2, abs=0.01)
+    assert figures["sj_errors"] == 0 and figures["sj_slips"] == 0 and figures["sj_bits"] >= 40000
+
+
+def test_sj_slips_four_times_a_period_at_one_ui():
+    # 40,000 bits at 40 MHz are 100 periods of +-1 UI, each crossing +0.5 UI twice and -0.5 UI twice
+    _, figures = run(CASES / "model_clear.params", *CUT_STILL, "+sj_uipp=2")
+    assert abs(figures["sj_slips"] - 400) <= 4
+    assert figures["sj_errors"] > 1000
+
+
+def test_sj_closed_loop_clean_at_zero_amplitude():
+    _, figures = run(CASES / "model_clear.params", "+mode=sj", "+seed=3", "+sj_uipp=0", "+sj_mhz=40", "+bits=100000")
+    assert figures["lock_words"] < 4096
+    assert figures["sj_errors"] == 0 and figures["sj_slips"] == 0
+
+
+@pytest.mark.parametrize("options", [("+sj_mhz=40",), ("+sj_uipp=0.1",), ("+sj_uipp=0.1", "+sj_mhz=0"),
+                                     ("+sj_uipp=-0.1", "+sj_mhz=40")])
+def test_sj_mode_refuses_missing_or_bad_options(options):
+    result, figures = run(CASES / "model_clear.params", "+mode=sj", *options, check=False)
+    assert result.returncode != 0 and "sj_errors" not in figures
+
+
+def test_sj_mode_fails_a_seed_that_never_locks():
+    # with the loop cut at 0.4 % offset the phase slips past the lock band and never stays in it
+    result, figures = run(CASES / "model_clear.params", "+mode=sj", "+seed=5", "+sj_uipp=0.1", "+sj_mhz=40",
+                          "+cut_loop", check=False)
+    assert result.returncode != 0 and "sj_errors" not in figures
+    assert "no lock" in result.stderr
