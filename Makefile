@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 # bench commands call python3, which must be the environment's own
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH" TMPDIR=/tmp
 
-.PHONY: all build model rtl test signoff check lane channel plots pi-sweep clean
+.PHONY: all build model rtl test signoff check lane channel plots pi-sweep sj-sweep clean
 
 all: build
 
@@ -45,6 +45,14 @@ lane: build $(VENV)/done
 # Every step the code stepper can make, on both interpolator copies (about 2.5 CPU hours at tt)
 pi-sweep: $(VENV)/done
 	$(RUN) $(PYTHON) benches/pi_sweep.py --corner $(CORNER)
+
+# Jitter tolerance against frequency on one corner's model, drawn into doc/plots (the model bench, then
+# about 4 CPU minutes of model runs)
+SJ_DIR = build/sj_model_$(CORNER)
+sj-sweep: build $(VENV)/done
+	$(RUN) $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(SJ_DIR)
+	$(RUN) $(PYTHON) lane/sj_sweep.py $(SJ_DIR)/spec/model/$(CORNER)/model_params.txt \
+	  doc/plots/sj_tolerance_$(CORNER).png --title "model at $(CORNER), commit $$(git rev-parse --short HEAD)"
 
 channel: $(VENV)/done
 	$(RUN) $(SIGNOFF) sim $(CONFIG) channel --corner tt

@@ -58,7 +58,7 @@ module lane_model (
   // sinusoidal jitter
   real   sj_uipp, sj_mhz;
   bit    sj_on;
-  real   sj_origin;
+  real   sj_origin, sj_angle;
 
   // logic bench hooks
   int    scenario_words, step_after, idle_words, idle_after;
@@ -249,7 +249,8 @@ module lane_model (
   endfunction
 
   function automatic real sj_shift(real instant);
-    return 0.5 * sj_uipp * ui * $sin(2.0 * PI * sj_mhz * 1.0e-6 * (instant - sj_origin));
+    sj_angle = 2.0 * PI * sj_mhz * 1.0e-6 * (instant - sj_origin);
+    return 0.5 * sj_uipp * ui * $sin(sj_angle);
   endfunction
 
   function automatic real unwrapped_phase(bit odd, int code);
@@ -271,6 +272,7 @@ module lane_model (
     if (sj_on) base += sj_shift(base);
     instant = base + unwrapped_phase(0, code);
     period_error = sampling_error(instant) / code_ps;
+    if (sj_on) follow_slips(period_error);
     even = 0;
     error = 0;
     odd = 0;
@@ -417,7 +419,7 @@ module lane_model (
       walk_on = walk_setting != 0;
     end else if (mode == "sj") begin
       walk_on = walk_setting != 0;
-      if (sj_uipp < 0.0 || sj_uipp > 16.0) model_fail("sj mode needs +sj_uipp within 0 to 16 UIpp");
+      if (sj_uipp < 0.0 || sj_uipp > 64.0) model_fail("sj mode needs +sj_uipp within 0 to 64 UIpp");
       if (sj_mhz <= 0.0 || sj_mhz > 1000.0) model_fail("sj mode needs +sj_mhz within 0 to 1000 MHz");
     end else begin
       model_fail({"unknown mode ", mode});
@@ -616,9 +618,31 @@ module lane_model (
   int  wake_state;   // 0 tracking, 1 idle, 2 watching after wake
   real worst_wake_ui;
 
-  // sj mode, phase error in codes unwrapped from the first jittered word
+  // sj mode, phase error in codes unwrapped from the first jittered period
   real    sj_error, sj_last_error, sj_peak_error;
-  longint sj_slips;
+  real    sj_sine_sum, sj_cosine_sum;
+  longint sj_slips, sj_periods;
+
+  // A slip is counted each time the sampling phase passes half a UI from the lock point, because the
+  // self-synchronising checker can pass a slipped bit without an error.
+  function automatic void follow_slips(real error);
+    real bit_codes;
+    bit_codes = ui / code_ps;
+    sj_error += wrap(error - sj_last_error, bit_codes);
+    sj_last_error = error;
+    if (sj_error > sj_peak_error) sj_peak_error = sj_error;
+    if (-sj_error > sj_peak_error) sj_peak_error = -sj_error;
+    sj_sine_sum += sj_error * $sin(sj_angle);
+    sj_cosine_sum += sj_error * $cos(sj_angle);
+    sj_periods++;
+    if (sj_error > 0.5 * bit_codes) begin
+      sj_slips++;
+      sj_error -= bit_codes;
+    end else if (sj_error < -0.5 * bit_codes) begin
+      sj_slips++;
+      sj_error += bit_codes;
+    end
+  endfunction
 
   // scenario mode
   longint rx_locked_word, no_transitions_word, level_rail_word, no_lock_word;
@@ -721,6 +745,10 @@ module lane_model (
     sj_last_error = 0.0;
     sj_peak_error = 0.0;
     sj_slips = 0;
+    sj_periods = 0;
+    sj_sine_sum = 0.0;
+    sj_cosine_sum = 0.0;
+    sj_angle = 0.0;
 
     rx_locked_word = -1;
     no_transitions_word = -1;
@@ -1029,8 +1057,7 @@ module lane_model (
       end
     end
 
-    // Jitter starts at lock from zero phase, and every bit after that is checked. A slip is counted each
-    // time the sampling phase passes half a UI from the lock point, as the checker may resync across one.
+    // Jitter starts at lock from zero phase, and every bit after that is checked.
     if (mode == "sj") begin
       if (locked && !counting) begin
         counting = 1;
@@ -1043,20 +1070,6 @@ module lane_model (
         model_fail("no lock within 65536 words");
       end
 
-      if (counting) begin
-        sj_error += wrap(word_error - sj_last_error, ui / code_ps);
-        sj_last_error = word_error;
-        if (sj_error > sj_peak_error) sj_peak_error = sj_error;
-        if (-sj_error > sj_peak_error) sj_peak_error = -sj_error;
-        if (sj_error > 0.5 * ui / code_ps) begin
-          sj_slips++;
-          sj_error -= ui / code_ps;
-        end else if (sj_error < -0.5 * ui / code_ps) begin
-          sj_slips++;
-          sj_error += ui / code_ps;
-        end
-      end
-
       if (counting && checked_bits >= longint'(bits_wanted)) begin
         $display("lock_words = %0d", lock_word - start_word);
         $display("sj_uipp = %0.4f", sj_uipp);
@@ -1065,6 +1078,10 @@ module lane_model (
         $display("sj_slips = %0d", sj_slips);
         $display("sj_bits = %0d", checked_bits);
         $display("sj_peak_error_ui = %0.4f", sj_peak_error * code_ps / ui);
+        // the phase error's own component at the jitter frequency, over the jitter's amplitude
+        if (sj_uipp > 0.0)
+          $display("sj_error_gain = %0.4f", 2.0 / real'(sj_periods) * $sqrt(sj_sine_sum ** 2 + sj_cosine_sum ** 2)
+                   * code_ps / (0.5 * sj_uipp * ui));
         $display("noise_mv = %0.3f", noise * 1.0e3);
         $display("jitter_ui_rms = %0.4f", jitter);
         report_and_finish(0);

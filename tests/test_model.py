@@ -272,7 +272,16 @@ CUT_STILL = ["+mode=sj", "+seed=1", "+sj_mhz=40", "+bits=40000", "+cut_loop", "+
 def test_sj_moves_the_phase_by_half_its_amplitude():
     _, figures = run(CASES / "model_clear.params", *CUT_STILL, "+sj_uipp=0.4")
     assert figures["sj_peak_error_ui"] == pytest.approx(0.2, abs=0.01)
+    assert figures["sj_error_gain"] == pytest.approx(1.0, abs=0.02)
     assert figures["sj_errors"] == 0 and figures["sj_slips"] == 0 and figures["sj_bits"] >= 40000
+
+
+@pytest.mark.parametrize("mhz, low, high", [(2, 0.0, 0.5), (40, 1.0, 1.5)])
+def test_sj_error_gain_of_the_closed_loop(mhz, low, high):
+    # the loop takes out most of a slow jitter and none of a 40 MHz one, which its latency makes worse
+    _, figures = run(CASES / "lane_tt.params", "+mode=sj", "+seed=1", "+sj_uipp=0.2", f"+sj_mhz={mhz}",
+                     "+bits=200000")
+    assert low < figures["sj_error_gain"] < high
 
 
 def test_sj_slips_four_times_a_period_at_one_ui():
