@@ -51,6 +51,8 @@ The figures below come from one run of `.ci/run` (`make check`, then `signoff ru
 
 The interpolator cell holds two cores at one code. The clk core takes the quadrature phases in order and the clkb core takes them half a period round, each through its own clock buffer, so clkb follows clk by 62.2 to 62.3 ps at every code and corner. Through rx_logic the model still locks too late on its worst seed at tt and ff, because the estimator's tracking error (1.7 to 2.3 codes rms) rarely stays inside the model's 0.1 UI lock band for 256 words. The same tracking error sets the timing budget, which needs more eye than the lane has at ff. The model's PRBS31 runs are error-free at every corner. These and every other open row are in `signoff/pending`, and the design review in `doc/design_review.rst` gives the state of each case.
 
+The model tolerates 0.250 UIpp of sinusoidal jitter at 40 MHz at tt, 0.175 at ss and 0.200 at ff, each the worst of 16 seeds with 400,000 bits checked at each amplitude, against the stretch row's 0.1. These come from the model bench on commit b63d178 rather than from the CI run above, and `doc/jitter_tolerance.md` gives the runs and how the figure is found.
+
 ### Doubled wire loads
 
 No analog block is drawn, so the lane and the interpolator are also run at ss with every estimated wire load doubled (wscale = 2). The table gives each figure of the same CI run at ss with wscale = 1 and 2. `doc/doubled_wires.md` says how they move.
@@ -100,7 +102,7 @@ Rows not yet met, and parts of the specification not built yet, are listed in `s
 | rtl/ | the logic under rx_logic: deser2 and the code stepper, pi_decoder, PRBS generator and checker, registers, sequencer, adaptation, MAP estimator and tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement, model and logic unit tests (pytest), with their inputs in tests/cases/ |
-| doc/ | design review, crossed-corner runs, doubled-wire and timing budget results, failure notes and plots |
+| doc/ | design review, crossed-corner runs, doubled-wire, timing budget and jitter tolerance results, failure notes and plots |
 
 ## Running
 
@@ -111,6 +113,7 @@ The project needs ngspice 45 with OSDI, Verilator 5, Icarus Verilog, Yosys, Pyth
 | `make check` | the whole test: builds the model, lints and synthesises the logic, runs the tests, then `signoff run signoff/prakal.toml` |
 | `make lane` | the typical lane alone, with its figures and the eye plot in build/plots |
 | `signoff sim signoff/prakal.toml BENCH --corner tt` | one bench at one corner |
+| `make sj-sweep CORNER=tt` | the model bench, then the model's jitter tolerance from 2 to 160 MHz, drawn into doc/plots (`doc/jitter_tolerance.md`) |
 | `python3 budget/timing_budget.py --jitter 0.01ui --tracking 0.019ui --code-step 5codes --inl 6deg --spacing-error 1ps --aperture 0.625ps` | the timing budget a side of the eye, and the eye width needed (`doc/timing_budget.md`) |
 
 `.ci/run` installs what the project uses and runs `make check`.
