@@ -4,7 +4,7 @@ We estimate how much sinusoidal jitter the lane tolerates on the model, with the
 
 ## The sj mode of the model
 
-A run in the sj mode starts as the track mode does. The estimator starts 0.5 UI off the lock point with the clock 0.4 % off in frequency and the walk on, and the model declares lock on the first run of 256 words with the phase error inside 0.1 UI. At that word the jitter is turned on from zero phase, and every bit after it is checked by the PRBS31 checker until the bit count is reached. The jitter is held in absolute time, so it stays at exactly the frequency asked for while the lane's clock walks.
+A run in the sj mode starts as the track mode does. The estimator starts 0.5 UI off the lock point with the clock 0.4 % off in frequency and the walk on, and the model declares lock on the first run of 256 words with the phase error inside 0.1 UI. On the word that completes that run the jitter is turned on from zero phase, and every bit after it is checked by the PRBS31 checker until the bit count is reached. The jitter is held in absolute time, so it stays at exactly the frequency asked for while the lane's clock walks.
 
 The jitter is applied to the sampling instants of all three slicers, not to the data edges. The receiver only sees the instant relative to the data, and 0.25 UIpp at 40 MHz moves by at most 0.004 UI across the two UI either side of the main cursor (0.02 UI across the ten in which the pulse holds nearly all of its energy), so the two are the same test with the sign reversed. On the instants it costs one sine a clk period, where jittered data would need a phase for every bit in the pulse's history.
 
