@@ -1,0 +1,3 @@
+* test header for tests/test_datasheet_figures.py
+.param vdd=1.0
+.param rscale=2
