@@ -21,6 +21,8 @@ It is a pre-layout design on predictive models. Every block of the data path is 
 
 ## Results
 
+The [datasheet](doc/datasheet.md) gives the lane's ports, registers and operating modes, every locked row by corner with its limit and state, the energy by block and the plots, each figure with the run that made it. It names the .ci/run on commit 023cd63, which printed the same figures as the run below. The table below is its summary.
+
 Figures from the transistor lane are schematic-level ngspice runs with junction areas and estimated wire loads. Figures from the model are estimates with the noise and jitter that it states (1.5 mV rms at the slicer, 0.01 UI rms random jitter, σR = σS = 1e-5). ngspice's devices are silent in transient, so a transistor run proves no error rate beyond the bits it compared.
 
 The figures below come from one run of `.ci/run` (`make check`, then `signoff run signoff/prakal.toml`) on commit eacc22e, in a clean clone with an empty HOME, on 2026-12-20, which took 40 minutes on 8 cores and ended SIGNOFF OPEN. Lane figures are the transistor lane's, each from 169 simulated bits of which 128 are compared after 16 settling bits. Model figures are the model bench's at the same corner, with the whole logic (rx_logic) closed around the real-number lane, 16 seeds of 1e6 PRBS31 bits and 32 wakes a corner, each printed as the worst.
@@ -83,7 +85,7 @@ A lane corner runs the pulse, aperture, held-still interpolator and threshold de
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-![Training trace of the model through rx_logic, with the typical corner's parameters from the .ci/run of commit 8fcedb9, seed 1](doc/plots/training_tt.png)
+![Training trace of the model through rx_logic, with the typical corner's parameters from the .ci/run of commit 023cd63, seed 1, drawn by doc/plots/make_plots.py training](doc/plots/training_tt.png)
 
 Rows not yet met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -100,7 +102,7 @@ Rows not yet met, and parts of the specification not built yet, are listed in `s
 | rtl/ | the logic under rx_logic: deser2 and the code stepper, pi_decoder, PRBS generator and checker, registers, sequencer, adaptation, MAP estimator and tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement, model and logic unit tests (pytest), with their inputs in tests/cases/ |
-| doc/ | design review, crossed-corner runs, doubled-wire and timing budget results, failure notes and plots |
+| doc/ | the datasheet, design review, crossed-corner runs, doubled-wire and timing budget results, failure notes, and plots with their generator |
 
 ## Running
 
