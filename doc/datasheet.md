@@ -154,9 +154,15 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +15 %) and ff (0.
 | PRBS31 bits checked after lock | model | at least 1e6 | 1e6 | 1e6 | | 1e6 | met |
 | Words with errors after 1 µs idle (words) | model | at most 64 | 24 | 29 | | 9 | met |
 | Sinusoidal jitter tolerated at 40 MHz (UIpp) | model | at least 0.1 | jitter tolerance: model_sj_tolerance, gap to fill | | | | stretch, not measured |
-| Logic bench failures, cases, cases where calibration can't succeed | RTL (logic) | 0, at least 3, at least 1 | 0, 9, 5 | | | | met |
-| Unknown outputs after reset in Icarus (bits checked) | RTL (reset) | 0 | 0 (1,464,000) | | | | met |
-| Routing violations, setup slack at ss, hold slack at ff, derate | flow | 0, at least 0, at least 0, at least 5 % | flow: see doc/flow.md, gap to fill | | | | pending, not measured |
+| Self-checking logic bench failures (checks) | RTL (logic) | 0 | 0 | | | | met |
+| Logic bench cases run | RTL (logic) | at least 3 | 9 | | | | met |
+| Logic bench cases where calibration can't succeed | RTL (logic) | at least 1 | 5 | | | | met |
+| Unknown outputs after reset in Icarus | RTL (reset) | 0 | 0 | | | | met |
+| Output bits checked by the reset test | RTL (reset) | at least 1 | 1,464,000 | | | | met |
+| Routing violations after the stock flow | flow | 0 | flow: see doc/flow.md, gap to fill | | | | pending, not measured |
+| Worst setup slack, slow corner, 5 % derate (ns) | flow | at least 0 | flow: see doc/flow.md, gap to fill | | | | pending, not measured |
+| Worst hold slack, fast corner, 5 % derate (ns) | flow | at least 0 | flow: see doc/flow.md, gap to fill | | | | pending, not measured |
+| Derate on cells and nets, early and late (%) | flow | at least 5 | flow: see doc/flow.md, gap to fill | | | | pending, not measured |
 | Channel loss at 8 GHz (dB) | channel model | 7.9 to 8.1 | 8.00 | | | | met |
 | Channel pulse against the inverse FFT of S21 (%) | channel model | at most 5 | 0.22 | | | | met |
 
