@@ -10,9 +10,9 @@ The CTLE is one source-degenerated NMOS pair with split tails and resistor loads
 
 Three StrongARM slicers with NAND set-reset latches sample the CTLE output at half rate. The even slicer fires on `clk` and the odd slicer on `clkb`. The error slicer fires on `clk` with the even slicer and has a second input pair driven by `thr_dac`, two R-2R ladders that set its threshold in 64 steps (2.71 mV a step at the slicer input at tt). A dummy error slicer on `clkb` gives both clocks the same load. The three working slicers each feed a CMOS 1:4 demultiplexer (`demux14`), which hands four 2 Gb/s bits to the logic on every `ck2` edge. `divider` makes `ck4` and `ck2` from `clk` and is shared by the three demultiplexers.
 
-The sampling clocks come from one `pi` cell holding two interpolator cores at one code. Each core selects a quadrant of the bench's four 8 GHz phases, pre-interpolates 45-degree phases, and blends them with 16 units, giving 64 codes over the 125 ps period (1.95 ps a code). The clk core takes the phases in order and the clkb core takes them half a period round, each through its own `clkbuf`. Only rising edges sample, so the odd instant is set by the match of the two cores and not by a duty cycle. `clkb` follows `clk` by 62.2 to 62.3 ps at every code and corner. The code bus is captured inside the cell in two stages, first on the interpolator's own output and then on a strobe taken from the input phases, so the units only change between blending edges.
+The sampling clocks come from one `pi` cell holding two interpolator cores at one code. Each core selects a quadrant of the bench's four 8 GHz phases, pre-interpolates 45-degree phases, and blends them with 16 units, giving 64 codes over the 125 ps period (1.95 ps a code). The clk core takes the phases in order and the clkb core takes them half a period round, each through its own `clkbuf`. We sample on rising edges only, so the odd instant is set by the match of the two cores and not by a duty cycle. `clkb` follows `clk` by 62.2 to 62.3 ps at every code and corner. The code bus is captured inside the cell in two stages, first on the interpolator's own output and then on a strobe taken from the input phases, so the units only change between blending edges.
 
-`rx_logic` runs on `ck2` and on the 1 GHz word clock that `deser2` divides from it. `deser2` is the last 2:1 stage and the code stepper. Four times a word it moves the interpolator code toward the estimator's target by at most 6 codes, and never across a quadrant boundary in one step. `adapt` sets the error slicer's target level by sign-sign LMS on even samples decided +1, which converges to the main cursor. In tracking it also spends two words in every 32 at the levels h0 + h1 and h0 + h−1. `map_est` takes the two informative patterns, (−1, +1, +1) and (+1, +1, −1), about two samples a word, and updates its estimate of phase and slope once a word with a covariance carried in a small floating-point format. Its gains come from `gamma_table`, which builds them from the adapted cursors and two registers (SLOPE_FACTOR and MAIN_SLOPE) that the bring-up software loads from the measured pulse. The estimator locks where the first pre- and post-cursor are equal.
+`rx_logic` runs on `ck2` and on the 1 GHz word clock that `deser2` divides from it. `deser2` is the last 2:1 stage and the code stepper. Four times a word it moves the interpolator code toward the estimator's target by at most 6 codes, and never across a quadrant boundary in one step. `adapt` sets the error slicer's target level by sign-sign LMS on even samples decided +1, which converges to the main cursor. In tracking it also spends two words in every 32 at the levels h0 + h1 and h0 + h−1. For timing we only use the two informative patterns, (−1, +1, +1) and (+1, +1, −1), about two samples a word. `map_est` folds them in and updates its estimate of phase and slope once a word with a covariance carried in a small floating-point format. Its gains come from `gamma_table`, which builds them from the adapted cursors and two registers (SLOPE_FACTOR and MAIN_SLOPE) that the bring-up software loads from the measured pulse. The estimator locks where the first pre- and post-cursor are equal.
 
 ## Ports
 
@@ -191,7 +191,7 @@ The timing budget is met at tt and ss and missed at ff, where it needs 0.991 UI 
 
 ### Doubled wire loads
 
-No analog block is drawn, so the lane and the interpolator are also run at ss with every estimated wire load doubled (wscale = 2). All are schematic figures from the same run (lane bench at ss and at ss with wscale = 2, pi bench at ss 100 C and at ss with wscale = 2). The document "Doubled wire loads" explains how each figure moves.
+No analog block is drawn, so we also run the lane and the interpolator at ss with every estimated wire load doubled (wscale = 2). All are schematic figures from the same run (lane bench at ss and at ss with wscale = 2, pi bench at ss 100 C and at ss with wscale = 2). The document "Doubled wire loads" explains how each figure moves.
 
 | Bench | Figure | wscale = 1 | wscale = 2 | Difference |
 |---|---|---|---|---|
