@@ -1,0 +1,24 @@
+# Planted faults
+
+Each fault is a slip that a designer could make in a circuit, the logic or the layout, kept as a patch under `tests/cases/faults/` and listed as a [[fault]] in `signoff/prakal.toml`. Sign-off applies each patch with `patch -p1` to a copy of the project, remakes what the entry's build names, and reruns the one row that the entry names at every corner of that row. The fault counts as caught when that row fails, and a bench that stops with an error doesn't count. The patches are never applied to the design.
+
+| Fault | Patch | Slip | Row that catches it | Without the fault | With the fault |
+|---|---|---|---|---|---|
+| CTLE degeneration capacitor to ground | `ctle_degeneration_cap_to_ground.patch` | Cdegen returned to vss in place of src_n, so only the positive half of the pair is boosted | model_wake (at most 64 words) | 24, 29 and 9 words at tt, ss and ff | 256, 256 and 256 words |
+| Four-fin slicer tail | `slicer_tail_four_fins.patch` | the data slicer's clocked tail drawn with the 4 fins of the precharge devices in place of 20 | slicer_resolve_slow (at most 50 ps) | 30.5 ps at 0 C, 33.2 ps at 100 C | 52.3 ps at 0 C, 55.8 ps at 100 C |
+| Wake slope variance left out | `map_est_wake_slope_variance.patch` | on wake, map_est adds one word's random-walk variance to P22 in place of that of the whole idle | logic_failures (at most 0 checks) | 0 | 2 |
+| Flow layout fault | to be filled in | | | | |
+
+## The circuit faults
+
+The CTLE fault is aimed at the model. The model bench takes the pulse response at the slicer input from the transistor front end, so anything that changes the CTLE's response reaches the model through that pulse. With the capacitor on one side only, the pulse peak at tt falls from 91.5 to 67.9 mV and its shape changes enough that the slope factor goes from 0.37 to 1.26 and the main-cursor slope changes sign. rx_logic still finds a code and a threshold, so the bench runs to the end, but after 13, 4 and 14 of the 32 wakes at tt, ss and ff the errors go on for more than 64 words, and after the worst wake at each corner they last through all 256 words that the model watches. Without the fault no wake at tt goes past 64 words. We aim at model_wake because it is the cheapest model figure to compute (one run of 32 wakes, against 16 seeds of 10^6 bits for the PRBS31 errors), and it moves at every corner. The PRBS31 errors fail as well, with 576, 5,706 and 8,033 bits at tt, ss and ff on the worst seed against 0. Note that model_lock moves the other way, to 813, 966 and 6,096 words on the worst seed against 30,675, 2,182 and 20,397.
+
+The slicer fault is aimed at the shortest bench with a row. Four fins in the tail leave the latch too little current to regenerate, so the data slicer resolves 20 mV more slowly at both ends of the slicer row's temperature range. We first tried 2 fins (the fin count that a dropped digit gives), but the data slicer then doesn't resolve within the bench's window and its measure fails, which stops the bench rather than failing the row.
+
+## The logic fault
+
+The logic fault is caught by the logic bench's wake and long_idle cases, whose checks on the growth of P22 fail. Every other check of the bench still passes, so the catch relies on these checks, which compare P22 before and after the idle with K_v over the idle's length.
+
+## Runs
+
+Every figure with the fault comes from `PATH=/work/venv/bin:$PATH TMPDIR=/tmp signoff sim signoff/prakal.toml BENCH --corner CORNER` on a copy of commit e9189a8 with the patch applied, one corner at a time for the model bench. The figures without the fault are from the .ci/run on commit 023cd63, whose circuits, logic and model equal those of e9189a8. The logic bench was also rerun on e9189a8 without a patch and gave 0 failures.
