@@ -100,7 +100,7 @@ Rows not yet met, and parts of the specification not built yet, are listed in `s
 | rtl/ | the logic under rx_logic: deser2 and the code stepper, pi_decoder, PRBS generator and checker, registers, sequencer, adaptation, MAP estimator and tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement, model and logic unit tests (pytest), with their inputs in tests/cases/ |
-| doc/ | design review, crossed-corner runs, doubled-wire and timing budget results, failure notes and plots |
+| doc/ | design review, crossed-corner runs, doubled-wire and timing budget results, planted faults, failure notes and plots |
 
 ## Running
 
