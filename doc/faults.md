@@ -13,7 +13,7 @@ Each fault is a slip that a designer could make in a circuit, the logic or the l
 
 The CTLE fault is aimed at the model. The model bench takes the pulse response at the slicer input from the transistor front end, so anything that changes the CTLE's response reaches the model through that pulse. With the capacitor on one side only, the pulse peak at tt falls from 91.5 to 67.9 mV and its shape changes enough that the slope factor goes from 0.37 to 1.26 and the main-cursor slope changes sign. rx_logic still finds a code and a threshold, so the bench runs to the end, but after 13, 4 and 14 of the 32 wakes at tt, ss and ff the errors go on for more than 64 words, and after the worst wake at each corner they last through all 256 words that the model watches. Without the fault no wake at tt goes past 64 words. We aim at model_wake because it is the cheapest model figure to compute (one run of 32 wakes, against 16 seeds of 10^6 bits for the PRBS31 errors), and it moves at every corner. The PRBS31 errors fail as well, with 576, 5,706 and 8,033 bits at tt, ss and ff on the worst seed against 0. Note that model_lock moves the other way, to 813, 966 and 6,096 words on the worst seed against 30,675, 2,182 and 20,397.
 
-The slicer fault is aimed at the shortest bench with a row. Four fins in the tail leave the latch too little current to regenerate, so the data slicer resolves 20 mV more slowly at both ends of the slicer row's temperature range. A 2-fin tail (the fin count that a dropped digit gives) is no use as a fault, because the data slicer then doesn't reach 90 % of the supply within the measure's window at ss and 100 C, and the failed measure stops the bench rather than failing the row. That was seen in ngspice on the slicer deck of the .ci/run on commit 023cd63, with the tail edited in its netlist.
+The slicer fault is aimed at one of the short benches, which runs in under a minute a corner. Four fins in the tail leave the latch too little current to regenerate, so the data slicer resolves 20 mV more slowly at both ends of the slicer row's temperature range. A 2-fin tail (the fin count that a dropped digit gives) is no use as a fault, because the data slicer then doesn't reach 90 % of the supply within the measure's window at ss and 100 C, and the failed measure stops the bench rather than failing the row. That was seen in ngspice on the slicer deck of the .ci/run on commit 023cd63, with the tail edited in its netlist.
 
 ## The logic fault
 
