@@ -19,17 +19,50 @@ Xterm padp padn vcm vdd_term 0 rx_term
 Xbias iref nbias vdd_ctle 0 bias
 Xctle padp padn outp outn nbias vdd_ctle 0 ctle
 
-* slicer load, three slicers held in evaluation
-* With clk high and equal inputs the latches sit at their balance point, where the input pairs conduct and load the CTLE most.
+* slicer load, as in rx_lane
+* Both clocks are held high. With equal inputs the latches sit at their balance point, where the input pairs
+* conduct and load the CTLE most. The error slicers' latches resolve on the threshold instead.
 Vclk clk_src 0 {vdd}
 Rclk clk_src clk 100
-Xslicer_even outp outn clk q_even qb_even vdd_slicer 0 slicer
-Xslicer_odd outp outn clk q_odd qb_odd vdd_slicer 0 slicer
-Xslicer_error outp outn clk q_error qb_error vdd_slicer 0 slicer
+Vclkb clkb_src 0 {vdd}
+Rclkb clkb_src clkb 100
+Xeven outp outn clk q_even qb_even vdd_slicer 0 slicer
+Xodd outp outn clkb q_odd qb_odd vdd_slicer 0 slicer
+Xerr outp outn thp thn clk q_error qb_error vdd_slicer 0 slicer_err
+Xdummy outp outn thp thn clkb q_dummy qb_dummy vdd_slicer 0 slicer_err
 
-* wire to the slicers
+* threshold code 33, the code the logic holds at tt, through 1 kohm
+Vtc0 tc0_src 0 {vdd}
+Vtc1 tc1_src 0 0
+Vtc2 tc2_src 0 0
+Vtc3 tc3_src 0 0
+Vtc4 tc4_src 0 0
+Vtc5 tc5_src 0 {vdd}
+Rtc0 tc0_src tc0 1k
+Rtc1 tc1_src tc1 1k
+Rtc2 tc2_src tc2 1k
+Rtc3 tc3_src tc3 1k
+Rtc4 tc4_src tc4 1k
+Rtc5 tc5_src tc5 1k
+Xdac tc0 tc1 tc2 tc3 tc4 tc5 thp thn vdd_slicer 0 thr_dac
+
+* wire loads, as in rx_lane
+Cw_vcm vcm 0 {0.15f*cscale*wscale}
+Cw_nbias nbias 0 {0.15f*cscale*wscale}
 Cw_outp outp 0 {0.15f*cscale*wscale}
 Cw_outn outn 0 {0.15f*cscale*wscale}
+Cw_thp thp 0 {0.15f*cscale*wscale}
+Cw_thn thn 0 {0.15f*cscale*wscale}
+Cw_clk clk 0 {0.15f*cscale*wscale}
+Cw_clkb clkb 0 {0.15f*cscale*wscale}
+Cw_qe q_even 0 {0.15f*cscale*wscale}
+Cw_qeb qb_even 0 {0.15f*cscale*wscale}
+Cw_qo q_odd 0 {0.15f*cscale*wscale}
+Cw_qob qb_odd 0 {0.15f*cscale*wscale}
+Cw_qr q_error 0 {0.15f*cscale*wscale}
+Cw_qrb qb_error 0 {0.15f*cscale*wscale}
+Cw_qdm q_dummy 0 {0.15f*cscale*wscale}
+Cw_qdmb qb_dummy 0 {0.15f*cscale*wscale}
 
 .control
 op
