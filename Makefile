@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 # bench commands call python3, which must be the environment's own
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH" TMPDIR=/tmp
 
-.PHONY: all build model rtl test signoff check lane channel plots pi-sweep clean
+.PHONY: all build model rtl test signoff check lane channel plots pi-sweep slicer-offset-codes clean
 
 all: build
 
@@ -45,6 +45,16 @@ lane: build $(VENV)/done
 # Every step the code stepper can make, on both interpolator copies (about 2.5 CPU hours at tt)
 pi-sweep: $(VENV)/done
 	$(RUN) $(PYTHON) benches/pi_sweep.py --corner $(CORNER)
+
+# The error slicer's offset at thr_dac codes above the row's 32, on the slow corner (about 10 CPU minutes a code)
+OFFSET_CODES ?= 48 63
+OFFSET_RUN := build/slicer_offset_codes
+slicer-offset-codes: $(VENV)/done
+	$(RUN) $(SIGNOFF) sim $(CONFIG) slicer_offset --corner ss --out $(OFFSET_RUN)
+	for code in $(OFFSET_CODES); do \
+		$(RUN) $(PYTHON) benches/slicer_offset.py --run $(OFFSET_RUN)/spec/slicer_offset/ss --code $$code \
+			> $(OFFSET_RUN)/code_$$code.txt || exit 1; \
+	done
 
 channel: $(VENV)/done
 	$(RUN) $(SIGNOFF) sim $(CONFIG) channel --corner tt

@@ -1,5 +1,6 @@
 """Slicer input offset over 40 fixed seeds of delvtrand, 10 mV over the root of the fins on every device."""
 
+import argparse
 import os
 import re
 import resource
@@ -18,6 +19,7 @@ SIGMA_ONE_FIN_V = 10e-3
 SEEDS = tuple(range(1, 41))
 
 # error slicer threshold code, mid-scale near the adapted target level
+# The row is judged here. Other codes are run by hand with --code on the folder of a run (make slicer-offset-codes).
 ERROR_CODE = 32
 
 # The error slicer's seed-free threshold is found over the DAC's range, then every seed about its cell's own.
@@ -415,10 +417,41 @@ def summary(thresholds, seeds):
     return figures, lines
 
 
-def main():
+def use_run(folder):
+    """Point the bench at the header, cells and ngspice start-up file of an earlier run, and return its vdd."""
+    folder = Path(folder).resolve()
+    header = folder / "header.spice"
+    if not header.is_file() or not (folder / "cells.spice").is_file():
+        raise ngspice.SimulationError(f"{folder} holds no header.spice and cells.spice of a slicer_offset run")
+    os.environ["SIGNOFF_HEADER"] = str(header)
+    os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder.parents[2] / "spice")
+    supplies = [line.split("=")[1] for line in header.read_text().splitlines() if line.startswith(".param vdd=")]
+    if len(supplies) != 1:
+        raise ngspice.SimulationError(f"{header} sets vdd {len(supplies)} times")
+    return float(supplies[0])
+
+
+def arguments(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, default=ERROR_CODE, choices=range(64), metavar="0..63",
+                        help="thr_dac code of the error slicer")
+    parser.add_argument("--run", type=Path, help="folder of a slicer_offset run whose header and cells are reused")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    global ERROR_CODE
+    options = arguments(argv)
+    ERROR_CODE = options.code
+    if options.run:
+        vdd = use_run(options.run)
+        folder = options.run.resolve() / f"code_{ERROR_CODE}"
+        folder.mkdir(exist_ok=True)
+    else:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder = ngspice.workdir()
     _, netlist = ngspice.corner_files()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = ngspice.workdir()
     runs = []
 
     text = netlist.read_text()

@@ -5,7 +5,6 @@ Run by hand on the folder of a slicer_offset run, whose header and cells it reus
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -27,13 +26,8 @@ def main():
     arguments = parser.parse_args()
     bench.ERROR_CODE = arguments.code
 
-    # the run's own header, cells and ngspice start-up file
     folder = arguments.run.resolve()
-    os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
-    os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder.parents[2] / "spice")
-    vdd = float(next(line.split("=")[1] for line in (folder / "header.spice").read_text().splitlines()
-                     if line.startswith(".param vdd=")))
+    vdd = bench.use_run(folder)
     work = folder / f"sensitivity_{arguments.cell}_{arguments.code}"
     work.mkdir(exist_ok=True)
 

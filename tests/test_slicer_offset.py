@@ -289,3 +289,48 @@ def test_summary_fails_on_a_missing_threshold():
     del found["error_seed02_after_low"]
     with pytest.raises(KeyError):
         bench.summary(found, (1, 2))
+
+
+# other threshold codes, run by hand on an earlier run's folder
+
+def test_code_defaults_to_the_rows_own_and_stays_in_range():
+    assert bench.arguments([]).code == 32
+    assert bench.arguments(["--code", "48"]).code == 48
+    for code in ("64", "-1", "x"):
+        with pytest.raises(SystemExit):
+            bench.arguments(["--code", code])
+
+
+def test_code_lines_put_the_high_bits_on_c4_and_c5_for_code_48():
+    levels = {line.split()[0]: line.split()[-1] for line in bench.code_lines(48) if line.startswith("V")}
+    assert levels == {"Vcode0": "0", "Vcode1": "0", "Vcode2": "0", "Vcode3": "0", "Vcode4": "{vdd}", "Vcode5": "{vdd}"}
+
+
+def run_folder(root, header=".param vdd=0.665\n", cells=True):
+    folder = root / "run" / "spec" / "slicer_offset" / "ss"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text("* ss\n.temp 100\n" + header)
+    if cells:
+        (folder / "cells.spice").write_text(".subckt slicer a b\n.ends slicer\n")
+    return folder
+
+
+@pytest.fixture
+def clean_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"):
+        monkeypatch.delenv(name, raising=False)
+
+
+def test_use_run_reads_vdd_and_points_at_the_runs_files(tmp_path, clean_environment):
+    folder = run_folder(tmp_path)
+    assert bench.use_run(folder) == pytest.approx(0.665)
+    header, netlist = bench.ngspice.corner_files()
+    assert (header, netlist) == (folder / "header.spice", folder / "cells.spice")
+    assert bench.os.environ["SPICE_USERINIT_DIR"] == str(tmp_path / "run" / "spice")
+
+
+@pytest.mark.parametrize("header, cells", [(".param vdd=0.665\n", False), ("", True),
+                                           (".param vdd=0.665\n.param vdd=0.7\n", True)])
+def test_use_run_fails_without_cells_or_one_vdd(tmp_path, clean_environment, header, cells):
+    with pytest.raises(SimulationError):
+        bench.use_run(run_folder(tmp_path, header, cells))
