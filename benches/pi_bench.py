@@ -74,11 +74,22 @@ def main():
 
     steps = pi_phase.simulate_steps(folder, loads=LOADS, includes=includes)
     print(f"shortest_pulse_ps = {steps.shortest_pulse_ps:.2f}")
+    print(f"longest_period_ps = {steps.longest_period_ps:.2f}")
     print(f"settling_periods = {max(steps.settling_periods, steps.settling_periods_b)}")
     print(f"settling_periods_clk = {steps.settling_periods}")
     print(f"settling_periods_clkb = {steps.settling_periods_b}")
     print(f"unheld_steps = {steps.unheld_steps}")
     print(f"steps = {steps.steps}")
+    # delay from a bus change to the first edge a code or more away, and that edge's count after the change
+    for name, delays, edges in (("clk", steps.latency_ps, steps.moved_edges), ("clkb", steps.latency_b_ps, steps.moved_edges_b)):
+        if delays is None:
+            print(f"no step's latency measured on {name}", file=sys.stderr)
+            continue
+        print(f"latency_min_ps_{name} = {delays[0]:.1f}")
+        print(f"latency_max_ps_{name} = {delays[1]:.1f}")
+        print(f"moved_edge_min_{name} = {edges[0]:.0f}")
+        print(f"moved_edge_max_{name} = {edges[1]:.0f}")
+        print(f"latency_steps_{name} = {delays[2]}")
     print(f"step_cpu_seconds = {cpu_seconds() - held_seconds:.1f}")
     return 0
 

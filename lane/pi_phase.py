@@ -35,6 +35,9 @@ STEP_PERIODS = 8
 MAX_STEP = 6
 SETTLED_PS = 0.5
 SHORTEST_LATENCY = 0.75 * PERIOD
+# An edge counts as moved by a step once it is a code away from the phase held before it. Coupling from the
+# other copy moves clkb by up to 0.55 ps at ss before its own step arrives.
+MOVED_PS = PERIOD / CODES * 1e12
 CODE_LINES = ["q0", "q1"] + [f"w{index}" for index in range(16)]
 CORE_SELECTS = ["esel", "eselb", "osel", "oselb"] + [f"{net}{pair}{polarity}" for pair in range(8)
                                                      for net in ("se", "sm", "so") for polarity in ("", "b")]
@@ -59,10 +62,15 @@ class Steps:
     """Step-run figures of each copy. Settling is counted against each step's own phase at the end of its
     hold, so the step run's coarser time step does not enter."""
     shortest_pulse_ps: float
+    longest_period_ps: float
     settling_periods: int
     settling_periods_b: int
     unheld_steps: int
     steps: int
+    latency_ps: tuple
+    latency_b_ps: tuple
+    moved_edges: tuple
+    moved_edges_b: tuple
 
 
 def code_levels(code):
@@ -208,6 +216,28 @@ def shortest_pulse(time, wave, vdd, start=0.0):
     if len(edges) < 3:
         raise ValueError("fewer than three clock edges after the start time")
     return float(np.min(np.diff(edges)) * 1e12)
+
+
+def longest_period(time, wave, vdd, start=0.0):
+    """Longest time in ps between rising 50 % crossings after start. A lost edge reads as about two periods."""
+    time = _check_wave(time, [wave])
+    if not vdd > 0:
+        raise ValueError(f"bad vdd {vdd}")
+    rising, _ = crossings(time, wave, vdd / 2)
+    rising = rising[rising >= start]
+    if len(rising) < 2:
+        raise ValueError("fewer than two rising edges after the start time")
+    return float(np.max(np.diff(rising)) * 1e12)
+
+
+def delays_after(reference, edges):
+    """Delay of each edge after the latest reference edge at or before it."""
+    reference = np.sort(np.asarray(reference, dtype=float))
+    edges = np.asarray(edges, dtype=float)
+    index = np.searchsorted(reference, edges, side="right") - 1
+    if len(edges) == 0 or np.any(index < 0):
+        raise ValueError("an edge comes before the first reference edge")
+    return edges - reference[index]
 
 
 def _phase(edge, reference):
@@ -374,6 +404,31 @@ def step_figures(time, ck0, clk, vdd, changes):
     return worst, unheld
 
 
+def step_latencies(time, ck0, clk, vdd, changes):
+    """Delay from each bus change to the first rising edge more than MOVED_PS away from the phase held
+    before the change, and the count of rising edges from the change up to that edge. A step that does
+    not start and end held still, or moves the phase by under two codes, gets NaN and -1, because a
+    disturbance could then pass for its arrival."""
+    time = _check_wave(time, [ck0, clk])
+    if len(changes) == 0:
+        raise ValueError("no bus change")
+    held = final_phases(time, ck0, clk, vdd, changes)
+    ck0_rise, _ = crossings(time, ck0, vdd / 2)
+    rises, _ = crossings(time, clk, vdd / 2)
+    ends = [change + SHORTEST_LATENCY for change in changes[1:]] + [time[-1]]
+    delays, counts = [], []
+    for change, end, old, new in zip(changes, ends, held[:-1], held[1:]):
+        edges = rises[(rises > change) & (rises <= end)]
+        moved = [index for index, edge in enumerate(edges) if _circular_ps(_phase(edge, ck0_rise), old) > MOVED_PS]
+        if not (np.isfinite(old) and np.isfinite(new)) or _circular_ps(old, new) < 2 * MOVED_PS or not moved:
+            delays.append(np.nan)
+            counts.append(-1)
+            continue
+        delays.append(edges[moved[0]] - change)
+        counts.append(moved[0] + 1)
+    return np.array(delays), np.array(counts)
+
+
 def final_phases(time, ck0, clk, vdd, changes):
     """Phase of the last edge before each change (moved on by SHORTEST_LATENCY) and at the end, or NaN
     where the last two edges there disagree by more than SETTLED_PS."""
@@ -526,12 +581,30 @@ def simulate_steps(folder, loads="", includes=(), name="pi_steps"):
     time, (supply, ck0, clk, clkb) = _run(folder, name, deck(order, changes, stop, loads, "@DATA@"), stop, includes)
     vdd = _supply(supply)
     pulse = min(shortest_pulse(time, clk, vdd, start=changes[0]), shortest_pulse(time, clkb, vdd, start=changes[0]))
+    longest = max(longest_period(time, clk, vdd, start=changes[0]), longest_period(time, clkb, vdd, start=changes[0]))
     settling_clk, unheld_clk = step_figures(time, ck0, clk, vdd, changes)
     settling_clkb, unheld_clkb = step_figures(time, ck0, clkb, vdd, changes)
+    latency, moved = step_latencies(time, ck0, clk, vdd, changes)
+    latency_b, moved_b = step_latencies(time, ck0, clkb, vdd, changes)
     return Steps(
         shortest_pulse_ps=pulse,
+        longest_period_ps=longest,
         settling_periods=settling_clk,
         settling_periods_b=settling_clkb,
         unheld_steps=unheld_clk + unheld_clkb,
         steps=len(order) - 1,
+        latency_ps=latency_range(latency * 1e12, moved),
+        latency_b_ps=latency_range(latency_b * 1e12, moved_b),
+        moved_edges=latency_range(moved, moved),
+        moved_edges_b=latency_range(moved_b, moved_b),
     )
+
+
+def latency_range(values, counts):
+    """Least and greatest value over the steps with a positive count, and how many those are, or None
+    where there is none."""
+    measured = np.asarray(counts) > 0
+    if not np.any(measured):
+        return None
+    values = np.asarray(values, dtype=float)[measured]
+    return float(values.min()), float(values.max()), int(measured.sum())
