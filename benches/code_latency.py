@@ -1,0 +1,81 @@
+"""Code latency of the transistor lane, by hand from the folders of a pi bench run and a lane bench run.
+
+    python3 benches/code_latency.py build/signoff/prakal.sim.pi/spec/pi/tt_temp_25_wscale_1.0 \
+        --lane build/signoff/prakal.sim.lane/spec/lane/tt_wscale_1.0
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lane import ngspice, pi_phase  # noqa: E402
+
+# lane.dat holds the slicer input, clk, clkb, ck2, the supply current and ck0 ahead of the 12 outputs
+LANE_COLUMNS = 18
+LANE_CLK, LANE_CK2 = 1, 3
+
+
+def step_table(folder):
+    """One line a step of the pi bench's step run, and the longest period of each copy."""
+    time, (supply, ck0, clk, clkb) = ngspice.read_wrdata(folder / "pi_steps.txt", 4)
+    order = pi_phase.step_order()
+    changes = pi_phase.step_changes(len(order) - 1)
+    ngspice.check_end(time, changes[-1] + (pi_phase.STEP_PERIODS + 1) * pi_phase.PERIOD)
+    vdd = float(np.median(supply))
+    clk_rises, _ = pi_phase.crossings(time, clk, vdd / 2)
+    arrival = pi_phase.delays_after(clk_rises, changes)
+    delay, count = pi_phase.step_latencies(time, ck0, clk, vdd, changes)
+    delay_b, count_b = pi_phase.step_latencies(time, ck0, clkb, vdd, changes)
+
+    print("# step   bus change after clk   clk: delay, edge   clkb: delay, edge")
+    for index, (old, new) in enumerate(zip(order[:-1], order[1:])):
+        print(f"# {old:2d} to {new:2d}   {arrival[index] * 1e12:6.1f} ps"
+              f"   {delay[index] * 1e12:6.1f} ps, {count[index]:2d}   {delay_b[index] * 1e12:6.1f} ps, {count_b[index]:2d}")
+    for name, delays, counts, wave in (("clk", delay, count, clk), ("clkb", delay_b, count_b, clkb)):
+        found = pi_phase.latency_range(delays * 1e12, counts)
+        if found is None:
+            raise ngspice.SimulationError(f"no step's latency could be measured on {name}")
+        edges = pi_phase.latency_range(counts, counts)
+        print(f"latency_min_ps_{name} = {found[0]:.1f}")
+        print(f"latency_max_ps_{name} = {found[1]:.1f}")
+        print(f"moved_edge_min_{name} = {edges[0]:.0f}")
+        print(f"moved_edge_max_{name} = {edges[1]:.0f}")
+        print(f"latency_steps_{name} = {found[2]}")
+        print(f"longest_period_ps_{name} = {pi_phase.longest_period(time, wave, vdd, start=changes[0]):.1f}")
+
+
+def ck2_delay(folder):
+    """Delay of ck2's edges after the clk rising edge that toggles them, over the lane run."""
+    time, waves = ngspice.read_wrdata(folder / "lane.dat", LANE_COLUMNS)
+    clk, ck2 = waves[LANE_CLK], waves[LANE_CK2]
+    vdd = float(np.max(clk))
+    clk_rises, _ = pi_phase.crossings(time, clk, vdd / 2)
+    rising, falling = pi_phase.crossings(time, ck2, vdd / 2)
+    # skip the divider's start from reset
+    edges = np.sort(np.concatenate([rising, falling]))
+    edges = edges[edges > time[-1] / 4]
+    if len(edges) < 4:
+        raise ngspice.SimulationError(f"ck2 has only {len(edges)} edges in the last three quarters of the run")
+    delays = pi_phase.delays_after(clk_rises, edges) * 1e12
+    print(f"ck2_delay_min_ps = {delays.min():.1f}")
+    print(f"ck2_delay_max_ps = {delays.max():.1f}")
+    print(f"ck2_edges = {len(edges)}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("pi", type=Path, help="folder of a pi bench run")
+    parser.add_argument("--lane", type=Path, help="folder of a lane bench run at the same corner")
+    arguments = parser.parse_args()
+    step_table(arguments.pi)
+    if arguments.lane:
+        ck2_delay(arguments.lane)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
