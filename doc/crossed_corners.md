@@ -42,20 +42,20 @@ The termination is 50 ohm times rscale a leg, so it stays within ±15 % at every
 
 ## CTLE, termination and bias
 
-The CTLE missed its boost at three of the four crossings, and its tails had 1 mV of margin with slow devices and low resistors. Both were mended (see "CTLE: boost followed the resistor corner against the devices" and "CTLE: tails at the edge of saturation with slow devices and low resistors" in the failure notes). The degeneration is now mostly a triode NMOS, and the termination's common mode sits at 0.69 of vdd. The table gives the ctle deck after the mend.
+The CTLE missed its boost at three of the four crossings, and its tails had 1 mV of margin with slow devices and low resistors. Both were mended (see "CTLE: boost followed the resistor corner against the devices" and "CTLE: tails at the edge of saturation with slow devices and low resistors" in the failure notes). The degeneration is now mostly a triode NMOS, and the termination's common mode sits at 0.69 of vdd. The table gives the ctle deck after the mend, with the lane's own slicer load (the two data slicers, the error slicer and the dummy error slicer on clkb, with thr_dac at code 33), from commit 950e6a0. The deck first loaded the CTLE with three data slicers, which gave 0.11 to 0.35 dB more boost (see "CTLE: bench load was three data slicers" in the failure notes).
 
 | Condition | Command | boost_8ghz_db | peaking_db at peak_ghz | dc_gain_db | supply_ma | outcm_v | pair_margin_mv | tail_margin_mv | divider_ua | Held |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | `signoff sim signoff/prakal.toml ctle --corner tt --at temp=25 --at vdd=0.70` | 5.72 | 5.79 at 10.5 | -6.88 | 0.306 | 0.459 | 143 | 85 | 33.3 | yes |
-| ss | `signoff sim signoff/prakal.toml ctle --corner ss --at temp=100 --at vdd=0.665` | 5.65 | 5.65 at 8.4 | -8.12 | 0.257 | 0.433 | 123 | 48 | 27.5 | yes |
-| ff | `signoff sim signoff/prakal.toml ctle --corner ff --at temp=0 --at vdd=0.735` | 5.46 | 5.74 at 12.6 | -6.31 | 0.375 | 0.482 | 146 | 117 | 41.2 | yes |
-| ss cold | `signoff sim signoff/prakal.toml ctle --corner ss --at temp=0 --at vdd=0.665` | 5.80 | 5.81 at 8.9 | -6.88 | 0.247 | 0.442 | 166 | 54 | 27.5 | yes |
-| ff hot, low supply | `signoff sim signoff/prakal.toml ctle --corner ff --at temp=100 --at vdd=0.665` | 5.39 | 5.56 at 11.8 | -7.96 | 0.344 | 0.433 | 106 | 76 | 37.3 | yes |
-| ss, low R and C | `signoff sim build/crossed.toml ctle --corner ss_rc_low` | 5.27 | 5.38 at 11.8 | -9.76 | 0.304 | 0.464 | 159 | 27 | 37.3 | yes |
-| the same at 0 C | `signoff sim build/crossed.toml ctle --corner ss_rc_low --at temp=0` | 5.42 | 5.59 at 12.4 | -8.65 | 0.295 | 0.470 | 199 | 35 | 37.3 | yes |
-| ff, high R and C | `signoff sim build/crossed.toml ctle --corner ff_rc_high` | 5.67 | 5.68 at 9.2 | -4.49 | 0.307 | 0.454 | 113 | 136 | 30.4 | yes |
-| the same at 100 C | `signoff sim build/crossed.toml ctle --corner ff_rc_high --at temp=100` | 5.56 | 5.57 at 8.7 | -6.11 | 0.320 | 0.440 | 63 | 130 | 30.4 | yes |
-| the same at 100 C and 0.665 V | `signoff sim build/crossed.toml ctle --corner ff_rc_high --at temp=100 --at vdd=0.665` | 5.55 | 5.55 at 8.5 | -6.37 | 0.285 | 0.404 | 70 | 95 | 27.5 | yes |
+| tt | `signoff sim signoff/prakal.toml ctle --corner tt --at temp=25 --at vdd=0.70` | 5.53 | 5.53 at 8.5 | -6.88 | 0.306 | 0.459 | 143 | 85 | 33.3 | yes |
+| ss | `signoff sim signoff/prakal.toml ctle --corner ss --at temp=100 --at vdd=0.665` | 5.47 | 5.48 at 6.9 | -8.12 | 0.257 | 0.433 | 123 | 48 | 27.5 | yes |
+| ff | `signoff sim signoff/prakal.toml ctle --corner ff --at temp=0 --at vdd=0.735` | 5.24 | 5.35 at 10.3 | -6.31 | 0.375 | 0.482 | 146 | 117 | 41.2 | yes |
+| ss cold | `signoff sim signoff/prakal.toml ctle --corner ss --at temp=0 --at vdd=0.665` | 5.60 | 5.61 at 7.3 | -6.88 | 0.247 | 0.442 | 166 | 54 | 27.5 | yes |
+| ff hot, low supply | `signoff sim signoff/prakal.toml ctle --corner ff --at temp=100 --at vdd=0.665` | 5.20 | 5.26 at 9.6 | -7.96 | 0.344 | 0.433 | 106 | 76 | 37.3 | yes |
+| ss, low R and C | `signoff sim build/crossed.toml ctle --corner ss_rc_low` | 5.16 | 5.20 at 9.8 | -9.76 | 0.304 | 0.464 | 159 | 27 | 37.3 | yes |
+| the same at 0 C | `signoff sim build/crossed.toml ctle --corner ss_rc_low --at temp=0` | 5.30 | 5.37 at 10.3 | -8.65 | 0.295 | 0.470 | 199 | 35 | 37.3 | yes |
+| ff, high R and C | `signoff sim build/crossed.toml ctle --corner ff_rc_high` | 5.32 | 5.33 at 7.3 | -4.49 | 0.307 | 0.454 | 113 | 136 | 30.4 | yes |
+| the same at 100 C | `signoff sim build/crossed.toml ctle --corner ff_rc_high --at temp=100` | 5.26 | 5.28 at 7.1 | -6.11 | 0.320 | 0.440 | 63 | 130 | 30.4 | yes |
+| the same at 100 C and 0.665 V | `signoff sim build/crossed.toml ctle --corner ff_rc_high --at temp=100 --at vdd=0.665` | 5.26 | 5.28 at 6.9 | -6.37 | 0.285 | 0.404 | 70 | 95 | 27.5 | yes |
 
 Before the mend, the same commands on the previous circuits gave these figures.
 
