@@ -28,9 +28,10 @@ SELECT_DELAY = 30e-12
 SELECT_EDGE = 10e-12
 SELECT_RESISTANCE = 1000
 HELD_STEP = "2p"
-# The logic steps the code at every ck2 edge, four clk periods apart. A step reaches the clock 0.9 to about
-# 4 periods after its bus change (clkb at ss), so the step runs space their changes eight periods apart to
-# show every step's settling after its latency, and each step's window opens 0.75 periods after its change.
+# The logic steps the code at every ck2 edge, two clk periods apart. A step reaches the clock 2.1 to 5.4
+# periods after its bus change (the longest on clkb at ss with doubled wires), so the step runs space their
+# changes eight periods apart to show every step's settling after its latency, and each step's window opens
+# 0.75 periods after its change.
 STEP_PERIODS = 8
 MAX_STEP = 6
 SETTLED_PS = 0.5
@@ -354,8 +355,8 @@ def step_settling(time, ck0, clk, vdd, changes, targets_ps):
         raise ValueError("one target phase is needed before the first change and after every change")
     ck0_rise, _ = crossings(time, ck0, vdd / 2)
     rises, _ = crossings(time, clk, vdd / 2)
-    # A step reaches the clock 0.9 to 3.3 periods after its bus change, so each window is its own change
-    # to the next, both moved on by the shortest of those latencies.
+    # A step reaches the clock no sooner than 2.1 periods after its bus change, so each window is its own
+    # change to the next, both moved on by SHORTEST_LATENCY, well inside that.
     starts = [change + SHORTEST_LATENCY for change in changes]
     ends = starts[1:] + [time[-1]]
     counts = []
@@ -568,7 +569,7 @@ def simulate_held(folder, loads="", includes=(), name="pi_held"):
 
 
 def step_changes(count, start=SETTLE + STEP_PERIODS * PERIOD):
-    """Bus change times a ck2 period apart, each arriving at a different point of the clk period."""
+    """Bus change times STEP_PERIODS clk periods apart, each arriving at a different point of the clk period."""
     return [start + index * STEP_PERIODS * PERIOD + ((index * 7) % count) / count * PERIOD for index in range(count)]
 
 

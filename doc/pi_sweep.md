@@ -1,6 +1,6 @@
 # Interpolator step sweep
 
-The code stepper can make 648 distinct steps: up to six codes either way, and across a quadrant boundary only to or from the boundary code. `make pi-sweep` (benches/pi_sweep.py) runs all of them on both interpolator copies with their clock buffers and the lane's clock loads. One closed chain of codes makes every allowed step exactly once, and the chain is split into parts that run side by side, each a chained transient with the bus arrival moved across the clk period from step to step. The logic steps the code every ck2 period (four clk periods), but a step reaches the clock 0.9 to about 4 periods after its bus change, so the runs space the steps eight periods apart to leave every step's settling inside its hold. Each step is judged against its own phase at the end of its hold, so the run can use a 3 ps largest time step, and the shortest high or low pulse of clk and clkb is reported. The full sweep costs about 2.5 CPU hours at tt and was not run here.
+The code stepper can make 648 distinct steps: up to six codes either way, and across a quadrant boundary only to or from the boundary code. `make pi-sweep` (benches/pi_sweep.py) runs all of them on both interpolator copies with their clock buffers and the lane's clock loads. One closed chain of codes makes every allowed step exactly once, and the chain is split into parts that run side by side, each a chained transient with the bus arrival moved across the clk period from step to step. The logic steps the code at every ck2 edge (every two clk periods), but a step reaches the clock 2.1 to 5.4 periods after its bus change (see "Lane: the interpolator applies a code later than the model assumes" in the failure notes), so the runs space the steps eight periods apart to leave every step's settling inside its hold. Each step is judged against its own phase at the end of its hold, so the run can use a 3 ps largest time step, and the shortest high or low pulse of clk and clkb is reported. The full sweep costs about 2.5 CPU hours at tt and was not run here.
 
 ## Result at tt
 
