@@ -14,4 +14,14 @@ The ss rows were read from the step runs that CI left behind, with `python3 benc
 
 In the lane a lost clk edge costs the even and error slicers a sample and the divider a count, so the demultiplexed words slip by a bit. The lane bench holds one code for its whole run and the model has no such case, so neither can show it. At 0.4 % offset in the direction where the code falls, the code crosses a quadrant boundary about every two words.
 
-The cause has not been found, and no fix has been tried. These are the steps whose free phase net must change before the units reach the mid net (see "pi: runt pulses and slow settling on steps across a quadrant boundary"), and that note found a memory of the step in the shared phase nets at ss. Probing pe, pm and po through 48 to 42 at ss is the next step. Only steps of six codes down from a boundary were run, so it is not known whether smaller steps from a boundary lose a period too. The pi bench now prints longest_period_ps, so every CI run shows this case.
+The cause has not been found, and no fix has been tried. These are the steps whose free phase net must change before the units reach the mid net (see "pi: runt pulses and slow settling on steps across a quadrant boundary"), and that note found a memory of the step in the shared phase nets at ss. Probing pe, pm and po through 48 to 42 at ss is the next step. The bench's chain has only six-code steps down from a boundary, so smaller steps from code 16 were run by hand at ss, with the step deck of lane/pi_phase.py, the pi bench's loads and its bus timing, on the order 0, 6, 12, 16, 14, 16, 12, 16, 10 (commit bc13e47, the CI run's ss header and cells). Every step down from 16 lost a period on both copies, while the steps up to 16 and inside the quadrant did not.
+
+| Step | Longest clk period at 0 C (ps) | Longest clk period at 100 C (ps) |
+|---|---|---|
+| 12 to 16 | 130.7 | 133.0 |
+| 16 to 14 | 246.9 | 246.0 |
+| 14 to 16 | 127.2 | 128.6 |
+| 16 to 12 | 243.3 | 245.8 |
+| 16 to 10 | 239.9 | 237.2 |
+
+So at ss the lane loses a clock edge whenever its code walks down through 16 or 48, whatever the step. The pi bench now prints longest_period_ps, so every CI run shows this case.
