@@ -111,6 +111,7 @@ The project needs ngspice 45 with OSDI, Verilator 5, Icarus Verilog, Yosys, Pyth
 | `make check` | the whole test: builds the model, lints and synthesises the logic, runs the tests, then `signoff run signoff/prakal.toml` |
 | `make lane` | the typical lane alone, with its figures and the eye plot in build/plots |
 | `signoff sim signoff/prakal.toml BENCH --corner tt` | one bench at one corner |
+| `make slicer-offset-codes` | the error slicer's offset sigma at ss at thr_dac codes 48 and 63 (`OFFSET_CODES` sets others), beside the row's code 32 |
 | `python3 budget/timing_budget.py --jitter 0.01ui --tracking 0.019ui --code-step 5codes --inl 6deg --spacing-error 1ps --aperture 0.625ps` | the timing budget a side of the eye, and the eye width needed (`doc/timing_budget.md`) |
 
 `.ci/run` installs what the project uses and runs `make check`.
