@@ -14,7 +14,7 @@ The pi bench's chained step run makes 24 steps with the bus change spread over t
 | ss 100 C, doubled wires | the same | 4th or 5th | 419.1 to 606.2 | 4th or 5th | 483.7 to 672.1 | 68.0 to 77.5 |
 | ff | pi bench, commit 18f84dc | 3rd to 5th | 263.5 to 501.8 | 3rd to 5th | 326.1 to 564.5 | 37.3 to 39.8 |
 
-The tt and ff runs are `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1` and the same at ff with temp=0. Every row was read with `python3 benches/code_latency.py PI_FOLDER --lane LANE_FOLDER` on commit 650a005, which prints the table step by step. At ss the 5th edge is taken when the bus changes late in the clk period, from about 101 ps after a clk edge at 0 C, 106 ps at 100 C and 88 ps with doubled wires (to the spacing of the 24 steps). At tt and ff the count also depends on the code, because the second stage's strobe is chosen by the quadrant.
+The tt and ff runs are `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1` and the same at ff with temp=0. Every row was read with `python3 benches/code_latency.py PI_FOLDER --lane LANE_FOLDER` on commit 650a005, which prints the table step by step. At ss the 5th edge is taken when the bus changes late in the clk period, from about 101 ps after a clk edge at 0 C, 106 ps at 100 C and 88 ps with doubled wires (to the spacing of the 24 steps). At tt and ff the count also depends on the code, because the second stage's strobe is chosen by the quadrant. At ff the clkb phase of the steps 12 to 16 and 60 to 0 moved by only 3.9 ps, just under two codes, so those two were not counted.
 
 A code whose ck2 edge was toggled by clk edge N reaches the bus a time d after that edge, where d is ck2's delay plus the logic's own delay to the bus. It then first sets clk edge N + floor(d/T) + k, with T the clk period and k the count in the table. The logic has not been through the flow, so its delay is only the plan's estimate of 160 to 330 ps after ck2. With that estimate a code first sets clk edge N+4 to N+7 at tt and ff and N+5 to N+7 at ss, against the model's N+3. Even with no logic delay at all, ss gives N+4.
 
