@@ -155,7 +155,7 @@ The cell was then mended for doubled wires (the mid stage's own net drivers, a f
 | ss, low R and C | 64, 64 | 2.86 | 0 | 50.27, 50.31 | 0.30 | 49.46 | 2, 3 | 0 |
 | ff, high R and C | 64, 64 | 9.09 | 0 | 50.49, 50.59 | 0.22 | 32.81 | 2, 2 | 0 |
 
-The commands are those of the first table, with `--at wscale=2` for the doubled wires. The held-still figures hold everywhere, with the duty now within 1.1 % of 50 %. The step at ff 0 C no longer leaves a runt, but with fast devices and high R and C one step now leaves a 32.8 ps pulse, and with slow devices the boundary steps still settle in three periods. Both stay open in signoff/pending (pi_step_settling). Neither column shows a lost period: at ss 0 C and 100 C both copies lose one clock period on every step down from code 16 or 48, which the bench now prints as longest_period_ps (see "pi: a clock period lost on steps down from a quadrant boundary at ss").
+The commands are those of the first table, with `--at wscale=2` for the doubled wires. The held-still figures hold everywhere, with the duty now within 1.1 % of 50 %. The step at ff 0 C no longer leaves a runt, but with fast devices and high R and C one step now leaves a 32.8 ps pulse, and with slow devices the boundary steps still settle in three periods. Both stay open in signoff/pending (pi_step_settling). Neither column shows a lost period: at ss 0 C and 100 C both copies lose one clock period on every step down from code 16 or 48 that was run (two, four and six codes from 16, six from 48), which the bench now prints as longest_period_ps (see "pi: a clock period lost on steps down from a quadrant boundary at ss").
 
 ## Not run yet
 

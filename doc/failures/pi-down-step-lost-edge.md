@@ -24,4 +24,4 @@ The cause has not been found, and no fix has been tried. These are the steps who
 | 16 to 12 | 243.3 | 245.8 |
 | 16 to 10 | 239.9 | 237.2 |
 
-So at ss the lane loses a clock edge whenever its code walks down through 16 or 48, whatever the step. The pi bench now prints longest_period_ps, so every CI run shows this case.
+So at ss the lane loses a clock edge whenever its code walks down through 16, whatever the step, and most likely through 48, where only the six-code step was run. The pi bench now prints longest_period_ps, so every CI run shows this case.
