@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 # bench commands call python3, which must be the environment's own
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH" TMPDIR=/tmp
 
-.PHONY: all build model rtl test signoff check lane channel plots pi-sweep sj-sweep clean
+.PHONY: all build model rtl test signoff check lane channel plots pi-sweep sj-sweep slicer-offset-codes clean
 
 all: build
 
@@ -53,6 +53,16 @@ sj-sweep: build $(VENV)/done
 	$(RUN) $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(SJ_DIR)
 	$(RUN) $(PYTHON) lane/sj_sweep.py $(SJ_DIR)/spec/model/$(CORNER)/model_params.txt \
 	  doc/plots/sj_tolerance_$(CORNER).png --title "model at $(CORNER), commit $$(git rev-parse --short HEAD)"
+
+# The error slicer's offset at thr_dac codes above the row's 32, on the slow corner (about 10 CPU minutes a code)
+OFFSET_CODES ?= 48 63
+OFFSET_RUN := build/slicer_offset_codes
+slicer-offset-codes: $(VENV)/done
+	$(RUN) $(SIGNOFF) sim $(CONFIG) slicer_offset --corner ss --out $(OFFSET_RUN)
+	for code in $(OFFSET_CODES); do \
+		$(RUN) $(PYTHON) benches/slicer_offset.py --run $(OFFSET_RUN)/spec/slicer_offset/ss --code $$code \
+			> $(OFFSET_RUN)/code_$$code.txt || exit 1; \
+	done
 
 channel: $(VENV)/done
 	$(RUN) $(SIGNOFF) sim $(CONFIG) channel --corner tt
