@@ -375,7 +375,7 @@ module lane_model (
     if (!$value$plusargs("start_ui=%f", start_ui)) start_ui = 0.5;
     verbose = $test$plusargs("verbose");
     loop_cut = $test$plusargs("cut_loop");
-    if (!$value$plusargs("code_latency=%d", code_latency)) code_latency = 3;
+    if (!$value$plusargs("code_latency=%d", code_latency)) code_latency = 7;
     if (!$value$plusargs("input_gain=%f", input_gain)) input_gain = 1.0;
     if ($value$plusargs("offset_even_mv=%f", offset_even)) offset_even *= 1e-3;
     if ($value$plusargs("offset_odd_mv=%f", offset_odd)) offset_odd *= 1e-3;
@@ -558,11 +558,11 @@ module lane_model (
   endtask
 
   // Code and threshold of every clk period
-  // The bus reaches the interpolator 160 to 330 ps after the ck2 edge that puts it out, is captured on the
-  // interpolator's next output edge and used from the edge after that. A code therefore first sets the
-  // sample code_latency clk periods after its edge, 3 for a bus within 250 ps and 4 for a later one. The
-  // threshold gets the same delay. With ev[3] launched two clk periods after its sample, 3 periods is the
-  // timing that rx_logic's CODE_DELAY of one word assumes.
+  // A code first sets the sample code_latency clk periods after the clk edge that toggles its ck2 edge.
+  // The interpolator's step runs put that at 4 to 7 periods, with the plan's 160 to 330 ps from ck2 to the
+  // bus, depending on the corner, the code and where in the clk period the bus changes. We take the latest,
+  // 7, at every corner, because a later code is the harder case for the loop and a fixed latency can't
+  // follow the spread. The threshold gets the same delay, although its path has no capture stage.
   int     period_code [HISTORY];
   int     period_level [HISTORY];
   int     bus_code, bus_last;
@@ -1167,13 +1167,13 @@ module lane_model (
     od <= odd_group;
     er <= error_group;
 
-    // At a word clock edge deser2's record of the codes must hold the codes of the even samples in the
-    // two groups launched at this edge and the one before, which is what map_est pairs them with.
+    // At a word clock edge map_est pairs the word read there, the groups launched two and three edges
+    // before, with codes from deser2's records that must be those its even samples were taken at.
     if (!word_clk && m > RESET_UNTIL + 8) begin
       bit mismatch;
       mismatch = 0;
       for (int k = 0; k < 8; k++)
-        if ((period_code[(4 * (m - 1) - 5 + k) % HISTORY] & 63) != int'(logic_under_test.codes[k / 2]))
+        if ((period_code[(4 * (m - 3) - 5 + k) % HISTORY] & 63) != int'(logic_under_test.estimator.codes_used[k / 2]))
           mismatch = 1;
       code_words_checked++;
       if (mismatch) code_mismatch_words++;

@@ -5,12 +5,12 @@
 // matching the target level's pattern, in information form, using the innovation
 // sigma_e*e + (threshold - level) + gamma*(c - tau) with c the measured phase of the code at which the
 // sample was really taken. We then predict one word ahead and add the random-walk covariance K_v(16 UI).
-// The phase for the code stepper is predicted PREDICT_WORDS words past the observed word and mapped back
-// to a code through the measured phase table.
+// The phase for the code stepper is predicted PREDICT_STEPS code steps past the observed word and mapped
+// back to a code through the measured phase table.
 
 module map_est #(
-  parameter int PREDICT_WORDS = 3,
-  parameter int CODE_DELAY    = 1,
+  parameter int PREDICT_STEPS = 14,
+  parameter int CODE_STEPS    = 6,
   parameter int LOCK_GEAR     = 512,
   parameter int WAKE_GEAR     = 128,
   parameter int LOCK_WIDE     = 64,
@@ -77,6 +77,7 @@ module map_est #(
 
   localparam logic signed [27:0] MU_LIMIT = 28'sd21 <<< 20;
   localparam int FAR_CODES = 8;   // codes between tau and an applied code that a closed loop never reaches
+  localparam int CODE_WORDS = (CODE_STEPS + 3) / 4;
 
   function automatic logic [15:0] fp_pack(input int exponent, input logic [9:0] mantissa);
     if (mantissa == 0 || exponent < 0)
@@ -197,7 +198,7 @@ module map_est #(
   logic [1:0]         widen;
   logic [6:0]         widen_left, widen_span;
   logic               last_bit;
-  logic [3:0][5:0]    code_fifo [CODE_DELAY];
+  logic [3:0][5:0]    code_fifo [CODE_WORDS];
   logic               was_idle;
   logic [15:0]        idle_words;
   logic               wake_spread;
@@ -251,7 +252,6 @@ module map_est #(
     logic [11:0]        entry;
     logic               earlier, present, later;
 
-    codes_used = code_fifo[CODE_DELAY-1];
     info = '0;
     weighted = '0;
     informative = '0;
@@ -688,9 +688,18 @@ module map_est #(
   // applied codes wait here for their decisions
   always_ff @(posedge clk) begin
     code_fifo[0] <= code_applied;
-    for (int i = 1; i < CODE_DELAY; i++)
+    for (int i = 1; i < CODE_WORDS; i++)
       code_fifo[i] <= code_fifo[i-1];
   end
+
+  // When CODE_STEPS is not a whole number of words, the samples of one word were taken with the last
+  // codes of one record and the first codes of the next.
+  if (CODE_STEPS < 4)
+    $error("a code can't set the samples of the word whose record it is in");
+
+  always_comb
+    for (int q = 0; q < 4; q++)
+      codes_used[q] = code_fifo[(CODE_STEPS - q + 3) / 4 - 1][(q - CODE_STEPS) & 3];
 
   // Predicted phase back to a code
   // The code is the last table entry at or below the phase, and the fraction is the phase's place
@@ -704,7 +713,7 @@ module map_est #(
   logic [31:0] fraction;
 
   always_comb begin
-    predicted = tau + 22'((36'(mu) * 36'(PREDICT_WORDS - 1)) >>> 4);
+    predicted = tau + 22'((36'(mu) * 36'(PREDICT_STEPS - 4)) >>> 6);
 
     below = '0;
     for (int k = 1; k < 64; k++)

@@ -6,8 +6,9 @@
 // estimates the sampling phase from them, and the PRBS blocks and registers serve test.
 
 module rx_logic #(
-  parameter int PREDICT_WORDS = 3,  // code words from a word's samples to the codes they set
-  parameter int CODE_DELAY    = 1   // words from a code or threshold word to its decisions
+  parameter int PREDICT_STEPS = 14,  // code steps from a word's samples to the codes they set
+  parameter int CODE_STEPS    = 6,   // code steps from a code to the decisions taken with it
+  parameter int CODE_DELAY    = 1    // words from a threshold word to its decisions
 ) (
   input  logic        ck2,
   input  logic        rst_n,
@@ -203,12 +204,14 @@ module rx_logic #(
     .gamma        (gamma)
   );
 
-  // Codes and thresholds go out in words that start half a word after a word clock edge. If the
-  // lane takes another half word from a code leaving the logic to its decisions leaving the
-  // demultiplexers, a word read at a word clock edge holds the samples taken with the codes that
-  // deser2 reported at the edge before, so CODE_DELAY is 1. The estimate updated with that word
-  // sets the codes three code words after the ones it was sampled with, so PREDICT_WORDS is 3.
-  map_est #(.PREDICT_WORDS(PREDICT_WORDS), .CODE_DELAY(CODE_DELAY)) estimator (
+  // Codes go out one a ck2 edge, four code steps to a word, from half a word after a word clock
+  // edge. In the lane a code first sets the even sample up to seven clk periods after the ck2 edge
+  // that puts it out, so a word read at a word clock edge was sampled with the last two codes of the
+  // record deser2 reported two edges before and the first two of the next, and CODE_STEPS is 6. The
+  // estimate updated with that word sets the codes 14 code steps after the ones it was sampled with.
+  // Thresholds still change at word boundaries, so they reach the slicer half a word into the word,
+  // which the settle word of every eye window covers.
+  map_est #(.PREDICT_STEPS(PREDICT_STEPS), .CODE_STEPS(CODE_STEPS)) estimator (
     .clk          (word_clk),
     .rst_n        (reset_n),
     .start        (est_start),
