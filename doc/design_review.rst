@@ -23,7 +23,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The sign innovation was taken against the predicted phase although the sample was taken at a code applied several words earlier. The loop is then unstable at acquisition gains.
      - blocker
      - The innovation uses the applied code, σ_e·e_n + γ_n(c_n − τ̂), with the codes kept in a FIFO and a loop latency of at most 3 words.
-     - Built in ``rtl/map_est.sv`` with the applied codes recorded by ``rtl/deser2.sv``. The model checks at every word that the recorded codes are those its samples were taken at. The logic bench's phase-step case passes. The model rows at every corner are still open (``model_lock``).
+     - Built in ``rtl/map_est.sv`` with the applied codes recorded by ``rtl/deser2.sv``. The model checks at every word that the codes map_est pairs with it are those its samples were taken at. The logic bench's phase-step case passes. The model rows at every corner are still open (``model_lock``). With the interpolator's measured latency the loop takes three and a half words, half a word over the fix (``logic_lane_delay``).
    * - R3
      - The specification's random walk carries the frequency about 1 % rms, beyond a slew of 4 codes a word.
      - blocker

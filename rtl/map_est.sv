@@ -694,8 +694,9 @@ module map_est #(
 
   // When CODE_STEPS is not a whole number of words, the samples of one word were taken with the last
   // codes of one record and the first codes of the next.
-  if (CODE_STEPS < 4)
+  if (CODE_STEPS < 4) begin : code_steps_check
     $error("a code can't set the samples of the word whose record it is in");
+  end
 
   always_comb
     for (int q = 0; q < 4; q++)

@@ -89,9 +89,9 @@ def test_totals_count_failures_and_unsuccessful_cases(monkeypatch, capsys):
     assert lines[-3:] == ["failures = 1", "cases = 3", "unsuccessful_cases = 1"]
 
 
-@pytest.mark.parametrize("latency, aligned", [(3, True), (2, False), (4, False)])
+@pytest.mark.parametrize("latency, aligned", [(7, True), (6, False), (8, False), (3, False)])
 def test_model_pairs_codes_with_their_samples(latency, aligned):
-    # rx_logic assumes a code first sets the sample three clk periods after its ck2 edge
+    # rx_logic assumes a code first sets the sample seven clk periods after its ck2 edge
     subprocess.run(["make", "-C", str(ROOT / "model")], check=True, capture_output=True)
     case = Case("probe", "lane_tt.params", ["+seed=1", "+words=2048", f"+code_latency={latency}"], [])
     figures = logic_bench.run_case(case)

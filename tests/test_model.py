@@ -179,9 +179,10 @@ def test_restarts_search_past_the_gear_range(offset, locks):
         assert figures["locked_word"] < 0 and int(figures["flags"]) & 4
 
 
-@pytest.mark.parametrize("latency, aligned", [(3, True), (4, True), (2, False)])
+@pytest.mark.parametrize("latency, aligned", [(3, True), (7, True), (11, True), (2, False), (12, False)])
 def test_eye_words_are_sampled_at_half_the_level(latency, aligned):
-    # The settle word of an eye window covers a threshold that arrives late, but not one that leaves early.
+    # The settle word of an eye window covers a threshold that arrives up to a word late, but not one
+    # that leaves early or later still.
     _, figures = run(CASES / "lane_tt.params", "+mode=scenario", "+seed=1", "+words=4000",
                      f"+code_latency={latency}")
     assert figures["eye_words_checked"] >= 100
