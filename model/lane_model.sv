@@ -26,7 +26,7 @@ module lane_model (
   localparam int RESET_FROM    = 1;      // rising ck2 edges: rst_n low from here
   localparam int RESET_UNTIL   = 5;      // and high again here
   localparam int START_LIMIT   = 4096;   // words from reset to the estimator's start
-  localparam int HISTORY       = 32;     // clk periods of bus and sample history
+  localparam int HISTORY       = 64;     // clk periods of bus and sample history, enough for the checks at 16 periods of latency
   localparam int PORT_QUEUE    = 128;
   localparam int PHASE_WORDS   = 256;    // words averaged for the phase before and after a step
   localparam int RELOCK_RUN    = 64;
