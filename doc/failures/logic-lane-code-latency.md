@@ -48,7 +48,7 @@ With CODE_STEPS at 4 and PREDICT_STEPS at 12, the changed map_est printed the sa
 | as it was, latency 7 | 21,155 (3) | 3,062 (7) | 7,575 (14) | 10, 46, 162 | 2.049, 1.699, 1.966 | |
 | CODE_STEPS 6 and PREDICT_STEPS 14, latency 7 | 11,821 (5) | 3,726 (11) | 4,911 (9) | 36, 25, 20 | 2.059, 1.690, 1.866 | 0.250, 0.200, 0.225 |
 
-The first two rows are `model/obj_dir/Vlane_model +params=model_params.txt +mode=track +seed=N +code_latency=L` and `+mode=wake +seed=1 +wakes=32 +code_latency=L` built on commit aee2272, and the last row is the same at the model's default latency built on commit ef8312d. The last row's figures are also those of the whole model bench (`signoff sim signoff/prakal.toml model --corner C --out build/model_C` on commit ef8312d, whose lane runs wrote the same parameter files), which met model_prbs31_errors, model_prbs31_bits, model_wake and model_sj_tolerance at all three corners and model_lock at ss. The SJ tolerance of the first row comes from the bench's own bisection (`sj_tolerances` in the lane script) run with the model of commit aee2272 on the same parameters. The logic bench passes with no failure on commit ef8312d.
+The first two rows are `model/obj_dir/Vlane_model +params=model_params.txt +mode=track +seed=N +code_latency=L` and `+mode=wake +seed=1 +wakes=32 +code_latency=L` built on commit aee2272, and the last row is the same at the model's default latency built on commit ef8312d. The last row's figures are also those of the whole model bench (`signoff sim signoff/prakal.toml model --corner C --out build/model_C` on commits ef8312d and e6a8d38, whose lane runs wrote the same parameter files), which met model_prbs31_errors, model_prbs31_bits, model_wake and model_sj_tolerance at all three corners and model_lock at ss. The SJ tolerance of the first row comes from the bench's own bisection (`sj_tolerances` in the lane script) run with the model of commit aee2272 on the same parameters. The logic bench passes with no failure on both commits.
 
 ## Wakes over more seeds
 
