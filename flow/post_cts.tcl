@@ -1,0 +1,7 @@
+# Timing repair after the clock tree, against the port budgets with the tree in place
+set ::clock_tree_built 1
+read_sdc $::env(PRAKAL_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

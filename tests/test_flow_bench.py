@@ -1,0 +1,123 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
+
+import bench  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# route violations
+
+def test_violations_of_the_last_iteration():
+    assert bench.route_violations(case("route.log")) == 0
+
+
+def test_violations_left_after_routing():
+    log = case("route.log") + "[INFO DRT-0199]   Number of violations = 17.\n"
+    assert bench.route_violations(log) == 17
+
+
+@pytest.mark.parametrize("log", ["", "[INFO DRT-0198] Complete detail routing.\n",
+                                 "[INFO DRT-0199]   Number of violations = many.\n"])
+def test_route_log_without_a_count_fails(log):
+    with pytest.raises(bench.ReportError):
+        bench.route_violations(log)
+
+
+# slack
+
+def test_slack_in_ns_at_its_own_corner():
+    report = case("timing.rpt")
+    assert bench.worst_slack(report, "setup", "slow") == pytest.approx(0.0125, rel=1e-6)
+    assert bench.worst_slack(report, "hold", "fast") == pytest.approx(0.00375, rel=1e-6)
+
+
+def test_negative_slack_keeps_its_sign():
+    report = case("timing.rpt").replace("setup_slack slow 12.5", "setup_slack slow -12.5")
+    assert bench.worst_slack(report, "setup", "slow") == pytest.approx(-0.0125, rel=1e-6)
+
+
+def test_slack_follows_the_time_unit():
+    report = case("timing.rpt").replace("9.999999960041972e-13", "1e-09")
+    assert bench.worst_slack(report, "setup", "slow") == pytest.approx(12.5)
+
+
+def test_corners_are_not_swapped():
+    lines = case("timing.rpt").splitlines()
+    report = "\n".join([lines[0], *reversed(lines[1:])])
+    assert bench.worst_slack(report, "setup", "slow") == pytest.approx(0.0125, rel=1e-6)
+    assert bench.worst_slack(report, "hold", "fast") == pytest.approx(0.00375, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    ("time_unit_s 9.999999960041972e-13\n", ""),
+    ("time_unit_s 9.999999960041972e-13", "time_unit_s ps"),
+    ("hold_slack fast 3.75\n", ""),
+    ("hold_slack fast 3.75", "hold_slack fast"),
+    ("hold_slack fast 3.75", "hold_slack fast INF"),
+    ("setup_slack slow 12.5", "setup_slack slow 1.0000000190432691e+42"),
+])
+def test_slack_report_missing_or_garbled_fails(change):
+    report = case("timing.rpt").replace(*change)
+    with pytest.raises(bench.ReportError):
+        bench.worst_slack(report, "setup", "slow")
+        bench.worst_slack(report, "hold", "fast")
+
+
+# derate
+
+def test_derate_is_the_smallest_applied():
+    assert bench.derate_percent(case("applied.sdc")) == pytest.approx(4.0)
+
+
+def test_derate_written_for_both_kinds_at_once():
+    sdc = "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n"
+    assert bench.derate_percent(sdc) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("sdc", [
+    "set_timing_derate -early 0.9000\nset_timing_derate -late 1.0500\n",
+    "set_timing_derate -late 1.0500\nset_timing_derate -early 0.9000\n",
+])
+def test_derate_picks_the_smaller_in_either_order(sdc):
+    assert bench.derate_percent(sdc) == pytest.approx(5.0)
+
+
+def test_swapped_derate_is_negative():
+    sdc = "set_timing_derate -early 1.0500\nset_timing_derate -late 0.9500\n"
+    assert bench.derate_percent(sdc) == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("sdc", [
+    "",
+    "set_timing_derate -late 1.0500\n",
+    "set_timing_derate -cell_delay -early 0.9500\nset_timing_derate -late 1.0500\n",
+    "set_timing_derate -early 0.9500\nset_timing_derate -late -data 1.0500\n",
+    "set_timing_derate -early 0.9500\nset_timing_derate -late high\n",
+    "set_timing_derate -early -sideways 0.9500\nset_timing_derate -late 1.0500\n",
+])
+def test_derate_missing_or_garbled_fails(sdc):
+    with pytest.raises(bench.ReportError):
+        bench.derate_percent(sdc)
+
+
+# files
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(bench.ReportError):
+        bench.figures(tmp_path)
+
+
+def test_other_slacks_are_kept_apart():
+    report = case("timing.rpt")
+    assert bench.worst_slack(report, "map_est_setup", "slow") == pytest.approx(-19.1765, rel=1e-6)
+    assert bench.worst_slack(report, "bus_hold", "fast") == pytest.approx(0.0065, rel=1e-6)
+    assert bench.worst_slack(report, "setup", "slow") == pytest.approx(0.0125, rel=1e-6)
