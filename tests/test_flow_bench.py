@@ -121,3 +121,22 @@ def test_other_slacks_are_kept_apart():
     assert bench.worst_slack(report, "map_est_setup", "slow") == pytest.approx(-19.1765, rel=1e-6)
     assert bench.worst_slack(report, "bus_hold", "fast") == pytest.approx(0.0065, rel=1e-6)
     assert bench.worst_slack(report, "setup", "slow") == pytest.approx(0.0125, rel=1e-6)
+
+
+# capture edge
+
+def test_first_capture_edge_after_each_launch():
+    import capture_edge
+    delays = capture_edge.next_edges([100e-12, 350e-12, 600e-12], [80e-12, 180e-12, 305e-12, 430e-12])
+    assert delays == pytest.approx([80e-12, 80e-12])
+
+
+def test_capture_edge_at_the_launch_is_not_taken():
+    import capture_edge
+    assert capture_edge.next_edges([100e-12], [100e-12, 225e-12]) == pytest.approx([125e-12])
+
+
+def test_no_capture_clock_fails():
+    import capture_edge
+    with pytest.raises(ValueError):
+        capture_edge.next_edges([100e-12], [])
