@@ -68,7 +68,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The code bus can be captured torn at a quadrant crossing, because no timing is set between the logic and the interpolator's 8 GHz flops.
      - major
      - Capture the whole code bus in the interpolator on one ck4 edge in the middle of its valid window, and constrain the logic's outputs to that edge.
-     - Built in ``circuits/pi.sp`` as P1's two stages, with a hold stage between them chosen at reset. The logic's outputs are not constrained to the capture edge yet, and at ff 0 C one step's bus change lands on the first stage's clock and leaves a 31.6 ps pulse (``pi_code_capture``).
+     - Built in ``circuits/pi.sp`` as P1's two stages, with a hold stage between them chosen at reset. The logic's outputs are constrained to change between two ck4 capture edges at both flow corners (``flow/constraint.sdc``), but the first stage still clocks on every clk edge, so the edge between them can take a torn code, and at ff 0 C one step's bus change lands on the first stage's clock and leaves a 31.6 ps pulse (``pi_code_capture``).
    * - S2
      - A dead input reads as 0101 from the slicers' offsets, and no flag is raised.
      - major
@@ -88,7 +88,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - The logic can close timing at 500 ps while 6-code steps shorten the recovered ck2 period to 477 ps.
      - major
      - Constrain ck2 at 476 ps, its half periods at 238 ps and the word clock at 953 ps, less jitter, with the 5 % derate kept.
-     - Not built yet (``flow_clock_constraints`` with ``bench_flow``).
+     - Built in ``flow/constraint.sdc``: ck2 at 476 ps with 238 ps half periods, the word clock as ck2 divided by two (952 ps), 14 ps of jitter as setup uncertainty and the 5 % derate on cells and nets. The flow misses setup by about 19 ns inside map_est (``flow_setup_slack``, ``map_est_pipeline``).
 
 Review of the first lane
 ------------------------

@@ -33,6 +33,10 @@ export HOLD_SLACK_MARGIN = 10
 # repair_timing crawled along it at a few ps an iteration without an end in sight. Setup repair is held
 # off until map_est is pipelined, so the flow ends and the bench prints the slack as it is.
 export SETUP_SLACK_MARGIN = -1000000
+# The stock reports after every stage took about five minutes each on this netlist (report_clock_min_period
+# alone took five in the clock tree stage), and the bench reads its figures from its own final report.
+export SKIP_REPORT_METRICS = 1
+
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export PRAKAL_SDC   = $(SDC_FILE)
