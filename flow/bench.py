@@ -99,11 +99,10 @@ def derate_percent(sdc):
 
 def cell_count(synth_stat):
     """Cells of the synthesised netlist, from Yosys's statistics."""
-    counts = re.findall(r"^\s*(\d+)\s+[\d.]+\s+cells\s*$|^\s*Number of cells:\s+(\d+)", synth_stat, re.M)
+    counts = re.findall(r"^\s*(\d+)\s+[\d.Ee+-]+\s+cells\s*$", synth_stat, re.M)
     if not counts:
         raise ReportError("no cell count in the synthesis statistics")
-    first, second = counts[-1]
-    return int(first or second)
+    return int(counts[-1])
 
 
 def figures(work):

@@ -140,3 +140,14 @@ def test_no_capture_clock_fails():
     import capture_edge
     with pytest.raises(ValueError):
         capture_edge.next_edges([100e-12], [])
+
+
+# cells
+
+def test_cell_count_from_synthesis_statistics():
+    assert bench.cell_count(case("synth_stat.txt")) == 121375
+
+
+def test_cell_count_missing_fails():
+    with pytest.raises(bench.ReportError):
+        bench.cell_count("=== rx_logic ===\n")
