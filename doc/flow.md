@@ -13,7 +13,7 @@ The whole logic runs on the recovered clock. ck2 comes in from the divider, and 
 | ck2 | port ck2 | 476 | 238 | 14 |
 | word_clk | the first gate after deser2's toggle register, ck2 divided by 2 | 952 | 476 | 14 |
 
-The uncertainty is the clock jitter on top of the steps. The specification's random jitter of 0.01 UI rms gives 0.88 ps rms over the two edges of a period, or 6.2 ps at the 7 sigma of a 1e-12 rate. A step also moves the phase by its codes' INL, so a 6-code step can differ from 11.7 ps by twice the held-still INL. The worst INL we have measured is 10.1 degrees at ff (3.5 ps), which gives 7.0 ps. Together that is 13.2 ps, and we take 14 ps. Hold checks take no uncertainty, because jitter does not move an edge against itself.
+The uncertainty is the clock jitter on top of the steps. The specification's random jitter of 0.01 UI rms gives 0.88 ps rms over the two edges of a period, or 6.2 ps at the 7 sigma of a 1e-12 rate. A step also moves the phase by its codes' INL, so a 6-code step can differ from 11.7 ps by twice the held-still INL. The worst INL measured so far is 10.1 degrees at ff (3.5 ps, `signoff sim signoff/prakal.toml pi --corner ff` on commit 36c53ee), which gives 7.0 ps. Together that is 13.2 ps, and we take 14 ps. Hold checks take no uncertainty, because jitter does not move an edge against itself.
 
 The word clock is created on the gate after the register, not on the register's output, because the clock tree builder stops on a generated clock at a register's own output. The SDC finds that gate from the register's name and marks it dont_touch, so the flow's buffer removal keeps it.
 
@@ -37,7 +37,7 @@ The demultiplexers launch their outputs on the ck2 rising edge through their own
 
 ### Code bus to the interpolator
 
-The interpolator takes the code bus in flops clocked from its own output. The plan captures it on the ck4 edge mid-way through the bus's 250 ps valid window, and the bus constraints put every change of pi_q and pi_w between two such edges. We measured where the capture clock rises after each ck2 edge at the divider's output, with `python3 flow/capture_edge.py --corner CORNER` on commit 2238141 (both interpolator copies, clkbuf, divider and the lane's clock loads, at codes 0 and 24). The table gives code 0.
+The interpolator takes the code bus in flops clocked from its own output. In the Prakal architecture (Clocking) it is captured on the ck4 edge mid-way through the bus's 250 ps valid window, and the bus constraints put every change of pi_q and pi_w between two such edges. We measured where the capture clock rises after each ck2 edge at the divider's output, with `python3 flow/capture_edge.py --corner CORNER` on commit 2238141 (both interpolator copies, clkbuf, divider and the lane's clock loads, at codes 0 and 24). The table gives code 0.
 
 | Corner | First capture edge after ck2 rising (ps) | After ck2 falling (ps) |
 |---|---|---|
@@ -47,7 +47,7 @@ The interpolator takes the code bus in flops clocked from its own output. The pl
 
 The codes moved these by under 1 ps. Capture edges follow every 125 ps, and the edge taken is the third after the launching ck2 edge, 307 to 338 ps after it. The bus must settle 20 ps before the earliest of these and must not change until 20 ps after the latest edge before it (88 ps after the launch), which covers the capture flops and the wire to them. Relative to the next ck2 edge, 238 ps after the launch, that is an output delay of −49 ps for setup and −108 ps for hold, on both ck2 edges, because the bus is the XOR of a rising-edge and a falling-edge register. For example, a code launched at a ck2 rising edge must reach the pins between 108 ps and 273 ps later (287 ps less the 14 ps of jitter) at every corner.
 
-Note that the interpolator's first stage is clocked on every clk edge, not on one ck4 edge a ck2 half period. The edge between the two ck4 edges (182 to 213 ps after the launch) then falls inside the window in which the constraints let the bus change.
+Note that the interpolator's first stage is clocked on every clk edge, not only on the one ck4 edge in each ck2 half period. The clk edge between the two ck4 edges (182 to 213 ps after the launch) then falls inside the window in which the constraints let the bus change.
 
 ## Settings
 
@@ -58,13 +58,14 @@ Note that the interpolator's first stage is clocked on every clk edge, not on on
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | repair after the tree against the SDC read again with the tree built |
 | SETUP_SLACK_MARGIN | −1,000,000 ps | setup repair is held off while map_est's update is far longer than a word |
 | SYNTH_ARGS, ABC_AREA | -noabc, 1 | Yosys's own abc pass did not finish on map_est within 40 minutes |
+| SKIP_REPORT_METRICS | 1 | the stock reports took about five minutes a stage |
 | SYNTH_HDL_FRONTEND | slang | |
 
-The two failure notes on the flow give the runs behind the last two rows.
+The failure notes on the flow's synthesis time and on map_est's setup miss give the runs behind those two rows.
 
 ## Results
 
-The flow has not yet run to the end on this netlist within one working session, so the bench's four figures are still to come. The figures below are from the stages that ran, on the flow files of commit 4cebbb7 (`flow/run.sh`, synthesis and floorplan on 2 or 3 threads, placement on 2, the clock tree on 3). The synthesis settings were given on the make command line before they went into `flow/config.mk`, and the placement ran with the stock reports on.
+The flow has not yet run to the end on this netlist within one working session, so the bench's four figures are still to come. The figures below are from the stages that ran, on the flow files of commit 4cebbb7 (`flow/run.sh` with the floorplan and the clock tree on 3 threads and placement on 2). The synthesis settings were given on the make command line before they went into `flow/config.mk`, and every stage ran with the stock reports on.
 
 | Stage | Wall time | Figure |
 |---|---|---|
@@ -77,4 +78,4 @@ The flow has not yet run to the end on this netlist within one working session, 
 
 After detailed placement the shortest periods the logic could run at were 7.46 ns for ck2 and 18.36 ns for the word clock (`report_clock_min_period` in the placement report), against 476 ps and 952 ps. The cause is map_est, as the failure note on map_est's setup miss explains, and the flow's setup row cannot be met until the estimator is rebuilt.
 
-After the clock tree, ck2 reaches its registers 308 to 435 ps after the port and the word clock 553 to 1,034 ps after it, because the word clock's tree starts below deser2's toggle register. The hold misses are mostly paths from ck2 into the word clock domain, and ck2's latency alone is longer than the 273 ps that the code bus constraints allow after the ck2 edge. The failure note on the word clock's latency gives the figures and the changes that the logic needs.
+After the clock tree, ck2 reaches its registers 308 to 435 ps after the port and the word clock 553 to 1,034 ps after it, because the word clock's tree starts below deser2's toggle register. The worst hold miss is on a path from ck2 into the word clock domain, and ck2's latency alone is longer than the 273 ps that the code bus constraints allow after the ck2 edge. The failure note on the word clock's latency gives the figures and the changes that the logic needs.
