@@ -37,7 +37,7 @@ The demultiplexers launch their outputs on the ck2 rising edge through their own
 
 ### Code bus to the interpolator
 
-The interpolator takes the code bus in flops clocked from its own output. In the Prakal architecture (Clocking) it is captured on the ck4 edge mid-way through the bus's 250 ps valid window, and the bus constraints put every change of pi_q and pi_w between two such edges. We measured where the capture clock rises after each ck2 edge at the divider's output, with `python3 flow/capture_edge.py --corner CORNER` on commit 2238141 (both interpolator copies, clkbuf, divider and the lane's clock loads, at codes 0 and 24). The table gives code 0.
+The interpolator takes the code bus in flops clocked from its own output. Case S1 of the design review asks for the whole bus to be captured on one ck4 edge mid-way through its 250 ps valid window, and the bus constraints put every change of pi_q and pi_w between two such edges. We measured where the capture clock rises after each ck2 edge at the divider's output, with `python3 flow/capture_edge.py --corner CORNER` on commit 2238141 (both interpolator copies, clkbuf, divider and the lane's clock loads, at codes 0 and 24). The table gives code 0.
 
 | Corner | First capture edge after ck2 rising (ps) | After ck2 falling (ps) |
 |---|---|---|
