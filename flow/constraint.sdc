@@ -48,9 +48,9 @@ set_input_delay -clock ck2 -max 100 [get_ports {ev od er}]
 set_input_delay -clock ck2 -min 0 [get_ports {ev od er}]
 
 # Interpolator code bus
-# The interpolator takes the bus on the ck4 edge mid-way through its valid window. At the flow's own
-# ends of the lane's corners (ss and ff) that edge comes 307 to 338 ps after the launching ck2 edge at
-# the logic's pin, and the one before it 250 ps earlier. The bus must settle 20 ps ahead of it and hold
+# The interpolator takes the bus on the ck4 edge mid-way through its valid window. At ss, tt and ff that
+# edge comes 307 to 338 ps after the launching ck2 edge at the logic's pin, and the one before it 250 ps
+# earlier. The bus must settle 20 ps ahead of it and hold
 # 20 ps after the edge before, which covers the capture flops and the wire to them.
 set capture_earliest 307
 set capture_latest 338

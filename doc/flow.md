@@ -75,7 +75,8 @@ The flow has not yet run to the end on this netlist within one working session, 
 | Resizing | 5 min 31 s | |
 | Detailed placement | 6 min 6 s | worst setup slack −17.41 ns, 1,668 setup and 2 hold endpoints failing (ideal clocks) |
 | Clock tree, before the repair that follows it | over 15 min, most of it in the stock reports | worst setup slack −17.58 ns, 1,675 setup and 2,132 hold endpoints failing |
+| Hold repair after the tree, stopped after 10 iterations | over 10 min | 2,113 hold endpoints failing, worst −648.7 ps, total −739.5 ns |
 
 After detailed placement the shortest periods the logic could run at were 7.46 ns for ck2 and 18.36 ns for the word clock (`report_clock_min_period` in the placement report), against 476 ps and 952 ps. The cause is map_est, as the failure note on map_est's setup miss explains, and the flow's setup row cannot be met until the estimator is rebuilt.
 
-After the clock tree, ck2 reaches its registers 308 to 435 ps after the port and the word clock 553 to 1,034 ps after it, because the word clock's tree starts below deser2's toggle register. The worst hold miss is on a path from ck2 into the word clock domain, and ck2's latency alone is longer than the 273 ps that the code bus constraints allow after the ck2 edge. The failure note on the word clock's latency gives the figures and the changes that the logic needs.
+After the clock tree, ck2 reaches its registers 308 to 435 ps after the port and the word clock 553 to 1,034 ps after it, because the word clock's tree starts below deser2's toggle register. The worst hold misses are on paths from ck2 into the word clock domain (reset_sync to serdes.codes, and the register port into forced_code). Hold repair gained about 2.5 ps an iteration on them, and the run was stopped there, and ck2's latency alone is longer than the 273 ps that the code bus constraints allow after the ck2 edge. The failure note on the word clock's latency gives the figures and the changes that the logic needs.

@@ -4,4 +4,4 @@ deser2 makes the word clock with a toggle register on ck2, and everything from t
 
 ck2's own latency is a problem too. With up to 435 ps from the port to its registers at the slow corner, a code launched on ck2 cannot reach pi_q and pi_w by 273 ps after the ck2 edge at the pin, which the code bus constraints ask for. The input path into the tree alone took 106 ps, because the port is driven by BUFx2 into the root buffer.
 
-These figures come from the flow's run on the files of commit 4cebbb7, before the repair that follows the tree. They were not fixed in this run. The word clock domain can instead run on ck2 with a clock enable every other cycle (or behind a clock gate at the root of one shared tree), so both share one tree and its balancing. The code bus budget must then count the tree's latency, either by moving the capture edge or by driving the logic from an earlier tap of ck2.
+These figures come from the flow's run on the files of commit 4cebbb7, before the repair that follows the tree. With the clocks propagated again for that repair (commit 2c3b837), 2,113 endpoints missed hold, the worst by 648.7 ps (forced_code[2], fed from the register port on ck2). Hold repair gained about 2.5 ps an iteration, and the run was stopped after ten iterations. The word clock domain can instead run on ck2 with a clock enable every other cycle (or behind a clock gate at the root of one shared tree), so both share one tree and its balancing. The code bus budget must then count the tree's latency, either by moving the capture edge or by driving the logic from an earlier tap of ck2.
