@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 # bench commands call python3, which must be the environment's own
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH" TMPDIR=/tmp
 
-.PHONY: all build model rtl test signoff check lane channel plots pi-sweep sj-sweep slicer-offset-codes clean
+.PHONY: all build model rtl test signoff check lane channel plots pi-sweep sj-sweep slicer-offset-codes flow clean
 
 all: build
 
@@ -63,6 +63,11 @@ slicer-offset-codes: $(VENV)/done
 		$(RUN) $(PYTHON) benches/slicer_offset.py --run $(OFFSET_RUN)/spec/slicer_offset/ss --code $$code \
 			> $(OFFSET_RUN)/code_$$code.txt || exit 1; \
 	done
+
+# rx_logic through the kit's ORFS flow into build/flow, then the flow bench's figures from its reports
+# (over an hour and a half on rx_logic as it stands, so not yet part of signoff/prakal.toml)
+flow: $(VENV)/done
+	$(RUN) $(PYTHON) flow/bench.py
 
 channel: $(VENV)/done
 	$(RUN) $(SIGNOFF) sim $(CONFIG) channel --corner tt

@@ -116,6 +116,7 @@ The project needs ngspice 45 with OSDI, Verilator 5, Icarus Verilog, Yosys, Pyth
 | `make lane` | the typical lane alone, with its figures and the eye plot in build/plots |
 | `signoff sim signoff/prakal.toml BENCH --corner tt` | one bench at one corner |
 | `make sj-sweep CORNER=tt` | the model bench, then the model's jitter tolerance from 2 to 160 MHz, drawn into doc/plots (`doc/jitter_tolerance.md`) |
+| `make flow` | rx_logic through the kit's stock ORFS flow into build/flow, and the flow's route violations, slack and derate from its reports (`doc/flow.md`; not yet part of CI) |
 | `make slicer-offset-codes` | the error slicer's offset sigma at ss at thr_dac codes 48 and 63 (`OFFSET_CODES` sets others), beside the row's code 32 |
 | `python3 budget/timing_budget.py --jitter 0.01ui --tracking 0.019ui --code-step 5codes --inl 6deg --spacing-error 1ps --aperture 0.625ps` | the timing budget a side of the eye, and the eye width needed (`doc/timing_budget.md`) |
 
