@@ -7,7 +7,7 @@ Each fault is a slip that a designer could make in a circuit, the logic or the l
 | CTLE degeneration capacitor to ground | `ctle_degeneration_cap_to_ground.patch` | Cdegen returned to vss in place of src_n, so only the positive half of the pair is boosted | model_wake (at most 64 words) | 24, 29 and 9 words at tt, ss and ff | 256, 256 and 256 words |
 | Four-fin slicer tail | `slicer_tail_four_fins.patch` | the data slicer's clocked tail drawn with the 4 fins of the precharge devices in place of 20 | slicer_resolve_slow (at most 50 ps) | 30.5 ps at 0 C, 33.2 ps at 100 C | 52.3 ps at 0 C, 55.8 ps at 100 C |
 | Wake slope variance left out | `map_est_wake_slope_variance.patch` | on wake, map_est adds one word's random-walk variance to P22 in place of that of the whole idle | logic_failures (at most 0 checks) | 0 | 2 |
-| Flow layout fault | to be filled in | | | | |
+| Flow hold repair switched off | `flow_hold_repair_off.patch` | the flow's hold slack margin set so far negative that hold repair does nothing, so the fast corner's hold misses stay in the layout | flow_hold_slack, once the flow is a bench of the sign-off configuration | not run | not run |
 
 ## The circuit faults
 

@@ -2,7 +2,7 @@
 
 rx_logic goes through the kit's stock OpenROAD flow (ORFS) for ASAP7, from `flow/run.sh`. The script runs ORFS from `$FLOW_HOME` with `flow/config.mk` and writes everything under `build/flow`. Synthesis maps to the kit's slow Liberty (CORNER = WC), and from the floorplan on the timer holds the slow and the fast corner together (CORNERS = slow fast), so setup repair sees the slow cells and hold repair the fast ones. The constraints are in `flow/constraint.sdc`, in ps and fF as the kit's Liberty is.
 
-The flow bench (`signoff sim signoff/prakal.toml flow --corner tt`) runs the whole flow from an empty folder and then reads its figures from the flow's own reports: the router's last violation count, the worst setup slack at the slow corner, the worst hold slack at the fast corner and the derate. The derate is read back from the SDC that the timer writes at the end, so it is the derate that was applied. A failed step, a missing report or a line that cannot be read makes the bench fail.
+The flow bench (`make flow`, which runs `flow/bench.py`) runs the whole flow from an empty folder and then reads its figures from the flow's own reports: the router's last violation count, the worst setup slack at the slow corner, the worst hold slack at the fast corner and the derate. The derate is read back from the SDC that the timer writes at the end, so it is the derate that was applied. A failed step, a missing report or a line that cannot be read makes the bench fail.
 
 ## Clocks
 
