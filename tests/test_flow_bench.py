@@ -1,11 +1,16 @@
+import importlib.util
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
+FLOW = Path(__file__).resolve().parent.parent / "flow"
+sys.path.insert(0, str(FLOW))
 
-import bench  # noqa: E402
+# loaded under its own name, because the channel's tests import channel/bench.py as bench
+_spec = importlib.util.spec_from_file_location("flow_bench", FLOW / "bench.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
