@@ -61,7 +61,7 @@ Hand runs of the order 0, 6, 12, 16, 14, 16, 12, 16, 10 with the step deck as ab
 
 The same order on the unchanged cell at ss 100 C gave 246.0, 245.8 and 237.2 ps on clk. At 16 to 14 the even net now fell at 4726.6 and pm at 4777.5, 12.6 ps before the units (4790.1). The period still lost at 16 to 12 at 100 C has another cause. Its bus change reached the first stage 18 ps before the capture edge (ack rises at 6448.1), which took q0 on that edge and the weight bits one period later (qr0 falls at 6514.7, wr0 rises at 6603.1). The torn code 0 reached the unit selects for one strobe period (se0 high from 6672.3 to 6781.4) and put every unit on the start net. The pending item pi_code_capture is meant to keep the bus clear of that edge. With every bus change of the same run moved 60 ps later, the three steps at ss 100 C gave 125.1, 125.1 and 125.3 ps on clk and 125.6, 126.4 and 127.4 ps on clkb.
 
-The pi bench on commit f29a18f held every row at ss 0 C, ss 100 C and ss with doubled wires. The held-still figures are unchanged, because the held-still run drives the selects directly. The step figures compare with the CI run of commit 023cd63 (longest periods read with `python3 benches/code_latency.py FOLDER`):
+The pi bench on commit f29a18f held every row at ss 0 C, ss 100 C and ss with doubled wires. The held-still figures are unchanged, because the held-still run drives the selects directly. The figures before the change are those of the CI run in the first table, whose cells are the same:
 
 | Condition | Command | longest_period_ps, before and after | Steps that lose a period | shortest_pulse_ps, before and after | settling_periods, before and after |
 |---|---|---|---|---|---|
@@ -71,3 +71,5 @@ The pi bench on commit f29a18f held every row at ss 0 C, ss 100 C and ss with do
 codes_measured, inl_deg, nonmonotonic_codes, duty and spacing_error_ps were the same as in CI at all three ss conditions (64, 0.520, 0, 50.426 and 50.391 %, 0.285 ps at 100 C, for example).
 
 With doubled wires the steps 0 to 58, 48 to 42 and 16 to 10 no longer lose a period, but 32 to 26 still does on clkb. The shortest pulse there fell by 3.5 ps and the settling grew to three periods, and at ss 0 C and 100 C the shortest pulse is 0.12 and 0.14 ps shorter than before. So the attempt was taken back in commit e5fc209 and the cell is as it was.
+
+A hand run of the order 0, 6, 12, 16, 22, 28, 32, 26 at ss 100 C with doubled wires on the attempt's cell, with each bus change 31.25 ps into the clk period as for 32 to 26 in the bench, lost the same clkb period (237.8 ps). The clkb core shares osel with the clk core, and osel fell at 7595.9 ps, 5 ps before that core's new phase (ck270) rose, so its odd net again kept its level for 130 ps (7568.8 to 7699.4). Its mid net still fell 20 ps before the units moved (7751.0 against 7771.6), but the step left a 27.8 ps low pulse on pioutb (7834.8 to 7862.6), against 47.5 ps a period earlier, and clkbuf gave no clkb edge for it. During the same step the strobe sy had a 42 ps high pulse (7776.5 to 7818.1) where it is normally high for about 60 ps. A fix must therefore give both cores their new net phase a full period before their own units move, and keep the step's short pulse within what clkbuf takes with doubled wires.
