@@ -30,7 +30,7 @@ So at ss the lane loses a clock edge whenever its code walks down through 16, wh
 
 The even net is free at code 16, and so is the mid net that blends it. On a step down to 14 the even net must change from ck180 to ck0, and the mid net must show the new phase before pairs 6 and 7 move onto it from the end net. The net's select latch is open only while the strobe is low (and the net is free), so the net changes in the same strobe period as the units, about 35 ps ahead of them. At ss that is not enough.
 
-We probed the clk core through 16 to 14 with the same step deck on the order 0, 6, 12, 16, 14 (cells of commit aee2272, which are those of the CI run, and the CI run's ss header). Times are from the start of the run.
+We probed the clk core through 16 to 14 with the same step deck on the order 0, 6, 12, 16, 14 (cells of commit aee2272, which are those of the CI run, with the CI run's ss header, and at tt with 0.70 V, 25 C and nominal R and C). Times are from the start of the run.
 
 | Event (ps) | ss 100 C | ss 0 C | tt |
 |---|---|---|---|
@@ -45,7 +45,7 @@ We probed the clk core through 16 to 14 with the same step deck on the order 0, 
 
 At ss the first stage changed 10 ps before the previous open window closed, too late for the latch, and in the next window the latch and its load (the net muxes of both cores) took about 40 ps. esel therefore fell 3 to 12 ps before ck0 rose, while ckb0 was already falling, so the even net got no edge of the new phase and stayed high for 130 ps (4597.3 to 4727.1 at 100 C). pm should have fallen at about 4652 for code 14 and stayed high until 4777.5. When the units came onto it, the end net po fell (4663.6), and the twelve units on po pulled blend up while the four on pm held it down. Blend rose 15.5 ps late (4709.6) and fell again at 4731.5 when po rose. Its 22 ps high pulse (32 ps at 0 C) did not pass the restore chain, so piout stayed high from 4653.3 to 4849.7 and clk had no rising edge between 4700.5 and 4946.5. At tt esel fell 28 ps before ck0 rose, so the even net fell at once and pm fell 0.7 ps before the units arrived. tt has almost no margin either, which shows as its 151 ps period.
 
-The clkb core shares esel and osel and loses its period the same way. 48 to 42 is the same case half a period round, and 0 to 58 and 32 to 26 switch the odd net.
+The clkb core shares esel and osel and loses its period too. 48 to 42 is the same case half a period round, and 0 to 58 and 32 to 26 switch the odd net.
 
 ## Attempt 1: net select latches open whenever their net is free
 
@@ -59,7 +59,7 @@ Hand runs of the order 0, 6, 12, 16, 14, 16, 12, 16, 10 with the step deck as ab
 | 16 to 12 | 125.1, 126.8 | 246.2, 242.9 | 140.1, 140.3 |
 | 16 to 10 | 125.3, 127.9 | 125.3, 127.4 | 131.5, 132.1 |
 
-The same order on the unchanged cell at ss 100 C gave 246.0, 245.8 and 237.2 ps on clk. At 16 to 14 the even net now fell at 4726.6 and pm at 4777.5, 12.6 ps before the units (4790.1). The period still lost at 16 to 12 at 100 C has another cause. Its bus change reached the first stage 18 ps before the capture edge (ack rises at 6448.1), which took q0 on that edge and the weight bits one period later (qr0 falls at 6514.7, wr0 rises at 6603.1). The torn code 0 reached the unit selects for one strobe period (se0 high from 6672.3 to 6781.4) and put every unit on the start net. The pending item pi_code_capture is meant to keep the bus clear of that edge. With every bus change of the same run moved 60 ps later, the three steps at ss 100 C gave 125.1, 125.1 and 125.3 ps on clk and 125.6, 126.4 and 127.4 ps on clkb.
+The same order on the unchanged cell at ss 100 C gave 246.0, 245.8 and 237.2 ps on clk. At 16 to 14 at 100 C, where this run's bus change came at another point of the period and the first stage took the code at 4633.3, esel fell at 4668.2, the even net at 4726.6 and pm at 4777.5, 12.6 ps before the units (4790.1). The period still lost at 16 to 12 at 100 C has another cause. Its bus change reached the first stage 18 ps before the capture edge (ack rises at 6448.1), which took q0 on that edge and the weight bits one period later (qr0 falls at 6514.7, wr0 rises at 6603.1). The torn code 0 reached the unit selects for one strobe period (se0 high from 6672.3 to 6781.4) and put every unit on the start net. The pending item pi_code_capture is meant to keep the bus clear of that edge. With every bus change of the same run moved 60 ps later, the three steps at ss 100 C gave 125.1, 125.1 and 125.3 ps on clk and 125.6, 126.4 and 127.4 ps on clkb.
 
 The pi bench on commit f29a18f held every row at ss 0 C, ss 100 C and ss with doubled wires. The held-still figures are unchanged, because the held-still run drives the selects directly. The figures before the change are those of the CI run in the first table, whose cells are the same:
 
@@ -68,6 +68,7 @@ The pi bench on commit f29a18f held every row at ss 0 C, ss 100 C and ss with do
 | ss 100 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=1` | 240.8, 138.59 | none | 46.77, 46.63 | 3, 3 |
 | ss 0 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=0 --at wscale=1` | 241.1, 139.23 | none | 48.57, 48.45 | 3, 3 |
 | ss 100 C, doubled wires | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2` | 241.2, 237.85 | 32 to 26 on clkb | 50.35, 46.85 | 2, 3 |
+
 codes_measured, inl_deg, nonmonotonic_codes, duty and spacing_error_ps were the same as in CI at all three ss conditions (64, 0.520, 0, 50.426 and 50.391 %, 0.285 ps at 100 C, for example).
 
 With doubled wires the steps 0 to 58, 48 to 42 and 16 to 10 no longer lose a period, but 32 to 26 still does on clkb. The shortest pulse there fell by 3.5 ps and the settling grew to three periods, and at ss 0 C and 100 C the shortest pulse is 0.12 and 0.14 ps shorter than before. So the attempt was taken back in commit e5fc209 and the cell is as it was.
