@@ -61,15 +61,17 @@ Hand runs of the order 0, 6, 12, 16, 14, 16, 12, 16, 10 with the step deck as ab
 
 The same order on the unchanged cell at ss 100 C gave 246.0, 245.8 and 237.2 ps on clk. At 16 to 14 at 100 C, where this run's bus change came at another point of the period and the first stage took the code at 4633.3, esel fell at 4668.2, the even net at 4726.6 and pm at 4777.5, 12.6 ps before the units (4790.1). The period still lost at 16 to 12 at 100 C has another cause. Its bus change reached the first stage 18 ps before the capture edge (ack rises at 6448.1), which took q0 on that edge and the weight bits one period later (qr0 falls at 6514.7, wr0 rises at 6603.1). The torn code 0 reached the unit selects for one strobe period (se0 high from 6672.3 to 6781.4) and put every unit on the start net. The pending item pi_code_capture is meant to keep the bus clear of that edge. With every bus change of the same run moved 60 ps later, the three steps at ss 100 C gave 125.1, 125.1 and 125.3 ps on clk and 125.6, 126.4 and 127.4 ps on clkb.
 
-The pi bench on commit f29a18f held every row at ss 0 C, ss 100 C and ss with doubled wires. The held-still figures are unchanged, because the held-still run drives the selects directly. The figures before the change are those of the CI run in the first table, whose cells are the same:
+The pi bench on commit f29a18f held every row at ss 0 C, ss 100 C and ss with doubled wires, and ran at tt and ff as well. The held-still figures are unchanged, because the held-still run drives the selects directly. The figures before the change are those of the first table, from the CI run at ss and from commit 18f84dc at tt and ff, with the tt and ff pulse and settling figures of commit 36c53ee (see "Interpolator and clock buffers" in Crossed corners). The devices of all three cells are those from before the attempt.
 
 | Condition | Command | longest_period_ps, before and after | Steps that lose a period | shortest_pulse_ps, before and after | settling_periods, before and after |
 |---|---|---|---|---|---|
 | ss 100 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=1` | 240.8, 138.59 | none | 46.77, 46.63 | 3, 3 |
 | ss 0 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=0 --at wscale=1` | 241.1, 139.23 | none | 48.57, 48.45 | 3, 3 |
 | ss 100 C, doubled wires | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2` | 241.2, 237.85 | 32 to 26 on clkb | 50.35, 46.85 | 2, 3 |
+| tt | `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1` | 141.2, 141.22 | none | 46.52, 46.86 | 2, 2 |
+| ff | `signoff sim signoff/prakal.toml pi --corner ff --at temp=0 --at wscale=1` | 143.9, 143.85 | none | 47.50, 47.49 | 2, 2 |
 
-codes_measured, inl_deg, nonmonotonic_codes, duty and spacing_error_ps were the same as in CI at all three ss conditions (64, 0.520, 0, 50.426 and 50.391 %, 0.285 ps at 100 C, for example).
+codes_measured, inl_deg, nonmonotonic_codes, duty and spacing_error_ps were the same as before at every condition (64, 0.520, 0, 50.426 and 50.391 %, 0.285 ps at ss 100 C, for example).
 
 With doubled wires the steps 0 to 58, 48 to 42 and 16 to 10 no longer lose a period, but 32 to 26 still does on clkb. The shortest pulse there fell by 3.5 ps and the settling grew to three periods, and at ss 0 C and 100 C the shortest pulse is 0.12 and 0.14 ps shorter than before. So the attempt was taken back in commit e5fc209 and the cell is as it was.
 
