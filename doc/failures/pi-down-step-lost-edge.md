@@ -73,6 +73,6 @@ The pi bench on commit f29a18f held every row at ss 0 C, ss 100 C and ss with do
 
 codes_measured, inl_deg, nonmonotonic_codes, duty and spacing_error_ps were the same as before at every condition (64, 0.520, 0, 50.426 and 50.391 %, 0.285 ps at ss 100 C, for example).
 
-With doubled wires the steps 0 to 58, 48 to 42 and 16 to 10 no longer lose a period, but 32 to 26 still does on clkb. The shortest pulse there fell by 3.5 ps and the settling grew to three periods, and at ss 0 C and 100 C the shortest pulse is 0.12 and 0.14 ps shorter than before. So the attempt was taken back in commit e5fc209 and the cell is as it was.
+With doubled wires the steps 0 to 58, 48 to 42 and 16 to 10 no longer lose a period, but 32 to 26 still does on clkb. The shortest pulse there fell by 3.5 ps and the settling grew to three periods, and at ss 0 C, ss 100 C and ff the shortest pulse is 0.12, 0.14 and 0.01 ps shorter than before. So the attempt was taken back in commit e5fc209 and the cell is as it was.
 
 A hand run of the order 0, 6, 12, 16, 22, 28, 32, 26 at ss 100 C with doubled wires on the attempt's cell, with each bus change 31.25 ps into the clk period as for 32 to 26 in the bench, lost the same clkb period (237.8 ps). The clkb core shares osel with the clk core, and osel fell at 7595.9 ps, 5 ps before that core's new phase (ck270) rose, so its odd net again kept its level for 130 ps (7568.8 to 7699.4). Its mid net still fell 20 ps before the units moved (7751.0 against 7771.6), but the step left a 27.8 ps low pulse on pioutb (7834.8 to 7862.6), against 47.5 ps a period earlier, and clkbuf gave no clkb edge for it. During the same step the strobe sy moved 31 ps earlier, and on the way it was low for 43.1 ps and high for 41.6 ps (7733.4 to 7818.1), where it is otherwise low for about 54 ps and high for about 71 ps. A fix must therefore give both cores their new net phase a full period before their own units move, and keep the step's short pulse within what clkbuf takes with doubled wires.
