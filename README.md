@@ -21,39 +21,39 @@ It is a pre-layout design on predictive models. Every block of the data path is 
 
 ## Results
 
-The [datasheet](doc/datasheet.md) gives the lane's ports, registers and operating modes, every locked row by corner with its limit and state, the energy by block and the plots, each figure with the run that made it. It names the .ci/run on commit 023cd63, which printed the same figures as the run below. The table below is its summary.
+The [datasheet](doc/datasheet.md) gives the lane's ports, registers and operating modes, every locked row by corner with its limit and state, the energy by block and the plots, each figure with the run that made it. It names the same .ci/run as the table below, which is its summary.
 
 Figures from the transistor lane are schematic-level ngspice runs with junction areas and estimated wire loads. Figures from the model are estimates with the noise and jitter that it states (1.5 mV rms at the slicer, 0.01 UI rms random jitter, σR = σS = 1e-5). ngspice's devices are silent in transient, so a transistor run proves no error rate beyond the bits it compared.
 
-The figures below come from one run of `.ci/run` (`make check`, then `signoff run signoff/prakal.toml`) on commit eacc22e, in a clean clone with an empty HOME, on 2026-12-20, which took 40 minutes on 8 cores and ended SIGNOFF OPEN. Lane figures are the transistor lane's, each from 169 simulated bits of which 128 are compared after 16 settling bits. Model figures are the model bench's at the same corner, with the whole logic (rx_logic) closed around the real-number lane, 16 seeds of 1e6 PRBS31 bits and 32 wakes a corner, each printed as the worst.
+The figures below come from one run of `.ci/run` (`make check`, then `signoff run signoff/prakal.toml`) on commit 8eaa306, in a clean clone with an empty HOME, on 2026-12-21, which took 73 minutes on 8 cores beside the release run and ended SIGNOFF OPEN, with the three planted faults caught. Lane figures are the transistor lane's, each from 169 simulated bits of which 128 are compared after 16 settling bits. Model figures are the model bench's at the same corner, with the whole logic (rx_logic) closed around the real-number lane, 16 seeds of 1e6 PRBS31 bits and 32 wakes a corner, each printed as the worst.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 errors, transistors (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0, at least 127 compared |
-| Eye height at the slicer input (mVppd) | 136.7 | 127.6 | 130.7 | 60 at ss |
-| Eye width at the slicer input (UI) | 0.930 | 0.899 | 0.956 | 0.45 at ss |
-| Timing margin at the model's code, worse of clk and clkb (UI) | 0.457 | 0.393 | 0.462 | stretch |
-| Eye width needed by the timing budget (UI) | 0.890 | 0.635 | 0.991 | |
-| Energy, interpolator and clock buffers included (pJ/bit) | 0.105 | 0.088 | 0.121 | 0.8 at tt |
-| Model eye width against transistors (%) | 0.23 | 0.98 | 0.05 | 20 |
-| Interpolator code found by rx_logic on the model | 61 | 44 | 40 | |
-| Model lock from 0.5 UI at 0.4 % offset, worst of 16 seeds (words) | 30,675 | 2,182 | 20,397 | 4,096 |
+| Eye height at the slicer input (mVppd) | 136.7 | 127.6 | 136.0 | 60 at ss |
+| Eye width at the slicer input (UI) | 0.930 | 0.899 | 0.957 | 0.45 at ss |
+| Timing margin at the model's code, worse of clk and clkb (UI) | 0.457 | 0.393 | 0.437 | stretch |
+| Eye width needed by the timing budget (UI) | 0.852 | 0.638 | 0.844 | |
+| Energy, interpolator and clock buffers included (pJ/bit) | 0.105 | 0.088 | 0.122 | 0.8 at tt |
+| Model eye width against transistors (%) | 0.23 | 0.98 | 0.06 | 20 |
+| Interpolator code found by rx_logic on the model | 61 | 44 | 39 | |
+| Model lock from 0.5 UI at 0.4 % offset, worst of 16 seeds (words) | 11,821 | 3,726 | 4,911 | 4,096 |
 | Model PRBS31 errors, worst of 16 seeds of 1e6 bits, estimate | 0 | 0 | 0 | 0 |
-| Model words with errors after 1 µs idle, worst of 32 wakes, estimate | 24 | 29 | 9 | 64 |
-| γ table against the measured slope, worst pattern (%) | 4.4 | 2.3 | 3.1 | 25 |
+| Model words with errors after 1 µs idle, worst of 32 wakes, estimate | 36 | 25 | 20 | 64 |
+| γ table against the measured slope, worst pattern (%) | 0.5 | 5.4 | 6.3 | 25 |
 | Interpolator INL held still, worse copy (degrees) | | 0.52 at 100 C, 3.74 at 0 C | | 15 at ss |
 | Interpolator codes held still, codes that fail to advance | | 64, 0 at 0 C and 100 C | | 64, 0 at ss |
 | Logic bench: failed checks, cases, cases where calibration can't succeed | 0, 9, 5 | | | 0, at least 3, at least 1 |
 | Reset test in Icarus: unknown output bits (bits checked) | 0 (1,464,000) | | | 0 |
 | Slicer resolve time, 20 mV (ps) | | 30.5 at 0 C, 33.2 at 100 C | | 50 at ss |
 | Untrimmed slicer offset sigma, 40 seeds (mV) | | 5.30 (error slicer at code 32) | | 6 at ss |
-| CTLE boost at 8 GHz, ff devices at 100 C and 0.665 V (dB) | | | 5.39 | 5 to 7, own row |
+| CTLE boost at 8 GHz, ff devices at 100 C and 0.665 V (dB) | | | 5.20 | 5 to 7, own row |
 | Channel loss at 8 GHz (dB) | 8.00 | | | 7.9 to 8.1 |
 | Channel pulse against the inverse FFT of S21 (%) | 0.22 | | | 5 |
 
-The interpolator cell holds two cores at one code. The clk core takes the quadrature phases in order and the clkb core takes them half a period round, each through its own clock buffer, so clkb follows clk by 62.2 to 62.3 ps at every code and corner. Through rx_logic the model still locks too late on its worst seed at tt and ff, because the estimator's tracking error (1.7 to 2.3 codes rms) rarely stays inside the model's 0.1 UI lock band for 256 words. The same tracking error sets the timing budget, which needs more eye than the lane has at ff. The model's PRBS31 runs are error-free at every corner. These and every other open row are in `signoff/pending`, and the design review in `doc/design_review.rst` gives the state of each case.
+The interpolator cell holds two cores at one code. The clk core takes the quadrature phases in order and the clkb core takes them half a period round, each through its own clock buffer, so clkb follows clk by 62.2 to 62.3 ps at every code and corner. Through rx_logic the model still locks too late on its worst seed at tt and ff, because the estimator's tracking error (1.7 to 2.1 codes rms) rarely stays inside the model's 0.1 UI lock band for 256 words. With the model's code latency at the seven clk periods measured on the transistor interpolator, the timing budget needs less eye than the lane gives at every corner. The model's PRBS31 runs are error-free at every corner. These and every other open row are in `signoff/pending`, and the design review in `doc/design_review.rst` gives the state of each case.
 
-The model tolerates 0.250 UIpp of sinusoidal jitter at 40 MHz at tt, 0.175 at ss and 0.200 at ff, each the worst of 16 seeds with 400,000 bits checked at each amplitude, against the stretch row's 0.1. These come from the model bench on commit b63d178 rather than from the CI run above, and `doc/jitter_tolerance.md` gives the runs and how the figure is found.
+The model tolerates 0.250 UIpp of sinusoidal jitter at 40 MHz at tt, 0.200 at ss and 0.225 at ff in the CI run above, each the worst of 16 seeds with 400,000 bits checked at each amplitude, against the stretch row's 0.1. `doc/jitter_tolerance.md` gives how the figure is found and a sweep against frequency.
 
 ### Doubled wire loads
 
@@ -66,7 +66,7 @@ No analog block is drawn, so the lane and the interpolator are also run at ss wi
 | lane | Eye width (UI) | 0.899 | 0.900 | +0.001 |
 | lane | Timing margin, clk (UI) | 0.402 | 0.403 | +0.001 |
 | lane | Timing margin, clkb (UI) | 0.393 | 0.381 | -0.012 |
-| lane | Eye width needed by the timing budget (UI) | 0.635 | 0.645 | +0.010 |
+| lane | Eye width needed by the timing budget (UI) | 0.638 | 0.654 | +0.016 |
 | lane | Interpolator code found by rx_logic | 44 | 39 | -5 |
 | lane | Energy (pJ/bit) | 0.0884 | 0.0948 | +0.0065 |
 | pi | INL, worse copy (deg) | 0.52 | 1.03 | +0.51 |
@@ -79,7 +79,7 @@ No analog block is drawn, so the lane and the interpolator are also run at ss wi
 
 ### Cost of a lane corner
 
-A lane corner runs the pulse, aperture, held-still interpolator and threshold decks that characterise its blocks, the model through rx_logic, and then the lane transient. Its CPU seconds at tt, from `signoff sim signoff/prakal.toml lane --corner tt --at wscale=1`, were 2,076 before the lane's start and run length were changed (commit 6a59675) and 1,364 after (commit 6a0e539). The machine was loaded differently in the two runs (load average 13 to 16 before, 3 to 11 after), so the Newton iterations of the lane transient, which don't depend on load, are the firmer measure: 40,115 before and 31,757 after. In the CI run above a corner cost 1,459 to 1,740 CPU s, of which the lane transient took 865 to 1,136 s and the held-still interpolator run 483 to 512 s. That is above the 600 s target, and the whole CI run took 40 minutes on 8 cores against the 30 it aims at. The attempts and their figures are in `doc/failures/lane-corner-cost.md`.
+A lane corner runs the pulse, aperture, held-still interpolator and threshold decks that characterise its blocks, the model through rx_logic, and then the lane transient. Its CPU seconds at tt, from `signoff sim signoff/prakal.toml lane --corner tt --at wscale=1`, were 2,076 before the lane's start and run length were changed (commit 6a59675) and 1,364 after (commit 6a0e539). The machine was loaded differently in the two runs (load average 13 to 16 before, 3 to 11 after), so the Newton iterations of the lane transient, which don't depend on load, are the firmer measure: 40,115 before and 31,757 after. In the .ci/run on commit eacc22e a corner cost 1,459 to 1,740 CPU s, of which the lane transient took 865 to 1,136 s and the held-still interpolator run 483 to 512 s, and that run took 40 minutes on 8 cores against the 30 it aims at. In the CI run above, which shared the machine with the release run, a corner cost 1,374 to 1,582 CPU s. Both are above the 600 s target. The attempts and their figures are in `doc/failures/lane-corner-cost.md`.
 
 ![Eye at the slicer input, typical corner, lane bench of the run above](doc/plots/eye_tt.png)
 
@@ -87,9 +87,27 @@ A lane corner runs the pulse, aperture, held-still interpolator and threshold de
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-![Training trace of the model through rx_logic, with the typical corner's parameters from the .ci/run of commit 023cd63, seed 1, drawn by doc/plots/make_plots.py training](doc/plots/training_tt.png)
+![Training trace of the model through rx_logic, with the typical corner's parameters from the .ci/run of commit 8eaa306, seed 1, drawn by doc/plots/make_plots.py training](doc/plots/training_tt.png)
 
 Rows not yet met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+
+### Release
+
+No release can be cut yet. A release may carry only rows that analysis and three recorded attempts show out of reach, and most rows in `signoff/pending` have fewer attempts than that or are parts not yet built. `signoff run signoff/prakal.toml --release` was run once, on commit RELEASE_COMMIT, and ended RELEASE_VERDICT.
+
+| Pending row | Recorded attempts | Best figure | Where the attempts are |
+|---|---|---|---|
+| model_lock | 13 (three or more) | 11,821 words at tt and 4,911 at ff against 4,096; ss meets it with 3,726 | failure note "model: lock row missed through tracking wander" |
+| lane_cost | 9 (three or more) | 1,238.9 CPU s a corner (ss, commit 6a0e539) against 600 | failure notes on the lane corner's cost and on the two interpolator copies |
+| map_est_wake_walk | over 30 model runs, without named commits | 6 of 36 wake runs over 64 words at the code latency of seven clk periods (seeds 1 to 12) | failure notes on the wake walk change and on the lane's code latency |
+| pi_step_settling | 3, two of them hand runs without a named commit | three periods at ss with normal wires, against two | failure note on boundary step net settling |
+| logic_lane_delay | 2 | the model at seven clk periods holds every met model row | failure note on the lane's code latency |
+| slicer_err_high_codes | 2 measurements, no design change | 7.80 mV at code 63, 5.30 mV at the row's code 32 | pending line and `make slicer-offset-codes` |
+| pi_down_step_lost_edge | 1 | a period still lost with doubled wires after the first attempt | failure note on the lost period at ss |
+| flow rows, bench_flow, fault_layout, map_est_pipeline, pi_code_capture | not yet built to the end | setup −17.58 ns and hold −0.649 ns after the clock tree, not routed | `doc/flow.md` and the flow's failure notes |
+| pi_inl_budget | no attempt aimed at the row itself | 10.1 degrees at ff against the budget's 6 | timing budget document |
+
+Only model_lock, lane_cost and map_est_wake_walk carry three attempts or more with their figures, and pi_step_settling three with two of them unnamed. The locked row model_lock can't be marked out of reach in the project's configuration, because its limits are locked, so it stays open at a release as it is.
 
 ## Layout of the project
 

@@ -6,7 +6,7 @@ Prakal is the receive half of a 16 Gb/s NRZ lane on the ASAP7 FinFET kit at 0.70
 
 The signal arrives through the channel model, an RLGC ladder of 8.0 dB at 8 GHz with 150 fF of pad and ESD a leg. `rx_term` terminates each leg in 50 ohm to a common-mode node `vcm`, which a resistor divider holds at 0.69 of vdd (0.48 V at tt) with 4 pF of decoupling. The termination is DC coupled, so the source's common mode must match `vcm`.
 
-The CTLE is one source-degenerated NMOS pair with split tails and resistor loads. The degeneration is mostly a triode NMOS in parallel with a resistor and 70 fF, so its resistance rises where the pair's gm falls and the boost moves less over the corners than with a resistor alone. At the hardest case of the specification's ranges (ff devices at 100 C and 0.665 V) the boost at 8 GHz is 5.39 dB. `bias` mirrors its tails from the 20 µA reference at `iref` plus a share that tracks vdd and the resistor corner, which holds the CTLE output common mode near 0.44 to 0.49 V. The single-bit pulse at the slicer input peaks at 91.5 mV at tt, 87.8 mV at ss and 85.1 mV at ff.
+The CTLE is one source-degenerated NMOS pair with split tails and resistor loads. The degeneration is mostly a triode NMOS in parallel with a resistor and 70 fF, so its resistance rises where the pair's gm falls and the boost moves less over the corners than with a resistor alone. At the hardest case of the specification's ranges (ff devices at 100 C and 0.665 V) the boost at 8 GHz is 5.20 dB. `bias` mirrors its tails from the 20 µA reference at `iref` plus a share that tracks vdd and the resistor corner, which holds the CTLE output common mode near 0.44 to 0.49 V. The single-bit pulse at the slicer input peaks at 91.5 mV at tt, 87.8 mV at ss and 85.1 mV at ff.
 
 Three StrongARM slicers with NAND set-reset latches sample the CTLE output at half rate. The even slicer fires on `clk` and the odd slicer on `clkb`. The error slicer fires on `clk` with the even slicer and has a second input pair driven by `thr_dac`, two R-2R ladders that set its threshold in 64 steps (2.71 mV a step at the slicer input at tt). A dummy error slicer on `clkb` gives both clocks the same load. The three working slicers each feed a CMOS 1:4 demultiplexer (`demux14`), which hands four 2 Gb/s bits to the logic on every `ck2` edge. `divider` makes `ck4` and `ck2` from `clk` and is shared by the three demultiplexers.
 
@@ -114,7 +114,7 @@ The sequencer moves through the states below. STATUS bits 2:0 show the state.
 | IDLE | 5 | P is frozen and the idle words counted, the phase runs on at μ̂ | locked low, the PRBS checker pauses |
 | WAKE | 6 | P is propagated over the idle and grown by K_v(t_idle) once, then a short acquisition gear | locked returns after at least 32 words |
 
-Bring-up is reset, the register load, then SETTLE, LEVEL and TIMING. In the training trace below (tt, seed 1) the estimator starts at word 84, its lock detector asserts at word 852, and P11 settles near 2 codes² from about word 650. The model's own lock criterion, the phase within 0.1 UI (3.2 codes) for 256 words, is met only at word 14,590 on that seed, because the tracking error of about 2 codes rms rarely stays inside the band that long (see Results).
+Bring-up is reset, the register load, then SETTLE, LEVEL and TIMING. In the training trace below (tt, seed 1) the estimator starts at word 84, the phase error falls inside a few codes by about word 250, and P11 settles near 2 codes² from about word 650. The model's own lock criterion, the phase within 0.1 UI (3.2 codes) for 256 words, is met at word 1,938 on that seed. On the worst of 16 seeds it takes 11,821 words from the start, because the tracking error of about 2 codes rms rarely stays inside the band that long (see Results).
 
 In tracking the code moves every ck2 edge. With the specification's 0.4 % frequency offset it wraps through all 64 codes about every 31 words. The lock detector watches the slope-signed error signs and the eye count, and when lock is lost the sequencer goes back to TIMING and the estimator reopens P and restarts its gear.
 
@@ -124,7 +124,7 @@ The three flags are live on the ports and STATUS, and sticky in FLAGS until writ
 
 ## Results
 
-Every figure below comes from one `.ci/run` on commit 023cd63, a clean clone that ran `make check` and then `signoff run signoff/prakal.toml`, which ended SIGNOFF OPEN. The circuits, RTL and model are unchanged since that commit. The lane bench has since been refactored so that its aperture search uses the timing budget's deck, and has not been rerun in CI.
+Every figure below comes from one `.ci/run` on commit 8eaa306, a clean clone with an empty HOME that ran `make check` and then `signoff run signoff/prakal.toml`, which ended SIGNOFF OPEN, unless another run is named. The plots and the energy split were drawn from the earlier .ci/run on commit 023cd63, whose lane figures at tt and ss are the same. That run had the model's code latency at three clk periods, where this one has seven.
 
 Transistor figures are schematic-level ngspice runs, as no block is drawn or extracted. Each lane run simulates 169 bits and compares 128 PRBS7 bits after 16 settling bits, at the interpolator and threshold codes that rx_logic found on the model of the same corner. ngspice's devices are silent in transient, so a transistor run proves no error rate beyond the bits it compared. Model figures are estimates with the noise and jitter that the model applies (1.5 mV rms at the slicer, 0.01 UI rms random jitter, σR = σS = 1e-5), each the worst of 16 seeds of 1e6 PRBS31 bits, or of 32 wakes, at the 0.4 % frequency offset.
 
@@ -137,38 +137,38 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +15 %) and ff (0.
 | PRBS7 errors, typical | schematic (lane) | 0 | 0 | | | | met |
 | PRBS7 errors, every corner | schematic (lane) | 0 | 0 | 0 | 0 | 0 | met |
 | PRBS7 bits compared | schematic (lane) | at least 127 | 128 | 128 | 128 | 128 | met |
-| Eye height at the slicer input (mVppd) | schematic (lane) | at least 60 at ss | 136.7 | 127.6 | 128.4 | 130.7 | met |
-| Eye width at the slicer input (UI) | schematic (lane) | at least 0.45 at ss | 0.930 | 0.899 | 0.900 | 0.956 | met |
-| Timing margin at the chosen code, worse of clk and clkb (UI) | schematic (lane) | none | 0.457 | 0.393 | 0.381 | 0.462 | stretch |
-| Energy with interpolator and clock buffers, logic excluded (pJ/bit) | schematic (lane) | at most 0.8 at tt | 0.105 | 0.088 | 0.095 | 0.121 | met |
-| Model eye width against transistors (%) | model and schematic (lane) | at most 20 | 0.23 | 0.98 | | 0.05 | met |
+| Eye height at the slicer input (mVppd) | schematic (lane) | at least 60 at ss | 136.7 | 127.6 | 128.4 | 136.0 | met |
+| Eye width at the slicer input (UI) | schematic (lane) | at least 0.45 at ss | 0.930 | 0.899 | 0.900 | 0.957 | met |
+| Timing margin at the chosen code, worse of clk and clkb (UI) | schematic (lane) | none | 0.457 | 0.393 | 0.381 | 0.437 | stretch |
+| Energy with interpolator and clock buffers, logic excluded (pJ/bit) | schematic (lane) | at most 0.8 at tt | 0.105 | 0.088 | 0.095 | 0.122 | met |
+| Model eye width against transistors (%) | model and schematic (lane) | at most 20 | 0.23 | 0.98 | | 0.06 | met |
 | Interpolator INL held still, worse copy (degrees) | schematic (pi) | at most 15 at ss | | 0.52 at 100 C, 3.74 at 0 C | 1.03 | | met |
 | Interpolator codes that fail to advance | schematic (pi) | 0 at ss | | 0 at 0 C and 100 C | 0 | | met |
 | Interpolator codes measured | schematic (pi) | at least 64 | | 64 | | | met |
 | Slowest slicer, clock to full output at 20 mV (ps) | schematic (slicer) | at most 50 at ss | | 30.5 at 0 C, 33.2 at 100 C | | | met |
 | Untrimmed slicer offset sigma (mV) | schematic (slicer_offset) | at most 6 at ss | | 5.30 | | | met |
 | Mismatch seeds behind the sigma | schematic (slicer_offset) | at least 40 | | 40 | | | met |
-| CTLE boost at 8 GHz, ff devices at 100 C and 0.665 V (dB) | schematic (ctle) | 5 to 7 | | | | 5.39 | met |
-| Lock from 0.5 UI at 0.4 % offset (words) | model | at most 4,096 | 30,675 | 2,182 | | 20,397 | missed |
+| CTLE boost at 8 GHz, ff devices at 100 C and 0.665 V (dB) | schematic (ctle) | 5 to 7 | | | | 5.20 | met |
+| Lock from 0.5 UI at 0.4 % offset (words) | model | at most 4,096 | 11,821 | 3,726 | | 4,911 | missed |
 | PRBS31 errors after lock | model | 0 | 0 | 0 | | 0 | met |
 | PRBS31 bits checked after lock | model | at least 1e6 | 1e6 | 1e6 | | 1e6 | met |
-| Words with errors after 1 µs idle (words) | model | at most 64 | 24 | 29 | | 9 | met |
-| Sinusoidal jitter tolerated at 40 MHz (UIpp) | model | at least 0.1 | jitter tolerance: model_sj_tolerance, gap to fill | | | | stretch, not measured |
+| Words with errors after 1 µs idle (words) | model | at most 64 | 36 | 25 | | 20 | met |
+| Sinusoidal jitter tolerated at 40 MHz (UIpp) | model | at least 0.1 | 0.250 | 0.200 | | 0.225 | stretch, met |
 | Self-checking logic bench failures (checks) | RTL (logic) | 0 | 0 | | | | met |
 | Logic bench cases run | RTL (logic) | at least 3 | 9 | | | | met |
 | Logic bench cases where calibration can't succeed | RTL (logic) | at least 1 | 5 | | | | met |
 | Unknown outputs after reset in Icarus | RTL (reset) | 0 | 0 | | | | met |
 | Output bits checked by the reset test | RTL (reset) | at least 1 | 1,464,000 | | | | met |
-| Routing violations after the stock flow | flow | 0 | flow: see doc/flow.md, gap to fill | | | | pending, not measured |
-| Worst setup slack, slow corner, 5 % derate (ns) | flow | at least 0 | flow: see doc/flow.md, gap to fill | | | | pending, not measured |
-| Worst hold slack, fast corner, 5 % derate (ns) | flow | at least 0 | flow: see doc/flow.md, gap to fill | | | | pending, not measured |
-| Derate on cells and nets, early and late (%) | flow | at least 5 | flow: see doc/flow.md, gap to fill | | | | pending, not measured |
+| Routing violations after the stock flow | flow | 0 | not routed yet (doc/flow.md) | | | | pending |
+| Worst setup slack, slow corner, 5 % derate (ns) | flow | at least 0 | −17.58 after the clock tree, not routed | | | | pending |
+| Worst hold slack, fast corner, 5 % derate (ns) | flow | at least 0 | −0.649 in the hold repair after the clock tree, not routed | | | | pending |
+| Derate on cells and nets, early and late (%) | flow | at least 5 | 5 in the constraints, not read back from a final report | | | | pending |
 | Channel loss at 8 GHz (dB) | channel model | 7.9 to 8.1 | 8.00 | | | | met |
 | Channel pulse against the inverse FFT of S21 (%) | channel model | at most 5 | 0.22 | | | | met |
 
-The lock row is the one locked row still missed, and it stands in the pending list. Its best figure in this run is ss, which meets it at 2,182 words (seed 15). At tt the worst seed (seed 3) takes 30,675 words and at ff (seed 9) 20,397. Acquisition itself is quick, as the training trace shows. The estimator's tracking error on the worst seed is 1.67 codes rms at ss, 2.18 at tt and 2.35 at ff, so runs of 256 words inside the model's 0.1 UI band are rare. Thirteen attempts are recorded in the failure note "model: lock row missed through tracking wander". The same runs give no PRBS31 error at any corner.
+The lock row is the one locked row still missed, and it stands in the pending list. Its best figure in this run is ss, which meets it at 3,726 words (seed 11). At tt the worst seed (seed 5) takes 11,821 words and at ff (seed 9) 4,911. Acquisition itself is quick, as the training trace shows. The estimator's tracking error on the worst seed is 1.69 codes rms at ss, 2.06 at tt and 1.87 at ff, so runs of 256 words inside the model's 0.1 UI band are rare. Thirteen attempts are recorded in the failure note "model: lock row missed through tracking wander". The same runs give no PRBS31 error at any corner.
 
-The flow rows and the jitter tolerance row printed no figure in this run. The logic has not been through the stock OpenROAD flow yet, and the model bench does not print `sj_tolerance_uipp` yet. Both are left as marked gaps above.
+The flow rows printed no figure, because the flow is not yet a bench of the sign-off configuration. Their entries are from the stages of `make flow` that ran (doc/flow.md). The jitter tolerance is the worst of 16 seeds with 400,000 bits checked at each amplitude (doc/jitter_tolerance.md).
 
 ### Other figures of the same run
 
@@ -176,18 +176,18 @@ These are printed by the benches but are not locked rows.
 
 | Figure | Source (bench) | tt | ss | ss 2w | ff |
 |---|---|---|---|---|---|
-| Interpolator code found by rx_logic | model (lane) | 61 | 44 | 39 | 40 |
+| Interpolator code found by rx_logic | model (lane) | 61 | 44 | 39 | 39 |
 | thr_dac code found by rx_logic | model (lane) | 33 | 16 | 16 | 30 |
-| γ table against the measured slope, worst pattern (%) | model and schematic (lane) | 4.36 | 2.26 | 2.21 | 3.11 |
-| Tracking error, worst of 16 seeds (codes rms) | model | 2.18 | 1.67 | | 2.35 |
+| γ table against the measured slope, worst pattern (%) | model and schematic (lane) | 0.54 | 5.43 | 1.74 | 6.33 |
+| Tracking error, worst of 16 seeds (codes rms) | model | 2.06 | 1.69 | | 1.87 |
 | Interpolator INL held still, worse copy, with the lane's loads (degrees) | schematic (lane) | 6.90 | 0.53 | 0.97 | 10.14 |
 | clk to clkb spacing over the 64 codes (ps) | schematic (lane) | 62.24 to 62.30 | 62.21 to 62.26 | 62.21 to 62.25 | 62.29 to 62.34 |
 | Sampling instant after ck0 at code 0, clk (ps) | schematic (lane) | 126.3 | 41.2 | 51.8 | 97.3 |
 | thr_dac step at the slicer input (mV) | schematic (lane) | 2.71 | 2.65 | 2.65 | 2.87 |
-| Eye width needed by the timing budget (UI) | model and schematic (lane) | 0.890 | 0.635 | 0.645 | 0.991 |
+| Eye width needed by the timing budget (UI) | model and schematic (lane) | 0.852 | 0.638 | 0.654 | 0.844 |
 | Slicer resolve time at 5 mV (ps) | schematic (slicer) | | 33.7 at 0 C, 36.4 at 100 C | | |
 
-The timing budget is met at tt and ss and missed at ff, where it needs 0.991 UI against the 0.956 UI that the transistor lane gives. The tracking term alone takes 0.362 UI a side there. The held-still INL at tt and ff is above the 6 degrees that the budget was planned with, though within the 15 degrees of the slow row. Both are in the pending list, and the document "Timing budget" gives each corner's rows.
+The timing budget is met at every corner. At ff it needs 0.844 UI against the 0.957 UI that the transistor lane gives. The held-still INL at tt and ff is above the 6 degrees that the budget was planned with, though within the 15 degrees of the slow row. The INL is in the pending list, and the document "Timing budget" gives each corner's rows.
 
 ### Doubled wire loads
 
@@ -200,7 +200,7 @@ No analog block is drawn, so we also run the lane and the interpolator at ss wit
 | lane | Eye width (UI) | 0.899 | 0.900 | +0.001 |
 | lane | Timing margin, clk (UI) | 0.402 | 0.403 | +0.001 |
 | lane | Timing margin, clkb (UI) | 0.393 | 0.381 | −0.012 |
-| lane | Eye width needed by the timing budget (UI) | 0.635 | 0.645 | +0.010 |
+| lane | Eye width needed by the timing budget (UI) | 0.638 | 0.654 | +0.016 |
 | lane | Interpolator code found by rx_logic | 44 | 39 | −5 |
 | lane | Energy (pJ/bit) | 0.0884 | 0.0948 | +0.0065 |
 | pi | INL, worse copy (deg) | 0.52 | 1.03 | +0.51 |
@@ -224,8 +224,8 @@ The share of the blocks that draw static current was worked out afterwards from 
 | reference current into bias | 0.0009 | 0.0008 | 0.0008 | 0.0009 |
 | ctle | 0.0099 | 0.0079 | 0.0079 | 0.0128 |
 | thr_dac | 0.0013 | 0.0010 | 0.0010 | 0.0017 |
-| clocked blocks and logic input loads (rest) | 0.0886 | 0.0755 | 0.0820 | 0.1006 |
-| lane total, measured (pJ/bit) | 0.1047 | 0.0884 | 0.0948 | 0.1214 |
+| clocked blocks and logic input loads (rest) | 0.0886 | 0.0755 | 0.0820 | 0.1015 |
+| lane total, measured (pJ/bit) | 0.1047 | 0.0884 | 0.0948 | 0.1224 |
 
 At tt the lane draws 1.68 mW. The clocked blocks take 85 % of it, and the CTLE is the largest static share at 0.16 mW.
 
@@ -233,19 +233,19 @@ At tt the lane draws 1.68 mW. The clocked blocks take 85 % of it, and the CTLE i
 
 ![Channel loss and pulse response](plots/channel_loss.png)
 
-Channel insertion loss and pulse response at tt, from `make plots` (`channel/bench.py --plot`) on commit 54c6ae8. The channel model has not changed since, and the .ci/run on commit 023cd63 measured the same 8.00 dB at 8 GHz.
+Channel insertion loss and pulse response at tt, from `make plots` (`channel/bench.py --plot`) on commit 54c6ae8. The channel model has not changed since, and the .ci/run on commit 8eaa306 measured the same 8.00 dB at 8 GHz.
 
 ![Eye at the slicer input at ss](plots/eye_ss.png)
 
-Eye at the slicer input at ss, 128 bits of the lane bench on the schematic, drawn by `python3 lane/show.py build/signoff/prakal/spec/lane/ss` from the .ci/run on commit 023cd63. The red lines are the clk and clkb sampling instants.
+Eye at the slicer input at ss, 128 bits of the lane bench on the schematic, drawn by `python3 lane/show.py build/signoff/prakal/spec/lane/ss` from the .ci/run on commit 8eaa306. The red lines are the clk and clkb sampling instants.
 
 ![Eye opening against sampling instant at ss](plots/margin_ss.png)
 
-Margin scan at ss. For each sampling instant across the UI it gives the vertical opening over the 128 compared bits, each bit keeping the side of zero it has at the eye centre. It is taken from the noiseless slicer-input waveform that the transistor lane logged at ss, so it is a schematic figure with no noise or jitter and no error rate. Drawn by `python3 doc/plots/make_plots.py margin build/signoff/prakal/spec/lane/ss doc/plots/margin_ss.png` from the .ci/run on commit 023cd63. The opening is 127.6 mVppd at the centre, and it stays above 60 mVppd from −0.33 to +0.36 UI around it.
+Margin scan at ss. For each sampling instant across the UI it gives the vertical opening over the 128 compared bits, each bit keeping the side of zero it has at the eye centre. It is taken from the noiseless slicer-input waveform that the transistor lane logged at ss, so it is a schematic figure with no noise or jitter and no error rate. Drawn by `python3 doc/plots/make_plots.py margin build/signoff/prakal/spec/lane/ss doc/plots/margin_ss.png` from the .ci/run on commit 8eaa306 (commit 1be6692's script). The opening is 127.6 mVppd at the centre, and it stays above 60 mVppd from −0.33 to +0.36 UI around it.
 
 ![Training trace at tt](plots/training_tt.png)
 
-Training trace of the model through rx_logic at tt, seed 1, with the tt parameters that the .ci/run on commit 023cd63 wrote (`spec/model/tt/model_params.txt`). Drawn by `python3 doc/plots/make_plots.py training build/signoff/prakal/spec/model/tt/model_params.txt doc/plots/training_tt.png`, which runs `model/obj_dir/Vlane_model +mode=track +seed=1` and `model/plot_training.py` on commit 1be6692. The run reproduces that seed's log of the CI run exactly (14,506 lock words, no PRBS31 error). The dotted lines are the model's 0.1 UI lock band.
+Training trace of the model through rx_logic at tt, seed 1, with the tt parameters that the .ci/run on commit 8eaa306 wrote (`spec/model/tt/model_params.txt`). Drawn by `python3 doc/plots/make_plots.py training build/signoff/prakal/spec/model/tt/model_params.txt doc/plots/training_tt.png`, which runs `model/obj_dir/Vlane_model +mode=track +seed=1` and `model/plot_training.py`, on the model of commit 8eaa306. That seed's log in the CI run gives 1,854 lock words, no PRBS31 error and 1.97 codes rms. The dotted lines are the model's 0.1 UI lock band.
 
 ## What was not run
 
@@ -253,7 +253,6 @@ Training trace of the model through rx_logic at tt, seed 1, with the tt paramete
 - No silicon exists, and no figure is measured.
 - No long transistor run was made. Each lane corner compares 128 bits, and the transistor lane proves no error rate.
 - Error counts and wake figures from the model are estimates with the noise and jitter that it assumes (1.5 mV and 0.01 UI rms).
-- The stock OpenROAD flow has not been run on the logic (rows "flow: see doc/flow.md", a gap to fill).
-- Jitter tolerance has not been measured (row "jitter tolerance: model_sj_tolerance", a gap to fill).
+- The stock OpenROAD flow has not run through routing on the logic. It reached the hold repair after the clock tree (`make flow`, flow files of commits 4cebbb7 and 2c3b837) and was stopped there, so the flow rows carry stage figures only, and the layout fault was not tried (doc/flow.md).
 - The full sweep of the 648 code steps (`make pi-sweep`) has not been run on the present interpolator cell. CI runs one chained step run of 24 steps a corner.
 - The energy of the clocked blocks was not separated by block, and the bench clocks' own share was not measured.

@@ -46,6 +46,17 @@ The `.ci/run` of commit eacc22e in a clean clone printed the budget at every lan
 
 The budget is met at tt and ss, with and without doubled wires, and missed at ff, where the tracking term alone takes 0.362 UI a side.
 
+With the model's code latency at seven clk periods (commit e6a8d38), the `.ci/run` of commit 8eaa306 printed the budget again.
+
+| Corner | Worst seed | Tracking (UI rms) | Code step (codes a word) | INL (deg) | Spacing error (ps) | Aperture (ps) | Total a side (UI) | eye_width_needed_ui | eye_width_ui, transistors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 0.0643 | 5.60 | 6.90 | 0.26 | 0.48 | 0.426 | 0.852 | 0.930 |
+| ss | 6 | 0.0523 | 5.39 | 0.53 | 0.29 | 0.75 | 0.319 | 0.638 | 0.899 |
+| ss, doubled wires | 6 | 0.0531 | 5.39 | 0.97 | 0.29 | 0.79 | 0.327 | 0.654 | 0.900 |
+| ff | 10 | 0.0583 | 5.69 | 10.14 | 0.21 | 0.41 | 0.422 | 0.844 | 0.957 |
+
+The budget is now met at every corner. The tracking error fell at ff (0.0583 UI rms against 0.0733), because rx_logic now predicts the phase for the code latency that the transistor interpolator really has.
+
 ## Result at tt
 
 The figures below come from `signoff sim signoff/prakal.toml lane --corner tt --at wscale=1 --out build/lane_tt` on commit 4c231e6. Seed 6 needs the widest eye.
