@@ -93,7 +93,7 @@ Rows not yet met, and parts of the specification not built yet, are listed in `s
 
 ### Release
 
-No release can be cut yet. A release may carry only rows that analysis and three recorded attempts show out of reach, and most rows in `signoff/pending` have fewer attempts than that or are parts not yet built. `signoff run signoff/prakal.toml --release` was run once, on commit RELEASE_COMMIT, and ended RELEASE_VERDICT.
+No release can be cut yet. A release may carry only rows that analysis and three recorded attempts show out of reach, and most rows in `signoff/pending` have fewer attempts than that or are parts not yet built. `signoff run signoff/prakal.toml --release` was run once, in a clean clone of commit 8eaa306 beside the CI run above (81 minutes), and ended SIGNOFF FAIL with exit 1. Its spec check passed 29 of 34 items and failed model_lock and the four flow rows, which a release does not take while they are open, and its faults check caught all three planted faults.
 
 | Pending row | Recorded attempts | Best figure | Where the attempts are |
 |---|---|---|---|
