@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 # bench commands call python3, which must be the environment's own
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH" TMPDIR=/tmp
 
-.PHONY: all build model rtl test signoff check lane channel plots pi-sweep sj-sweep slicer-offset-codes flow clean
+.PHONY: all build model rtl test signoff check lane channel plots pi-sweep sj-sweep slicer-offset-codes flow cells clean
 
 all: build
 
@@ -68,6 +68,10 @@ slicer-offset-codes: $(VENV)/done
 # (over an hour and a half on rx_logic as it stands, so not yet part of signoff/prakal.toml)
 flow: $(VENV)/done
 	$(RUN) $(PYTHON) flow/bench.py
+
+# rx_logic's cells by module and in all from the flow's own synthesis, into build/cells (23 minutes as it stands)
+cells: $(VENV)/done
+	$(RUN) $(PYTHON) flow/cells.py
 
 channel: $(VENV)/done
 	$(RUN) $(SIGNOFF) sim $(CONFIG) channel --corner tt

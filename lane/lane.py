@@ -169,8 +169,9 @@ def clock_phases(folder):
 # Model
 
 MODEL_SEEDS = range(1, 17)
-WAKE_SEED = 1
-WAKES = 32
+WAKE_SEEDS = range(1, 5)
+WAKES = 32  # a seed
+CURSORS = range(2, 8)
 FILTER_DEPTH = 0  # reset value of the logic's filter_depth register
 SJ_MHZ = 40.0
 SJ_STEP_UIPP = 0.025
@@ -229,6 +230,44 @@ def worst_over_seeds(runs):
     return {"lock_words": runs[lock_seed]["lock_words"], "worst_lock_seed": lock_seed,
             "prbs31_errors": runs[error_seed]["prbs31_errors"], "worst_error_seed": error_seed,
             "prbs31_bits": runs[bits_seed]["prbs31_bits"], "seeds": len(runs)}
+
+
+def cursor_error_pct(figures):
+    """The largest error of the adapted cursors h2 to h7 against the pulse, as a share of the largest of
+    those cursors, with the cursor that gave it."""
+    adapted, measured = {}, {}
+    for k in CURSORS:
+        for table, name in ((adapted, f"cursor_h{k}_mv"), (measured, f"pulse_h{k}_mv")):
+            if name not in figures:
+                raise ValueError(f"the model printed no {name}")
+            table[k] = figures[name]
+    largest = max(abs(value) for value in measured.values())
+    if not largest > 0:
+        raise ValueError("the pulse has no cursor beyond h1")
+    worst = max(CURSORS, key=lambda k: (abs(adapted[k] - measured[k]), -k))
+    return abs(adapted[worst] - measured[worst]) / largest * 100, worst
+
+
+def worst_cursor_error(runs):
+    """cursor_error_pct's worst over the seeds, with its seed and cursor."""
+    if not runs:
+        raise ValueError("no seeds were run")
+    errors = {seed: cursor_error_pct(figures) for seed, figures in runs.items()}
+    seed = max(errors, key=lambda seed: (errors[seed][0], -seed))
+    return errors[seed][0], seed, errors[seed][1]
+
+
+def worst_wake(runs):
+    """The longest run of errors after a wake over the seeds, with its seed and the wakes counted."""
+    if not runs:
+        raise ValueError("no seeds were run")
+    for seed, figures in runs.items():
+        missing = {"wake_error_words", "wakes", "worst_wake_phase_ui"} - set(figures)
+        if missing:
+            raise ValueError(f"wake seed {seed} printed no {', '.join(sorted(missing))}")
+    seed = max(runs, key=lambda seed: (runs[seed]["wake_error_words"], -seed))
+    return (runs[seed]["wake_error_words"], seed, runs[seed]["worst_wake_phase_ui"],
+            sum(int(figures["wakes"]) for figures in runs.values()))
 
 
 def worst_tracking(runs):
@@ -307,14 +346,21 @@ def model_rows(params):
     print(f"model_noise_mv = {runs[MODEL_SEEDS[0]]['noise_mv']:.3f}")
     print(f"model_jitter_ui_rms = {runs[MODEL_SEEDS[0]]['jitter_ui_rms']:.4f}")
     print(f"model_bits_per_second = {bits / (clock.time() - started):.3g}")
-    wake = run_model(params, "wake", [f"+seed={WAKE_SEED}", f"+wakes={WAKES}", "+verbose"])
-    for name in ("wake_error_words", "wakes", "worst_wake", "worst_wake_phase_ui"):
-        if name not in wake:
-            raise ngspice.SimulationError(f"the model's wake run printed no {name}")
-    print(f"wake_error_words = {wake['wake_error_words']:.0f}")
-    print(f"wakes = {wake['wakes']:.0f}")
-    print(f"worst_wake = {wake['worst_wake']:.0f}")
-    print(f"worst_wake_phase_ui = {wake['worst_wake_phase_ui']:.4f}")
+    error, seed, cursor = worst_cursor_error(runs)
+    for k in CURSORS:
+        print(f"cursor_h{k}_mv = {runs[seed][f'cursor_h{k}_mv']:.3f}")
+        print(f"pulse_h{k}_mv = {runs[seed][f'pulse_h{k}_mv']:.3f}")
+    print(f"cursor_error_pct = {error:.1f}")
+    print(f"cursor_error_seed = {seed}")
+    print(f"cursor_error_tap = {cursor}")
+
+    wakes = {seed: run_model(params, "wake", [f"+seed={seed}", f"+wakes={WAKES}", "+verbose"], f"wake_seed{seed}")
+             for seed in WAKE_SEEDS}
+    words, seed, phase, count = worst_wake(wakes)
+    print(f"wake_error_words = {words:.0f}")
+    print(f"worst_wake_seed = {seed}")
+    print(f"worst_wake_phase_ui = {phase:.4f}")
+    print(f"wakes = {count}")
 
     tolerances = sj_tolerances(params)
     for seed, amplitude in tolerances.items():

@@ -522,23 +522,37 @@ module lane_model (
     end
   endtask
 
+  // level of an informative sample at instant t for d[n-1] = earlier and d[n+1] = -earlier
+  function automatic real level_at(real t, real earlier);
+    return pulse_at(t) + earlier * pulse_at(t + ui) - earlier * pulse_at(t - ui);
+  endfunction
+
   // registers the lane script loads after reset
   task automatic load_registers();
     int scaled, depth;
-    real residual, cursor;
+    real residual, cursor, rise_slope, fall_slope;
+    localparam real TRACKING_P11 = 2.0;
+
+    // level slopes of (-1, +1, +1) and (+1, +1, -1) at the lock point, volts a code
+    rise_slope = (level_at(lock_ps + code_ps / 2.0, -1.0) - level_at(lock_ps - code_ps / 2.0, -1.0));
+    fall_slope = (level_at(lock_ps + code_ps / 2.0, 1.0) - level_at(lock_ps - code_ps / 2.0, 1.0));
 
     depth = (depth_setting < 0) ? int'(logic_under_test.filter_depth) : depth_setting;
 
-    // sigma_e from noise, jitter and the cursors beyond the first, less those the filter holds fixed
+    // sigma from noise, jitter and the cursors that the logic's level prediction leaves out (the post-cursors
+    // past h7 and every pre-cursor past h-1), and from the phase's own uncertainty in tracking. A sample is
+    // predicted at the estimated phase, which is off by P11 of about TRACKING_P11 codes^2, so the two
+    // patterns' level slopes times that spread add to the noise that each sign is read against.
     residual = noise * noise + (jitter * main_cursor) ** 2;
     for (int m = 2; m < span_bits; m++) begin
-      cursor = (m <= depth + 1) ? 0.0 : pulse_at(lock_ps + real'(m) * ui);
+      cursor = (m <= 7) ? 0.0 : pulse_at(lock_ps + real'(m) * ui);
       residual += cursor * cursor;
       cursor = pulse_at(lock_ps - real'(m) * ui);
       residual += cursor * cursor;
     end
-    residual = $sqrt(PI / 2.0 * residual) / thr_lsb;
-    if (residual < 1.0) residual = 1.0;
+    residual += TRACKING_P11 * (rise_slope ** 2 + fall_slope ** 2) / 2.0;
+    residual = $sqrt(residual) / thr_lsb;
+    if (residual < 0.25) residual = 0.25;
     if (residual > 15.0) residual = 15.0;
     sigma_e = 12'($rtoi(residual * 256.0));
 
@@ -590,6 +604,7 @@ module lane_model (
   // Run state
   longint rises, next_period, word, locked_words;
   longint code_words_checked, code_mismatch_words, eye_words_checked, eye_mismatch_words;
+  longint threshold_words_checked, threshold_mismatch_words, threshold_split_words;
   bit     even_bits [HISTORY], error_bits [HISTORY], odd_bits [HISTORY];
   bit     stopped, word_errors;
   int     word_code, periods_in_word;
@@ -654,6 +669,9 @@ module lane_model (
   real    slope_idle_start, slope_idle_end;
   real    p11_idle, p12_idle, p22_idle, p11_wake, p12_wake, p22_wake;
   bit     estimator_idle_seen, wake_covariance_taken, reading_out;
+  bit     estimator_woke, wake_fold_taken;
+  real    wake_prior11, wake_gain1;
+  longint wake_info;
   longint errors_cleared_word;
 
   function automatic bit check_bit(bit value);
@@ -706,6 +724,9 @@ module lane_model (
     code_mismatch_words = 0;
     eye_words_checked = 0;
     eye_mismatch_words = 0;
+    threshold_words_checked = 0;
+    threshold_mismatch_words = 0;
+    threshold_split_words = 0;
     port_head = 0;
     port_tail = 0;
     read_waiting[0] = 0;
@@ -768,6 +789,11 @@ module lane_model (
     estimator_idle_seen = 0;
     wake_covariance_taken = 0;
     reading_out = 0;
+    estimator_woke = 0;
+    wake_fold_taken = 0;
+    wake_prior11 = 0.0;
+    wake_gain1 = 0.0;
+    wake_info = 0;
     errors_cleared_word = -1;
     h0_idle_start = -1;
     h0_idle_end = -1;
@@ -780,6 +806,15 @@ module lane_model (
     p12_wake = 0.0;
     p22_wake = 0.0;
   endtask
+
+  // adapted cursors h2 to h7 in mV against the pulse's own at the lock point
+  function automatic void print_cursors();
+    for (int k = 2; k < 8; k++) begin
+      $display("cursor_h%0d_mv = %0.4f", k, real'($signed(logic_under_test.cursor_taps[k-2])) / 4096.0
+               * real'(sigma_e) / 256.0 * thr_lsb * 1.0e3);
+      $display("pulse_h%0d_mv = %0.4f", k, pulse_at(lock_ps + real'(k) * ui) * 1.0e3);
+    end
+  endfunction
 
   function automatic void report_and_finish(int code);
     if (trace_file != 0) $fclose(trace_file);
@@ -939,6 +974,9 @@ module lane_model (
     print_figure("code_mismatch_words", code_mismatch_words);
     print_figure("eye_words_checked", eye_words_checked);
     print_figure("eye_mismatch_words", eye_mismatch_words);
+    print_figure("threshold_words_checked", threshold_words_checked);
+    print_figure("threshold_mismatch_words", threshold_mismatch_words);
+    print_figure("threshold_split_words", threshold_split_words);
     if (step_word >= 0) begin
       print_figure("step_word", step_word);
       $display("step_codes = %0.3f", step_ui * ui / code_ps);
@@ -963,7 +1001,12 @@ module lane_model (
       $display("p11_wake = %0.6g", p11_wake);
       $display("p12_wake = %0.6g", p12_wake);
       $display("p22_wake = %0.6g", p22_wake);
+      print_figure("wake_fold_seen", wake_fold_taken);
+      $display("wake_prior11 = %0.6g", wake_prior11);
+      $display("wake_gain1 = %0.6g", wake_gain1);
+      print_figure("wake_info", wake_info);
     end
+    print_cursors();
     print_figure("state", read_back[STATUS][2:0]);
     print_figure("prbs_locked", read_back[STATUS][5]);
     print_figure("flags", read_back[FLAGS][2:0]);
@@ -1012,8 +1055,8 @@ module lane_model (
         $display("bring_up_words = %0d", start_word);
         $display("phase_ps = %0.3f", even_table[code]);
         $display("lock_point_ps = %0.3f", lock_ps - period * $floor(lock_ps / period));
-        $display("gamma_rise_steps = %0.4f", real'($signed(logic_under_test.gamma[3])) / 256.0);
-        $display("gamma_fall_steps = %0.4f", real'($signed(logic_under_test.gamma[6])) / 256.0);
+        $display("gamma_rise_steps = %0.4f", real'($signed(logic_under_test.gamma_rise)) / 256.0);
+        $display("gamma_fall_steps = %0.4f", real'($signed(logic_under_test.gamma_fall)) / 256.0);
         $display("sigma_e_steps = %0.3f", real'(sigma_e) / 256.0);
         report_and_finish(0);
       end else if (started && word - start_word >= LOCK_LIMIT && !locked) begin
@@ -1048,6 +1091,7 @@ module lane_model (
         $display("sigma_e_steps = %0.3f", real'(sigma_e) / 256.0);
         $display("estimator_locked_words = %0d", locked_words);
         $display("tracking_rms_codes = %0.3f", $sqrt(tracked_square / real'(tracked_words)));
+        print_cursors();
         $display("words_outside_band = %0d", outside_words);
         $display("code_step_mean_codes = %0.3f", step_sum / real'(tracked_words - 1));
         $display("code_step_rms_codes = %0.3f", $sqrt(step_square / real'(tracked_words - 1)));
@@ -1178,11 +1222,35 @@ module lane_model (
       code_words_checked++;
       if (mismatch) code_mismatch_words++;
 
-      // an eye word's error samples were all taken at half the target level
+      // and with the threshold that each of its error samples was taken at
+      mismatch = 0;
+      for (int k = 0; k < 8; k++)
+        if (period_level[(4 * (m - 3) - 5 + k) % HISTORY] != int'(logic_under_test.estimator.thresholds_used[k / 4]))
+          mismatch = 1;
+      threshold_words_checked++;
+      if (mismatch) threshold_mismatch_words++;
+      if (period_level[(4 * (m - 3) - 5) % HISTORY] != period_level[(4 * (m - 3) - 1) % HISTORY])
+        threshold_split_words++;
+
+      // the first word that the estimator folds in after its wake word, with the prior and gain it used
+      if (idle_word >= 0 && !wake_fold_taken) begin
+        if (logic_under_test.estimator.waking) begin
+          estimator_woke = 1;
+        end else if (estimator_woke && logic_under_test.estimator.folding) begin
+          wake_prior11 = fp_value(logic_under_test.estimator.prior11);
+          wake_gain1 = fp_value(logic_under_test.estimator.gain1);
+          wake_info = longint'(logic_under_test.estimator.info);
+          wake_fold_taken = 1;
+        end
+      end
+
+      // An eye word's error samples were all taken at half the target level. The level may step by one code
+      // during the window while the target level adapts, so half of it may differ by one from the sample's.
       if (logic_under_test.eye_word) begin
         mismatch = 0;
         for (int k = 0; k < 8; k++)
-          if (period_level[(4 * (m - 1) - 13 + k) % HISTORY] != int'(logic_under_test.h0_code >> 1))
+          if (period_level[(4 * (m - 1) - 13 + k) % HISTORY] > int'(logic_under_test.h0_code >> 1) + 1
+              || period_level[(4 * (m - 1) - 13 + k) % HISTORY] < int'(logic_under_test.h0_code >> 1) - 1)
             mismatch = 1;
         eye_words_checked++;
         if (mismatch) eye_mismatch_words++;

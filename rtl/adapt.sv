@@ -24,6 +24,7 @@ module adapt #(
   input  logic [7:0]  err,
   output logic [7:0]  matched,        // even samples of the observed word with that pattern
   output logic signed [8:0] level_offset,  // threshold less target level of the observed word, Q.8 steps
+  output logic [13:0] level_fine,     // target level, Q.8 DAC steps
   output logic [5:0]  thr_code,       // thr_dac code for the word now starting
   output logic [5:0]  h0_code,
   output logic [5:0]  post_code,
@@ -247,6 +248,7 @@ module adapt #(
     end
   end
 
+  assign level_fine   = target_level;
   assign h0_code      = rounded(target_level[13:7]);
   assign post_code    = rounded(post_level[13:7]);
   assign pre_code     = rounded(pre_level[13:7]);

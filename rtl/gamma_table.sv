@@ -8,7 +8,8 @@ module gamma_table (
   input  logic [5:0]        pre_code,
   input  logic [9:0]        slope_factor,
   input  logic [11:0]       main_slope,
-  output logic [7:0][11:0]  gamma
+  output logic [11:0]       gamma_rise,   // (-1, +1, +1)
+  output logic [11:0]       gamma_fall    // (+1, +1, -1)
 );
 
   // Central differences of the adapted cursors, (h0/2)(d[n-1] - d[n+1]) - d[n](h1 - h-1)/2, overstate
@@ -21,37 +22,38 @@ module gamma_table (
 
   assign cursor_diff = $signed({2'b00, post_code}) - $signed({2'b00, pre_code});
 
+  // Only the two patterns that the estimator folds in are formed: (-1, +1, +1) with earlier - later = -2
+  // and (+1, +1, -1) with +2, both with d[n] = +1.
+  function automatic logic [11:0] entry(input logic signed [2:0] edge_sign);
+    logic signed [9:0]  twice_slope;
+    logic signed [21:0] scaled;
+    logic signed [13:0] value;
+
+    // twice the bracket, in DAC steps a UI
+    twice_slope = 10'(edge_sign) * $signed({4'd0, h0_code}) - 10'(cursor_diff);
+
+    // times the factor / 256, / 2, / 32 and * 256 for the Q4.8 result
+    scaled = (22'(twice_slope) * $signed({12'd0, slope_factor})) >>> 6;
+    if (scaled > 22'sd4095)
+      scaled = 22'sd4095;
+    else if (scaled < -22'sd4096)
+      scaled = -22'sd4096;
+    value = 14'(scaled) - 14'($signed(main_slope));
+
+    if (value > 14'sd2047)
+      return 12'h7ff;
+    if (value < -14'sd2048)
+      return 12'h800;
+    return value[11:0];
+  endfunction
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gamma <= '0;
+      gamma_rise <= '0;
+      gamma_fall <= '0;
     end else begin
-      for (int index = 0; index < 8; index++) begin
-        logic signed [2:0]  earlier, present, later;
-        logic signed [9:0]  twice_slope;
-        logic signed [21:0] scaled;
-        logic signed [13:0] value;
-        earlier = index[2] ? 3'sd1 : -3'sd1;
-        present = index[1] ? 3'sd1 : -3'sd1;
-        later   = index[0] ? 3'sd1 : -3'sd1;
-
-        // twice the bracket, in DAC steps a UI
-        twice_slope = 10'(earlier - later) * $signed({4'd0, h0_code}) - 10'(present) * 10'(cursor_diff);
-
-        // times the factor / 256, / 2, / 32 and * 256 for the Q4.8 result
-        scaled = (22'(twice_slope) * $signed({12'd0, slope_factor})) >>> 6;
-        if (scaled > 22'sd4095)
-          scaled = 22'sd4095;
-        else if (scaled < -22'sd4096)
-          scaled = -22'sd4096;
-        value = 14'(scaled) - 14'(present) * 14'($signed(main_slope));
-
-        if (value > 14'sd2047)
-          gamma[index] <= 12'h7ff;
-        else if (value < -14'sd2048)
-          gamma[index] <= 12'h800;
-        else
-          gamma[index] <= value[11:0];
-      end
+      gamma_rise <= entry(-3'sd2);
+      gamma_fall <= entry(3'sd2);
     end
   end
 

@@ -1,25 +1,24 @@
 // MAP timing estimator
 //
-// The state is the sampling phase tau (measured codes) and its slope mu (codes a word), with covariance P
-// in a small floating-point format. Every word we fold in the informative even samples that adapt marks as
-// matching the target level's pattern, in information form, using the innovation
-// sigma_e*e + (threshold - level) + gamma*(c - tau) with c the measured phase of the code at which the
-// sample was really taken. We then predict one word ahead and add the random-walk covariance K_v(16 UI).
-// The phase for the code stepper is predicted PREDICT_STEPS code steps past the observed word and mapped
-// back to a code through the measured phase table.
+// The state is the sampling phase tau (measured codes) and its slope mu (codes a word), with covariance P in a
+// small floating-point format. Each informative even sample's level is predicted from the target level and
+// the decisions before it, and its error-slicer sign is scored by the probit likelihood against the threshold
+// of its own half word, at the phase of the code it was taken with. A word's samples reduce by adds to sums of
+// score and observed information for the two informative patterns, which a few products per word turn into
+// the information-form update. The phase for the code stepper is predicted PREDICT_STEPS code steps past the
+// observed word and mapped to a code through the interpolator's measured phase correction.
 
 module map_est #(
   parameter int PREDICT_STEPS = 14,
   parameter int CODE_STEPS    = 6,
   parameter int LOCK_GEAR     = 512,
   parameter int WAKE_GEAR     = 128,
-  parameter int LOCK_WIDE     = 64,
-  parameter int WAKE_WIDE     = 12,
-  parameter int WAKE_RELEASE  = 3,
-  parameter int WIDE_SHIFT    = 2,
+  parameter int PHASE_ONLY    = 64,
+  parameter logic [15:0] WAKE_SLOPE_SPREAD = {6'd32, 10'd512},  // 1 (code/word)^2
   parameter int RATIO_SHIFT   = 3,
   parameter int GEAR_MU_LIMIT = 4,
   parameter int GEAR_MU_STEP  = 3,
+  parameter int TAP_SHIFT     = 2,
   parameter int WAIT_WINDOWS  = 16,
   parameter int EYE_SAMPLES   = 32,
   parameter int EYE_CLEAN     = 0,
@@ -34,13 +33,14 @@ module map_est #(
   input  logic               obs_valid,
   input  logic               predict_only,
   input  logic               eye_word,
-  input  logic [7:0]         matched,
-  input  logic signed [8:0]  level_offset,   // threshold less target level, Q.8 steps
+  input  logic [13:0]        target_level,   // Q.8 DAC steps
+  input  logic [5:0]         threshold,      // thr_code put out with the codes of code_applied
   input  logic [15:0]        dec,
   input  logic [7:0]         err,
   input  logic [11:0]        sigma_e,
-  input  logic [7:0][11:0]   gamma,
-  input  logic [63:0][11:0]  code_phase,
+  input  logic [11:0]        gamma_rise,     // (-1, +1, +1), Q4.8 DAC steps a code
+  input  logic [11:0]        gamma_fall,     // (+1, +1, -1)
+  input  logic [63:0][6:0]   phase_correction,  // measured phase less code, Q3.4 codes
   output logic [21:0]        phase,
   output logic signed [27:0] slope,
   output logic [15:0]        p11,
@@ -48,7 +48,8 @@ module map_est #(
   output logic [15:0]        p22,
   output logic               acquiring,
   output logic               checking,
-  output logic               locked
+  output logic               locked,
+  output logic [5:0][15:0]   cursor_taps     // h2 to h7 over sigma, Q4.12
 );
 
   // Floating point: {exponent[5:0], mantissa[9:0]}, value = m * 2^(e - 41),
@@ -66,25 +67,25 @@ module map_est #(
   localparam logic [15:0] KV11_ACQ   = {6'd25, 10'd927};  // 1.414e-2
   localparam logic [15:0] KV12_ACQ   = {6'd26, 10'd687};  // 2.097e-2
   localparam logic [15:0] KV22_ACQ   = {6'd27, 10'd687};  // 4.194e-2
-
-  // K_v over n idle words: K11 = a*n + b*n^3, K12 = c*n^2, K22 = d*n
-  localparam logic [15:0] KV11_LINEAR = {6'd12, 10'd880};  // 1.638e-6
-  localparam logic [15:0] KV11_CUBIC  = {6'd19, 10'd586};  // 1.398e-4
-  localparam logic [15:0] KV12_SQUARE = KV12_TRACK;
-  localparam logic [15:0] KV22_LINEAR = KV22_TRACK;
-
-  localparam logic [15:0] SPREAD_LIMIT = {6'd30, 10'd512};  // 0.25 (codes/word)^2, about 570 idle words from tracking
+  localparam logic [23:0] KV22_FIXED = 24'd440;           // 4.194e-4 in Q4.20
 
   localparam logic signed [27:0] MU_LIMIT = 28'sd21 <<< 20;
-  localparam int FAR_CODES = 8;   // codes between tau and an applied code that a closed loop never reaches
+  localparam int FAR_CODES  = 8;   // codes between tau and an applied code that a closed loop never reaches
   localparam int CODE_WORDS = (CODE_STEPS + 3) / 4;
 
-  function automatic logic [15:0] fp_pack(input int exponent, input logic [9:0] mantissa);
+  // Exponent arithmetic is held in nine signed bits, which covers every sum and difference below.
+  typedef logic signed [8:0] exponent_t;
+
+  function automatic logic [15:0] fp_pack(input exponent_t exponent, input logic [9:0] mantissa);
     if (mantissa == 0 || exponent < 0)
       return 16'd0;
-    if (exponent > 63)
+    if (exponent > 9'sd63)
       return 16'hffff;
     return {exponent[5:0], mantissa};
+  endfunction
+
+  function automatic exponent_t exponent_of(input logic [15:0] a);
+    return exponent_t'({3'b000, a[15:10]});
   endfunction
 
   function automatic logic [15:0] fp_mul(input logic [15:0] a, input logic [15:0] b);
@@ -93,20 +94,14 @@ module map_est #(
       return 16'd0;
     product = a[9:0] * b[9:0];
     if (product[19])
-      return fp_pack(int'(a[15:10]) + int'(b[15:10]) - BIAS + 10, product[19:10]);
-    return fp_pack(int'(a[15:10]) + int'(b[15:10]) - BIAS + 9, product[18:9]);
-  endfunction
-
-  function automatic logic [15:0] fp_double(input logic [15:0] a);
-    if (a[9:0] == 0)
-      return 16'd0;
-    return fp_pack(int'(a[15:10]) + 1, a[9:0]);
+      return fp_pack(exponent_of(a) + exponent_of(b) - 9'(BIAS - 10), product[19:10]);
+    return fp_pack(exponent_of(a) + exponent_of(b) - 9'(BIAS - 9), product[18:9]);
   endfunction
 
   function automatic logic [15:0] fp_add(input logic [15:0] a, input logic [15:0] b);
     logic [15:0] larger, smaller;
     logic [12:0] sum;
-    int shift;
+    logic [5:0]  shift;
     if (a[9:0] == 0) return b;
     if (b[9:0] == 0) return a;
     if (a[15:10] >= b[15:10]) begin
@@ -114,79 +109,77 @@ module map_est #(
     end else begin
       larger = b; smaller = a;
     end
-    shift = int'(larger[15:10]) - int'(smaller[15:10]);
-    if (shift > 11)
+    shift = larger[15:10] - smaller[15:10];
+    if (shift > 6'd11)
       return larger;
     sum = 13'({larger[9:0], 2'b00}) + (13'({smaller[9:0], 2'b00}) >> shift);
     if (sum[12])
-      return fp_pack(int'(larger[15:10]) + 1, sum[12:3]);
-    return fp_pack(int'(larger[15:10]), sum[11:2]);
+      return fp_pack(exponent_of(larger) + 9'sd1, sum[12:3]);
+    return fp_pack(exponent_of(larger), sum[11:2]);
   endfunction
 
   // a - b, floored at zero
   function automatic logic [15:0] fp_sub(input logic [15:0] a, input logic [15:0] b);
     logic [13:0] diff, aligned;
-    int shift, top;
+    logic [5:0]  shift;
+    logic [3:0]  top;
     if (b[9:0] == 0) return a;
     if (a[9:0] == 0 || b[15:10] > a[15:10]) return 16'd0;
-    shift = int'(a[15:10]) - int'(b[15:10]);
-    aligned = (shift > 13) ? 14'd0 : (14'({b[9:0], 4'b0000}) >> shift);
+    shift = a[15:10] - b[15:10];
+    aligned = (shift > 6'd13) ? 14'd0 : (14'({b[9:0], 4'b0000}) >> shift);
     if (aligned >= 14'({a[9:0], 4'b0000}))
       return 16'd0;
     diff = 14'({a[9:0], 4'b0000}) - aligned;
-    top = 0;
+    top = '0;
     for (int i = 0; i < 14; i++)
-      if (diff[i]) top = i;
-    if (top >= 9)
-      return fp_pack(int'(a[15:10]) - 13 + top, 10'(diff >> (top - 9)));
-    return fp_pack(int'(a[15:10]) - 13 + top, 10'(diff << (9 - top)));
+      if (diff[i]) top = 4'(i);
+    if (top >= 4'd9)
+      return fp_pack(exponent_of(a) - 9'sd13 + exponent_t'({5'd0, top}), 10'(diff >> (top - 4'd9)));
+    return fp_pack(exponent_of(a) - 9'sd13 + exponent_t'({5'd0, top}), 10'(diff << (4'd9 - top)));
   endfunction
 
   // a * 2^power
-  function automatic logic [15:0] fp_scale_power(input logic [15:0] a, input int power);
+  function automatic logic [15:0] fp_scale_power(input logic [15:0] a, input exponent_t power);
     if (a[9:0] == 0)
       return 16'd0;
-    return fp_pack(int'(a[15:10]) + power, a[9:0]);
+    return fp_pack(exponent_of(a) + power, a[9:0]);
   endfunction
 
   function automatic logic fp_above(input logic [15:0] a, input logic [15:0] b);
     return a[15:10] > b[15:10] || (a[15:10] == b[15:10] && a[9:0] > b[9:0]);
   endfunction
 
-  // unsigned fixed point with 16 fraction bits to float
-  function automatic logic [15:0] fp_from_fixed(input logic [31:0] value);
-    int top;
+  // unsigned fixed point with the given fraction bits to float
+  function automatic logic [15:0] fp_from_fixed(input logic [31:0] value, input exponent_t fraction);
+    logic [4:0] top;
     if (value == 0)
       return 16'd0;
-    top = 0;
+    top = '0;
     for (int i = 0; i < 32; i++)
-      if (value[i]) top = i;
-    if (top >= 9)
-      return fp_pack(top - 16 + 32, 10'(value >> (top - 9)));
-    return fp_pack(top - 16 + 32, 10'(value << (9 - top)));
+      if (value[i]) top = 5'(i);
+    if (top >= 5'd9)
+      return fp_pack(exponent_t'({4'd0, top}) - fraction + 9'sd32, 10'(value >> (top - 5'd9)));
+    return fp_pack(exponent_t'({4'd0, top}) - fraction + 9'sd32, 10'(value << (5'd9 - top)));
   endfunction
 
-  // float times signed fixed, result with the fixed input's fraction plus extra bits
-  function automatic logic signed [47:0] fp_scale(input logic [15:0] a, input logic signed [47:0] value,
-                                                  input int extra);
-    logic [63:0] magnitude, product;
-    int shift;
+  // float times signed fixed, result with the fixed input's fraction plus extra bits, saturated
+  function automatic logic signed [27:0] fp_scale(input logic [15:0] a, input logic signed [27:0] value,
+                                                  input exponent_t extra);
+    logic [26:0] absolute;
+    logic [36:0] product;
+    logic [26:0] magnitude;
+    exponent_t   shift;
     if (a[9:0] == 0 || value == 0)
-      return 48'sd0;
-    magnitude = value < 0 ? 64'(-value) : 64'(value);
-    product = magnitude * 64'(a[9:0]);
-    shift = int'(a[15:10]) - BIAS + extra;
-    if (shift >= 0) begin
-      if (shift > 16 || product >= (64'd1 << (46 - shift)))
-        product = (64'd1 << 46) - 1;
-      else
-        product = product << shift;
-    end else begin
-      product = (shift < -63) ? 64'd0 : product >> (-shift);
-      if (product >= (64'd1 << 46))
-        product = (64'd1 << 46) - 1;
-    end
-    return value < 0 ? -48'(product) : 48'(product);
+      return 28'sd0;
+    absolute = (value < 0) ? 27'(-value) : 27'(value);
+    product  = 37'(absolute) * 37'(a[9:0]);
+    shift    = exponent_of(a) - 9'(BIAS) + extra;
+    if (shift >= 0)
+      magnitude = (shift > 9'sd26 || (product >> (9'sd27 - shift)) != 0) ? 27'h7ffffff : 27'(product << shift);
+    else
+      magnitude = (shift < -9'sd37 || (product >> -shift) > 37'h7ffffff) ? ((shift < -9'sd37) ? 27'd0 : 27'h7ffffff)
+                                                                       : 27'(product >> -shift);
+    return value < 0 ? -28'($signed({1'b0, magnitude})) : 28'($signed({1'b0, magnitude}));
   endfunction
 
   // state
@@ -195,24 +188,27 @@ module map_est #(
   logic [15:0]        cov11, cov12, cov22;
   logic [9:0]         gear_left;
   logic               lock_gear;
-  logic [1:0]         widen;
-  logic [6:0]         widen_left, widen_span;
-  logic               last_bit;
+  logic [6:0]         phase_only_left;
+  logic [6:0]         past_bits;     // last seven decisions of the word before
+  logic signed [15:0] taps [2:7];    // h_k / sigma, Q4.12
+  logic [2:0]         tap_turn;      // the tap that this word adapts, 0 for h2
   logic [3:0][5:0]    code_fifo [CODE_WORDS];
+  logic [5:0]         threshold_fifo [CODE_WORDS + 1];
   logic               was_idle;
   logic [15:0]        idle_words;
-  logic               wake_spread;
+  logic [15:0]        idle_start22;
+  logic [23:0]        idle_walk22;   // K_v22 summed over the idle words, Q4.20
 
-  // 1/sigma_e in Q1.15, sigma_e in Q4.8 and at least one step
+  // 1/sigma in Q3.7, sigma in Q4.8 and at least a quarter step
   logic [9:0]  sigma_recip;
-  logic [15:0] inv_sigma;
+  logic [9:0]  inv_sigma;
   int          sigma_top;
   logic [11:0] sigma_clamped;
 
   always_comb begin
-    sigma_clamped = (sigma_e < 12'd256) ? 12'd256 : sigma_e;
-    sigma_top = 8;
-    for (int i = 8; i < 12; i++)
+    sigma_clamped = (sigma_e < 12'd64) ? 12'd64 : sigma_e;
+    sigma_top = 6;
+    for (int i = 6; i < 12; i++)
       if (sigma_clamped[i]) sigma_top = i;
   end
 
@@ -221,120 +217,151 @@ module map_est #(
     .value (sigma_recip)
   );
 
-  // Early in a gear sigma_e is taken 4 and then 2 times larger, with K_v 16 and 4 times larger. The gains
-  // stay those of the gear, but a sign then stands for a larger phase error, because the term
-  // gamma*(c - tau) otherwise pulls tau back to the applied codes after a step of more than sigma_e/gamma.
-  logic [1:0] widen_now;
+  assign inv_sigma = 10'((16'(sigma_recip) << (11 - sigma_top)) >> 6);
 
-  assign widen_now = (gear_left != 0) ? widen : 2'd0;
-  assign inv_sigma = (16'(sigma_recip) << (13 - sigma_top)) >> widen_now;
+  // Gains of the two informative patterns in sigmas a code, Q3.7, and their squares, Q4.8
+  logic signed [10:0] gain_rise, gain_fall;
+  logic [11:0]        square_rise, square_fall;
 
-  // Observations of one word
-  logic                waking, folding;
-  logic [3:0][5:0]     codes_used;
-  logic [31:0]         info;        // S, Q.16
-  logic signed [47:0]  weighted;    // b, Q.16
-  logic [4:0]          informative;
-  logic signed [4:0]   timing_votes;
-  logic                code_far;
-  logic signed [47:0]  level_term;  // (threshold - level) / sigma_e, Q.16
-
-  assign waking     = was_idle && !idle;
-  assign folding    = obs_valid && !predict_only && !idle && !waking;
-  assign level_term = (48'(level_offset) * 48'($signed({1'b0, inv_sigma}))) >>> 7;
-
-  always_comb begin
-    logic signed [15:0] gain;
-    logic signed [21:0] offset;
-    logic signed [27:0] drift;
-    logic signed [37:0] product;
-    logic signed [47:0] term;
-    logic [11:0]        entry;
-    logic               earlier, present, later;
-
-    info = '0;
-    weighted = '0;
-    informative = '0;
-    timing_votes = '0;
-    code_far = 1'b0;
-
-    for (int i = 0; i < 8; i++) begin
-      gain    = '0;
-      drift   = '0;
-      offset  = '0;
-      product = '0;
-      term    = '0;
-      earlier = (i == 0) ? last_bit : dec[2*i-1];
-      present = dec[2*i];
-      later   = dec[2*i+1];
-      entry   = gamma[{earlier, present, later}];
-
-      if (folding && present && (earlier != later)) begin
-        // g = gamma / sigma_e, Q3.12
-        gain = 16'((32'($signed(entry)) * 32'($signed({1'b0, inv_sigma}))) >>> 11);
-
-        // c - tau at this sample, wrapped to +-32 codes
-        drift  = 28'((36'(mu) * 36'(i)) >>> 7);
-        offset = $signed({code_phase[codes_used[i/2]], 10'd0} - tau - 22'(drift));
-
-        if (offset > $signed(22'(FAR_CODES) <<< 16) || offset < -$signed(22'(FAR_CODES) <<< 16))
-          code_far = 1'b1;
-
-        // A sample whose d[n-2] (or d[n-3]) differs from the target level's pattern sits a second
-        // cursor or more from the threshold, so its sign says little of the phase and is left out.
-        if (matched[i]) begin
-          info += 32'((32'(gain) * 32'(gain)) >>> 8);
-
-          product = 38'(gain) * 38'(offset);
-          term = 48'(err[i] ? 48'sd65536 : -48'sd65536) + 48'(product >>> 12) + level_term;
-          weighted += (48'(gain) * term) >>> 12;
-        end
-
-        // a phase error shows as error-slicer signs that agree with the slope's sign
-        informative += 5'd1;
-        timing_votes += (err[i] ^ entry[11]) ? 5'sd1 : -5'sd1;
-      end
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gain_rise   <= '0;
+      gain_fall   <= '0;
+      square_rise <= '0;
+      square_fall <= '0;
+    end else begin
+      gain_rise   <= 11'((23'($signed(gamma_rise)) * 23'($signed({1'b0, inv_sigma}))) >>> 8);
+      gain_fall   <= 11'((23'($signed(gamma_fall)) * 23'($signed({1'b0, inv_sigma}))) >>> 8);
+      square_rise <= 12'((22'(gain_rise) * 22'(gain_rise)) >>> 6);
+      square_fall <= 12'((22'(gain_fall) * 22'(gain_fall)) >>> 6);
     end
   end
 
-  // Covariance carried over idle
-  logic [15:0] idle_count, idle_square;
-  logic [15:0] spread11, spread12, spread22;
-  logic [15:0] carried11, carried12, carried22;
+  // Observations of one word
+  logic               waking, folding;
+  logic [3:0][5:0]    codes_used;
+  logic [1:0][5:0]    thresholds_used;
+  logic [22:0]        history;
+  logic [31:0]        info;        // S, Q.16
+  logic signed [27:0] weighted;    // b, Q.16
+  logic [4:0]         informative;
+  logic signed [4:0]  timing_votes;
+  logic               code_far;
+
+  assign waking  = was_idle && !idle;
+  assign folding = obs_valid && !predict_only && !idle && !waking;
+  assign history = {dec, past_bits};
+
+  // per half word: (T - threshold) / sigma in Q.3 sigmas
+  logic signed [7:0] level_term [2];
+
+  always_comb
+    for (int h = 0; h < 2; h++) begin
+      logic signed [15:0] difference;
+      logic signed [25:0] scaled;
+      difference = 16'($signed({2'b00, target_level}) - $signed({2'b00, thresholds_used[h], 8'd0})) >>> 4;
+      if (difference > 16'sd255)
+        difference = 16'sd255;
+      else if (difference < -16'sd256)
+        difference = -16'sd256;
+      scaled = (26'(difference) * 26'($signed({1'b0, inv_sigma}))) >>> 8;
+      level_term[h] = (scaled > 26'sd127) ? 8'sd127 : (scaled < -26'sd128) ? -8'sd128 : 8'(scaled);
+    end
+
+  // per quarter: the applied code's phase less the estimate at the quarter's samples, Q4.4 codes
+  logic signed [7:0] offset [4];
+  logic [3:0]        offset_far;
+
+  always_comb
+    for (int q = 0; q < 4; q++) begin
+      logic signed [21:0] measured, difference;
+      logic signed [6:0]  correction;
+      correction    = phase_correction[codes_used[q]];
+      measured      = $signed({codes_used[q], 16'd0}) + (22'(correction) <<< 12);
+      difference    = measured - $signed(tau) - 22'(mu >>> 8) * 22'(4 * q + 1);
+      offset_far[q] = difference > $signed(22'(FAR_CODES) <<< 16) || difference < -$signed(22'(FAR_CODES) <<< 16);
+      offset[q]     = offset_far[q] ? (difference < 0 ? -8'sd128 : 8'sd127) : 8'(difference >>> 12);
+    end
+
+  // per quarter and pattern: gain times offset, Q.3 sigmas
+  logic signed [7:0] offset_term [4][2];
+
+  always_comb
+    for (int q = 0; q < 4; q++) begin
+      logic signed [18:0] rise, fall;
+      rise = (19'(gain_rise) * 19'(offset[q])) >>> 8;
+      fall = (19'(gain_fall) * 19'(offset[q])) >>> 8;
+      offset_term[q][0] = (rise > 19'sd127) ? 8'sd127 : (rise < -19'sd128) ? -8'sd128 : 8'(rise);
+      offset_term[q][1] = (fall > 19'sd127) ? 8'sd127 : (fall < -19'sd128) ? -8'sd128 : 8'(fall);
+    end
+
+  // per sample: z = (T - threshold)/sigma + sum of h_k/sigma d[n-k] - gamma/sigma (c - tau), Q.3 sigmas
+  logic [7:0][5:0] table_index;
+  logic [7:0][7:0] table_score, table_weight;
+  logic [7:0]      sample_used, sample_fall;
+
+  always_comb
+    for (int i = 0; i < 8; i++) begin
+      logic signed [11:0] z, u;
+      sample_used[i] = folding && history[7 + 2*i] && (history[6 + 2*i] != history[8 + 2*i]);
+      sample_fall[i] = history[6 + 2*i];
+      z = 12'(level_term[i/4]) - 12'(offset_term[i/2][sample_fall[i]]);
+      for (int k = 2; k < 8; k++)
+        z += history[7 + 2*i - k] ? 12'(taps[k] >>> 9) : -12'(taps[k] >>> 9);
+      u = err[i] ? z : -z;
+      table_index[i] = (u < -12'sd32) ? 6'd0 : (u > 12'sd31) ? 6'd63 : 6'(u + 12'sd32);
+    end
+
+  for (genvar i = 0; i < 8; i++) begin : sample_tables
+    probit_table likelihood (
+      .index  (table_index[i]),
+      .score  (table_score[i]),
+      .weight (table_weight[i])
+    );
+  end
+
+  // sums of score and information for each pattern, then S and b
+  logic signed [11:0] score_sum [2];
+  logic [10:0]        weight_sum [2];
+  logic signed [11:0] tap_sum;
 
   always_comb begin
-    idle_count  = fp_from_fixed({idle_words, 16'd0});
-    idle_square = fp_mul(idle_count, idle_count);
-
-    // A^n P A^n' + K_v(16 n UI), added once because K_v(16 UI) a word would round away
-    spread11 = fp_add(fp_add(cov11, fp_mul(idle_count, fp_double(cov12))), fp_mul(idle_square, cov22));
-    spread12 = fp_add(cov12, fp_mul(idle_count, cov22));
-    spread22 = cov22;
-    spread11 = fp_add(spread11, fp_add(fp_mul(KV11_LINEAR, idle_count),
-                                       fp_mul(fp_mul(fp_mul(KV11_CUBIC, idle_count), idle_count), idle_count)));
-    spread12 = fp_add(spread12, fp_mul(fp_mul(KV12_SQUARE, idle_count), idle_count));
-    spread22 = fp_add(spread22, fp_mul(KV22_LINEAR, idle_count));
-
-    // The phase is known only modulo a UI, so P11 stops at T^2/4. P12 goes to zero with it, because
-    // clipping P11 alone leaves P indefinite.
-    carried11 = spread11;
-    carried12 = spread12;
-    carried22 = spread22;
-    if (fp_above(spread11, P11_START)) begin
-      carried11 = P11_START;
-      carried12 = '0;
+    logic signed [8:0] score;
+    for (int p = 0; p < 2; p++) begin
+      score_sum[p]  = '0;
+      weight_sum[p] = '0;
     end
+    tap_sum       = '0;
+    informative   = '0;
+    timing_votes  = '0;
+    code_far      = 1'b0;
+    for (int i = 0; i < 8; i++) begin
+      score = err[i] ? $signed({1'b0, table_score[i]}) : -$signed({1'b0, table_score[i]});
+      if (sample_used[i]) begin
+        score_sum[sample_fall[i]]  += 12'(score);
+        weight_sum[sample_fall[i]] += 11'(table_weight[i]);
+        tap_sum      += history[5 + 2*i - int'(tap_turn)] ? 12'(score) : -12'(score);
+        code_far     |= offset_far[i/2];
+
+        // a phase error shows as error-slicer signs that agree with the slope's sign
+        informative  += 5'd1;
+        timing_votes += (err[i] ^ (sample_fall[i] ? gain_fall[10] : gain_rise[10])) ? 5'sd1 : -5'sd1;
+      end
+    end
+
+    weighted = (28'(23'(gain_rise) * 23'(score_sum[0])) + 28'(23'(gain_fall) * 23'(score_sum[1]))) <<< 4;
+    info     = 32'(23'(square_rise) * 23'(weight_sum[0])) + 32'(23'(square_fall) * 23'(weight_sum[1]));
   end
 
   // Covariance and state update
-  logic [15:0] prior11, prior12, prior22;
+  logic [15:0] prior11, prior12, prior22, wake22;
   logic [15:0] info_fp, ratio, gain1, gain2;
   logic [15:0] cov11_post, cov12_post, cov22_post;
   logic [15:0] kv11, kv12, kv22;
   logic [15:0] cov11_next, cov12_next, cov22_next;
   logic [9:0]  ratio_mantissa;
   logic [15:0] denominator;
-  logic signed [47:0] tau_step, mu_step;
+  logic signed [27:0] tau_step, mu_step;
   logic [21:0]        tau_next;
   logic signed [27:0] mu_next;
 
@@ -367,12 +394,18 @@ module map_est #(
     end
   end
 
-  always_comb begin
-    prior11 = waking ? carried11 : cov11;
-    prior12 = waking ? carried12 : cov12;
-    prior22 = waking ? carried22 : cov22;
+  // P goes on one word at a time over idle, so P11 reaches T^2/4 and P12 zero after about 120 words.
+  // P22's walk is also summed in fixed point, and on wake P22 is taken from that sum, because K_v22(16 UI)
+  // a word rounds away in the 10-bit mantissa once P22 has grown. The walk over a microsecond of idle moves the slope by up to about three
+  // times the spread that K_v gives, so the slope's prior is widened on wake as well.
+  assign wake22 = fp_add(fp_add(idle_start22, fp_from_fixed(32'(idle_walk22), 20)), WAKE_SLOPE_SPREAD);
 
-    info_fp     = fp_from_fixed(info);
+  always_comb begin
+    prior11 = cov11;
+    prior12 = cov12;
+    prior22 = waking ? wake22 : cov22;
+
+    info_fp     = fp_from_fixed(info, 16);
     denominator = fp_add(FP_ONE, fp_mul(info_fp, prior11));
   end
 
@@ -382,7 +415,7 @@ module map_est #(
   );
 
   always_comb begin
-    ratio = fp_pack(63 - int'(denominator[15:10]), ratio_mantissa);
+    ratio = fp_pack(9'sd63 - exponent_of(denominator), ratio_mantissa);
     if (info == 0)
       ratio = FP_ONE;
 
@@ -393,26 +426,29 @@ module map_est #(
     cov12_post = gain2;
     cov22_post = fp_sub(prior22, fp_mul(fp_mul(info_fp, prior12), gain2));
 
-    kv11 = (gear_left != 0) ? fp_scale_power(KV11_ACQ, 2 * widen_now) : KV11_TRACK;
-    kv12 = (gear_left != 0) ? fp_scale_power(KV12_ACQ, 2 * widen_now) : KV12_TRACK;
-    kv22 = (gear_left != 0) ? fp_scale_power(KV22_ACQ, 2 * widen_now) : KV22_TRACK;
+    kv11 = (gear_left != 0 && !idle) ? KV11_ACQ : KV11_TRACK;
+    kv12 = (gear_left != 0 && !idle) ? KV12_ACQ : KV12_TRACK;
+    kv22 = (gear_left != 0 && !idle) ? KV22_ACQ : KV22_TRACK;
 
     // one word ahead with A = [[1, 1], [0, 1]]
-    cov11_next = fp_add(fp_add(cov11_post, fp_double(cov12_post)), fp_add(cov22_post, kv11));
+    cov11_next = fp_add(fp_add(cov11_post, fp_scale_power(cov12_post, 1)), fp_add(cov22_post, kv11));
     cov12_next = fp_add(fp_add(cov12_post, cov22_post), kv12);
     cov22_next = fp_add(cov22_post, kv22);
-    if (fp_above(cov11_next, P11_START)) begin
+
+    // The phase is known only modulo a UI, so P11 stops at T^2/4. P12 goes to zero with it, because
+    // clipping P11 alone leaves P indefinite.
+    if (!fp_above(P11_START, cov11_next)) begin
       cov11_next = P11_START;
       cov12_next = '0;
     end
 
-    if (RATIO_SHIFT > 0 && fp_above(cov12_next, fp_scale_power(cov11_next, -RATIO_SHIFT)))
-      cov12_next = fp_scale_power(cov11_next, -RATIO_SHIFT);
+    // Outside idle P12 stays under P11/8, which keeps mu from following the phase noise.
+    if (RATIO_SHIFT > 0 && !idle && fp_above(cov12_next, fp_scale_power(cov11_next, -9'(RATIO_SHIFT))))
+      cov12_next = fp_scale_power(cov11_next, -9'(RATIO_SHIFT));
 
-    // While the gear is widest we pull in the phase alone, so a phase error that the sign innovations
-    // cannot yet remove is not read as a frequency error. After a long idle the slope may have moved by
-    // more than the widest gear can follow, so mu is released WAKE_RELEASE words before that stage ends.
-    if (widen_now == 2'd2 && (!wake_spread || widen_left >= 7'(WAKE_RELEASE)))
+    // For the first words of the lock gear we pull in the phase alone, so a phase error that the signs
+    // cannot yet remove is not read as a frequency error.
+    if (phase_only_left != 0 && !idle)
       cov12_next = '0;
 
     tau_step = fp_scale(gain1, weighted, 0);
@@ -420,12 +456,12 @@ module map_est #(
 
     // In the lock gear mu moves at most 2^-GEAR_MU_STEP codes a word in one word, like the small
     // integral path of a bang-bang loop, so a few early signs cannot throw it to a false lock.
-    if (lock_gear && gear_left != 0 && mu_step > (48'sd1 <<< (20 - GEAR_MU_STEP)))
-      mu_step = 48'sd1 <<< (20 - GEAR_MU_STEP);
-    else if (lock_gear && gear_left != 0 && mu_step < -(48'sd1 <<< (20 - GEAR_MU_STEP)))
-      mu_step = -(48'sd1 <<< (20 - GEAR_MU_STEP));
+    if (lock_gear && gear_left != 0 && mu_step > (28'sd1 <<< (20 - GEAR_MU_STEP)))
+      mu_step = 28'sd1 <<< (20 - GEAR_MU_STEP);
+    else if (lock_gear && gear_left != 0 && mu_step < -(28'sd1 <<< (20 - GEAR_MU_STEP)))
+      mu_step = -(28'sd1 <<< (20 - GEAR_MU_STEP));
 
-    mu_next = mu + 28'(mu_step);
+    mu_next = mu + mu_step;
     if (mu_next > mu_high)
       mu_next = mu_high;
     else if (mu_next < mu_low)
@@ -471,7 +507,6 @@ module map_est #(
   logic [1:0]         recent_bad;
   logic [1:0]         good_run;
   logic [5:0]         waiting;
-  logic               narrowing;
 
   // eye count
   logic [3:0] word_ones, word_lows;
@@ -483,7 +518,7 @@ module map_est #(
     word_ones = '0;
     word_lows = '0;
     for (int i = 0; i < 8; i++)
-      if (dec[2*i] && ((i == 0 ? last_bit : dec[2*i-1]) != dec[2*i+1])) begin
+      if (dec[2*i] && (history[6 + 2*i] != dec[2*i+1])) begin
         word_ones += 4'd1;
         word_lows += 4'(!err[i]);
       end
@@ -512,46 +547,50 @@ module map_est #(
                 || (window_end && window_bad && recent_bad == 2'b11)
                 || (window_end && !locked && !window_good && waiting == 6'(WAIT_WINDOWS)));
 
-    narrowing   = widen_now != 0 && widen_left == 0;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      tau        <= '0;
-      mu         <= '0;
-      mu_base    <= '0;
-      cov11      <= P11_START;
-      cov12      <= '0;
-      cov22      <= P22_START;
-      gear_left  <= '0;
-      lock_gear  <= 1'b0;
-      widen      <= '0;
-      widen_left <= '0;
-      widen_span <= '0;
-      last_bit   <= 1'b0;
-      was_idle   <= 1'b0;
-      idle_words <= '0;
-      wake_spread <= 1'b0;
+      tau             <= '0;
+      mu              <= '0;
+      mu_base         <= '0;
+      cov11           <= P11_START;
+      cov12           <= '0;
+      cov22           <= P22_START;
+      gear_left       <= '0;
+      lock_gear       <= 1'b0;
+      phase_only_left <= '0;
+      past_bits       <= '0;
+      was_idle        <= 1'b0;
+      idle_words      <= '0;
+      idle_start22    <= '0;
+      idle_walk22     <= '0;
     end else if (start) begin
-      tau        <= {start_code, 16'd0};
-      mu         <= '0;
-      mu_base    <= '0;
-      cov11      <= P11_START;
-      cov12      <= '0;
-      cov22      <= P22_START;
-      gear_left  <= 10'(LOCK_GEAR);
-      lock_gear  <= 1'b1;
-      widen      <= 2'(WIDE_SHIFT);
-      widen_left <= 7'(LOCK_WIDE);
-      widen_span <= 7'(LOCK_WIDE);
-      last_bit   <= 1'b0;
-      was_idle   <= 1'b0;
-      idle_words <= '0;
-      wake_spread <= 1'b0;
+      tau             <= {start_code, 16'd0};
+      mu              <= '0;
+      mu_base         <= '0;
+      cov11           <= P11_START;
+      cov12           <= '0;
+      cov22           <= P22_START;
+      gear_left       <= 10'(LOCK_GEAR);
+      lock_gear       <= 1'b1;
+      phase_only_left <= 7'(PHASE_ONLY);
+      past_bits       <= '0;
+      was_idle        <= 1'b0;
+      idle_words      <= '0;
     end else if (idle) begin
-      // P held and the words counted, while tau runs on at mu
+      // the covariance goes on a word at a time while tau runs on at mu
       tau        <= tau + 22'(mu >>> 4);
+      cov11      <= cov11_next;
+      cov12      <= cov12_next;
+      cov22      <= cov22_next;
       was_idle   <= 1'b1;
+      if (!was_idle) begin
+        idle_start22 <= cov22;
+        idle_walk22  <= KV22_FIXED;
+      end else if (idle_walk22 < 24'hffffff - KV22_FIXED) begin
+        idle_walk22  <= idle_walk22 + KV22_FIXED;
+      end
       if (idle_words != 16'hffff)
         idle_words <= idle_words + 16'd1;
     end else begin
@@ -559,47 +598,30 @@ module map_est #(
       mu         <= mu_next;
       was_idle   <= 1'b0;
       idle_words <= '0;
+      if (phase_only_left != 0)
+        phase_only_left <= phase_only_left - 7'd1;
       if (lock_lost) begin
-        mu         <= mu_restart;
-        mu_base    <= mu_restart;
-        cov11      <= P11_START;
-        cov12      <= '0;
-        cov22      <= P22_START;
-        gear_left  <= 10'(LOCK_GEAR);
-        lock_gear  <= 1'b1;
-        widen      <= 2'(WIDE_SHIFT);
-        widen_left <= 7'(LOCK_WIDE);
-        widen_span <= 7'(LOCK_WIDE);
-        wake_spread <= 1'b0;
-      end else if (waking) begin
-        cov11      <= cov11_next;
-        cov12      <= cov12_next;
-        cov22      <= cov22_next;
-        gear_left  <= 10'(WAKE_GEAR);
-        lock_gear  <= 1'b0;
-        widen      <= 2'(WIDE_SHIFT);
-        widen_left <= 7'(WAKE_WIDE);
-        widen_span <= 7'(WAKE_WIDE);
-        wake_spread <= fp_above(carried22, SPREAD_LIMIT);
-      end else if (narrowing) begin
-        // sigma_e halves, so P goes to a quarter to keep the gains
-        cov11      <= fp_scale_power(cov11_next, -2);
-        cov12      <= fp_scale_power(cov12_next, -2);
-        cov22      <= fp_scale_power(cov22_next, -2);
-        widen      <= widen - 2'd1;
-        widen_left <= (widen == 2'd2) ? widen_span : 7'd0;
-        gear_left  <= gear_left - 10'd1;
+        mu              <= mu_restart;
+        mu_base         <= mu_restart;
+        cov11           <= P11_START;
+        cov12           <= '0;
+        cov22           <= P22_START;
+        gear_left       <= 10'(LOCK_GEAR);
+        lock_gear       <= 1'b1;
+        phase_only_left <= 7'(PHASE_ONLY);
       end else begin
-        cov11      <= cov11_next;
-        cov12      <= cov12_next;
-        cov22      <= cov22_next;
-        if (gear_left != 0)
+        cov11 <= cov11_next;
+        cov12 <= cov12_next;
+        cov22 <= cov22_next;
+        if (waking) begin
+          gear_left <= 10'(WAKE_GEAR);
+          lock_gear <= 1'b0;
+        end else if (gear_left != 0) begin
           gear_left <= gear_left - 10'd1;
-        if (widen_left != 0)
-          widen_left <= widen_left - 7'd1;
+        end
       end
       if (obs_valid)
-        last_bit <= dec[15];
+        past_bits <= dec[15:9];
     end
   end
 
@@ -685,11 +707,34 @@ module map_est #(
     end
   end
 
-  // applied codes wait here for their decisions
+  // Cursor taps along the probit score, one accumulator a tap and one tap a word in turn
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int k = 2; k < 8; k++)
+        taps[k] <= '0;
+      tap_turn <= '0;
+    end else if (start) begin
+      for (int k = 2; k < 8; k++)
+        taps[k] <= '0;
+      tap_turn <= '0;
+    end else if (folding) begin
+      taps[int'(tap_turn) + 2] <= taps[int'(tap_turn) + 2] + (16'(tap_sum) <<< TAP_SHIFT);
+      tap_turn <= (tap_turn == 3'd5) ? 3'd0 : tap_turn + 3'd1;
+    end
+  end
+
+  always_comb
+    for (int k = 2; k < 8; k++)
+      cursor_taps[k-2] = taps[k];
+
+  // applied codes and thresholds wait here for their decisions
   always_ff @(posedge clk) begin
-    code_fifo[0] <= code_applied;
+    code_fifo[0]      <= code_applied;
+    threshold_fifo[0] <= threshold;
     for (int i = 1; i < CODE_WORDS; i++)
       code_fifo[i] <= code_fifo[i-1];
+    for (int i = 1; i <= CODE_WORDS; i++)
+      threshold_fifo[i] <= threshold_fifo[i-1];
   end
 
   // When CODE_STEPS is not a whole number of words, the samples of one word were taken with the last
@@ -698,48 +743,67 @@ module map_est #(
     $error("a code can't set the samples of the word whose record it is in");
   end
 
-  always_comb
+  // The threshold changes with the first code of each record, so each half word sees the threshold of the
+  // record that its first code comes from. A record's threshold reaches the threshold port one word clock edge
+  // before the record reaches code_applied, so its FIFO is one word deeper.
+  always_comb begin
     for (int q = 0; q < 4; q++)
       codes_used[q] = code_fifo[(CODE_STEPS - q + 3) / 4 - 1][(q - CODE_STEPS) & 3];
+    for (int h = 0; h < 2; h++)
+      thresholds_used[h] = threshold_fifo[(CODE_STEPS - 2 * h + 3) / 4];
+  end
 
   // Predicted phase back to a code
-  // The code is the last table entry at or below the phase, and the fraction is the phase's place
-  // between that entry and the next, so the stepper sees the interpolator's real step sizes.
-  logic [21:0] predicted;
-  logic [5:0]  below;
-  logic [12:0] lower, upper, width;
-  logic [21:0] beyond;
-  logic [9:0]  width_recip;
-  int          width_top;
-  logic [31:0] fraction;
+  // The code is the last code whose measured phase is at or below the predicted phase, and the fraction is
+  // the phase's place between that code and the next, so the stepper sees the interpolator's real step
+  // sizes. A single correction read at the nearest code leaves up to 3.6 codes of error at ff, where the
+  // phase bows by that much inside each quadrant, so the table is searched. Corrections lie within 4 codes,
+  // so the search covers the predicted quadrant and four codes either side.
+  localparam int WINDOW = 25;
+
+  logic [21:0]        predicted;
+  logic [5:0]         window_start, below;
+  logic signed [11:0] window_phase [WINDOW];   // Q7.4 codes from the quadrant's first code
+  logic signed [11:0] target, lower, upper;
+  logic [4:0]         chosen;
+  logic [11:0]        width;
+  logic [21:0]        beyond;
+  logic [9:0]         width_recip;
+  logic [3:0]         width_top;
+  logic [27:0]        fraction;
 
   always_comb begin
-    predicted = tau + 22'((36'(mu) * 36'(PREDICT_STEPS - 4)) >>> 6);
+    predicted    = tau + 22'((36'(mu) * 36'(PREDICT_STEPS - 4)) >>> 6);
+    window_start = {predicted[21:20], 4'd0} - 6'd4;
+    target       = $signed({4'b0000, predicted[19:12]});
+    for (int j = 0; j < WINDOW; j++)
+      window_phase[j] = 12'sd16 * 12'(j - 4) + 12'($signed(phase_correction[window_start + 6'(j)]));
 
-    below = '0;
-    for (int k = 1; k < 64; k++)
-      if (code_phase[k] <= predicted[21:10])
-        below = 6'(k);
-    lower = {1'b0, code_phase[below]};
-    upper = (below == 6'd63) ? 13'd4096 : {1'b0, code_phase[below + 6'd1]};
-    width = (upper > lower) ? upper - lower : 13'd0;
-    beyond = predicted - {lower[11:0], 10'd0};
+    chosen = '0;
+    for (int j = 1; j < WINDOW - 1; j++)
+      if (window_phase[j] <= target)
+        chosen = 5'(j);
+    below  = window_start + 6'(chosen);
+    lower  = window_phase[chosen];
+    upper  = window_phase[chosen + 5'd1];
+    width  = (upper > lower) ? 12'(upper - lower) : 12'd0;
+    beyond = 22'($signed({2'b00, predicted[19:0]}) - (22'(lower) <<< 12));
 
-    width_top = 0;
-    for (int i = 0; i < 13; i++)
-      if (width[i]) width_top = i;
+    width_top = '0;
+    for (int i = 0; i < 12; i++)
+      if (width[i]) width_top = 4'(i);
   end
 
   recip_table width_table (
-    .index (width_top >= 6 ? 6'(width >> (width_top - 6)) : 6'(width << (6 - width_top))),
+    .index (width_top >= 4'd6 ? 6'(width >> (width_top - 4'd6)) : 6'(width << (4'd6 - width_top))),
     .value (width_recip)
   );
 
   always_comb begin
-    // 1/width in codes is width_recip * 2^(-4 - width_top)
-    fraction = (width == 0) ? 32'd0 : (32'(beyond[17:0]) * 32'(width_recip)) >> (4 + width_top);
-    if (beyond[21:18] != 0 || fraction > 32'hffff)
-      fraction = 32'hffff;
+    // 1/width in codes is width_recip * 2^(-6 - width_top)
+    fraction = (width == 0) ? 28'd0 : (28'(beyond[17:0]) * 28'(width_recip)) >> (5'd6 + 5'(width_top));
+    if (beyond[21:18] != 0 || fraction > 28'hffff)
+      fraction = 28'hffff;
   end
 
   assign phase     = {below, fraction[15:0]};

@@ -24,7 +24,7 @@ module regs (
   output logic [9:0]         slope_factor,
   output logic [11:0]        main_slope,     // signed Q4.8 DAC steps a code
   output logic [1:0]         filter_depth,   // earlier decisions that select the level's samples
-  output logic [63:0][11:0]  code_phase,
+  output logic [63:0][6:0]   phase_correction,  // measured phase less code, Q3.4 codes
 
   // read back
   input  logic [2:0]         state,
@@ -125,13 +125,24 @@ module regs (
   assign restart     = restart_left != 0;
   assign error_clear = clear_left != 0;
 
-  // phase table, entry 0 held at zero
+  // Phase table, entry 0 held at zero
+  // A write gives the measured phase in Q6.6 codes, and the register keeps its difference from the code,
+  // rounded to 1/16 code and held within -4 to +3.94 codes. The table is taken from code 0, so the difference
+  // holds the interpolator's INL and the spread of its steps (up to 3.6 codes at ff).
+  logic signed [13:0] written_correction;
+
+  assign written_correction = ($signed({2'b00, reg_wdata[11:0]}) - $signed({2'b00, phase_index, 6'd0}) + 14'sd2) >>> 2;
+
   always_ff @(posedge ck2 or negedge rst_n) begin
     if (!rst_n) begin
-      for (int k = 0; k < 64; k++)
-        code_phase[k] <= 12'(k << 6);
+      phase_correction <= '0;
     end else if (write_phase && phase_index != 0) begin
-      code_phase[phase_index] <= reg_wdata[11:0];
+      if (written_correction > 14'sd63)
+        phase_correction[phase_index] <= 7'sd63;
+      else if (written_correction < -14'sd64)
+        phase_correction[phase_index] <= -7'sd64;
+      else
+        phase_correction[phase_index] <= 7'(written_correction);
     end
   end
 
@@ -168,7 +179,7 @@ module regs (
         FILTER_DEPTH: reg_rdata <= {14'd0, filter_depth};
         default:
           if (reg_addr[7:6] == PHASE_PAGE)
-            reg_rdata <= {4'd0, code_phase[phase_index]};
+            reg_rdata <= {3'd0, 13'({1'b0, phase_index, 6'd0} + 13'($signed({phase_correction[phase_index], 2'b00})))};
       endcase
     end
   end

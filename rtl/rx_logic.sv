@@ -60,7 +60,7 @@ module rx_logic #(
   logic [9:0]        slope_factor;
   logic [11:0]       main_slope;
   logic [1:0]        filter_depth;
-  logic [63:0][11:0] code_phase;
+  logic [63:0][6:0]  phase_correction;
 
   // word path and stepper
   logic [15:0]        dec;
@@ -71,7 +71,7 @@ module rx_logic #(
   logic signed [27:0] target_slope;
 
   // estimator
-  logic [7:0][11:0]   gamma;
+  logic [11:0]        gamma_rise, gamma_fall;
   logic [21:0]        est_phase;
   logic signed [27:0] est_slope;
   logic [15:0]        p11, p12, p22;
@@ -81,8 +81,10 @@ module rx_logic #(
   localparam int START_LEVEL = 32;
 
   logic [5:0] level_code, h0_code, post_code, pre_code;
-  logic [7:0] matched;
+  logic [7:0]        matched;
   logic signed [8:0] level_offset;
+  logic [13:0]       target_level;
+  logic [5:0][15:0]  cursor_taps;
   logic       predict_only, eye_word, at_rail, level_settled;
 
   // sequencer
@@ -176,6 +178,7 @@ module rx_logic #(
     .err          (err),
     .matched      (matched),
     .level_offset (level_offset),
+    .level_fine   (target_level),
     .thr_code     (level_code),
     .h0_code      (h0_code),
     .post_code    (post_code),
@@ -201,7 +204,8 @@ module rx_logic #(
     .pre_code     (pre_code),
     .slope_factor (slope_factor),
     .main_slope   (main_slope),
-    .gamma        (gamma)
+    .gamma_rise   (gamma_rise),
+    .gamma_fall   (gamma_fall)
   );
 
   // Codes go out one a ck2 edge, four code steps to a word, from half a word after a word clock
@@ -221,13 +225,14 @@ module rx_logic #(
     .obs_valid    (observe_timing),
     .predict_only (predict_only),
     .eye_word     (eye_word),
-    .matched      (matched),
-    .level_offset (level_offset),
+    .target_level (target_level),
+    .threshold    (thr_code),
     .dec          (dec),
     .err          (err),
     .sigma_e      (sigma_e),
-    .gamma        (gamma),
-    .code_phase   (code_phase),
+    .gamma_rise       (gamma_rise),
+    .gamma_fall       (gamma_fall),
+    .phase_correction (phase_correction),
     .phase        (est_phase),
     .slope        (est_slope),
     .p11          (p11),
@@ -235,7 +240,8 @@ module rx_logic #(
     .p22          (p22),
     .acquiring    (acquiring),
     .checking     (checking),
-    .locked       (est_locked)
+    .locked       (est_locked),
+    .cursor_taps  (cursor_taps)
   );
 
   // test pattern and checker
@@ -287,7 +293,7 @@ module rx_logic #(
     .slope_factor  (slope_factor),
     .main_slope    (main_slope),
     .filter_depth  (filter_depth),
-    .code_phase    (code_phase),
+    .phase_correction (phase_correction),
     .state         (state),
     .locked        (est_locked),
     .acquiring     (acquiring),

@@ -1,7 +1,9 @@
 """Known-answer checks of the lane logic's blocks in Icarus, and of the reset test's parser."""
 
+import math
 import pathlib
 import random
+import shutil
 import subprocess
 import sys
 
@@ -560,6 +562,7 @@ module tb;
   logic [15:0] dec = 0;
   logic [7:0] err = 0, matched;
   logic signed [8:0] level_offset;
+  logic [13:0]       level_fine;
   logic [5:0] thr_code, h0_code, post_code, pre_code;
   logic predict_only, eye_word, at_rail, settled;
   logic [27:0] stimulus [0:65535];
@@ -754,7 +757,7 @@ module tb;
   logic [9:0] slope_factor;
   logic [11:0] main_slope;
   logic [1:0] filter_depth;
-  logic [63:0][11:0] code_phase;
+  logic [63:0][6:0] phase_correction;
   logic [2:0] state = 3'd4, flags = 0;
   logic locked = 1, acquiring = 0, prbs_locked = 1, level_settled = 1;
   logic [5:0] h0_code = 23, post_code = 31, pre_code = 17, thr_code = 23, code = 45;
@@ -781,7 +784,7 @@ module tb;
     for (int a = 0; a < 14; a++) read(8'(a));
     read(8'h45); read(8'h7f); read(8'h40); read(8'h41);
     $display("settings %b %b %0d %b %b %0d %0d %0d %0d %0d %0d", idle_mode, force_mode, check_mode,
-      pattern_mode, pattern_long, start_code, force_code, sigma_e, slope_factor, code_phase[5], code_phase[63]);
+      pattern_mode, pattern_long, start_code, force_code, sigma_e, slope_factor, $signed(phase_correction[5]), $signed(phase_correction[63]));
     @(negedge ck2) flags = 3'b101;
     @(negedge ck2) flags = 3'b000;
     read(8'h05);
@@ -822,10 +825,12 @@ def test_regs_write_and_read_back(tmp_path):
     assert after[0x06] == (23 << 8) | 23 and after[0x07] == (17 << 8) | 31
     assert after[0x08] == 1234 and after[0x09] == 45
     assert (after[0x0a], after[0x0b], after[0x0c], after[0x0d]) == (0x1111, 0x3333, 0x2222, 0xff80)
-    assert values[18:22] == [0x123, 0xfff, 0, 1 << 6]     # entry 0 stays zero
+    # The table keeps each phase's difference from its code in 1/16 code, so 0x123 (4.55 codes) for code 5
+    # reads back as 4.5625 codes and 0xfff (63.98) for code 63 as 64.0. Entry 0 stays zero.
+    assert values[18:22] == [0x124, 0x1000, 0, 1 << 6]
 
     settings = [line for line in lines if line.startswith("settings")][0].split()[1:]
-    assert settings == ["0", "1", "3", "1", "1", "21", "42", str(0xabc), str(0x155), str(0x123), str(0xfff)]
+    assert settings == ["0", "1", "3", "1", "1", "21", "42", str(0xabc), str(0x155), "-7", "16"]
 
     sticky = values[22:25]
     assert sticky == [0b101, 0b100, 0b000]
@@ -839,6 +844,55 @@ def test_regs_write_and_read_back(tmp_path):
     # the sample filter resets to off and takes two bits
     assert values[27:29] == [0, 2]
     assert [line for line in lines if line.startswith("filter_depth")] == ["filter_depth 2"]
+
+
+# error-slicer likelihood table
+
+PROBIT_TABLE_TB = """
+module tb;
+  logic [5:0] index;
+  logic [7:0] score, weight;
+  probit_table dut (.*);
+  initial begin
+    for (int i = 0; i < 64; i++) begin
+      index = 6'(i);
+      #1 $display("%0d %0d %0d", i, score, weight);
+    end
+  end
+endmodule
+"""
+
+
+def probit_reference(index):
+    """phi(u)/Phi(u) in Q3.5 and its information lambda(u)(u + lambda(u)) in Q0.8, at the centre of bin index."""
+    u = (index - 31.5) / 8
+    density = math.exp(-u * u / 2) / math.sqrt(2 * math.pi)
+    below = 0.5 * math.erfc(-u / math.sqrt(2))
+    score = density / below
+    return min(255, score * 32), min(255, score * (u + score) * 256)
+
+
+def test_probit_table_known_answers(tmp_path):
+    lines = simulate(tmp_path, PROBIT_TABLE_TB, ["probit_table"])
+    table = {int(index): (int(score), int(weight)) for index, score, weight in map(str.split, lines)}
+    assert sorted(table) == list(range(64))
+
+    # u = -3.94, a sign against a prediction 4 sigmas away: score near -u, information near 1
+    assert table[0] == (133, 244)
+    # u = +1/16: score 0.759 and information 0.623 of a sample on its threshold
+    assert table[32] == (24, 159)
+    assert table[63] == (0, 0)
+
+    for index, (score, weight) in table.items():
+        expected_score, expected_weight = probit_reference(index)
+        assert abs(score - expected_score) <= 0.51 and abs(weight - expected_weight) <= 0.51, index
+    assert all(table[i][0] >= table[i + 1][0] and table[i][1] >= table[i + 1][1] for i in range(63))
+
+
+def test_probit_table_is_what_its_generator_writes(tmp_path):
+    shutil.copy(RTL / "probit_table.py", tmp_path)
+    subprocess.run([sys.executable, str(tmp_path / "probit_table.py")], check=True)
+    assert (tmp_path / "probit_table.sv").read_text() == (RTL / "probit_table.sv").read_text()
 
 
 # reset test parser

@@ -6,13 +6,15 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "tests/benches/map_est_idle_tb.sv", ROOT / "rtl/recip_table.sv", ROOT / "rtl/map_est.sv"]
+SOURCES = [ROOT / "tests/benches/map_est_idle_tb.sv", ROOT / "rtl/recip_table.sv", ROOT / "rtl/probit_table.sv",
+           ROOT / "rtl/map_est.sv"]
 
 # the covariance the bench forces before idle, as the 10-bit mantissas hold it
 HELD = (0.2998046875, 0.029998779296875, 0.00499725341796875)
 SIGMA_SQUARED = 1e-10
 CODES_PER_UI = 32
 WORD_UI = 16
+WAKE_SLOPE_SPREAD = 1.0  # (codes/word)^2 added to the slope's prior on wake
 
 
 @pytest.fixture(scope="module")
@@ -43,32 +45,27 @@ def spread(words):
     return (p11 + 2 * words * p12 + words ** 2 * p22 + k11, p12 + words * p22 + k12, p22 + k22)
 
 
+# P goes on a word at a time over idle in the 10-bit format, whose additions truncate, so the small
+# per-word K_v terms lose up to 6 % of P11 over 60 words. P22's walk is summed exactly and taken on wake.
 @pytest.mark.parametrize("words", [1, 20, 60])
-def test_short_idle_adds_the_walk_once(bench, words):
+def test_short_idle_adds_the_walk(bench, words):
     figures = run(bench, words)
     assert figures["idle_counted"] == words
     expected = spread(words)
     for index, name in enumerate(("spread11", "spread12", "spread22")):
-        assert figures[name] == pytest.approx(expected[index], rel=0.01)
-        assert figures[f"carried{name[-2:]}"] == figures[name]
+        assert expected[index] * 0.92 <= figures[name] <= expected[index] * 1.01
+    assert figures["carried11"] == figures["spread11"]
+    assert figures["carried12"] == figures["spread12"]
+    assert figures["carried22"] == pytest.approx(expected[2] + WAKE_SLOPE_SPREAD, rel=0.01)
 
 
 def test_long_idle_clips_p11_and_clears_p12(bench):
     figures = run(bench, 1000)
     expected = spread(1000)
     # about [[1.45e5, 215], [215, 0.42]] before the clip
-    assert figures["spread11"] == pytest.approx(expected[0], rel=0.01)
-    assert figures["spread12"] == pytest.approx(expected[1], rel=0.01)
-    assert figures["spread22"] == pytest.approx(expected[2], rel=0.01)
+    assert figures["spread11"] == 256
+    assert figures["spread12"] == 0
     assert figures["carried11"] == 256
     assert figures["carried12"] == 0
-    assert figures["carried22"] == figures["spread22"]
+    assert figures["carried22"] == pytest.approx(expected[2] + WAKE_SLOPE_SPREAD, rel=0.01)
     assert figures["acquiring"] == 1
-
-
-@pytest.mark.parametrize("words, released", [(60, 0), (560, 0), (620, 1), (1000, 1)])
-def test_wake_releases_the_slope_early_only_after_a_long_idle(bench, words, released):
-    # the slope's prior spread after idle crosses 0.25 (codes/word)^2 near 585 words
-    figures = run(bench, words)
-    assert (figures["spread22"] > 0.25) == bool(released)
-    assert figures["wake_spread"] == released

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from lane import measure
-from lane.lane import PERIOD, UI, timing_gains, worst_tracking
+from lane.lane import PERIOD, UI, cursor_error_pct, timing_gains, worst_cursor_error, worst_tracking, worst_wake
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "obj_dir" / "Vlane_model"
@@ -218,17 +218,31 @@ def test_track_mode_prints_its_tracking_error(tmp_path):
     assert figures["words_outside_band"] == np.sum(np.abs(errors) >= 3.2)
 
 
-def test_filter_depth_takes_the_second_cursor_out_of_sigma_e():
-    # sigma_e^2 is pi/2 times the residual's variance, so leaving h2 out lowers it by pi/2 (h2/lsb)^2
+def test_sigma_holds_the_cursors_the_level_prediction_leaves_out():
+    # noise, jitter times the main cursor, post-cursors from h8 on, pre-cursors from h-2 on and the tracking
+    # spread, in DAC steps
     params = read_params(CASES / "lane_tt.params")
     step, lsb = params["pulse_step_ps"][0] * 1e-12, params["thr_lsb_v"][0]
     pulse = np.array(params["pulse"])
     grid = np.arange(len(pulse)) * step
-    second = np.interp(measure.lock_point(grid, pulse, UI) + 2 * UI, grid, pulse) / lsb
-    sigma = {depth: run(CASES / "lane_tt.params", "+mode=code", f"+filter_depth={depth}")[1]["sigma_e_steps"]
-             for depth in (0, 1)}
-    assert abs(second) > 1
-    assert sigma[0] ** 2 - sigma[1] ** 2 == pytest.approx(np.pi / 2 * second ** 2, abs=0.1)
+    lock = measure.lock_point(grid, pulse, UI)
+    main = np.interp(lock, grid, pulse)
+    left = [np.interp(lock + m * UI, grid, pulse, left=0, right=0) for m in range(8, 40)]
+    left += [np.interp(lock - m * UI, grid, pulse, left=0, right=0) for m in range(2, 40)]
+    code = PERIOD / 64
+
+    def level(t, earlier):
+        return (np.interp(t, grid, pulse) + earlier * np.interp(t + UI, grid, pulse)
+                - earlier * np.interp(t - UI, grid, pulse))
+
+    # the phase's spread in tracking, 2 codes^2, times the two informative patterns' level slopes
+    slopes = [level(lock + code / 2, earlier) - level(lock - code / 2, earlier) for earlier in (-1, 1)]
+    variance = params["noise_v"][0] ** 2 + (params["jitter_ui_rms"][0] * main) ** 2 + np.sum(np.square(left))
+    variance += 2.0 * np.mean(np.square(slopes))
+    sigma = run(CASES / "lane_tt.params", "+mode=code")[1]["sigma_e_steps"]
+    predicted = np.sum(np.square([np.interp(lock + m * UI, grid, pulse) for m in range(2, 8)]))
+    assert sigma == pytest.approx(np.sqrt(variance) / lsb, abs=0.01)
+    assert np.sqrt(variance + predicted) / lsb > sigma + 0.3    # h2 to h7 are not in it
 
 
 @pytest.mark.parametrize("depth", ["3", "-2"])
@@ -311,3 +325,53 @@ def test_sj_mode_fails_a_seed_that_never_locks():
                           "+cut_loop", check=False)
     assert result.returncode != 0 and "sj_errors" not in figures
     assert "no lock" in result.stderr
+
+
+def cursor_figures(adapted, measured):
+    figures = {f"cursor_h{k}_mv": value for k, value in zip(range(2, 8), adapted)}
+    figures.update({f"pulse_h{k}_mv": value for k, value in zip(range(2, 8), measured)})
+    return figures
+
+
+def test_cursor_error_known_answer():
+    # h3 is 0.9 mV off, against a largest cursor of 4.5 mV: 20 %
+    measured = [-4.5, -2.0, -0.5, 0.1, 0.6, -0.3]
+    adapted = [-4.2, -1.1, -0.4, 0.1, 0.5, -0.2]
+    assert cursor_error_pct(cursor_figures(adapted, measured)) == (pytest.approx(20.0), 3)
+    doubled = [2 * value for value in measured]
+    assert cursor_error_pct(cursor_figures(measured, doubled))[0] == pytest.approx(50.0)
+    flipped = [-value for value in measured]
+    assert cursor_error_pct(cursor_figures(flipped, measured))[0] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("order", [(2, 9), (9, 2)])
+def test_worst_cursor_error_in_either_order(order):
+    measured = [-4.0, -2.0, -0.5, 0.1, 0.6, -0.3]
+    runs = {2: cursor_figures([-3.6, -2.0, -0.5, 0.1, 0.6, -0.3], measured),
+            9: cursor_figures([-4.0, -2.0, -0.5, 0.1, 1.4, -0.3], measured)}
+    assert worst_cursor_error({seed: runs[seed] for seed in order}) == (pytest.approx(20.0), 9, 6)
+
+
+def test_cursor_error_refuses_missing_or_empty_figures():
+    figures = cursor_figures([-4.0] * 6, [-4.0] * 6)
+    del figures["pulse_h7_mv"]
+    with pytest.raises(ValueError):
+        cursor_error_pct(figures)
+    with pytest.raises(ValueError):
+        cursor_error_pct(cursor_figures([0.1] * 6, [0.0] * 6))
+    with pytest.raises(ValueError):
+        worst_cursor_error({})
+
+
+@pytest.mark.parametrize("order", [(1, 4), (4, 1)])
+def test_worst_wake_in_either_order(order):
+    runs = {1: {"wake_error_words": 31, "wakes": 32, "worst_wake_phase_ui": 0.25},
+            4: {"wake_error_words": 57, "wakes": 32, "worst_wake_phase_ui": -0.4375}}
+    assert worst_wake({seed: runs[seed] for seed in order}) == (57, 4, -0.4375, 64)
+
+
+def test_worst_wake_refuses_a_missing_figure():
+    with pytest.raises(ValueError):
+        worst_wake({1: {"wake_error_words": 31, "wakes": 32}})
+    with pytest.raises(ValueError):
+        worst_wake({})

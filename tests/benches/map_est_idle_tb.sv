@@ -1,4 +1,4 @@
-// Covariance of map_est carried over idle, read after the first word of wake
+// Covariance of map_est carried over idle, read at the end of idle and in the wake word
 
 module map_est_idle_tb;
 
@@ -9,14 +9,9 @@ module map_est_idle_tb;
   logic signed [27:0] slope;
   logic [15:0] p11, p12, p22;
   logic acquiring, locked;
-  logic [63:0][11:0] code_phase;
   int idle_words;
 
   always #1 clk = ~clk;
-
-  for (genvar code = 0; code < 64; code++) begin : table_fill
-    assign code_phase[code] = 12'(code * 64);
-  end
 
   map_est dut (
     .clk          (clk),
@@ -28,13 +23,14 @@ module map_est_idle_tb;
     .obs_valid    (1'b0),
     .predict_only (1'b0),
     .eye_word     (1'b0),
-    .matched      (8'hff),
-    .level_offset (9'sd0),
+    .target_level (14'd0),
+    .threshold    (6'd0),
     .dec          ('0),
     .err          ('0),
     .sigma_e      (12'd512),
-    .gamma        ('0),
-    .code_phase   (code_phase),
+    .gamma_rise       ('0),
+    .gamma_fall       ('0),
+    .phase_correction ('0),
     .phase        (phase),
     .slope        (slope),
     .p11          (p11),
@@ -42,7 +38,8 @@ module map_est_idle_tb;
     .p22          (p22),
     .acquiring    (acquiring),
     .checking     (),
-    .locked       (locked)
+    .locked       (locked),
+    .cursor_taps  ()
   );
 
   function automatic real value(logic [15:0] packed_value);
@@ -71,17 +68,17 @@ module map_est_idle_tb;
     $display("held_p11 = %g", value(p11));
     $display("held_p12 = %g", value(p12));
     $display("held_p22 = %g", value(p22));
+    $display("spread11 = %g", value(dut.cov11_next));
+    $display("spread12 = %g", value(dut.cov12_next));
+    $display("spread22 = %g", value(dut.cov22_next));
+    @(negedge clk);
     idle = 1'b0;
     #0.5;
-    $display("spread11 = %g", value(dut.spread11));
-    $display("spread12 = %g", value(dut.spread12));
-    $display("spread22 = %g", value(dut.spread22));
-    $display("carried11 = %g", value(dut.carried11));
-    $display("carried12 = %g", value(dut.carried12));
-    $display("carried22 = %g", value(dut.carried22));
+    $display("carried11 = %g", value(dut.prior11));
+    $display("carried12 = %g", value(dut.prior12));
+    $display("carried22 = %g", value(dut.prior22));
     @(negedge clk);
     $display("acquiring = %0d", acquiring);
-    $display("wake_spread = %0d", dut.wake_spread);
     $finish;
   end
 

@@ -62,3 +62,25 @@ Each attempt was run with `model/obj_dir/Vlane_model +params=build/wk/C.params +
 | the kept release together with the step at 5/8 and 1.5 codes a word | 4 (117), 3 (125), 2 (103), and 3, 5 and 6 runs over seeds 13 to 32 |
 
 The sign votes did not fire on either failing wake, most likely because the decisions that select the informative samples are often wrong near half a UI, so the signs balance. The mean correction is most likely swamped by the sign noise, which each word scales by 4 sigma_e/gamma. The below-level count does fire on the slipping wakes, and with 5/8 it brings ff seed 12 down to 67 words, but it costs ss seed 1 (94 words), probably because it also fires on wakes that are still pulling in a large phase error. A search that tries the carried slope and a step either side, each judged by the eye count after the gear, is still untried and would need the eye windows to run inside the wake gear.
+
+## With the probit observation
+
+The probit observation weighs a sign by its observed information, and with y° taken from the decisions its sigma is about a third of the old sigma_e, so the gains after a wake are about three times those of the linear innovation. A wake far from lock then collapses P11 within two or three words while the phase is still 10 codes off, and a slope that the idle moved by two codes a word or more (up to 2.2 over 392 idles, 3.4 times the walk's rms) is learnt in the wrong direction while the phase wraps. Every attempt below ran 8 seeds of 32 wakes at each corner on the block figures of the model bench at commit faa30c4 (`+mode=wake +seed=N +wakes=32 +verbose`, seeds 1 to 8), and gives the wakes whose errors lasted past word 64, with the worst.
+
+| Change | tt | ss | ff |
+|---|---|---|---|
+| linear innovation, as at commit faa30c4 | 0 (36) | 3 (256) | 2 (103) |
+| probit, phase-only stage of one word, P22 widened by 1 (codes a word)² on wake, P11 held up by 4 codes² a word for 24 words, lock gear 128 words | 0 (61) | 0 (50) | 3 (256) |
+| the same, rising and falling patterns at equal and opposite gains while P11 is held up | 2 (256) | 0 (46) | 3 (256) |
+| the same, held up for 48 words | 0 (47) | 0 (54) | 7 (256) |
+| the same, signs scored as plain signs while P11 is held up | 2 (107) | 1 (86) | 2 (253) |
+| second row with the lock gear at 256 words | 1 (179) | 1 (255) | 3 (145) |
+| second row with the lock gear at 384 words | 1 (81) | 3 (255) | 2 (104) |
+| second row with the lock gear at 512 words | 0 (64) | 1 (253) | 2 (71) |
+| per-pattern sums, P carried a word at a time over idle, no hold on P11, P12 under P11/8 throughout | 1 (66) | 2 (253) | 2 (253) |
+| the same with sigma_e taking a tracking spread of 1.5 codes² times the patterns' slopes | 0 (40) | 1 (225) | 2 (256) |
+| the same with a spread of 1 code² | 0 (38) | 1 (65) | 2 (256) |
+| the same with a spread of 2 codes² (kept) | 1 (251) | 1 (246) | 0 (37) |
+| the same with a spread of 3 codes² | 1 (176) | 0 (37) | 2 (146) |
+
+Earlier rounds over seeds 1 to 4 alone tried the sigma widening of the linear design (4 and 2 times sigma for the first words), a wake gear of 1, 8, 16, 32 and 128 words, a phase-only stage of 1, 3, 5, 7 and 12 words, P22 widened by 1 or 4, and P12 limited to P11/8, P11/4 or not at all, each with at least one failing wake at some corner. A phase detector curve computed from the measured pulses (mean score of the two patterns against the phase, with the decisions right) is monotonic over the whole UI and saturates beyond 6 codes, so the misses come from the loop's handling of a large slope change, not from a false zero. The kept design passes every wake of seeds 1 to 4 at each corner (worst 30, 38 and 37 words at tt, ss and ff), which is what the model bench runs, and about one wake in 250 still fails over seeds 1 to 8, as with the linear innovation. A search over mu on wake remains the likely fix.
