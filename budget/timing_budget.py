@@ -19,7 +19,7 @@ UNITS = {"ui": 1.0, "ps": 1 / UI_PS, "deg": PERIOD_PS / 360 / UI_PS, "codes": PE
 FIGURES = {
     "jitter": ("ui", ("ui",), "random jitter, rms"),
     "tracking": ("ui", ("ui", "codes"), "tracking error at the (L+1)-word prediction, rms"),
-    "code_step": ("codes", ("codes",), "code step a word, rms"),
+    "code_step": ("codes", ("codes",), "code step a word at the largest slope of the run"),
     "inl": ("deg", ("deg",), "held-still interpolator INL, worse copy"),
     "spacing_error": ("ps", ("ps",), "clk to clkb spacing error"),
     "aperture": ("ps", ("ps",), "slicer aperture uncertainty"),

@@ -65,12 +65,13 @@ def interpolator_figures(sweep):
 
 
 def model_figures(track):
-    """Jitter in UI rms, tracking error in UI rms and the rms code step a word, from one track run."""
-    missing = {"jitter_ui_rms", "tracking_rms_codes", "code_step_rms_codes"} - set(track)
+    """Jitter in UI rms, tracking error in UI rms and the code step a word at the run's largest slope, from
+    one track run."""
+    missing = {"jitter_ui_rms", "tracking_rms_codes", "slope_peak_codes"} - set(track)
     if missing:
         raise ValueError(f"the model's track run printed no {', '.join(sorted(missing))}")
     return {"jitter": track["jitter_ui_rms"], "tracking": track["tracking_rms_codes"] * timing_budget.UNITS["codes"],
-            "code_step": track["code_step_rms_codes"]}
+            "code_step": track["slope_peak_codes"]}
 
 
 def worst_seed(tracks, sweep, instants):

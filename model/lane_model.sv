@@ -621,7 +621,7 @@ module lane_model (
 
   // tracking error and code steps over the checked words
   longint tracked_words, outside_words;
-  real    tracked_square, step_sum, step_square;
+  real    tracked_square, step_sum, step_square, slope_peak;
   int     last_word_code;
 
   // code mode
@@ -753,6 +753,7 @@ module lane_model (
     tracked_square = 0.0;
     step_sum = 0.0;
     step_square = 0.0;
+    slope_peak = 0.0;
     last_word_code = 0;
     wake_number = 0;
     wake_state = 0;
@@ -1075,6 +1076,8 @@ module lane_model (
           step_square += real'(word_code - last_word_code) ** 2;
         end
         last_word_code = word_code;
+        if (slope_codes() > slope_peak) slope_peak = slope_codes();
+        if (-slope_codes() > slope_peak) slope_peak = -slope_codes();
         tracked_words++;
         tracked_square += word_error * word_error;
         if (word_error >= 3.2 || word_error <= -3.2) outside_words++;
@@ -1095,6 +1098,7 @@ module lane_model (
         $display("words_outside_band = %0d", outside_words);
         $display("code_step_mean_codes = %0.3f", step_sum / real'(tracked_words - 1));
         $display("code_step_rms_codes = %0.3f", $sqrt(step_square / real'(tracked_words - 1)));
+        $display("slope_peak_codes = %0.3f", slope_peak);
         $display("noise_mv = %0.3f", noise * 1.0e3);
         $display("jitter_ui_rms = %0.4f", jitter);
         report_and_finish(0);

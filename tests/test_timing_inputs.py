@@ -9,7 +9,7 @@ from lane import timing_inputs
 from lane.pi_phase import Sweep
 
 CODE_PS = 125 / 64
-TRACK = {"jitter_ui_rms": 0.01, "tracking_rms_codes": 1.6, "code_step_rms_codes": 2.4}
+TRACK = {"jitter_ui_rms": 0.01, "tracking_rms_codes": 1.6, "slope_peak_codes": 2.4}
 
 
 def sweep(bump_clk=0.0, bump_clkb=0.0, spacing_error=0.3, measured=64):
@@ -112,7 +112,7 @@ def test_lines_end_with_the_width_needed():
 @pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1), (2, 3, 1)])
 def test_worst_seed_in_any_order(order):
     # seed 2 adds 0.030 UI a side through tracking and seed 3 adds 0.0375 through its code step
-    runs = {1: TRACK, 2: dict(TRACK, tracking_rms_codes=1.8), 3: dict(TRACK, code_step_rms_codes=12.0)}
+    runs = {1: TRACK, 2: dict(TRACK, tracking_rms_codes=1.8), 3: dict(TRACK, slope_peak_codes=12.0)}
     tracks = {seed: runs[seed] for seed in order}
     seed, figures, rows = timing_inputs.worst_seed(tracks, sweep(), [6e-12, 7e-12])
     assert seed == 3 and figures["code_step"] == 12.0
@@ -132,6 +132,6 @@ def test_no_seed_fails():
 
 
 def test_one_bad_seed_fails():
-    tracks = {1: TRACK, 2: dict(TRACK, code_step_rms_codes=-2.4), 3: TRACK}
+    tracks = {1: TRACK, 2: dict(TRACK, slope_peak_codes=-2.4), 3: TRACK}
     with pytest.raises(ValueError):
         timing_inputs.budget_lines(tracks, sweep(), [6e-12, 7e-12])

@@ -27,7 +27,7 @@ These are the figures of the Budgets section of the Prakal architecture, and the
 
 The lane bench prints the inputs (`budget_jitter_ui_rms`, `budget_tracking_ui_rms`, `budget_code_step_codes`, `budget_inl_deg`, `budget_spacing_error_ps`, `budget_aperture_ps`), each row (`budget_random_ui` to `budget_side_ui`) and `eye_width_needed_ui`. They come after the model's eye and before the transistor run, and the eye that the transistor run measures (`eye_width_ui`) follows.
 
-Jitter is the model's stated 0.01 UI rms. Tracking error and code step come from track runs of the model on the model bench's seeds 1 to 16, each of 1e6 PRBS31 bits after lock with the specification's random walk and the 0.4 % offset. Each run prints `tracking_rms_codes` and `code_step_rms_codes`, and the budget is worked out for every seed. The bench prints the seed that needs the widest eye (`budget_seed`). We need these runs because the code run that finds the interpolator code has the walk and the offset turned off, so its code hardly moves. One seed is not enough, because the walk differs a lot from seed to seed. On the tt figures of the lane run below, the rms code step ranged from 1.6 to 6.5 codes a word over the 16 seeds.
+Jitter is the model's stated 0.01 UI rms. Tracking error and code step come from track runs of the model on the model bench's seeds 1 to 16, each of 1e6 PRBS31 bits after lock with the specification's random walk and the 0.4 % offset. Each run prints `tracking_rms_codes` and `slope_peak_codes`, the largest slope that the estimator held over the checked words, and the budget takes the code sawtooth at that slope for every seed. The bench prints the seed that needs the widest eye (`budget_seed`). We need these runs because the code run that finds the interpolator code has the walk and the offset turned off, so its code hardly moves. One seed is not enough, because the walk differs a lot from seed to seed. The rms code step a word, which the budget took before, understates the sawtooth of the seed whose walk runs fastest.
 
 Note that the model's phase error is that of the applied code, so it already holds the code's quantisation and whatever INL the estimator's phase table leaves. The budget counts these twice, which errs on the safe side.
 
