@@ -182,3 +182,48 @@ Review of the revised plan
      - major
      - CI runs one chained transient; the full sweep is a make target.
      - Built: CI runs one chained step run a corner, and ``make pi-sweep`` runs every step (``doc/pi_sweep.md``).
+
+Review of the trained lane
+--------------------------
+
+The lane as it stood with the logic, the model, the corners and part of the flow was reviewed by simulation and reading (M1 to M10), and the plan revised for it went to one more reviewer (Q1 to Q5). The rows below are the estimator's cases. "Model bench" means ``signoff sim signoff/prakal.toml model --corner C`` on commit 80151cb, worst of 16 seeds (lock and PRBS31) or of 4 seeds of 32 wakes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - M1
+     - With y° = T the error slicer's signs carry too little information to track the walk within the lock row's band, so lock took 11,821 words at tt and 4,911 at ff on the worst seed.
+     - blocker
+     - y° from the decisions, T plus h2 to h7, and each sign scored by its probit likelihood and weighted by its observed information.
+     - Built in ``rtl/map_est.sv`` with ``rtl/probit_table.sv``. Model bench: worst lock 1,923, 1,093 and 1,838 words at tt, ss and ff (seeds 8, 14 and 16), no PRBS31 error in 16 × 1e6 bits, tracking 1.45, 1.16 and 1.55 codes rms. Met.
+   * - M2
+     - The threshold reaches the slicer half a word after adapt changes it, so the word after each eye window was folded at the old threshold.
+     - major
+     - map_est takes the threshold of each half word.
+     - Built, with a threshold FIFO one word deeper than the code FIFO (failure note on the threshold pairing). The model checks every even sample's threshold against the one map_est pairs with it, and the logic bench's lock case requires no mismatch over 8,193 words, 1,384 of them with a threshold change inside the word. Met.
+   * - M3
+     - map_est was 131,000 generic gates with a 12 ns covariance loop, so the flow never reached routing.
+     - blocker
+     - Per-pattern sums by adds, a state path of registered narrow products within six words, a multicycle covariance loop on one shared floating-point unit, a forward phase correction, and targets of 10,000 cells for map_est and 20,000 for rx_logic.
+     - Partly built: per-pattern sums, gamma_table with two entries, a phase table of corrections with a windowed search, nine-bit exponents. ``make cells`` on commit 895580f: map_est 43,390 cells and rx_logic 54,242 flat. The covariance update still runs in one word, so the split and the targets are open (``map_est_pipeline``). A single forward correction was tried and left up to 3.6 codes of error at ff, so the search stays (doc/flow.md).
+   * - Q2
+     - ĥ_k/σ from the plain correlation of e_n with d[n−k] is biased, to 9 to 37 % of the true cursors.
+     - major
+     - Adapt along the probit score, ĥ_k/σ += 2^−m·s_n·d[n−k].
+     - Built, one tap a word in turn. The model bench prints the adapted cursors against the pulse: worst error 29.0, 26.9 and 38.0 % of the largest cursor at tt, ss and ff against 25 %, and the logic bench's cursors case misses by 35.6 %, listed. Open (``cursor_adaptation``): the taps settle on h over the noise at the error slicer, which sigma_e only approximates.
+   * - Q3
+     - A shared floating-point unit needs at least 18 words for the idle carry, so the first tens of words after a wake would run at tracking gains.
+     - major
+     - Past about 120 idle words P is diag(T²/4, P22 + N·K_v22), and the wake word takes its gains from it.
+     - Built: P goes on a word at a time in idle, P11 stops at T²/4 with P12 cleared, and P22 takes the walk summed in fixed point on wake, so the wake word's gain is the acquisition gain. The logic bench's wake case checks P11 = 256 codes² and the gain 256/(1 + 256·S) in the first folding word (18.88 against 18.93 on seed 3). Model bench: worst wake 30, 38 and 37 words at tt, ss and ff over 128 wakes. Met; one wake in about 250 still fails over seeds 1 to 8 (``map_est_wake_walk``).
+   * - Q5
+     - The timing budget took the sawtooth at 5 codes a word and left out the step settling.
+     - major
+     - The sawtooth at the worst seed's slope and the settling error of the edge before the next step, both measured.
+     - The sawtooth is taken at the largest slope each seed's run held (``slope_peak_codes``, ``lane/timing_inputs.py``), in the lane bench at every corner. The settling term waits for the interpolator's lane-rate step rows.

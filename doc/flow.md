@@ -82,3 +82,20 @@ The flow has not yet run to the end on this netlist within one working session, 
 After detailed placement the shortest periods the logic could run at were 7.46 ns for ck2 and 18.36 ns for the word clock (`report_clock_min_period` in the placement report), against 476 ps and 952 ps. The cause is map_est, as the failure note on map_est's setup miss explains, and the flow's setup row cannot be met until the estimator is rebuilt.
 
 After the clock tree, ck2 reaches its registers 308 to 435 ps after the port and the word clock 553 to 1,034 ps after it, because the word clock's tree starts below deser2's toggle register. The worst hold misses are on paths from ck2 into the word clock domain (reset_sync to serdes.codes, and the register port into forced_code). Hold repair gained about 2.5 ps an iteration on them, and the run was stopped there, and ck2's latency alone is longer than the 273 ps that the code bus constraints allow after the ck2 edge. The failure note on the word clock's latency gives the figures and the changes that the logic needs.
+
+## Cells by module
+
+`make cells` runs the flow's own synthesis script twice on rx_logic, once as `make flow` runs it for the total and once with the hierarchy kept for the figures by module, and prints both (`flow/cells.py`, 374 s of wall time and 743 CPU s on commit 895580f). Keeping the hierarchy stops optimisation across module ports, so its sum is a few percent above the flat total. The figures below are from commit 895580f, with the probit estimator.
+
+| Module | Cells, hierarchy kept | Target |
+|---|---|---|
+| map_est, with its eight probit tables and three reciprocal tables | 43,390 | 10,000 |
+| regs | 7,446 | |
+| deser2 | 2,795 | |
+| adapt | 2,168 | |
+| gamma_table | 1,509 | |
+| prbs_check, prbs_gen, sequencer, pi_decoder and rx_logic's own logic | 1,786 | |
+| rx_logic, hierarchy kept | 59,094 | |
+| rx_logic, flat | 54,242 | 20,000 |
+
+map_est came from about 131,000 generic gates to 43,390 cells because each word now reduces to sums of score and information for the two informative patterns, so four narrow products a word replace the 32 full-width multipliers that formed every sample's innovation. gamma_table forms only the two entries that map_est uses (4,274 cells before). The phase search covers the predicted quadrant and four codes either side, and the exponents of the floating-point arithmetic are nine bits wide, which together took 2,028 cells off the first probit version (45,418). The rest of map_est is the floating-point covariance update of every word, the four reads of the phase correction table that set each quarter's offset, and the lock detector. The covariance loop is not yet a multicycle path on a shared multiplier and adder, so the targets are not met, and `map_est_pipeline` stays in the pending list with these figures.

@@ -53,6 +53,18 @@ The figures come from `signoff sim signoff/prakal.toml model --corner CORNER --o
 
 Note that the loop makes 40 MHz jitter worse rather than better. The phase error at the jitter frequency is 1.17 to 1.20 times the jitter itself. The loop's bandwidth lies between 5 and 10 MHz (see the sweep below), and above it the correction comes late enough to add to the error, as in a loop with little phase margin. The jitter then has to fit into what the tracking error of about 2 codes rms (Timing budget, Result at every corner) leaves of the eye. At tt, seed 7 ran clean at 0.25 UIpp with a peak phase error of 0.40 UI, and took 6 bit errors and no slip at 0.275 UIpp with a peak of 0.45 UI, at the edge of the eye. At ff the worst seed fails the same way (3 errors at 0.225 UIpp with a peak of 0.48 UI), while at ss the worst seeds fail by slipping. Seed 6 peaked at 0.31 UI at 0.175 UIpp and slipped 4 times at 0.2 UIpp.
 
+### With the probit estimator
+
+The estimator now scores each error-slicer sign by its probit likelihood with the level predicted from the decisions. `signoff sim signoff/prakal.toml model --corner CORNER` on commit 80151cb gives these figures, each the worst of 16 seeds with 400,000 bits at each amplitude, with the tracking error of the same bench's lock runs (worst of 16 seeds of 1e6 bits).
+
+| Corner | Tolerance (UIpp) | Worst seed | Tracking error, worst seed (codes rms) | Row |
+|---|---|---|---|---|
+| tt | 0.300 | 4 | 1.445 (seed 10) | met |
+| ss | 0.175 | 13 | 1.162 (seed 6) | met |
+| ff | 0.275 | 4 | 1.549 (seed 10) | met |
+
+The tolerance rose at tt and ff with the lower tracking error, and held at ss, whose worst seed slips as before.
+
 ## Tolerance against frequency
 
 `make sj-sweep CORNER=tt` runs the model bench and then `lane/sj_sweep.py` on its parameters. The sweep takes seeds 1 to 4 at each frequency, six bisection runs of 400,000 bits each on a grid of 0.025 UIpp at 40 MHz and above. Below 40 MHz the grid step grows as 40 MHz over the frequency (0.5 UIpp at 2 MHz), because the loop follows more of the jitter there. It also makes one run of seed 1 at 0.2 UIpp for the error gain. The figures below come from `python3 lane/sj_sweep.py build/sj_sweep_tt/model_params.txt doc/plots/sj_tolerance_tt.png --title "model at tt, commit b63d178"` on commit b63d178, with the tt parameters of the model bench run above. It took about 4 minutes.
