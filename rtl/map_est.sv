@@ -394,10 +394,10 @@ module map_est #(
     end
   end
 
-  // P goes on one word at a time over idle, so P11 reaches T^2/4 and P12 zero after about 120 words.
-  // P22's walk is also summed in fixed point, and on wake P22 is taken from that sum, because K_v22(16 UI)
-  // a word rounds away in the 10-bit mantissa once P22 has grown. The walk over a microsecond of idle moves the slope by up to about three
-  // times the spread that K_v gives, so the slope's prior is widened on wake as well.
+  // P goes on one word at a time over idle, so P11 reaches T^2/4 and P12 zero after about 120 words. P22's
+  // walk is also summed in fixed point, and on wake P22 is taken from that sum, because K_v22(16 UI) a word
+  // rounds away in the 10-bit mantissa once P22 has grown. The walk over a microsecond of idle moves the
+  // slope by up to about three times the spread that K_v gives, so the slope's prior is widened on wake.
   assign wake22 = fp_add(fp_add(idle_start22, fp_from_fixed(32'(idle_walk22), 20)), WAKE_SLOPE_SPREAD);
 
   always_comb begin

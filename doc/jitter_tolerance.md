@@ -63,7 +63,7 @@ The estimator now scores each error-slicer sign by its probit likelihood with th
 | ss | 0.175 | 13 | 1.162 (seed 6) | met |
 | ff | 0.275 | 4 | 1.549 (seed 10) | met |
 
-The tolerance rose at tt and ff with the lower tracking error, and held at ss, whose worst seed slips as before.
+The tolerance rose at tt and ff with the lower tracking error and is unchanged at ss.
 
 ## Tolerance against frequency
 
