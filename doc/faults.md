@@ -6,7 +6,7 @@ Each fault is a slip that a designer could make in a circuit, the logic or the l
 |---|---|---|---|---|---|
 | CTLE degeneration capacitor to ground | `ctle_degeneration_cap_to_ground.patch` | Cdegen returned to vss in place of src_n, so only the positive half of the pair is boosted | model_wake (at most 64 words) | 24, 29 and 9 words at tt, ss and ff | 256, 256 and 256 words |
 | Four-fin slicer tail | `slicer_tail_four_fins.patch` | the data slicer's clocked tail drawn with the 4 fins of the precharge devices in place of 20 | slicer_resolve_slow (at most 50 ps) | 30.5 ps at 0 C, 33.2 ps at 100 C | 52.3 ps at 0 C, 55.8 ps at 100 C |
-| Wake slope variance left out | `map_est_wake_slope_variance.patch` | on wake, map_est adds one word's random-walk variance to P22 in place of that of the whole idle | logic_failures (at most 0 checks) | 0 | 2 |
+| Wake slope variance left out | `map_est_wake_slope_variance.patch` | on wake, map_est takes one word's random-walk variance into P22 in place of the sum over the idle | logic_failures (at most 0 checks) | 0 | 1 |
 | Flow hold repair switched off | `flow_hold_repair_off.patch` | the flow's hold slack margin set so far negative that hold repair does nothing, so the fast corner's hold misses stay in the layout | flow_hold_slack, once the flow is a bench of the sign-off configuration | not run | not run |
 
 ## The circuit faults
@@ -17,7 +17,7 @@ The slicer fault is aimed at one of the short benches, which runs in under a min
 
 ## The logic fault
 
-The logic fault is caught by the logic bench's wake and long_idle cases, whose checks on the growth of P22 fail. Every other check of the bench still passes, so the catch relies on these checks, which compare P22 before and after the idle with K_v over the idle's length.
+The logic fault is caught by the logic bench's long_idle case, whose check on the growth of P22 fails. Every other check of the bench still passes, so the catch relies on that check, which compares P22 before and after the idle with K_v over the idle's length and the slope's widening on wake. Since P22 is widened by 1 (code a word)² on every wake, the wake case's idle of 1,000 words (0.42 (code a word)² of walk) stays within its factor of 1.5 with the fault, and only the 10,000 words of long_idle show it. With the estimator of commit eae957c the logic bench gave 0 failures without the patch and 1 with it (`python3 benches/logic_bench.py` on a copy with the patch applied), besides the cursors case's listed miss.
 
 ## Runs
 

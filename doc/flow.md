@@ -99,3 +99,17 @@ After the clock tree, ck2 reaches its registers 308 to 435 ps after the port and
 | rx_logic, flat | 54,242 | 20,000 |
 
 map_est came from about 131,000 generic gates to 43,390 cells because each word now reduces to sums of score and information for the two informative patterns, so four narrow products a word replace the 32 full-width multipliers that formed every sample's innovation. gamma_table forms only the two entries that map_est uses (4,274 cells before). The phase search covers the predicted quadrant and four codes either side, and the exponents of the floating-point arithmetic are nine bits wide, which together took 2,028 cells off the first probit version (45,418). The rest of map_est is the floating-point covariance update of every word, the four reads of the phase correction table that set each quarter's offset, and the lock detector. The covariance loop is not yet a multicycle path on a shared multiplier and adder, so the targets are not met, and `map_est_pipeline` stays in the pending list with these figures.
+
+To see where map_est's cells go, it was synthesised alone with Yosys's generic gates (`synth -flatten -noabc`, no kit mapping) on commit eae957c, once as it is and once with each part below held constant. The figures are generic gates, not kit cells, so only the differences mean anything.
+
+| Part held constant | Generic gates | Difference |
+|---|---|---|
+| none | 48,707 | |
+| each sample's z and its table read (the level, offset and cursor terms) | 34,711 | 13,996 |
+| the floating-point covariance update of each word | 38,914 | 9,793 |
+| the two float-times-fixed products that move tau and mu | 44,094 | 4,613 |
+| the windowed phase search | 44,768 | 3,939 |
+| the four correction reads that set each quarter's offset | 46,732 | 1,975 |
+| the wake's P22 sum | 47,402 | 1,305 |
+
+The rest, about 13,000, is the lock detector, the per-pattern sums, the taps and the state. Each sample's z sums six signed taps and two products, eight times a word, so that path is the first to narrow or share.
