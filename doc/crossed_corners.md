@@ -163,3 +163,16 @@ The commands are those of the first table, with `--at wscale=2` for the doubled 
 |---|---|---|
 | whole lane | model, lane | the model bench was not run, and the lane only as above |
 | channel | channel | no corners, a fixed package and board model |
+
+## Model rows at the crossed corners
+
+With the probit estimator the model rows were run once at the four crossings, because the lock figure moves a great deal with the corner's pulse. The supply and temperature crossings used `signoff sim signoff/prakal.toml model --corner ss --at temp=0` and `--corner ff --at temp=100 --at vdd=0.665`. The R and C crossings used a scratch configuration under build/ with the same cells and model bench and the corners ss_rc_low and ff_rc_high above. Every run was on commit 80151cb, from the schematics, with the block runs of its own crossing. Lock and PRBS31 are the worst of 16 seeds of 1e6 bits, wakes the worst of 4 seeds of 32 wakes, and the jitter tolerance the worst of 16 seeds at 40 MHz.
+
+| Crossing | Code | Lock (words, seed) | PRBS31 errors | Tracking, worst seed (codes rms) | Wake (words, seed) | SJ tolerance (UIpp) |
+|---|---|---|---|---|---|---|
+| ss cold | 14 | 1,229 (11) | 0 | 1.235 | 55 (3) | 0.250 |
+| ff hot, low supply | 34 | 1,551 (10) | 0 | 1.457 | 133 (1) | 0.275 |
+| ss, low R and C | 14 | 1,254 (13) | 0 | 1.284 | 56 (2) | 0.200 |
+| ff, high R and C | 38 | 1,764 (12) | 0 | 1.530 | 53 (1) | 0.275 |
+
+Every lock is within 4,096 words and under 2,048, and no crossing gives a PRBS31 error. The wake row is missed at ff hot with low supply, where one of the 128 wakes keeps its errors to word 133, so the wake tail of the pending list (map_est_wake_walk) reaches a crossing inside the specification's ranges. It stands in signoff/pending as model_wake_ff_hot.
