@@ -73,7 +73,7 @@ Every register is on `ck2` and is reset by `rst_n`. RW fields read back as writt
 | | | 6 | 0 | W | restart, sends the sequencer back to clock settling (reads 0) |
 | 0x01 | CODES | 5:0 | 0 | RW | start_code, the code held before the estimator starts |
 | | | 13:8 | 0 | RW | force_code |
-| 0x02 | SIGMA_E | 11:0 | 384 | RW | σ_e in DAC steps, Q4.8 (384 is 1.5 steps) |
+| 0x02 | SIGMA_E | 11:0 | 384 | RW | σ, the noise that each error-slicer sign is read against, in DAC steps, Q4.8 (384 is 1.5 steps, at least 0.25 is used) |
 | 0x03 | SLOPE_FACTOR | 9:0 | 256 | RW | scale of the cursor slopes in the γ table, Q2.8 |
 | 0x04 | STATUS | 2:0 | 0 | RO | sequencer state (see Operating modes) |
 | | | 3 | | RO | estimator lock detector |
@@ -93,8 +93,8 @@ Every register is on `ck2` and is reset by `rst_n`. RW fields read back as writt
 | 0x0c | P12 | 15:0 | | RO | covariance |
 | 0x0d | SLOPE | 15:0 | | RO | estimated slope μ̂, Q8.8 codes a word |
 | 0x0e | MAIN_SLOPE | 11:0 | 0 | RW | slope of the main cursor, signed Q4.8 DAC steps a code (reads sign-extended) |
-| 0x0f | FILTER_DEPTH | 1:0 | 0 | RW | earlier decisions that must be +1 for a sample to be used: none, d[n−2], or d[n−2] and d[n−3] |
-| 0x40 to 0x7f | CODE_PHASE | 11:0 | k × 64 | RW | measured phase of code k in 1/64 code, entry 0 fixed at zero |
+| 0x0f | FILTER_DEPTH | 1:0 | 0 | RW | earlier decisions that must be +1 for a sample to move the target level: none, d[n−2], or d[n−2] and d[n−3]; leave at 0, because the estimator predicts h2 and h3 from the decisions itself |
+| 0x40 to 0x7f | CODE_PHASE | 12:0 | k × 64 | RW | measured phase of code k in 1/64 code, entry 0 fixed at zero; kept as its difference from k in 1/16 code within −4 to +3.94 codes, so it reads back rounded to 1/16 code |
 
 P11, P12 and P22 use the estimator's float format, 6 exponent bits over a 10-bit mantissa, with value m × 2^(e − 41). The reset value of a field that reports state is left blank.
 
