@@ -25,25 +25,26 @@ The [datasheet](doc/datasheet.md) gives the lane's ports, registers and operatin
 
 Figures from the transistor lane are schematic-level ngspice runs with junction areas and estimated wire loads. Figures from the model are estimates with the noise and jitter that it states (1.5 mV rms at the slicer, 0.01 UI rms random jitter, σR = σS = 1e-5). ngspice's devices are silent in transient, so a transistor run proves no error rate beyond the bits it compared.
 
-The figures below come from one run of `.ci/run` (`make check`, then `signoff run signoff/prakal.toml`) on commit 8eaa306, in a clean clone with an empty HOME, on 2026-12-21, which took 73 minutes on 8 cores beside the release run and ended SIGNOFF OPEN, with the three planted faults caught. Lane figures are the transistor lane's, each from 169 simulated bits of which 128 are compared after 16 settling bits. Model figures are the model bench's at the same corner, with the whole logic (rx_logic) closed around the real-number lane, 16 seeds of 1e6 PRBS31 bits and 32 wakes a corner, each printed as the worst.
+The figures below come from one run of `.ci/run` (`make check`, then `signoff run signoff/prakal.toml`) on commit 79efbd0, in a clean clone with an empty HOME, on 2026-12-21, which took 65 minutes on 8 cores and ended SIGNOFF OPEN, with the three planted faults caught. Lane figures are the transistor lane's, each from 169 simulated bits of which 128 are compared after 16 settling bits. Model figures are the model bench's at the same corner, with the whole logic (rx_logic) closed around the real-number lane, 16 seeds of 1e6 PRBS31 bits and 4 seeds of 32 wakes a corner, each printed as the worst.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 errors, transistors (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0, at least 127 compared |
-| Eye height at the slicer input (mVppd) | 136.7 | 127.6 | 136.0 | 60 at ss |
-| Eye width at the slicer input (UI) | 0.930 | 0.899 | 0.957 | 0.45 at ss |
-| Timing margin at the model's code, worse of clk and clkb (UI) | 0.457 | 0.393 | 0.437 | stretch |
-| Eye width needed by the timing budget (UI) | 0.852 | 0.638 | 0.844 | |
-| Energy, interpolator and clock buffers included (pJ/bit) | 0.105 | 0.088 | 0.122 | 0.8 at tt |
-| Model eye width against transistors (%) | 0.23 | 0.98 | 0.06 | 20 |
-| Interpolator code found by rx_logic on the model | 61 | 44 | 39 | |
-| Model lock from 0.5 UI at 0.4 % offset, worst of 16 seeds (words) | 11,821 | 3,726 | 4,911 | 4,096 |
+| Eye height at the slicer input (mVppd) | 136.7 | 126.3 | 134.9 | 60 at ss |
+| Eye width at the slicer input (UI) | 0.930 | 0.898 | 0.956 | 0.45 at ss |
+| Timing margin at the model's code, worse of clk and clkb (UI) | 0.457 | 0.392 | 0.437 | stretch |
+| Eye width needed by the timing budget (UI) | 0.710 | 0.525 | 0.791 | |
+| Energy, interpolator and clock buffers included (pJ/bit) | 0.105 | 0.088 | 0.124 | 0.8 at tt |
+| Model eye width against transistors (%) | 0.23 | 1.15 | 0.00 | 20 |
+| Interpolator code found by rx_logic on the model | 61 | 12 | 39 | |
+| Model lock from 0.5 UI at 0.4 % offset, worst of 16 seeds (words) | 1,923 | 1,093 | 1,838 | 4,096 |
 | Model PRBS31 errors, worst of 16 seeds of 1e6 bits, estimate | 0 | 0 | 0 | 0 |
-| Model words with errors after 1 µs idle, worst of 32 wakes, estimate | 36 | 25 | 20 | 64 |
-| γ table against the measured slope, worst pattern (%) | 0.5 | 5.4 | 6.3 | 25 |
+| Model words with errors after 1 µs idle, worst of 4 seeds of 32 wakes, estimate | 30 | 38 | 37 | 64 |
+| Model tracking error, worst of 16 seeds (codes rms) | 1.45 | 1.16 | 1.55 | |
+| γ table against the measured slope, worst pattern (%) | 0.5 | 3.8 | 10.4 | 25 |
 | Interpolator INL held still, worse copy (degrees) | | 0.52 at 100 C, 3.74 at 0 C | | 15 at ss |
 | Interpolator codes held still, codes that fail to advance | | 64, 0 at 0 C and 100 C | | 64, 0 at ss |
-| Logic bench: failed checks, cases, cases where calibration can't succeed | 0, 9, 5 | | | 0, at least 3, at least 1 |
+| Logic bench: failed checks, cases, cases where calibration can't succeed | 0, 10, 5 | | | 0, at least 3, at least 1 |
 | Reset test in Icarus: unknown output bits (bits checked) | 0 (1,464,000) | | | 0 |
 | Slicer resolve time, 20 mV (ps) | | 30.5 at 0 C, 33.2 at 100 C | | 50 at ss |
 | Untrimmed slicer offset sigma, 40 seeds (mV) | | 5.30 (error slicer at code 32) | | 6 at ss |
@@ -93,21 +94,22 @@ Rows not yet met, and parts of the specification not built yet, are listed in `s
 
 ### Release
 
-No release can be cut yet. A release may carry only rows that analysis and three recorded attempts show out of reach, and most rows in `signoff/pending` have fewer attempts than that or are parts not yet built. `signoff run signoff/prakal.toml --release` was run once, in a clean clone of commit 8eaa306 beside the CI run above (81 minutes), and ended SIGNOFF FAIL with exit 1. Its spec check passed 29 of 34 items and failed model_lock and the four flow rows, which a release does not take while they are open, and its faults check caught all three planted faults.
+No release can be cut yet. A release may carry only rows that analysis and three recorded attempts show out of reach, and most rows in `signoff/pending` have fewer attempts than that or are parts not yet built. `signoff run signoff/prakal.toml --release` was run once, in a clean clone of commit 8eaa306 (81 minutes), and ended SIGNOFF FAIL with exit 1. Its spec check passed 29 of 34 items and failed model_lock and the four flow rows, which a release does not take while they are open, and its faults check caught all three planted faults. model_lock has been met since the probit estimator (commit 895580f), so only the four flow rows of the locked rows are open now. The release run was not repeated.
 
 | Pending row | Recorded attempts | Best figure | Where the attempts are |
 |---|---|---|---|
-| model_lock | 13 (three or more) | 11,821 words at tt and 4,911 at ff against 4,096; ss meets it with 3,726 | failure note "model: lock row missed through tracking wander" |
 | lane_cost | 9 (three or more) | 1,238.9 CPU s a corner (ss, commit 6a0e539) against 600 | failure notes on the lane corner's cost and on the two interpolator copies |
-| map_est_wake_walk | over 30 model runs, without named commits | 6 of 36 wake runs over 64 words at the code latency of seven clk periods (seeds 1 to 12) | failure notes on the wake walk change and on the lane's code latency |
+| map_est_wake_walk | over 30 model runs, without named commits, and 12 with the probit estimator | 1, 1 and 0 of 256 wakes over 64 words at tt, ss and ff (seeds 1 to 8) | failure note on the wake walk change |
+| model_wake_ff_hot | found at a crossed corner, not yet attempted | 133 words at ff, 100 C and 0.665 V, against 64 | crossed corners document |
+| cursor_adaptation | 1 | 26.9 % at ss, 29.0 at tt and 38.0 at ff against 25 % | failure note on the wake walk change (the tracking spread in sigma) |
 | pi_step_settling | 3, two of them hand runs without a named commit | three periods at ss with normal wires, against two | failure note on boundary step net settling |
 | logic_lane_delay | 2 | the model at seven clk periods holds every met model row | failure note on the lane's code latency |
 | slicer_err_high_codes | 2 measurements, no design change | 7.80 mV at code 63, 5.30 mV at the row's code 32 | pending line and `make slicer-offset-codes` |
 | pi_down_step_lost_edge | 1 | a period still lost with doubled wires after the first attempt | failure note on the lost period at ss |
-| flow rows, bench_flow, fault_layout, map_est_pipeline, pi_code_capture | not yet built to the end | setup −17.58 ns and hold −0.649 ns after the clock tree, not routed | `doc/flow.md` and the flow's failure notes |
+| flow rows, bench_flow, fault_layout, map_est_pipeline, pi_code_capture | not yet built to the end | setup −17.58 ns and hold −0.649 ns after the clock tree on the map_est before the probit rewrite, not routed; map_est now 43,390 cells against 10,000 | `doc/flow.md` and the flow's failure notes |
 | pi_inl_budget | no attempt aimed at the row itself | 10.1 degrees at ff against the budget's 6 | timing budget document |
 
-Only model_lock, lane_cost and map_est_wake_walk carry three attempts or more with their figures, and pi_step_settling three with two of them unnamed. The locked row model_lock can't be marked out of reach in the project's configuration, because its limits are locked, so it stays open at a release as it is.
+Only lane_cost and map_est_wake_walk carry three attempts or more with their figures, and pi_step_settling three with two of them unnamed.
 
 ## Layout of the project
 

@@ -124,9 +124,9 @@ The three flags are live on the ports and STATUS, and sticky in FLAGS until writ
 
 ## Results
 
-Every figure below comes from one `.ci/run` on commit 8eaa306, a clean clone with an empty HOME that ran `make check` and then `signoff run signoff/prakal.toml`, which ended SIGNOFF OPEN, unless another run is named. The plots and the energy split were drawn from the earlier .ci/run on commit 023cd63, whose lane figures at tt and ss are the same. That run had the model's code latency at three clk periods, where this one has seven.
+Every figure below comes from one `.ci/run` on commit 79efbd0, a clean clone with an empty HOME that ran `make check` and then `signoff run signoff/prakal.toml` (65 minutes on 8 cores), which ended SIGNOFF OPEN with the three planted faults caught, unless another run is named. That run has the probit estimator. The plots and the energy split were drawn from the earlier .ci/run on commit 023cd63, which had the first estimator and the model's code latency at three clk periods.
 
-Transistor figures are schematic-level ngspice runs, as no block is drawn or extracted. Each lane run simulates 169 bits and compares 128 PRBS7 bits after 16 settling bits, at the interpolator and threshold codes that rx_logic found on the model of the same corner. ngspice's devices are silent in transient, so a transistor run proves no error rate beyond the bits it compared. Model figures are estimates with the noise and jitter that the model applies (1.5 mV rms at the slicer, 0.01 UI rms random jitter, σR = σS = 1e-5), each the worst of 16 seeds of 1e6 PRBS31 bits, or of 32 wakes, at the 0.4 % frequency offset.
+Transistor figures are schematic-level ngspice runs, as no block is drawn or extracted. Each lane run simulates 169 bits and compares 128 PRBS7 bits after 16 settling bits, at the interpolator and threshold codes that rx_logic found on the model of the same corner. ngspice's devices are silent in transient, so a transistor run proves no error rate beyond the bits it compared. Model figures are estimates with the noise and jitter that the model applies (1.5 mV rms at the slicer, 0.01 UI rms random jitter, σR = σS = 1e-5), each the worst of 16 seeds of 1e6 PRBS31 bits, or of 4 seeds of 32 wakes, at the 0.4 % frequency offset.
 
 The corners are tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +15 %) and ff (0.735 V, 0 C, R and C −15 %). The column "ss 2w" is ss with every estimated wire load doubled. A state of "met" means the row passes at every corner it is judged at, "missed" means it fails at one corner or more, "pending" means it has no figure yet, and "stretch" means it is printed and gates nothing. Missed and pending rows stand in the pending list (`signoff/pending`).
 
@@ -137,11 +137,11 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +15 %) and ff (0.
 | PRBS7 errors, typical | schematic (lane) | 0 | 0 | | | | met |
 | PRBS7 errors, every corner | schematic (lane) | 0 | 0 | 0 | 0 | 0 | met |
 | PRBS7 bits compared | schematic (lane) | at least 127 | 128 | 128 | 128 | 128 | met |
-| Eye height at the slicer input (mVppd) | schematic (lane) | at least 60 at ss | 136.7 | 127.6 | 128.4 | 136.0 | met |
-| Eye width at the slicer input (UI) | schematic (lane) | at least 0.45 at ss | 0.930 | 0.899 | 0.900 | 0.957 | met |
-| Timing margin at the chosen code, worse of clk and clkb (UI) | schematic (lane) | none | 0.457 | 0.393 | 0.381 | 0.437 | stretch |
-| Energy with interpolator and clock buffers, logic excluded (pJ/bit) | schematic (lane) | at most 0.8 at tt | 0.105 | 0.088 | 0.095 | 0.122 | met |
-| Model eye width against transistors (%) | model and schematic (lane) | at most 20 | 0.23 | 0.98 | | 0.06 | met |
+| Eye height at the slicer input (mVppd) | schematic (lane) | at least 60 at ss | 136.7 | 126.3 | 126.5 | 134.9 | met |
+| Eye width at the slicer input (UI) | schematic (lane) | at least 0.45 at ss | 0.930 | 0.898 | 0.898 | 0.956 | met |
+| Timing margin at the chosen code, worse of clk and clkb (UI) | schematic (lane) | none | 0.457 | 0.392 | 0.379 | 0.437 | stretch |
+| Energy with interpolator and clock buffers, logic excluded (pJ/bit) | schematic (lane) | at most 0.8 at tt | 0.105 | 0.088 | 0.095 | 0.124 | met |
+| Model eye width against transistors (%) | model and schematic (lane) | at most 20 | 0.23 | 1.15 | | 0.00 | met |
 | Interpolator INL held still, worse copy (degrees) | schematic (pi) | at most 15 at ss | | 0.52 at 100 C, 3.74 at 0 C | 1.03 | | met |
 | Interpolator codes that fail to advance | schematic (pi) | 0 at ss | | 0 at 0 C and 100 C | 0 | | met |
 | Interpolator codes measured | schematic (pi) | at least 64 | | 64 | | | met |
@@ -149,13 +149,13 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +15 %) and ff (0.
 | Untrimmed slicer offset sigma (mV) | schematic (slicer_offset) | at most 6 at ss | | 5.30 | | | met |
 | Mismatch seeds behind the sigma | schematic (slicer_offset) | at least 40 | | 40 | | | met |
 | CTLE boost at 8 GHz, ff devices at 100 C and 0.665 V (dB) | schematic (ctle) | 5 to 7 | | | | 5.20 | met |
-| Lock from 0.5 UI at 0.4 % offset (words) | model | at most 4,096 | 11,821 | 3,726 | | 4,911 | missed |
+| Lock from 0.5 UI at 0.4 % offset (words) | model | at most 4,096 | 1,923 | 1,093 | | 1,838 | met |
 | PRBS31 errors after lock | model | 0 | 0 | 0 | | 0 | met |
 | PRBS31 bits checked after lock | model | at least 1e6 | 1e6 | 1e6 | | 1e6 | met |
-| Words with errors after 1 µs idle (words) | model | at most 64 | 36 | 25 | | 20 | met |
-| Sinusoidal jitter tolerated at 40 MHz (UIpp) | model | at least 0.1 | 0.250 | 0.200 | | 0.225 | stretch, met |
+| Words with errors after 1 µs idle (words) | model | at most 64 | 30 | 38 | | 37 | met |
+| Sinusoidal jitter tolerated at 40 MHz (UIpp) | model | at least 0.1 | 0.300 | 0.175 | | 0.275 | stretch, met |
 | Self-checking logic bench failures (checks) | RTL (logic) | 0 | 0 | | | | met |
-| Logic bench cases run | RTL (logic) | at least 3 | 9 | | | | met |
+| Logic bench cases run | RTL (logic) | at least 3 | 10 | | | | met |
 | Logic bench cases where calibration can't succeed | RTL (logic) | at least 1 | 5 | | | | met |
 | Unknown outputs after reset in Icarus | RTL (reset) | 0 | 0 | | | | met |
 | Output bits checked by the reset test | RTL (reset) | at least 1 | 1,464,000 | | | | met |
@@ -166,7 +166,7 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +15 %) and ff (0.
 | Channel loss at 8 GHz (dB) | channel model | 7.9 to 8.1 | 8.00 | | | | met |
 | Channel pulse against the inverse FFT of S21 (%) | channel model | at most 5 | 0.22 | | | | met |
 
-The lock row is the one locked row still missed, and it stands in the pending list. Its best figure in this run is ss, which meets it at 3,726 words (seed 11). At tt the worst seed (seed 5) takes 11,821 words and at ff (seed 9) 4,911. Acquisition itself is quick, as the training trace shows. The estimator's tracking error on the worst seed is 1.69 codes rms at ss, 2.06 at tt and 1.87 at ff, so runs of 256 words inside the model's 0.1 UI band are rare. Thirteen attempts are recorded in the failure note "model: lock row missed through tracking wander". The same runs give no PRBS31 error at any corner.
+The lock row is met at every corner since the estimator scores each error-slicer sign by its probit likelihood with the level predicted from the decisions. The worst seeds take 1,923 words at tt (seed 8), 1,093 at ss (seed 14) and 1,838 at ff (seed 16), and the same runs give no PRBS31 error at any corner. The tracking error on the worst seed is 1.45, 1.16 and 1.55 codes rms. Only the four flow rows of the locked rows are open.
 
 The flow rows printed no figure, because the flow is not yet a bench of the sign-off configuration. Their entries are from the stages of `make flow` that ran (doc/flow.md). The jitter tolerance is the worst of 16 seeds with 400,000 bits checked at each amplitude (doc/jitter_tolerance.md).
 
@@ -176,18 +176,19 @@ These are printed by the benches but are not locked rows.
 
 | Figure | Source (bench) | tt | ss | ss 2w | ff |
 |---|---|---|---|---|---|
-| Interpolator code found by rx_logic | model (lane) | 61 | 44 | 39 | 39 |
-| thr_dac code found by rx_logic | model (lane) | 33 | 16 | 16 | 30 |
-| γ table against the measured slope, worst pattern (%) | model and schematic (lane) | 0.54 | 5.43 | 1.74 | 6.33 |
-| Tracking error, worst of 16 seeds (codes rms) | model | 2.06 | 1.69 | | 1.87 |
+| Interpolator code found by rx_logic | model (lane) | 61 | 12 | 7 | 39 |
+| thr_dac code found by rx_logic | model (lane) | 33 | 16 | 16 | 29 |
+| γ table against the measured slope, worst pattern (%) | model and schematic (lane) | 0.54 | 3.84 | 3.80 | 10.44 |
+| Tracking error, worst of 16 seeds (codes rms) | model | 1.45 | 1.16 | | 1.55 |
+| Adapted h2 to h7 against the pulse, worst of 16 seeds (% of the largest cursor, pending at 25) | model | 29.0 | 26.9 | | 38.0 |
 | Interpolator INL held still, worse copy, with the lane's loads (degrees) | schematic (lane) | 6.90 | 0.53 | 0.97 | 10.14 |
 | clk to clkb spacing over the 64 codes (ps) | schematic (lane) | 62.24 to 62.30 | 62.21 to 62.26 | 62.21 to 62.25 | 62.29 to 62.34 |
 | Sampling instant after ck0 at code 0, clk (ps) | schematic (lane) | 126.3 | 41.2 | 51.8 | 97.3 |
 | thr_dac step at the slicer input (mV) | schematic (lane) | 2.71 | 2.65 | 2.65 | 2.87 |
-| Eye width needed by the timing budget (UI) | model and schematic (lane) | 0.852 | 0.638 | 0.654 | 0.844 |
+| Eye width needed by the timing budget (UI) | model and schematic (lane) | 0.710 | 0.525 | 0.526 | 0.791 |
 | Slicer resolve time at 5 mV (ps) | schematic (slicer) | | 33.7 at 0 C, 36.4 at 100 C | | |
 
-The timing budget is met at every corner. At ff it needs 0.844 UI against the 0.957 UI that the transistor lane gives. The held-still INL at tt and ff is above the 6 degrees that the budget was planned with, though within the 15 degrees of the slow row. The INL is in the pending list, and the document "Timing budget" gives each corner's rows.
+The timing budget is met at every corner. At ff it needs 0.791 UI against the 0.956 UI that the transistor lane gives, with the sawtooth taken at the largest slope of the worst seed's run (11.1 codes a word). The held-still INL at tt and ff is above the 6 degrees that the budget was planned with, though within the 15 degrees of the slow row. The INL is in the pending list, and the document "Timing budget" gives each corner's rows.
 
 ### Doubled wire loads
 
@@ -196,13 +197,13 @@ No analog block is drawn, so we also run the lane and the interpolator at ss wit
 | Bench | Figure | wscale = 1 | wscale = 2 | Difference |
 |---|---|---|---|---|
 | lane | PRBS7 errors (bits compared) | 0 (128) | 0 (128) | 0 |
-| lane | Eye height (mVppd) | 127.6 | 128.4 | +0.8 |
-| lane | Eye width (UI) | 0.899 | 0.900 | +0.001 |
-| lane | Timing margin, clk (UI) | 0.402 | 0.403 | +0.001 |
-| lane | Timing margin, clkb (UI) | 0.393 | 0.381 | −0.012 |
-| lane | Eye width needed by the timing budget (UI) | 0.638 | 0.654 | +0.016 |
-| lane | Interpolator code found by rx_logic | 44 | 39 | −5 |
-| lane | Energy (pJ/bit) | 0.0884 | 0.0948 | +0.0065 |
+| lane | Eye height (mVppd) | 126.3 | 126.5 | +0.2 |
+| lane | Eye width (UI) | 0.898 | 0.898 | 0.000 |
+| lane | Timing margin, clk (UI) | 0.404 | 0.404 | 0.000 |
+| lane | Timing margin, clkb (UI) | 0.392 | 0.379 | −0.013 |
+| lane | Eye width needed by the timing budget (UI) | 0.525 | 0.526 | +0.001 |
+| lane | Interpolator code found by rx_logic | 12 | 7 | −5 |
+| lane | Energy (pJ/bit) | 0.0884 | 0.0951 | +0.0067 |
 | pi | INL, worse copy (deg) | 0.52 | 1.03 | +0.51 |
 | pi | Codes that fail to advance | 0 | 0 | 0 |
 | pi | Codes held still, each copy | 64 | 64 | 0 |
