@@ -69,7 +69,7 @@ slicer-offset-codes: $(VENV)/done
 flow: $(VENV)/done
 	$(RUN) $(PYTHON) flow/bench.py
 
-# rx_logic's cells by module and in all from the flow's own synthesis, into build/cells (23 minutes as it stands)
+# rx_logic's cells by module and in all from the flow's own synthesis, into build/cells (about six minutes)
 cells: $(VENV)/done
 	$(RUN) $(PYTHON) flow/cells.py
 

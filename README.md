@@ -121,7 +121,7 @@ Only lane_cost and map_est_wake_walk carry three attempts or more with their fig
 | lane/ | the lane and model benches, and the measurements they make |
 | budget/ | the timing budget, recomputed from block figures |
 | model/ | the real-number model in SystemVerilog, run in Verilator |
-| rtl/ | the logic under rx_logic: deser2 and the code stepper, pi_decoder, PRBS generator and checker, registers, sequencer, adaptation, MAP estimator and tables |
+| rtl/ | the logic under rx_logic: deser2 and the code stepper, pi_decoder, PRBS generator and checker, registers, sequencer, adaptation, MAP estimator and tables (probit_table.sv is written by probit_table.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement, model and logic unit tests (pytest), with their inputs in tests/cases/ |
 | doc/ | the datasheet, design review, crossed-corner runs, doubled-wire, timing budget and jitter tolerance results, planted faults, failure notes, and plots with their generator |
@@ -137,6 +137,7 @@ The project needs ngspice 45 with OSDI, Verilator 5, Icarus Verilog, Yosys, Pyth
 | `signoff sim signoff/prakal.toml BENCH --corner tt` | one bench at one corner |
 | `make sj-sweep CORNER=tt` | the model bench, then the model's jitter tolerance from 2 to 160 MHz, drawn into doc/plots (`doc/jitter_tolerance.md`) |
 | `make flow` | rx_logic through the kit's stock ORFS flow into build/flow, and the flow's route violations, slack and derate from its reports (`doc/flow.md`; not yet part of CI) |
+| `make cells` | rx_logic's cells by module and in all from the flow's own synthesis, into build/cells (about six minutes on two cores, `doc/flow.md`) |
 | `make slicer-offset-codes` | the error slicer's offset sigma at ss at thr_dac codes 48 and 63 (`OFFSET_CODES` sets others), beside the row's code 32 |
 | `python3 budget/timing_budget.py --jitter 0.01ui --tracking 0.019ui --code-step 5codes --inl 6deg --spacing-error 1ps --aperture 0.625ps` | the timing budget a side of the eye, and the eye width needed (`doc/timing_budget.md`) |
 
