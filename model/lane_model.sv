@@ -529,15 +529,13 @@ module lane_model (
 
   // registers the lane script loads after reset
   task automatic load_registers();
-    int scaled, depth;
+    int scaled;
     real residual, cursor, rise_slope, fall_slope;
     localparam real TRACKING_P11 = 2.0;
 
     // level slopes of (-1, +1, +1) and (+1, +1, -1) at the lock point, volts a code
-    rise_slope = (level_at(lock_ps + code_ps / 2.0, -1.0) - level_at(lock_ps - code_ps / 2.0, -1.0));
-    fall_slope = (level_at(lock_ps + code_ps / 2.0, 1.0) - level_at(lock_ps - code_ps / 2.0, 1.0));
-
-    depth = (depth_setting < 0) ? int'(logic_under_test.filter_depth) : depth_setting;
+    rise_slope = level_at(lock_ps + code_ps / 2.0, -1.0) - level_at(lock_ps - code_ps / 2.0, -1.0);
+    fall_slope = level_at(lock_ps + code_ps / 2.0, 1.0) - level_at(lock_ps - code_ps / 2.0, 1.0);
 
     // sigma from noise, jitter and the cursors that the logic's level prediction leaves out (the post-cursors
     // past h7 and every pre-cursor past h-1), and from the phase's own uncertainty in tracking. A sample is

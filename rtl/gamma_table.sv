@@ -1,4 +1,4 @@
-// Timing gain for each (d[n-1], d[n], d[n+1]) pattern
+// Timing gains of the two informative (d[n-1], d[n], d[n+1]) patterns
 
 module gamma_table (
   input  logic              clk,
