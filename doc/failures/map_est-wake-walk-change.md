@@ -84,3 +84,20 @@ The probit observation weighs a sign by its observed information, and with y° t
 | the same with a spread of 3 codes² | 1 (176) | 0 (37) | 2 (146) |
 
 Earlier rounds over seeds 1 to 4 alone tried the sigma widening of the linear design (4 and 2 times sigma for the first words), a wake gear of 1, 8, 16, 32 and 128 words, a phase-only stage of 1, 3, 5, 7 and 12 words, P22 widened by 1 or 4, and P12 limited to P11/8, P11/4 or not at all, each with at least one failing wake at some corner. A phase detector curve computed from the measured pulses (mean score of the two patterns against the phase, with the decisions right) is monotonic over the whole UI and saturates beyond 6 codes, so the misses come from the loop's handling of a large slope change, not from a false zero. The kept design passes every wake of seeds 1 to 4 at each corner (worst 30, 38 and 37 words at tt, ss and ff), which is what the model bench runs, and about one wake in 250 still fails over seeds 1 to 8, as with the linear innovation. A search over mu on wake remains the likely fix.
+
+## A slope step limit in the wake gear
+
+The wake tail of the probit design has one mechanism in the traces read (ff seed 11, wake 29, `+mode=wake +seed=11 +wakes=32 +trace=FILE` on the faa30c4 block figures). A few words after the wake carry no informative sample, so P grows by 2 P12 + P22 a word (P11 from 7 to 72 codes² over 12 words), and the next sign, scored far from its threshold, moved mu by 1.4 codes a word in one word while the same update took P22 from 0.83 to 0.13 (codes a word)². The loop then held the wrong slope, the phase slipped a UI every 20 to 25 words, and the lock detector restarted the gear 100 words later. The lock gear already limits a word's step of mu to 2^-GEAR_MU_STEP, 1/8 code a word, and the fix gives the wake gear the same limit. In the wake gear mu is already known to about a code a word from before the idle, so the limit takes up to 8 words to follow the largest slope change seen over an idle (2.2 codes a word), while the phase is pulled in at full gain meanwhile.
+
+Runs of 32 wakes on the same block figures (`+mode=wake +seed=N +wakes=32 +verbose`, with the logic rebuilt for each change), giving the wakes of 768 a corner (seeds 1 to 24) whose errors lasted past word 64, with the worst:
+
+| Change | tt | ss | ff |
+|---|---|---|---|
+| none (commit 4830add) | 5 (251) | 2 (246) | 6 (256) |
+| wake gear's mu step at most 1/8 code a word per word | 1 (144) | 0 (41) | 2 (148) |
+| at most 1/4, seeds 1 to 24 | 0 (43) | 1 (250) | 2 (256) |
+| at most 1/16, seeds 1 to 12 only | 0 (31) | 3 (78) | 3 (116) |
+| at most 1/32, seeds 1 to 12 only | 3 (87) | 2 (85) | 8 (246) |
+| 1/8, with four scoring lanes (kept) | 1 (148) | 0 (55) | 1 (103) |
+
+The lock runs are unchanged by the limit (the lock gear had it already). The tail is down from about one wake in 180 to one in 1,150, and is not gone: the search over mu on wake is still untried.
