@@ -33,7 +33,7 @@ The last column says what covers each case now. "Lane, tt" means the lane bench 
      - After 1 µs of idle the phase is a fresh acquisition, and simplified wakes kept errors past 64 words.
      - major
      - Acquisition gear with σR and σS ten times larger for 512 words at lock and 32 after wake.
-     - Built: the gear runs 512 words after lock and 128 after wake, and mu is released three words early when the slope's spread after idle is large. The wake row runs 32 wakes a corner. A wake after the walk has moved the slope by about 1.6 codes a word still slips in 3 of 96 runs of 32 wakes (``map_est_wake_walk``).
+     - Built: the gear runs 512 words after lock and 128 after wake, and in both gears a word moves mu by at most 1/8 code a word. The wake row runs 4 seeds of 32 wakes a corner. Over seeds 1 to 24 (768 wakes a corner) 1, 0 and 2 wakes at tt, ss and ff still keep errors past 64 words, against 5, 2 and 6 before the wake gear had the step limit (``map_est_wake_walk``, failure note on the wake walk change).
    * - R5
      - The even slicer retimed on clkb left about 8 ps of setup at the slow corner.
      - major
@@ -211,7 +211,7 @@ The lane as it stood with the logic, the model, the corners and part of the flow
      - map_est was 131,000 generic gates with a 12 ns covariance loop, so the flow never reached routing.
      - blocker
      - Per-pattern sums by adds, a state path of registered narrow products within six words, a multicycle covariance loop on one shared floating-point unit, a forward phase correction, and targets of 10,000 cells for map_est and 20,000 for rx_logic.
-     - Partly built: per-pattern sums, gamma_table with two entries, a phase table of corrections with a windowed search, nine-bit exponents. ``make cells`` on commit 895580f: map_est 43,390 cells and rx_logic 54,242 flat. The covariance update still runs in one word, so the split and the targets are open (``map_est_pipeline``). A single forward correction was tried and left up to 3.6 codes of error at ff, so the search stays (doc/flow.md).
+     - Partly built: per-pattern sums, gamma_table with two entries, a phase table of corrections with a windowed search, nine-bit exponents, and float conversions on one shifter each. ``make cells`` on commit 4e47b4e: map_est 41,564 cells and rx_logic 52,866 flat. Three recorded attempts at the targets; in the third a covariance loop folding eight words at once on one shared multiplier and two adders failed the wakes (255, 256 and 256 words at tt, ss and ff) and was no smaller, and four scoring lanes (36,634 cells) slipped under jitter at ff, so neither was kept (doc/failures/map_est-batch-covariance-loop.md). The covariance update still runs in one word, so the split and the targets are open (``map_est_pipeline``). A single forward correction was tried and left up to 3.6 codes of error at ff, so the search stays (doc/flow.md).
    * - Q2
      - ĥ_k/σ from the plain correlation of e_n with d[n−k] is biased, to 9 to 37 % of the true cursors.
      - major
