@@ -99,17 +99,18 @@ No release can be cut yet. A release may carry only rows that analysis and three
 | Pending row | Recorded attempts | Best figure | Where the attempts are |
 |---|---|---|---|
 | lane_cost | 9 (three or more) | 1,238.9 CPU s a corner (ss, commit 6a0e539) against 600 | failure notes on the lane corner's cost and on the two interpolator copies |
-| map_est_wake_walk | over 30 model runs, without named commits, and 12 with the probit estimator | 1, 1 and 0 of 256 wakes over 64 words at tt, ss and ff (seeds 1 to 8) | failure note on the wake walk change |
-| model_wake_ff_hot | found at a crossed corner, not yet attempted | 133 words at ff, 100 C and 0.665 V, against 64 | crossed corners document |
+| map_est_wake_walk | over 30 model runs, without named commits, 12 with the probit estimator and 5 on its wake gear's slope step | 1, 0 and 2 of 768 wakes over 64 words at tt, ss and ff (seeds 1 to 24, commit 4e47b4e) | failure note on the wake walk change |
+| model_wake_ff_rc_high | found at a crossed corner with the slope step limit that took ff hot (133 words before) to 43 | 105 words at ff with R and C x1.15, against 64 | crossed corners document |
 | cursor_adaptation | 1 | 26.9 % at ss, 29.0 at tt and 38.0 at ff against 25 % | failure note on the wake walk change (the tracking spread in sigma) |
 | pi_step_settling | 3, two of them hand runs without a named commit | three periods at ss with normal wires, against two | failure note on boundary step net settling |
 | logic_lane_delay | 2 | the model at seven clk periods holds every met model row | failure note on the lane's code latency |
 | slicer_err_high_codes | 2 measurements, no design change | 7.80 mV at code 63, 5.30 mV at the row's code 32 | pending line and `make slicer-offset-codes` |
 | pi_down_step_lost_edge | 1 | a period still lost with doubled wires after the first attempt | failure note on the lost period at ss |
-| flow rows, bench_flow, fault_layout, map_est_pipeline, pi_code_capture | not yet built to the end | setup −17.58 ns and hold −0.649 ns after the clock tree on the map_est before the probit rewrite, not routed; map_est now 43,390 cells against 10,000 | `doc/flow.md` and the flow's failure notes |
+| map_est_pipeline | 3 | 41,564 cells against 10,000 (commit 4e47b4e); 36,634 with four lanes, not kept | `doc/flow.md` and the failure note on the batch covariance loop |
+| flow rows, bench_flow, fault_layout, pi_code_capture | not yet built to the end | setup −17.58 ns and hold −0.649 ns after the clock tree on the map_est before the probit rewrite, not routed | `doc/flow.md` and the flow's failure notes |
 | pi_inl_budget | no attempt aimed at the row itself | 10.1 degrees at ff against the budget's 6 | timing budget document |
 
-Only lane_cost and map_est_wake_walk carry three attempts or more with their figures, and pi_step_settling three with two of them unnamed.
+Only lane_cost, map_est_wake_walk and map_est_pipeline carry three attempts or more with their figures, and pi_step_settling three with two of them unnamed.
 
 ## Layout of the project
 

@@ -176,3 +176,15 @@ With the probit estimator the model rows were run once at the four crossings, be
 | ff, high R and C | 38 | 1,764 (12) | 0 | 1.530 | 53 (1) | 0.275 |
 
 Every lock is within 4,096 words and under 2,048, and no crossing gives a PRBS31 error. The wake row is missed at ff hot with low supply, where one of the 128 wakes keeps its errors to word 133, so the wake tail of the pending list (map_est_wake_walk) reaches a crossing inside the specification's ranges. It stands in signoff/pending as model_wake_ff_hot.
+
+With the wake gear's slope step limit (commit 4e47b4e, which changes only the wakes), the model rows were run once more at the four crossings with the same commands, from the schematics, on a copy of that commit. Lock, PRBS31, tracking and jitter tolerance came out the same as above, as they must, because the limit acts only in the wake gear.
+
+| Crossing | Code | Lock (words, seed) | PRBS31 errors | Tracking, worst seed (codes rms) | Wake (words, seed) | SJ tolerance (UIpp) |
+|---|---|---|---|---|---|---|
+| ss cold | 14 | 1,229 (11) | 0 | 1.235 | 14 (1) | 0.250 |
+| ff hot, low supply | 34 | 1,551 (10) | 0 | 1.457 | 43 (3) | 0.275 |
+| ss, low R and C | 14 | 1,254 (13) | 0 | 1.284 | 31 (1) | 0.200 |
+| ff, high R and C | 38 | 1,764 (12) | 0 | 1.530 | 105 (1) | 0.275 |
+
+ff hot with low supply now meets the wake row, and ff with high R and C misses it: wake 23 of seed 1 starts with the slope 1.1 codes a word off after the idle (11.45 against 12.5), and the loop first moves mu further off while the phase wraps, then takes about 100 words to come back. Over seeds 1 to 12 of 32 wakes at each crossing (the lane model on each crossing's model_params.txt), the wakes past 64 words were 2 (worst 124), 0 (43), 1 (99) and 1 (73) at ff high R and C, ff hot, ss cold and ss low R and C, against 2 (255), 3 (133), 1 (256) and 0 (56) before the limit. The miss stands in signoff/pending as model_wake_ff_rc_high, in place of model_wake_ff_hot.
+

@@ -112,7 +112,7 @@ The sequencer moves through the states below. STATUS bits 2:0 show the state.
 | TIMING | 3 | the estimator starts from P = diag(T²/4, 1e-4) in its acquisition gear and the stepper follows it | CODE starts to move and P11 falls from 256 codes². flag_no_lock rises after 4,096 words without lock, and acquisition goes on |
 | TRACK | 4 | entered when the estimator reports lock (good error signs and a clean eye count) with the target level at 8 codes or more, and the cursor windows run | locked high, flag_no_lock cleared |
 | IDLE | 5 | P is frozen and the idle words counted, the phase runs on at μ̂ | locked low, the PRBS checker pauses |
-| WAKE | 6 | P is propagated over the idle and grown by K_v(t_idle) once, then a short acquisition gear | locked returns after at least 32 words |
+| WAKE | 6 | P has been carried a word at a time over the idle (P11 stops at T²/4 with P12 cleared), and P22 takes the walk summed in fixed point and 1 (code a word)² more, then a 128-word acquisition gear in which a word moves μ̂ by at most 1/8 code a word, as in the lock gear | locked returns after at least 32 words |
 
 Bring-up is reset, the register load, then SETTLE, LEVEL and TIMING. In the training trace below (tt, seed 1) the estimator starts at word 84, the phase error falls inside a few codes by about word 250, and P11 settles near 2 codes² from about word 650. The model's own lock criterion, the phase within 0.1 UI (3.2 codes) for 256 words, is met at word 1,938 on that seed. On the worst of 16 seeds it takes 11,821 words from the start, because the tracking error of about 2 codes rms rarely stays inside the band that long (see Results).
 
