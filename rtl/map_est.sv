@@ -353,9 +353,11 @@ module map_est #(
   end
 
   // sums of score and information for each pattern
+  // A pattern holds at most every other even sample, four a word, so its sums need 11 and 10 bits; the tap's
+  // sum takes all eight samples.
   logic signed [10:0] score_sum [2];
   logic [9:0]         weight_sum [2];
-  logic signed [10:0] tap_sum;
+  logic signed [11:0] tap_sum;
 
   always_comb begin
     logic signed [8:0] score;
@@ -371,7 +373,7 @@ module map_est #(
       if (lane_used[l]) begin
         score_sum[lane_fall[l]]  += 11'(score);
         weight_sum[lane_fall[l]] += 10'(table_weight[l]);
-        tap_sum += bits[tap_turn] ? 11'(score) : -11'(score);
+        tap_sum += bits[tap_turn] ? 12'(score) : -12'(score);
       end
     end
 
@@ -391,6 +393,7 @@ module map_est #(
     weighted = (28'(22'(gain_rise) * 22'(score_sum[0])) + 28'(22'(gain_fall) * 22'(score_sum[1]))) <<< 4;
     info     = 32'(22'(square_rise) * 22'(weight_sum[0])) + 32'(22'(square_fall) * 22'(weight_sum[1]));
   end
+
   // Covariance and state update
   logic [15:0] prior11, prior12, prior22, wake22;
   logic [15:0] info_fp, ratio, gain1, gain2;
