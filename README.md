@@ -25,7 +25,7 @@ The [datasheet](doc/datasheet.md) gives the lane's ports, registers and operatin
 
 Figures from the transistor lane are schematic-level ngspice runs with junction areas and estimated wire loads. Figures from the model are estimates with the noise and jitter that it states (1.5 mV rms at the slicer, 0.01 UI rms random jitter, σR = σS = 1e-5). ngspice's devices are silent in transient, so a transistor run proves no error rate beyond the bits it compared.
 
-The figures below come from one run of `.ci/run` (`make check`, then `signoff run signoff/prakal.toml`) on commit 79efbd0, in a clean clone with an empty HOME, on 2026-12-21, which took 65 minutes on 8 cores and ended SIGNOFF OPEN, with the three planted faults caught. Lane figures are the transistor lane's, each from 169 simulated bits of which 128 are compared after 16 settling bits. Model figures are the model bench's at the same corner, with the whole logic (rx_logic) closed around the real-number lane, 16 seeds of 1e6 PRBS31 bits and 4 seeds of 32 wakes a corner, each printed as the worst.
+The figures below come from one run of `.ci/run` (`make check`, then `signoff run signoff/prakal.toml`) on commit bc6b47f, in a clean clone with an empty HOME, on 2026-12-21, which took 77 minutes on 8 cores (349 CPU minutes, user and system) and ended SIGNOFF OPEN, with the three planted faults caught. Lane figures are the transistor lane's, each from 169 simulated bits of which 128 are compared after 16 settling bits. Model figures are the model bench's at the same corner, with the whole logic (rx_logic) closed around the real-number lane, 16 seeds of 1e6 PRBS31 bits and 4 seeds of 32 wakes a corner, each printed as the worst.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures below come from one run of `.ci/run` (`make check`, then `signoff ru
 | Interpolator code found by rx_logic on the model | 61 | 12 | 39 | |
 | Model lock from 0.5 UI at 0.4 % offset, worst of 16 seeds (words) | 1,923 | 1,093 | 1,838 | 4,096 |
 | Model PRBS31 errors, worst of 16 seeds of 1e6 bits, estimate | 0 | 0 | 0 | 0 |
-| Model words with errors after 1 µs idle, worst of 4 seeds of 32 wakes, estimate | 30 | 38 | 37 | 64 |
+| Model words with errors after 1 µs idle, worst of 4 seeds of 32 wakes, estimate | 25 | 37 | 34 | 64 |
 | Model tracking error, worst of 16 seeds (codes rms) | 1.45 | 1.16 | 1.55 | |
 | γ table against the measured slope, worst pattern (%) | 0.5 | 3.8 | 10.4 | 25 |
 | Interpolator INL held still, worse copy (degrees) | | 0.52 at 100 C, 3.74 at 0 C | | 15 at ss |
@@ -52,9 +52,9 @@ The figures below come from one run of `.ci/run` (`make check`, then `signoff ru
 | Channel loss at 8 GHz (dB) | 8.00 | | | 7.9 to 8.1 |
 | Channel pulse against the inverse FFT of S21 (%) | 0.22 | | | 5 |
 
-The interpolator cell holds two cores at one code. The clk core takes the quadrature phases in order and the clkb core takes them half a period round, each through its own clock buffer, so clkb follows clk by 62.2 to 62.3 ps at every code and corner. Through rx_logic the model still locks too late on its worst seed at tt and ff, because the estimator's tracking error (1.7 to 2.1 codes rms) rarely stays inside the model's 0.1 UI lock band for 256 words. With the model's code latency at the seven clk periods measured on the transistor interpolator, the timing budget needs less eye than the lane gives at every corner. The model's PRBS31 runs are error-free at every corner. These and every other open row are in `signoff/pending`, and the design review in `doc/design_review.rst` gives the state of each case.
+The interpolator cell holds two cores at one code. The clk core takes the quadrature phases in order and the clkb core takes them half a period round, each through its own clock buffer, so clkb follows clk by 62.2 to 62.3 ps at every code and corner. Through rx_logic the model locks within 1,923 words on its worst seed at every corner, with a tracking error of 1.16 to 1.55 codes rms. With the model's code latency at the seven clk periods measured on the transistor interpolator, the timing budget needs less eye than the lane gives at every corner. The model's PRBS31 runs are error-free at every corner. These and every other open row are in `signoff/pending`, and the design review in `doc/design_review.rst` gives the state of each case.
 
-The model tolerates 0.250 UIpp of sinusoidal jitter at 40 MHz at tt, 0.200 at ss and 0.225 at ff in the CI run above, each the worst of 16 seeds with 400,000 bits checked at each amplitude, against the stretch row's 0.1. `doc/jitter_tolerance.md` gives how the figure is found and a sweep against frequency.
+The model tolerates 0.300 UIpp of sinusoidal jitter at 40 MHz at tt, 0.175 at ss and 0.275 at ff in the CI run above, each the worst of 16 seeds with 400,000 bits checked at each amplitude, against the stretch row's 0.1. `doc/jitter_tolerance.md` gives how the figure is found and a sweep against frequency.
 
 ### Doubled wire loads
 

@@ -124,7 +124,7 @@ The three flags are live on the ports and STATUS, and sticky in FLAGS until writ
 
 ## Results
 
-Every figure below comes from one `.ci/run` on commit 79efbd0, a clean clone with an empty HOME that ran `make check` and then `signoff run signoff/prakal.toml` (65 minutes on 8 cores), which ended SIGNOFF OPEN with the three planted faults caught, unless another run is named. That run has the probit estimator. The plots and the energy split were drawn from the earlier .ci/run on commit 023cd63, which had the first estimator and the model's code latency at three clk periods.
+Every figure below comes from one `.ci/run` on commit bc6b47f, a clean clone with an empty HOME that ran `make check` and then `signoff run signoff/prakal.toml` (77 minutes on 8 cores), which ended SIGNOFF OPEN with the three planted faults caught, unless another run is named. That run has the probit estimator and the wake gear's slope step limit. The plots and the energy split were drawn from the earlier .ci/run on commit 023cd63, which had the first estimator and the model's code latency at three clk periods.
 
 Transistor figures are schematic-level ngspice runs, as no block is drawn or extracted. Each lane run simulates 169 bits and compares 128 PRBS7 bits after 16 settling bits, at the interpolator and threshold codes that rx_logic found on the model of the same corner. ngspice's devices are silent in transient, so a transistor run proves no error rate beyond the bits it compared. Model figures are estimates with the noise and jitter that the model applies (1.5 mV rms at the slicer, 0.01 UI rms random jitter, σR = σS = 1e-5), each the worst of 16 seeds of 1e6 PRBS31 bits, or of 4 seeds of 32 wakes, at the 0.4 % frequency offset.
 
@@ -152,7 +152,7 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +15 %) and ff (0.
 | Lock from 0.5 UI at 0.4 % offset (words) | model | at most 4,096 | 1,923 | 1,093 | | 1,838 | met |
 | PRBS31 errors after lock | model | 0 | 0 | 0 | | 0 | met |
 | PRBS31 bits checked after lock | model | at least 1e6 | 1e6 | 1e6 | | 1e6 | met |
-| Words with errors after 1 µs idle (words) | model | at most 64 | 30 | 38 | | 37 | met |
+| Words with errors after 1 µs idle (words) | model | at most 64 | 25 | 37 | | 34 | met |
 | Sinusoidal jitter tolerated at 40 MHz (UIpp) | model | at least 0.1 | 0.300 | 0.175 | | 0.275 | stretch, met |
 | Self-checking logic bench failures (checks) | RTL (logic) | 0 | 0 | | | | met |
 | Logic bench cases run | RTL (logic) | at least 3 | 10 | | | | met |

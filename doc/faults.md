@@ -21,4 +21,4 @@ The logic fault is caught by the logic bench's long_idle case, whose check on th
 
 ## Runs
 
-Every figure with the fault comes from `PATH=/work/venv/bin:$PATH TMPDIR=/tmp signoff sim signoff/prakal.toml BENCH --corner CORNER` on a copy of the project at commit e49de37 with the patch applied, one corner at a time for the model bench. The patches are those committed in e9189a8. The figures without the fault are from the .ci/run on commit 023cd63, whose circuits, logic and model equal those of e49de37. The logic bench was also rerun on e49de37 without a patch and gave 0 failures.
+Every figure with the fault comes from `PATH=/work/venv/bin:$PATH TMPDIR=/tmp signoff sim signoff/prakal.toml BENCH --corner CORNER` on a copy of the project at commit e49de37 with the patch applied, one corner at a time for the model bench. The patches are those committed in e9189a8. The figures without the fault are from the .ci/run on commit 023cd63, whose circuits, logic and model equal those of e49de37. The logic bench was also rerun on e49de37 without a patch and gave 0 failures. In the .ci/run on commit bc6b47f, after the wake gear took the same slope step limit as the lock gear, all three were caught again: the CTLE fault by model_wake with 256 words at tt, ss and ff (25, 37 and 34 without it), the slicer fault by slicer_resolve_slow, and the logic fault by logic_failures (one failed check, the long_idle case's P22 growth).
