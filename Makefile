@@ -29,7 +29,7 @@ model:
 	$(MAKE) -C model
 
 test: build $(VENV)/done
-	$(RUN) $(PYTHON) -m pytest -q -rx tests
+	$(RUN) $(PYTHON) -m pytest -q tests
 
 signoff: build $(VENV)/done
 	$(RUN) $(SIGNOFF) run $(CONFIG)

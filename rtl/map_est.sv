@@ -72,9 +72,6 @@ module map_est #(
   localparam logic signed [27:0] MU_LIMIT = 28'sd21 <<< 20;
   localparam int FAR_CODES  = 8;   // codes between tau and an applied code that a closed loop never reaches
   localparam int CODE_WORDS = (CODE_STEPS + 3) / 4;
-  // Informative samples scored a word, of about two on average. With eight, each sample has its own lane;
-  // with fewer, the first informative samples of the word take the lanes in order and the rest are dropped.
-  localparam int LANES      = 8;
 
   // Exponent arithmetic is held in nine signed bits, which covers every sum and difference below.
   typedef logic signed [8:0] exponent_t;
@@ -261,13 +258,15 @@ module map_est #(
 
   always_comb
     for (int h = 0; h < 2; h++) begin
-      logic signed [9:0]  difference;
-      logic signed [19:0] scaled;
-      logic signed [15:0] full;
-      full = 16'($signed({2'b00, target_level}) - $signed({2'b00, thresholds_used[h], 8'd0})) >>> 4;
-      difference = (full > 16'sd255) ? 10'sd255 : (full < -16'sd256) ? -10'sd256 : 10'(full);
-      scaled = (20'(difference) * 20'($signed({1'b0, inv_sigma}))) >>> 8;
-      level_term[h] = (scaled > 20'sd127) ? 8'sd127 : (scaled < -20'sd128) ? -8'sd128 : 8'(scaled);
+      logic signed [15:0] difference;
+      logic signed [25:0] scaled;
+      difference = 16'($signed({2'b00, target_level}) - $signed({2'b00, thresholds_used[h], 8'd0})) >>> 4;
+      if (difference > 16'sd255)
+        difference = 16'sd255;
+      else if (difference < -16'sd256)
+        difference = -16'sd256;
+      scaled = (26'(difference) * 26'($signed({1'b0, inv_sigma}))) >>> 8;
+      level_term[h] = (scaled > 26'sd127) ? 8'sd127 : (scaled < -26'sd128) ? -8'sd128 : 8'(scaled);
     end
 
   // per quarter: the applied code's phase less the estimate at the quarter's samples, Q4.4 codes
@@ -285,78 +284,46 @@ module map_est #(
       offset[q]     = offset_far[q] ? (difference < 0 ? -8'sd128 : 8'sd127) : 8'(difference >>> 12);
     end
 
-  // The informative samples of the word go to the lanes that score them. Four lanes would leave out the
-  // samples after the fourth in 2.7 % of words; that cost a cycle slip under sinusoidal jitter (see the
-  // failure note on the batch covariance loop), so each sample keeps its own lane.
-  logic [7:0]            sample_used, sample_fall;
-  logic [2:0]            rank [8];
-  logic [LANES-1:0]      lane_used, lane_fall, lane_sign;
-  logic [1:0]            lane_quarter [LANES];
-  logic [5:0]            lane_bits [LANES];   // d[n-2] to d[n-7] of the lane's sample
-
-  always_comb begin
-    for (int i = 0; i < 8; i++) begin
-      sample_used[i] = folding && history[7 + 2*i] && (history[6 + 2*i] != history[8 + 2*i]);
-      sample_fall[i] = history[6 + 2*i];
-    end
-    rank[0] = '0;
-    for (int i = 1; i < 8; i++)
-      rank[i] = rank[i-1] + 3'(sample_used[i-1]);
-    for (int l = 0; l < LANES; l++) begin
-      logic [5:0] bits;
-      lane_used[l]    = 1'b0;
-      lane_fall[l]    = 1'b0;
-      lane_sign[l]    = 1'b0;
-      lane_quarter[l] = '0;
-      bits            = '0;
-      for (int i = 0; i < 8; i++)
-        if (sample_used[i] && (LANES == 8 ? i == l : rank[i] == 3'(l))) begin
-          lane_used[l]    = 1'b1;
-          lane_fall[l]    = sample_fall[i];
-          lane_sign[l]    = err[i];
-          lane_quarter[l] = 2'(i / 2);
-          for (int k = 2; k < 8; k++)
-            bits[k-2] = history[7 + 2*i - k];
-        end
-      lane_bits[l] = bits;
-    end
-  end
-
-  // per lane: z = (T - threshold)/sigma + sum of h_k/sigma d[n-k] - gamma/sigma (c - tau), Q.3 sigmas
-  logic [LANES-1:0][5:0] table_index;
-  logic [LANES-1:0][7:0] table_score, table_weight;
+  // per quarter and pattern: gain times offset, Q.3 sigmas
+  logic signed [7:0] offset_term [4][2];
 
   always_comb
-    for (int l = 0; l < LANES; l++) begin
-      logic signed [10:0] z, u;
-      logic signed [18:0] product;
-      logic signed [7:0]  offset_term;
-      logic [1:0]         quarter;
-      logic [5:0]         bits;
-      quarter     = lane_quarter[l];
-      bits        = lane_bits[l];
-      product     = (19'(lane_fall[l] ? gain_fall : gain_rise) * 19'(offset[quarter])) >>> 8;
-      offset_term = (product > 19'sd127) ? 8'sd127 : (product < -19'sd128) ? -8'sd128 : 8'(product);
-      z = 11'(level_term[quarter[1]]) - 11'(offset_term);
-      for (int k = 2; k < 8; k++)
-        z += bits[k-2] ? 11'(taps[k] >>> 9) : -11'(taps[k] >>> 9);
-      u = lane_sign[l] ? z : -z;
-      table_index[l] = (u < -11'sd32) ? 6'd0 : (u > 11'sd31) ? 6'd63 : 6'(u + 11'sd32);
+    for (int q = 0; q < 4; q++) begin
+      logic signed [18:0] rise, fall;
+      rise = (19'(gain_rise) * 19'(offset[q])) >>> 8;
+      fall = (19'(gain_fall) * 19'(offset[q])) >>> 8;
+      offset_term[q][0] = (rise > 19'sd127) ? 8'sd127 : (rise < -19'sd128) ? -8'sd128 : 8'(rise);
+      offset_term[q][1] = (fall > 19'sd127) ? 8'sd127 : (fall < -19'sd128) ? -8'sd128 : 8'(fall);
     end
 
-  for (genvar l = 0; l < LANES; l++) begin : sample_tables
+  // per sample: z = (T - threshold)/sigma + sum of h_k/sigma d[n-k] - gamma/sigma (c - tau), Q.3 sigmas
+  logic [7:0][5:0] table_index;
+  logic [7:0][7:0] table_score, table_weight;
+  logic [7:0]      sample_used, sample_fall;
+
+  always_comb
+    for (int i = 0; i < 8; i++) begin
+      logic signed [11:0] z, u;
+      sample_used[i] = folding && history[7 + 2*i] && (history[6 + 2*i] != history[8 + 2*i]);
+      sample_fall[i] = history[6 + 2*i];
+      z = 12'(level_term[i/4]) - 12'(offset_term[i/2][sample_fall[i]]);
+      for (int k = 2; k < 8; k++)
+        z += history[7 + 2*i - k] ? 12'(taps[k] >>> 9) : -12'(taps[k] >>> 9);
+      u = err[i] ? z : -z;
+      table_index[i] = (u < -12'sd32) ? 6'd0 : (u > 12'sd31) ? 6'd63 : 6'(u + 12'sd32);
+    end
+
+  for (genvar i = 0; i < 8; i++) begin : sample_tables
     probit_table likelihood (
-      .index  (table_index[l]),
-      .score  (table_score[l]),
-      .weight (table_weight[l])
+      .index  (table_index[i]),
+      .score  (table_score[i]),
+      .weight (table_weight[i])
     );
   end
 
-  // sums of score and information for each pattern
-  // A pattern holds at most every other even sample, four a word, so its sums need 11 and 10 bits; the tap's
-  // sum takes all eight samples.
-  logic signed [10:0] score_sum [2];
-  logic [9:0]         weight_sum [2];
+  // sums of score and information for each pattern, then S and b
+  logic signed [11:0] score_sum [2];
+  logic [10:0]        weight_sum [2];
   logic signed [11:0] tap_sum;
 
   always_comb begin
@@ -365,33 +332,26 @@ module map_est #(
       score_sum[p]  = '0;
       weight_sum[p] = '0;
     end
-    tap_sum = '0;
-    for (int l = 0; l < LANES; l++) begin
-      logic [5:0] bits;
-      bits  = lane_bits[l];
-      score = lane_sign[l] ? $signed({1'b0, table_score[l]}) : -$signed({1'b0, table_score[l]});
-      if (lane_used[l]) begin
-        score_sum[lane_fall[l]]  += 11'(score);
-        weight_sum[lane_fall[l]] += 10'(table_weight[l]);
-        tap_sum += bits[tap_turn] ? 12'(score) : -12'(score);
-      end
-    end
-
-    informative  = '0;
-    timing_votes = '0;
-    code_far     = 1'b0;
-    for (int i = 0; i < 8; i++)
+    tap_sum       = '0;
+    informative   = '0;
+    timing_votes  = '0;
+    code_far      = 1'b0;
+    for (int i = 0; i < 8; i++) begin
+      score = err[i] ? $signed({1'b0, table_score[i]}) : -$signed({1'b0, table_score[i]});
       if (sample_used[i]) begin
+        score_sum[sample_fall[i]]  += 12'(score);
+        weight_sum[sample_fall[i]] += 11'(table_weight[i]);
+        tap_sum      += history[5 + 2*i - int'(tap_turn)] ? 12'(score) : -12'(score);
         code_far     |= offset_far[i/2];
+
         // a phase error shows as error-slicer signs that agree with the slope's sign
         informative  += 5'd1;
         timing_votes += (err[i] ^ (sample_fall[i] ? gain_fall[10] : gain_rise[10])) ? 5'sd1 : -5'sd1;
       end
-  end
+    end
 
-  always_comb begin
-    weighted = (28'(22'(gain_rise) * 22'(score_sum[0])) + 28'(22'(gain_fall) * 22'(score_sum[1]))) <<< 4;
-    info     = 32'(22'(square_rise) * 22'(weight_sum[0])) + 32'(22'(square_fall) * 22'(weight_sum[1]));
+    weighted = (28'(23'(gain_rise) * 23'(score_sum[0])) + 28'(23'(gain_fall) * 23'(score_sum[1]))) <<< 4;
+    info     = 32'(23'(square_rise) * 23'(weight_sum[0])) + 32'(23'(square_fall) * 23'(weight_sum[1]));
   end
 
   // Covariance and state update
