@@ -211,7 +211,7 @@ The lane as it stood with the logic, the model, the corners and part of the flow
      - map_est was 131,000 generic gates with a 12 ns covariance loop, so the flow never reached routing.
      - blocker
      - Per-pattern sums by adds, a state path of registered narrow products within six words, a multicycle covariance loop on one shared floating-point unit, a forward phase correction, and targets of 10,000 cells for map_est and 20,000 for rx_logic.
-     - Partly built: per-pattern sums, gamma_table with two entries, a phase table of corrections with a windowed search, nine-bit exponents, and float conversions on one shifter each. ``make cells`` on commit 4e47b4e: map_est 41,564 cells and rx_logic 52,866 flat. Three recorded attempts at the targets; in the third a covariance loop folding eight words at once on one shared multiplier and two adders failed the wakes (255, 256 and 256 words at tt, ss and ff) and was no smaller, and four scoring lanes (36,634 cells) slipped under jitter at ff, so neither was kept (doc/failures/map_est-batch-covariance-loop.md). The covariance update still runs in one word, so the split and the targets are open (``map_est_pipeline``). A single forward correction was tried and left up to 3.6 codes of error at ff, so the search stays (doc/flow.md).
+     - Partly built: per-pattern sums, gamma_table with two entries, a phase table of corrections with a windowed search, nine-bit exponents, and float conversions on one shifter each. ``make cells`` on commit e32b13e: map_est 42,066 cells and rx_logic 53,680 flat. Three recorded attempts at the targets; in the third a covariance loop folding eight words at once on one shared multiplier and two adders failed the wakes (255, 256 and 256 words at tt, ss and ff) and was no smaller, and four scoring lanes (36,634 cells) slipped under jitter at ff, so neither was kept (doc/failures/map_est-batch-covariance-loop.md). The covariance update still runs in one word, so the split and the targets are open (``map_est_pipeline``). A single forward correction was tried and left up to 3.6 codes of error at ff, so the search stays (doc/flow.md).
    * - Q2
      - ĥ_k/σ from the plain correlation of e_n with d[n−k] is biased, to 9 to 37 % of the true cursors.
      - major

@@ -106,7 +106,7 @@ No release can be cut yet. A release may carry only rows that analysis and three
 | logic_lane_delay | 2 | the model at seven clk periods holds every met model row | failure note on the lane's code latency |
 | slicer_err_high_codes | 2 measurements, no design change | 7.80 mV at code 63, 5.30 mV at the row's code 32 | pending line and `make slicer-offset-codes` |
 | pi_down_step_lost_edge | 1 | a period still lost with doubled wires after the first attempt | failure note on the lost period at ss |
-| map_est_pipeline | 3 | 41,564 cells against 10,000 (commit 4e47b4e); 36,634 with four lanes, not kept | `doc/flow.md` and the failure note on the batch covariance loop |
+| map_est_pipeline | 3 | 42,066 cells against 10,000 (commit e32b13e); 36,634 with four lanes, not kept | `doc/flow.md` and the failure note on the batch covariance loop |
 | flow rows, bench_flow, fault_layout, pi_code_capture | not yet built to the end | setup −17.58 ns and hold −0.649 ns after the clock tree on the map_est before the probit rewrite, not routed | `doc/flow.md` and the flow's failure notes |
 | pi_inl_budget | no attempt aimed at the row itself | 10.1 degrees at ff against the budget's 6 | timing budget document |
 

@@ -85,22 +85,22 @@ After the clock tree, ck2 reaches its registers 308 to 435 ps after the port and
 
 ## Cells by module
 
-`make cells` runs the flow's own synthesis script twice on rx_logic, once as `make flow` runs it for the total and once with the hierarchy kept for the figures by module, and prints both (`flow/cells.py`, 521 s of wall time and 969 CPU s on commit 4e47b4e). Keeping the hierarchy stops optimisation across module ports, so its sum is a few percent above the flat total. The figures below are from commit 4e47b4e, and the column before it from commit 895580f, the first probit version with per-pattern sums.
+`make cells` runs the flow's own synthesis script twice on rx_logic, once as `make flow` runs it for the total and once with the hierarchy kept for the figures by module, and prints both (`flow/cells.py`, 452 s of wall time and 886 CPU s on commit e32b13e). Keeping the hierarchy stops optimisation across module ports, so its sum is a few percent above the flat total. The figures below are from commit e32b13e, and the column before it from commit 895580f, the first probit version with per-pattern sums. The kept hierarchy moves a module's count by up to about 1,300 cells from run to run with its neighbours: regs, whose source is unchanged since 895580f, gave 7,338 cells on commit 4e47b4e and 6,007 on e32b13e.
 
-| Module | Cells, commit 895580f | Cells, commit 4e47b4e | Target |
+| Module | Cells, commit 895580f | Cells, commit e32b13e | Target |
 |---|---|---|---|
-| map_est, with its eight probit tables and three reciprocal tables | 43,390 | 41,564 | 10,000 |
-| regs | 7,446 | 7,338 | |
+| map_est, with its eight probit tables and three reciprocal tables | 43,390 | 42,066 | 10,000 |
+| regs | 7,446 | 6,007 | |
 | deser2 | 2,795 | 2,795 | |
 | adapt | 2,168 | 2,168 | |
 | gamma_table | 1,509 | 1,509 | |
-| prbs_check, prbs_gen, sequencer, pi_decoder and rx_logic's own logic | 1,786 | 1,798 | |
-| rx_logic, hierarchy kept | 59,094 | 57,172 | |
-| rx_logic, flat | 54,242 | 52,866 | 20,000 |
+| prbs_check, prbs_gen, sequencer, pi_decoder and rx_logic's own logic | 1,786 | 1,800 | |
+| rx_logic, hierarchy kept | 59,094 | 56,345 | |
+| rx_logic, flat | 54,242 | 53,680 | 20,000 |
 
-map_est came from about 131,000 generic gates to 43,390 cells because each word now reduces to sums of score and information for the two informative patterns, so four narrow products a word replace the 32 full-width multipliers that formed every sample's innovation. gamma_table forms only the two entries that map_est uses (4,274 cells before). The phase search covers the predicted quadrant and four codes either side, and the exponents of the floating-point arithmetic are nine bits wide, which together took 2,028 cells off the first probit version (45,418). At commit 4e47b4e the float-times-fixed products and the fixed-to-float conversions each normalise with one shifter in place of two or three, which took 1,826 more (the lane model's outputs were byte-identical before and after).
+map_est came from about 131,000 generic gates to 43,390 cells because each word now reduces to sums of score and information for the two informative patterns, so four narrow products a word replace the 32 full-width multipliers that formed every sample's innovation. gamma_table forms only the two entries that map_est uses (4,274 cells before). The phase search covers the predicted quadrant and four codes either side, and the exponents of the floating-point arithmetic are nine bits wide, which together took 2,028 cells off the first probit version (45,418). Since commit 4e47b4e the float-times-fixed products and the fixed-to-float conversions each normalise with one shifter in place of two or three (the lane model's outputs were byte-identical before and after); map_est is 1,324 cells smaller and rx_logic 562 flat, at the scale of the run-to-run spread above.
 
-Two larger cuts were tried on the way to commit 4e47b4e and dropped, each measured on a tree that was not committed (commit 4830add with the change; failure note on the batch covariance loop). Scoring only the first four informative samples of a word gave map_est 36,634 cells and rx_logic 47,824 flat, but the loop then slipped under sinusoidal jitter at ff on one seed in 48. A covariance loop that folds eight words at once on one shared multiplier and two adders came to 41,474 cells for map_est alone with those four lanes, against 37,416 without it, and it failed the wakes, because a batch folded at its first word carries no slope information. The rest of map_est is the floating-point covariance update of every word, the four reads of the phase correction table that set each quarter's offset, and the lock detector. The targets are not met, and `map_est_pipeline` stays in the pending list with these figures. Once the logic runs on ck2 with a word enable, two ck2 periods a word would let four lanes score all eight samples.
+Two larger cuts were tried on the way and dropped, each measured on a tree that was not committed (commit 4830add with the change; failure note on the batch covariance loop). Scoring only the first four informative samples of a word gave map_est 36,634 cells and rx_logic 47,824 flat, but the loop then slipped under sinusoidal jitter at ff on one seed in 48. A covariance loop that folds eight words at once on one shared multiplier and two adders came to 41,474 cells for map_est alone with those four lanes, against 37,416 without it, and it failed the wakes, because a batch folded at its first word carries no slope information. The rest of map_est is the floating-point covariance update of every word, the four reads of the phase correction table that set each quarter's offset, and the lock detector. The targets are not met, and `map_est_pipeline` stays in the pending list with these figures. Once the logic runs on ck2 with a word enable, two ck2 periods a word would let four lanes score all eight samples.
 
 To see where map_est's cells go, it was synthesised alone with Yosys's generic gates (`synth -flatten -noabc`, no kit mapping) on commit eae957c, once as it is and once with each part below held constant. The figures are generic gates, not kit cells, so only the differences mean anything.
 
