@@ -15,6 +15,7 @@ module adapt #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        word_enable,  // high in the clk cycle that ends a word
   input  logic        start,          // one cycle: levels to START_CODE, coarse steps
   input  logic        windows,        // run the cursor windows
   input  logic        eye_checks,     // run the eye windows
@@ -118,37 +119,39 @@ module adapt #(
       cursor_fast_left <= '0;
       cursors_live     <= 1'b0;
       last_bits        <= '0;
-    end else if (start) begin
-      target_level     <= 14'(START_CODE) << 8;
-      post_level       <= 14'(START_CODE) << 8;
-      pre_level        <= 14'(START_CODE) << 8;
-      fast_left        <= 10'(FAST_WORDS);
-      cursor_fast_left <= 5'(CURSOR_FAST_WINDOWS);
-      cursors_live     <= 1'b0;
-      last_bits        <= '0;
-    end else begin
-      if (windows)
-        cursors_live <= 1'b1;
+    end else if (word_enable) begin
+      if (start) begin
+        target_level     <= 14'(START_CODE) << 8;
+        post_level       <= 14'(START_CODE) << 8;
+        pre_level        <= 14'(START_CODE) << 8;
+        fast_left        <= 10'(FAST_WORDS);
+        cursor_fast_left <= 5'(CURSOR_FAST_WINDOWS);
+        cursors_live     <= 1'b0;
+        last_bits        <= '0;
+      end else begin
+        if (windows)
+          cursors_live <= 1'b1;
 
-      if (obs_valid) begin
-        last_bits <= dec[15:13];
-        if (!observed_window) begin
-          target_level <= moved(target_level, target_votes, target_step);
-          if (fast_left != 0)
-            fast_left <= fast_left - 10'd1;
-        end else if (observed_second && !observed_eye && observed_pre) begin
-          pre_level <= moved(pre_level, pre_votes, cursor_step);
-        end else if (observed_second && !observed_eye) begin
-          post_level <= moved(post_level, post_votes, cursor_step);
-          if (cursor_fast_left != 0)
-            cursor_fast_left <= cursor_fast_left - 5'd1;
+        if (obs_valid) begin
+          last_bits <= dec[15:13];
+          if (!observed_window) begin
+            target_level <= moved(target_level, target_votes, target_step);
+            if (fast_left != 0)
+              fast_left <= fast_left - 10'd1;
+          end else if (observed_second && !observed_eye && observed_pre) begin
+            pre_level <= moved(pre_level, pre_votes, cursor_step);
+          end else if (observed_second && !observed_eye) begin
+            post_level <= moved(post_level, post_votes, cursor_step);
+            if (cursor_fast_left != 0)
+              cursor_fast_left <= cursor_fast_left - 5'd1;
+          end
         end
-      end
 
-      // cursor levels start from the target level when the first window opens
-      if (!cursors_live && !windows) begin
-        post_level <= target_level;
-        pre_level  <= target_level;
+        // cursor levels start from the target level when the first window opens
+        if (!cursors_live && !windows) begin
+          post_level <= target_level;
+          pre_level  <= target_level;
+        end
       end
     end
   end
@@ -191,7 +194,7 @@ module adapt #(
       seen_eye    <= '0;
       for (int k = 0; k < DECISION_DELAY; k++)
         seen_offset[k] <= '0;
-    end else begin
+    end else if (word_enable) begin
       windows_on <= windows;
       eye_on     <= eye_checks;
       dither     <= {dither[6:0], dither[7] ^ dither[5] ^ dither[4] ^ dither[3]};
@@ -235,15 +238,17 @@ module adapt #(
       block_words <= '0;
       block_code  <= 6'(START_CODE);
       settled     <= 1'b0;
-    end else if (start) begin
-      block_words <= '0;
-      block_code  <= 6'(START_CODE);
-      settled     <= 1'b0;
-    end else if (obs_valid && !observed_window) begin
-      block_words <= block_words + 4'd1;
-      if (block_words == 4'd15) begin
-        block_code <= h0_code;
-        settled    <= (7'(h0_code) <= 7'(block_code) + 7'd2) && (7'(block_code) <= 7'(h0_code) + 7'd2);
+    end else if (word_enable) begin
+      if (start) begin
+        block_words <= '0;
+        block_code  <= 6'(START_CODE);
+        settled     <= 1'b0;
+      end else if (obs_valid && !observed_window) begin
+        block_words <= block_words + 4'd1;
+        if (block_words == 4'd15) begin
+          block_code <= h0_code;
+          settled    <= (7'(h0_code) <= 7'(block_code) + 7'd2) && (7'(block_code) <= 7'(h0_code) + 7'd2);
+        end
       end
     end
   end

@@ -3,6 +3,7 @@
 module gamma_table (
   input  logic              clk,
   input  logic              rst_n,
+  input  logic              word_enable,  // high in the clk cycle that ends a word
   input  logic [5:0]        h0_code,
   input  logic [5:0]        post_code,
   input  logic [5:0]        pre_code,
@@ -51,7 +52,7 @@ module gamma_table (
     if (!rst_n) begin
       gamma_rise <= '0;
       gamma_fall <= '0;
-    end else begin
+    end else if (word_enable) begin
       gamma_rise <= entry(-3'sd2);
       gamma_fall <= entry(3'sd2);
     end

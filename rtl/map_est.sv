@@ -26,6 +26,7 @@ module map_est #(
 ) (
   input  logic               clk,
   input  logic               rst_n,
+  input  logic               word_enable,  // high in the clk cycle that ends a word
   input  logic               start,
   input  logic [5:0]         start_code,
   input  logic               idle,
@@ -230,7 +231,7 @@ module map_est #(
       gain_fall   <= '0;
       square_rise <= '0;
       square_fall <= '0;
-    end else begin
+    end else if (word_enable) begin
       gain_rise   <= 11'((23'($signed(gamma_rise)) * 23'($signed({1'b0, inv_sigma}))) >>> 8);
       gain_fall   <= 11'((23'($signed(gamma_fall)) * 23'($signed({1'b0, inv_sigma}))) >>> 8);
       square_rise <= 12'((22'(gain_rise) * 22'(gain_rise)) >>> 6);
@@ -568,63 +569,65 @@ module map_est #(
       idle_words      <= '0;
       idle_start22    <= '0;
       idle_walk22     <= '0;
-    end else if (start) begin
-      tau             <= {start_code, 16'd0};
-      mu              <= '0;
-      mu_base         <= '0;
-      cov11           <= P11_START;
-      cov12           <= '0;
-      cov22           <= P22_START;
-      gear_left       <= 10'(LOCK_GEAR);
-      lock_gear       <= 1'b1;
-      phase_only_left <= 7'(PHASE_ONLY);
-      past_bits       <= '0;
-      was_idle        <= 1'b0;
-      idle_words      <= '0;
-    end else if (idle) begin
-      // the covariance goes on a word at a time while tau runs on at mu
-      tau        <= tau + 22'(mu >>> 4);
-      cov11      <= cov11_next;
-      cov12      <= cov12_next;
-      cov22      <= cov22_next;
-      was_idle   <= 1'b1;
-      if (!was_idle) begin
-        idle_start22 <= cov22;
-        idle_walk22  <= KV22_FIXED;
-      end else if (idle_walk22 < 24'hffffff - KV22_FIXED) begin
-        idle_walk22  <= idle_walk22 + KV22_FIXED;
-      end
-      if (idle_words != 16'hffff)
-        idle_words <= idle_words + 16'd1;
-    end else begin
-      tau        <= tau_next;
-      mu         <= mu_next;
-      was_idle   <= 1'b0;
-      idle_words <= '0;
-      if (phase_only_left != 0)
-        phase_only_left <= phase_only_left - 7'd1;
-      if (lock_lost) begin
-        mu              <= mu_restart;
-        mu_base         <= mu_restart;
+    end else if (word_enable) begin
+      if (start) begin
+        tau             <= {start_code, 16'd0};
+        mu              <= '0;
+        mu_base         <= '0;
         cov11           <= P11_START;
         cov12           <= '0;
         cov22           <= P22_START;
         gear_left       <= 10'(LOCK_GEAR);
         lock_gear       <= 1'b1;
         phase_only_left <= 7'(PHASE_ONLY);
-      end else begin
-        cov11 <= cov11_next;
-        cov12 <= cov12_next;
-        cov22 <= cov22_next;
-        if (waking) begin
-          gear_left <= 10'(WAKE_GEAR);
-          lock_gear <= 1'b0;
-        end else if (gear_left != 0) begin
-          gear_left <= gear_left - 10'd1;
+        past_bits       <= '0;
+        was_idle        <= 1'b0;
+        idle_words      <= '0;
+      end else if (idle) begin
+        // the covariance goes on a word at a time while tau runs on at mu
+        tau        <= tau + 22'(mu >>> 4);
+        cov11      <= cov11_next;
+        cov12      <= cov12_next;
+        cov22      <= cov22_next;
+        was_idle   <= 1'b1;
+        if (!was_idle) begin
+          idle_start22 <= cov22;
+          idle_walk22  <= KV22_FIXED;
+        end else if (idle_walk22 < 24'hffffff - KV22_FIXED) begin
+          idle_walk22  <= idle_walk22 + KV22_FIXED;
         end
+        if (idle_words != 16'hffff)
+          idle_words <= idle_words + 16'd1;
+      end else begin
+        tau        <= tau_next;
+        mu         <= mu_next;
+        was_idle   <= 1'b0;
+        idle_words <= '0;
+        if (phase_only_left != 0)
+          phase_only_left <= phase_only_left - 7'd1;
+        if (lock_lost) begin
+          mu              <= mu_restart;
+          mu_base         <= mu_restart;
+          cov11           <= P11_START;
+          cov12           <= '0;
+          cov22           <= P22_START;
+          gear_left       <= 10'(LOCK_GEAR);
+          lock_gear       <= 1'b1;
+          phase_only_left <= 7'(PHASE_ONLY);
+        end else begin
+          cov11 <= cov11_next;
+          cov12 <= cov12_next;
+          cov22 <= cov22_next;
+          if (waking) begin
+            gear_left <= 10'(WAKE_GEAR);
+            lock_gear <= 1'b0;
+          end else if (gear_left != 0) begin
+            gear_left <= gear_left - 10'd1;
+          end
+        end
+        if (obs_valid)
+          past_bits <= dec[15:9];
       end
-      if (obs_valid)
-        past_bits <= dec[15:9];
     end
   end
 
@@ -645,67 +648,69 @@ module map_est #(
       mu_good           <= '0;
       search            <= '0;
       locked            <= 1'b0;
-    end else if (start || waking || lock_lost) begin
-      block_word        <= '0;
-      block_count       <= '0;
-      block_informative <= '0;
-      block_votes       <= '0;
-      leaning_blocks    <= '0;
-      far_words         <= '0;
-      recent_bad        <= '0;
-      good_run          <= '0;
-      eye_samples       <= '0;
-      eye_lows          <= '0;
-      clean_run         <= '0;
-      locked            <= 1'b0;
-      if (start) begin
-        mu_good <= '0;
-        search  <= '0;
-      end else if (lock_lost) begin
-        search  <= locked ? 2'd1 : search + 2'd1;
-      end
-      // a wake keeps the count of windows without lock, so wakes that never pull in still restart the gear
-      if (!waking)
-        waiting <= '0;
-    end else if (!idle) begin
-      block_word <= block_word + 2'd1;
-      if (block_end) begin
+    end else if (word_enable) begin
+      if (start || waking || lock_lost) begin
+        block_word        <= '0;
+        block_count       <= '0;
         block_informative <= '0;
         block_votes       <= '0;
-        block_count       <= window_end ? 5'd0 : block_count + 5'd1;
-      end else begin
-        block_informative <= block_total;
-        block_votes       <= votes_total;
-      end
-
-      far_words <= window_end ? 7'd0 : far_total;
-
-      if (eye_end) begin
-        eye_samples <= '0;
-        eye_lows    <= '0;
-        clean_run   <= eye_clean ? (clean_run == 2'd3 ? clean_run : clean_run + 2'd1) : 2'd0;
-        if (locked && eye_clean)
-          mu_good <= mu;
-      end else if (eye_word) begin
-        eye_samples <= eye_samples_total;
-        eye_lows    <= eye_lows_total;
-      end
-
-      if (window_end) begin
-        leaning_blocks <= '0;
-        recent_bad     <= {recent_bad[0], window_bad};
-        good_run       <= window_good ? (good_run == 2'd3 ? good_run : good_run + 2'd1) : 2'd0;
-        if (gear_left == 0 && !locked && waiting != 6'(WAIT_WINDOWS))
-          waiting <= waiting + 6'd1;
-        if (!locked && window_good && good_run >= 2'd1 && clean_run >= 2'd2 && gear_left == 0) begin
-          locked  <= 1'b1;
-          waiting <= '0;
+        leaning_blocks    <= '0;
+        far_words         <= '0;
+        recent_bad        <= '0;
+        good_run          <= '0;
+        eye_samples       <= '0;
+        eye_lows          <= '0;
+        clean_run         <= '0;
+        locked            <= 1'b0;
+        if (start) begin
+          mu_good <= '0;
           search  <= '0;
-          mu_good <= mu;
+        end else if (lock_lost) begin
+          search  <= locked ? 2'd1 : search + 2'd1;
         end
-      end else begin
-        if (block_end)
-          leaning_blocks <= leaning_total;
+        // a wake keeps the count of windows without lock, so wakes that never pull in still restart the gear
+        if (!waking)
+          waiting <= '0;
+      end else if (!idle) begin
+        block_word <= block_word + 2'd1;
+        if (block_end) begin
+          block_informative <= '0;
+          block_votes       <= '0;
+          block_count       <= window_end ? 5'd0 : block_count + 5'd1;
+        end else begin
+          block_informative <= block_total;
+          block_votes       <= votes_total;
+        end
+
+        far_words <= window_end ? 7'd0 : far_total;
+
+        if (eye_end) begin
+          eye_samples <= '0;
+          eye_lows    <= '0;
+          clean_run   <= eye_clean ? (clean_run == 2'd3 ? clean_run : clean_run + 2'd1) : 2'd0;
+          if (locked && eye_clean)
+            mu_good <= mu;
+        end else if (eye_word) begin
+          eye_samples <= eye_samples_total;
+          eye_lows    <= eye_lows_total;
+        end
+
+        if (window_end) begin
+          leaning_blocks <= '0;
+          recent_bad     <= {recent_bad[0], window_bad};
+          good_run       <= window_good ? (good_run == 2'd3 ? good_run : good_run + 2'd1) : 2'd0;
+          if (gear_left == 0 && !locked && waiting != 6'(WAIT_WINDOWS))
+            waiting <= waiting + 6'd1;
+          if (!locked && window_good && good_run >= 2'd1 && clean_run >= 2'd2 && gear_left == 0) begin
+            locked  <= 1'b1;
+            waiting <= '0;
+            search  <= '0;
+            mu_good <= mu;
+          end
+        end else begin
+          if (block_end)
+            leaning_blocks <= leaning_total;
+        end
       end
     end
   end
@@ -716,13 +721,15 @@ module map_est #(
       for (int k = 2; k < 8; k++)
         taps[k] <= '0;
       tap_turn <= '0;
-    end else if (start) begin
-      for (int k = 2; k < 8; k++)
-        taps[k] <= '0;
-      tap_turn <= '0;
-    end else if (folding) begin
-      taps[int'(tap_turn) + 2] <= taps[int'(tap_turn) + 2] + (16'(tap_sum) <<< TAP_SHIFT);
-      tap_turn <= (tap_turn == 3'd5) ? 3'd0 : tap_turn + 3'd1;
+    end else if (word_enable) begin
+      if (start) begin
+        for (int k = 2; k < 8; k++)
+          taps[k] <= '0;
+        tap_turn <= '0;
+      end else if (folding) begin
+        taps[int'(tap_turn) + 2] <= taps[int'(tap_turn) + 2] + (16'(tap_sum) <<< TAP_SHIFT);
+        tap_turn <= (tap_turn == 3'd5) ? 3'd0 : tap_turn + 3'd1;
+      end
     end
   end
 
@@ -732,12 +739,14 @@ module map_est #(
 
   // applied codes and thresholds wait here for their decisions
   always_ff @(posedge clk) begin
-    code_fifo[0]      <= code_applied;
-    threshold_fifo[0] <= threshold;
-    for (int i = 1; i < CODE_WORDS; i++)
-      code_fifo[i] <= code_fifo[i-1];
-    for (int i = 1; i <= CODE_WORDS; i++)
-      threshold_fifo[i] <= threshold_fifo[i-1];
+    if (word_enable) begin
+      code_fifo[0]      <= code_applied;
+      threshold_fifo[0] <= threshold;
+      for (int i = 1; i < CODE_WORDS; i++)
+        code_fifo[i] <= code_fifo[i-1];
+      for (int i = 1; i <= CODE_WORDS; i++)
+        threshold_fifo[i] <= threshold_fifo[i-1];
+    end
   end
 
   // When CODE_STEPS is not a whole number of words, the samples of one word were taken with the last

@@ -13,6 +13,7 @@ module prbs_check #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        word_enable,  // high in the clk cycle that ends a word
   input  logic        enable,
   input  logic        long_pattern,  // 0: PRBS7, 1: PRBS31
   input  logic        valid,
@@ -68,7 +69,7 @@ module prbs_check #(
       clean_words <= '0;
       bad_words   <= '0;
       errors      <= '0;
-    end else begin
+    end else if (word_enable) begin
       if (clear)
         errors <= '0;
 

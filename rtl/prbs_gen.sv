@@ -3,6 +3,7 @@
 module prbs_gen (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        word_enable,  // high in the clk cycle that ends a word
   input  logic        enable,
   input  logic        long_pattern,  // 0: PRBS7 (x^7 + x^6 + 1), 1: PRBS31 (x^31 + x^28 + 1)
   output logic [15:0] word
@@ -28,9 +29,11 @@ module prbs_gen (
     if (!rst_n) begin
       state <= '1;
       word  <= '0;
-    end else if (enable) begin
-      state <= state_next;
-      word  <= bits_next;
+    end else if (word_enable) begin
+      if (enable) begin
+        state <= state_next;
+        word  <= bits_next;
+      end
     end
   end
 

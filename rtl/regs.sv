@@ -110,8 +110,8 @@ module regs (
     end
   end
 
-  // Pulses to the word clock domain are held for two ck2 periods, so exactly one word
-  // clock edge sees them.
+  // Pulses to the word-rate blocks are held for two ck2 periods, so exactly one word
+  // enable sees them.
   always_ff @(posedge ck2 or negedge rst_n) begin
     if (!rst_n) begin
       restart_left <= '0;

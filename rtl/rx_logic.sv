@@ -1,9 +1,10 @@
 // Receive lane logic in the recovered clock domain
 //
-// deser2 makes 16-bit words and the 1 GHz word clock from the three 2 Gb/s slicer streams
-// and steps the interpolator code at every ck2 edge. Everything else runs on the word
-// clock: the sequencer brings the lane up, adapt sets the error slicer's levels, map_est
-// estimates the sampling phase from them, and the PRBS blocks and registers serve test.
+// deser2 makes 16-bit words from the three 2 Gb/s slicer streams, with a word enable and the
+// 1 GHz word clock for the user, and steps the interpolator code at every ck2 edge. Everything
+// runs on ck2, and the word-rate blocks load once a word on the word enable: the sequencer
+// brings the lane up, adapt sets the error slicer's levels, map_est estimates the sampling phase
+// from them, and the PRBS blocks and registers serve test.
 
 module rx_logic #(
   parameter int PREDICT_STEPS = 14,  // code steps from a word's samples to the codes they set
@@ -44,12 +45,13 @@ module rx_logic #(
   assign reset_n = reset_sync[1];
 
   // idle request from outside the ck2 domain
+  logic       word_enable;
   logic [1:0] idle_sync;
 
-  always_ff @(posedge word_clk or negedge reset_n)
+  always_ff @(posedge ck2 or negedge reset_n)
     if (!reset_n)
       idle_sync <= '0;
-    else
+    else if (word_enable)
       idle_sync <= {idle_sync[0], idle_req};
 
   // registers
@@ -97,18 +99,19 @@ module rx_logic #(
   logic        prbs_locked;
 
   deser2 serdes (
-    .ck2      (ck2),
-    .rst_n    (reset_n),
-    .ev       (ev),
-    .od       (od),
-    .er       (er),
-    .word_clk (word_clk),
-    .dec      (dec),
-    .err      (err),
-    .phase    (target_phase),
-    .slope    (target_slope),
-    .codes    (codes),
-    .code     (code)
+    .ck2         (ck2),
+    .rst_n       (reset_n),
+    .ev          (ev),
+    .od          (od),
+    .er          (er),
+    .word_clk    (word_clk),
+    .word_enable (word_enable),
+    .dec         (dec),
+    .err         (err),
+    .phase       (target_phase),
+    .slope       (target_slope),
+    .codes       (codes),
+    .code        (code)
   );
 
   pi_decoder decoder (
@@ -118,15 +121,15 @@ module rx_logic #(
   );
 
   // stepper target
-  // The register settings that steer it are moved to the word clock first, because deser2's
-  // record of the codes assumes that its target changes only at word clock edges.
+  // The register settings that steer it are moved to the word rate first, because deser2's
+  // record of the codes assumes that its target changes only at word boundaries.
   logic       forced;
   logic [5:0] forced_code, first_code;
 
-  always_ff @(posedge word_clk or negedge reset_n)
+  always_ff @(posedge ck2 or negedge reset_n)
     if (!reset_n)
       {forced, forced_code, first_code} <= '0;
-    else
+    else if (word_enable)
       {forced, forced_code, first_code} <= {force_mode, force_code, start_code};
 
   always_comb begin
@@ -143,8 +146,9 @@ module rx_logic #(
   end
 
   sequencer control (
-    .clk                 (word_clk),
+    .clk                 (ck2),
     .rst_n               (reset_n),
+    .word_enable         (word_enable),
     .restart             (restart),
     .idle_request        (idle_sync[1] || idle_mode),
     .dec                 (dec),
@@ -167,8 +171,9 @@ module rx_logic #(
   );
 
   adapt #(.START_CODE(START_LEVEL), .DECISION_DELAY(CODE_DELAY + 1)) level (
-    .clk          (word_clk),
+    .clk          (ck2),
     .rst_n        (reset_n),
+    .word_enable  (word_enable),
     .start        (adapt_start),
     .windows      (windows),
     .eye_checks   (observe_timing && checking),
@@ -193,12 +198,13 @@ module rx_logic #(
   always_ff @(posedge ck2 or negedge reset_n)
     if (!reset_n)
       thr_code <= 6'(START_LEVEL);
-    else if (word_clk)
+    else if (!word_enable)
       thr_code <= level_code;
 
   gamma_table gains (
-    .clk          (word_clk),
+    .clk          (ck2),
     .rst_n        (reset_n),
+    .word_enable  (word_enable),
     .h0_code      (h0_code),
     .post_code    (post_code),
     .pre_code     (pre_code),
@@ -208,16 +214,17 @@ module rx_logic #(
     .gamma_fall   (gamma_fall)
   );
 
-  // Codes go out one a ck2 edge, four code steps to a word, from half a word after a word clock
-  // edge. In the lane a code first sets the even sample up to seven clk periods after the ck2 edge
-  // that puts it out, so a word read at a word clock edge was sampled with the last two codes of the
+  // Codes go out one a ck2 edge, four code steps to a word, from half a word after a word
+  // boundary. In the lane a code first sets the even sample up to seven clk periods after the ck2 edge
+  // that puts it out, so a word read at a word boundary was sampled with the last two codes of the
   // record deser2 reported two edges before and the first two of the next, and CODE_STEPS is 6. The
   // estimate updated with that word sets the codes 14 code steps after the ones it was sampled with.
   // Thresholds still change at word boundaries, so they reach the slicer half a word into the word,
   // which the settle word of every eye window covers.
   map_est #(.PREDICT_STEPS(PREDICT_STEPS), .CODE_STEPS(CODE_STEPS)) estimator (
-    .clk          (word_clk),
+    .clk          (ck2),
     .rst_n        (reset_n),
+    .word_enable  (word_enable),
     .start        (est_start),
     .start_code   (first_code),
     .idle         (est_idle),
@@ -246,16 +253,18 @@ module rx_logic #(
 
   // test pattern and checker
   prbs_gen pattern_source (
-    .clk          (word_clk),
+    .clk          (ck2),
     .rst_n        (reset_n),
+    .word_enable  (word_enable),
     .enable       (pattern_mode),
     .long_pattern (pattern_long),
     .word         (pattern)
   );
 
   prbs_check pattern_check (
-    .clk          (word_clk),
+    .clk          (ck2),
     .rst_n        (reset_n),
+    .word_enable  (word_enable),
     .enable       (check_mode != 2'd0),
     .long_pattern (check_mode == 2'd2),
     .valid        (!est_idle),
@@ -265,10 +274,10 @@ module rx_logic #(
     .errors       (prbs_errors)
   );
 
-  always_ff @(posedge word_clk or negedge reset_n)
+  always_ff @(posedge ck2 or negedge reset_n)
     if (!reset_n)
       word <= '0;
-    else
+    else if (word_enable)
       word <= pattern_mode ? pattern : dec;
 
   assign locked = tracking;

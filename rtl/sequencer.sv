@@ -18,6 +18,7 @@ module sequencer #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        word_enable,  // high in the clk cycle that ends a word
   input  logic        restart,
   input  logic        idle_request,
   input  logic [15:0] dec,
@@ -77,11 +78,13 @@ module sequencer #(
       odd_quiet  <= '0;
       last_even  <= 1'b0;
       last_odd   <= 1'b0;
-    end else if (monitoring) begin
-      last_even  <= dec[14];
-      last_odd   <= dec[15];
-      even_quiet <= even_moved ? 9'd0 : even_quiet + 9'(even_quiet < 9'(QUIET_WORDS));
-      odd_quiet  <= odd_moved ? 9'd0 : odd_quiet + 9'(odd_quiet < 9'(QUIET_WORDS));
+    end else if (word_enable) begin
+      if (monitoring) begin
+        last_even  <= dec[14];
+        last_odd   <= dec[15];
+        even_quiet <= even_moved ? 9'd0 : even_quiet + 9'(even_quiet < 9'(QUIET_WORDS));
+        odd_quiet  <= odd_moved ? 9'd0 : odd_quiet + 9'(odd_quiet < 9'(QUIET_WORDS));
+      end
     end
   end
 
@@ -166,7 +169,7 @@ module sequencer #(
       seen_even       <= 1'b0;
       seen_odd        <= 1'b0;
       flag_no_lock    <= 1'b0;
-    end else begin
+    end else if (word_enable) begin
       state           <= state_next;
       adapt_start     <= adapt_start_next && !restart;
       estimator_start <= estimator_start_next && !restart;

@@ -88,7 +88,7 @@ def test_pi_decoder_matches_code_levels(tmp_path):
 
 PRBS_GEN_TB = """
 module tb;
-  logic clk = 0, rst_n = 1, enable = 0, long_pattern = LONG;
+  logic clk = 0, rst_n = 1, word_enable = 1, enable = 0, long_pattern = LONG;
   logic [15:0] word;
   prbs_gen dut (.*);
   always #500 clk = ~clk;
@@ -128,7 +128,7 @@ def test_prbs31_reference_against_known_start():
 
 PRBS_CHECK_TB = """
 module tb;
-  logic clk = 0, rst_n = 1, enable = 0, long_pattern = 0, valid = 0, clear = 0;
+  logic clk = 0, rst_n = 1, word_enable = 1, enable = 0, long_pattern = 0, valid = 0, clear = 0;
   logic [15:0] word = 0;
   logic locked;
   logic [15:0] errors;
@@ -215,7 +215,7 @@ DESER2_TB = """
 module tb;
   logic ck2 = 0, rst_n = 1;
   logic [3:0] ev = 0, od = 0, er = 0;
-  logic word_clk;
+  logic word_clk, word_enable;
   logic [15:0] dec;
   logic [7:0] err;
   logic [21:0] phase = 0;
@@ -245,6 +245,7 @@ module tb;
     word_index <= word_index + 1;
   end
   always @(ck2) if (rst_n) #150 $display("bus %0d", code);
+  always @(posedge ck2) if (rst_n) $display("enable %0d %0d", word_enable, word_clk);
 endmodule
 """
 
@@ -255,15 +256,22 @@ def run_deser2(folder, streams, targets):
     stimulus = [f"{(ev << 8) | (od << 4) | er:03x}" for ev, od, er in streams]
     testbench = DESER2_TB.replace("CYCLES", str(len(streams))).replace("TARGETS", str(len(targets)))
     lines = simulate(folder, testbench, ["deser2"], stimulus)
-    words, bus = [], []
+    words, bus, enables = [], [], []
     for line in lines:
         fields = line.split()
-        if fields[0] == "word":
+        if fields[0] == "enable":
+            enables.append((int(fields[1]), int(fields[2])))
+        elif fields[0] == "word":
             words.append((int(fields[2], 16), int(fields[3], 16), [int(value) for value in fields[4:]]))
         elif fields[0] == "bus":
             bus.append(int(fields[1]))
         else:
             raise AssertionError(line)
+
+    # word_enable is high in the ck2 cycles that end with word_clk rising, and only in those
+    assert len(enables) > 20
+    assert all(enable != clock for enable, clock in enables)
+    assert all(before != after for (before, _), (after, _) in zip(enables, enables[1:]))
     return words, bus
 
 
@@ -362,7 +370,7 @@ def test_stepper_limits_and_serialiser(tmp_path):
 
 SEQUENCER_TB = """
 module tb;
-  logic clk = 0, rst_n = 1;
+  logic clk = 0, rst_n = 1, word_enable = 1;
   logic restart = 0, idle_request = 0, level_settled = 0, level_at_rail = 0, estimator_locked = 0;
   logic [15:0] dec = 0;
   logic [5:0] h0_code = 32;
@@ -557,7 +565,7 @@ def test_sequencer_idle_time_out(tmp_path, idle_words, fresh):
 
 ADAPT_TB = """
 module tb;
-  logic clk = 0, rst_n = 1, start = 0, windows = 0, eye_checks = 0, obs_valid = 0;
+  logic clk = 0, rst_n = 1, word_enable = 1, start = 0, windows = 0, eye_checks = 0, obs_valid = 0;
   logic [1:0] filter_depth = @DEPTH@;
   logic [15:0] dec = 0;
   logic [7:0] err = 0, matched;

@@ -16,6 +16,7 @@ module map_est_idle_tb;
   map_est dut (
     .clk          (clk),
     .rst_n        (1'b1),
+    .word_enable  (1'b1),
     .start        (start),
     .start_code   (6'd10),
     .idle         (idle),
