@@ -27,6 +27,7 @@ KV22_WORD = 4.194e-4   # K_v(16 UI) of mu in (codes a word)^2, sigma_S = 1e-5
 WAKE_SLOPE_SPREAD = 1.0  # (codes a word)^2 that map_est adds to the slope's prior on wake
 SPLIT_WORDS = 50
 CURSOR_ERROR_PCT = 25
+SLOPE_LIMIT = 21  # codes a word, within the stepper's reach of 21.3
 
 TRACK, SETTLE = 4, 1
 NO_TRANSITIONS, LEVEL_RAIL, NO_LOCK = 1, 2, 4
@@ -131,7 +132,7 @@ def cases():
                   lambda f: f["locked_word"] >= 0 and f["locked_word"] - f["start_word"] <= LOCK_WORDS),
             Check("the model's phase error begins its 256 words within 0.1 UI before locked asserts",
                   lambda f: 0 <= f["model_lock_word"] <= f["locked_word"]),
-            Check("every word, deser2's record holds the codes its even samples were taken at",
+            Check("every word, the stepper's plans hold the codes its even samples were taken at",
                   lambda f: f["code_words_checked"] >= 8000 and f["code_mismatch_words"] == 0),
             Check("every word, map_est scores each half word against the threshold its error samples were taken at",
                   lambda f: f["threshold_words_checked"] >= 8000 and f["threshold_mismatch_words"] == 0),
@@ -223,6 +224,8 @@ def no_lock_case(name, params, offset):
               and within(f["flag_no_lock_word"] - f["start_word"], LOCK_WORDS, LOCK_WORDS + 4)),
         Check(f"locked never asserts at {offset * 100:.0f} % offset", lambda f: f["locked_word"] < 0),
         Check("the sticky flags hold no_lock", lambda f: int(f["flags"]) & NO_LOCK),
+        Check("the estimator's slope stays within the stepper's 21 codes a word",
+              lambda f: f["slope_peak_codes"] <= SLOPE_LIMIT),
     ], unsuccessful=True)
 
 

@@ -871,6 +871,8 @@ module lane_model (
     if (flag_no_transitions && no_transitions_word < 0) no_transitions_word = word;
     if (flag_level_rail && level_rail_word < 0) level_rail_word = word;
     if (flag_no_lock && no_lock_word < 0) no_lock_word = word;
+    if (slope_codes() > slope_peak) slope_peak = slope_codes();
+    if (-slope_codes() > slope_peak) slope_peak = -slope_codes();
 
     // the logic's own checker counts from 256 words after lock
     if (rx_locked_word >= 0 && errors_cleared_word < 0 && word == rx_locked_word + 256) begin
@@ -969,6 +971,7 @@ module lane_model (
     print_figure("flag_no_transitions_word", no_transitions_word);
     print_figure("flag_level_rail_word", level_rail_word);
     print_figure("flag_no_lock_word", no_lock_word);
+    $display("slope_peak_codes = %0.3f", slope_peak);
     print_figure("code_words_checked", code_words_checked);
     print_figure("code_mismatch_words", code_mismatch_words);
     print_figure("eye_words_checked", eye_words_checked);
@@ -1214,7 +1217,7 @@ module lane_model (
     er <= error_group;
 
     // At a word clock edge map_est pairs the word read there, the groups launched two and three edges
-    // before, with codes from deser2's records that must be those its even samples were taken at.
+    // before, with codes from the stepper's plans that must be those its even samples were taken at.
     if (!word_clk && m > RESET_UNTIL + 8) begin
       bit mismatch;
       mismatch = 0;

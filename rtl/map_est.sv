@@ -9,8 +9,9 @@
 // observed word and mapped to a code through the interpolator's measured phase correction.
 
 module map_est #(
-  parameter int PREDICT_STEPS = 14,
-  parameter int CODE_STEPS    = 6,
+  parameter int PREDICT_STEPS   = 17,
+  parameter int CODE_STEPS      = 9,
+  parameter int THRESHOLD_STEPS = 6,
   parameter int LOCK_GEAR     = 512,
   parameter int WAKE_GEAR     = 128,
   parameter int PHASE_ONLY    = 64,
@@ -73,6 +74,7 @@ module map_est #(
   localparam logic signed [27:0] MU_LIMIT = 28'sd21 <<< 20;
   localparam int FAR_CODES  = 8;   // codes between tau and an applied code that a closed loop never reaches
   localparam int CODE_WORDS = (CODE_STEPS + 3) / 4;
+  localparam int THRESHOLD_WORDS = (THRESHOLD_STEPS + 3) / 4;
 
   // Exponent arithmetic is held in nine signed bits, which covers every sum and difference below.
   typedef logic signed [8:0] exponent_t;
@@ -195,7 +197,7 @@ module map_est #(
   logic signed [15:0] taps [2:7];    // h_k / sigma, Q4.12
   logic [2:0]         tap_turn;      // the tap that this word adapts, 0 for h2
   logic [3:0][5:0]    code_fifo [CODE_WORDS];
-  logic [5:0]         threshold_fifo [CODE_WORDS + 1];
+  logic [5:0]         threshold_fifo [THRESHOLD_WORDS + 1];
   logic               was_idle;
   logic [15:0]        idle_words;
   logic [15:0]        idle_start22;
@@ -377,12 +379,17 @@ module map_est #(
   logic signed [27:0] mu_base, mu_high, mu_low, mu_good, mu_restart;
   logic [1:0]         search;
 
+  // The search steps are clipped like mu_next, because the stepper's reach is 21.3 codes a word.
   always_comb begin
     case (search)
       2'd2:    mu_restart = mu_good + SEARCH_STEP;
       2'd3:    mu_restart = mu_good - SEARCH_STEP;
       default: mu_restart = mu_good;
     endcase
+    if (mu_restart > MU_LIMIT)
+      mu_restart = MU_LIMIT;
+    else if (mu_restart < -MU_LIMIT)
+      mu_restart = -MU_LIMIT;
   end
 
   always_comb begin
@@ -744,7 +751,7 @@ module map_est #(
       threshold_fifo[0] <= threshold;
       for (int i = 1; i < CODE_WORDS; i++)
         code_fifo[i] <= code_fifo[i-1];
-      for (int i = 1; i <= CODE_WORDS; i++)
+      for (int i = 1; i <= THRESHOLD_WORDS; i++)
         threshold_fifo[i] <= threshold_fifo[i-1];
     end
   end
@@ -755,14 +762,18 @@ module map_est #(
     $error("a code can't set the samples of the word whose record it is in");
   end
 
-  // The threshold changes with the first code of each record, so each half word sees the threshold of the
-  // record that its first code comes from. A record's threshold reaches the threshold port one word clock edge
-  // before the record reaches code_applied, so its FIFO is one word deeper.
+  // A threshold changes half a word after a word boundary, between two half words of samples, so each half
+  // word sees one threshold. THRESHOLD_STEPS counts from that change to the decisions, as CODE_STEPS does
+  // from the ck2 edge that puts a code out.
+  if (THRESHOLD_STEPS < 2 || THRESHOLD_STEPS % 2 != 0) begin : threshold_steps_check
+    $error("a threshold must change between the half words of the samples it sets");
+  end
+
   always_comb begin
     for (int q = 0; q < 4; q++)
       codes_used[q] = code_fifo[(CODE_STEPS - q + 3) / 4 - 1][(q - CODE_STEPS) & 3];
     for (int h = 0; h < 2; h++)
-      thresholds_used[h] = threshold_fifo[(CODE_STEPS - 2 * h + 3) / 4];
+      thresholds_used[h] = threshold_fifo[(THRESHOLD_STEPS - 2 * h + 3) / 4];
   end
 
   // Predicted phase back to a code

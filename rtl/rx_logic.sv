@@ -1,15 +1,17 @@
 // Receive lane logic in the recovered clock domain
 //
 // deser2 makes 16-bit words from the three 2 Gb/s slicer streams, with a word enable and the
-// 1 GHz word clock for the user, and steps the interpolator code at every ck2 edge. Everything
-// runs on ck2, and the word-rate blocks load once a word on the word enable: the sequencer
-// brings the lane up, adapt sets the error slicer's levels, map_est estimates the sampling phase
-// from them, and the PRBS blocks and registers serve test.
+// 1 GHz word clock for the user, and the stepper plans the interpolator's bus states once a word
+// and puts one out at every ck2 edge. Everything runs on ck2, and the word-rate blocks load once
+// a word on the word enable: the sequencer brings the lane up, adapt sets the error slicer's
+// levels, map_est estimates the sampling phase from them, and the PRBS blocks and registers serve
+// test.
 
 module rx_logic #(
-  parameter int PREDICT_STEPS = 14,  // code steps from a word's samples to the codes they set
-  parameter int CODE_STEPS    = 6,   // code steps from a code to the decisions taken with it
-  parameter int CODE_DELAY    = 1    // words from a threshold word to its decisions
+  parameter int PREDICT_STEPS   = 17,  // code steps from a word's samples to the codes they set
+  parameter int CODE_STEPS      = 9,   // code steps from a code to the decisions taken with it
+  parameter int THRESHOLD_STEPS = 6,   // code steps from a threshold to the decisions taken with it
+  parameter int CODE_DELAY      = 1    // words from a threshold word to its decisions
 ) (
   input  logic        ck2,
   input  logic        rst_n,
@@ -107,22 +109,24 @@ module rx_logic #(
     .word_clk    (word_clk),
     .word_enable (word_enable),
     .dec         (dec),
-    .err         (err),
+    .err         (err)
+  );
+
+  stepper code_stepper (
+    .ck2         (ck2),
+    .rst_n       (reset_n),
+    .word_enable (word_enable),
     .phase       (target_phase),
     .slope       (target_slope),
     .codes       (codes),
-    .code        (code)
-  );
-
-  pi_decoder decoder (
-    .code (code),
-    .pi_q (pi_q),
-    .pi_w (pi_w)
+    .code        (code),
+    .pi_q        (pi_q),
+    .pi_w        (pi_w)
   );
 
   // stepper target
-  // The register settings that steer it are moved to the word rate first, because deser2's
-  // record of the codes assumes that its target changes only at word boundaries.
+  // The register settings that steer it are moved to the word rate first, as the stepper plans
+  // from its target at word boundaries only and map_est starts from the same first code.
   logic       forced;
   logic [5:0] forced_code, first_code;
 
@@ -214,14 +218,14 @@ module rx_logic #(
     .gamma_fall   (gamma_fall)
   );
 
-  // Codes go out one a ck2 edge, four code steps to a word, from half a word after a word
-  // boundary. In the lane a code first sets the even sample up to seven clk periods after the ck2 edge
-  // that puts it out, so a word read at a word boundary was sampled with the last two codes of the
-  // record deser2 reported two edges before and the first two of the next, and CODE_STEPS is 6. The
-  // estimate updated with that word sets the codes 14 code steps after the ones it was sampled with.
-  // Thresholds still change at word boundaries, so they reach the slicer half a word into the word,
-  // which the settle word of every eye window covers.
-  map_est #(.PREDICT_STEPS(PREDICT_STEPS), .CODE_STEPS(CODE_STEPS)) estimator (
+  // A plan goes out one state a ck2 edge, at the four edges after the boundary that loads it,
+  // the falling one first. In the lane a code first sets the even sample up to seven clk periods
+  // after the ck2 edge that puts it out, so a word read at a word boundary was sampled with the
+  // last code of one plan and the first three of the next, and CODE_STEPS is 9. The estimate
+  // updated with that word sets codes 17 code steps after the ones it was sampled with. Thresholds
+  // change half a word after a boundary, with a plan's second code, and THRESHOLD_STEPS is 6. They
+  // reach the slicer half a word into the word, which the settle word of every eye window covers.
+  map_est #(.PREDICT_STEPS(PREDICT_STEPS), .CODE_STEPS(CODE_STEPS), .THRESHOLD_STEPS(THRESHOLD_STEPS)) estimator (
     .clk          (ck2),
     .rst_n        (reset_n),
     .word_enable  (word_enable),

@@ -47,7 +47,15 @@ def no_lock_case():
 
 @pytest.mark.parametrize("flag_word, failed", [(4196, 0), (4195, 1), (4201, 1), (100 + 2 * 4096, 1), (-1, 1)])
 def test_no_lock_window_both_ways(flag_word, failed, capsys):
-    figures = {"start_word": 100, "flag_no_lock_word": flag_word, "locked_word": -1, "flags": 4}
+    figures = {"start_word": 100, "flag_no_lock_word": flag_word, "locked_word": -1, "flags": 4,
+               "slope_peak_codes": 12.5}
+    assert len(logic_bench.judge(no_lock_case(), figures)) == failed
+
+
+@pytest.mark.parametrize("peak, failed", [(20.9, 0), (21.0, 0), (21.2, 1), (29.0, 1)])
+def test_no_lock_slope_within_the_stepper_reach(peak, failed, capsys):
+    figures = {"start_word": 100, "flag_no_lock_word": 4196, "locked_word": -1, "flags": 4,
+               "slope_peak_codes": peak}
     assert len(logic_bench.judge(no_lock_case(), figures)) == failed
 
 

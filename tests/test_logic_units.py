@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from lane.measure import prbs7  # noqa: E402
-from lane.pi_phase import code_levels  # noqa: E402
+from lane import stepper  # noqa: E402
 import reset_test  # noqa: E402
 
 
@@ -55,33 +55,6 @@ def prbs7_bits(count, state):
 def words_of(bits):
     """16-bit words with bit 0 first in time."""
     return [sum(bit << i for i, bit in enumerate(bits[k:k + 16])) for k in range(0, len(bits) - 15, 16)]
-
-
-# interpolator decoder
-
-PI_DECODER_TB = """
-module tb;
-  logic [5:0] code;
-  logic [1:0] pi_q;
-  logic [15:0] pi_w;
-  pi_decoder dut (.*);
-  initial begin
-    for (int c = 0; c < 64; c++) begin
-      code = 6'(c);
-      #1 $display("%0d %b %b", c, pi_q, pi_w);
-    end
-  end
-endmodule
-"""
-
-
-def test_pi_decoder_matches_code_levels(tmp_path):
-    lines = simulate(tmp_path, PI_DECODER_TB, ["pi_decoder"])
-    assert len(lines) == 64
-    for line in lines:
-        code, quadrant, weight = line.split()
-        levels = [int(quadrant[1]), int(quadrant[0])] + [int(bit) for bit in reversed(weight)]
-        assert levels == code_levels(int(code)), line
 
 
 # pattern generator
@@ -209,7 +182,7 @@ def test_prbs_check_loses_lock_on_a_slip(tmp_path):
     assert locked[-1]                       # and locks again on the new alignment
 
 
-# word order of the last 2:1 stage, and the code stepper
+# word order of the last 2:1 stage
 
 DESER2_TB = """
 module tb;
@@ -218,18 +191,12 @@ module tb;
   logic word_clk, word_enable;
   logic [15:0] dec;
   logic [7:0] err;
-  logic [21:0] phase = 0;
-  logic signed [27:0] slope = 0;
-  logic [3:0][5:0] codes;
-  logic [5:0] code;
   logic [11:0] streams [0:4095];
-  logic [49:0] targets [0:4095];
-  int cycle = 0, word_index = 0;
+  int cycle = 0;
   deser2 dut (.*);
   always #250 ck2 = ~ck2;
   initial begin
     $readmemh("stimulus.hex", streams, 0, CYCLES - 1);
-    $readmemh("targets.hex", targets, 0, TARGETS - 1);
     #10 rst_n = 0;
     #1040 rst_n = 1;
     #(CYCLES * 500) $finish(0);
@@ -238,33 +205,22 @@ module tb;
     #40 {ev, od, er} <= streams[cycle];
     cycle <= cycle + 1;
   end
-  always @(posedge word_clk) begin
-    #100 $display("word %0d %h %h %0d %0d %0d %0d", word_index, dec, err, codes[0], codes[1], codes[2], codes[3]);
-    if (word_index < TARGETS)
-      {phase, slope} <= targets[word_index];
-    word_index <= word_index + 1;
-  end
-  always @(ck2) if (rst_n) #150 $display("bus %0d", code);
+  always @(posedge word_clk) #100 $display("word %h %h", dec, err);
   always @(posedge ck2) if (rst_n) $display("enable %0d %0d", word_enable, word_clk);
 endmodule
 """
 
 
-def run_deser2(folder, streams, targets):
-    (folder / "targets.hex").write_text("\n".join(f"{((phase & 0x3FFFFF) << 28) | (slope & 0xFFFFFFF):013x}"
-                                                  for phase, slope in targets) + "\n")
+def run_deser2(folder, streams):
     stimulus = [f"{(ev << 8) | (od << 4) | er:03x}" for ev, od, er in streams]
-    testbench = DESER2_TB.replace("CYCLES", str(len(streams))).replace("TARGETS", str(len(targets)))
-    lines = simulate(folder, testbench, ["deser2"], stimulus)
-    words, bus, enables = [], [], []
+    lines = simulate(folder, DESER2_TB.replace("CYCLES", str(len(streams))), ["deser2"], stimulus)
+    words, enables = [], []
     for line in lines:
         fields = line.split()
         if fields[0] == "enable":
             enables.append((int(fields[1]), int(fields[2])))
         elif fields[0] == "word":
-            words.append((int(fields[2], 16), int(fields[3], 16), [int(value) for value in fields[4:]]))
-        elif fields[0] == "bus":
-            bus.append(int(fields[1]))
+            words.append((int(fields[1], 16), int(fields[2], 16)))
         else:
             raise AssertionError(line)
 
@@ -272,7 +228,7 @@ def run_deser2(folder, streams, targets):
     assert len(enables) > 20
     assert all(enable != clock for enable, clock in enables)
     assert all(before != after for (before, _), (after, _) in zip(enables, enables[1:]))
-    return words, bus
+    return words
 
 
 def test_deser2_word_order(tmp_path):
@@ -287,83 +243,218 @@ def test_deser2_word_order(tmp_path):
         od = sum(serial[8 * p + 2 * k] << k for k in range(4))
         er = sum(errors[4 * p + k] << k for k in range(4))
         streams.append((ev, od, er))
-    words, _ = run_deser2(tmp_path, streams, [(0, 0)] * (periods // 2))
+    words = run_deser2(tmp_path, streams)
 
     # one alignment of the serial stream must hold for every word after reset
     checked = words[4:-4]
     candidates = [start for start in range(len(serial) - 16 * len(checked))
                   if all(dec == sum(serial[start + 16 * m + i] << i for i in range(16))
-                         for m, (dec, _, _) in enumerate(checked))]
+                         for m, (dec, _) in enumerate(checked))]
     assert len(candidates) == 1
     start = candidates[0]
     assert start % 8 == 1                         # bit 0 is ev[0], bit 1 the od[1] after it
-    for m, (_, err, _) in enumerate(checked):
+    for m, (_, err) in enumerate(checked):
         for i in range(8):
             position = start + 16 * m + 2 * i
             assert (err >> i) & 1 == errors[4 * (position // 8) + (position % 8) // 2]
 
 
-def step_reference(start, target):
-    difference = ((target - start + 32) % 64) - 32
-    difference = max(-6, min(6, difference))
-    if difference > 0:
-        difference = min(difference, 16 - start % 16)
-    if difference < 0 and start % 16:
-        difference = max(difference, -(start % 16))
-    return (start + difference) % 64
+# interpolator decoder and code stepper
+
+PI_DECODER_TB = """
+module tb;
+  logic [1:0] label;
+  logic [4:0] weight;
+  logic [1:0] pi_q;
+  logic [15:0] pi_w;
+  pi_decoder dut (.*);
+  initial begin
+    for (int q = 0; q < 4; q++)
+      for (int w = 0; w <= 16; w++) begin
+        {label, weight} = {2'(q), 5'(w)};
+        #1 $display("%0d %0d %b %b", q, w, pi_q, pi_w);
+      end
+  end
+endmodule
+"""
 
 
-def run_steps(folder, targets):
-    streams = [(0, 0, 0)] * (2 * len(targets) + 8)
-    words, bus = run_deser2(folder, streams, targets)
-    return words, bus
+def test_pi_decoder_every_state(tmp_path):
+    lines = simulate(tmp_path, PI_DECODER_TB, ["pi_decoder"])
+    assert len(lines) == 68
+    seen = set()
+    for line in lines:
+        quadrant, weight, label, units = line.split()
+        state = (int(quadrant), int(weight))
+        levels = [int(label[1]), int(label[0])] + [int(bit) for bit in reversed(units)]
+        assert levels == stepper.bus_levels(state), line
+        seen.add(state)
+    assert seen == {(quadrant, weight) for quadrant in range(4) for weight in range(17)}
+    # the two labels of a boundary code differ in the label alone
+    assert lines[16].split()[3] == "1" * 16 and lines[17].split()[3] == "0" * 16
 
 
-def test_stepper_known_steps(tmp_path):
-    code = 1 << 16
-    targets = [(0, 0)] * 2 + [(20 * code, 0)] * 2 + [(60 * code, 0)] * 3 + [(4 * code, 0)] * 3 \
-        + [(62 * code, 0)] * 2 + [(0, 16 << 20), (16 * code, 16 << 20)] + [(16 * code, 0)] * 2
-    words, _ = run_steps(tmp_path, targets)
-    codes = [word[2] for word in words]
-    # the word after a target is set carries its steps
-    assert codes[3] == [6, 12, 16, 20]            # split at 15/16
-    assert codes[5] == [16, 10, 4, 0]             # down from 20: to 16, then 10, 4 and 63/0 split
-    assert codes[6] == [60, 60, 60, 60]
-    assert codes[8] == [0, 4, 4, 4]               # up across 63/0: to the boundary, then the rest
-    assert codes[11] == [0, 62, 62, 62]           # down across 0/63
-    assert codes[13] == [0, 5, 9, 13]             # 16 codes a word, from 62 across 63/0 first
-    assert codes[14] == [16, 21, 25, 29]          # split at 15/16 then on at the slope
-    assert codes[15] == [23, 17, 16, 16]          # back down, 6 codes a step
+STEPPER_TB = """
+module tb;
+  logic ck2 = 0, rst_n = 1, word_enable = 1;
+  logic [21:0] phase = 0;
+  logic signed [27:0] slope = 0;
+  logic [3:0][5:0] codes;
+  logic [5:0] code;
+  logic [1:0] pi_q;
+  logic [15:0] pi_w;
+  logic [49:0] targets [0:4095];
+  int edges = 0, word_index = 0;
+  stepper dut (.*);
+  always #250 ck2 = ~ck2;
+  initial begin
+    $readmemh("targets.hex", targets, 0, WORDS - 1);
+    #10 rst_n = 0;
+    #1040 rst_n = 1;
+    #(WORDS * 1000 + 2000) $finish(0);
+  end
+  always @(ck2) if (rst_n) begin
+    logic boundary;
+    int used;
+    boundary = ck2 && word_enable;
+    used = word_index - 1;
+    if (ck2)
+      word_enable <= ~word_enable;
+    if (boundary) begin
+      if (word_index < WORDS)
+        {phase, slope} <= targets[word_index];
+      word_index <= word_index + 1;
+    end
+    #100;
+    if (boundary)
+      $display("plan %0d %0d %0d %0d %0d %0d", edges, used, codes[0], codes[1], codes[2], codes[3]);
+    $display("bus %0d %0d %b %0d", edges, pi_q, pi_w, code);
+    edges++;
+  end
+endmodule
+"""
+
+CODE = 1 << 16          # Q6.16 phase
+CODES_A_WORD = 1 << 20  # Q8.20 slope
 
 
-def test_stepper_limits_and_serialiser(tmp_path):
-    rng = random.Random(7)
-    targets = [(rng.randrange(1 << 22), rng.randrange(-(21 << 20), 21 << 20)) for _ in range(150)]
-    words, bus = run_steps(tmp_path, targets)
+def word_targets(phase, slope):
+    """The four target codes the stepper plans a word toward, as rtl/stepper.sv rounds them."""
+    return [(((phase + ((slope * (4 * q + 1)) >> 8) + 0x8000) & 0x3FFFFF) >> 16) & 63 for q in range(4)]
 
-    # every step, across words too, against the reference and within one quadrant span
-    flat = [code for word in words for code in word[2]]
-    assert len(flat) > 400
-    for before, after in zip(flat, flat[1:]):
-        step = ((after - before + 32) % 64) - 32
-        assert abs(step) <= 6, (before, after)
-        low = before - before % 16 if step >= 0 or before % 16 else before - 16
-        assert low <= before + step <= low + 16, (before, after)
 
-    previous = 0
-    for (phase, slope), (_, _, codes) in zip([(0, 0)] + targets, words):
-        expected = []
-        for q in range(4):
-            target = ((phase + ((slope * (4 * q + 1)) >> 8) + 0x8000) >> 16) % 64
-            previous = step_reference(previous, target)
-            expected.append(previous)
-        assert codes == expected
+def run_stepper(folder, words):
+    """Drive rtl/stepper.sv with (phase, slope) a word; return the plans and the bus after every ck2 edge."""
+    (folder / "targets.hex").write_text("\n".join(f"{((phase & 0x3FFFFF) << 28) | (slope & 0xFFFFFFF):013x}"
+                                                  for phase, slope in words) + "\n")
+    lines = simulate(folder, STEPPER_TB.replace("WORDS", str(len(words))), ["stepper", "pi_decoder"])
+    plans, bus = [], {}
+    for line in lines:
+        fields = line.split()
+        if fields[0] == "plan":
+            plans.append((int(fields[1]), int(fields[2]), [int(value) for value in fields[3:]]))
+        elif fields[0] == "bus":
+            units = [int(bit) for bit in reversed(fields[3])]
+            bus[int(fields[1])] = (int(fields[2]), units, int(fields[4]))
+        else:
+            raise AssertionError(line)
+    assert len(plans) == len(words) + 2
+    return plans, bus
 
-    # the bus steps through exactly the recorded codes, one a ck2 edge
-    tail = flat[8:]
-    offsets = [k for k in range(len(bus) - 100)
-               if all(bus[k + j] == tail[j] for j in range(min(len(tail), len(bus) - k)))]
-    assert len(offsets) == 1
+
+def check_stepper(plans, bus, words):
+    """Every plan and every bus state against lane/stepper.py; returns the reference states in bus order."""
+    state = (0, 0)
+    states = []
+    for number, (edge, used, codes) in enumerate(plans):
+        assert used == number - 1
+        # past the last word the testbench holds it
+        phase, slope = words[min(used, len(words) - 1)] if used >= 0 else (0, 0)
+        planned = stepper.plan(state, word_targets(phase, slope))
+        assert codes == [stepper.phase_code(each) for each in planned], (number, state, planned)
+        # the plan goes out at the four edges after the boundary that loads it, the falling one first
+        for offset, expected in enumerate(planned, start=1):
+            if edge + offset in bus:
+                quadrant, units, code = bus[edge + offset]
+                levels = stepper.bus_levels(expected)
+                assert [quadrant & 1, quadrant >> 1] + units == levels, (number, offset, expected)
+                assert code == stepper.phase_code(expected)
+        states += planned
+        state = planned[-1]
+    # before the first plan's states the bus holds code 0
+    assert bus[plans[0][0]] == (0, [0] * 16, 0)
+    return states
+
+
+def boundary_words():
+    """Arrive at each boundary from both sides, reverse across it with single codes, straddle it inside a
+    word with a small slope, and leave it by a full step either way."""
+    words = []
+    for boundary in (16, 32, 48, 0):
+        for side in (-1, 1):
+            for target in [boundary + 10 * side] * 3 + [boundary] * 2 + [boundary - 1, boundary + 1] * 3 \
+                    + [boundary, boundary - 2, boundary + 2, boundary, boundary + 6, boundary, boundary - 6]:
+                words.append(((target % 64) * CODE, 0))
+            for slope in (2, -2, 5, -5):
+                words.append((((boundary - slope // 2) % 64) * CODE + CODE // 3, slope * CODES_A_WORD))
+                words.append(((boundary % 64) * CODE, 0))
+    return words
+
+
+def reach_words(slope_codes, count, start):
+    """A target that runs at slope_codes a word, from start."""
+    return [(int((start + slope_codes * n) * CODE) % (64 * CODE), int(slope_codes * CODES_A_WORD))
+            for n in range(count)]
+
+
+def test_stepper_at_every_boundary(tmp_path):
+    words = boundary_words()
+    plans, bus = run_stepper(tmp_path, words)
+    states = check_stepper(plans, bus, words)
+
+    # each boundary is crossed both ways and reversed at with a label-only move
+    moves = list(zip(states, states[1:]))
+    for boundary in range(4):
+        up, down = (boundary - 1) % 4, boundary
+        assert ((up, 16), (boundary, 0)) in moves
+        assert ((down, 0), ((down - 1) % 4, 16)) in moves
+        assert any(old[0] == (boundary - 1) % 4 and old[1] < 16 and new == (boundary, 0) for old, new in moves)
+        assert any(old[0] == boundary and old[1] > 0 and new == ((boundary - 1) % 4, 16) for old, new in moves)
+
+
+def test_stepper_at_full_reach(tmp_path):
+    words = reach_words(21, 48, 3) + reach_words(-21, 48, 0) + reach_words(21, 8, 40)
+    plans, bus = run_stepper(tmp_path, words)
+    states = check_stepper(plans, bus, words)
+
+    # at 21 codes a word the bus keeps up with the target in both directions
+    up = [stepper.phase_code(state) for state in states[4 * 8:4 * 48]]
+    moved = sum((after - before + 32) % 64 - 32 for before, after in zip(up, up[1:]))
+    assert abs(moved - 21 * (len(up) - 1) / 4) <= 8
+    down = [stepper.phase_code(state) for state in states[4 * 56:4 * 96]]
+    moved = sum((after - before + 32) % 64 - 32 for before, after in zip(down, down[1:]))
+    assert abs(moved + 21 * (len(down) - 1) / 4) <= 8
+
+
+def test_stepper_random_targets(tmp_path):
+    rng = random.Random(11)
+    words = [(rng.randrange(64 * CODE), rng.randrange(-21 * CODES_A_WORD, 21 * CODES_A_WORD + 1))
+             for _ in range(300)]
+    plans, bus = run_stepper(tmp_path, words)
+    check_stepper(plans, bus, words)
+
+
+def test_stepper_reference_catches_a_wrong_label(tmp_path):
+    # a bus that relabels 48 as (3, 0) when it is reached going down must not pass the check
+    words = [(52 * CODE, 0), (52 * CODE, 0), (48 * CODE, 0), (48 * CODE, 0)]
+    plans, bus = run_stepper(tmp_path, words)
+    check_stepper(plans, bus, words)
+    edge = next(edge for edge, (quadrant, units, code) in sorted(bus.items()) if code == 48)
+    quadrant, units, code = bus[edge]
+    assert (quadrant, sum(units)) == (2, 16)
+    bus[edge] = (3, [0] * 16, 48)
+    with pytest.raises(AssertionError):
+        check_stepper(plans, bus, words)
 
 
 # sequencer

@@ -69,3 +69,25 @@ def test_long_idle_clips_p11_and_clears_p12(bench):
     assert figures["carried12"] == 0
     assert figures["carried22"] == pytest.approx(expected[2] + WAKE_SLOPE_SPREAD, rel=0.01)
     assert figures["acquiring"] == 1
+
+
+RESTART_SOURCES = [ROOT / "tests/benches/map_est_restart_tb.sv", *SOURCES[1:]]
+MU_LIMIT = 21      # codes a word, inside the stepper's reach of 21.3
+SEARCH_STEP = 8    # codes a word either side of mu_good on the third and fourth restart
+
+
+def test_restart_slope_stays_within_the_stepper_reach(tmp_path):
+    image = tmp_path / "restart.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, RESTART_SOURCES)], check=True,
+                   capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    rows = [line.split() for line in done.stdout.splitlines() if line.startswith("restart")]
+    assert len(rows) == 24
+    seen = set()
+    for _, good, search, restart in rows:
+        good, search = int(good), int(search)
+        wanted = good + {2: SEARCH_STEP, 3: -SEARCH_STEP}.get(search, 0)
+        assert int(restart) == max(-MU_LIMIT, min(MU_LIMIT, wanted)) << 20, (good, search)
+        seen.add(int(restart) >> 20)
+    # both ends of the clip were reached
+    assert {MU_LIMIT, -MU_LIMIT} <= seen
