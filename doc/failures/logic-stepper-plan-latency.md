@@ -1,0 +1,48 @@
+# Logic: the word-rate code plan adds three code steps to the timing loop
+
+The stepper now plans a word's four bus states at a word boundary and registers them, so the path from map_est's estimate to the plan has a whole word. The plan goes out at the four ck2 edges after the boundary that loads it, the falling one first. Before, deser2 took the first step one ck2 period after the estimate changed, from a target computed in that period. The first code of a plan now leaves 2.5 ck2 periods after the estimate instead of 1, which is three code steps, so CODE_STEPS went from 6 to 9 and PREDICT_STEPS from 14 to 17. The model's code check passes with them (0 of 8,193 words paired with the wrong code in the logic bench's lock case), and one code step either way gives over 1,800 mismatched words in 2,000.
+
+With the longer loop the model bench misses model_wake at tt and ff. The wakes that fail lock half a UI off after a slope change during idle, with P11 near 1 code^2, and slip until mu is pulled in. With PREDICT_STEPS 15, 18 or 19 some seeds also have PRBS31 errors, so 17 is the only horizon near the latency that holds the loop.
+
+## Measurement
+
+All runs use the parameter files that the model bench wrote at tt, ss and ff on commit 6c8703a (`signoff sim signoff/prakal.toml model --corner C --out DIR`), which do not depend on the logic. Lock is the worst of the 16 track seeds (`model/obj_dir/Vlane_model +params=model_params.txt +mode=track +seed=N`) and wake the worst of the 32-wake runs of seeds 1 to 4 (`+mode=wake +seed=N +wakes=32`), as the bench takes them. The last column counts the runs of seeds 1 to 12 at the three corners whose worst wake ends its errors past word 64, so 36 runs in all. The first row is the model built on commit 6c8703a and the second the model built on commit 81b8b3f, whose figures the whole model bench gave again on that commit.
+
+| Logic | Lock tt, ss, ff (words) | Wake tt, ss, ff (words) | Runs past 64 of 36 |
+|---|---|---|---|
+| before the plan (deser2's stepper) | 1,923, 1,093, 1,838 | 25, 37, 34 | 2 |
+| word-rate plan, CODE_STEPS 9, PREDICT_STEPS 17 | 3,644, 1,163, 1,807 | 82, 63, 221 | 7 |
+| the new move rules at the old timing, CODE_STEPS 6, PREDICT_STEPS 14 | 2,219, 1,390, 2,954 | 35, 43, 48 | 1 |
+
+The third row is a check on the cause, not a design: the plan was loaded at the mid-word edge and its first state taken straight from the first move, which puts the chained moves back into one ck2 period. It meets every row, so the move rules themselves cost little and the three code steps cost the wakes.
+
+## Tried and not kept
+
+Each of these was a change to commit 81b8b3f, built into the model and run as above, and none was committed.
+
+| Change | Lock tt, ss, ff | Wake tt, ss, ff | Runs past 64 |
+|---|---|---|---|
+| PREDICT_STEPS 15 | 7,067, 6,080, 9,973 | 256, 256, 256 | not run |
+| PREDICT_STEPS 16 | 3,570, 1,742, 2,584 | 254, 109, 256 | not run |
+| PREDICT_STEPS 18 | 2,701, 1,570, 16,637 | 157, 256, 81 | not run |
+| PREDICT_STEPS 19 | 23,257, 1,354, 21,590 | 256, 256, 256 | not run |
+| horizon of 16.5 code steps | 3,655, 2,316, 2,590 | 250, 45, 103 | 7 |
+| horizon of 17.5 code steps | 3,042, 983, 10,485 | 252, 87, 112 | 10 |
+| plan loaded on the falling edge, 1.5 ck2 periods after the estimate (CODE_STEPS 12, PREDICT_STEPS 16) | 7,064, 842, 9,909 | 33, 67, 149 | 10 |
+| mu's step in a gear 1/4 code a word instead of 1/8 (GEAR_MU_STEP 2) | not run | 149, 46, 231 | 10 |
+| wake slope spread 4 (code/word)^2 instead of 1 | not run | 25, 252, 46 | 5 |
+| wake gear of 256 words instead of 128 | not run | 44, 123, 78 | 6 |
+| FAR_CODES 10, offsets in nine bits | 2,047, 1,737, 2,123 | 165, 256, 79 | 7 |
+| FAR_CODES 12, offsets in nine bits | 3,381, 1,737, 5,049 | 63, 39, 37 | 3 |
+| FAR_CODES 15, offsets in nine bits | 2,146, 1,737, 16,147 | 37, 39, 54 | 4 |
+| acquisition process noise halved | 1,940, 970, 5,428 | 78, 87, 46 | 5 |
+| acquisition process noise a quarter | 2,475, 844, 5,004 | 33, 82, 78 | 8 |
+| tracking process noise halved | 2,890, 1,504, 2,338 | 148, 51, 72 | 8 |
+| FAR_CODES 12 and acquisition process noise halved | 1,955, 938, 9,460 | 30, 255, 67 | 5 |
+| offsets scored up to 16 codes, FAR_CODES kept at 8 | 2,146, 1,737, 16,147 | 37, 39, 54 | 4 |
+
+No change met every row. The wider offsets came closest, with every wake row met but lock at ff missed on seed 9 (16,147 words). On that seed the lock gear moves mu away from the true slope from every start of the search (0, then 8 codes a word above and below the last good slope), so the loop settles on wrong slopes until the walk brings the true one near. The spread over seeds shows that one seed more or less decides most rows. With the plan's latency the estimator needs its own rework for a longer loop, which a change of one setting does not give.
+
+## Still open
+
+model_wake misses at tt and ff. The plan's latency also adds to the three and a half words that the loop already took against the three of the architecture. The model applies every code seven clk periods after the clk edge that toggles its ck2 edge, with the plan's old estimate of 160 to 330 ps from ck2 to the bus. The bus now leaves its registers through one XOR, so the latency measured on the routed bus may be shorter and give back part of the three steps.
