@@ -29,8 +29,8 @@ Each of these was a change to commit 81b8b3f, built into the model and run as ab
 | horizon of 16.5 code steps | 3,655, 2,316, 2,590 | 250, 45, 103 | 7 |
 | horizon of 17.5 code steps | 3,042, 983, 10,485 | 252, 87, 112 | 10 |
 | plan loaded on the falling edge, 1.5 ck2 periods after the estimate (CODE_STEPS 12, PREDICT_STEPS 16) | 7,064, 842, 9,909 | 33, 67, 149 | 10 |
-| the same with PREDICT_STEPS 15 | 11,524, 1,440, 7,976 | 256, 82, 254 | 9 |
-| the same with PREDICT_STEPS 17 | 7,667, 1,420, 16,637 | 238, 256, 256 | 12 |
+| the same with PREDICT_STEPS 15 | 11,524, 1,440, 7,976 | 256, 82, 254 | 8 |
+| the same with PREDICT_STEPS 17 | 7,667, 1,420, 16,637 | 238, 256, 256 | 10 |
 | mu's step in a gear 1/4 code a word instead of 1/8 (GEAR_MU_STEP 2) | not run | 149, 46, 231 | 10 |
 | wake slope spread 4 (code/word)^2 instead of 1 | not run | 25, 252, 46 | 5 |
 | wake gear of 256 words instead of 128 | not run | 44, 123, 78 | 6 |
