@@ -9,8 +9,8 @@
 // observed word and mapped to a code through the interpolator's measured phase correction.
 
 module map_est #(
-  parameter int PREDICT_STEPS   = 17,
-  parameter int CODE_STEPS      = 9,
+  parameter int PREDICT_STEPS   = 14,
+  parameter int CODE_STEPS      = 6,
   parameter int THRESHOLD_STEPS = 6,
   parameter int LOCK_GEAR     = 512,
   parameter int WAKE_GEAR     = 128,

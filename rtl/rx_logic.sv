@@ -8,8 +8,8 @@
 // test.
 
 module rx_logic #(
-  parameter int PREDICT_STEPS   = 17,  // code steps from a word's samples to the codes they set
-  parameter int CODE_STEPS      = 9,   // code steps from a code to the decisions taken with it
+  parameter int PREDICT_STEPS   = 14,  // code steps from a word's samples to the codes they set
+  parameter int CODE_STEPS      = 6,   // code steps from a code to the decisions taken with it
   parameter int THRESHOLD_STEPS = 6,   // code steps from a threshold to the decisions taken with it
   parameter int CODE_DELAY      = 1    // words from a threshold word to its decisions
 ) (
@@ -125,8 +125,8 @@ module rx_logic #(
   );
 
   // stepper target
-  // The register settings that steer it are moved to the word rate first, as the stepper plans
-  // from its target at word boundaries only and map_est starts from the same first code.
+  // The register settings that steer it are moved to the word rate first, as the stepper needs a
+  // target that changes at word boundaries only and map_est starts from the same first code.
   logic       forced;
   logic [5:0] forced_code, first_code;
 
@@ -218,13 +218,14 @@ module rx_logic #(
     .gamma_fall   (gamma_fall)
   );
 
-  // A plan goes out one state a ck2 edge, at the four edges after the boundary that loads it,
-  // the falling one first. In the lane a code first sets the even sample up to seven clk periods
-  // after the ck2 edge that puts it out, so a word read at a word boundary was sampled with the
-  // last code of one plan and the first three of the next, and CODE_STEPS is 9. The estimate
-  // updated with that word sets codes 17 code steps after the ones it was sampled with. Thresholds
-  // change half a word after a boundary, with a plan's second code, and THRESHOLD_STEPS is 6. They
-  // reach the slicer half a word into the word, which the settle word of every eye window covers.
+  // A plan goes out one state a ck2 edge, from the mid-word edge that makes it, and the stepper
+  // reports it at the next word boundary. In the lane a code first sets the even sample up to
+  // seven clk periods after the ck2 edge that puts it out, so a word read at a word boundary was
+  // sampled with the last two codes of the plan reported two edges before and the first two of
+  // the next, and CODE_STEPS is 6. The estimate updated with that word sets codes 14 code steps
+  // after the ones it was sampled with. Thresholds change at the mid-word edge with a plan's first
+  // code, and THRESHOLD_STEPS is 6. They reach the slicer half a word into the word, which the
+  // settle word of every eye window covers.
   map_est #(.PREDICT_STEPS(PREDICT_STEPS), .CODE_STEPS(CODE_STEPS), .THRESHOLD_STEPS(THRESHOLD_STEPS)) estimator (
     .clk          (ck2),
     .rst_n        (reset_n),

@@ -1,10 +1,11 @@
 // Interpolator code stepper
 //
-// Once a word, on the word enable, we plan the word's four bus states from the target phase and
-// slope and register them, each a move from the state before. A bus state is a quadrant label and
-// a weight of 0 to 16, so a boundary code has two labels, and a move either changes the label or
-// moves units, never both onto the net that the label swaps. The four ck2 edges after the plan
-// then only pick its states, decoded already, into the bus registers.
+// One ck2 period after the target phase and slope change at a word boundary, at the mid-word
+// edge, we plan the word's four bus states by chained moves from the last state and register
+// them, and the first state goes onto the bus at that same edge. The next three ck2 edges only
+// pick the registered states, decoded already, into the bus registers. A bus state is a quadrant
+// label and a weight of 0 to 16, so a boundary code has two labels, and a move either changes the
+// label or moves units, never both onto the net that the label swaps.
 
 module stepper (
   input  logic               ck2,
@@ -12,7 +13,7 @@ module stepper (
   input  logic               word_enable,  // high in the ck2 cycle that ends a word
   input  logic [21:0]        phase,        // target phase, Q6.16 codes, changed at word boundaries only
   input  logic signed [27:0] slope,        // Q8.20 codes a word, likewise
-  output logic [3:0][5:0]    codes,        // phase codes of the planned states, earliest first
+  output logic [3:0][5:0]    codes,        // codes first put out half a word before this word, earliest first
   output logic [5:0]         code,         // phase code of the bus state now
   output logic [1:0]         pi_q,
   output logic [15:0]        pi_w
@@ -61,12 +62,13 @@ module stepper (
 
   // plan
   // The phase of quarter q is taken at (4q + 1)/16 of the word, the mean instant of its two even
-  // samples, and rounded to the nearest code. Each planned state is decoded here, inside the plan's
-  // two ck2 periods, so the picks at the half-period edges have no decoder in their path.
+  // samples, and rounded to the nearest code. The targets, the four chained moves and the first
+  // state's decoder all lie in the one ck2 period from the word boundary to the mid-word edge.
   state_t             last, chained;
   state_t [3:0]       planned;
-  logic   [3:0][5:0]  targets, planned_codes;
-  logic   [3:0][17:0] planned_bus, plan_bus;
+  logic   [3:0][5:0]  targets, planned_codes, plan_codes;
+  logic   [3:0][17:0] planned_bus;
+  logic   [3:1][17:0] plan_bus;
 
   always_comb begin
     chained = last;
@@ -89,19 +91,28 @@ module stepper (
 
   always_ff @(posedge ck2 or negedge rst_n)
     if (!rst_n) begin
-      last     <= '0;
-      codes    <= '0;
-      plan_bus <= '0;
-    end else if (word_enable) begin
-      last     <= planned[3];
-      codes    <= planned_codes;
-      plan_bus <= planned_bus;
+      last       <= '0;
+      plan_codes <= '0;
+      plan_bus   <= '0;
+    end else if (!word_enable) begin
+      last       <= planned[3];
+      plan_codes <= planned_codes;
+      plan_bus   <= planned_bus[3:1];
     end
 
+  // map_est takes a plan's codes at the word boundary after the one at which they go out, as it
+  // took deser2's record of them, so they wait here for one boundary.
+  always_ff @(posedge ck2 or negedge rst_n)
+    if (!rst_n)
+      codes <= '0;
+    else if (word_enable)
+      codes <= plan_codes;
+
   // bus
-  // The bus is the XOR of a falling-edge and a rising-edge register, so it changes at both ck2
-  // edges with that XOR as the only gate after the registers. A plan loaded at a word boundary
-  // goes out at the next four edges, the falling one first, and its last state at the next boundary.
+  // The bus is the XOR of a rising-edge and a falling-edge register, so it changes at both ck2
+  // edges with that XOR as the only gate after the registers. A plan goes out at the mid-word
+  // edge that makes it and the three edges after, the last at the next falling edge past the
+  // word boundary.
   logic [17:0] rise_bus, fall_bus;
   logic [5:0]  rise_code, fall_code;
 
@@ -110,8 +121,8 @@ module stepper (
       rise_bus  <= '0;
       rise_code <= '0;
     end else begin
-      rise_bus  <= fall_bus ^ (word_enable ? plan_bus[3] : plan_bus[1]);
-      rise_code <= fall_code ^ (word_enable ? codes[3] : codes[1]);
+      rise_bus  <= fall_bus ^ (word_enable ? plan_bus[2] : planned_bus[0]);
+      rise_code <= fall_code ^ (word_enable ? plan_codes[2] : planned_codes[0]);
     end
 
   always_ff @(negedge ck2 or negedge rst_n)
@@ -119,8 +130,8 @@ module stepper (
       fall_bus  <= '0;
       fall_code <= '0;
     end else begin
-      fall_bus  <= rise_bus ^ (word_enable ? plan_bus[2] : plan_bus[0]);
-      fall_code <= rise_code ^ (word_enable ? codes[2] : codes[0]);
+      fall_bus  <= rise_bus ^ (word_enable ? plan_bus[1] : plan_bus[3]);
+      fall_code <= rise_code ^ (word_enable ? plan_codes[1] : plan_codes[3]);
     end
 
   assign {pi_q, pi_w} = rise_bus ^ fall_bus;

@@ -372,8 +372,8 @@ def check_stepper(plans, bus, words):
         phase, slope = words[min(used, len(words) - 1)] if used >= 0 else (0, 0)
         planned = stepper.plan(state, word_targets(phase, slope))
         assert codes == [stepper.phase_code(each) for each in planned], (number, state, planned)
-        # the plan goes out at the four edges after the boundary that loads it, the falling one first
-        for offset, expected in enumerate(planned, start=1):
+        # the plan goes out from the mid-word edge before the boundary that reports it
+        for offset, expected in enumerate(planned, start=-2):
             if edge + offset in bus:
                 quadrant, units, code = bus[edge + offset]
                 levels = stepper.bus_levels(expected)
