@@ -1,8 +1,10 @@
-# Logic: the word-rate code plan adds three code steps to the timing loop
+# Logic: the word-rate code plan added three code steps to the timing loop and was dropped
 
-The stepper now plans a word's four bus states at a word boundary and registers them, so the path from map_est's estimate to the plan has a whole word. The plan goes out at the four ck2 edges after the boundary that loads it, the falling one first. Before, deser2 took the first step one ck2 period after the estimate changed, from a target computed in that period. The first code of a plan now leaves 2.5 ck2 periods after the estimate instead of 1, which is three code steps, so CODE_STEPS went from 6 to 9 and PREDICT_STEPS from 14 to 17. The model's code check passes with them (0 of 8,193 words paired with the wrong code in the logic bench's lock case), and one code step either way gives over 1,800 mismatched words in 2,000.
+The stepper plans a word's four bus states at the mid-word ck2 edge, one ck2 period after map_est's estimate changes at a word boundary, by four chained moves from the target phase and slope. The plan is registered and its first state goes onto the bus at that same edge, through its decoder and the bus XOR. The next three ck2 edges pick the other states from the registered plan. This is deser2's old timing with the move rules of lane/stepper.py, so CODE_STEPS is 6, PREDICT_STEPS 14 and THRESHOLD_STEPS 6.
 
-With the longer loop the model bench misses model_wake at tt and ff. The wakes that fail lock half a UI off after a slope change during idle, with P11 near 1 code^2, and slip until mu is pulled in. With PREDICT_STEPS 15, 18 or 19 some seeds also have PRBS31 errors, so 17 is the only horizon near the latency that holds the loop.
+Commit 81b8b3f had planned the four states at a word boundary instead, to give the path from the estimate to the plan a whole word. That plan went out at the four ck2 edges after the boundary that loaded it, the falling one first. Its first code left 2.5 ck2 periods after the estimate instead of 1, which is three code steps, so CODE_STEPS went to 9 and PREDICT_STEPS to 17. The model's code check passed with them (0 of 8,193 words paired with the wrong code in the logic bench's lock case), and one code step either way gave over 1,800 mismatched words in 2,000.
+
+With the longer loop the model bench missed model_wake at tt and ff. The wakes that failed locked half a UI off after a slope change during idle, with P11 near 1 code^2, and slipped until mu was pulled in. With PREDICT_STEPS 15, 18 or 19 some seeds also had PRBS31 errors, so 17 was the only horizon near the latency that held the loop. No estimator or horizon change recovered the wake row (see below), while the same move rules at the old timing met every row, so the word-rate plan was dropped on commit 399e7f1.
 
 ## Measurement
 
@@ -13,8 +15,9 @@ All runs use the parameter files that the model bench wrote at tt, ss and ff on 
 | before the plan (deser2's stepper) | 1,923, 1,093, 1,838 | 25, 37, 34 | 2 |
 | word-rate plan, CODE_STEPS 9, PREDICT_STEPS 17 | 3,644, 1,163, 1,807 | 82, 63, 221 | 7 |
 | the new move rules at the old timing, CODE_STEPS 6, PREDICT_STEPS 14 | 2,219, 1,390, 2,954 | 35, 43, 48 | 1 |
+| commit 399e7f1, the design | 2,219, 1,390, 2,954 | 35, 43, 48 | 1 |
 
-The third row is a check on the cause, not a design: the plan was loaded at the mid-word edge and its first state taken straight from the first move, which puts the chained moves back into one ck2 period. It meets every row, so the move rules themselves cost little and the three code steps cost the wakes.
+The third row was a check on the cause: the plan was loaded at the mid-word edge and its first state taken straight from the first move, which puts the chained moves back into one ck2 period. It met every row, so the move rules themselves cost little and the three code steps cost the wakes. The fourth row is the design of commit 399e7f1, which the whole model bench gave again (`signoff sim signoff/prakal.toml model --corner C` for tt, ss and ff). Its PRBS31 errors are 0, tracking is 1.448, 1.185 and 1.551 codes rms, and SJ tolerance is 0.300, 0.200 and 0.250 UIpp, against 0.275, 0.225 and 0.225 UIpp on commit 81b8b3f.
 
 ## Tried and not kept
 
@@ -47,4 +50,4 @@ No change met every row. The wider offsets came closest, with every wake row met
 
 ## Still open
 
-model_wake misses at tt and ff. The plan's latency also adds to the three and a half words that the loop already took against the three of the architecture. The model applies every code seven clk periods after the clk edge that toggles its ck2 edge, with the plan's old estimate of 160 to 330 ps from ck2 to the bus. The bus now leaves its registers through one XOR, so the latency measured on the routed bus may be shorter and give back part of the three steps.
+The targets, the four chained moves and the first state's decoder are again one ck2 period's path, from the estimate's registers to the bus registers. That is the stepper case of "flow: map_est's update is about twenty word periods long" (−8.75 ns at the slow corner on deser2's stepper), which the word-rate plan was meant to close, and it stays open. A register stage there costs code steps in the loop, which the wake row showed the estimator does not yet take.
