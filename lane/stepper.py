@@ -16,9 +16,11 @@ def phase_code(state):
 def move(state, target):
     """The bus state after one ck2 edge stepping toward the target code.
 
-    A move either relabels a boundary code or moves units, never both onto a net that changes phase.
-    A boundary reached in the direction of travel takes the label that lets travel go on, so 48 reached
-    going down is (2, 16), and a reversal at a boundary first changes the label alone.
+    A move either relabels a boundary code or moves units, never both. A boundary reached going up takes
+    the label of the quadrant above, so travel goes on, but one reached going down keeps its own label
+    (48 reached from 52 is (3, 0)) and is relabelled alone at the next edge, because at ss a move that
+    relabels and moves units while going down changes the strobe quadrant as the free net swaps and
+    loses a clock period. Going down therefore takes four moves a quadrant, 16 codes a word at most.
     """
     if not 0 <= target < CODES:
         raise ValueError(f"target code {target} is outside 0..{CODES - 1}")
@@ -32,8 +34,7 @@ def move(state, target):
     if difference < 0:
         if weight == 0:
             return ((quadrant - 1) % 4, QUADRANT)
-        weight -= min(-difference, MAX_STEP, weight)
-        return ((quadrant - 1) % 4, QUADRANT) if weight == 0 else (quadrant, weight)
+        return (quadrant, weight - min(-difference, MAX_STEP, weight))
     return state
 
 

@@ -71,7 +71,9 @@ module map_est #(
   localparam logic [15:0] KV22_ACQ   = {6'd27, 10'd687};  // 4.194e-2
   localparam logic [23:0] KV22_FIXED = 24'd440;           // 4.194e-4 in Q4.20
 
+  // the stepper's sustained reach: 16 codes in three moves going up and in four going down
   localparam logic signed [27:0] MU_LIMIT = 28'sd21 <<< 20;
+  localparam logic signed [27:0] MU_LIMIT_DOWN = 28'sd16 <<< 20;
   localparam int FAR_CODES  = 8;   // codes between tau and an applied code that a closed loop never reaches
   localparam int CODE_WORDS = (CODE_STEPS + 3) / 4;
   localparam int THRESHOLD_WORDS = (THRESHOLD_STEPS + 3) / 4;
@@ -388,17 +390,17 @@ module map_est #(
     endcase
     if (mu_restart > MU_LIMIT)
       mu_restart = MU_LIMIT;
-    else if (mu_restart < -MU_LIMIT)
-      mu_restart = -MU_LIMIT;
+    else if (mu_restart < -MU_LIMIT_DOWN)
+      mu_restart = -MU_LIMIT_DOWN;
   end
 
   always_comb begin
     mu_high = MU_LIMIT;
-    mu_low  = -MU_LIMIT;
+    mu_low  = -MU_LIMIT_DOWN;
     if (gear_left != 0 && lock_gear) begin
       if (mu_base + (28'(GEAR_MU_LIMIT) <<< 20) < MU_LIMIT)
         mu_high = mu_base + (28'(GEAR_MU_LIMIT) <<< 20);
-      if (mu_base - (28'(GEAR_MU_LIMIT) <<< 20) > -MU_LIMIT)
+      if (mu_base - (28'(GEAR_MU_LIMIT) <<< 20) > -MU_LIMIT_DOWN)
         mu_low = mu_base - (28'(GEAR_MU_LIMIT) <<< 20);
     end
   end

@@ -5,7 +5,7 @@
 // them, and the first state goes onto the bus at that same edge. The next three ck2 edges only
 // pick the registered states, decoded already, into the bus registers. A bus state is a quadrant
 // label and a weight of 0 to 16, so a boundary code has two labels, and a move either changes the
-// label or moves units, never both onto the net that the label swaps.
+// label or moves units, never both at once going down.
 
 module stepper (
   input  logic               ck2,
@@ -32,9 +32,10 @@ module stepper (
   endfunction
 
   // One move toward the target. A boundary reached going up is labelled as the start of the
-  // quadrant above and one reached going down as the end of the quadrant below, so the units
-  // leave the net that a later relabel swaps. At a boundary, a move against that label only
-  // relabels, with the units kept.
+  // quadrant above, so the units leave the net that the relabel swaps. One reached going down
+  // keeps its own label and is relabelled alone at the next edge going down, because a relabel
+  // in the same move as a step down changes the strobe quadrant while the free net swaps and
+  // loses a clock period at ss. From a boundary, a move against its label only relabels.
   function automatic state_t move(input state_t from, input logic [5:0] target);
     logic [5:0] difference, distance, step;
     state_t     to;
@@ -50,9 +51,11 @@ module stepper (
         to.weight = from.weight + 5'(step);
       end
     end else if (difference[5]) begin
-      if (step >= 6'(from.weight)) begin
+      if (from.weight == 0) begin
         to.label  = from.label - 2'd1;
         to.weight = FULL;
+      end else if (step >= 6'(from.weight)) begin
+        to.weight = '0;
       end else begin
         to.weight = from.weight - 5'(step);
       end

@@ -419,21 +419,21 @@ def test_stepper_at_every_boundary(tmp_path):
         assert ((up, 16), (boundary, 0)) in moves
         assert ((down, 0), ((down - 1) % 4, 16)) in moves
         assert any(old[0] == (boundary - 1) % 4 and old[1] < 16 and new == (boundary, 0) for old, new in moves)
-        assert any(old[0] == boundary and old[1] > 0 and new == ((boundary - 1) % 4, 16) for old, new in moves)
+        assert any(old[0] == boundary and old[1] > 0 and new == (boundary, 0) for old, new in moves)
 
 
 def test_stepper_at_full_reach(tmp_path):
-    words = reach_words(21, 48, 3) + reach_words(-21, 48, 0) + reach_words(21, 8, 40)
+    words = reach_words(21, 48, 3) + reach_words(-16, 48, 0) + reach_words(21, 8, 40)
     plans, bus = run_stepper(tmp_path, words)
     states = check_stepper(plans, bus, words)
 
-    # at 21 codes a word the bus keeps up with the target in both directions
+    # the bus keeps up with the target at 21 codes a word going up and at 16 going down
     up = [stepper.phase_code(state) for state in states[4 * 8:4 * 48]]
     moved = sum((after - before + 32) % 64 - 32 for before, after in zip(up, up[1:]))
     assert abs(moved - 21 * (len(up) - 1) / 4) <= 8
     down = [stepper.phase_code(state) for state in states[4 * 56:4 * 96]]
     moved = sum((after - before + 32) % 64 - 32 for before, after in zip(down, down[1:]))
-    assert abs(moved + 21 * (len(down) - 1) / 4) <= 8
+    assert abs(moved + 16 * (len(down) - 1) / 4) <= 8
 
 
 def test_stepper_random_targets(tmp_path):
@@ -445,14 +445,14 @@ def test_stepper_random_targets(tmp_path):
 
 
 def test_stepper_reference_catches_a_wrong_label(tmp_path):
-    # a bus that relabels 48 as (3, 0) when it is reached going down must not pass the check
+    # a bus that relabels 48 as (2, 16) when it is reached going down must not pass the check
     words = [(52 * CODE, 0), (52 * CODE, 0), (48 * CODE, 0), (48 * CODE, 0)]
     plans, bus = run_stepper(tmp_path, words)
     check_stepper(plans, bus, words)
     edge = next(edge for edge, (quadrant, units, code) in sorted(bus.items()) if code == 48)
     quadrant, units, code = bus[edge]
-    assert (quadrant, sum(units)) == (2, 16)
-    bus[edge] = (3, [0] * 16, 48)
+    assert (quadrant, sum(units)) == (3, 0)
+    bus[edge] = (2, [1] * 16, 48)
     with pytest.raises(AssertionError):
         check_stepper(plans, bus, words)
 

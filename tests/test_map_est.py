@@ -72,7 +72,8 @@ def test_long_idle_clips_p11_and_clears_p12(bench):
 
 
 RESTART_SOURCES = [ROOT / "tests/benches/map_est_restart_tb.sv", *SOURCES[1:]]
-MU_LIMIT = 21      # codes a word, inside the stepper's reach of 21.3
+MU_LIMIT = 21      # codes a word, inside the stepper's reach of 21.3 going up
+MU_LIMIT_DOWN = 16  # and of 16 going down
 SEARCH_STEP = 8    # codes a word either side of mu_good on the third and fourth restart
 
 
@@ -87,7 +88,7 @@ def test_restart_slope_stays_within_the_stepper_reach(tmp_path):
     for _, good, search, restart in rows:
         good, search = int(good), int(search)
         wanted = good + {2: SEARCH_STEP, 3: -SEARCH_STEP}.get(search, 0)
-        assert int(restart) == max(-MU_LIMIT, min(MU_LIMIT, wanted)) << 20, (good, search)
+        assert int(restart) == max(-MU_LIMIT_DOWN, min(MU_LIMIT, wanted)) << 20, (good, search)
         seen.add(int(restart) >> 20)
     # both ends of the clip were reached
-    assert {MU_LIMIT, -MU_LIMIT} <= seen
+    assert {MU_LIMIT, -MU_LIMIT_DOWN} <= seen

@@ -3,9 +3,10 @@ import pytest
 from lane import stepper
 
 
-def test_boundary_reached_going_down_takes_the_quadrant_below():
-    assert stepper.move((3, 6), 40) == (2, 16)
-    assert stepper.move((3, 2), 47) == (2, 16)
+def test_boundary_reached_going_down_keeps_its_label():
+    assert stepper.move((3, 6), 40) == (3, 0)
+    assert stepper.move((3, 2), 47) == (3, 0)
+    assert stepper.move((3, 0), 40) == (2, 16)
 
 
 def test_boundary_reached_going_up_takes_the_quadrant_above():
@@ -36,6 +37,9 @@ def test_no_move_swaps_a_net_and_puts_units_on_it():
                     # the new label's start net is the one swapped, so its weight must be 0 or 16 as before
                     assert stepper.phase_code(new) == stepper.phase_code(old) or new[1] in (0, 16)
                     assert (new[1] == 0 and new[0] == (old[0] + 1) % 4) or (new[1] == 16 and new[0] == (old[0] - 1) % 4)
+                    # going down a label changes alone
+                    if new[0] == (old[0] - 1) % 4:
+                        assert old[1] == 0
 
 
 def test_sustained_reach_is_sixteen_codes_in_three_steps():
@@ -44,6 +48,14 @@ def test_sustained_reach_is_sixteen_codes_in_three_steps():
         state = stepper.move(state, (stepper.phase_code(state) + 20) % 64)
         codes.append(stepper.phase_code(state))
     assert codes[:7] == [0, 6, 12, 16, 22, 28, 32]
+
+
+def test_sustained_reach_going_down_is_sixteen_codes_in_four_steps():
+    state, codes = (1, 0), [16]
+    for _ in range(8):
+        state = stepper.move(state, (stepper.phase_code(state) - 20) % 64)
+        codes.append(stepper.phase_code(state))
+    assert codes == [16, 16, 10, 4, 0, 0, 58, 52, 48]
 
 
 def test_plan_chains_the_moves():
