@@ -20,32 +20,30 @@ LANE_CLK, LANE_CK2 = 1, 3
 
 
 def step_table(folder):
-    """One line a step of the pi bench's step run, and the longest period of each copy."""
+    """One line a step of the pi bench's lane-rate step run, and each copy's latency and longest period."""
+    time, waves = ngspice.read_wrdata(folder / "pi_held.txt", 4)
+    ngspice.check_end(time, pi_phase.held_run()[3])
+    sweep = pi_phase.held_figures(time, *waves)
     time, (supply, ck0, clk, clkb) = ngspice.read_wrdata(folder / "pi_steps.txt", 4)
-    order = pi_phase.step_order()
-    changes = pi_phase.step_changes(len(order) - 1)
-    ngspice.check_end(time, changes[-1] + (pi_phase.STEP_PERIODS + 1) * pi_phase.PERIOD)
+    ngspice.check_end(time, pi_phase.lane_run()[2])
+    figures = pi_phase.lane_figures(time, supply, ck0, clk, clkb, sweep)
     vdd = float(np.median(supply))
     clk_rises, _ = pi_phase.crossings(time, clk, vdd / 2)
-    arrival = pi_phase.delays_after(clk_rises, changes)
-    delay, count = pi_phase.step_latencies(time, ck0, clk, vdd, changes)
-    delay_b, count_b = pi_phase.step_latencies(time, ck0, clkb, vdd, changes)
+    arrival = pi_phase.delays_after(clk_rises, figures["changes"])
 
     print("# step   bus change after clk   clk: delay, edge   clkb: delay, edge")
-    for index, (old, new) in enumerate(zip(order[:-1], order[1:])):
-        print(f"# {old:2d} to {new:2d}   {arrival[index] * 1e12:6.1f} ps"
-              f"   {delay[index] * 1e12:6.1f} ps, {count[index]:2d}   {delay_b[index] * 1e12:6.1f} ps, {count_b[index]:2d}")
-    for name, delays, counts, wave in (("clk", delay, count, clk), ("clkb", delay_b, count_b, clkb)):
-        found = pi_phase.latency_range(delays * 1e12, counts)
-        if found is None:
-            raise ngspice.SimulationError(f"no step's latency could be measured on {name}")
-        edges = pi_phase.latency_range(counts, counts)
-        print(f"latency_min_ps_{name} = {found[0]:.1f}")
-        print(f"latency_max_ps_{name} = {found[1]:.1f}")
-        print(f"moved_edge_min_{name} = {edges[0]:.0f}")
-        print(f"moved_edge_max_{name} = {edges[1]:.0f}")
-        print(f"latency_steps_{name} = {found[2]}")
-        print(f"longest_period_ps_{name} = {pi_phase.longest_period(time, wave, vdd, start=changes[0]):.1f}")
+    states = figures["states"]
+    for index, (old, new) in enumerate(zip(states[:-1], states[1:])):
+        lines = [f"{figures[name]['latency'][index] * 1e12:6.1f} ps, {figures[name]['edges'][index]:2d}" for name in ("clk", "clkb")]
+        print(f"# {old} to {new}   {arrival[index] * 1e12:6.1f} ps   {lines[0]}   {lines[1]}")
+    for name in ("clk", "clkb"):
+        copy = figures[name]
+        print(f"latency_min_ps_{name} = {copy['latency'].min() * 1e12:.1f}")
+        print(f"latency_max_ps_{name} = {copy['latency'].max() * 1e12:.1f}")
+        print(f"moved_edge_min_{name} = {copy['edges'].min()}")
+        print(f"moved_edge_max_{name} = {copy['edges'].max()}")
+        print(f"arrival_misses_{name} = {copy['misses']}")
+        print(f"longest_period_ps_{name} = {copy['period']:.1f}")
 
 
 def ck2_delay(folder):

@@ -1,8 +1,10 @@
-"""Interpolator testbench: both copies held at every code, then one chained run of code steps."""
+"""Interpolator testbench: both copies held at every code, then one chain of stepper moves at the lane's rate."""
 
 import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -72,24 +74,29 @@ def main():
     print(f"inl_deg = {max(copy['inl_deg'] for copy in copies.values()):.3f}")
     print(f"nonmonotonic_codes = {max(copy['nonmonotonic_codes'] for copy in copies.values())}")
 
-    steps = pi_phase.simulate_steps(folder, loads=LOADS, includes=includes)
-    print(f"shortest_pulse_ps = {steps.shortest_pulse_ps:.2f}")
-    print(f"longest_period_ps = {steps.longest_period_ps:.2f}")
-    print(f"settling_periods = {max(steps.settling_periods, steps.settling_periods_b)}")
-    print(f"settling_periods_clk = {steps.settling_periods}")
-    print(f"settling_periods_clkb = {steps.settling_periods_b}")
-    print(f"unheld_steps = {steps.unheld_steps}")
-    print(f"steps = {steps.steps}")
-    # delay from a bus change to the first edge a code or more away, and that edge's count after the change
-    for name, delays, edges in (("clk", steps.latency_ps, steps.moved_edges), ("clkb", steps.latency_b_ps, steps.moved_edges_b)):
-        if delays is None:
-            print(f"no step's latency measured on {name}", file=sys.stderr)
-            continue
-        print(f"latency_min_ps_{name} = {delays[0]:.1f}")
-        print(f"latency_max_ps_{name} = {delays[1]:.1f}")
-        print(f"moved_edge_min_{name} = {edges[0]:.0f}")
-        print(f"moved_edge_max_{name} = {edges[1]:.0f}")
-        print(f"latency_steps_{name} = {delays[2]}")
+    steps = pi_phase.simulate_lane_steps(folder, sweep, loads=LOADS, includes=includes)
+    clk, clkb = steps["clk"], steps["clkb"]
+    print(f"steps = {len(steps['changes'])}")
+    print(f"shortest_pulse_ps = {min(clk['pulse'], clkb['pulse']):.2f}")
+    print(f"longest_period_ps = {max(clk['period'], clkb['period']):.2f}")
+    print(f"settling_error_ps = {max(clk['errors'].max(), clkb['errors'].max()):.3f}")
+    states = steps["states"]
+    for name, copy in (("clk", clk), ("clkb", clkb)):
+        print(f"shortest_pulse_ps_{name} = {copy['pulse']:.2f}")
+        print(f"longest_period_ps_{name} = {copy['period']:.2f}")
+        print(f"settling_error_ps_{name} = {copy['errors'].max():.3f}")
+        # seen arrivals that the fitted capture edge and depth do not explain
+        print(f"arrival_misses_{name} = {copy['misses']}")
+        print(f"latency_min_ps_{name} = {copy['latency'].min() * 1e12:.1f}")
+        print(f"latency_max_ps_{name} = {copy['latency'].max() * 1e12:.1f}")
+        print(f"moved_edge_min_{name} = {copy['edges'].min()}")
+        print(f"moved_edge_max_{name} = {copy['edges'].max()}")
+        worst = int(np.argmax(copy["errors"]))
+        print(f"# {name}: worst settling on state {states[worst + 1]} after {states[worst]}, step {worst + 1}")
+    for index, (old, new) in enumerate(zip(states[:-1], states[1:])):
+        errors = [f"{copy['errors'][index]:5.2f}" if index < len(copy["errors"]) else "  -  " for copy in (clk, clkb)]
+        print(f"# step {index + 1:2d} {old} to {new}: change {steps['changes'][index] * 1e12:8.1f} ps,"
+              f" edges {clk['edges'][index]}, {clkb['edges'][index]}, settling error {errors[0]}, {errors[1]} ps")
     print(f"step_cpu_seconds = {cpu_seconds() - held_seconds:.1f}")
     return 0
 

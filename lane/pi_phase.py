@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import ngspice
+from lane import ngspice, stepper
 
 PERIOD = 125e-12
 CODES = 64
@@ -39,6 +39,17 @@ SHORTEST_LATENCY = 0.75 * PERIOD
 # An edge counts as moved by a step once it is a code away from the phase held before it. Coupling from the
 # other copy moves clkb by up to 0.55 ps at ss before its own step arrives.
 MOVED_PS = PERIOD / CODES * 1e12
+# The lane-rate chain makes one move a ck2 edge, two clk periods apart. A change follows the phase that
+# clk carries at its ck2 edge, the code launched three ck2 edges before (a code reaches clk four to seven
+# edges after its launch), and moves a further eighth of a period later after every eighth of the chain,
+# so the bus arrival sweeps one period against the clock.
+LANE_PERIODS = 2
+CARRIED_BACK = 3
+SWEEP_STEPS = 8
+LANE_START = SETTLE + 4 * PERIOD
+LANE_TAIL = 8 * PERIOD
+REACH = 20
+DEEPEST_ARRIVAL = 16
 CODE_LINES = ["q0", "q1"] + [f"w{index}" for index in range(16)]
 CORE_SELECTS = ["esel", "eselb", "osel", "oselb"] + [f"{net}{pair}{polarity}" for pair in range(8)
                                                      for net in ("se", "sm", "so") for polarity in ("", "b")]
@@ -58,22 +69,6 @@ class Sweep:
     codes_measured_b: int
 
 
-@dataclass
-class Steps:
-    """Step-run figures of each copy. Settling is counted against each step's own phase at the end of its
-    hold, so the step run's coarser time step does not enter."""
-    shortest_pulse_ps: float
-    longest_period_ps: float
-    settling_periods: int
-    settling_periods_b: int
-    unheld_steps: int
-    steps: int
-    latency_ps: tuple
-    latency_b_ps: tuple
-    moved_edges: tuple
-    moved_edges_b: tuple
-
-
 def code_levels(code):
     """Levels of q0, q1 and w0..w15 for one code."""
     if not 0 <= code < CODES:
@@ -82,21 +77,31 @@ def code_levels(code):
     return [quadrant & 1, quadrant >> 1] + [1 if index < weight else 0 for index in range(16)]
 
 
-def select_levels(code):
-    """Levels of the core's net and unit selects for one code, in CORE_SELECTS order.
+def select_levels(state):
+    """Levels of the core's net and unit selects for one bus state (quadrant label, weight 0..16), in
+    CORE_SELECTS order.
 
     Pair i of units is on the quadrant's start net up to weight i, on the mid net up to weight i + 8 and
     on the end net above. The start net is the even net in quadrants 0 and 2. The even net carries ck180
-    in quadrants 1 and 2, and the odd net ck270 in quadrants 2 and 3.
+    in quadrants 1 and 2, and the odd net ck270 in quadrants 2 and 3. At weight 16 every unit is on the end
+    net, so (q, 16) selects the units of (q + 1, 0) and differs from it only in the free net's phase.
     """
-    q0, q1 = code_levels(code)[:2]
-    weight = code & 15
+    stepper.phase_code(state)
+    quadrant, weight = state
+    q0, q1 = quadrant & 1, quadrant >> 1
     levels = [q0 ^ q1, 1 - (q0 ^ q1), q1, 1 - q1]
     for pair in range(8):
         start, mid, end = weight <= pair, pair < weight <= pair + 8, weight > pair + 8
         even, odd = (end, start) if q0 else (start, end)
         levels += [int(even), int(not even), int(mid), int(not mid), int(odd), int(not odd)]
     return levels
+
+
+def code_state(code):
+    """The bus state that the held-still run gives a code: its own quadrant at weight 0 to 15."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} is outside 0..{CODES - 1}")
+    return code // QUADRANT, code % QUADRANT
 
 
 def step_allowed(old, new):
@@ -112,13 +117,6 @@ def step_allowed(old, new):
 def held_order():
     """Every code once, upward in single steps, so each code is reached by an allowed step."""
     return list(range(CODES))
-
-
-def step_order():
-    """Chained steps from code 0: six codes up around the circle, then six codes down, split at every boundary."""
-    up = [0, 6, 12, 16, 22, 28, 32, 38, 44, 48, 54, 60, 0]
-    down = [58, 52, 48, 42, 36, 32, 26, 20, 16, 10, 4, 0]
-    return up + down
 
 
 def every_step_order(start=0):
@@ -462,9 +460,9 @@ def _stepped_sources(order, changes, levels_of, names, edge, resistance, suffix=
     return lines
 
 
-def deck(order, changes, stop, loads, data):
-    """The interpolator with both cores and their buffers, stepped through order. rstb is released at
-    RESET_RELEASE, with the first code on the bus."""
+def deck(order, changes, stop, loads, data, levels_of=code_levels):
+    """The interpolator with both cores and their buffers, stepped through order (codes, or bus states
+    with levels_of=stepper.bus_levels). rstb is released at RESET_RELEASE, with the first entry on the bus."""
     half = PERIOD / 2 - SOURCE_EDGE
     return [
         "Vsupply vdd 0 {vdd}",
@@ -473,7 +471,7 @@ def deck(order, changes, stop, loads, data):
         f"Vck180 ck180_src 0 pulse({{vdd}} 0 0 {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
         f"Vck270 ck270_src 0 pulse({{vdd}} 0 {PERIOD / 4} {SOURCE_EDGE} {SOURCE_EDGE} {half} {PERIOD})",
         *(f"Rck{phase} ck{phase}_src ck{phase} {CLOCK_RESISTANCE}" for phase in (0, 90, 180, 270)),
-        *_stepped_sources(order, changes, code_levels, CODE_LINES, SOURCE_EDGE, CODE_RESISTANCE),
+        *_stepped_sources(order, changes, levels_of, CODE_LINES, SOURCE_EDGE, CODE_RESISTANCE),
         f"Vreset rstb_src 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + SOURCE_EDGE:.6e} {{vdd}})",
         f"Rreset rstb_src rstb {CODE_RESISTANCE}",
         "Xpi ck0 ck90 ck180 ck270 " + " ".join(CODE_LINES) + " rstb piout pioutb vdd 0 pi",
@@ -506,8 +504,9 @@ def core_deck(order, changes, stop, loads, data):
         selects = " ".join(f"{name}{suffix}" for name in CORE_SELECTS)
         taps = " ".join(f"{name}{suffix}" for name in ("cks0", "cks90", "cks180", "cks270", "r2"))
         out = "piout" + ("b" if suffix else "")
-        lines += _stepped_sources(order, [change + delay for change in changes], select_levels, CORE_SELECTS,
-                                  SELECT_EDGE, SELECT_RESISTANCE, suffix)
+        lines += _stepped_sources(order, [change + delay for change in changes],
+                                  lambda code: select_levels(code_state(code)), CORE_SELECTS, SELECT_EDGE,
+                                  SELECT_RESISTANCE, suffix)
         lines += [f"Xcore{suffix} {phases} {selects} {taps} {out} vdd 0 pi_core",
                   # the capture clock's first inverter, the only other load on r2
                   f"Nkdp{suffix} kd{suffix} r2{suffix} vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7",
@@ -553,19 +552,30 @@ def held_stop(changes, hold):
     return changes[-1] + hold + PERIOD
 
 
-def simulate_held(folder, loads="", includes=(), name="pi_held"):
-    """Every code held still for HOLD_PERIODS on both cores, in one transient. loads holds the netlist
-    lines on clk and clkb."""
-    # The capture stages are static while a code is held, so this run drives the cores' selects directly.
+def held_run():
+    """Order, select change times, hold and end of the held-still run."""
     order = held_order()
     check_order(order)
     hold = HOLD_PERIODS * PERIOD
     changes = select_changes(order, hold)
-    stop = held_stop(changes, hold)
-    time, (supply, ck0, clk, clkb) = _run(folder, name, core_deck(order, changes, stop, loads, "@DATA@"), stop, includes)
+    return order, changes, hold, held_stop(changes, hold)
+
+
+def held_figures(time, supply, ck0, clk, clkb):
+    """Held-still figures of the held-still run's waveforms."""
+    order, changes, hold, _ = held_run()
     # No edge before a select change can follow it, so each code is read up to the next change (the clkb
     # core's selects change half a period after the clk core's).
     return held_phases(time, supply, ck0, clk, clkb, order, changes, hold, latency=0.0, latency_b=PERIOD / 2)
+
+
+def simulate_held(folder, loads="", includes=(), name="pi_held"):
+    """Every code held still for HOLD_PERIODS on both cores, in one transient. loads holds the netlist
+    lines on clk and clkb."""
+    # The capture stages are static while a code is held, so this run drives the cores' selects directly.
+    order, changes, _, stop = held_run()
+    time, (supply, ck0, clk, clkb) = _run(folder, name, core_deck(order, changes, stop, loads, "@DATA@"), stop, includes)
+    return held_figures(time, supply, ck0, clk, clkb)
 
 
 def step_changes(count, start=SETTLE + STEP_PERIODS * PERIOD):
@@ -573,32 +583,155 @@ def step_changes(count, start=SETTLE + STEP_PERIODS * PERIOD):
     return [start + index * STEP_PERIODS * PERIOD + ((index * 7) % count) / count * PERIOD for index in range(count)]
 
 
-def simulate_steps(folder, loads="", includes=(), name="pi_steps"):
-    """One chained transient of both copies through step_order()."""
-    order = step_order()
-    check_order(order)
-    changes = step_changes(len(order) - 1)
-    stop = changes[-1] + (STEP_PERIODS + 1) * PERIOD
-    time, (supply, ck0, clk, clkb) = _run(folder, name, deck(order, changes, stop, loads, "@DATA@"), stop, includes)
+def lane_chain():
+    """Bus states of the lane-rate chain from (0, 0), each one stepper move from the one before.
+
+    A full-reach run goes up once round and on to 6, and another down across every boundary. Then at each
+    boundary the code arrives going up, reverses down (a label move) and steps to the code below, goes back
+    up onto the boundary, reverses down and up again and steps to the code above.
+    """
+    state, states = (0, 0), [(0, 0)]
+
+    def go(target):
+        nonlocal state
+        state = stepper.move(state, target % CODES)
+        states.append(state)
+
+    for direction, edges in ((1, 13), (-1, 11)):
+        for _ in range(edges):
+            go(stepper.phase_code(state) + direction * REACH)
+    for boundary in (16, 32, 48, 0):
+        while stepper.phase_code(state) != boundary:
+            go(boundary)
+        for target in (boundary - 1, boundary - 1, boundary + 1, boundary - 1, boundary + 1, boundary + 1):
+            go(target)
+    return states
+
+
+def lane_changes(states, start=LANE_START):
+    """Bus change times of a chain of states, the first state held from reset until the first change."""
+    codes = [stepper.phase_code(state) for state in states]
+    moves = [(new - old + CODES // 2) % CODES - CODES // 2 for old, new in zip(codes[:-1], codes[1:])]
+    carried = np.concatenate([[0], np.cumsum(moves)]) * PERIOD / CODES
+    count = len(states) - 1
+    changes = []
+    for index in range(count):
+        sweep = (index * SWEEP_STEPS // count) * PERIOD / SWEEP_STEPS
+        changes.append(start + index * LANE_PERIODS * PERIOD + carried[max(index + 1 - CARRIED_BACK, 0)] + sweep)
+    return changes
+
+
+def _circular_signed_ps(a, b):
+    half = PERIOD * 5e11
+    return (a - b + half) % (PERIOD * 1e12) - half
+
+
+def seen_arrivals(rises, phases, changes, references):
+    """Index of the first rising edge after each change that is nearer the new state's phase than the old
+    one's, once the arrival seen before and an edge of the old one have passed, or -1 for a step that moves the phase by under two codes or
+    shows no such edge within eight periods. references holds a phase for the first state and for every
+    state after a change."""
+    seen, latest = [], -1
+    for index, change in enumerate(changes):
+        old, new = references[index], references[index + 1]
+        candidates = np.nonzero((rises > change) & (rises < change + 8 * PERIOD))[0]
+        candidates = candidates[candidates > latest]
+        nearer = [_circular_ps(phases[edge], new) < _circular_ps(phases[edge], old) for edge in candidates]
+        # the states before may still be on their way to the clock, so the new one is looked for after
+        # the last arrival seen and after an edge of the old one
+        shown = nearer.index(False) if False in nearer else len(nearer)
+        moved = [edge for edge, near in zip(candidates[shown:], nearer[shown:]) if near]
+        seen.append(moved[0] if _circular_ps(old, new) >= 2 * MOVED_PS and moved else -1)
+        latest = max(latest, seen[-1])
+    return np.array(seen, dtype=int)
+
+
+def fit_arrivals(rises, changes, seen):
+    """First edge of each step's state on the clock, and the count of seen arrivals that disagree.
+
+    The bus is taken on the first edge at least a setup time after the change and reaches the clock a
+    fixed number of edges later. The two are chosen to agree with the most seen arrivals, and of the setup
+    times that do, the middle one is taken.
+    """
+    rises, changes, seen = np.asarray(rises), np.asarray(changes), np.asarray(seen)
+    usable = seen >= 0
+    if np.sum(usable) < 2:
+        raise ValueError("fewer than two steps show their arrival on the clock")
+    setups = np.arange(0.0, PERIOD, 0.5e-12)
+    captured = np.array([np.searchsorted(rises, changes + setup) for setup in setups])
+    misses = np.array([[np.sum(captured[row][usable] + depth != seen[usable]) for depth in range(DEEPEST_ARRIVAL)]
+                       for row in range(len(setups))])
+    fewest = misses.min()
+    depth = int(np.argmax(np.sum(misses == fewest, axis=0)))
+    rows = np.nonzero(misses[:, depth] == fewest)[0]
+    row = rows[len(rows) // 2]
+    return captured[row] + depth, int(fewest)
+
+
+def edge_settling(time, ck0, clock, vdd, changes, references_ps):
+    """Distance (ps) of the last edge of each state before the next state reaches the clock from the
+    state's held phase, for every state between the first change and the last, with the fitted arrivals and
+    their misses.
+
+    references_ps holds the held phase of the first state and of the state after every change. They come
+    from the held-still run, whose selects are driven directly and whose time step is finer, so they are
+    moved by the difference that the first state shows on its last edge before the first change.
+    """
+    time = _check_wave(time, [ck0, clock])
+    references = np.asarray(references_ps, dtype=float)
+    if len(changes) < 2 or references.shape != (len(changes) + 1,) or not np.all(np.isfinite(references)):
+        raise ValueError("a held phase is needed for the first state and after every change")
+    ck0_rise, _ = crossings(time, ck0, vdd / 2)
+    rises, _ = crossings(time, clock, vdd / 2)
+    before = rises[rises < changes[0]]
+    if len(before) == 0 or not np.any(rises > changes[-1]):
+        raise ValueError("the clock has no edge before the first change or after the last")
+    phases = np.array([_phase(edge, ck0_rise) for edge in rises])
+    offset = _circular_signed_ps(phases[len(before) - 1], references[0])
+    references = references + offset
+
+    arrivals, misses = fit_arrivals(rises, changes, seen_arrivals(rises, phases, changes, references))
+    if arrivals[-1] >= len(rises):
+        raise ValueError("the last state never reaches the clock")
+    errors = np.array([_circular_ps(phases[arrivals[index + 1] - 1], references[index + 1])
+                       for index in range(len(changes) - 1)])
+    return errors, arrivals, misses
+
+
+def lane_run():
+    """States, bus change times and end of the lane-rate step run."""
+    states = lane_chain()
+    changes = lane_changes(states)
+    return states, changes, changes[-1] + LANE_TAIL
+
+
+def lane_figures(time, supply, ck0, clk, clkb, sweep):
+    """Pulse, period, settling and arrival figures of each copy in the lane-rate step run, judged against
+    the held-still phases of sweep."""
+    states, changes, _ = lane_run()
     vdd = _supply(supply)
-    pulse = min(shortest_pulse(time, clk, vdd, start=changes[0]), shortest_pulse(time, clkb, vdd, start=changes[0]))
-    longest = max(longest_period(time, clk, vdd, start=changes[0]), longest_period(time, clkb, vdd, start=changes[0]))
-    settling_clk, unheld_clk = step_figures(time, ck0, clk, vdd, changes)
-    settling_clkb, unheld_clkb = step_figures(time, ck0, clkb, vdd, changes)
-    latency, moved = step_latencies(time, ck0, clk, vdd, changes)
-    latency_b, moved_b = step_latencies(time, ck0, clkb, vdd, changes)
-    return Steps(
-        shortest_pulse_ps=pulse,
-        longest_period_ps=longest,
-        settling_periods=settling_clk,
-        settling_periods_b=settling_clkb,
-        unheld_steps=unheld_clk + unheld_clkb,
-        steps=len(order) - 1,
-        latency_ps=latency_range(latency * 1e12, moved),
-        latency_b_ps=latency_range(latency_b * 1e12, moved_b),
-        moved_edges=latency_range(moved, moved),
-        moved_edges_b=latency_range(moved_b, moved_b),
-    )
+    codes = [stepper.phase_code(state) for state in states]
+    figures = {"states": states, "changes": changes}
+    for copy, wave, held in (("clk", clk, sweep.phases_ps), ("clkb", clkb, sweep.phases_b_ps % (PERIOD * 1e12))):
+        rises, _ = crossings(time, wave, vdd / 2)
+        errors, arrivals, misses = edge_settling(time, ck0, wave, vdd, changes, np.asarray(held)[codes])
+        figures[copy] = {
+            "pulse": shortest_pulse(time, wave, vdd, start=changes[0]),
+            "period": longest_period(time, wave, vdd, start=changes[0]),
+            "errors": errors,
+            "misses": misses,
+            "latency": rises[arrivals] - np.array(changes),
+            "edges": arrivals - np.searchsorted(rises, changes) + 1,
+        }
+    return figures
+
+
+def simulate_lane_steps(folder, sweep, loads="", includes=(), name="pi_steps"):
+    """One transient of both copies through lane_chain() at the lane's rate."""
+    states, changes, stop = lane_run()
+    lines = deck(states, changes, stop, loads, "@DATA@", levels_of=stepper.bus_levels)
+    time, (supply, ck0, clk, clkb) = _run(folder, name, lines, stop, includes)
+    return lane_figures(time, supply, ck0, clk, clkb, sweep)
 
 
 def latency_range(values, counts):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from lane import pi_phase
+from lane import pi_phase, stepper
 
 PERIOD_PS = 125.0
 CODE_PS = PERIOD_PS / 64
@@ -157,16 +157,6 @@ def test_stepper_rules(old, new, allowed):
     assert pi_phase.step_allowed(old, new) is allowed
 
 
-def test_step_order_crosses_every_boundary_both_ways():
-    order = pi_phase.step_order()
-    pi_phase.check_order(order)
-    moves = [(old, (new - old + 32) % 64 - 32) for old, new in zip(order[:-1], order[1:])]
-    for boundary in (0, 16, 32, 48):
-        assert any(old == (boundary - 4) % 64 or (old - boundary) % 64 > 58 for old, move in moves if move > 0 and (old + move) % 64 == boundary)
-        assert any(old == boundary and move < 0 for old, move in moves)
-    assert any(move == 6 for _, move in moves) and any(move == -6 for _, move in moves)
-
-
 def test_bad_order_raises():
     with pytest.raises(ValueError):
         pi_phase.check_order([0, 6, 13])
@@ -179,7 +169,7 @@ def test_held_order_is_allowed():
 # selects of the held-still run
 
 def pairs(code):
-    levels = pi_phase.select_levels(code)
+    levels = pi_phase.select_levels(pi_phase.code_state(code))
     nets = levels[:4]
     units = [tuple(levels[4 + 6 * pair:10 + 6 * pair:2]) for pair in range(8)]
     return nets, units
@@ -202,17 +192,18 @@ def test_select_levels_known_answers():
 
 def test_every_code_enables_one_net_a_unit_with_true_complements():
     for code in range(64):
-        levels = pi_phase.select_levels(code)
+        levels = pi_phase.select_levels(pi_phase.code_state(code))
         assert len(levels) == len(pi_phase.CORE_SELECTS)
         assert all(levels[index] + levels[index + 1] == 1 for index in range(0, len(levels), 2))
         assert all(sum(unit) == 1 for unit in pairs(code)[1])
 
 
-def test_select_levels_reject_a_bad_code():
+def test_select_levels_reject_a_bad_state():
+    for state in ((4, 0), (1, 17), (0, -1)):
+        with pytest.raises(ValueError):
+            pi_phase.select_levels(state)
     with pytest.raises(ValueError):
-        pi_phase.select_levels(64)
-    with pytest.raises(ValueError):
-        pi_phase.select_levels(-1)
+        pi_phase.code_state(64)
 
 
 def test_select_changes_follow_the_strobe_quadrant():
@@ -550,3 +541,166 @@ def test_latency_garbled_input_raises():
         pi_phase.step_latencies(time, ck0, clk[:-1], 0.7, [0.5e-9])
     with pytest.raises(ValueError):
         pi_phase.step_latencies(time, ck0, clk, 0.7, [])
+
+
+# lane-rate chain
+
+def moves(states):
+    return list(zip(states[:-1], states[1:]))
+
+
+def test_lane_chain_is_made_of_stepper_moves():
+    states = pi_phase.lane_chain()
+    assert states[0] == (0, 0)
+    for old, new in moves(states):
+        assert any(stepper.move(old, target) == new for target in range(64))
+        assert new != old
+
+
+def test_lane_chain_runs_at_full_reach_across_every_boundary_both_ways():
+    states = pi_phase.lane_chain()
+    codes = [stepper.phase_code(state) for state in states]
+    for boundary in (0, 16, 32, 48):
+        for direction in (1, -1):
+            assert any(codes[index] == boundary
+                       and states[index] == stepper.move(states[index - 1], (codes[index - 1] + 20 * direction) % 64)
+                       and states[index + 1] == stepper.move(states[index], (boundary + 20 * direction) % 64)
+                       and codes[index + 1] != boundary
+                       for index in range(1, len(states) - 1)), (boundary, direction)
+
+
+def test_lane_chain_reverses_and_steps_one_code_at_every_boundary():
+    states = pi_phase.lane_chain()
+    pairs = moves(states)
+    for quadrant in range(4):
+        above = ((quadrant + 1) % 4, 0)
+        below = (quadrant, 16)
+        # reversal down after arriving going up, then one code down
+        assert any(states[index - 1][1] not in (0, 16) and states[index] == above and states[index + 1] == below
+                   and states[index + 2] == (quadrant, 15) for index in range(1, len(states) - 2))
+        # reversal up, then one code up
+        assert any(states[index] == below and states[index + 1] == above and states[index + 2] == (above[0], 1)
+                   for index in range(len(states) - 2))
+        assert (below, above) in pairs and (above, below) in pairs
+
+
+def test_lane_chain_never_swaps_a_net_and_moves_units_onto_it():
+    for old, new in moves(pi_phase.lane_chain()):
+        if old[0] != new[0]:
+            assert new[1] in (0, 16)
+
+
+def test_lane_changes_keep_the_lane_rate_and_sweep_one_period():
+    states = pi_phase.lane_chain()
+    changes = np.array(pi_phase.lane_changes(states))
+    spacing = np.diff(changes) - 2 * PERIOD
+    # six codes of phase at most, and an eighth of a period where the sweep moves on
+    assert np.all(spacing > -6.01 * PERIOD / 64)
+    assert np.all(spacing < 6.01 * PERIOD / 64 + PERIOD / 8)
+    carried = []
+    codes = [stepper.phase_code(state) for state in states]
+    unwrapped = np.concatenate([[0], np.cumsum([(new - old + 32) % 64 - 32 for old, new in zip(codes[:-1], codes[1:])])])
+    for index, change in enumerate(changes):
+        carried.append(change - pi_phase.LANE_START - 2 * index * PERIOD
+                       - unwrapped[max(index + 1 - pi_phase.CARRIED_BACK, 0)] * PERIOD / 64)
+    assert sorted(set(np.round(np.array(carried) / (PERIOD / 8), 6))) == list(range(8))
+
+
+def test_select_levels_of_full_weight_match_the_next_quadrant_start():
+    for quadrant in range(4):
+        full = pi_phase.select_levels((quadrant, 16))
+        start = pi_phase.select_levels(((quadrant + 1) % 4, 0))
+        assert full[4:] == start[4:]
+    assert stepper.bus_levels((2, 16))[2:] == [1] * 16
+
+
+# settling of the edge before the next step
+
+LANE_REFERENCE = 30.0 + np.arange(64) * 125 / 64
+
+
+def lane_clock(codes, changes, setup=20e-12, depth=3, offset_ps=0.0, errors=None, stop=None):
+    """A clock that takes the code after change k on the first of its own edges at least setup after the
+    change, and shows it depth edges later. errors maps (step, edge within the step) to ps added to
+    that edge."""
+    stop = stop or changes[-1] + 10 * PERIOD
+    time = np.arange(0.0, stop, 0.25e-12)
+    ck0 = clock_wave(time, np.arange(0.0, stop, PERIOD), PERIOD / 2)
+    rises, first, step, since = [], [], 0, 0
+    for index, period in enumerate(range(1, int(stop / PERIOD) - 1)):
+        if step < len(first) and first[step] == index:
+            step, since = step + 1, 0
+        extra = (errors or {}).get((step, since), 0.0)
+        rises.append(period * PERIOD + (LANE_REFERENCE[codes[step]] + offset_ps + extra) * 1e-12)
+        since += 1
+        while len(first) < len(changes) and rises[-1] >= changes[len(first)] + setup:
+            first.append(index + depth)
+    return time, ck0, clock_wave(time, np.array(rises), PERIOD / 2), first
+
+
+def lane_case(**options):
+    codes = [0, 6, 12, 16, 16, 15, 16, 17, 23, 29]
+    changes = [1e-9 + index * 2 * PERIOD + 7e-12 * index for index in range(len(codes) - 1)]
+    time, ck0, clk, first = lane_clock(codes, changes, **options)
+    return pi_phase.edge_settling(time, ck0, clk, 0.7, changes, LANE_REFERENCE[codes]), first
+
+
+def test_clean_lane_steps_settle_on_their_held_phase():
+    (errors, arrivals, misses), first = lane_case()
+    assert np.all(errors < 0.05)
+    assert list(arrivals) == first and misses == 0
+
+
+def test_a_constant_offset_from_the_held_run_is_taken_out():
+    (errors, _, _), _ = lane_case(offset_ps=0.7)
+    assert np.all(errors < 0.05)
+
+
+@pytest.mark.parametrize("setup, depth", [(5e-12, 2), (90e-12, 4)])
+def test_arrivals_follow_the_capture_edge_and_depth(setup, depth):
+    (errors, arrivals, misses), first = lane_case(setup=setup, depth=depth)
+    assert list(arrivals) == first and misses == 0 and np.all(errors < 0.05)
+
+
+def test_late_second_edge_is_measured_in_either_place():
+    # step 2 (to 12) lands its second edge 1.3 ps late; step 7 (to 23) 0.6 ps early
+    (errors, _, _), _ = lane_case(errors={(2, 1): 1.3, (8, 1): -0.6})
+    assert errors.max() == pytest.approx(1.3, abs=0.05)
+    assert errors[1] == pytest.approx(1.3, abs=0.05) and errors[7] == pytest.approx(0.6, abs=0.05)
+    (errors, _, _), _ = lane_case(errors={(2, 1): 0.6, (8, 1): -1.3})
+    assert errors.max() == pytest.approx(1.3, abs=0.05) and errors[7] == pytest.approx(1.3, abs=0.05)
+
+
+def test_only_the_edge_before_the_next_step_counts():
+    # a first edge 3 ps short of its phase, then a settled second edge
+    (errors, _, _), _ = lane_case(errors={(2, 0): -3.0})
+    assert errors.max() < 0.05
+
+
+def test_lane_settling_garbled_or_missing_input_fails():
+    codes = [0, 6, 12, 16]
+    changes = [1e-9 + index * 2 * PERIOD for index in range(3)]
+    time, ck0, clk, _ = lane_clock(codes, changes)
+    with pytest.raises(ValueError):
+        pi_phase.edge_settling(time, ck0, clk, 0.7, changes, LANE_REFERENCE[codes[:-1]])
+    with pytest.raises(ValueError):
+        pi_phase.edge_settling(time, ck0, clk[:-1], 0.7, changes, LANE_REFERENCE[codes])
+    with pytest.raises(ValueError):
+        pi_phase.edge_settling(time, ck0, np.zeros_like(clk), 0.7, changes, LANE_REFERENCE[codes])
+    broken = LANE_REFERENCE[codes].copy()
+    broken[2] = np.nan
+    with pytest.raises(ValueError):
+        pi_phase.edge_settling(time, ck0, clk, 0.7, changes, broken)
+    # a clock that never takes the steps
+    time, ck0, still, _ = lane_clock([0, 0, 0, 0], changes)
+    with pytest.raises(ValueError):
+        pi_phase.edge_settling(time, ck0, still, 0.7, changes, LANE_REFERENCE[codes])
+
+
+def test_arrival_is_found_after_the_state_before_reaches_the_clock():
+    # five edges deep, each step changes while the one before is still on its way to the clock
+    codes = [0, 6, 0, 6, 0, 6, 12]
+    changes = [1e-9 + index * 2 * PERIOD for index in range(len(codes) - 1)]
+    time, ck0, clk, first = lane_clock(codes, changes, depth=5)
+    errors, arrivals, misses = pi_phase.edge_settling(time, ck0, clk, 0.7, changes, LANE_REFERENCE[codes])
+    assert list(arrivals) == first and misses == 0 and np.all(errors < 0.05)
