@@ -42,7 +42,8 @@ def step_table(folder):
         print(f"latency_max_ps_{name} = {copy['latency'].max() * 1e12:.1f}")
         print(f"moved_edge_min_{name} = {copy['edges'].min()}")
         print(f"moved_edge_max_{name} = {copy['edges'].max()}")
-        print(f"arrival_misses_{name} = {copy['misses']}")
+        print(f"arrivals_shown_{name} = {copy['shown']}")
+        print(f"settling_error_ps_{name} = {copy['errors'].max():.3f}")
         print(f"longest_period_ps_{name} = {copy['period']:.1f}")
 
 

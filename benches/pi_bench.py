@@ -85,8 +85,7 @@ def main():
         print(f"shortest_pulse_ps_{name} = {copy['pulse']:.2f}")
         print(f"longest_period_ps_{name} = {copy['period']:.2f}")
         print(f"settling_error_ps_{name} = {copy['errors'].max():.3f}")
-        # seen arrivals that the fitted capture edge and depth do not explain
-        print(f"arrival_misses_{name} = {copy['misses']}")
+        print(f"arrivals_shown_{name} = {copy['shown']}")
         print(f"latency_min_ps_{name} = {copy['latency'].min() * 1e12:.1f}")
         print(f"latency_max_ps_{name} = {copy['latency'].max() * 1e12:.1f}")
         print(f"moved_edge_min_{name} = {copy['edges'].min()}")

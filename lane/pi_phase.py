@@ -49,7 +49,6 @@ SWEEP_STEPS = 8
 LANE_START = SETTLE + 4 * PERIOD
 LANE_TAIL = 8 * PERIOD
 REACH = 20
-DEEPEST_ARRIVAL = 16
 CODE_LINES = ["q0", "q1"] + [f"w{index}" for index in range(16)]
 CORE_SELECTS = ["esel", "eselb", "osel", "oselb"] + [f"{net}{pair}{polarity}" for pair in range(8)
                                                      for net in ("se", "sm", "so") for polarity in ("", "b")]
@@ -628,50 +627,45 @@ def _circular_signed_ps(a, b):
 
 def seen_arrivals(rises, phases, changes, references):
     """Index of the first rising edge after each change that is nearer the new state's phase than the old
-    one's, once the arrival seen before and an edge of the old one have passed, or -1 for a step that moves the phase by under two codes or
-    shows no such edge within eight periods. references holds a phase for the first state and for every
-    state after a change."""
+    one's, once the arrival seen before and an edge of the old one have passed. A step whose held phases
+    differ by under SETTLED_PS (a label move) or that shows no such edge within eight periods gets -1.
+    references holds a phase for the first state and for every state after a change."""
     seen, latest = [], -1
     for index, change in enumerate(changes):
         old, new = references[index], references[index + 1]
         candidates = np.nonzero((rises > change) & (rises < change + 8 * PERIOD))[0]
-        candidates = candidates[candidates > latest]
+        candidates = candidates[candidates >= latest]
         nearer = [_circular_ps(phases[edge], new) < _circular_ps(phases[edge], old) for edge in candidates]
-        # the states before may still be on their way to the clock, so the new one is looked for after
-        # the last arrival seen and after an edge of the old one
+        # the states before may still be on their way to the clock, so the new one is looked for from the
+        # last arrival seen on, after an edge of the old one (which may be that arrival itself)
         shown = nearer.index(False) if False in nearer else len(nearer)
         moved = [edge for edge, near in zip(candidates[shown:], nearer[shown:]) if near]
-        seen.append(moved[0] if _circular_ps(old, new) >= 2 * MOVED_PS and moved else -1)
+        seen.append(moved[0] if _circular_ps(old, new) >= SETTLED_PS and moved else -1)
         latest = max(latest, seen[-1])
     return np.array(seen, dtype=int)
 
 
-def fit_arrivals(rises, changes, seen):
-    """First edge of each step's state on the clock, and the count of seen arrivals that disagree.
-
-    The bus is taken on the first edge at least a setup time after the change and reaches the clock a
-    fixed number of edges later. The two are chosen to agree with the most seen arrivals, and of the setup
-    times that do, the middle one is taken.
-    """
+def arrivals(rises, changes, seen):
+    """First edge of each step's state on the clock: the seen arrival, or for a step that shows none, as
+    many edges after its change as for the nearest step that does (the earlier one on a tie)."""
     rises, changes, seen = np.asarray(rises), np.asarray(changes), np.asarray(seen)
-    usable = seen >= 0
-    if np.sum(usable) < 2:
+    shown = np.nonzero(seen >= 0)[0]
+    if len(shown) < 2:
         raise ValueError("fewer than two steps show their arrival on the clock")
-    setups = np.arange(0.0, PERIOD, 0.5e-12)
-    captured = np.array([np.searchsorted(rises, changes + setup) for setup in setups])
-    misses = np.array([[np.sum(captured[row][usable] + depth != seen[usable]) for depth in range(DEEPEST_ARRIVAL)]
-                       for row in range(len(setups))])
-    fewest = misses.min()
-    depth = int(np.argmax(np.sum(misses == fewest, axis=0)))
-    rows = np.nonzero(misses[:, depth] == fewest)[0]
-    row = rows[len(rows) // 2]
-    return captured[row] + depth, int(fewest)
+    after = np.searchsorted(rises, changes, side="right")
+    found = seen.copy()
+    for index in np.nonzero(seen < 0)[0]:
+        nearest = shown[np.argmin(np.abs(shown - index) + 0.5 * (shown > index))]
+        found[index] = after[index] + seen[nearest] - after[nearest]
+    if found.max() >= len(rises):
+        raise ValueError("a state reaches the clock after the end of the run")
+    return found
 
 
 def edge_settling(time, ck0, clock, vdd, changes, references_ps):
     """Distance (ps) of the last edge of each state before the next state reaches the clock from the
-    state's held phase, for every state between the first change and the last, with the fitted arrivals and
-    their misses.
+    state's held phase, for every state between the first change and the last, with the first edge of each
+    state and the count of steps whose arrival shows.
 
     references_ps holds the held phase of the first state and of the state after every change. They come
     from the held-still run, whose selects are driven directly and whose time step is finer, so they are
@@ -690,12 +684,11 @@ def edge_settling(time, ck0, clock, vdd, changes, references_ps):
     offset = _circular_signed_ps(phases[len(before) - 1], references[0])
     references = references + offset
 
-    arrivals, misses = fit_arrivals(rises, changes, seen_arrivals(rises, phases, changes, references))
-    if arrivals[-1] >= len(rises):
-        raise ValueError("the last state never reaches the clock")
-    errors = np.array([_circular_ps(phases[arrivals[index + 1] - 1], references[index + 1])
+    seen = seen_arrivals(rises, phases, changes, references)
+    first = arrivals(rises, changes, seen)
+    errors = np.array([_circular_ps(phases[first[index + 1] - 1], references[index + 1])
                        for index in range(len(changes) - 1)])
-    return errors, arrivals, misses
+    return errors, first, int(np.sum(seen >= 0))
 
 
 def lane_run():
@@ -714,14 +707,14 @@ def lane_figures(time, supply, ck0, clk, clkb, sweep):
     figures = {"states": states, "changes": changes}
     for copy, wave, held in (("clk", clk, sweep.phases_ps), ("clkb", clkb, sweep.phases_b_ps % (PERIOD * 1e12))):
         rises, _ = crossings(time, wave, vdd / 2)
-        errors, arrivals, misses = edge_settling(time, ck0, wave, vdd, changes, np.asarray(held)[codes])
+        errors, first, shown = edge_settling(time, ck0, wave, vdd, changes, np.asarray(held)[codes])
         figures[copy] = {
             "pulse": shortest_pulse(time, wave, vdd, start=changes[0]),
             "period": longest_period(time, wave, vdd, start=changes[0]),
             "errors": errors,
-            "misses": misses,
-            "latency": rises[arrivals] - np.array(changes),
-            "edges": arrivals - np.searchsorted(rises, changes) + 1,
+            "shown": shown,
+            "latency": rises[first] - np.array(changes),
+            "edges": first - np.searchsorted(rises, changes) + 1,
         }
     return figures
 

@@ -619,10 +619,10 @@ def test_select_levels_of_full_weight_match_the_next_quadrant_start():
 LANE_REFERENCE = 30.0 + np.arange(64) * 125 / 64
 
 
-def lane_clock(codes, changes, setup=20e-12, depth=3, offset_ps=0.0, errors=None, stop=None):
+def lane_clock(codes, changes, setup=20e-12, depth=3, offset_ps=0.0, errors=None, stop=None, late=None):
     """A clock that takes the code after change k on the first of its own edges at least setup after the
-    change, and shows it depth edges later. errors maps (step, edge within the step) to ps added to
-    that edge."""
+    change, and shows it depth edges later (late maps a step to more edges). errors maps (step, edge
+    within the step) to ps added to that edge."""
     stop = stop or changes[-1] + 10 * PERIOD
     time = np.arange(0.0, stop, 0.25e-12)
     ck0 = clock_wave(time, np.arange(0.0, stop, PERIOD), PERIOD / 2)
@@ -634,7 +634,7 @@ def lane_clock(codes, changes, setup=20e-12, depth=3, offset_ps=0.0, errors=None
         rises.append(period * PERIOD + (LANE_REFERENCE[codes[step]] + offset_ps + extra) * 1e-12)
         since += 1
         while len(first) < len(changes) and rises[-1] >= changes[len(first)] + setup:
-            first.append(index + depth)
+            first.append(index + depth + (late or {}).get(len(first), 0))
     return time, ck0, clock_wave(time, np.array(rises), PERIOD / 2), first
 
 
@@ -646,9 +646,10 @@ def lane_case(**options):
 
 
 def test_clean_lane_steps_settle_on_their_held_phase():
-    (errors, arrivals, misses), first = lane_case()
+    (errors, arrivals, shown), first = lane_case()
     assert np.all(errors < 0.05)
-    assert list(arrivals) == first and misses == 0
+    # the label move (16 to 16) shows no arrival of its own
+    assert list(arrivals) == first and shown == 8
 
 
 def test_a_constant_offset_from_the_held_run_is_taken_out():
@@ -658,8 +659,8 @@ def test_a_constant_offset_from_the_held_run_is_taken_out():
 
 @pytest.mark.parametrize("setup, depth", [(5e-12, 2), (90e-12, 4)])
 def test_arrivals_follow_the_capture_edge_and_depth(setup, depth):
-    (errors, arrivals, misses), first = lane_case(setup=setup, depth=depth)
-    assert list(arrivals) == first and misses == 0 and np.all(errors < 0.05)
+    (errors, arrivals, _), first = lane_case(setup=setup, depth=depth)
+    assert list(arrivals) == first and np.all(errors < 0.05)
 
 
 def test_late_second_edge_is_measured_in_either_place():
@@ -702,5 +703,15 @@ def test_arrival_is_found_after_the_state_before_reaches_the_clock():
     codes = [0, 6, 0, 6, 0, 6, 12]
     changes = [1e-9 + index * 2 * PERIOD for index in range(len(codes) - 1)]
     time, ck0, clk, first = lane_clock(codes, changes, depth=5)
-    errors, arrivals, misses = pi_phase.edge_settling(time, ck0, clk, 0.7, changes, LANE_REFERENCE[codes])
-    assert list(arrivals) == first and misses == 0 and np.all(errors < 0.05)
+    errors, arrivals, shown = pi_phase.edge_settling(time, ck0, clk, 0.7, changes, LANE_REFERENCE[codes])
+    assert list(arrivals) == first and shown == 6 and np.all(errors < 0.05)
+
+
+def test_state_shown_on_one_edge_only():
+    # state 2 reaches the clock an edge late, so state 1 shows three edges and state 2 one, 0.9 ps late
+    codes = [0, 6, 12, 18, 24]
+    changes = [1e-9 + index * 2 * PERIOD for index in range(len(codes) - 1)]
+    time, ck0, clk, first = lane_clock(codes, changes, late={1: 1}, errors={(2, 0): 0.9})
+    errors, arrivals, _ = pi_phase.edge_settling(time, ck0, clk, 0.7, changes, LANE_REFERENCE[codes])
+    assert list(arrivals) == first and first[1] - first[0] == 3 and first[2] - first[1] == 1
+    assert errors[0] < 0.05 and errors[1] == pytest.approx(0.9, abs=0.05) and errors[2] < 0.05
