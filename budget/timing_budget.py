@@ -22,6 +22,7 @@ FIGURES = {
     "code_step": ("codes", ("codes",), "code step a word at the largest slope of the run"),
     "inl": ("deg", ("deg",), "held-still interpolator INL, worse copy"),
     "spacing_error": ("ps", ("ps",), "clk to clkb spacing error"),
+    "step_settling": ("ps", ("ps",), "settling error of the edge before the next code step, worse copy"),
     "aperture": ("ps", ("ps",), "slicer aperture uncertainty"),
 }
 
@@ -30,15 +31,16 @@ ROWS = {
     "sawtooth_ui": "Code sawtooth and quantisation",
     "inl_ui": f"Interpolator INL, passed {INL_PASSES:g} times",
     "spacing_ui": "clk to clkb spacing error",
+    "settling_ui": "Interpolator step settling",
     "aperture_ui": "Slicer aperture uncertainty",
     "side_ui": "Total a side",
 }
 
 
-def budget(jitter, tracking, code_step, inl, spacing_error, aperture):
+def budget(jitter, tracking, code_step, inl, spacing_error, step_settling, aperture):
     """Rows in UI a side and the eye width needed. Units are those of FIGURES."""
     given = {"jitter": jitter, "tracking": tracking, "code_step": code_step, "inl": inl,
-             "spacing_error": spacing_error, "aperture": aperture}
+             "spacing_error": spacing_error, "step_settling": step_settling, "aperture": aperture}
     for name, value in given.items():
         if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
             raise ValueError(f"{name} must be a number, not {value!r}")
@@ -51,6 +53,8 @@ def budget(jitter, tracking, code_step, inl, spacing_error, aperture):
         "sawtooth_ui": (code_step / 8 + 0.5) * UNITS["codes"],
         "inl_ui": INL_PASSES * inl * UNITS["deg"],
         "spacing_ui": spacing_error * UNITS["ps"],
+        # the last edge of a code before the next step still carries what is left of its own step
+        "settling_ui": step_settling * UNITS["ps"],
         "aperture_ui": aperture * UNITS["ps"],
     }
     rows["side_ui"] = sum(rows.values())
@@ -76,6 +80,7 @@ def table(figures, rows):
         "sawtooth_ui": f"{figures['code_step']:.2f} codes a word",
         "inl_ui": f"{figures['inl']:.2f} degrees",
         "spacing_ui": f"{figures['spacing_error']:.3f} ps",
+        "settling_ui": f"{figures['step_settling']:.3f} ps",
         "aperture_ui": f"{figures['aperture']:.3f} ps",
         "side_ui": "",
     }

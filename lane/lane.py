@@ -36,7 +36,8 @@ OUTPUTS = [f"{stream}{bit}" for stream in ("ev", "od", "er") for bit in range(4)
 
 
 def corner():
-    return {"name": os.environ.get("SIGNOFF_CORNER", "hand"), "vdd": float(os.environ["SIGNOFF_VDD"])}
+    return {"name": os.environ.get("SIGNOFF_CORNER", "hand"), "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "wscale": float(os.environ.get("SIGNOFF_WSCALE", 1.0))}
 
 
 # Bench sources
@@ -515,7 +516,8 @@ def main():
     tracks = {seed: run_model(params, "track", [f"+seed={seed}"], f"budget_track_seed{seed}") for seed in MODEL_SEEDS}
     instants = [timing_inputs.sampling_instant(folder, slicer_cm, vdd, swing)
                 for swing in (timing_inputs.SMALL_SWING, 2 * pulse.max())]
-    for name, value in timing_inputs.budget_lines(tracks, sweep, instants):
+    settling = timing_inputs.step_settling(conditions["name"], conditions["wscale"])
+    for name, value in timing_inputs.budget_lines(tracks, sweep, instants, settling):
         print(f"{name} = {value:.4g}")
 
     peak = grid[int(np.argmax(pulse))]

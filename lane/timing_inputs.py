@@ -1,5 +1,7 @@
 """Figures of the timing budget at the lane's corner."""
 
+import sys
+
 import numpy as np
 
 from budget import timing_budget
@@ -10,6 +12,12 @@ EDGE = 15e-12
 SMALL_SWING = 5e-3  # the smallest input the slicers must resolve
 INSTANT_RESOLUTION = 0.05e-12
 CLOCK_EDGE = 200e-12
+# Settling error (ps) of the last edge of a code before the next step, worse copy, from the pi bench's
+# lane-rate step run at each lane condition (corner, wscale), the slow one the worse of 0 C and 100 C.
+# Benches share no results, so the lane takes it from here. Run: signoff sim signoff/prakal.toml pi on
+# commit 8011c23 (--corner ss --at temp=100 --at wscale=2, --corner ff --at temp=0 --at wscale=1), with
+# tt and ss 0 C and 100 C simulated on 1960961 (the same deck) and read by benches/code_latency.py on 8011c23.
+STEP_SETTLING_PS = {("tt", 1.0): 3.087, ("ss", 1.0): 11.421, ("ss", 2.0): 25.103, ("ff", 1.0): 5.658}
 
 
 def instant_deck(cm_in, swing, offset):
@@ -64,6 +72,16 @@ def interpolator_figures(sweep):
     return {"inl": inl, "spacing_error": float(sweep.spacing_error_ps)}
 
 
+def step_settling(corner, wscale):
+    """The committed step settling error of a lane condition. A condition the pi bench has not run takes
+    the largest one, since no figure of its own exists."""
+    if (corner, float(wscale)) in STEP_SETTLING_PS:
+        return STEP_SETTLING_PS[corner, float(wscale)]
+    print(f"no pi bench step settling at {corner} with wscale {wscale}, the largest committed one is taken",
+          file=sys.stderr)
+    return max(STEP_SETTLING_PS.values())
+
+
 def model_figures(track):
     """Jitter in UI rms, tracking error in UI rms and the code step a word at the run's largest slope, from
     one track run."""
@@ -74,12 +92,12 @@ def model_figures(track):
             "code_step": track["slope_peak_codes"]}
 
 
-def worst_seed(tracks, sweep, instants):
+def worst_seed(tracks, sweep, instants, settling):
     """The seed whose track run needs the widest eye, with its figures and rows; tracks maps seed to the
     run's printed figures."""
     if not tracks:
         raise ValueError("no track runs of the model")
-    fixed = {**interpolator_figures(sweep), "aperture": spread(instants) * 1e12}
+    fixed = {**interpolator_figures(sweep), "step_settling": settling, "aperture": spread(instants) * 1e12}
     results = {}
     for seed, track in tracks.items():
         figures = {**model_figures(track), **fixed}
@@ -88,11 +106,12 @@ def worst_seed(tracks, sweep, instants):
     return (seed, *results[seed])
 
 
-def budget_lines(tracks, sweep, instants):
-    """The worst seed's figures and rows as printed name and value pairs, eye_width_needed_ui last."""
-    seed, figures, rows = worst_seed(tracks, sweep, instants)
+def budget_lines(tracks, sweep, instants, settling):
+    """The worst seed's figures and rows as printed name and value pairs, eye_width_needed_ui last.
+    settling is the step settling error in ps."""
+    seed, figures, rows = worst_seed(tracks, sweep, instants, settling)
     units = {"jitter": "ui_rms", "tracking": "ui_rms", "code_step": "codes", "inl": "deg", "spacing_error": "ps",
-             "aperture": "ps"}
+             "step_settling": "ps", "aperture": "ps"}
     lines = [("budget_seed", seed)]
     lines += [(f"budget_{name}_{units[name]}", value) for name, value in figures.items()]
     lines += [(f"budget_{name}", value) for name, value in rows.items() if name != "eye_width_needed_ui"]

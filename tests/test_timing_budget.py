@@ -12,9 +12,11 @@ from budget.timing_budget import budget, figure, main
 SCRIPT = Path(__file__).resolve().parents[1] / "budget" / "timing_budget.py"
 
 # the architecture's table: 0.01 and 0.019 UI rms, 5 codes a word, 6 degrees, 1 ps and 0.010 UI
-PLAN = {"jitter": 0.01, "tracking": 0.019, "code_step": 5.0, "inl": 6.0, "spacing_error": 1.0, "aperture": 0.625}
+# the architecture's table has no step settling row, so the plan takes it as 0
+PLAN = {"jitter": 0.01, "tracking": 0.019, "code_step": 5.0, "inl": 6.0, "spacing_error": 1.0, "step_settling": 0.0,
+        "aperture": 0.625}
 PLAN_ARGUMENTS = ["--jitter", "0.01ui", "--tracking", "0.019ui", "--code-step", "5codes", "--inl", "6deg",
-                  "--spacing-error", "1ps", "--aperture", "0.625ps"]
+                  "--spacing-error", "1ps", "--step-settling", "0ps", "--aperture", "0.625ps"]
 
 
 def test_plan_table_comes_back():
@@ -43,6 +45,14 @@ def test_doubled_linear_figure_adds_its_own_row(name, added_ui):
     assert after["eye_width_needed_ui"] - before["eye_width_needed_ui"] == pytest.approx(2 * added_ui, rel=0.01)
 
 
+@pytest.mark.parametrize("settling_ps", [1.25, 3.0])
+def test_step_settling_adds_its_own_row(settling_ps):
+    before, after = budget(**PLAN), budget(**dict(PLAN, step_settling=settling_ps))
+    assert after["settling_ui"] == pytest.approx(settling_ps / 62.5)
+    assert after["side_ui"] - before["side_ui"] == pytest.approx(settling_ps / 62.5)
+    assert after["eye_width_needed_ui"] - before["eye_width_needed_ui"] == pytest.approx(2 * settling_ps / 62.5)
+
+
 def test_doubled_random_terms_double_their_row():
     doubled = dict(PLAN, jitter=0.02, tracking=0.038)
     before, after = budget(**PLAN), budget(**doubled)
@@ -61,7 +71,7 @@ def test_random_terms_add_in_rms():
 @pytest.mark.parametrize("name", list(PLAN))
 def test_negative_figure_fails(name):
     with pytest.raises(ValueError):
-        budget(**dict(PLAN, **{name: -PLAN[name]}))
+        budget(**dict(PLAN, **{name: -PLAN[name] or -1.0}))
 
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "6", True])
@@ -102,6 +112,7 @@ def test_command_line_prints_the_table_and_the_width(capsys):
 
 @pytest.mark.parametrize("change", [
     {"--inl": "6ps"}, {"--aperture": "-0.625ps"}, {"--code-step": "five codes"}, {"--jitter": None},
+    {"--step-settling": None}, {"--step-settling": "0.1ui"},
 ])
 def test_command_line_refuses_bad_arguments(change):
     arguments = list(PLAN_ARGUMENTS)

@@ -97,14 +97,16 @@ def test_model_run_without_a_figure_fails(name):
 # worst seed and printed lines
 
 def test_lines_end_with_the_width_needed():
-    lines = dict(timing_inputs.budget_lines({3: TRACK}, sweep(2.5), [6.26e-12, 6.91e-12]))
+    lines = dict(timing_inputs.budget_lines({3: TRACK}, sweep(2.5), [6.26e-12, 6.91e-12], 1.25))
     assert list(lines)[0] == "budget_seed" and lines["budget_seed"] == 3
     assert list(lines)[-1] == "eye_width_needed_ui"
     assert lines["budget_aperture_ps"] == pytest.approx(0.65)
     assert lines["budget_inl_deg"] == pytest.approx(3.6)
     assert lines["budget_tracking_ui_rms"] == pytest.approx(0.05)
-    # 4.9 times the rms of 0.01 and 0.05 UI, 2.4 / 8 + 0.5 codes, 1.5 times 3.6 degrees (180 a UI), 0.3 and 0.65 ps
-    side = 4.9 * np.hypot(0.01, 0.05) + 0.8 / 32 + 1.5 * 3.6 / 180 + 0.3 / 62.5 + 0.65 / 62.5
+    assert lines["budget_step_settling_ps"] == pytest.approx(1.25)
+    # 4.9 times the rms of 0.01 and 0.05 UI, 2.4 / 8 + 0.5 codes, 1.5 times 3.6 degrees (180 a UI), 0.3, 1.25
+    # and 0.65 ps
+    side = 4.9 * np.hypot(0.01, 0.05) + 0.8 / 32 + 1.5 * 3.6 / 180 + (0.3 + 1.25 + 0.65) / 62.5
     assert lines["budget_side_ui"] == pytest.approx(side)
     assert lines["eye_width_needed_ui"] == pytest.approx(2 * side)
 
@@ -114,24 +116,51 @@ def test_worst_seed_in_any_order(order):
     # seed 2 adds 0.030 UI a side through tracking and seed 3 adds 0.0375 through its code step
     runs = {1: TRACK, 2: dict(TRACK, tracking_rms_codes=1.8), 3: dict(TRACK, slope_peak_codes=12.0)}
     tracks = {seed: runs[seed] for seed in order}
-    seed, figures, rows = timing_inputs.worst_seed(tracks, sweep(), [6e-12, 7e-12])
+    seed, figures, rows = timing_inputs.worst_seed(tracks, sweep(), [6e-12, 7e-12], 0.4)
     assert seed == 3 and figures["code_step"] == 12.0
-    widths = {seed: timing_inputs.worst_seed({seed: runs[seed]}, sweep(), [6e-12, 7e-12])[2]["eye_width_needed_ui"]
+    widths = {seed: timing_inputs.worst_seed({seed: runs[seed]}, sweep(), [6e-12, 7e-12], 0.4)[2]["eye_width_needed_ui"]
               for seed in runs}
     assert rows["eye_width_needed_ui"] == max(widths.values())
 
 
 def test_equal_seeds_give_the_first():
-    seed, _, _ = timing_inputs.worst_seed({5: TRACK, 2: TRACK, 9: TRACK}, sweep(), [6e-12, 7e-12])
+    seed, _, _ = timing_inputs.worst_seed({5: TRACK, 2: TRACK, 9: TRACK}, sweep(), [6e-12, 7e-12], 0.4)
     assert seed == 2
 
 
 def test_no_seed_fails():
     with pytest.raises(ValueError):
-        timing_inputs.worst_seed({}, sweep(), [6e-12, 7e-12])
+        timing_inputs.worst_seed({}, sweep(), [6e-12, 7e-12], 0.4)
 
 
 def test_one_bad_seed_fails():
     tracks = {1: TRACK, 2: dict(TRACK, slope_peak_codes=-2.4), 3: TRACK}
     with pytest.raises(ValueError):
-        timing_inputs.budget_lines(tracks, sweep(), [6e-12, 7e-12])
+        timing_inputs.budget_lines(tracks, sweep(), [6e-12, 7e-12], 0.4)
+
+
+# step settling from the pi bench
+
+def test_step_settling_of_each_lane_condition(monkeypatch):
+    monkeypatch.setattr(timing_inputs, "STEP_SETTLING_PS", {("tt", 1.0): 0.2, ("ss", 1.0): 0.9, ("ss", 2.0): 1.4})
+    assert timing_inputs.step_settling("ss", 1) == 0.9
+    assert timing_inputs.step_settling("ss", "2.0") == 1.4
+    assert timing_inputs.step_settling("tt", 1.0) == 0.2
+
+
+def test_step_settling_of_an_unrun_condition_takes_the_largest(monkeypatch, capsys):
+    monkeypatch.setattr(timing_inputs, "STEP_SETTLING_PS", {("tt", 1.0): 1.4, ("ss", 1.0): 0.9})
+    assert timing_inputs.step_settling("hand", 1.0) == 1.4
+    assert "largest" in capsys.readouterr().err
+
+
+def test_committed_step_settling_covers_the_lane_rows():
+    for condition in (("tt", 1.0), ("ss", 1.0), ("ss", 2.0), ("ff", 1.0)):
+        value = timing_inputs.STEP_SETTLING_PS[condition]
+        assert isinstance(value, float) and 0 <= value < 62.5
+
+
+def test_garbled_step_settling_fails():
+    for bad in (float("nan"), -0.5, None):
+        with pytest.raises(ValueError):
+            timing_inputs.budget_lines({3: TRACK}, sweep(), [6e-12, 7e-12], bad)

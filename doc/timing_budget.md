@@ -8,6 +8,7 @@ The timing budget adds up, for one side of the eye at the slicer input, how far 
 | Code sawtooth and quantisation | rms code step a word, in codes | an eighth of the step plus half a code |
 | Interpolator INL | held-still INL of the worse copy, in degrees | 1.5 times the INL |
 | clk to clkb spacing error | largest distance of the spacing from 62.5 ps, in ps | as given |
+| Interpolator step settling | distance of a code's last edge before the next step from the code's held phase, worse copy, in ps | as given |
 | Slicer aperture uncertainty | spread of the sampling instant over the input's swing, in ps | as given |
 
 A UI is 62.5 ps, and a 125 ps period holds 64 codes and 360 degrees, so a code is 1/32 UI and 180 degrees make one UI.
@@ -18,20 +19,22 @@ Every figure carries its unit:
 
 ```
 python3 budget/timing_budget.py --jitter 0.01ui --tracking 0.019ui --code-step 5codes \
-    --inl 6deg --spacing-error 1ps --aperture 0.625ps
+    --inl 6deg --spacing-error 1ps --step-settling 0ps --aperture 0.625ps
 ```
 
-These are the figures of the Budgets section of the Prakal architecture, and the script gives back its table at 0.216 UI a side and `eye_width_needed_ui = 0.433`, which the architecture rounds to 0.217 and 0.44. A missing, negative or garbled figure stops the script, and so does a unit that its row does not take (`--inl 2ps`). From Python, `budget()` takes the same figures as numbers in the units of the table above.
+These are the figures of the Budgets section of the Prakal architecture, which has no step settling row, and the script gives back its table at 0.216 UI a side and `eye_width_needed_ui = 0.433`, which the architecture rounds to 0.217 and 0.44. A missing, negative or garbled figure stops the script, and so does a unit that its row does not take (`--inl 2ps`). From Python, `budget()` takes the same figures as numbers in the units of the table above.
 
 ## Figures in the lane bench
 
-The lane bench prints the inputs (`budget_jitter_ui_rms`, `budget_tracking_ui_rms`, `budget_code_step_codes`, `budget_inl_deg`, `budget_spacing_error_ps`, `budget_aperture_ps`), each row (`budget_random_ui` to `budget_side_ui`) and `eye_width_needed_ui`. They come after the model's eye and before the transistor run, and the eye that the transistor run measures (`eye_width_ui`) follows.
+The lane bench prints the inputs (`budget_jitter_ui_rms`, `budget_tracking_ui_rms`, `budget_code_step_codes`, `budget_inl_deg`, `budget_spacing_error_ps`, `budget_step_settling_ps`, `budget_aperture_ps`), each row (`budget_random_ui` to `budget_side_ui`) and `eye_width_needed_ui`. They come after the model's eye and before the transistor run, and the eye that the transistor run measures (`eye_width_ui`) follows.
 
 Jitter is the model's stated 0.01 UI rms. Tracking error and code step come from track runs of the model on the model bench's seeds 1 to 16, each of 1e6 PRBS31 bits after lock with the specification's random walk and the 0.4 % offset. Each run prints `tracking_rms_codes` and `slope_peak_codes`, the largest slope that the estimator held over the checked words, and the budget takes the code sawtooth at that slope for every seed. The bench prints the seed that needs the widest eye (`budget_seed`). We need these runs because the code run that finds the interpolator code has the walk and the offset turned off, so its code hardly moves. One seed is not enough, because the walk differs a lot from seed to seed. The rms code step a word, which the budget took before, understates the sawtooth of the seed whose walk runs fastest.
 
 Note that the model's phase error is that of the applied code, so it already holds the code's quantisation and whatever INL the estimator's phase table leaves. The budget counts these twice, which errs on the safe side.
 
-INL and spacing error come from the held-still sweep of both interpolator copies that the lane already runs for its phase table. The aperture uncertainty is the spread of the slicer's sampling instant between a 5 mVppd step and a step of twice the pulse's peak, each found to 0.05 ps by the same search against the clock as the lane's `aperture_ps`. The instant itself needs no row, because the model already places the sample with it. Only its movement with the input's size is uncertain. Taking the two ends assumes that the instant moves one way as the step grows.
+INL and spacing error come from the held-still sweep of both interpolator copies that the lane already runs for its phase table. The step settling error can't come from the lane's own run, because the lane holds its code. It is the pi bench's `settling_error_ps`, the largest distance over both copies of a code's last clock edge before the next step from the code's held phase, in the lane-rate step run (see doc/pi_sweep.md). Benches share no results, so `STEP_SETTLING_PS` in lane/timing_inputs.py holds the figure of each lane condition (tt, ss, ss with doubled wires, ff) with the run that made it, and the lane bench takes the one of its own corner. A condition that the pi bench has not run, such as a hand run, takes the largest of them and says so on stderr. The slow entry is the worse of the 0 C and 100 C runs.
+
+The aperture uncertainty is the spread of the slicer's sampling instant between a 5 mVppd step and a step of twice the pulse's peak, each found to 0.05 ps by the same search against the clock as the lane's `aperture_ps`. The instant itself needs no row, because the model already places the sample with it. Only its movement with the input's size is uncertain. Taking the two ends assumes that the instant moves one way as the step grows.
 
 ## Result at every corner
 
