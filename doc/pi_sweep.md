@@ -1,10 +1,43 @@
-# Interpolator step sweep
+# Interpolator step runs
 
-The code stepper can make 648 distinct steps: up to six codes either way, and across a quadrant boundary only to or from the boundary code. `make pi-sweep` (benches/pi_sweep.py) runs all of them on both interpolator copies with their clock buffers and the lane's clock loads. One closed chain of codes makes every allowed step exactly once, and the chain is split into parts that run side by side, each a chained transient with the bus arrival moved across the clk period from step to step. The logic steps the code at every ck2 edge (every two clk periods), but a step reaches the clock 2.1 to 5.4 periods after its bus change (see "Lane: the interpolator applies a code later than the model assumes" in the failure notes), so the runs space the steps eight periods apart to leave every step's settling inside its hold. Each step is judged against its own phase at the end of its hold, so the run can use a 3 ps largest time step, and the shortest high or low pulse of clk and clkb is reported. The full sweep costs about 2.5 CPU hours at tt and was not run here.
+The logic steps the interpolator at every ck2 edge, two clk periods apart, with one stepper move (lane/stepper.py). A bus state is a quadrant label and a weight of 0 to 16, so a boundary code has two labels: 48 is (3, 0) and also (2, 16), which select the same units and differ only in the phase of the free net. A move either changes the label at a boundary or moves units, never both onto a net that changes phase.
 
-## Result at tt
+## Lane-rate step run
 
-Only part 0 of 12 was run (`python3 benches/pi_sweep.py --corner tt --parts 12 --only 0`, 54 of the 648 steps), on the two separate pi cells that came before the cell holding both copies. The sweep has not been rerun on the present cell.
+After the held-still run, the pi bench runs both interpolator copies with their clock buffers and the lane's clock loads through one chain of 58 moves at the lane's rate (`lane_chain()` in lane/pi_phase.py). Every move is `stepper.move` toward a target, and the bus lines are `stepper.bus_levels` of the state. Starting at (0, 0), the chain makes a full-reach run up once round and on to 6, and a full-reach run down across every boundary. Then at 16, 32, 48 and 0 in turn the code arrives going up, reverses down (a label move), steps one code down, goes back up onto the boundary, reverses down and up again, and steps one code up. So every boundary is crossed both ways at full reach, reversed both ways, and left by a single code both ways (48 to 47 is (3, 0), (2, 16), (2, 15), and 48 to 49 is (2, 16), (3, 0), (3, 1)).
+
+The bus changes are two clk periods apart, each moved by the phase that clk carries at its ck2 edge (the state launched three ck2 edges before), as ck2 itself is. Every eighth of the chain they move a further 15.6 ps later, so over the chain the bus arrives at eight points across one clk period. The plan lets the bus reach the interpolator anywhere from 160 to 330 ps after its ck2 edge, more than a period, so every point can occur.
+
+| Figure | Meaning |
+|---|---|
+| longest_period_ps | longest time between rising edges of clk or clkb after the first bus change, so a lost edge reads about 250 ps |
+| shortest_pulse_ps | shortest high or low time of clk or clkb after the first bus change |
+| settling_error_ps | largest distance of a state's last edge before the next state reaches the clock from the state's held phase, over both copies |
+| latency_min_ps, latency_max_ps, moved_edge_min, moved_edge_max | delay and count of edges from a bus change to the first edge of its state, for each copy |
+
+The held phase is that of the held-still run, moved by the difference that code 0 shows on its last edge before the first change, because the held-still run drives the selects directly with a finer time step. A state's first edge is the first one nearer its held phase than the previous state's, looked for after the previous state's first edge. A label move changes no phase, so it takes the edge count of the nearest step that shows one. Note that at a strobe change a state can be shown on one edge only and the next on three, and the settling error then reads the one edge.
+
+The rows pi_step_longest_period (at most 150 ps) and pi_step_shortest_pulse (at least 40 ps) judge the first two figures at every corner, with their _cold rows at ss 0 C and their _wire2x rows at ss with doubled wires. settling_error_ps enters the timing budget (doc/timing_budget.md).
+
+## Result
+
+| Condition | Run | longest_period_ps (clk, clkb) | shortest_pulse_ps (clk, clkb) | settling_error_ps (clk, clkb) | Step run CPU s |
+|---|---|---|---|---|---|
+| tt | `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1`, commit 84e9b8b | 140.90, 141.28 | 45.01, 46.00 | 3.087, 1.636 | 353.9 |
+| ss 0 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=0,100 --at wscale=1`, commit 84e9b8b | 243.88, 229.79 | 48.86, 49.42 | 1.493, 9.596 | 340.2 |
+| ss 100 C | the same | 246.13, 230.53 | 51.54, 52.52 | 5.466, 11.421 | 339.8 |
+| ss 100 C, doubled wires | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2`, commit 8011c23 | 284.36, 363.30 | 45.03, 41.17 | 25.103, 16.609 | 308.7 |
+| ff | `signoff sim signoff/prakal.toml pi --corner ff --at temp=0 --at wscale=1`, commit 8011c23 | 143.50, 143.85 | 47.19, 48.26 | 1.263, 5.658 | 349.8 |
+
+The period row holds at tt and ff and fails at ss at both temperatures and with doubled wires, and the pulse row holds everywhere. The note "pi: lost periods and short pulses in the lane-rate step run" gives the steps and the cause. At tt the worst settling error (3.09 ps on clk) is on the last edge of every full-reach step down onto a boundary, which the stepper lands as the quadrant below at full weight. The crossing with fast devices and R and C at 1.15 is in doc/crossed_corners.md.
+
+The step run costs 309 to 354 CPU s at these conditions, against 574 to 803 for the earlier chain of 24 steps held eight periods each, and the held-still run 177 to 213 CPU s.
+
+## Full step sweep
+
+The earlier stepper made 648 distinct steps of a code number: up to six codes either way, and across a quadrant boundary only to or from the boundary code. `make pi-sweep` (benches/pi_sweep.py) runs all of them on both copies in one closed chain that makes every step once, split into parts that run side by side, with the steps eight periods apart. It takes codes, not bus states, and so does not follow the present stepper. The full sweep costs about 2.5 CPU hours at tt and was not run here.
+
+Only part 0 of 12 was run (`python3 benches/pi_sweep.py --corner tt --parts 12 --only 0`, 54 of the 648 steps), on the two separate pi cells that came before the cell holding both copies.
 
 | Figure | Value |
 |---|---|
@@ -13,4 +46,4 @@ Only part 0 of 12 was run (`python3 benches/pi_sweep.py --corner tt --parts 12 -
 | settling_periods (worst) | 3 |
 | steps over two periods, or not held still by the end of the hold | 13 |
 
-The steps that miss are listed in build/pi_sweep/tt/steps.txt after a run. In this part they are steps down from a boundary (16 to 10, 20 to 16, 26 to 20) and some single-code steps, where one copy had not held its phase still within the hold. The failure notes on boundary steps and on the clkb copy's lost codes give the causes found so far. The other 594 steps have not been run.
+The steps that missed were steps down from a boundary (16 to 10, 20 to 16, 26 to 20) and some single-code steps, where one copy had not held its phase still within the hold.

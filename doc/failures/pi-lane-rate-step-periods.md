@@ -1,0 +1,44 @@
+# pi: lost periods and short pulses in the lane-rate step run
+
+The pi bench's step run makes one stepper move every ck2 edge (see doc/pi_sweep.md). At ss both copies lose a clock period on every full-reach step down that lands on a boundary, with doubled wires they also lose periods in the run up, and with fast devices and R and C at 1.15 a reversal at a boundary leaves a 31 ps pulse. tt and ff hold both rows.
+
+| Condition | Run | longest_period_ps (clk, clkb) | shortest_pulse_ps (clk, clkb) | Steps that miss |
+|---|---|---|---|---|
+| ss 0 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=0,100 --at wscale=1`, commit 84e9b8b | 243.88, 229.79 | 48.86, 49.42 | 6 to 0 as (3, 16), 52 to 48 as (2, 16), 36 to 32 as (1, 16), 20 to 16 as (0, 16) |
+| ss 100 C | the same | 246.13, 230.53 | 51.54, 52.52 | the first three of those |
+| ss 100 C, doubled wires | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2`, commit 8011c23 | 284.36, 363.30 | 45.03, 41.17 | up steps from 16 and from 32, down steps onto 32 and 16, the reversals at 16 and at 48 |
+| ff 0 C, R and C at 1.15 | `signoff sim signoff/prakal.toml pi --corner ff --at rscale=1.15 --at cscale=1.15 --at temp=0 --at wscale=1`, commit 8011c23 | 155.66, 158.45 | 30.78, 32.09 | 52 to 48 as (2, 16), 20 to 16 as (0, 16), the arrival at 48 going up, the reversals at 16 and at 48 |
+
+The rows allow 150 ps and 40 ps. A step is named here by the move whose bus change came three to six periods before the bad edge. Every bus change is also printed by benches/code_latency.py with its distance after the clk edge before it.
+
+## Full-reach steps down onto a boundary at ss
+
+The stepper lands a boundary reached going down with the label of the quadrant below at full weight (52 = (3, 4) to 48 = (2, 16)). That one move changes the label, takes the units off the mid net onto the end net, swaps the free net (the even net from ck0 to ck180 here), and moves the strobe from the end phase of quadrant 3 to that of quadrant 2. The old stepper landed the same step as (3, 0) and kept every period. The bench lost the period at every bus arrival that it tried, so the capture edge is not the cause.
+
+We probed the clk core with a hand run of the step deck (the pi bench's loads, ss 0 C header and cells of the run above) on the down run (0, 0), (3, 16), (3, 10), (3, 4), (2, 16), (2, 10), (2, 4), (1, 16), (1, 10), (1, 4), one move every 250 ps. It lost the clk period after (2, 4) to (1, 16) (243.5 ps, clk rises at 2852.5 and next at about 3096 ps), which swaps the odd net from ck270 to ck90.
+
+| Event (ps) | Time |
+|---|---|
+| pair 0 leaves the mid net (sm0 falls) | 2687.4 |
+| strobe sy high (about 68 ps otherwise) | 2655.7 to 2817.4 |
+| odd net select osel falls | 2867.1 |
+| strobe rises, the units of (1, 10) come onto the mid net | 2874.5 |
+| odd net, no edge | 2818.8 to 2941.1 |
+| clk core blend, 21 ps low pulse | 2900.7 to 2921.9 |
+| piout, no rising edge after | 2872.6 |
+
+The strobe quadrant changed in the move, and the strobe stayed high for 162 ps, so the strobe-low window in which the net select latch opens came a period late. The free net then swapped 7 ps before the next move's units came onto the mid net that blends it, which is the mechanism of the note "pi: a clock period lost on steps down from a quadrant boundary at ss".
+
+The same deck with the boundary kept as (3, 0) on arrival, and relabelled alone at the next ck2 edge before going on down ((3, 4), (3, 0), (2, 16), (2, 10), and likewise at 32), kept every period: 130.9 and 128.0 ps at ss 0 C, and 125.9 and 126.9 ps at ss 100 C with doubled wires. That order costs the down direction a ck2 edge in each quadrant, so its reach falls from 21.3 to 16 codes a word. lane/stepper.py is shared with the logic and was not changed, so this is not in the bench.
+
+## Doubled wires and the R and C crossing
+
+At ss 100 C with doubled wires the run up lost periods after 16 and after 32 as well. A probe of the first ten moves with the bench's own bus timing showed the first stage's capture clock low for only 41 to 53 ps, and its q0 output toggling three times around the capture edge at 2366.9 ps (2324.8, 2351.0 and 2399.0 ps), after bus changes that came 53 to 56 ps after a clk rising edge. The strobe was low for 117 ps (2452.1 to 2569.6 ps) while the label of (2, 0) passed the second stage (q0s fell at 2506.6 ps).
+
+With fast devices and R and C at 1.15 the 30.78 ps clk pulse (8203.5 to 8234.2 ps) follows the reversals (1, 0), (0, 16), (1, 0) at 16. While (1, 0) is held, the strobe select takes the quadrant of the unit selects, which by then is 1, so the relabel to (0, 16) moves the strobe to quadrant 0 in the same strobe as it swaps the net. sy was high for 31 ps (8232.3 to 8263.6 ps), and the clk core's blend gave pulses of 3 and 13 ps.
+
+## Cause and what is left
+
+The strobe select keeps the quadrant of the unit selects' latched label at a quadrant's first code, and that label follows the bus one strobe after it. So a move that changes the label at a boundary, and every down arrival under the present stepper, changes the strobe quadrant in the strobe in which the free net swaps. A strobe that changes quadrant loses or shortens one of its windows, and the net swap then meets the next move's units. The old stepper changed the label at a boundary only on arrival going up and on steps down from a boundary, held eight periods apart in the old bench, which is why these cases did not show before.
+
+Two fixes are possible and neither is built. The stepper can keep the label on a down arrival and relabel alone on the next edge, as the probe above, at the cost of reach going down. The strobe quadrant could instead be held in its own latch that takes the new quadrant only inside a quadrant (weights 1 to 15), so that a boundary keeps the strobe it was reached with under either label and no label move changes the strobe. The doubled-wire first-stage capture was not followed further.
