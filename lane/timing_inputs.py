@@ -14,9 +14,9 @@ INSTANT_RESOLUTION = 0.05e-12
 CLOCK_EDGE = 200e-12
 # Settling error (ps) of the last edge of a code before the next step, worse copy, from the pi bench's
 # lane-rate step run at each lane condition (corner, wscale), the slow one the worse of 0 C and 100 C.
-# Benches share no results, so the lane takes it from here. Run: signoff sim signoff/prakal.toml pi on
-# commit 8011c23 (--corner ss --at temp=100 --at wscale=2, --corner ff --at temp=0 --at wscale=1), with
-# tt and ss 0 C and 100 C simulated on 1960961 (the same deck) and read by benches/code_latency.py on 8011c23.
+# Benches share no results, so the lane takes it from here. Runs: signoff sim signoff/prakal.toml pi
+# --corner tt --at temp=25 --at wscale=1 and --corner ss --at temp=0,100 --at wscale=1 on commit 84e9b8b,
+# --corner ss --at temp=100 --at wscale=2 and --corner ff --at temp=0 --at wscale=1 on commit 8011c23.
 STEP_SETTLING_PS = {("tt", 1.0): 3.087, ("ss", 1.0): 11.421, ("ss", 2.0): 25.103, ("ff", 1.0): 5.658}
 
 

@@ -23,15 +23,15 @@ The rows pi_step_longest_period (at most 150 ps) and pi_step_shortest_pulse (at 
 
 | Condition | Run | longest_period_ps (clk, clkb) | shortest_pulse_ps (clk, clkb) | settling_error_ps (clk, clkb) | Step run CPU s |
 |---|---|---|---|---|---|
-| tt | `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1`, commit 84e9b8b | 140.90, 141.28 | 45.01, 46.00 | 3.087, 1.636 | 353.9 |
-| ss 0 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=0,100 --at wscale=1`, commit 84e9b8b | 243.88, 229.79 | 48.86, 49.42 | 1.493, 9.596 | 340.2 |
-| ss 100 C | the same | 246.13, 230.53 | 51.54, 52.52 | 5.466, 11.421 | 339.8 |
+| tt | `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1`, commit 84e9b8b | 140.90, 141.28 | 45.01, 46.00 | 3.087, 1.636 | 397.5 |
+| ss 0 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=0,100 --at wscale=1`, commit 84e9b8b | 243.88, 229.79 | 48.86, 49.42 | 1.493, 9.596 | 389.8 |
+| ss 100 C | the same | 246.13, 230.53 | 51.54, 52.52 | 5.466, 11.421 | 371.9 |
 | ss 100 C, doubled wires | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2`, commit 8011c23 | 284.36, 363.30 | 45.03, 41.17 | 25.103, 16.609 | 308.7 |
 | ff | `signoff sim signoff/prakal.toml pi --corner ff --at temp=0 --at wscale=1`, commit 8011c23 | 143.50, 143.85 | 47.19, 48.26 | 1.263, 5.658 | 349.8 |
 
 The period row holds at tt and ff and fails at ss at both temperatures and with doubled wires, and the pulse row holds everywhere. The note "pi: lost periods and short pulses in the lane-rate step run" gives the steps and the cause. At tt the worst settling error (3.09 ps on clk) is on the last edge of every full-reach step down onto a boundary, which the stepper lands as the quadrant below at full weight. The crossing with fast devices and R and C at 1.15 is in doc/crossed_corners.md.
 
-The step run costs 309 to 354 CPU s at these conditions, against 574 to 803 for the earlier chain of 24 steps held eight periods each, and the held-still run 177 to 213 CPU s.
+The step run costs 309 to 398 CPU s at these conditions, against 574 to 803 for the earlier chain of 24 steps held eight periods each, and the held-still run 177 to 227 CPU s. Each run used one core, with up to two other runs of the bench beside it.
 
 ## Full step sweep
 
