@@ -37,8 +37,20 @@ At ss 100 C with doubled wires the run up lost periods after 16 and after 32 as 
 
 With fast devices and R and C at 1.15 the 30.78 ps clk pulse (8203.5 to 8234.2 ps) follows the reversals (1, 0), (0, 16), (1, 0) at 16. While (1, 0) is held, the strobe select takes the quadrant of the unit selects, which by then is 1, so the relabel to (0, 16) moves the strobe to quadrant 0 in the same strobe as it swaps the net. sy was high for 31 ps (8232.3 to 8263.6 ps), and the clk core's blend gave pulses of 3 and 13 ps.
 
-## Cause and what is left
+## Cause
 
 The strobe select keeps the quadrant of the unit selects' latched label at a quadrant's first code, and that label follows the bus one strobe after it. So a move that changes the label at a boundary, and every down arrival under the present stepper, changes the strobe quadrant in the strobe in which the free net swaps. A strobe that changes quadrant loses or shortens one of its windows, and the net swap then meets the next move's units. The old stepper changed the label at a boundary only on arrival going up and on steps down from a boundary, held eight periods apart in the old bench, which is why these cases did not show before.
 
-Two fixes are possible and neither is built. The stepper can keep the label on a down arrival and relabel alone on the next edge, as the probe above, at the cost of reach going down. The strobe quadrant could instead be held in its own latch that takes the new quadrant only inside a quadrant (weights 1 to 15), so that a boundary keeps the strobe it was reached with under either label and no label move changes the strobe. The doubled-wire first-stage capture was not followed further.
+The stepper can keep the label on a down arrival and relabel alone on the next edge, as the probe above, at the cost of reach going down. That is not built, because lane/stepper.py is shared with the logic. The circuit fix that was tried is below. The doubled-wire first-stage capture was not followed further.
+
+## Attempt: hold the strobe quadrant at boundary codes
+
+The strobe select was given its own hold loop, enabled only while the second stage holds a weight of 1 to 15 (or while rstb is low), so that a boundary code keeps the strobe quadrant it was reached with under either label. A first version passed the second stage's label when enabled, and the label slipped through before the enable fell on entering a boundary (the clk period after 6 to 0 as (3, 16) was still lost at ss 0 C, 243.6 ps). The second version (commit 72efbe4) passed the unit selects' label, half a strobe behind the enable. The probes ran the first 25 or 31 moves of the bench's chain with its own bus timing, on the header and cells of the runs in the first table with the attempt's pi cell.
+
+| Condition | Moves | longest period, clk and clkb (ps) | shortest pulse, clk and clkb (ps) |
+|---|---|---|---|
+| ss 0 C | 25 | 136.5, 136.0 | not taken |
+| ss 100 C, doubled wires | 31 | 262.9, 258.9 | 31.1, 22.9 |
+| ff 0 C, R and C at 1.15 | 31 | 156.9, 158.3 | 27.7, 28.6 |
+
+So it kept every period through both full-reach runs at ss 0 C, but shortened the pulses with doubled wires and at the R and C crossing (against 41.17 and 30.78 ps in the bench without it), and it was taken back in commit ed31545.
