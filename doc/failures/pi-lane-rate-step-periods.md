@@ -49,7 +49,7 @@ The strobe select was given its own hold loop, enabled only while the second sta
 
 | Condition | Moves | longest period, clk and clkb (ps) | shortest pulse, clk and clkb (ps) |
 |---|---|---|---|
-| ss 0 C | 25 | 136.5, 136.0 | not taken |
+| ss 0 C | 25 | 136.5, 136.0 | 48.26, 48.70 |
 | ss 100 C, doubled wires | 31 | 262.9, 258.9 | 31.1, 22.9 |
 | ff 0 C, R and C at 1.15 | 31 | 156.9, 158.3 | 27.7, 28.6 |
 
