@@ -29,7 +29,15 @@ We probed the clk core with a hand run of the step deck (the pi bench's loads, s
 
 The strobe quadrant changed in the move, and the strobe stayed high for 162 ps, so the strobe-low window in which the net select latch opens came a period late. The free net then swapped 7 ps before the next move's units came onto the mid net that blends it, which is the mechanism of the note "pi: a clock period lost on steps down from a quadrant boundary at ss".
 
-The same deck with the boundary kept as (3, 0) on arrival, and relabelled alone at the next ck2 edge before going on down ((3, 4), (3, 0), (2, 16), (2, 10), and likewise at 32), kept every period: 130.9 and 128.0 ps at ss 0 C, and 125.9 and 126.9 ps at ss 100 C with doubled wires. That order costs the down direction a ck2 edge in each quadrant, so its reach falls from 21.3 to 16 codes a word. lane/stepper.py is shared with the logic and was not changed, so this is not in the bench.
+The same deck with the boundary kept as (3, 0) on arrival, and relabelled alone at the next ck2 edge before going on down ((3, 4), (3, 0), (2, 16), (2, 10), and likewise at 32), kept every period: 130.9 and 128.0 ps at ss 0 C, and 125.9 and 126.9 ps at ss 100 C with doubled wires. That order costs the down direction a ck2 edge in each quadrant, so its reach falls from 21.3 to 16 codes a word. lane/stepper.py is shared with the logic and was not changed, so this is not in the bench. A hand run of the bench's whole chain built with that order (62 moves, the same targets and bus timing, the cells of the runs above) gave these figures.
+
+| Condition | longest period, clk and clkb (ps) | shortest pulse, clk and clkb (ps) |
+|---|---|---|
+| ss 0 C | 139.3, 139.3 | 48.83, 49.39 |
+| ss 100 C, doubled wires | 284.4, 363.3 | 45.68, 41.17 |
+| ff 0 C, R and C at 1.15 | 155.7, 158.5 | 30.78, 32.09 |
+
+So it holds both rows at ss 0 C. With doubled wires the run up still loses the same periods, and at the R and C crossing the reversal at 16 still leaves the 30.78 ps pulse, because neither part of the chain changes.
 
 ## Doubled wires and the R and C crossing
 
