@@ -15,9 +15,11 @@ CLOCK_EDGE = 200e-12
 # Settling error (ps) of the last edge of a code before the next step, worse copy, from the pi bench's
 # lane-rate step run at each lane condition (corner, wscale), the slow one the worse of 0 C and 100 C.
 # Benches share no results, so the lane takes it from here. Runs: signoff sim signoff/prakal.toml pi
-# --corner tt --at temp=25 --at wscale=1 and --corner ss --at temp=0,100 --at wscale=1 on commit 84e9b8b,
-# --corner ss --at temp=100 --at wscale=2 and --corner ff --at temp=0 --at wscale=1 on commit 8011c23.
-STEP_SETTLING_PS = {("tt", 1.0): 3.087, ("ss", 1.0): 11.421, ("ss", 2.0): 25.103, ("ff", 1.0): 5.658}
+# --corner tt --at temp=25 --at wscale=1 and --corner ff --at temp=0 --at wscale=1 on commit dd86739,
+# and --corner ss --at temp=0,100 --at wscale=1 and --corner ss --at temp=100 --at wscale=2 on a copy of
+# commit 828dd40 with the stepper of commit 1de06c6, which the pi bench of dd86739 equals. The tt and
+# doubled-wire runs lost clock periods, which these figures include.
+STEP_SETTLING_PS = {("tt", 1.0): 3.174, ("ss", 1.0): 6.103, ("ss", 2.0): 16.998, ("ff", 1.0): 0.873}
 
 
 def instant_deck(cm_in, swing, offset):

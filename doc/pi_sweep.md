@@ -1,6 +1,6 @@
 # Interpolator step runs
 
-The logic steps the interpolator at every ck2 edge, two clk periods apart, with one stepper move (lane/stepper.py). A bus state is a quadrant label and a weight of 0 to 16, so a boundary code has two labels: 48 is (3, 0) and also (2, 16), which select the same units and differ only in the phase of the free net. A move either changes the label at a boundary or moves units, never both onto a net that changes phase.
+The logic steps the interpolator at every ck2 edge, two clk periods apart, with one stepper move (lane/stepper.py). A bus state is a quadrant label and a weight of 0 to 16, so a boundary code has two labels: 48 is (3, 0) and also (2, 16), which select the same units and differ only in the phase of the free net. A move either changes the label at a boundary or moves units. A boundary reached going up takes the label of the quadrant above in the move that reaches it, and one reached going down keeps its own label and is relabelled alone at the next edge.
 
 ## Lane-rate step run
 
@@ -23,15 +23,15 @@ The rows pi_step_longest_period (at most 150 ps) and pi_step_shortest_pulse (at 
 
 | Condition | Run | longest_period_ps (clk, clkb) | shortest_pulse_ps (clk, clkb) | settling_error_ps (clk, clkb) | Step run CPU s |
 |---|---|---|---|---|---|
-| tt | `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1`, commit 84e9b8b | 140.90, 141.28 | 45.01, 46.00 | 3.087, 1.636 | 397.5 |
-| ss 0 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=0,100 --at wscale=1`, commit 84e9b8b | 243.88, 229.79 | 48.86, 49.42 | 1.493, 9.596 | 389.8 |
-| ss 100 C | the same | 246.13, 230.53 | 51.54, 52.52 | 5.466, 11.421 | 371.9 |
-| ss 100 C, doubled wires | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2`, commit 8011c23 | 284.36, 363.30 | 45.03, 41.17 | 25.103, 16.609 | 308.7 |
-| ff | `signoff sim signoff/prakal.toml pi --corner ff --at temp=0 --at wscale=1`, commit 8011c23 | 143.50, 143.85 | 47.19, 48.26 | 1.263, 5.658 | 349.8 |
+| tt | `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1`, commit dd86739 | 250.12, 249.87 | 45.66, 46.57 | 3.174, 1.594 | 403.4 |
+| ss 0 C | `signoff sim signoff/prakal.toml pi --corner ss --at temp=0,100 --at wscale=1`, a copy of commit 828dd40 with the stepper of commit 1de06c6 | 139.32, 139.29 | 48.83, 49.39 | 6.103, 2.972 | 374.3 |
+| ss 100 C | the same | 138.67, 138.33 | 49.58, 50.42 | 4.119, 2.364 | 371.2 |
+| ss 100 C, doubled wires | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2`, the same tree | 284.36, 363.30 | 45.68, 41.17 | 16.998, 16.609 | not kept |
+| ff | `signoff sim signoff/prakal.toml pi --corner ff --at temp=0 --at wscale=1`, commit dd86739 | 143.50, 143.85 | 42.93, 43.78 | 0.504, 0.873 | 435.4 |
 
-The period row holds at tt and ff and fails at ss at both temperatures and with doubled wires, and the pulse row holds everywhere. The note "pi: lost periods and short pulses in the lane-rate step run" gives the steps and the cause. At tt the worst settling error (3.09 ps on clk) is on the last edge of every full-reach step down onto a boundary, which the stepper lands as the quadrant below at full weight. The crossing with fast devices and R and C at 1.15 is in doc/crossed_corners.md.
+The stepper keeps a boundary reached going down on its own label and relabels it alone at the next ck2 edge (commit 1de06c6). With that order the period row holds at ss at both temperatures and at ff, and the pulse row holds everywhere. It fails at tt, where both copies lose a period after the relabel of 48 to (2, 16) and of 16 to (0, 16) on the full-reach run down, and at ss with doubled wires, where the run up loses periods as well. The earlier order, which landed a boundary reached going down on the quadrant below in one move, lost periods at ss and held at tt (runs on commits 84e9b8b and 8011c23). So the same circuit loses a period on one order at one corner and on the other at another, depending on where in the strobe the bus change falls, and the note "pi: lost periods and short pulses in the lane-rate step run" gives the probes and the cause. The crossing with fast devices and R and C at 1.15 is in doc/crossed_corners.md.
 
-The step run costs 309 to 398 CPU s at these conditions, against 574 to 803 for the earlier chain of 24 steps held eight periods each, and the held-still run 177 to 227 CPU s. Each run used one core, with up to two other runs of the bench beside it.
+The step run costs 371 to 435 CPU s at these conditions, against 574 to 803 for the earlier chain of 24 steps held eight periods each, and the held-still run 215 to 251 CPU s. Each run used one core, with up to two other runs of the bench beside it.
 
 ## Full step sweep
 

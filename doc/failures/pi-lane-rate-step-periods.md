@@ -62,3 +62,7 @@ The strobe select was given its own hold loop, enabled only while the second sta
 | ff 0 C, R and C at 1.15 | 31 | 156.9, 158.3 | 27.7, 28.6 |
 
 So it kept every period through both full-reach runs at ss 0 C, but shortened the pulses with doubled wires and at the R and C crossing (against 41.17 and 30.78 ps in the bench without it), and it was taken back in commit ed31545.
+
+## The down arrival kept on its label, in the bench
+
+The stepper now keeps a boundary reached going down on its own label and relabels it alone at the next ck2 edge (commit 1de06c6), so lane/stepper.py, the RTL and the bench's chain all follow that order. The pi bench then held both rows at ss 0 C and 100 C (139.32 and 138.67 ps, shortest pulse 48.83 ps) and at ff (143.85 ps, 42.93 ps), but lost a period at tt (250.12 ps on clk and 249.87 ps on clkb, `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1` on commit dd86739). The missing edges fall about 2.5 periods (315 to 330 ps) after the relabel of 48 to (2, 16) on the full-reach run down, and of 16 to (0, 16) at the start of the boundary steps, reached the interpolator, and 76 to 93 ps after the bus change of the next move, to (2, 10) and (0, 15). Those two relabels swap the even net, and their bus changes fell 31 and 47 ps into the arrival sweep. The earlier order held at tt with the same sweep. So each order loses a period on an even-net relabel at some corner, and the strobe select is the common part, because it changes quadrant with the label in both. Holding the strobe quadrant by weight, tried above, was not tried with this order, and the first-stage capture with doubled wires was not followed further.
