@@ -122,7 +122,7 @@ Only lane_cost, map_est_wake_walk and map_est_pipeline carry three attempts or m
 | lane/ | the lane and model benches, and the measurements they make |
 | budget/ | the timing budget, recomputed from block figures |
 | model/ | the real-number model in SystemVerilog, run in Verilator |
-| rtl/ | the logic under rx_logic: deser2 and the code stepper, pi_decoder, PRBS generator and checker, registers, sequencer, adaptation, MAP estimator and tables (probit_table.sv is written by probit_table.py) |
+| rtl/ | the logic under rx_logic on ck2: deser2, the code stepper, pi_decoder, PRBS generator and checker, registers, sequencer, adaptation, MAP estimator and tables (probit_table.sv is written by probit_table.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement, model and logic unit tests (pytest), with their inputs in tests/cases/ |
 | doc/ | the datasheet, design review, crossed-corner runs, doubled-wire, timing budget and jitter tolerance results, planted faults, failure notes, and plots with their generator |

@@ -12,7 +12,7 @@ Three StrongARM slicers with NAND set-reset latches sample the CTLE output at ha
 
 The sampling clocks come from one `pi` cell holding two interpolator cores at one code. Each core selects a quadrant of the bench's four 8 GHz phases, pre-interpolates 45-degree phases, and blends them with 16 units, giving 64 codes over the 125 ps period (1.95 ps a code). The clk core takes the phases in order and the clkb core takes them half a period round, each through its own `clkbuf`. We sample on rising edges only, so the odd instant is set by the match of the two cores and not by a duty cycle. `clkb` follows `clk` by 62.2 to 62.3 ps at every code and corner. The code bus is captured inside the cell in two stages, first on the interpolator's own output and then on a strobe taken from the input phases, so the units only change between blending edges.
 
-`rx_logic` runs on `ck2` and on the 1 GHz word clock that `deser2` divides from it. `deser2` is the last 2:1 stage and the code stepper. Four times a word it moves the interpolator code toward the estimator's target by at most 6 codes, and never across a quadrant boundary in one step. `adapt` sets the error slicer's target level by sign-sign LMS on even samples decided +1, which converges to the main cursor. In tracking it also spends two words in every 32 at the levels h0 + h1 and h0 + h−1. For timing we only use the two informative patterns, (−1, +1, +1) and (+1, +1, −1), about two samples a word. `map_est` folds them in and updates its estimate of phase and slope once a word with a covariance carried in a small floating-point format. Its gains come from `gamma_table`, which builds them from the adapted cursors and two registers (SLOPE_FACTOR and MAIN_SLOPE) that the bring-up software loads from the measured pulse. The estimator locks where the first pre- and post-cursor are equal.
+`rx_logic` runs on `ck2` alone. `deser2` is the last 2:1 stage, and it makes a word enable that is high in the ck2 cycle ending each word, so every word-rate register loads once a word on ck2. The 1 GHz word clock (`word_clk`, ck2 divided by two) is put out for the user and clocks nothing inside. `stepper` moves the interpolator four times a word, at every ck2 edge, toward the estimator's target. At the mid-word edge it plans the word's four bus states by chained moves and registers them decoded, so the bus leaves its registers through one XOR gate. A bus state is a quadrant label and a weight of 0 to 16, and a boundary code has two labels (48 is (3, 0) and also (2, 16)). A move takes up to 6 codes and either changes the label at a boundary or moves units. A boundary reached going up takes the label of the quadrant above in the same move, and one reached going down keeps its label and is relabelled alone at the next edge, so the stepper follows up to 21.3 codes a word going up and 16 going down, and the estimator's slope is bounded at 21 and −16 codes a word. `adapt` sets the error slicer's target level by sign-sign LMS on even samples decided +1, which converges to the main cursor. In tracking it also spends two words in every 32 at the levels h0 + h1 and h0 + h−1. For timing we only use the two informative patterns, (−1, +1, +1) and (+1, +1, −1), about two samples a word. `map_est` folds them in and updates its estimate of phase and slope once a word with a covariance carried in a small floating-point format. Its gains come from `gamma_table`, which builds them from the adapted cursors and two registers (SLOPE_FACTOR and MAIN_SLOPE) that the bring-up software loads from the measured pulse. The estimator locks where the first pre- and post-cursor are equal.
 
 ## Ports
 
@@ -44,11 +44,11 @@ While `rstb` is low the logic must hold code 0. The interpolator then picks whic
 | ck2 | in | 1 | clock | 2 GHz clock from the lane |
 | rst_n | in | 1 | async | active-low reset, asserted at once and released on ck2 |
 | ev, od, er | in | 4 each | ck2 | the three demultiplexed slicer streams |
-| idle_req | in | 1 | async | idle request, synchronised to the word clock |
+| idle_req | in | 1 | async | idle request, synchronised to ck2 and taken once a word |
 | pi_q | out | 2 | ck2 | interpolator quadrant |
 | pi_w | out | 16 | ck2 | interpolator thermometer weight |
 | thr_code | out | 6 | ck2 | thr_dac code, changed on ck2 edges at word boundaries |
-| word_clk | out | 1 | clock | 1 GHz word clock, ck2 divided by two |
+| word_clk | out | 1 | clock | 1 GHz word clock, ck2 divided by two; the word outputs change at its rising edge |
 | word | out | 16 | word_clk | received word (or the pattern generator in pattern mode), bit 0 first, with bit 2i an even sample and bit 2i+1 the odd sample after it |
 | locked | out | 1 | word_clk | high while the sequencer is in tracking |
 | flag_no_transitions | out | 1 | word_clk | a stream has had no transition for 256 words, or the target level is zero |
