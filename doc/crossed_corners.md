@@ -157,7 +157,7 @@ The cell was then mended for doubled wires (the mid stage's own net drivers, a f
 
 The commands are those of the first table, with `--at wscale=2` for the doubled wires. The held-still figures hold everywhere, with the duty now within 1.1 % of 50 %. The step at ff 0 C no longer leaves a runt, but with fast devices and high R and C one step now leaves a 32.8 ps pulse, and with slow devices the boundary steps still settle in three periods. Both stay open in signoff/pending (pi_step_settling). Neither column shows a lost period: at ss 0 C and 100 C both copies lose one clock period on every step down from code 16 or 48 that was run (two, four and six codes from 16, six from 48), which the bench now prints as longest_period_ps (see "pi: a clock period lost on steps down from a quadrant boundary at ss").
 
-The pi bench's step run now makes one stepper move every ck2 edge (doc/pi_sweep.md), and its step columns above come from the earlier chain held eight periods a step. The new run was repeated once at the crossing with fast devices and R and C at 1.15 (`signoff sim signoff/prakal.toml pi --corner ff --at rscale=1.15 --at cscale=1.15 --at temp=0 --at wscale=1`, commit 8011c23, outside CI). It gave a longest period of 155.66 ps on clk and 158.45 ps on clkb and a shortest pulse of 30.78 ps on clk and 32.09 ps on clkb, so it misses both the 150 ps and the 40 ps of the rows that hold the locked corners. Its settling error was 31.93 ps, and its held-still figures were 64 codes on both copies, 9.09 degrees of INL, duty 50.49 and 50.59 % and a spacing error of 0.22 ps. The note "pi: lost periods and short pulses in the lane-rate step run" describes the reversal at 16 that leaves the short pulse.
+The pi bench's step run now makes one stepper move every ck2 edge (doc/pi_sweep.md), and its step columns above come from the earlier chain held eight periods a step. The new run was repeated once at the crossing with fast devices and R and C at 1.15 (`signoff sim signoff/prakal.toml pi --corner ff --at rscale=1.15 --at cscale=1.15 --at temp=0 --at wscale=1`, commit 8011c23, outside CI). It gave a longest period of 155.66 ps on clk and 158.45 ps on clkb and a shortest pulse of 30.78 ps on clk and 32.09 ps on clkb, so it misses both the 150 ps and the 40 ps of the rows that hold the locked corners. The same run with the stepper that keeps a boundary reached going down on its own label (commit dd86739) gave exactly these figures again, with a settling error of 31.93 ps and 425.8 CPU s for the step run. Its settling error was 31.93 ps, and its held-still figures were 64 codes on both copies, 9.09 degrees of INL, duty 50.49 and 50.59 % and a spacing error of 0.22 ps. The note "pi: lost periods and short pulses in the lane-rate step run" describes the reversal at 16 that leaves the short pulse.
 
 ## Not run yet
 
