@@ -22,21 +22,34 @@ export ABC_CLOCK_PERIOD_IN_PS = 476
 export SYNTH_ARGS = -noabc
 export ABC_AREA   = 1
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# Floorplan and placement, sized for the router
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN      = 2
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.40
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
 
-export HOLD_SLACK_MARGIN = 10
-
-# map_est's covariance update is about 19 ns long at the slow corner against a 952 ps word clock, and
-# repair_timing crawled along it at a few ps an iteration without an end in sight. Setup repair is held
-# off until map_est is pipelined, so the flow ends and the bench prints the slack as it is.
-export SETUP_SLACK_MARGIN = -1000000
-# The stock reports after every stage took about five minutes each on this netlist (report_clock_min_period
-# alone took five in the clock tree stage), and the bench reads its figures from its own final report.
-export SKIP_REPORT_METRICS = 1
+# Timing repair
+# Setup and hold repair both run, each stopped after a count of iterations by flow/repair_limits.tcl,
+# because map_est's paths stay many ns long whatever the resizer does.
+export HOLD_SLACK_MARGIN       = 10
+export TNS_END_PERCENT         = 5
+export SKIP_LAST_GASP          = 1
+export PRAKAL_REPAIR_PASSES     = 5
+export PRAKAL_SETUP_ITERATIONS = 200
+export PRAKAL_HOLD_ITERATIONS  = 200
+export PRE_FLOORPLAN_TCL    = $(FLOW_DIR)/repair_limits.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/repair_limits.tcl
 
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export PRAKAL_SDC   = $(SDC_FILE)
+
+# Routing
+export DETAILED_ROUTE_END_ITERATION = 10
+
+# The stock reports after every stage took about five minutes each on this netlist, and the bench
+# reads its figures from its own final report.
+export SKIP_REPORT_METRICS = 1
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report.tcl

@@ -1,36 +1,35 @@
 # rx_logic in the recovered clock domain, times in ps and loads in fF
 current_design rx_logic
 
-# Recovered clocks
-# Periods are the nominal ones less one 6-code step of the interpolator for every ck2 edge in the
-# period (11.7 ps each), and the uncertainty is the clock jitter on top of that.
+# Recovered clock
+# The period is the nominal one less one 6-code step of the interpolator for each of its two edges
+# (11.7 ps each), and the uncertainty is the clock jitter on top of that.
 set ck2_period 476
 set jitter 14
 
 create_clock -name ck2 -period $ck2_period -waveform [list 0 [expr {$ck2_period / 2}]] [get_ports ck2]
-
-# The word clock is made inside deser2 by a toggle register. It is created on the first gate after that
-# register, because the clock tree builder stops on a generated clock at a register's own output, and
-# that gate is kept through the flow's buffer removal.
-set word_register [get_cells serdes.word_clk*]
-set word_net [get_nets -of_objects [get_pins -of_objects $word_register -filter "direction==output"]]
-set word_gate ""
-foreach pin [get_pins -of_objects $word_net -filter "direction==input"] {
-  set cell [get_cells -of_objects $pin]
-  if {[regexp {^(BUF|INV)x} [get_property $cell ref_name]]} {
-    set word_gate [get_pins -of_objects $cell -filter "direction==output"]
-    break
-  }
-}
-if {$word_gate eq ""} {
-  error "no gate after the word clock register"
-}
-if {[info commands set_dont_touch] ne ""} {
-  set_dont_touch $cell
-}
-create_generated_clock -name word_clk -source [get_ports ck2] -divide_by 2 $word_gate
-
 set_clock_uncertainty -setup $jitter [all_clocks]
+
+# Word-rate registers
+# They load only when deser2's word enable is high, once every two ck2 cycles, so paths among them and
+# from them to the word outputs get two cycles. The names are those of the flat netlist. Registers that
+# load on the other cycle (thr_code, deser2's stepper) and those on every cycle are left out, because
+# their paths from the word-rate registers have one cycle.
+set word_registers {}
+foreach pattern {control.* level.* gains.* estimator.* pattern_source.* pattern_check.* serdes.codes*
+                 word* idle_sync* forced* first_code*} {
+  set found [get_cells -quiet $pattern]
+  if {[llength $found] == 0} {
+    error "no word-rate register matches $pattern"
+  }
+  lappend word_registers {*}$found
+}
+set word_outputs [get_ports {word locked flag_no_transitions flag_level_rail flag_no_lock}]
+
+set_multicycle_path 2 -setup -from $word_registers -to $word_registers
+set_multicycle_path 1 -hold -from $word_registers -to $word_registers
+set_multicycle_path 2 -setup -from $word_registers -to $word_outputs
+set_multicycle_path 1 -hold -from $word_registers -to $word_outputs
 
 # Derates
 set_timing_derate -early -cell_delay 0.95
@@ -64,14 +63,23 @@ foreach edge {rise fall} {
 }
 
 # Threshold code to the DAC, and the register port
-set_output_delay -clock ck2 -max [expr {$ck2_period / 2}] [get_ports {thr_code reg_rdata}]
-set_output_delay -clock ck2 -min 0 [get_ports {thr_code reg_rdata}]
-set_input_delay -clock ck2 -max [expr {$ck2_period / 2}] [get_ports {reg_write reg_addr reg_wdata}]
-set_input_delay -clock ck2 -min 0 [get_ports {reg_write reg_addr reg_wdata}]
+# thr_code changes once a word. The register port is specified to hold its inputs and to be read two
+# ck2 cycles after they change, so both get two cycles.
+set slow_outputs [get_ports {thr_code reg_rdata}]
+set slow_inputs [get_ports {reg_write reg_addr reg_wdata}]
+set_output_delay -clock ck2 -max [expr {$ck2_period / 2}] $slow_outputs
+set_output_delay -clock ck2 -min 0 $slow_outputs
+set_input_delay -clock ck2 -max [expr {$ck2_period / 2}] $slow_inputs
+set_input_delay -clock ck2 -min 0 $slow_inputs
+set_multicycle_path 2 -setup -to $slow_outputs
+set_multicycle_path 1 -hold -to $slow_outputs
+set_multicycle_path 2 -setup -from $slow_inputs
+set_multicycle_path 1 -hold -from $slow_inputs
 
 # Word outputs
-set_output_delay -clock word_clk -max $ck2_period [get_ports {word locked flag_no_transitions flag_level_rail flag_no_lock}]
-set_output_delay -clock word_clk -min 0 [get_ports {word locked flag_no_transitions flag_level_rail flag_no_lock}]
+# word_clk is the user's word clock, a toggle register on ck2, and is left without a constraint.
+set_output_delay -clock ck2 -max $ck2_period $word_outputs
+set_output_delay -clock ck2 -min 0 $word_outputs
 
 # Asynchronous inputs
 # rst_n is released through a two-register synchroniser and idle_req is taken through another, so

@@ -8,6 +8,27 @@ proc worst_path_slack {corner delay targets} {
   return [get_property [lindex $paths 0] slack]
 }
 
+# Arrival at the bus pins after the ck2 edge that launched it
+# The worst path to each pin is its latest arrival for max and its earliest for min. A falling-edge
+# launch is measured from the falling edge, half a period after the rising one.
+proc bus_arrivals {corner delay} {
+  set clock [get_clocks ck2]
+  set arrivals {}
+  foreach edge {rise fall} offset [list 0 [expr {[get_property $clock period] / 2}]] {
+    set paths [find_timing_paths -path_delay $delay -corner $corner -${edge}_from $clock \
+                 -to [get_ports {pi_q pi_w}] -group_path_count 1000 -endpoint_path_count 1]
+    foreach path $paths {
+      set arrival [get_property [lindex [get_property $path points] end] arrival]
+      lappend arrivals [expr {$arrival - $offset}]
+    }
+  }
+  if {[llength $arrivals] == 0} {
+    return {1e30 1e30}
+  }
+  set arrivals [lsort -real $arrivals]
+  return [list [lindex $arrivals 0] [lindex $arrivals end]]
+}
+
 set report $::env(REPORTS_DIR)/6_prakal_timing.rpt
 set channel [open $report w]
 puts $channel "time_unit_s [sta::unit_scale time]"
@@ -17,6 +38,8 @@ foreach corner {slow fast} {
   puts $channel "map_est_setup_slack $corner [worst_path_slack $corner max [get_cells estimator.*]]"
   puts $channel "bus_setup_slack $corner [worst_path_slack $corner max [get_ports {pi_q pi_w}]]"
   puts $channel "bus_hold_slack $corner [worst_path_slack $corner min [get_ports {pi_q pi_w}]]"
+  puts $channel "bus_arrival_earliest $corner [lindex [bus_arrivals $corner min] 0]"
+  puts $channel "bus_arrival_latest $corner [lindex [bus_arrivals $corner max] 1]"
 }
 close $channel
 

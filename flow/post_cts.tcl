@@ -1,4 +1,6 @@
 # Timing repair after the clock tree, against the port budgets with the tree in place
+source [file join [file dirname [info script]] repair_limits.tcl]
+
 set ::clock_tree_built 1
 read_sdc $::env(PRAKAL_SDC)
 
