@@ -22,23 +22,26 @@ export ABC_CLOCK_PERIOD_IN_PS = 476
 export SYNTH_ARGS = -noabc
 export ABC_AREA   = 1
 
-# Floorplan and placement, sized for the router
-export CORE_UTILIZATION  = 30
+# Floorplan and placement
+# At 30 % utilisation global routing used 15 % of the tracks, while the router's first iteration cost
+# 1,923 CPU s and grew to 15 GB, so the core is made smaller to shorten the wires it has to route.
+# Timing-driven and routability-driven placement are left out for their run time.
+export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.40
+export PLACE_DENSITY     = 0.55
 export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 
 # Timing repair
-# Setup and hold repair both run, each stopped after a count of iterations by flow/repair_limits.tcl,
-# because map_est's paths stay many ns long whatever the resizer does.
-export HOLD_SLACK_MARGIN       = 10
-export TNS_END_PERCENT         = 5
-export SKIP_LAST_GASP          = 1
-export PRAKAL_REPAIR_PASSES     = 5
-export PRAKAL_SETUP_ITERATIONS = 200
-export PRAKAL_HOLD_ITERATIONS  = 200
+# Setup and hold repair both run, each bounded by a pass count in flow/repair_limits.tcl. Setup repair
+# takes only the worst endpoint, a map_est path many ns long that no sizing closes, and after the
+# clock tree a pass cost about 12 CPU s.
+export HOLD_SLACK_MARGIN   = 10
+export TNS_END_PERCENT     = 0
+export SKIP_LAST_GASP      = 1
+export PRAKAL_SETUP_PASSES = 5
+export PRAKAL_HOLD_PASSES  = 20
 export PRE_FLOORPLAN_TCL    = $(FLOW_DIR)/repair_limits.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/repair_limits.tcl
 
@@ -47,7 +50,10 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export PRAKAL_SDC   = $(SDC_FILE)
 
 # Routing
-export DETAILED_ROUTE_END_ITERATION = 10
+# The router's first iteration alone took most of the flow's CPU budget, so it is the only one, and
+# the antenna repair after it, which routes again, is left out.
+export DETAILED_ROUTE_END_ITERATION = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # The stock reports after every stage took about five minutes each on this netlist, and the bench
 # reads its figures from its own final report.

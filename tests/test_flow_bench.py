@@ -156,3 +156,111 @@ def test_cell_count_from_synthesis_statistics():
 def test_cell_count_missing_fails():
     with pytest.raises(bench.ReportError):
         bench.cell_count("=== rx_logic ===\n")
+
+
+# bus arrival window
+
+def test_bus_window_in_ns_at_its_own_corner():
+    report = case("timing.rpt")
+    assert bench.bus_window(report, "slow") == pytest.approx((0.1315, 0.262), rel=1e-6)
+    assert bench.bus_window(report, "fast") == pytest.approx((0.08825, 0.171), rel=1e-6)
+
+
+def test_bus_window_ends_before_it_starts_fails():
+    report = case("timing.rpt").replace("bus_arrival_latest fast 171.0", "bus_arrival_latest fast 71.0")
+    with pytest.raises(bench.ReportError):
+        bench.bus_window(report, "fast")
+
+
+@pytest.mark.parametrize("change", [
+    ("bus_arrival_latest slow 262.0\n", ""),
+    ("bus_arrival_earliest slow 131.5", "bus_arrival_earliest slow 1e+30"),
+    ("bus_arrival_earliest slow 131.5", "bus_arrival_earliest slow early"),
+    ("bus_arrival_earliest slow 131.5", "bus_arrival_earliest typical 131.5"),
+])
+def test_bus_window_missing_or_garbled_fails(change):
+    report = case("timing.rpt").replace(*change)
+    with pytest.raises(bench.ReportError):
+        bench.bus_window(report, "slow")
+
+
+def test_figure_twice_in_the_report_fails():
+    report = case("timing.rpt") + "hold_slack fast 90.0\n"
+    with pytest.raises(bench.ReportError):
+        bench.worst_slack(report, "hold", "fast")
+
+
+# step times
+
+def test_step_times_with_hours():
+    wall, cpu = bench.step_times(case("step.log"))
+    assert wall == pytest.approx(3723.5)
+    assert cpu == pytest.approx(9012.5)
+
+
+def test_step_times_under_an_hour():
+    log = "Elapsed time: 2:48.56[h:]min:sec. CPU time: user 173.49 sys 2.90 (104%). Peak memory: 805220KB.\n"
+    assert bench.step_times(log) == pytest.approx((168.56, 176.39))
+
+
+@pytest.mark.parametrize("log", ["", "[INFO DRT-0198] Complete detail routing.\n",
+                                 "Elapsed time: 2:48.56[h:]min:sec. CPU time: user many sys 2.90 (104%).\n"])
+def test_step_without_times_fails(log):
+    with pytest.raises(bench.ReportError):
+        bench.step_times(log)
+
+
+def test_stage_times_in_flow_order(tmp_path):
+    (tmp_path / "5_2_route.log").write_text(case("step.log"))
+    (tmp_path / "1_2_yosys.log").write_text(
+        "Elapsed time: 0:10.00[h:]min:sec. CPU time: user 9.00 sys 1.00 (100%). Peak memory: 1KB.\n")
+    times = bench.stage_times(tmp_path)
+    assert list(times) == ["1_2_yosys", "5_2_route"]
+    assert times["1_2_yosys"] == pytest.approx((10.0, 10.0))
+
+
+def test_stage_times_without_logs_fails(tmp_path):
+    with pytest.raises(bench.ReportError):
+        bench.stage_times(tmp_path)
+
+
+def test_stage_with_an_unfinished_log_fails(tmp_path):
+    (tmp_path / "1_2_yosys.log").write_text(case("step.log"))
+    (tmp_path / "2_1_floorplan.log").write_text("[INFO IFP-0001] Added 1000 rows.\n")
+    with pytest.raises(bench.ReportError):
+        bench.stage_times(tmp_path)
+
+
+def test_figures_of_a_finished_run(tmp_path):
+    logs = tmp_path.joinpath("logs", *bench.RUN)
+    reports = tmp_path.joinpath("reports", *bench.RUN)
+    logs.mkdir(parents=True)
+    reports.mkdir(parents=True)
+    (logs / "5_2_route.log").write_text(case("route.log"))
+    (reports / "6_prakal_timing.rpt").write_text(case("timing_full.rpt"))
+    (reports / "6_prakal_applied.sdc").write_text(case("applied.sdc"))
+    (reports / "synth_stat.txt").write_text(case("synth_stat.txt"))
+    found = bench.figures(tmp_path)
+    assert found["route_violations"] == 0
+    assert found["setup_slack_ns"] == pytest.approx(-17.4625, rel=1e-6)
+    assert found["hold_slack_ns"] == pytest.approx(0.00375, rel=1e-6)
+    assert found["setup_slack_fast_ns"] == pytest.approx(-8.0, rel=1e-6)
+    assert found["hold_slack_slow_ns"] == pytest.approx(0.04125, rel=1e-6)
+    assert found["bus_hold_slack_fast_ns"] == pytest.approx(0.00825, rel=1e-6)
+    assert found["bus_earliest_fast_ns"] == pytest.approx(0.08825, rel=1e-6)
+    assert found["bus_latest_slow_ns"] == pytest.approx(0.262, rel=1e-6)
+    assert found["derate_percent"] == pytest.approx(4.0)
+    assert found["cells"] == 121375
+
+
+def test_figures_without_the_bus_window_fail(tmp_path):
+    logs = tmp_path.joinpath("logs", *bench.RUN)
+    reports = tmp_path.joinpath("reports", *bench.RUN)
+    logs.mkdir(parents=True)
+    reports.mkdir(parents=True)
+    (logs / "5_2_route.log").write_text(case("route.log"))
+    (reports / "6_prakal_timing.rpt").write_text(case("timing_full.rpt").replace("bus_arrival_latest fast 171.0\n", ""))
+    (reports / "6_prakal_applied.sdc").write_text(case("applied.sdc"))
+    (reports / "synth_stat.txt").write_text(case("synth_stat.txt"))
+    with pytest.raises(bench.ReportError):
+        bench.figures(tmp_path)
