@@ -23,13 +23,14 @@ export SYNTH_ARGS = -noabc
 export ABC_AREA   = 1
 
 # Floorplan and placement
-# At 30 % utilisation global routing used 15 % of the tracks, while the router's first iteration cost
-# 1,923 CPU s and grew to 15 GB, so the core is made smaller to shorten the wires it has to route.
-# Timing-driven and routability-driven placement are left out for their run time.
-export CORE_UTILIZATION  = 45
+# At 30 % utilisation global routing uses 15 % of the tracks. A smaller core (45 %, density 0.55) made
+# the router's first iteration slower (2,131 against 1,923 CPU s) and left more violations (12,175
+# against 10,237), so the core stays at 30 %. Timing-driven and routability-driven placement are left
+# out for their run time.
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.55
+export PLACE_DENSITY     = 0.40
 export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 
@@ -50,9 +51,10 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export PRAKAL_SDC   = $(SDC_FILE)
 
 # Routing
-# The router's first iteration alone took most of the flow's CPU budget, so it is the only one, and
-# the antenna repair after it, which routes again, is left out.
-export DETAILED_ROUTE_END_ITERATION = 1
+# The router's first iteration alone takes most of the flow's CPU budget, so it is the only one, and
+# the antenna repair after it, which routes again, is left out. The router counts its iterations
+# from 0 and stops after the one numbered here.
+export DETAILED_ROUTE_END_ITERATION = 0
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # The stock reports after every stage took about five minutes each on this netlist, and the bench
