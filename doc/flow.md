@@ -42,7 +42,7 @@ Registers that load at other times keep single-cycle paths, also where they take
 
 Inputs are driven by BUFx2 and every output carries 2 fF.
 
-The demultiplexers launch their outputs on the ck2 rising edge through their own local ck2 phases, so the slicer bits change a flop delay after the edge. 100 ps covers that at the slow corner, and a minimum of 0 ps makes hold repair assume the earliest change. Note that the clock tree delays ck2 inside rx_logic by 175 to 416 ps, so every path from these pins needs hold delay about as long as the tree's latency at the fast corner. thr_code changes once a word, and the register port is specified to hold its inputs and to be read two ck2 cycles after they change, so both have two cycles. rst_n and idle_req each go through a two-register synchroniser, so they get a bound of one word and no hold check.
+The demultiplexers launch their outputs on the ck2 rising edge through their own local ck2 phases, so the slicer bits change a flop delay after the edge. 100 ps covers that at the slow corner, and a minimum of 0 ps makes hold repair assume the earliest change. Note that the clock tree delays ck2 inside rx_logic by about 150 ps at the fast corner and 290 ps at the slow one, so every path from these pins needs hold delay about as long as the tree's latency. thr_code changes once a word, and the register port is specified to hold its inputs and to be read two ck2 cycles after they change, so both have two cycles. rst_n and idle_req each go through a two-register synchroniser, so they get a bound of one word and no hold check.
 
 ### Code bus to the interpolator
 

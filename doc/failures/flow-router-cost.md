@@ -13,7 +13,13 @@ That was `flow/run.sh` on the flow files of commit e5b40dd with the RTL of commi
 the table in doc/flow.md but CORE_UTILIZATION 30, PLACE_DENSITY 0.40, 50 setup passes and
 DETAILED_ROUTE_END_ITERATION 10), on the machine shared with two other workers.
 
-The flow now routes a smaller core (45 % and 0.55) in one router iteration, with 5 setup passes and no
-antenna repair after routing, so it ends with the first iteration's violations. The router's later
-iterations, which bring the violations down to zero, do not fit in the 3,600 CPU s that CI gives the
-flow at this cell count, and they stay for a smaller rx_logic.
+A smaller core did not help. At 45 % and 0.55 (`signoff sim signoff/prakal.toml flow --corner tt` on
+commit 033cd3e, with the stepper's RTL) the router's pin access took 716 CPU s and its first iteration
+2,131 CPU s with 12,175 violations, and DETAILED_ROUTE_END_ITERATION = 1 then started a second
+iteration, because the router counts from 0 and stops after the iteration numbered.
+
+The flow now routes the 30 % core in iteration 0 alone (DETAILED_ROUTE_END_ITERATION = 0), with 5 setup
+passes and no antenna repair after routing, so it ends with the first iteration's violations. On
+commit 78b3ad1 that took 4,149 CPU s in all (router 2,612) and left 10,523 violations. The router's
+later iterations, which bring the violations down to zero, do not fit in the 3,600 CPU s that CI gives
+the flow at this cell count.
