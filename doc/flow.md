@@ -99,7 +99,7 @@ The figures below come from `signoff sim signoff/prakal.toml flow --corner tt` o
 | Bus setup slack, slow and fast | −0.258 and +0.002 ns | |
 | Bus hold slack, slow and fast | +0.291 and +0.098 ns | |
 
-None of the four rows is met but flow_derate. The setup misses are map_est's, as the failure note on its setup miss explains: its worst path (to estimator.p12) is about 21 ns long at the slow corner against the two ck2 cycles (952 ps) it has, and no repair closes that. The routing violations are those that the router's first iteration leaves, mostly end-of-line keep-outs on M2, which its later iterations would clear at a cost the flow cannot pay (failure note on the router's cost).
+Of the four rows only flow_derate is met. The setup misses are map_est's, as the failure note on its setup miss explains: its worst path (to estimator.p12) is about 21 ns long at the slow corner against the two ck2 cycles (952 ps) it has, and no repair closes that. The routing violations are those that the router's first iteration leaves, mostly end-of-line keep-outs on M2, which its later iterations would clear at a cost the flow cannot pay (failure note on the router's cost).
 
 Five hold endpoints still miss at the fast corner, and two at the slow corner, all on paths from input pins, because ck2 reaches rx_logic's registers through a tree of about 150 ps at the fast corner and 290 ps at the slow corner while the inputs may change at the ck2 edge at the pin. Note that the slow corner misses by more than the fast one.
 
@@ -111,7 +111,7 @@ Five hold endpoints still miss at the fast corner, and two at the slow corner, a
 | registers.slope_factor[7] | reg_wdata | −9.3 | +33.0 |
 | registers.main_slope[10] | reg_wdata | −5.5 | +33.6 |
 
-These are from OpenSTA on the run's `6_final.odb` with its `6_final.spef` and both corners loaded, the way the final report reads them. od[0] also feeds odd_after, which takes it on the falling ck2 edge with half a period for setup, and hold repair stops on odd_second[0] with the message that it cannot repair all hold checks within the margin. In an earlier run with the same RTL (commit 033cd3e, `4_1_cts.log`), 542 endpoints missed hold at the fast corner after the clock tree and before repair, by up to 286 ps, on the paths from the slicer-bit pins into deser2 and from the register port into regs.
+These are from OpenSTA on the run's `6_final.odb` with its `6_final.spef` and both corners loaded, the way the final report reads them. od[0] also feeds odd_after, which takes it on the falling ck2 edge with half a period for setup, and hold repair stops on odd_second[0] with the message that it cannot repair all hold checks within the margin. In the same run, 542 endpoints missed hold after the clock tree and before repair, by up to 302 ps over both corners (`4_1_cts.log`), the worst on the paths from the slicer-bit pins into deser2 and from the register port into regs. Repair inserted 509 hold buffers after the tree and 141 after global routing.
 
 ### Interpolator bus after the ck2 edge
 
