@@ -154,10 +154,10 @@ At the fast corner the bus changes 206 to 271 ps after the edge, inside the wind
 
 | Run | Settings that differ | What came out |
 |---|---|---|
-| `flow/run.sh` on commit e5b40dd with the RTL of b44efa0 | 30 %, 0.40, 50 setup passes, 10 router iterations | floorplan 119 CPU s, placement 155, clock tree 741, global routing 1,160 (pin access 134 s of wall time, two setup repairs of 242 s each), router's pin access 388 and its first iteration 1,923 CPU s with 10,237 violations and 15 GB; stopped in the second iteration |
+| `flow/run.sh` on commit e5b40dd with the RTL of b44efa0 | 30 %, 0.40, 50 setup passes, 10 router iterations | floorplan 119 CPU s, placement 155, clock tree 741, global routing 1,160 (pin access 134 s and setup repair 243 s of wall time, after 242 s of setup repair in the clock tree step), router's pin access 388 and its first iteration 1,923 CPU s with 10,237 violations and 15 GB; stopped in the second iteration |
 | `signoff sim` on commit 033cd3e | 45 %, 0.55, DETAILED_ROUTE_END_ITERATION 1 | synthesis 238 CPU s, floorplan 58, placement 173, clock tree 248, global routing 1,029 (pin access 232 s of wall time), router's pin access 716 and first iteration 2,131 CPU s with 12,175 violations; the router then began a second iteration, and the run was stopped |
 
-After the clock tree and before any hold repair, 542 endpoints missed hold at the fast corner by up to 286 ps (commit 033cd3e, `4_1_cts.log`). The worst are the paths from the slicer-bit pins into deser2 and from the register port into regs, which need as much hold delay as the clock tree's latency. Repair stops with serdes.odd_second[0] at −0.21 ns after the tree and −0.18 ns after global routing (commit 033cd3e), with the message that it cannot repair all hold checks within the margin. od[0] also feeds odd_after, which takes it on the falling ck2 edge with half a period for setup, and in the first run that path missed setup at the slow corner by 560 ps after hold repair.
+After the clock tree and before any hold repair, 542 endpoints missed hold by up to 286 ps over both corners (commit 033cd3e, `4_1_cts.log`). The worst are the paths from the slicer-bit pins into deser2 and from the register port into regs, which need as much hold delay as the clock tree's latency. Repair stops with serdes.odd_second[0] at −0.21 ns after the tree and −0.18 ns after global routing (commit 033cd3e), with the message that it cannot repair all hold checks within the margin. od[0] also feeds odd_after, which takes it on the falling ck2 edge with half a period for setup, and in the first run that path missed setup at the slow corner by 560 ps after hold repair.
 
 ## Cells by module
 
