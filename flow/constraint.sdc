@@ -13,11 +13,12 @@ set_clock_uncertainty -setup $jitter [all_clocks]
 # Word-rate registers
 # They load only when deser2's word enable is high, once every two ck2 cycles, so paths among them and
 # from them to the word outputs get two cycles. The names are those of the flat netlist. Registers that
-# load on the other cycle (thr_code) or on every ck2 edge (the stepper's bus registers, deser2) are
-# left out, because their paths from the word-rate registers have one cycle or less.
+# load on the other cycle (thr_code and the stepper's plan, which loads at the mid-word edge one cycle
+# after the estimate changes) or on every ck2 edge (the stepper's bus registers, deser2) are left out,
+# because their paths from the word-rate registers have one cycle or less.
 set word_registers {}
-foreach pattern {control.* level.* gains.* estimator.* pattern_source.* pattern_check.* code_stepper.last*
-                 code_stepper.codes* code_stepper.plan_bus* word* idle_sync* forced* first_code*} {
+foreach pattern {control.* level.* gains.* estimator.* pattern_source.* pattern_check.*
+                 code_stepper.codes* word* idle_sync* forced* first_code*} {
   set found [get_cells -quiet $pattern]
   if {[llength $found] == 0} {
     error "no word-rate register matches $pattern"

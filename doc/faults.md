@@ -7,7 +7,7 @@ Each fault is a slip that a designer could make in a circuit, the logic or the l
 | CTLE degeneration capacitor to ground | `ctle_degeneration_cap_to_ground.patch` | Cdegen returned to vss in place of src_n, so only the positive half of the pair is boosted | model_wake (at most 64 words) | 24, 29 and 9 words at tt, ss and ff | 256, 256 and 256 words |
 | Four-fin slicer tail | `slicer_tail_four_fins.patch` | the data slicer's clocked tail drawn with the 4 fins of the precharge devices in place of 20 | slicer_resolve_slow (at most 50 ps) | 30.5 ps at 0 C, 33.2 ps at 100 C | 52.3 ps at 0 C, 55.8 ps at 100 C |
 | Wake slope variance left out | `map_est_wake_slope_variance.patch` | on wake, map_est takes one word's random-walk variance into P22 in place of the sum over the idle | logic_failures (at most 0 checks) | 0 | 1 |
-| Flow hold repair switched off | `flow_hold_repair_off.patch` | the flow's hold slack margin set so far negative that hold repair does nothing, so the hold misses that the clock tree leaves stay in the layout | flow_hold_slack (at least 0) | −0.0739 ns, so the row fails without the fault too | not run |
+| Cell derate of 2 % in the flow | `flow_cell_derate_two_percent.patch` | the constraints derate cell delays by 0.98 and 1.02 in place of 0.95 and 1.05, so the flow repairs and reports its slack with too little margin | flow_derate (at least 5 %) | 5.00 % | 2 % expected, not run outside CI |
 
 ## The circuit faults
 
@@ -21,10 +21,10 @@ The logic fault is caught by the logic bench's long_idle case, whose check on th
 
 ## The layout fault
 
-The layout fault switches off the flow's hold repair. The flow bench takes about 30 minutes and 4,300 CPU s, so the fault was not run, and the table gives no figure with it. Its effect can be read from the unpatched run's log instead. After the clock tree and before any repair, 542 endpoints missed hold by up to 302 ps (`4_1_cts.log` of the run below), the worst of them on paths from the slicer-bit pins and the register port, and repair inserted 509 hold buffers and 141 more after global routing. Without hold repair those misses stay, so the fast corner's worst hold slack is expected well below the repaired layout's −0.074 ns, which was not checked by a run. The row therefore fails with the fault, but it fails without it as well, because serdes.odd_second[0] and four register-port paths still miss hold in the repaired layout (`doc/flow.md`). The fault is caught only in the weak sense until those misses are closed.
+The layout fault is a slip in the flow's constraints: the cell delay derate typed as 2 % in place of 5 %, which lets the flow close setup and hold with less on-chip variation than the specification asks. The flow bench reads the derate back from the constraints that the timer writes at the end, so the flow_derate row falls to 2 % and fails. The fault was not run outside CI, because the flow bench takes about 30 minutes and 4,300 CPU s. It takes the place of a first layout fault, hold repair switched off, which could not count as caught, because flow_hold_slack already fails without it (−0.0739 ns at the fast corner on five input paths, `doc/flow.md`), and sign-off takes a fault as caught only by a check that passes without it. That fault comes back once the hold row holds.
 
 ## Runs
 
-Every figure with the fault comes from `PATH=/work/venv/bin:$PATH TMPDIR=/tmp signoff sim signoff/prakal.toml BENCH --corner CORNER` on a copy of the project at commit e49de37 with the patch applied, one corner at a time for the model bench. The patches are those committed in e9189a8. The figures without the fault are from the .ci/run on commit 023cd63, whose circuits, logic and model equal those of e49de37. The logic bench was also rerun on e49de37 without a patch and gave 0 failures. In the .ci/run on commit bc6b47f, after the wake gear took the same slope step limit as the lock gear, all three were caught again: the CTLE fault by model_wake with 256 words at tt, ss and ff (25, 37 and 34 without it), the slicer fault by slicer_resolve_slow, and the logic fault by logic_failures (one failed check, the long_idle case's P22 growth).
+Every figure with the fault comes from `PATH=build/venv/bin:$PATH TMPDIR=/tmp signoff sim signoff/prakal.toml BENCH --corner CORNER` on a copy of the project at commit e49de37 with the patch applied, one corner at a time for the model bench. The patches are those committed in e9189a8. The figures without the fault are from the .ci/run on commit 023cd63, whose circuits, logic and model equal those of e49de37. The logic bench was also rerun on e49de37 without a patch and gave 0 failures. In the .ci/run on commit bc6b47f, after the wake gear took the same slope step limit as the lock gear, all three were caught again: the CTLE fault by model_wake with 256 words at tt, ss and ff (25, 37 and 34 without it), the slicer fault by slicer_resolve_slow, and the logic fault by logic_failures (one failed check, the long_idle case's P22 growth).
 
-The layout fault's figures come from the flow bench without the patch, `signoff sim signoff/prakal.toml flow --corner tt` on commit 78b3ad1, whose flow settings the patch is based on.
+The layout fault's figure without the patch comes from the flow bench, `signoff sim signoff/prakal.toml flow --corner tt` on commit 78b3ad1.

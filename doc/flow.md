@@ -23,10 +23,10 @@ A word-rate register takes new data only at a word enable, two ck2 cycles after 
 | Registers (flat names) | Loads |
 |---|---|
 | control.\*, level.\*, gains.\*, estimator.\*, pattern_source.\*, pattern_check.\* | on the word enable |
-| code_stepper.last\*, code_stepper.codes\*, code_stepper.plan_bus\* | on the word enable |
+| code_stepper.codes\* | on the word enable |
 | word\*, idle_sync\*, forced\*, first_code\* (rx_logic's own) | on the word enable |
 
-Registers that load at other times keep single-cycle paths, also where they take data from a word-rate register. thr_code loads in the cycle after the word enable, the stepper's bus registers load at every ck2 edge (rise_bus on the rising and fall_bus on the falling one), and deser2 and regs load at every edge.
+Registers that load at other times keep single-cycle paths, also where they take data from a word-rate register. thr_code and the stepper's plan (code_stepper.last, plan_codes and plan_bus) load in the cycle after the word enable, at the mid-word edge, the stepper's bus registers load at every ck2 edge (rise_bus on the rising and fall_bus on the falling one), and deser2 and regs load at every edge.
 
 ## Ports
 
