@@ -596,7 +596,7 @@ def lane_chain():
         state = stepper.move(state, target % CODES)
         states.append(state)
 
-    for direction, edges in ((1, 13), (-1, 11)):
+    for direction, edges in ((1, 13), (-1, 15)):
         for _ in range(edges):
             go(stepper.phase_code(state) + direction * REACH)
     for boundary in (16, 32, 48, 0):

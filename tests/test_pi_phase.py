@@ -562,11 +562,14 @@ def test_lane_chain_runs_at_full_reach_across_every_boundary_both_ways():
     codes = [stepper.phase_code(state) for state in states]
     for boundary in (0, 16, 32, 48):
         for direction in (1, -1):
+            # going down the boundary is left in two moves, a relabel and then a step
+            leave = 1 if direction == 1 else 2
             assert any(codes[index] == boundary
                        and states[index] == stepper.move(states[index - 1], (codes[index - 1] + 20 * direction) % 64)
-                       and states[index + 1] == stepper.move(states[index], (boundary + 20 * direction) % 64)
-                       and codes[index + 1] != boundary
-                       for index in range(1, len(states) - 1)), (boundary, direction)
+                       and all(states[index + k + 1] == stepper.move(states[index + k], (boundary + 20 * direction) % 64)
+                               for k in range(leave))
+                       and codes[index + leave - 1] == boundary and codes[index + leave] != boundary
+                       for index in range(1, len(states) - 2)), (boundary, direction)
 
 
 def test_lane_chain_reverses_and_steps_one_code_at_every_boundary():

@@ -4,7 +4,7 @@ The logic steps the interpolator at every ck2 edge, two clk periods apart, with 
 
 ## Lane-rate step run
 
-After the held-still run, the pi bench runs both interpolator copies with their clock buffers and the lane's clock loads through one chain of 58 moves at the lane's rate (`lane_chain()` in lane/pi_phase.py). Every move is `stepper.move` toward a target, and the bus lines are `stepper.bus_levels` of the state. Starting at (0, 0), the chain makes a full-reach run up once round and on to 6, and a full-reach run down across every boundary. Then at 16, 32, 48 and 0 in turn the code arrives going up, reverses down (a label move), steps one code down, goes back up onto the boundary, reverses down and up again, and steps one code up. So every boundary is crossed both ways at full reach, reversed both ways, and left by a single code both ways (48 to 47 is (3, 0), (2, 16), (2, 15), and 48 to 49 is (2, 16), (3, 0), (3, 1)).
+After the held-still run, the pi bench runs both interpolator copies with their clock buffers and the lane's clock loads through one chain of 62 moves at the lane's rate (`lane_chain()` in lane/pi_phase.py). Every move is `stepper.move` toward a target, and the bus lines are `stepper.bus_levels` of the state. Starting at (0, 0), the chain makes a full-reach run up once round and on to 6, and a full-reach run down across every boundary. Then at 16, 32, 48 and 0 in turn the code arrives going up, reverses down (a label move), steps one code down, goes back up onto the boundary, reverses down and up again, and steps one code up. So every boundary is crossed both ways at full reach, reversed both ways, and left by a single code both ways (48 to 47 is (3, 0), (2, 16), (2, 15), and 48 to 49 is (2, 16), (3, 0), (3, 1)).
 
 The bus changes are two clk periods apart, each moved by the phase that clk carries at its ck2 edge (the state launched three ck2 edges before), as ck2 itself is. Every eighth of the chain they move a further 15.6 ps later, so over the chain the bus arrives at eight points across one clk period. The plan lets the bus reach the interpolator anywhere from 160 to 330 ps after its ck2 edge, more than a period, so every point can occur.
 
@@ -29,7 +29,7 @@ The rows pi_step_longest_period (at most 150 ps) and pi_step_shortest_pulse (at 
 | ss 100 C, doubled wires | `signoff sim signoff/prakal.toml pi --corner ss --at temp=100 --at wscale=2`, the same tree | 284.36, 363.30 | 45.68, 41.17 | 16.998, 16.609 | not kept |
 | ff | `signoff sim signoff/prakal.toml pi --corner ff --at temp=0 --at wscale=1`, commit dd86739 | 143.50, 143.85 | 42.93, 43.78 | 0.504, 0.873 | 435.4 |
 
-The stepper keeps a boundary reached going down on its own label and relabels it alone at the next ck2 edge (commit 1de06c6). With that order the period row holds at ss at both temperatures and at ff, and the pulse row holds everywhere. It fails at tt, where both copies lose a period after the relabel of 48 to (2, 16) and of 16 to (0, 16) on the full-reach run down, and at ss with doubled wires, where the run up loses periods as well. The earlier order, which landed a boundary reached going down on the quadrant below in one move, lost periods at ss and held at tt (runs on commits 84e9b8b and 8011c23). So the same circuit loses a period on one order at one corner and on the other at another, depending on where in the strobe the bus change falls, and the note "pi: lost periods and short pulses in the lane-rate step run" gives the probes and the cause. The crossing with fast devices and R and C at 1.15 is in doc/crossed_corners.md.
+The runs in the table used the chain as it was before the full-reach run down was made two moves longer, so that it ended on 16 and left 16 going down only in the boundary steps. The stepper keeps a boundary reached going down on its own label and relabels it alone at the next ck2 edge (commit 1de06c6). With that order the period row holds at ss at both temperatures and at ff, and the pulse row holds everywhere. It fails at tt, where both copies lose a period after the relabel of 48 to (2, 16) and of 16 to (0, 16) on the full-reach run down, and at ss with doubled wires, where the run up loses periods as well. The earlier order, which landed a boundary reached going down on the quadrant below in one move, lost periods at ss and held at tt (runs on commits 84e9b8b and 8011c23). So the same circuit loses a period on one order at one corner and on the other at another, depending on where in the strobe the bus change falls, and the note "pi: lost periods and short pulses in the lane-rate step run" gives the probes and the cause. The crossing with fast devices and R and C at 1.15 is in doc/crossed_corners.md.
 
 The step run costs 371 to 435 CPU s at these conditions, against 574 to 803 for the earlier chain of 24 steps held eight periods each, and the held-still run 215 to 251 CPU s. Each run used one core, with up to two other runs of the bench beside it.
 
