@@ -94,23 +94,23 @@ Rows not yet met, and parts of the specification not built yet, are listed in `s
 
 ### Release
 
-No release can be cut yet. A release may carry only rows that analysis and three recorded attempts show out of reach, and most rows in `signoff/pending` have fewer attempts than that or are parts not yet built. `signoff run signoff/prakal.toml --release` was run once, in a clean clone of commit 8eaa306 (81 minutes), and ended SIGNOFF FAIL with exit 1. Its spec check passed 29 of 34 items and failed model_lock and the four flow rows, which a release does not take while they are open, and its faults check caught all three planted faults. model_lock has been met since the probit estimator (commit 895580f), so only the four flow rows of the locked rows are open now. The release run was not repeated.
+No release can be cut yet. A release may carry only rows that analysis and three recorded attempts show out of reach, and most rows in `signoff/pending` have fewer attempts than that or are parts not yet built. `signoff run signoff/prakal.toml --release` was run once, in a clean clone of commit 8eaa306 (81 minutes), and ended SIGNOFF FAIL with exit 1. Its spec check passed 29 of 34 items and failed model_lock and the four flow rows, which a release does not take while they are open, and its faults check caught all three planted faults. model_lock has been met since the probit estimator (commit 895580f), and flow_derate since the flow bench joined the sign-off configuration (commit 78b3ad1), so three flow rows of the locked rows are open now. The release run was not repeated.
 
 | Pending row | Recorded attempts | Best figure | Where the attempts are |
 |---|---|---|---|
 | lane_cost | 9 (three or more) | 1,238.9 CPU s a corner (ss, commit 6a0e539) against 600 | failure notes on the lane corner's cost and on the two interpolator copies |
 | map_est_wake_walk | over 30 model runs, without named commits, 12 with the probit estimator and 5 on its wake gear's slope step | 1, 0 and 2 of 768 wakes over 64 words at tt, ss and ff (seeds 1 to 24, commit 4e47b4e) | failure note on the wake walk change |
 | model_wake_ff_rc_high | found at a crossed corner with the slope step limit that took ff hot (133 words before) to 43 | 105 words at ff with R and C x1.15, against 64 | crossed corners document |
-| cursor_adaptation | 1 | 26.9 % at ss, 29.0 at tt and 38.0 at ff against 25 % | failure note on the wake walk change (the tracking spread in sigma) |
-| pi_step_settling | 3, two of them hand runs without a named commit | three periods at ss with normal wires, against two | failure note on boundary step net settling |
-| logic_lane_delay | 2 | the model at seven clk periods holds every met model row | failure note on the lane's code latency |
+| cursor_adaptation | 1 | 25.1 % at tt, 48.3 at ss and 49.0 at ff against 25 % (commit 1de06c6) | failure note on the wake walk change (the tracking spread in sigma) |
+| logic_lane_delay | 2, and a word-rate plan of the stepper's moves (nineteen settings) | the model at seven clk periods holds every met model row; the word-rate plan's three extra code steps missed model_wake | failure notes on the lane's code latency and on the stepper's plan latency |
 | slicer_err_high_codes | 2 measurements, no design change | 7.80 mV at code 63, 5.30 mV at the row's code 32 | pending line and `make slicer-offset-codes` |
-| pi_down_step_lost_edge | 1 | a period still lost with doubled wires after the first attempt | failure note on the lost period at ss |
-| map_est_pipeline | 3 | 42,066 cells against 10,000 (commit e32b13e); 36,634 with four lanes, not kept | `doc/flow.md` and the failure note on the batch covariance loop |
-| flow rows, bench_flow, fault_layout, pi_code_capture | not yet built to the end | setup −17.58 ns and hold −0.649 ns after the clock tree on the map_est before the probit rewrite, not routed | `doc/flow.md` and the flow's failure notes |
+| map_est_pipeline | 3 | 42,878 cells against 10,000 (commit 399e7f1); 36,634 with four lanes, not kept | `doc/flow.md` and the failure note on the batch covariance loop |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_cost | 1 to 3 flow settings each | 10,523 violations after one router iteration, setup −20.914 ns (map_est), hold −0.0739 ns, 4,149 CPU s (commit 78b3ad1) | `doc/flow.md` and the flow's failure notes |
+| pi_step_longest_period, pi_step_longest_period_wire2x, pi_step_ff_rc_high | 2 (a held strobe quadrant, the down arrival kept on its label) | 250.1 ps at tt, 363.3 ps with doubled wires, against 150 | failure note on the lane-rate step run |
+| pi_code_capture | none on the routed arrival | the bus changes 399 to 531 ps after ck2 at the slow corner, against 108 to 273 (commit 78b3ad1) | `doc/flow.md` |
 | pi_inl_budget | no attempt aimed at the row itself | 10.1 degrees at ff against the budget's 6 | timing budget document |
 
-Only lane_cost, map_est_wake_walk and map_est_pipeline carry three attempts or more with their figures, and pi_step_settling three with two of them unnamed.
+Only lane_cost, map_est_wake_walk and map_est_pipeline carry three attempts or more with their figures.
 
 ## Layout of the project
 
@@ -137,7 +137,7 @@ The project needs ngspice 45 with OSDI, Verilator 5, Icarus Verilog, Yosys, Pyth
 | `make lane` | the typical lane alone, with its figures and the eye plot in build/plots |
 | `signoff sim signoff/prakal.toml BENCH --corner tt` | one bench at one corner |
 | `make sj-sweep CORNER=tt` | the model bench, then the model's jitter tolerance from 2 to 160 MHz, drawn into doc/plots (`doc/jitter_tolerance.md`) |
-| `make flow` | rx_logic through the kit's stock ORFS flow into build/flow, and the flow's route violations, slack and derate from its reports (`doc/flow.md`; not yet part of CI) |
+| `make flow` | rx_logic through the kit's stock ORFS flow into build/flow, and the flow's route violations, slack, derate and cells by module from its reports (`doc/flow.md`); the same script is the flow bench of `signoff/prakal.toml` in CI |
 | `make cells` | rx_logic's cells by module and in all from the flow's own synthesis, into build/cells (about six minutes on two cores, `doc/flow.md`) |
 | `make slicer-offset-codes` | the error slicer's offset sigma at ss at thr_dac codes 48 and 63 (`OFFSET_CODES` sets others), beside the row's code 32 |
 | `python3 budget/timing_budget.py --jitter 0.01ui --tracking 0.019ui --code-step 5codes --inl 6deg --spacing-error 1ps --aperture 0.625ps` | the timing budget a side of the eye, and the eye width needed (`doc/timing_budget.md`) |
