@@ -227,3 +227,40 @@ The lane as it stood with the logic, the model, the corners and part of the flow
      - major
      - The sawtooth at the worst seed's slope and the settling error of the edge before the next step, both measured.
      - The sawtooth is taken at the largest slope each seed's run held (``slope_peak_codes``, ``lane/timing_inputs.py``), in the lane bench at every corner. The settling term waits for the interpolator's lane-rate step rows.
+
+The rows below are the clocking, stepper and interpolator cases. "Flow bench" means ``signoff sim signoff/prakal.toml flow --corner tt`` on commit 78b3ad1 (one clock, the stepper with its moves planned at word rate), and "pi bench" means ``signoff sim signoff/prakal.toml pi`` at the named condition, on commit dd86739 at tt and ff and, at ss, on a copy of commit 828dd40 with the stepper of commit 1de06c6, which the pi bench of dd86739 equals.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - M4
+     - The word clock came from deser2's toggle register, so the clock tree built a second tree below it, 553 to 1,034 ps behind ck2, and 2,113 endpoints missed hold.
+     - blocker
+     - One clock. Word-rate registers on ck2 behind a word enable, with two-cycle setup and one-cycle hold among them and to the word outputs.
+     - Built (commit b44efa0): every word-rate register loads on ck2 when ``serdes.word_enable`` is high, and word_clk clocks nothing inside. The lane model gave byte-identical outputs on 181 runs before and after. Flow bench: one tree, hold −0.0739 ns at the fast corner on five input paths after repair (the worst od[0] into deser2, which also feeds a falling-edge register), setup −20.914 ns on map_est. Open (``flow_hold_slack``, ``flow_setup_slack``).
+   * - M5
+     - deser2 chained four steps inside a ck2 period, 1.6 ns too long, and the bus left its registers through XOR, decoder and buffers (691 ps against 273).
+     - blocker
+     - Plan the word's four states at word rate and register them, decode ahead of the bus registers on a short ck2 branch, and measure the capture edge and code latency on the routed tree.
+     - Partly built. The stepper is its own module (``rtl/stepper.sv``), the decode is ahead of the bus registers, and the bus leaves them through one XOR. The word-rate plan was built (commit 81b8b3f) and dropped, because its three extra code steps missed model_wake at tt and ff (82 and 221 words) over nineteen estimator and horizon changes (failure note on the stepper's plan latency), so the chained moves are again one ck2 period's path. Flow bench: the bus changes 399 to 531 ps after ck2 at the slow corner against 108 to 273, through a 290 ps tree with no short branch. Open (``pi_code_capture``, ``logic_lane_delay``).
+   * - M6
+     - At ss both interpolator copies lost a clock period on every step down from a quadrant boundary, because a move swapped a net and put units on it in one strobe.
+     - blocker
+     - A boundary code has two labels, and a move changes the label or moves units, never both. pi_decoder carries weight 16.
+     - Built (commits 81b8b3f and 1de06c6), with one change found by the pi bench: a boundary reached going down keeps its own label and is relabelled alone at the next edge, because landing it as the quadrant below in one move still lost a period at ss (246.1 ps). pi bench: ss 0 C and 100 C keep every period (139.3 and 138.7 ps, shortest pulse 48.8 ps), ff too (143.9 ps), but tt now loses one after the even-net relabels (250.1 ps). Open (``pi_step_longest_period``).
+   * - M7
+     - The step figures were judged by no row, the chain held each code eight periods where the lane steps every two, and a step that lost a period read as settled.
+     - major
+     - Rows on the longest period and shortest pulse over a chain stepped at the lane's rate, and the settling error of the edge before the next step in the timing budget.
+     - Built: the chain makes one stepper move every two clk periods through every boundary both ways with the arrival swept over a period, and rows pi_step_longest_period and pi_step_shortest_pulse (at most 150 ps, at least 40 ps) hold it at tt, ss at 0 C and 100 C, ff and ss with doubled wires. The settling error (0.9 to 17.0 ps) enters the lane's timing budget from ``lane/timing_inputs.py``. The pulse row is met everywhere (41.17 ps at worst, doubled wires); the period row is open at tt and with doubled wires (363.3 ps), and the crossing of ff with R and C at 1.15 gives a 30.8 ps pulse outside CI (``pi_step_ff_rc_high``).
+   * - Q1
+     - A relabel made only before steps down let a step up from (2, 16) to (3, 1) swap a net and put a unit on it, and cut the reach to 16 codes a word.
+     - blocker
+     - Every move either changes the label or moves units, a boundary reached in the direction of travel keeps the label that lets travel go on, a reversal relabels first, and μ̂ stays within the stepper's reach.
+     - Built in ``lane/stepper.py``, the RTL and the pi bench's chain, with the down-arrival change of M6: going up the reach is 21.3 codes a word, going down 16, and μ̂ is bounded at 21 and −16 codes a word. Unit tests check the RTL against the reference over every boundary, both reaches and 300 random words. Model bench on commit 1de06c6: worst lock 1,612, 883 and 1,459 words, wake 20, 37 and 31 words, SJ 0.25, 0.225 and 0.25 UIpp at tt, ss and ff, no PRBS31 error. Met for the model; the interpolator rows as in M6 and M7.
