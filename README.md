@@ -129,7 +129,7 @@ Only lane_cost, map_est_wake_walk and map_est_pipeline carry three attempts or m
 
 ## Running
 
-The project needs ngspice 45 with OSDI, Verilator 5, Icarus Verilog, Yosys, Python 3 (the make targets install the packages in `requirements.txt` into build/venv), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs ngspice 45 with OSDI, Verilator 5, Icarus Verilog, Yosys, OpenROAD with the ORFS flow under `$FLOW_HOME`, Python 3 (the make targets install the packages in `requirements.txt` into build/venv), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
