@@ -66,3 +66,17 @@ So it kept every period through both full-reach runs at ss 0 C, but shortened th
 ## The down arrival kept on its label, in the bench
 
 The stepper now keeps a boundary reached going down on its own label and relabels it alone at the next ck2 edge (commit 1de06c6), so lane/stepper.py, the RTL and the bench's chain all follow that order. The pi bench then held both rows at ss 0 C and 100 C (139.32 and 138.67 ps, shortest pulse 48.83 ps) and at ff (143.85 ps, 42.93 ps), but lost a period at tt (250.12 ps on clk and 249.87 ps on clkb, `signoff sim signoff/prakal.toml pi --corner tt --at temp=25 --at wscale=1` on commit dd86739). The missing edges fall about 2.5 periods (315 to 330 ps) after the relabel of 48 to (2, 16) on the full-reach run down, and of 16 to (0, 16) at the start of the boundary steps, reached the interpolator, and 76 to 93 ps after the bus change of the next move, to (2, 10) and (0, 15). Those two relabels swap the even net, and their bus changes fell 31 and 47 ps into the arrival sweep. The earlier order held at tt with the same sweep. So each order loses a period on an even-net relabel at some corner, and the strobe select is the common part, because it changes quadrant with the label in both. Holding the strobe quadrant by weight, tried above, was not tried with this order, and the first-stage capture with doubled wires was not followed further.
+
+## The held strobe quadrant with the present order
+
+The held strobe quadrant of commit 72efbe4 was tried once more on the stepper that keeps a down arrival on its label (copies of commit 1be6414 with that pi cell, `signoff sim signoff/prakal.toml pi` at the conditions of doc/pi_sweep.md). It made tt and ff worse and was not kept.
+
+| Condition | longest period, clk and clkb (ps) | shortest pulse, clk and clkb (ps) |
+|---|---|---|
+| tt | 288.38, 250.86 | 25.94, 27.10 |
+| ss 0 C | 139.02, 138.97 | 48.26, 48.70 |
+| ss 100 C | 138.48, 138.16 | 46.27, 47.41 |
+| ff 0 C | 150.98, 157.52 | 29.64, 30.76 |
+| ss 100 C, doubled wires | 250.51, 252.87 | 43.95, 38.60 |
+
+The two lost periods at tt stayed, and the reversals at 16 added two more and runt pulses of 26 to 31 ps. At ff short pulses came about 200 ps after leaving 16 and 48 upward. Every bad edge lies at a boundary whose relabel swaps the even net. Holding the strobe quadrant at a boundary only moves its change to the first move off the boundary or to the reversal, which at tt and ff still lands in the strobe in which the even net swaps. The held-still figures did not move, because the held-still run drives the cores' selects directly and leaves the strobe select out. So three changes have now been tried on the even-net relabel (two stepper orders and the held strobe), and the next is in the circuit: the free net's select must settle before the strobe that first puts units on it, whatever the strobe quadrant does.
