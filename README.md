@@ -106,7 +106,7 @@ No release can be cut yet. A release may carry only rows that analysis and three
 | slicer_err_high_codes | 2 measurements, no design change | 7.80 mV at code 63, 5.30 mV at the row's code 32 | pending line and `make slicer-offset-codes` |
 | map_est_pipeline | 3 | 42,878 cells against 10,000 (commit 399e7f1); 36,634 with four lanes, not kept | `doc/flow.md` and the failure note on the batch covariance loop |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_cost | 1 to 3 flow settings each | 10,523 violations after one router iteration, setup −20.914 ns (map_est), hold −0.0739 ns, 4,149 CPU s (commit 78b3ad1) | `doc/flow.md` and the flow's failure notes |
-| pi_step_longest_period, pi_step_longest_period_wire2x, pi_step_ff_rc_high | 2 (a held strobe quadrant, the down arrival kept on its label) | 250.1 ps at tt, 363.3 ps with doubled wires, against 150 | failure note on the lane-rate step run |
+| pi_step_longest_period, pi_step_longest_period_wire2x, pi_step_ff_rc_high | 3 (a held strobe quadrant, the down arrival kept on its label, both together) | 250.1 ps at tt, 363.3 ps with doubled wires, against 150 | failure note on the lane-rate step run |
 | pi_code_capture | none on the routed arrival | the bus changes 399 to 531 ps after ck2 at the slow corner, against 108 to 273 (commit 78b3ad1) | `doc/flow.md` |
 | pi_inl_budget | no attempt aimed at the row itself | 10.1 degrees at ff against the budget's 6 | timing budget document |
 
