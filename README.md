@@ -25,36 +25,39 @@ The [datasheet](doc/datasheet.md) gives the lane's ports, registers and operatin
 
 Figures from the transistor lane are schematic-level ngspice runs with junction areas and estimated wire loads. Figures from the model are estimates with the noise and jitter that it states (1.5 mV rms at the slicer, 0.01 UI rms random jitter, σR = σS = 1e-5). ngspice's devices are silent in transient, so a transistor run proves no error rate beyond the bits it compared.
 
-The figures below come from one run of `.ci/run` (`make check`, then `signoff run signoff/prakal.toml`) on commit bc6b47f, in a clean clone with an empty HOME, on 2026-12-21, which took 77 minutes on 8 cores (349 CPU minutes, user and system) and ended SIGNOFF OPEN, with the three planted faults caught. Lane figures are the transistor lane's, each from 169 simulated bits of which 128 are compared after 16 settling bits. Model figures are the model bench's at the same corner, with the whole logic (rx_logic) closed around the real-number lane, 16 seeds of 1e6 PRBS31 bits and 4 seeds of 32 wakes a corner, each printed as the worst.
+The figures below come from one run of `.ci/run` (`make check`, then `signoff run signoff/prakal.toml`) on commit 21de188, in a clean clone with an empty HOME, on 2026-12-22, which took 86 minutes on 8 cores (360 CPU minutes, user and system) and ended SIGNOFF OPEN with exit 0, spec 35 of 40 items with the five failures on the pending list, and the four planted faults caught. Lane figures are the transistor lane's, each from 169 simulated bits of which 128 are compared after 16 settling bits. Model figures are the model bench's at the same corner, with the whole logic (rx_logic) closed around the real-number lane, 16 seeds of 1e6 PRBS31 bits and 4 seeds of 32 wakes a corner, each printed as the worst.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 errors, transistors (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0, at least 127 compared |
-| Eye height at the slicer input (mVppd) | 136.7 | 126.3 | 134.9 | 60 at ss |
-| Eye width at the slicer input (UI) | 0.930 | 0.898 | 0.956 | 0.45 at ss |
-| Timing margin at the model's code, worse of clk and clkb (UI) | 0.457 | 0.392 | 0.437 | stretch |
-| Eye width needed by the timing budget (UI) | 0.710 | 0.525 | 0.791 | |
+| Eye height at the slicer input (mVppd) | 136.7 | 127.6 | 134.9 | 60 at ss |
+| Eye width at the slicer input (UI) | 0.930 | 0.899 | 0.956 | 0.45 at ss |
+| Timing margin at the model's code, worse of clk and clkb (UI) | 0.457 | 0.393 | 0.437 | stretch |
+| Eye width needed by the timing budget (UI) | 0.812 | 0.725 | 0.819 | |
 | Energy, interpolator and clock buffers included (pJ/bit) | 0.105 | 0.088 | 0.124 | 0.8 at tt |
-| Model eye width against transistors (%) | 0.23 | 1.15 | 0.00 | 20 |
-| Interpolator code found by rx_logic on the model | 61 | 12 | 39 | |
-| Model lock from 0.5 UI at 0.4 % offset, worst of 16 seeds (words) | 1,923 | 1,093 | 1,838 | 4,096 |
+| Model eye width against transistors (%) | 0.23 | 0.98 | 0.00 | 20 |
+| Interpolator code found by rx_logic on the model | 61 | 44 | 39 | |
+| Model lock from 0.5 UI at 0.4 % offset, worst of 16 seeds (words) | 1,612 | 883 | 1,459 | 4,096 |
 | Model PRBS31 errors, worst of 16 seeds of 1e6 bits, estimate | 0 | 0 | 0 | 0 |
-| Model words with errors after 1 µs idle, worst of 4 seeds of 32 wakes, estimate | 25 | 37 | 34 | 64 |
-| Model tracking error, worst of 16 seeds (codes rms) | 1.45 | 1.16 | 1.55 | |
-| γ table against the measured slope, worst pattern (%) | 0.5 | 3.8 | 10.4 | 25 |
+| Model words with errors after 1 µs idle, worst of 4 seeds of 32 wakes, estimate | 20 | 37 | 31 | 64 |
+| Model tracking error, worst of 16 seeds (codes rms) | 1.45 | 1.22 | 1.55 | |
+| γ table against the measured slope, worst pattern (%) | 0.5 | 3.8 | 4.9 | 25 |
 | Interpolator INL held still, worse copy (degrees) | | 0.52 at 100 C, 3.74 at 0 C | | 15 at ss |
 | Interpolator codes held still, codes that fail to advance | | 64, 0 at 0 C and 100 C | | 64, 0 at ss |
+| Interpolator stepped at the lane's rate, longest clk or clkb period (ps) | 250.1 | 138.7 at 100 C, 139.3 at 0 C | 143.9 | 150, own row |
+| Interpolator stepped at the lane's rate, shortest pulse (ps) | 45.7 | 49.6 at 100 C, 48.8 at 0 C | 42.9 | 40, own row |
 | Logic bench: failed checks, cases, cases where calibration can't succeed | 0, 10, 5 | | | 0, at least 3, at least 1 |
 | Reset test in Icarus: unknown output bits (bits checked) | 0 (1,464,000) | | | 0 |
+| Flow: route violations, worst setup slack at slow, worst hold slack at fast, derate | 10,479, −20.640 ns, −0.070 ns, 5.00 % | | | 0, 0, 0, at least 5 % |
 | Slicer resolve time, 20 mV (ps) | | 30.5 at 0 C, 33.2 at 100 C | | 50 at ss |
 | Untrimmed slicer offset sigma, 40 seeds (mV) | | 5.30 (error slicer at code 32) | | 6 at ss |
 | CTLE boost at 8 GHz, ff devices at 100 C and 0.665 V (dB) | | | 5.20 | 5 to 7, own row |
 | Channel loss at 8 GHz (dB) | 8.00 | | | 7.9 to 8.1 |
 | Channel pulse against the inverse FFT of S21 (%) | 0.22 | | | 5 |
 
-The interpolator cell holds two cores at one code. The clk core takes the quadrature phases in order and the clkb core takes them half a period round, each through its own clock buffer, so clkb follows clk by 62.2 to 62.3 ps at every code and corner. Through rx_logic the model locks within 1,923 words on its worst seed at every corner, with a tracking error of 1.16 to 1.55 codes rms. With the model's code latency at the seven clk periods measured on the transistor interpolator, the timing budget needs less eye than the lane gives at every corner. The model's PRBS31 runs are error-free at every corner. These and every other open row are in `signoff/pending`, and the design review in `doc/design_review.rst` gives the state of each case.
+The interpolator cell holds two cores at one code. The clk core takes the quadrature phases in order and the clkb core takes them half a period round, each through its own clock buffer. Through rx_logic the model locks within 1,612 words on its worst seed at every corner, with a tracking error of 1.22 to 1.55 codes rms, and its PRBS31 runs are error-free at every corner. With the model's code latency at the seven clk periods measured on the transistor interpolator, the timing budget needs less eye than the lane gives at tt, ss and ff, but not at ss with doubled wires, where the step settling of a chain that loses clock periods takes 0.27 UI a side. The flow routes rx_logic in one router iteration and leaves its violations, map_est's setup miss and five input paths short of hold. These and every other open row are in `signoff/pending`, and the design review in `doc/design_review.rst` gives the state of each case.
 
-The model tolerates 0.300 UIpp of sinusoidal jitter at 40 MHz at tt, 0.175 at ss and 0.275 at ff in the CI run above, each the worst of 16 seeds with 400,000 bits checked at each amplitude, against the stretch row's 0.1. `doc/jitter_tolerance.md` gives how the figure is found and a sweep against frequency.
+The model tolerates 0.250 UIpp of sinusoidal jitter at 40 MHz at tt, 0.225 at ss and 0.250 at ff in the CI run above, each the worst of 16 seeds with 400,000 bits checked at each amplitude, against the stretch row's 0.1. `doc/jitter_tolerance.md` gives how the figure is found and a sweep against frequency.
 
 ### Doubled wire loads
 
@@ -63,24 +66,25 @@ No analog block is drawn, so the lane and the interpolator are also run at ss wi
 | Bench | Figure | wscale = 1 | wscale = 2 | Difference |
 |---|---|---|---|---|
 | lane | PRBS7 errors (bits compared) | 0 (128) | 0 (128) | 0 |
-| lane | Eye height (mVppd) | 127.6 | 128.4 | +0.8 |
-| lane | Eye width (UI) | 0.899 | 0.900 | +0.001 |
-| lane | Timing margin, clk (UI) | 0.402 | 0.403 | +0.001 |
-| lane | Timing margin, clkb (UI) | 0.393 | 0.381 | -0.012 |
-| lane | Eye width needed by the timing budget (UI) | 0.638 | 0.654 | +0.016 |
-| lane | Interpolator code found by rx_logic | 44 | 39 | -5 |
-| lane | Energy (pJ/bit) | 0.0884 | 0.0948 | +0.0065 |
+| lane | Eye height (mVppd) | 127.6 | 126.5 | −1.1 |
+| lane | Eye width (UI) | 0.899 | 0.898 | −0.002 |
+| lane | Timing margin, clk (UI) | 0.402 | 0.404 | +0.002 |
+| lane | Timing margin, clkb (UI) | 0.393 | 0.379 | −0.015 |
+| lane | Eye width needed by the timing budget (UI) | 0.725 | 1.094 | +0.369 |
+| lane | Interpolator code found by rx_logic | 44 | 7 | −37 |
+| lane | Energy (pJ/bit) | 0.0884 | 0.0951 | +0.0067 |
 | pi | INL, worse copy (deg) | 0.52 | 1.03 | +0.51 |
 | pi | Codes that fail to advance | 0 | 0 | 0 |
 | pi | Codes held still, each copy | 64 | 64 | 0 |
 | pi | Duty, clk and clkb (%) | 50.43, 50.39 | 51.07, 51.09 | +0.65, +0.70 |
-| pi | clk to clkb spacing error (ps) | 0.285 | 0.280 | -0.005 |
-| pi | Shortest pulse over the step run (ps) | 46.77 | 50.35 | +3.58 |
-| pi | Settling after a step, worse copy (periods) | 3 | 2 | -1 |
+| pi | clk to clkb spacing error (ps) | 0.285 | 0.280 | −0.005 |
+| pi | Longest clk or clkb period over the lane-rate step run (ps) | 138.67 | 363.30 | +224.63 |
+| pi | Shortest pulse over the lane-rate step run (ps) | 49.57 | 41.17 | −8.40 |
+| pi | Settling error of the edge before the next step, worse copy (ps) | 4.14 | 17.00 | +12.86 |
 
 ### Cost of a lane corner
 
-A lane corner runs the pulse, aperture, held-still interpolator and threshold decks that characterise its blocks, the model through rx_logic, and then the lane transient. Its CPU seconds at tt, from `signoff sim signoff/prakal.toml lane --corner tt --at wscale=1`, were 2,076 before the lane's start and run length were changed (commit 6a59675) and 1,364 after (commit 6a0e539). The machine was loaded differently in the two runs (load average 13 to 16 before, 3 to 11 after), so the Newton iterations of the lane transient, which don't depend on load, are the firmer measure: 40,115 before and 31,757 after. In the .ci/run on commit eacc22e a corner cost 1,459 to 1,740 CPU s, of which the lane transient took 865 to 1,136 s and the held-still interpolator run 483 to 512 s, and that run took 40 minutes on 8 cores against the 30 it aims at. In the CI run above, which shared the machine with the release run, a corner cost 1,374 to 1,582 CPU s. Both are above the 600 s target. The attempts and their figures are in `doc/failures/lane-corner-cost.md`.
+A lane corner runs the pulse, aperture, held-still interpolator and threshold decks that characterise its blocks, the model through rx_logic, and then the lane transient. Its CPU seconds at tt, from `signoff sim signoff/prakal.toml lane --corner tt --at wscale=1`, were 2,076 before the lane's start and run length were changed (commit 6a59675) and 1,364 after (commit 6a0e539). The machine was loaded differently in the two runs (load average 13 to 16 before, 3 to 11 after), so the Newton iterations of the lane transient, which don't depend on load, are the firmer measure: 40,115 before and 31,757 after. In the .ci/run on commit eacc22e a corner cost 1,459 to 1,740 CPU s, of which the lane transient took 865 to 1,136 s and the held-still interpolator run 483 to 512 s, and that run took 40 minutes on 8 cores against the 30 it aims at. In the .ci/run on commit bc6b47f, which shared the machine with the release run, a corner cost 1,374 to 1,582 CPU s, and in the CI run above 1,024 to 1,174 CPU s with the machine to itself. All are above the 600 s target. The attempts and their figures are in `doc/failures/lane-corner-cost.md`.
 
 ![Eye at the slicer input, typical corner, lane bench of the run above](doc/plots/eye_tt.png)
 

@@ -7,7 +7,7 @@ Each fault is a slip that a designer could make in a circuit, the logic or the l
 | CTLE degeneration capacitor to ground | `ctle_degeneration_cap_to_ground.patch` | Cdegen returned to vss in place of src_n, so only the positive half of the pair is boosted | model_wake (at most 64 words) | 24, 29 and 9 words at tt, ss and ff | 256, 256 and 256 words |
 | Four-fin slicer tail | `slicer_tail_four_fins.patch` | the data slicer's clocked tail drawn with the 4 fins of the precharge devices in place of 20 | slicer_resolve_slow (at most 50 ps) | 30.5 ps at 0 C, 33.2 ps at 100 C | 52.3 ps at 0 C, 55.8 ps at 100 C |
 | Wake slope variance left out | `map_est_wake_slope_variance.patch` | on wake, map_est takes one word's random-walk variance into P22 in place of the sum over the idle | logic_failures (at most 0 checks) | 0 | 1 |
-| Cell derate of 2 % in the flow | `flow_cell_derate_two_percent.patch` | the constraints derate cell delays by 0.98 and 1.02 in place of 0.95 and 1.05, so the flow repairs and reports its slack with too little margin | flow_derate (at least 5 %) | 5.00 % | 2 % expected, not run outside CI |
+| Cell derate of 2 % in the flow | `flow_cell_derate_two_percent.patch` | the constraints derate cell delays by 0.98 and 1.02 in place of 0.95 and 1.05, so the flow repairs and reports its slack with too little margin | flow_derate (at least 5 %) | 5.00 % | 2 % |
 
 ## The circuit faults
 
@@ -21,7 +21,7 @@ The logic fault is caught by the logic bench's long_idle case, whose check on th
 
 ## The layout fault
 
-The layout fault is a slip in the flow's constraints: the cell delay derate typed as 2 % in place of 5 %, which lets the flow close setup and hold with less on-chip variation than the specification asks. The flow bench reads the derate back from the constraints that the timer writes at the end, so the flow_derate row falls to 2 % and fails. The fault was not run outside CI, because the flow bench takes about 30 minutes and 4,300 CPU s. It takes the place of a first layout fault, hold repair switched off, which could not count as caught, because flow_hold_slack already fails without it (−0.0739 ns at the fast corner on five input paths, `doc/flow.md`), and sign-off takes a fault as caught only by a check that passes without it. That fault comes back once the hold row holds.
+The layout fault is a slip in the flow's constraints: the cell delay derate typed as 2 % in place of 5 %, which lets the flow close setup and hold with less on-chip variation than the specification asks. The flow bench reads the derate back from the constraints that the timer writes at the end, so the flow_derate row falls to 2 % and fails. In the .ci/run on commit 21de188 the flow bench gave 5.00 % without the fault and 2 % with it, and the other three faults were caught again: the CTLE fault by model_wake with 256 words at tt, ss and ff, the slicer fault by slicer_resolve_slow (52.3 and 55.8 ps at 0 C and 100 C), and the logic fault by logic_failures (one failed check). The flow fault costs CI a second flow run, about 36 minutes and 5,000 CPU s. It takes the place of a first layout fault, hold repair switched off, which could not count as caught, because flow_hold_slack already fails without it (−0.0739 ns at the fast corner on five input paths, `doc/flow.md`), and sign-off takes a fault as caught only by a check that passes without it. That fault comes back once the hold row holds.
 
 ## Runs
 
