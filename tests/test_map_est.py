@@ -6,6 +6,7 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "tests/benches"
 SOURCES = [ROOT / "tests/benches/map_est_idle_tb.sv", ROOT / "rtl/recip_table.sv", ROOT / "rtl/probit_table.sv",
            ROOT / "rtl/map_est.sv"]
 
@@ -20,7 +21,7 @@ WAKE_SLOPE_SPREAD = 1.0  # (codes/word)^2 added to the slope's prior on wake
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     image = tmp_path_factory.mktemp("map_est") / "idle.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)], check=True, capture_output=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(BENCHES), "-o", str(image), *map(str, SOURCES)], check=True, capture_output=True)
     return image
 
 
@@ -79,7 +80,7 @@ SEARCH_STEP = 8    # codes a word either side of mu_good on the third and fourth
 
 def test_restart_slope_stays_within_the_stepper_reach(tmp_path):
     image = tmp_path / "restart.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, RESTART_SOURCES)], check=True,
+    subprocess.run(["iverilog", "-g2012", "-I", str(BENCHES), "-o", str(image), *map(str, RESTART_SOURCES)], check=True,
                    capture_output=True)
     done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
     rows = [line.split() for line in done.stdout.splitlines() if line.startswith("restart")]
