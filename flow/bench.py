@@ -16,10 +16,6 @@ CORNERS = ("slow", "fast")
 DERATE_GROUPS = [("cell_delay", "net_delay"), ("early", "late"), ("data", "clock"), ("rise", "fall")]
 ELAPSED = re.compile(r"Elapsed time: (?:(\d+):)?(\d+):([\d.]+)\[h:\]min:sec\. "
                      r"CPU time: user ([\d.]+) sys ([\d.]+)")
-# The hierarchical synthesis for the cells by module, beside the flow's own flat one. Keeping the
-# hierarchy stops optimisation across module ports, so its modules add up to a little more than the
-# flat total, and the netlist target keeps the flat SDC's register names out of it.
-HIERARCHY = ("SYNTH_HIERARCHICAL=1", "SYNTH_MINIMUM_KEEP_SIZE=0")
 
 
 class ReportError(RuntimeError):
@@ -178,11 +174,15 @@ def main():
             shutil.rmtree(folder)
     hierarchy.mkdir(parents=True)
 
-    # Both syntheses are single-threaded, so the hierarchical one runs beside the flow's own.
+    # The hierarchical synthesis gives the cells by module, as make cells does. Both syntheses are
+    # single-threaded, so it runs beside the flow's own.
+    sys.path.insert(0, str(ROOT / "flow"))
+    import cells
+
     start = time.monotonic()
     netlist = hierarchy.joinpath("results", *RUN, "1_2_yosys.v")
     with open(hierarchy / "synth.log", "w") as log:
-        cells_run = subprocess.Popen([str(ROOT / "flow" / "run.sh"), *HIERARCHY, str(netlist)], stdout=log,
+        cells_run = subprocess.Popen([str(ROOT / "flow" / "run.sh"), *cells.RUNS["hierarchical"], str(netlist)], stdout=log,
                                      stderr=subprocess.STDOUT,
                                      env={**os.environ, "PRAKAL_FLOW_WORK": str(hierarchy),
                                           "PRAKAL_FLOW_CORES": "1"})
@@ -198,9 +198,6 @@ def main():
         print(f"the hierarchical synthesis stopped with exit code {cells_code}, its output is in "
               f"{hierarchy / 'synth.log'}", file=sys.stderr)
         return 1
-
-    sys.path.insert(0, str(ROOT / "flow"))
-    import cells
 
     # cells loads this file again under its own name, with its own ReportError
     try:

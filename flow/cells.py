@@ -39,7 +39,7 @@ MODULES = ("deser2", "adapt", "gamma_table", "map_est", "recip_table", "pi_decod
 # module's ports: on rx_logic the kept hierarchy came to 1.9% more cells than the flat run, and to 18% more
 # with a stub map_est that left most of its inputs unused.
 # The target is the netlist rather than synth, because synth then reads the netlist into OpenROAD with
-# flow/constraint.sdc, whose word clock register (serdes.word_clk*) is inside deser2 when the hierarchy is kept.
+# flow/constraint.sdc, whose register patterns name the flat netlist and find nothing when the hierarchy is kept.
 RUNS = {
     "flat": (),
     "hierarchical": ("SYNTH_HIERARCHICAL=1", "SYNTH_MINIMUM_KEEP_SIZE=0"),
