@@ -36,9 +36,6 @@ STEP_PERIODS = 8
 MAX_STEP = 6
 SETTLED_PS = 0.5
 SHORTEST_LATENCY = 0.75 * PERIOD
-# An edge counts as moved by a step once it is a code away from the phase held before it. Coupling from the
-# other copy moves clkb by up to 0.55 ps at ss before its own step arrives.
-MOVED_PS = PERIOD / CODES * 1e12
 # The lane-rate chain makes one move a ck2 edge, two clk periods apart. A change follows the phase that
 # clk carries at its ck2 edge, the code launched three ck2 edges before (a code reaches clk four to seven
 # edges after its launch), and moves a further eighth of a period later after every eighth of the chain,
@@ -391,40 +388,6 @@ def settling_to_final(time, ck0, clk, vdd, changes):
         counts.append(step_settling(time[window], ck0[window], clk[window], vdd, [changes[step]],
                                     [targets[step], targets[step + 1]])[0])
     return np.array(counts), targets
-
-
-def step_figures(time, ck0, clk, vdd, changes):
-    """Worst settling over a step run and the count of steps not held still by the end of their hold."""
-    counts, _ = settling_to_final(time, ck0, clk, vdd, changes)
-    unheld = int(np.sum(counts < 0))
-    # a step still moving at the end of its hold counts as one more period than the hold
-    worst = int(counts.max()) if unheld == 0 else max(int(counts.max()), STEP_PERIODS + 1)
-    return worst, unheld
-
-
-def step_latencies(time, ck0, clk, vdd, changes):
-    """Delay from each bus change to the first rising edge more than MOVED_PS away from the phase held
-    before the change, and the count of rising edges from the change up to that edge. A step that does
-    not start and end held still, or moves the phase by under two codes, gets NaN and -1, because a
-    disturbance could then pass for its arrival."""
-    time = _check_wave(time, [ck0, clk])
-    if len(changes) == 0:
-        raise ValueError("no bus change")
-    held = final_phases(time, ck0, clk, vdd, changes)
-    ck0_rise, _ = crossings(time, ck0, vdd / 2)
-    rises, _ = crossings(time, clk, vdd / 2)
-    ends = [change + SHORTEST_LATENCY for change in changes[1:]] + [time[-1]]
-    delays, counts = [], []
-    for change, end, old, new in zip(changes, ends, held[:-1], held[1:]):
-        edges = rises[(rises > change) & (rises <= end)]
-        moved = [index for index, edge in enumerate(edges) if _circular_ps(_phase(edge, ck0_rise), old) > MOVED_PS]
-        if not (np.isfinite(old) and np.isfinite(new)) or _circular_ps(old, new) < 2 * MOVED_PS or not moved:
-            delays.append(np.nan)
-            counts.append(-1)
-            continue
-        delays.append(edges[moved[0]] - change)
-        counts.append(moved[0] + 1)
-    return np.array(delays), np.array(counts)
 
 
 def final_phases(time, ck0, clk, vdd, changes):

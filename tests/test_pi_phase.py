@@ -419,43 +419,6 @@ def test_final_phases_known_answer_and_unsettled_step():
         pi_phase.final_phases(time, ck0, clk[:-1], 0.7, changes)
 
 
-# step figures
-
-def step_case(paths):
-    reference = 30.0 + np.arange(64) * 125 / 64
-    order = [0, 6, 12, 16]
-    changes = [0.5e-9 + index * pi_phase.STEP_PERIODS * PERIOD + 10e-12 for index in range(3)]
-    stop = changes[-1] + (pi_phase.STEP_PERIODS + 2) * PERIOD
-    time, ck0, clk = stepped_clock(reference, order, changes, paths, stop)
-    return pi_phase.step_figures(time, ck0, clk, 0.7, changes)
-
-
-def test_step_figures_of_clean_steps():
-    assert step_case({}) == (1, 0)
-
-
-def test_step_that_ends_off_its_held_phase_but_still_counts_as_settled():
-    reference = 30.0 + np.arange(64) * 125 / 64
-    assert step_case({1: [reference[12] + 1.2]}) == (1, 0)
-
-
-def test_slow_step_and_unheld_step():
-    reference = 30.0 + np.arange(64) * 125 / 64
-    assert step_case({1: [reference[12] - 3.0, reference[12] - 1.2, reference[12]]}) == (3, 0)
-    moving = [reference[12] + 0.8 * (8 - edge) for edge in range(9)]
-    worst, unheld = step_case({1: moving})
-    assert unheld == 2 and worst == pi_phase.STEP_PERIODS + 1
-
-
-def test_step_figures_garbled_input_raises():
-    reference = 30.0 + np.arange(64) * 125 / 64
-    time, ck0, clk = stepped_clock(reference, [0, 6], [0.5e-9], {}, 1.5e-9)
-    with pytest.raises(ValueError):
-        pi_phase.step_figures(time, ck0, clk[:-1], 0.7, [0.5e-9])
-    with pytest.raises(ValueError):
-        pi_phase.step_figures(time, ck0, np.zeros_like(clk), 0.7, [0.5e-9])
-
-
 # lost edges and latency after code steps
 
 def test_longest_period_of_a_clean_clock():
@@ -495,52 +458,10 @@ def test_delays_after_the_latest_reference_edge():
         pi_phase.delays_after([100e-12], [30e-12])
 
 
-def latency_case(order, paths=None):
-    reference = 30.0 + np.arange(64) * 125 / 64
-    changes = [0.5e-9 + index * 4 * PERIOD + 10e-12 for index in range(len(order) - 1)]
-    stop = changes[-1] + 7 * PERIOD
-    time, ck0, clk = stepped_clock(reference, order, changes, paths or {}, stop)
-    return pi_phase.step_latencies(time, ck0, clk, 0.7, changes)
-
-
-def test_latency_known_answer_up_and_down():
-    # The change at 510 ps reaches the edges from the period at 750 ps, so the edges at 530 and 655 ps
-    # keep code 0 and the third takes code 6 at 791.72 ps. The step back changes at 1010 ps and arrives
-    # on the third edge after it, at 1280 ps. The 1 ps edges put each crossing 0.5 ps later.
-    delays, counts = latency_case([0, 6, 0])
-    assert delays * 1e12 == pytest.approx([282.22, 270.5], abs=0.05)
-    assert list(counts) == [3, 3]
-
-
-def test_latency_skips_a_wobble_under_a_code():
-    reference = 30.0 + np.arange(64) * 125 / 64
-    delays, counts = latency_case([0, 6, 0], {0: [reference[0] + 0.8, reference[6]]})
-    assert list(counts) == [4, 3]
-    assert delays[0] * 1e12 == pytest.approx(875 + reference[6] + 0.5 - 510, abs=0.05)
-
-
-def test_latency_of_an_unheld_or_small_step_is_not_measured():
-    delays, counts = latency_case([0, 1, 7])
-    assert counts[0] == -1 and np.isnan(delays[0]) and counts[1] == 3
-    reference = 30.0 + np.arange(64) * 125 / 64
-    drifting = [reference[6] + 3.0 - 0.75 * edge for edge in range(8)]
-    _, counts = latency_case([0, 6, 12], {0: drifting})
-    assert counts[0] == -1
-
-
 def test_latency_range_over_measured_steps():
     assert pi_phase.latency_range([400.0, float("nan"), 520.0], [4, -1, 5]) == (400.0, 520.0, 2)
     assert pi_phase.latency_range([520.0, 400.0], [5, 4]) == (400.0, 520.0, 2)
     assert pi_phase.latency_range([float("nan")], [-1]) is None
-
-
-def test_latency_garbled_input_raises():
-    reference = 30.0 + np.arange(64) * 125 / 64
-    time, ck0, clk = stepped_clock(reference, [0, 6], [0.5e-9], {}, 1.5e-9)
-    with pytest.raises(ValueError):
-        pi_phase.step_latencies(time, ck0, clk[:-1], 0.7, [0.5e-9])
-    with pytest.raises(ValueError):
-        pi_phase.step_latencies(time, ck0, clk, 0.7, [])
 
 
 # lane-rate chain
