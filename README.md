@@ -29,7 +29,7 @@ The figures below come from one run of `.ci/run` (`make check`, then `signoff ru
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 errors, transistors (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0, at least 127 compared |
+| PRBS7 errors, transistors (bits compared) | 0 (128) | 0 (128) | 0 (128) | 0, at least 127 compared; met with the code held still, failing at tt while the code moves (pi_step_longest_period) |
 | Eye height at the slicer input (mVppd) | 136.7 | 127.6 | 134.9 | 60 at ss |
 | Eye width at the slicer input (UI) | 0.930 | 0.899 | 0.956 | 0.45 at ss |
 | Timing margin at the model's code, worse of clk and clkb (UI) | 0.457 | 0.393 | 0.437 | stretch |
@@ -39,7 +39,7 @@ The figures below come from one run of `.ci/run` (`make check`, then `signoff ru
 | Interpolator code found by rx_logic on the model | 61 | 44 | 39 | |
 | Model lock from 0.5 UI at 0.4 % offset, worst of 16 seeds (words) | 1,612 | 883 | 1,459 | 4,096 |
 | Model PRBS31 errors, worst of 16 seeds of 1e6 bits, estimate | 0 | 0 | 0 | 0 |
-| Model words with errors after 1 µs idle, worst of 4 seeds of 32 wakes, estimate | 20 | 37 | 31 | 64 |
+| Model words with errors after 1 µs idle, worst of 4 seeds of 32 wakes, estimate (map_est_wake_walk: 1 and 2 of 768 wakes past 64 on seeds 1 to 24, at tt and ff) | 20 | 37 | 31 | 64 |
 | Model tracking error, worst of 16 seeds (codes rms) | 1.45 | 1.22 | 1.55 | |
 | γ table against the measured slope, worst pattern (%) | 0.5 | 3.8 | 4.9 | 25 |
 | Interpolator INL held still, worse copy (degrees) | | 0.52 at 100 C, 3.74 at 0 C | | 15 at ss |
@@ -49,7 +49,7 @@ The figures below come from one run of `.ci/run` (`make check`, then `signoff ru
 | Logic bench: failed checks, cases, cases where calibration can't succeed | 0, 10, 5 | | | 0, at least 3, at least 1 |
 | Reset test in Icarus: unknown output bits (bits checked) | 0 (1,464,000) | | | 0 |
 | Flow: route violations, worst setup slack at slow, worst hold slack at fast, derate | 10,479, −20.640 ns, −0.070 ns, 5.00 % | | | 0, 0, 0, at least 5 % |
-| Slicer resolve time, 20 mV (ps) | | 30.5 at 0 C, 33.2 at 100 C | | 50 at ss |
+| Slicer, clk at 50 % to the rising output (q or qb) at 90 %, 20 mV (ps) | | 30.5 at 0 C, 33.2 at 100 C | | 50 at ss |
 | Untrimmed slicer offset sigma, 40 seeds (mV) | | 5.30 (error slicer at code 32) | | 6 at ss |
 | CTLE boost at 8 GHz, ff devices at 100 C and 0.665 V (dB) | | | 5.20 | 5 to 7, own row |
 | Channel loss at 8 GHz (dB) | 8.00 | | | 7.9 to 8.1 |

@@ -10,7 +10,7 @@ The CTLE is one source-degenerated NMOS pair with split tails and resistor loads
 
 Three StrongARM slicers with NAND set-reset latches sample the CTLE output at half rate. The even slicer fires on `clk` and the odd slicer on `clkb`. The error slicer fires on `clk` with the even slicer and has a second input pair driven by `thr_dac`, two R-2R ladders that set its threshold in 64 steps (2.71 mV a step at the slicer input at tt). A dummy error slicer on `clkb` gives both clocks the same load. The three working slicers each feed a CMOS 1:4 demultiplexer (`demux14`), which hands four 2 Gb/s bits to the logic on every `ck2` edge. `divider` makes `ck4` and `ck2` from `clk` and is shared by the three demultiplexers.
 
-The sampling clocks come from one `pi` cell holding two interpolator cores at one code. Each core selects a quadrant of the bench's four 8 GHz phases, pre-interpolates 45-degree phases, and blends them with 16 units, giving 64 codes over the 125 ps period (1.95 ps a code). The clk core takes the phases in order and the clkb core takes them half a period round, each through its own `clkbuf`. We sample on rising edges only, so the odd instant is set by the match of the two cores and not by a duty cycle. `clkb` follows `clk` by 62.2 to 62.3 ps at every code and corner. The code bus is captured inside the cell in two stages, first on the interpolator's own output and then on a strobe taken from the input phases, so the units only change between blending edges.
+The sampling clocks come from one `pi` cell holding two interpolator cores at one code. Each core selects a quadrant of the bench's four 8 GHz phases, pre-interpolates 45-degree phases, and blends them with 16 units, giving 64 codes over the 125 ps period (1.95 ps a code). The clk core takes the phases in order and the clkb core takes them half a period round, each through its own `clkbuf`. We sample on rising edges only, so the odd instant is set by the match of the two cores and not by a duty cycle. `clkb` follows `clk` by 62.2 to 62.3 ps at every code and corner. The code bus is captured inside the cell in two stages, first on the interpolator's own output and then on a strobe taken from the input phases, so the units only change between blending edges, except at tt on the relabels that swap the even net (16 to (0, 16) and 48 to (2, 16)), where a clk period is lost or stretched (pi_step_longest_period).
 
 `rx_logic` runs on `ck2` alone. `deser2` is the last 2:1 stage, and it makes a word enable that is high in the ck2 cycle ending each word, so every word-rate register loads once a word on ck2. The 1 GHz word clock (`word_clk`, ck2 divided by two) is put out for the user and clocks nothing inside. `stepper` moves the interpolator four times a word, at every ck2 edge, toward the estimator's target. At the mid-word edge it plans the word's four bus states by chained moves and registers them decoded, so the bus leaves its registers through one XOR gate. A bus state is a quadrant label and a weight of 0 to 16, and a boundary code has two labels (48 is (3, 0) and also (2, 16)). A move takes up to 6 codes and either changes the label at a boundary or moves units. A boundary reached going up takes the label of the quadrant above in the same move, and one reached going down keeps its label and is relabelled alone at the next edge, so the stepper follows up to 21.3 codes a word going up and 16 going down, and the estimator's slope is bounded at 21 and −16 codes a word. `adapt` sets the error slicer's target level by sign-sign LMS on even samples decided +1, which converges to the main cursor. In tracking it also spends two words in every 32 at the levels h0 + h1 and h0 + h−1. For timing we only use the two informative patterns, (−1, +1, +1) and (+1, +1, −1), about two samples a word. `map_est` folds them in and updates its estimate of phase and slope once a word with a covariance carried in a small floating-point format. Its gains come from `gamma_table`, which builds them from the adapted cursors and two registers (SLOPE_FACTOR and MAIN_SLOPE) that the bring-up software loads from the measured pulse. The estimator locks where the first pre- and post-cursor are equal.
 
@@ -116,7 +116,7 @@ The sequencer moves through the states below. STATUS bits 2:0 show the state.
 
 Bring-up is reset, the register load, then SETTLE, LEVEL and TIMING. In the training trace below (tt, seed 1) the estimator starts at word 84, the phase error falls inside a few codes by about word 250, and P11 settles near 2 codes² from about word 650. The model's own lock criterion, the phase within 0.1 UI (3.2 codes) for 256 words, is met at word 1,938 on that seed. On the worst of 16 seeds it takes 11,821 words from the start, because the tracking error of about 2 codes rms rarely stays inside the band that long (see Results).
 
-In tracking the code moves every ck2 edge. With the specification's 0.4 % frequency offset it wraps through all 64 codes about every 31 words. The lock detector watches the slope-signed error signs and the eye count, and when lock is lost the sequencer goes back to TIMING and the estimator reopens P and restarts its gear.
+In tracking the code moves every ck2 edge. With the specification's 0.4 % frequency offset it wraps through all 64 codes about every 31 words. At tt the lane makes bit errors each time the code crosses 16 or 48 going down. The lock detector watches the slope-signed error signs and the eye count, and when lock is lost the sequencer goes back to TIMING and the estimator reopens P and restarts its gear.
 
 Idle is entered by idle_req or CONTROL bit 0 from TIMING, TRACK or WAKE. It keeps τ̂, μ̂, the covariance and the target levels, and the interpolator keeps advancing at μ̂. Nothing in the lane powers down, because no analog block has an enable. On release the sequencer goes to WAKE, unless the idle lasted 65,535 words or more, in which case it starts a fresh acquisition in TIMING. A wake that finds no lock within 4,096 words raises flag_no_lock and returns to TIMING.
 
@@ -134,8 +134,8 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +15 %) and ff (0.
 
 | Row | Source (bench) | Limit | tt | ss | ss 2w | ff | State |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors, typical | schematic (lane) | 0 | 0 | | | | met |
-| PRBS7 errors, every corner | schematic (lane) | 0 | 0 | 0 | 0 | 0 | met |
+| PRBS7 errors, typical | schematic (lane) | 0 | 0 | | | | met with the code held still, failing at tt while the code moves (pi_step_longest_period) |
+| PRBS7 errors, every corner | schematic (lane) | 0 | 0 | 0 | 0 | 0 | met with the code held still, failing at tt while the code moves (pi_step_longest_period) |
 | PRBS7 bits compared | schematic (lane) | at least 127 | 128 | 128 | 128 | 128 | met |
 | Eye height at the slicer input (mVppd) | schematic (lane) | at least 60 at ss | 136.7 | 126.3 | 126.5 | 134.9 | met |
 | Eye width at the slicer input (UI) | schematic (lane) | at least 0.45 at ss | 0.930 | 0.898 | 0.898 | 0.956 | met |
@@ -145,14 +145,14 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +15 %) and ff (0.
 | Interpolator INL held still, worse copy (degrees) | schematic (pi) | at most 15 at ss | | 0.52 at 100 C, 3.74 at 0 C | 1.03 | | met |
 | Interpolator codes that fail to advance | schematic (pi) | 0 at ss | | 0 at 0 C and 100 C | 0 | | met |
 | Interpolator codes measured | schematic (pi) | at least 64 | | 64 | | | met |
-| Slowest slicer, clock to full output at 20 mV (ps) | schematic (slicer) | at most 50 at ss | | 30.5 at 0 C, 33.2 at 100 C | | | met |
+| Slowest slicer, clk at 50 % to the rising output (q or qb) at 90 %, 20 mV (ps) | schematic (slicer) | at most 50 at ss | | 30.5 at 0 C, 33.2 at 100 C | | | met |
 | Untrimmed slicer offset sigma (mV) | schematic (slicer_offset) | at most 6 at ss | | 5.30 | | | met |
 | Mismatch seeds behind the sigma | schematic (slicer_offset) | at least 40 | | 40 | | | met |
 | CTLE boost at 8 GHz, ff devices at 100 C and 0.665 V (dB) | schematic (ctle) | 5 to 7 | | | | 5.20 | met |
 | Lock from 0.5 UI at 0.4 % offset (words) | model | at most 4,096 | 1,923 | 1,093 | | 1,838 | met |
 | PRBS31 errors after lock | model | 0 | 0 | 0 | | 0 | met |
 | PRBS31 bits checked after lock | model | at least 1e6 | 1e6 | 1e6 | | 1e6 | met |
-| Words with errors after 1 µs idle (words) | model | at most 64 | 25 | 37 | | 34 | met |
+| Words with errors after 1 µs idle (words) | model | at most 64 | 25 | 37 | | 34 | missed on 1 of 768 wakes at tt and 2 at ff over seeds 1 to 24 (map_est_wake_walk), met on CI's 4 seeds |
 | Sinusoidal jitter tolerated at 40 MHz (UIpp) | model | at least 0.1 | 0.300 | 0.175 | | 0.275 | stretch, met |
 | Self-checking logic bench failures (checks) | RTL (logic) | 0 | 0 | | | | met |
 | Logic bench cases run | RTL (logic) | at least 3 | 10 | | | | met |
@@ -166,7 +166,9 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +15 %) and ff (0.
 | Channel loss at 8 GHz (dB) | channel model | 7.9 to 8.1 | 8.00 | | | | met |
 | Channel pulse against the inverse FFT of S21 (%) | channel model | at most 5 | 0.22 | | | | met |
 
-The lock row is met at every corner since the estimator scores each error-slicer sign by its probit likelihood with the level predicted from the decisions. The worst seeds take 1,923 words at tt (seed 8), 1,093 at ss (seed 14) and 1,838 at ff (seed 16), and the same runs give no PRBS31 error at any corner. The tracking error on the worst seed is 1.45, 1.16 and 1.55 codes rms. Only the four flow rows of the locked rows are open.
+In the slicer row, q's fall after a zero decision is one gate later and is not in this figure.
+
+The lock row is met at every corner since the estimator scores each error-slicer sign by its probit likelihood with the level predicted from the decisions. The worst seeds take 1,923 words at tt (seed 8), 1,093 at ss (seed 14) and 1,838 at ff (seed 16), and the same runs give no PRBS31 error at any corner. The tracking error on the worst seed is 1.45, 1.16 and 1.55 codes rms. Of the locked rows, the four flow rows are open, the two PRBS7 rows hold only with the code held still, and the wake row misses on some wakes over more seeds than CI's.
 
 The flow rows printed no figure, because the flow is not yet a bench of the sign-off configuration. Their entries are from the stages of `make flow` that ran (doc/flow.md). The jitter tolerance is the worst of 16 seeds with 400,000 bits checked at each amplitude (doc/jitter_tolerance.md).
 
@@ -186,7 +188,7 @@ These are printed by the benches but are not locked rows.
 | Sampling instant after ck0 at code 0, clk (ps) | schematic (lane) | 126.3 | 41.2 | 51.8 | 97.3 |
 | thr_dac step at the slicer input (mV) | schematic (lane) | 2.71 | 2.65 | 2.65 | 2.87 |
 | Eye width needed by the timing budget (UI) | model and schematic (lane) | 0.710 | 0.525 | 0.526 | 0.791 |
-| Slicer resolve time at 5 mV (ps) | schematic (slicer) | | 33.7 at 0 C, 36.4 at 100 C | | |
+| Slicer, clk at 50 % to the rising output (q or qb) at 90 %, 5 mV (ps) | schematic (slicer) | | 33.7 at 0 C, 36.4 at 100 C | | |
 
 The timing budget is met at every corner. At ff it needs 0.791 UI against the 0.956 UI that the transistor lane gives, with the sawtooth taken at the largest slope of the worst seed's run (11.1 codes a word). The held-still INL at tt and ff is above the 6 degrees that the budget was planned with, though within the 15 degrees of the slow row. The INL is in the pending list, and the document "Timing budget" gives each corner's rows.
 
