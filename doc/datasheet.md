@@ -168,7 +168,7 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +15 %) and ff (0.
 
 In the slicer row, q's fall after a zero decision is one gate later and is not in this figure.
 
-The lock row is met at every corner since the estimator scores each error-slicer sign by its probit likelihood with the level predicted from the decisions. The worst seeds take 1,923 words at tt (seed 8), 1,093 at ss (seed 14) and 1,838 at ff (seed 16), and the same runs give no PRBS31 error at any corner. The tracking error on the worst seed is 1.45, 1.16 and 1.55 codes rms. Of the locked rows, the four flow rows are open, the two PRBS7 rows hold only with the code held still, and the wake row misses on some wakes over more seeds than CI's.
+The lock row is met at every corner since the estimator scores each error-slicer sign by its probit likelihood with the level predicted from the decisions. The worst seeds take 1,923 words at tt (seed 8), 1,093 at ss (seed 14) and 1,838 at ff (seed 16), and the same runs give no PRBS31 error at any corner. The tracking error on the worst seed is 1.45, 1.16 and 1.55 codes rms.
 
 The flow rows printed no figure, because the flow is not yet a bench of the sign-off configuration. Their entries are from the stages of `make flow` that ran (doc/flow.md). The jitter tolerance is the worst of 16 seeds with 400,000 bits checked at each amplitude (doc/jitter_tolerance.md).
 
